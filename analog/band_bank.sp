@@ -1,0 +1,48 @@
+* 5-bit band capacitor bank on one ring node
+.subckt band_bank NODE B4 B3 B2 B1 B0 VDD VSS
+
+* fixed part
+CB NODE VSS {24f*cscale} $ sets band 0 near 5.2 GHz at tt
+
+* Each capacitor is trimmed from the simulated band steps with the wire loads
+* included. RK holds an off switch net near VSS, because without it the net is
+* pumped through the switch and the ring drifts 0.3% in 50 ns at ss.
+
+* bit 4
+C4 NODE X4 {41.5f*cscale}
+N4 X4 B4 VSS VSS nmos_lvt l=20n nfin=36 $ on resistance times C near 5 ps
+RK4 X4 VSS {100k*rscale} $ holds the net against the pumping and adds about 1% to the load conductance
+
+* bit 3
+C3 NODE X3 {20.56f*cscale}
+N3 X3 B3 VSS VSS nmos_lvt l=20n nfin=18
+RK3 X3 VSS {100k*rscale}
+
+* bit 2
+C2 NODE X2 {10.12f*cscale}
+N2 X2 B2 VSS VSS nmos_lvt l=20n nfin=9
+RK2 X2 VSS {100k*rscale}
+
+* bit 1
+C1 NODE X1 {4.89f*cscale}
+N1 X1 B1 VSS VSS nmos_lvt l=20n nfin=5
+RK1 X1 VSS {100k*rscale}
+
+* bit 0
+C0 NODE X0 {2.47f*cscale}
+N0 X0 B0 VSS VSS nmos_lvt l=20n nfin=2
+RK0 X0 VSS {100k*rscale}
+
+* wire loads
+Cw1 NODE VSS {0.15f*wscale}
+Cw2 B4 VSS {0.15f*wscale}
+Cw3 B3 VSS {0.15f*wscale}
+Cw4 B2 VSS {0.15f*wscale}
+Cw5 B1 VSS {0.15f*wscale}
+Cw6 B0 VSS {0.15f*wscale}
+Cw7 X4 VSS {0.15f*wscale}
+Cw8 X3 VSS {0.15f*wscale}
+Cw9 X2 VSS {0.15f*wscale}
+Cw10 X1 VSS {0.15f*wscale}
+Cw11 X0 VSS {0.15f*wscale}
+.ends

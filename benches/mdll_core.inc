@@ -1,0 +1,36 @@
+* MDLL core: ring with its converters, counter, select, detector, bias and output path
+
+* Ring, taps and duty trim, as loaded in the core
+.subckt mdll_ring REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
++ DC4 DC3 DC2 DC1 DC0 CK D CKDIV CKT DCP DCN VDD VSS
+Xcore REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL REFP REFN
++ O1P O1N O2P O2N O3P O3N O4P O4N VDD VSS ring_core
+
+* detector clock and data through matched converters (FBP is O4N)
+Xc2cck REFP REFN CK VDD VSS cml2cmos
+Xc2cd O4N O4P D VDD VSS cml2cmos
+
+* counter clock on tap 1 (T/8 after the ring input edge), select retiming on tap 5
+Xc2cdiv O1P O1N CKDIV VDD VSS cml2cmos
+Xc2ct O1N O1P CKT VDD VSS cml2cmos
+
+* output tap
+Xdcc O2P O2N DC4 DC3 DC2 DC1 DC0 DCP DCN TAIL VDD VSS dcc_trim
+.ends
+
+.subckt mdll_core REF FORCE B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 DC4 DC3 DC2 DC1 DC0
++ EN BC3 BC2 BC1 BC0 CHOP EARLY MISS HIGH CKOUTP CKOUTN VDD VSS
+Xbias EN BC3 BC2 BC1 BC0 TAIL VDD VSS bias_dac
+Xrefbuf REF REFIP REFIN VDD VSS ref_buffer
+Xring REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
++ DC4 DC3 DC2 DC1 DC0 CK D CKDIV CKT DCP DCN VDD VSS mdll_ring
+
+* reload control and detection
+Xdiv CKDIV FORCE Q2 Q1 Q0 TC VDD VSS div8
+Xsel CKT TC FORCE SEL SELB VDD VSS sel_gen
+Xpd CK D SEL EARLY MISS VDD VSS bbpd
+
+* output path
+Xout DCP DCN CKOUTP CKOUTN VDD VSS out_buffer
+Xduty CKOUTP CKOUTN CHOP REF HIGH VDD VSS duty_det
+.ends

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, against the specification, in three passes (ordinary operation, limits and mode changes, budgets). A second reading of the plan added cases S1 to S4. No simulation was part of either review. The table keeps each failing case, its severity, the fix taken into the design, and the test or run that covers it today. Where nothing covers a case yet, the part that will cover it is named and the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Band search at the mid fine code keeps a band whose target lies up to 1.6 band steps above its base, beyond a fine span of 1.25 steps. For about a third of reference frequencies the fine code rails and LOCK never comes.
+     - blocks cold lock
+     - Search at fine code 21, fine span 1.5 band steps, rail hop allowed in every state.
+     - Not covered yet. The band search and the model's cold-lock sweep come with the model bench (pending ``cold_lock``).
+   * - R2
+     - A bang-bang duty loop with a plain comparator parks at the comparator offset, 2 to 5% of duty. Chopping ahead of the RC averages never lets them settle.
+     - risks duty rows
+     - duty_det senses CKOUT_P/N, chops at the comparator inputs after the averages, and the loop averages the trip codes of both chop states with 5 time constants per decision.
+     - Block built (``duty_det``, ``benches/duty.sp``). The dcc bench over eight seeds is not built yet (pending ``duty_low``, ``duty_high``).
+   * - R3
+     - The 0.15 fF wire load on each switch net sits in series with its band capacitor, so carry steps grow and band overlap falls to 6 to 12%, with a gap when wires double. Small fine cells lose most of their step.
+     - blocks band overlap
+     - Each band bit sized from its simulated step with wires, fine span 1.5 times the largest measured band step, fine cells driven by the code lines.
+     - Ring bench at tt (``benches/ring.sp``). The sweep of every band at every corner and both wire scales comes with the model bench (pending ``band_overlap``).
+   * - R4
+     - The detector decides a few ps after its clock, and a sharp REF edge steers the mux sooner than the ring's own edge, so the reload period is short by 4 to 10.6 ps with no mismatch.
+     - risks spur
+     - REF pair driven by a replica ring stage with its own band bank, detector clock and data through matched cml2cmos converters, a fixed clock delay in the detector, 16-fin detector inputs.
+     - Loop bench spur row at every corner (``loop.spur_dbc``). The reload bench over seeds is not built yet (stretch row ``reload_static``).
+   * - R5
+     - For a ring 55 to 100% slow, votes tie and LOCK can assert near 1.2 to 1.5 GHz.
+     - risks cold lock, false LOCK
+     - MISS latch samples SEL at REF, a MISS counts as late and drops the next vote, LOCK needs no MISS.
+     - RTL testbench case with a 70% slow ring that must never lock (``tests/rtl``). The transistor vote-sequence bench comes with the model bench.
+   * - R6
+     - After self-refresh exit the divider and select generator wake in unknown states, and relock takes 48 to 60 cycles.
+     - risks relock
+     - FORCE holds SEL high with div8 preset and is released while REF is low, so the first ring edge is a REF edge.
+     - Loop bench at tt starts from FORCE and reports the launch (``loop.launch_ps``). The model's relock sweep is not built yet (pending ``relock``).
+   * - R7
+     - With two cycles of latency the acquisition limit cycle spans four to six codes, so a lock window referenced to its first code may never fill.
+     - risks cold lock and relock
+     - One cycle of latency, gain 1/4 at the first vote reversal, LOCK on a code span of at most 4 over 16 decisions.
+     - RTL testbench cases at offsets of 8 and 40 codes and a target between codes (``tests/rtl``).
+   * - R8
+     - A rail hop in lock to a mid code lands 0.375 band step away and loses lock while the PHY runs.
+     - minor, loses lock
+     - Hop by one band step in fine codes (85), 1 LSB per decision after a hop, loss of lock masked for 40 decisions.
+     - Not covered yet. The hop belongs to the full sequencer (pending ``rail_hop``).
+   * - R9
+     - The doubled-wire rows and the planted faults push CI to about 274 CPU minutes, over the limit on a 2-core machine.
+     - blocks CI
+     - Loop deck started within 2 LSB of lock, short block benches, every bench prints its CPU time.
+     - The loop bench prints ``cpu_s``. A timed whole run on two cores is not made yet.
+   * - S1
+     - The launch edge after FORCE always votes early, because the ring holds FB high. With a slow held code the next true vote counts as a reversal, the gain drops to 1/4 LSB too soon, and relock ends in a loss of lock.
+     - risks relock
+     - Votes sampled during FORCE and at the launch edge are discarded, and reversal detection starts after them.
+     - RTL testbench relock cases at +8 and -8 codes (``tests/rtl``).
+   * - S2
+     - At 1/4 LSB, 16 equal votes move the code by only 4, so LOCK can rise while the code is still slewing after a false reversal.
+     - risks lock rows
+     - LOCK also needs both early and late votes within its 16 decisions.
+     - RTL testbench case with a slewing code that must not lock (``tests/rtl``). The model's settled-error condition comes with the model.
+   * - S3
+     - After a slow band trial the ring's lag carries into the next band, so MISS keeps voting late on a band that is already fast, and loss of lock restarts the search.
+     - risks cold lock
+     - Pulse FORCE at every band change so that REF relaunches the ring, and discard the votes up to and including that launch.
+     - Not covered yet. Band search is not built (pending ``band_change_relaunch``).
+   * - S4
+     - duty_det compares the averages of CKOUT_P and CKOUT_N, so a duty error common to both outputs (each high for 53%) reads as 50%.
+     - risks duty rows
+     - Duty is defined at VDD/2 on each output separately and the worst counts. out_buffer has cross-coupling that forces its outputs to be complementary.
+     - out_buffer built with the cross-coupling. The dcc bench that measures each output is not built yet (pending ``duty_common_mode``).

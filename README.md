@@ -1,0 +1,43 @@
+# MDLL clock multiplier
+
+A multiplying DLL that clocks a DRAM PHY. It multiplies a 300 to 400 MHz reference (REF) by 8 to a 2.4 to 3.2 GHz differential clock, corrects its duty cycle and drives 30 fF on each CMOS output. A four-stage differential CML ring runs freely for seven periods, and on the eighth a glitch-free selector in the first stage launches the REF edge in place of the ring's own edge (reference reload), so jitter builds up over one reference period at most. A sense-amplifier bang-bang detector compares the ring's would-be eighth edge with REF, and logic clocked by REF trims the ring with a 5-bit band code and a 7-bit fine code until the two coincide. The design is pre-layout on the ASAP7 LVT FinFET models at 0.7 V ±5%, from -20 to 105 °C.
+
+```
+REF ─► ref_buffer ─► ref_stage ─► REFP/N ─► stage 1 mux ─► ring (4 × ring_stage, band_bank, fine_bank) ─┬─► dcc_trim ─► out_buffer ─► CKOUT_P/N
+                                     │                       ▲ SEL                                       │ FB                             │
+                                     └─► cml2cmos ─► CK ─► bbpd ◄── cml2cmos ◄── FB                      │                   duty_det ◄───┘
+                                                            ├─► EARLY     sel_gen ◄── div8 ◄── cml2cmos ◄┘ taps
+                                                            └─► MISS        ▲ FORCE
+bias_dac ─► every CML tail
+mdll_ctrl (SystemVerilog, clocked by REF) ─► BAND, FINE, FORCE, LOCK
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only the loop bench's figures come from a run of the whole loop. The block figures in `doc/notes/` come from the block benches named there, on the schematic netlists (there is no layout on ASAP7 here).
+
+## Using it
+
+The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed with the kit. `signoff` judges every figure against the locked limits in `signoff/mdll.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
+
+| Command | What it does |
+|---|---|
+| `make loop` | the closed loop at the typical corner on transistors, printing its figures (about 20 minutes) |
+| `make test` | pytest (measurement code and the logic testbenches), then `signoff run` on each configuration in `signoff/` |
+| `make plots` | the lock transient plot from the last `make loop` |
+
+Block benches are run one corner at a time while designing, for example `signoff sim signoff/mdll.toml ring --corner tt`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one SPICE subcircuit for each leaf block, with the netlist rules in its README |
+| `benches/` | block benches, the ring and core include levels, behavioural stand-ins used for the first loop closure |
+| `rtl/` | loop logic and its d_cosim wrapper |
+| `mdll/` | the loop bench, its measurements and the plot generator |
+| `tests/` | pytest tests, Icarus testbenches (`tests/rtl`), test inputs (`tests/cases`) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and plots |
