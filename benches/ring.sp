@@ -26,14 +26,14 @@ Vb2 b2 0 {floor(band/4) - 2*floor(band/8) > 0.5 ? vdd : 0}
 Vb1 b1 0 {floor(band/2) - 2*floor(band/4) > 0.5 ? vdd : 0}
 Vb0 b0 0 {band - 2*floor(band/2) > 0.5 ? vdd : 0}
 
-* fine code
-Vf6 f6 0 {floor(fine/64) > 0.5 ? vdd : 0}
-Vf5 f5 0 {floor(fine/32) - 2*floor(fine/64) > 0.5 ? vdd : 0}
-Vf4 f4 0 {floor(fine/16) - 2*floor(fine/32) > 0.5 ? vdd : 0}
-Vf3 f3 0 {floor(fine/8) - 2*floor(fine/16) > 0.5 ? vdd : 0}
-Vf2 f2 0 {floor(fine/4) - 2*floor(fine/8) > 0.5 ? vdd : 0}
-Vf1 f1 0 {floor(fine/2) - 2*floor(fine/4) > 0.5 ? vdd : 0}
-Vf0 f0 0 {fine - 2*floor(fine/2) > 0.5 ? vdd : 0}
+* fine code, lines active low
+Vf6 f6 0 {floor(fine/64) > 0.5 ? 0 : vdd}
+Vf5 f5 0 {floor(fine/32) - 2*floor(fine/64) > 0.5 ? 0 : vdd}
+Vf4 f4 0 {floor(fine/16) - 2*floor(fine/32) > 0.5 ? 0 : vdd}
+Vf3 f3 0 {floor(fine/8) - 2*floor(fine/16) > 0.5 ? 0 : vdd}
+Vf2 f2 0 {floor(fine/4) - 2*floor(fine/8) > 0.5 ? 0 : vdd}
+Vf1 f1 0 {floor(fine/2) - 2*floor(fine/4) > 0.5 ? 0 : vdd}
+Vf0 f0 0 {fine - 2*floor(fine/2) > 0.5 ? 0 : vdd}
 
 XRING refip refin sel selb b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 tail
 + refp refn o1p o1n o2p o2n o3p o3n o4p o4n vring 0 ring_core

@@ -21,13 +21,14 @@ REF_HZ = 400e6
 RATIO = 8
 TARGET_HZ = REF_HZ * RATIO
 BAND_BITS, FINE_BITS = 5, 7
-START_OFFSET = 2            # fine codes slow of the found code
-CYCLES = 40                 # REF cycles after FORCE is released
+START_OFFSET = -2           # fine codes from the found code (fast side)
+CYCLES = 52                 # REF cycles after FORCE is released
 WINDOW = 16                 # locked window at the end
 LOCK_BAND_PS = 10.0         # reload error allowed in the locked window
 SETTLE_BAND_PS = 5.0
 STEP_PS = 2.0
-RING_NS = 2.0
+RING_NS = 2.2
+RING_SETTLE_NS = 0.8
 RUN_NS = 8               # bias settled, run raised
 LAUNCH_NS = 10.5         # first REF edge after FORCE is released
 
@@ -102,37 +103,39 @@ echo run_complete
 
 def ring_hz(corner, band, fine, stop_ns=RING_NS):
     deck = RING_DECK.format(band=band, fine=fine, header=corner.header, netlist=corner.netlist, root=ROOT, standin=corner.standin,
-                            band_bits=bits(band, BAND_BITS), fine_bits=bits(fine, FINE_BITS), stop=stop_ns, step=STEP_PS)
+                            band_bits=bits(band, BAND_BITS), fine_bits=bits(fine, FINE_BITS, high="0", low="vdd"), stop=stop_ns, step=STEP_PS)
     ngspice(corner, "ring", deck)
     wave = measure.read_wrdata(corner.folder / "ring.dat")
     time, value = wave["time"], wave["fb"]
     edges = measure.crossings(time, value, 0.0, "rise")
-    edges = edges[edges > stop_ns * 1e-9 / 2]
-    if edges.size < 4:
-        raise BenchError(f"the ring does not oscillate at band {band} fine {fine}")
+    edges = edges[edges > RING_SETTLE_NS * 1e-9]
+    if edges.size < 3:
+        return 0.0  # slower than the run can show, or still
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def slowest_reaching(frequency, width):
+    """Highest code of the given width whose frequency still reaches the target, by bisection."""
+    low, high = 0, 2 ** width - 1
+    while low < high:
+        code = (low + high + 1) // 2
+        if frequency(code) >= TARGET_HZ:
+            low = code
+        else:
+            high = code - 1
+    return low
+
+
 def find_codes(corner):
-    """Band whose mid fine code is nearest the target, then the fine code nearest it.
-    Frequency falls as either code rises."""
-    low, high = 0, 2 ** BAND_BITS - 1
+    """The slowest band whose mid fine code still reaches the target, then the slowest fine code
+    that does. Frequency falls as either code rises."""
     middle = 2 ** (FINE_BITS - 1)
-    while low < high:
-        band = (low + high + 1) // 2
-        if ring_hz(corner, band, middle) >= TARGET_HZ:
-            low = band
-        else:
-            high = band - 1
-    band = low
-    low, high = 0, 2 ** FINE_BITS - 1
-    while low < high:
-        fine = (low + high + 1) // 2
-        if ring_hz(corner, band, fine) >= TARGET_HZ:
-            low = fine
-        else:
-            high = fine - 1
-    return band, low
+    band = slowest_reaching(lambda code: ring_hz(corner, code, middle), BAND_BITS)
+    fine = slowest_reaching(lambda code: ring_hz(corner, band, code), FINE_BITS)
+    found = ring_hz(corner, band, fine)
+    if found == 0:
+        raise BenchError(f"the ring does not oscillate at band {band} fine {fine}")
+    return band, fine, found
 
 
 # Whole loop
@@ -163,12 +166,13 @@ Alogic [dfp6 dfp5 dfp4 dfp3 dfp2 dfp1 dfp0 dbp4 dbp3 dbp2 dbp1 dbp0 dmiss dearly
 + [drail dlol dlock dforce db4 db3 db2 db1 db0 df6 df5 df4 df3 df2 df1 df0] logic
 Afromlogic [dlock dforce db4 db3 db2 db1 db0 df6 df5 df4 df3 df2 df1 df0]
 + [lock lforce lb4 lb3 lb2 lb1 lb0 lf6 lf5 lf4 lf3 lf2 lf1 lf0] from_logic
+* one threshold: a band between two would pass X, which Icarus takes as a second clock edge
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=10e-12 t_fall=10e-12
 .model logic d_cosim simulation="ivlng" delay=1e-12 sim_args=["mdll_cosim.vvp"]
 Clock lock 0 1f
 
-* code lines through kit buffers
+* code lines through kit cells; the fine lines are active low
 Xbforce 0 vdig lforce force BUFx2_ASAP7_75t_L
 {code_buffers}
 * core: duty code 16, bias code 8 and enabled, chop low
@@ -177,7 +181,9 @@ Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 hi lo lo lo lo hi hi lo lo l
 Cloadp ckoutp 0 30f
 Cloadn ckoutn 0 30f
 
-* a supply ramp stands in for the operating point, which the dynamic latches leave undefined
+* a supply ramp stands in for the operating point, which the dynamic latches leave undefined;
+* backward Euler, because trap and second-order gear stall on the detector's decision
+.option method=gear maxord=1
 .tran {step}p {stop}n uic
 .control
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n) v(xcore.xring.o1p) v(xcore.xring.o1n)
@@ -222,8 +228,8 @@ def compile_logic(corner):
 
 def run_loop(corner, band, fine):
     compile_logic(corner)
-    code_buffers = "\n".join(f"Xb{net} 0 vdig l{net} {net} BUFx2_ASAP7_75t_L"
-                              for net in [f"b{bit}" for bit in range(BAND_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)])
+    code_buffers = "\n".join([f"Xbb{bit} 0 vdig lb{bit} b{bit} BUFx2_ASAP7_75t_L" for bit in range(BAND_BITS)]
+                             + [f"Xbf{bit} 0 vdig lf{bit} f{bit} INVx2_ASAP7_75t_L" for bit in range(FINE_BITS)])
     deck = LOOP_DECK.format(
         band=band, fine=fine, header=corner.header, netlist=corner.netlist, root=ROOT,
         standin=corner.standin,
@@ -258,7 +264,7 @@ def figures(wave, vdd):
     window_stop = ref_edges[-1]
     edges = measure.crossings(time, output, half, "rise")
     edges = edges[(edges >= window_start) & (edges < window_stop)]
-    code = sum(np.interp(ref_edges, time, wave[f"v(f{bit})"]) / vdd * 2 ** bit for bit in range(FINE_BITS))
+    code = sum((1 - np.interp(ref_edges, time, wave[f"v(f{bit})"]) / vdd) * 2 ** bit for bit in range(FINE_BITS))
 
     found = {
         "locked": int(locked),
@@ -286,11 +292,12 @@ def main(argv=None):
         if standins:
             (corner.folder / "standin.inc").write_text(standin_text(standins))
             corner.standin = '.include "standin.inc"\n'
-        band, fine = find_codes(corner)
+        band, fine, found = find_codes(corner)
+        print(f"ring_ghz = {found / 1e9:.5g}")
         print(f"band = {band}")
         print(f"fine_found = {fine}")
-        print(f"fine_start = {fine + START_OFFSET}")
-        wave = run_loop(corner, band, min(fine + START_OFFSET, 2 ** FINE_BITS - 1))
+        print(f"fine_start = {min(max(fine + START_OFFSET, 0), 2 ** FINE_BITS - 1)}")
+        wave = run_loop(corner, band, min(max(fine + START_OFFSET, 0), 2 ** FINE_BITS - 1))
         found, cycles = figures(wave, corner.vdd)
         np.savetxt(corner.folder / "cycles.csv", np.column_stack([cycles[key] for key in ("ref_edges", "errors", "lock", "code")]),
                    delimiter=",", header="ref_edge_s,reload_error_s,lock_v,fine_code", comments="")

@@ -23,8 +23,9 @@ There are no sources, switches, controlled sources or behavioural elements insid
 | TAIL | gate voltage of the CML tail devices | bias_dac | ring_stage (5), dcc_trim |
 | CK, D, CKT, div8 CK | CMOS, full swing | cml2cmos | bbpd, div8, sel_gen |
 | SEL, SELB | CMOS, complementary | sel_gen | stage 1 select switches, bbpd |
-| BAND, FINE, DCC, FORCE, CHOP, EN, BIAS | CMOS, static or REF-rate | kit buffer cells driven by the logic | banks, div8, sel_gen, duty_det, bias_dac |
+| BAND, DCC, FORCE, CHOP, EN, BIAS | CMOS, static or REF-rate | kit buffer cells driven by the logic | banks, div8, sel_gen, duty_det, bias_dac |
+| FINE lines | CMOS, active low | kit inverters driven by the logic's FINE code | fine_bank |
 | EARLY, MISS, HIGH | CMOS, held for a REF cycle | bbpd, duty_det | logic, through adc_bridge |
 | CKOUT_P/N | CMOS into 30 fF each | out_buffer | the PHY, duty_det |
 
-The CML tail devices are all `nmos_lvt l=20n`, and each carries 31.25 µA per fin at the bias_dac's default code (8), so a 250 µA ring tail has 8 fins.
+The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage, whose diode in bias_dac carries 31.25 µA per fin at the default code (8). A ring tail has 8 fins and, because it sits in triode with about 0.28 V across it, carries about 218 µA at tt rather than 250 µA (`doc/notes/bias-headroom.md`).
