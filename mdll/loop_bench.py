@@ -24,8 +24,8 @@ BAND_BITS, FINE_BITS = 5, 7
 START_OFFSET = -2           # fine codes from the found code (fast side)
 CYCLES = 52                 # REF cycles after FORCE is released
 WINDOW = 16                 # locked window at the end
-LOCK_BAND_PS = 10.0         # reload error allowed in the locked window
-SETTLE_BAND_PS = 5.0
+LOCK_BAND_PS = 5.0          # reload error spread allowed about its median in the locked window
+SETTLE_BAND_PS = 5.0        # settled once the error stays this close to its locked median
 STEP_PS = 2.0
 RING_NS = 2.2
 RING_SETTLE_NS = 0.8
@@ -88,6 +88,9 @@ Xout dcp dcn ckoutp ckoutn vdd 0 out_buffer
 Cloadp ckoutp 0 30f
 Cloadn ckoutn 0 30f
 .ic v(xring.o1p)={{vdd}} v(xring.o1n)={{vdd-0.25}}
+
+* the loop deck's integration, whose damping moves the frequency by some codes against trap
+.option method=gear maxord=1
 .tran {step}p {stop}n
 .control
 run
@@ -276,7 +279,7 @@ def figures(wave, vdd):
         "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
         "fine_final": float(np.round(code[-1], 2)),
     }
-    settled = measure.settle_cycle(errors * 1e12, SETTLE_BAND_PS)
+    settled = measure.settle_cycle(errors * 1e12, SETTLE_BAND_PS, np.nanmedian(errors[-WINDOW:]) * 1e12)
     if settled is not None:
         found["settle_cycles"] = settled
     return found, {"ref_edges": ref_edges, "errors": errors, "lock": levels, "code": code}

@@ -66,10 +66,10 @@ def reload_errors(ref_edges, fb_edges, period):
     return errors
 
 
-def settle_cycle(errors, band):
-    """Index of the first error after which every error stays within +-band, or None."""
+def settle_cycle(errors, band, center=0.0):
+    """Index of the first error after which every error stays within +-band of center, or None."""
     errors = np.asarray(errors, float)
-    outside = np.flatnonzero(~(np.abs(errors) <= band))
+    outside = np.flatnonzero(~(np.abs(errors - center) <= band))
     if outside.size == 0:
         return 0
     first = outside[-1] + 1
@@ -77,12 +77,16 @@ def settle_cycle(errors, band):
 
 
 def held_lock(lock_levels, errors, window, band):
-    """True when LOCK is high at every REF edge of the last window cycles and every
-    reload error there lies within +-band."""
+    """True when LOCK is high at every REF edge of the last window cycles and every reload error
+    there lies within +-band of their median, so the phase has settled. The static part of the
+    error is the spur's business, not the lock's."""
     lock_levels, errors = np.asarray(lock_levels, float), np.asarray(errors, float)
     if window < 1 or lock_levels.size < window or errors.size < window:
         raise MeasureError(f"a locked window of {window} cycles needs that many REF edges")
-    return bool(np.all(lock_levels[-window:] > 0.5) and np.all(np.abs(errors[-window:]) <= band))
+    settled = errors[-window:]
+    if not np.all(np.isfinite(settled)):
+        return False
+    return bool(np.all(lock_levels[-window:] > 0.5) and np.all(np.abs(settled - np.median(settled)) <= band))
 
 
 def spur_dbc(edges, ratio):

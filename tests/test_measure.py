@@ -49,15 +49,21 @@ def test_settle_cycle_counts_from_the_last_excursion():
     assert measure.settle_cycle([9, -8, 1, 2, -1, 0.5], 3) == 2
     assert measure.settle_cycle([1, 2, 9], 3) is None
     assert measure.settle_cycle([np.nan, 1, 1], 3) == 1
+    assert measure.settle_cycle([0, -30, -17, -19, -18], 3, center=-18) == 2
+    assert measure.settle_cycle([0, -30, -17, -19, -18], 3, center=18) is None
 
 
-def test_held_lock_needs_lock_and_small_errors_in_the_whole_window():
+def test_held_lock_needs_lock_and_a_settled_error_in_the_whole_window():
     lock = [0, 0, 1, 1, 1, 1]
-    small = [20, 9, 1, -1, 2, -2]
-    assert measure.held_lock(lock, small, 4, 5)
-    assert not measure.held_lock(lock, small, 5, 5)
-    assert not measure.held_lock([1, 1, 1, 1, 0, 1], small, 4, 5)
-    assert not measure.held_lock(lock, [20, 9, 1, -6, 2, -2], 4, 5)
+    settled = [20, 9, 1, -1, 2, -2]
+    assert measure.held_lock(lock, settled, 4, 5)
+    assert not measure.held_lock(lock, settled, 5, 5)
+    assert not measure.held_lock([1, 1, 1, 1, 0, 1], settled, 4, 5)
+    assert not measure.held_lock(lock, [20, 9, 1, -6, 2, -2], 4, 3)
+    # a static offset is settled; a ramp of the same size is not
+    assert measure.held_lock(lock, [0, 0, -18, -20, -18, -19], 4, 5)
+    assert not measure.held_lock(lock, [0, 0, -4, -10, -16, -22], 4, 5)
+    assert not measure.held_lock(lock, [0, 0, 1, np.nan, 1, 1], 4, 5)
     with pytest.raises(measure.MeasureError):
         measure.held_lock([1, 1], [0, 0], 4, 5)
 
