@@ -25,8 +25,11 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
+# Lock transient from the per-cycle record of a loop run (make loop, or RECORD from a signoff run)
+RECORD ?= build/signoff/mdll.sim.loop/spec/loop/tt/cycles.csv
 plots:
-	$(PYTHON) -m mdll.plots
+	mkdir -p doc/plots
+	$(PYTHON) -m mdll.plots $(RECORD) doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - The detector decides a few ps after its clock, and a sharp REF edge steers the mux sooner than the ring's own edge, so the reload period is short by 4 to 10.6 ps with no mismatch.
      - risks spur
      - REF pair driven by a replica ring stage with its own band bank, detector clock and data through matched cml2cmos converters, a fixed clock delay in the detector, 16-fin detector inputs.
-     - Loop bench spur row at every corner (``loop.spur_dbc``). The reload bench over seeds is not built yet (stretch row ``reload_static``).
+     - Loop bench spur row at every corner (``loop.spur_dbc``). In the loop the static reload error is still several ps at tt and about 18 ps at ss (``doc/notes/loop-closure.md``), so the spur row is pending. The reload bench over seeds, which must find the cause, is not built yet (stretch row ``reload_static``).
    * - R5
      - For a ring 55 to 100% slow, votes tie and LOCK can assert near 1.2 to 1.5 GHz.
      - risks cold lock, false LOCK
@@ -41,7 +41,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - After self-refresh exit the divider and select generator wake in unknown states, and relock takes 48 to 60 cycles.
      - risks relock
      - FORCE holds SEL high with div8 preset and is released while REF is low, so the first ring edge is a REF edge.
-     - Loop bench at tt starts from FORCE and reports the launch (``loop.launch_ps``). The model's relock sweep is not built yet (pending ``relock``).
+     - Loop bench at every corner starts from FORCE and reports the launch (``loop.launch_ps``, about one stage delay after the REF edge). The model's relock sweep is not built yet (pending ``relock``).
    * - R7
      - With two cycles of latency the acquisition limit cycle spans four to six codes, so a lock window referenced to its first code may never fill.
      - risks cold lock and relock
@@ -61,12 +61,12 @@ The plan was reviewed before design by reading and hand calculation, against the
      - The launch edge after FORCE always votes early, because the ring holds FB high. With a slow held code the next true vote counts as a reversal, the gain drops to 1/4 LSB too soon, and relock ends in a loss of lock.
      - risks relock
      - Votes sampled during FORCE and at the launch edge are discarded, and reversal detection starts after them.
-     - RTL testbench relock cases at +8 and -8 codes (``tests/rtl``).
+     - RTL testbench relock cases at +8 and -8 codes (``tests/rtl``), held as rows ``relock_held_code_slow`` and ``relock_held_code_fast`` of the rtl bench.
    * - S2
      - At 1/4 LSB, 16 equal votes move the code by only 4, so LOCK can rise while the code is still slewing after a false reversal.
      - risks lock rows
      - LOCK also needs both early and late votes within its 16 decisions.
-     - RTL testbench case with a slewing code that must not lock (``tests/rtl``). The model's settled-error condition comes with the model.
+     - RTL testbench cases with a code slewing at 0.3 to 0.6 codes a cycle that must not lock (``tests/rtl``), held as row ``no_lock_while_slewing``. The lock rule was made stricter for it (``doc/notes/logic-lock.md``). The model's settled-error condition comes with the model.
    * - S3
      - After a slow band trial the ring's lag carries into the next band, so MISS keeps voting late on a band that is already fast, and loss of lock restarts the search.
      - risks cold lock

@@ -3,6 +3,7 @@
     python3 -m mdll.plots build/signoff/mdll.sim.loop/spec/loop/tt/cycles.csv doc/plots/lock_transient.png
 """
 
+import pathlib
 import sys
 
 import matplotlib
@@ -21,7 +22,7 @@ def lock_transient(record, picture):
     error_axis.plot(cycle, table["reload_error_s"] * 1e12, "o-", markersize=3)
     error_axis.axhline(0, color="gray", linewidth=0.5)
     error_axis.set_ylabel("reload error (ps)")
-    error_axis.set_title("Closed loop at tt on transistors (loop bench)")
+    error_axis.set_title(f"Closed loop on transistors, {pathlib.Path(record).parent.name} (loop bench)")
     code_axis.step(cycle, table["fine_code"], where="post", label="FINE")
     locked = table["lock_v"] > 0.35
     if locked.any():

@@ -14,20 +14,13 @@ mdll_ctrl (SystemVerilog, clocked by REF) ─► BAND, FINE, FORCE, LOCK
 
 ## Results
 
-All figures are from ngspice on the schematic netlists (ASAP7 has no layout here), with the wire loads of the netlist rules, unless the table says logic. Loop figures are from `python3 -m mdll.loop_bench` run by `signoff sim signoff/mdll.toml loop --corner C`, block figures from the block benches at tt run by `signoff sim signoff/mdll.toml BENCH --corner tt`. The loop's noise figures are not simulated: ngspice's devices are silent in transient, and the jitter estimate is not built yet.
+Every figure below comes from one `signoff run signoff/mdll.toml`, whose loop bench (`python3 -m mdll.loop_bench`) runs the whole loop on transistors at each corner: ngspice on the schematic netlists (ASAP7 has no layout here) with the wire loads of the netlist rules, and the logic in Icarus through d_cosim. Noise is not simulated, because ngspice's devices are silent in transient, and no jitter figure is given yet.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-LOOP_ROWS| Ring range, band 0 fine 0 to band 31 fine 127 | 5.27 to 1.50 GHz | covers 2.4 to 3.2 | ring bench at tt, every band by hand | transistors |
-| Codes for 3.2 GHz (tt, ss, ff) | band 8, 1, 20 | | loop bench ring runs | transistors |
-| Ring swing and current | 160 mV, 1.09 mA (5 stages) | | ring bench at tt | transistors |
-| Detector offset (D against CK where EARLY flips) | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | | detector bench | transistors |
-| cml2cmos delay and duty at 3.2 GHz | 26.4 ps, 50.6% | 47 to 53% | cml bench at tt | transistors |
-| Select window at 3.2 GHz | rises 61 ps before and falls 94 ps after the eighth edge | ±78 ps nominal | divider bench at tt | transistors |
-| Duty trim range and step | 42.0 to 57.6%, about 0.5% a code | | duty bench at tt, codes 0 to 31 | transistors |
-| Logic testbenches | 16 passed, 0 failed | no failure | rtl bench (Icarus) | logic |
+LOOP_ROWS
 
-Only the loop rows come from a run of the whole loop. Rows of the specification that need the model, the band search, the duty loop or the flow are not measured yet and stand in `signoff/pending`.
+The block benches' figures (ring range, detector offset, converters, select window, duty trim, logic testbenches) are in `doc/datasheet.md`. Only the loop rows come from a run of the whole loop. Rows of the specification that need the model, the band search, the duty loop or the flow are not measured yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -35,7 +28,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed loop at the typical corner on transistors, printing its figures (about 20 minutes) |
+| `make loop` | the closed loop at the typical corner on transistors, with the doubled-wire run beside it, printing its figures (about 45 minutes on two cores) |
 | `make test` | pytest (measurement code and the logic testbenches), then `signoff run` on each configuration in `signoff/` |
 | `make plots` | the lock transient plot from the last `make loop` |
 

@@ -25,7 +25,17 @@ At start-up the logic holds FORCE, which keeps SEL high and presets the divider,
 
 ## Results
 
-RESULTS_TABLE
+Loop figures come from the loop bench in `signoff run signoff/mdll.toml`, block figures from the block benches at tt (`signoff sim signoff/mdll.toml BENCH --corner tt`), all on the schematic netlists with the wire loads of the netlist rules. Noise is not simulated (ngspice's devices are silent in transient), and no jitter figure is given yet.
+
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+LOOP_ROWS| Ring range, band 0 fine 0 to band 31 fine 127 | 5.27 to 1.50 GHz | covers 2.4 to 3.2 | ring bench at tt, every band by hand, before the fine bank lost its inverters (not run again) | transistors |
+| Ring swing and current | 160 mV, 1.09 mA (5 stages) | 250 mV planned | ring bench at tt, same netlist as above | transistors |
+| Detector offset (D against CK where EARLY flips) | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | | detector bench, driven by kit inverters | transistors |
+| cml2cmos delay and duty at 3.2 GHz | 26.4 ps, 50.6% | 47 to 53% | cml bench at tt | transistors |
+| Select window at 3.2 GHz | rises 61 ps before and falls 94 ps after the eighth edge | ±78 ps nominal | divider bench at tt, with a stand-in converter delay of 28 ps | transistors |
+| Duty trim range and step | 42.0 to 57.6%, about 0.5% a code | | duty bench at tt, codes 0 to 31 | transistors |
+| Logic testbenches | 16 passed, 0 failed | no failure | rtl bench (Icarus) | logic |
 
 ## Not yet in this datasheet
 
