@@ -29,7 +29,17 @@ Loop figures come from the loop bench in `signoff run signoff/mdll.toml`, block 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-LOOP_ROWS| Ring range, band 0 fine 0 to band 31 fine 127 | 5.27 to 1.50 GHz | covers 2.4 to 3.2 | ring bench at tt, every band by hand, before the fine bank lost its inverters (not run again) | transistors |
+| Lock held for 16 REF cycles (tt / ss / ff) | 1 / 0 / not finished | at least 1 | loop bench, `signoff run` | transistors |
+| LOCK rises at REF cycle after release (tt / ss / ff) | 27 / never / not finished |  | loop bench, `signoff run` | transistors |
+| Cycles until the reload error stays within 5 ps of its locked value | 5 / 41 / not finished |  | loop bench, `signoff run` | transistors |
+| Static reload error in lock, ring edge minus REF edge (tt / ss / ff) | -5.5 ps / -15.4 ps / not finished |  | loop bench, `signoff run` | transistors |
+| Reference spur at 400 MHz offset (tt / ss / ff) | -33.0 dBc / -20.2 dBc / not finished | at most -35 dBc | loop bench, `signoff run` | transistors |
+| Power, locked at 3.2 GHz, CKOUT into 30 fF each (tt) | 1.46 mW | at most 15 mW | loop bench, `signoff run` | transistors |
+| Lock and spur with wire loads doubled (tt / ss / ff) | 1 / 0 / not finished; -32.1 dBc / -18.0 dBc / not finished | stretch | loop bench, `signoff run` | transistors |
+| Loop bench CPU per corner (tt / ss / ff) | 2854 s / 1899 s / not finished |  | loop bench, `signoff run` | transistors |
+
+The ff runs of this `signoff run` had not finished when the table was written, so their cells say so. At ss the loop starts about 20 codes from its lock code, slews at a quarter step after an early vote reversal, and does not lock within 52 cycles. The lock transient at tt is in `doc/plots/lock_transient.png` (made by `make plots RECORD=...` from the run's `cycles.csv`).
+| Ring range, band 0 fine 0 to band 31 fine 127 | 5.27 to 1.50 GHz | covers 2.4 to 3.2 | ring bench at tt, every band by hand, before the fine bank lost its inverters (not run again) | transistors |
 | Ring swing and current | 160 mV, 1.09 mA (5 stages) | 250 mV planned | ring bench at tt, same netlist as above | transistors |
 | Detector offset (D against CK where EARLY flips) | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | | detector bench, driven by kit inverters | transistors |
 | cml2cmos delay and duty at 3.2 GHz | 26.4 ps, 50.6% | 47 to 53% | cml bench at tt | transistors |
