@@ -2,16 +2,25 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
 
-.PHONY: all loop test pytest rtl-test signoff plots clean
+.PHONY: all deps loop test pytest rtl-test signoff plots clean
 
 all: test
 
-# Typical closed loop on transistors, printing its results
-loop:
-	signoff sim signoff/mdll.toml loop --corner tt
+# Python packages, and a check for the tools that come with the kit
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in signoff ngspice iverilog vvp yosys; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -f "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models under PDK_ROOT" >&2; exit 1; }
 
-test: pytest signoff
+# Closed loop on transistors at one corner, printing its results
+loop: deps
+	signoff sim signoff/mdll.toml loop --corner $(CORNER)
+
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -26,10 +35,10 @@ signoff:
 	done
 
 # Lock transient from the per-cycle record of a loop run (make loop, or RECORD from a signoff run)
-RECORD ?= build/signoff/mdll.sim.loop/spec/loop/tt/cycles.csv
+RECORD ?= build/signoff/mdll.sim.loop/spec/loop/$(CORNER)/cycles.csv
 plots:
 	mkdir -p doc/plots
-	$(PYTHON) -m mdll.plots $(RECORD) doc/plots/lock_transient.png
+	$(PYTHON) -m mdll.plots $(RECORD) doc/plots/lock_transient_$(CORNER).png
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 // Fine loop filter: an integrator on the fine code with two fraction bits.
-// Each counted vote moves the code by 1 LSB during acquisition and by 1/4 LSB
-// once the votes first reverse, keeping the fraction. A MISS is a late vote and
-// the vote after it is dropped. FORCE holds the code and restarts acquisition.
+// Every counted vote moves the code by 1 LSB in acquisition and by 1/4 LSB once
+// the votes first reverse, keeping the fraction. Eight equal votes in a row while
+// tracking put the gain back to 1 LSB, and the fraction is cleared whenever the
+// gain goes back to 1 LSB, so a true overshoot never triggers the return.
 
 `timescale 1ps / 1ps
 
@@ -10,71 +11,74 @@ module fine_filter (
     input  logic       rst_n,
     input  logic       load,
     input  logic [6:0] preset,
-    input  logic       hold,
-    input  logic       vote_valid,
-    input  logic       vote_early,
-    input  logic       vote_miss,
-    output logic       counted,
-    output logic       vote_up,
+    input  logic       counted,
+    input  logic       vote_up,
     output logic       tracking,
     output logic [6:0] fine,
     output logic       rail
 );
 
-    localparam logic [8:0] ACC_MAX = 9'h1ff;
+    localparam int         RETURN_RUN = 8;
+    localparam logic [8:0] ACC_MAX    = 9'h1ff;
 
     logic [8:0] accumulator;
-    logic       drop_next;
     logic       have_last;
     logic       last_up;
+    logic [2:0] equal_run;
+
     logic [8:0] step;
     logic [9:0] raised;
     logic [9:0] lowered;
+    logic [8:0] stepped;
+    logic [6:0] next_code;
+    logic       reversal;
+    logic       give_up_tracking;
 
-    // Vote qualification
-    assign counted = vote_valid && !hold && !drop_next;
-    assign vote_up = vote_early && !vote_miss;
-    assign step    = tracking ? 9'd1 : 9'd4;
-    assign raised  = {1'b0, accumulator} + {1'b0, step};
-    assign lowered = {1'b0, accumulator} - {1'b0, step};
+    assign step     = tracking ? 9'd1 : 9'd4;
+    assign raised   = {1'b0, accumulator} + {1'b0, step};
+    assign lowered  = {1'b0, accumulator} - {1'b0, step};
+    assign stepped  = vote_up ? (raised[9] ? ACC_MAX : raised[8:0])
+                              : (lowered[9] ? 9'd0 : lowered[8:0]);
+    assign reversal = have_last && last_up != vote_up;
+    // The vote that ends tracking lands on the next whole code in its own direction
+    assign next_code = (vote_up && stepped[1:0] != 2'b00 && stepped[8:2] != 7'd127) ?
+                       stepped[8:2] + 7'd1 : stepped[8:2];
+    assign give_up_tracking = tracking && !reversal && equal_run == 3'(RETURN_RUN - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            accumulator <= '0;
-            drop_next   <= 1'b0;
+            accumulator <= {7'd21, 2'b00};
             have_last   <= 1'b0;
             last_up     <= 1'b0;
             tracking    <= 1'b0;
+            equal_run   <= '0;
         end else if (load) begin
             accumulator <= {preset, 2'b00};
-            drop_next   <= 1'b0;
             have_last   <= 1'b0;
             tracking    <= 1'b0;
-        end else if (hold) begin
-            drop_next   <= 1'b0;
-            have_last   <= 1'b0;
-            tracking    <= 1'b0;
-        end else if (vote_valid) begin
-            // A dropped vote clears the flag even if it is itself a MISS
-            drop_next <= vote_miss && !drop_next;
+            equal_run   <= '0;
+        end else if (counted) begin
+            have_last <= 1'b1;
+            last_up   <= vote_up;
 
-            if (counted) begin
-                // Saturating step
-                if (vote_up)
-                    accumulator <= raised[9] ? ACC_MAX : raised[8:0];
-                else
-                    accumulator <= lowered[9] ? '0 : lowered[8:0];
-
-                // First reversal
-                if (have_last && last_up != vote_up)
-                    tracking <= 1'b1;
-                have_last <= 1'b1;
-                last_up   <= vote_up;
+            // Gain and fraction
+            if (give_up_tracking) begin
+                accumulator <= {next_code, 2'b00};
+                tracking    <= 1'b0;
+                equal_run   <= '0;
+            end else begin
+                accumulator <= stepped;
+                if (reversal) begin
+                    tracking  <= 1'b1;
+                    equal_run <= 3'd1;
+                end else if (tracking) begin
+                    equal_run <= equal_run + 3'd1;
+                end
             end
         end
     end
 
     assign fine = accumulator[8:2];
-    assign rail = (fine == 7'd0) || (fine == 7'd127);
+    assign rail = fine == 7'd0 || fine == 7'd127;
 
 endmodule

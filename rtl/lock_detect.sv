@@ -1,93 +1,92 @@
 // Lock and loss-of-lock detection on the counted fine-loop votes.
-// LOCK is set after a window of 16 tracking decisions in which the integer
-// fine code stays within a span of 4, no MISS or rail is seen, and the early
-// and late votes balance to within 6. The window restarts whenever one of
-// these fails. While locked, 32 equal votes in a row clear LOCK and set the
-// sticky lol flag.
+// LOCK is set after a window of 16 tracking decisions in which the integer fine
+// code stays within a span of 4, no MISS, PASSED or rail is seen, and the early
+// and late votes balance to within 6, and the window restarts whenever one fails.
+// While locked, 32 equal votes in a row outside a hop mask clear LOCK.
 
 `timescale 1ps / 1ps
 
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       hold,
+    input  logic       clear,
+    input  logic       enable,
     input  logic       tracking,
     input  logic       counted,
     input  logic       vote_up,
     input  logic       miss_seen,
     input  logic       rail,
+    input  logic       mask,
     input  logic [6:0] fine,
     output logic       lock,
-    output logic       lol
+    output logic       lost
 );
 
-    localparam int WINDOW   = 16;
-    localparam int SPAN     = 4;
-    localparam int BALANCE  = 6;
-    localparam int LOL_RUN  = 32;
+    localparam int WINDOW  = 16;
+    localparam int SPAN    = 4;
+    localparam logic signed [5:0] BALANCE = 6'sd6;
+    localparam int LOL_RUN = 32;
 
-    logic [4:0] count;
-    logic [6:0] code_min;
-    logic [6:0] code_max;
+    logic [4:0]        count;
+    logic [6:0]        code_min;
+    logic [6:0]        code_max;
     logic signed [5:0] balance;
-    logic [5:0] equal_run;
-    logic       last_up;
+    logic [5:0]        equal_run;
+    logic              last_up;
 
-    logic [6:0] next_min;
-    logic [6:0] next_max;
+    logic [6:0]        next_min;
+    logic [6:0]        next_max;
     logic signed [5:0] next_balance;
-    logic       span_ok;
-    logic       balanced;
-    logic       lost;
+    logic              span_ok;
+    logic              balanced;
 
-    assign next_min  = (count == 0 || fine < code_min) ? fine : code_min;
-    assign next_max  = (count == 0 || fine > code_max) ? fine : code_max;
-    assign span_ok   = (next_max - next_min) <= SPAN;
+    assign next_min     = (count == 0 || fine < code_min) ? fine : code_min;
+    assign next_max     = (count == 0 || fine > code_max) ? fine : code_max;
+    assign span_ok      = (next_max - next_min) <= 7'(SPAN);
     assign next_balance = (count == 0 ? 6'sd0 : balance) + (vote_up ? 6'sd1 : -6'sd1);
     assign balanced     = next_balance <= BALANCE && next_balance >= -BALANCE;
-    assign lost         = lock && counted && !hold && vote_up == last_up &&
-                          equal_run == LOL_RUN - 1;
+    assign lost         = lock && enable && counted && !mask && vote_up == last_up &&
+                          equal_run == 6'(LOL_RUN - 1);
 
     // Lock window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count     <= '0;
-            code_min  <= '0;
-            code_max  <= '0;
-            balance   <= '0;
-            lock      <= 1'b0;
-        end else if (hold || lost) begin
-            count     <= '0;
-            lock      <= 1'b0;
-        end else if (!tracking || miss_seen || rail) begin
-            count     <= '0;
+            count    <= '0;
+            code_min <= '0;
+            code_max <= '0;
+            balance  <= '0;
+            lock     <= 1'b0;
+        end else if (clear || lost) begin
+            count    <= '0;
+            lock     <= 1'b0;
+        end else if (!enable || !tracking || miss_seen || rail) begin
+            count    <= '0;
         end else if (counted) begin
             if (!span_ok) begin
                 // Start again from this decision
-                count     <= 5'd1;
-                code_min  <= fine;
-                code_max  <= fine;
-                balance   <= vote_up ? 6'sd1 : -6'sd1;
-            end else if (count == WINDOW - 1) begin
-                count     <= '0;
+                count    <= 5'd1;
+                code_min <= fine;
+                code_max <= fine;
+                balance  <= vote_up ? 6'sd1 : -6'sd1;
+            end else if (count == 5'(WINDOW - 1)) begin
+                count    <= '0;
                 if (balanced)
                     lock <= 1'b1;
             end else begin
-                count     <= count + 5'd1;
-                code_min  <= next_min;
-                code_max  <= next_max;
-                balance   <= next_balance;
+                count    <= count + 5'd1;
+                code_min <= next_min;
+                code_max <= next_max;
+                balance  <= next_balance;
             end
         end
     end
 
-    // Loss of lock
+    // Equal votes in a row
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             equal_run <= '0;
             last_up   <= 1'b0;
-            lol       <= 1'b0;
-        end else if (hold) begin
+        end else if (clear || !enable || mask) begin
             equal_run <= '0;
         end else if (counted) begin
             last_up <= vote_up;
@@ -95,9 +94,6 @@ module lock_detect (
                 equal_run <= 6'd1;
             else if (equal_run != 6'h3f)
                 equal_run <= equal_run + 6'd1;
-
-            if (lost)
-                lol <= 1'b1;
         end
     end
 

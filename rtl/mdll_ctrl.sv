@@ -1,118 +1,502 @@
-// MDLL controller, clocked by REF. It holds the ring on FORCE until run is
-// high, loads the preset band and fine codes, and then trims the fine code
-// from the detector votes until the lock detector sees a settled code.
-// Band search, registers, the duty loop and the full sequencer are not here yet.
+// MDLL controller, clocked by REF. After reset it enables the bias under FORCE,
+// runs a binary band search at fine code 21, then trims the fine code from the
+// detector votes until the lock detector is satisfied, and finally runs the duty
+// loop before READY. Self-refresh stops the ring and holds every code, and its
+// exit (or a reset with restore high) restarts the fine loop from the held codes.
 
 `timescale 1ps / 1ps
 
-module mdll_ctrl (
+module mdll_ctrl #(
+    parameter int DUTY_SETTLE = 40
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       early,
     input  logic       miss,
-    input  logic       run,
-    input  logic [4:0] band_preset,
-    input  logic [6:0] fine_preset,
+    input  logic       passed,
+    input  logic       high,
+    input  logic       sr_req,
+    input  logic       restore,
+    input  logic [4:0] restore_band,
+    input  logic [6:0] restore_fine,
+    input  logic       reg_wr,
+    input  logic       reg_rd,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
+    output logic       reg_err,
     output logic [4:0] band,
     output logic [6:0] fine,
+    output logic [4:0] dcc,
+    output logic       chop,
     output logic       force_ring,
+    output logic       ring_en,
+    output logic       bias_en,
+    output logic [3:0] bias,
     output logic       lock,
-    output logic       lol,
-    output logic       rail
+    output logic       ready,
+    output logic       cal_fail,
+    output logic       lol
 );
 
-    logic started;
-    logic load_preset;
-    logic force_last;
-    logic force_before;
-    logic early_q;
-    logic miss_q;
-    logic valid_q;
-    logic counted;
-    logic vote_up;
-    logic tracking;
+    localparam logic [6:0] SEARCH_FINE = 7'd21;
+    localparam logic [6:0] BAND_STEP   = 7'd85;
+    localparam logic [4:0] FIRST_TRIAL = 5'd16;
+    localparam int         TRIAL_VOTES = 16;
+    localparam int         RAIL_HOLD   = 8;
+    localparam int         HOP_MASK    = 40;
 
-    // Start-up
+    typedef enum logic [3:0] {
+        START, SETTLE, LAUNCH, APPLY, SEARCH, TRACK, FAIL, SLEEP, OVERRIDE
+    } state_t;
+
+    state_t     state;
+    state_t     after_apply;
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic [1:0] sleep_sync;
+    logic       sleep_request;
+
+    logic       restore_q;
+    logic [4:0] restore_band_q;
+    logic [6:0] restore_fine_q;
+
+    logic       force_request;
+    logic       force_last;
+    logic       force_before;
+    logic       drop_next;
+
+    logic       short_settle;
+    logic [7:0] settle_count;
+    logic       codes_valid;
+    logic [4:0] pending_band;
+    logic [2:0] search_bit;
+    logic [4:0] vote_count;
+    logic [4:0] early_count;
+    logic [4:0] late_count;
+    logic [3:0] rail_count;
+    logic [5:0] mask_count;
+    logic       lol_flag;
+    logic       cal_fail_flag;
+    logic       duty_trimmed;
+
+    // Register fields
+    logic       lol_clear;
+    logic       override;
+    logic       duty_enable;
+    logic [4:0] band_override;
+    logic [6:0] fine_override;
+    logic [7:0] settle_cold;
+    logic [7:0] settle_exit;
+    logic [4:0] dcc_manual;
+    logic [2:0] phase;
+
+    logic       valid;
+    logic       bad_phase;
+    logic       vote_up;
+    logic       counted;
+    logic       track_vote;
+    logic       settle_done;
+    logic       trial_done;
+    logic [4:0] trial_bit;
+    logic [4:0] early_total;
+    logic [4:0] late_total;
+    logic [4:0] decided;
+    logic       hop;
+    logic       hop_up;
+    logic       out_of_range;
+    logic       filter_load;
+    logic [6:0] filter_preset;
+    logic       tracking;
+    logic       rail;
+    logic       lost;
+    logic       duty_start;
+    logic [4:0] duty_dcc;
+    logic       duty_done;
+
+    // Reset release on REF
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            started     <= 1'b0;
-            load_preset <= 1'b1;
-        end else begin
-            started     <= 1'b1;
-            load_preset <= load_preset && force_ring;
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
+    // Restore sampled in reset
+    always_ff @(posedge ref_clk) begin
+        if (!reset_n) begin
+            restore_q      <= restore;
+            restore_band_q <= restore_band;
+            restore_fine_q <= restore_fine;
         end
     end
 
-    // FORCE changes only on the falling edge of REF, so the first ring edge
-    // after every release is a REF rising edge.
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    // Self-refresh request synchroniser
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            sleep_sync <= '0;
+        else
+            sleep_sync <= {sleep_sync[0], sr_req};
+    end
+    assign sleep_request = sleep_sync[1];
+
+    // FORCE
+    // FORCE moves only on the falling edge of REF, so the first ring edge after
+    // every release is a REF rising edge.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
             force_ring <= 1'b1;
         else
-            force_ring <= !run || !started;
-    end
-
-    // Band preset
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            band <= '0;
-        else if (load_preset && force_ring)
-            band <= band_preset;
+            force_ring <= force_request;
     end
 
     // Detector votes
-    // Timing exception: early and miss come from the detector's SR latches,
-    // which settle within tens of ps of the REF edge on which it decides. We
-    // register them once on the next REF rising edge with no synchroniser.
-    // A decision is valid only if FORCE was low at its own edge and at the
-    // launch edge before it, which drops the votes under FORCE and the one at
-    // the launch edge right after release.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Timing exception: EARLY, MISS and PASSED come from the detector's SR latches,
+    // which settle within tens of ps after the REF edge on which they decide and hold
+    // for the rest of the cycle. They feed the next-state logic below directly, so
+    // each decision is registered once, on the next REF edge, with no synchroniser.
+    // A second register would add a cycle of loop latency.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
             force_last   <= 1'b1;
             force_before <= 1'b1;
-            early_q      <= 1'b0;
-            miss_q       <= 1'b0;
-            valid_q      <= 1'b0;
+            drop_next    <= 1'b0;
         end else begin
             force_last   <= force_ring;
             force_before <= force_last;
-            early_q      <= early;
-            miss_q       <= miss;
-            valid_q      <= !force_last && !force_before;
+            // A dropped vote clears the flag even if it is itself a MISS
+            drop_next    <= valid && bad_phase && !drop_next;
         end
     end
 
+    // The decision of the last edge counts only if FORCE was low at that edge and
+    // at the launch before it. PASSED reads early ahead of MISS, and the vote after
+    // either is dropped because its ring phase came from the selector.
+    assign valid      = !force_last && !force_before;
+    assign bad_phase  = passed || miss;
+    assign vote_up    = passed || (early && !miss);
+    assign counted    = valid && !drop_next;
+    assign track_vote = counted && state == TRACK;
+
+    // Band search bookkeeping
+    assign trial_bit   = 5'b00001 << search_bit;
+    assign early_total = early_count + 5'(counted && vote_up);
+    assign late_total  = late_count + 5'(counted && !vote_up);
+    assign trial_done  = valid && vote_count == 5'(TRIAL_VOTES - 1);
+    assign decided     = early_total > late_total ? band : band & ~trial_bit;
+    assign settle_done = settle_count >= (short_settle ? settle_exit : settle_cold);
+
+    // Rail hop
+    assign hop          = track_vote && rail && rail_count == 4'(RAIL_HOLD - 1);
+    assign hop_up       = fine == 7'd127;
+    assign out_of_range = hop_up ? band == 5'd31 : band == 5'd0;
+
+    // Fine code loads
+    always_comb begin
+        filter_load   = 1'b0;
+        filter_preset = fine;
+        case (state)
+            START: begin
+                filter_load   = 1'b1;
+                filter_preset = restore_q ? restore_fine_q : SEARCH_FINE;
+            end
+            SETTLE: begin
+                filter_load   = settle_done;
+                filter_preset = codes_valid ? fine : SEARCH_FINE;
+            end
+            APPLY: begin
+                filter_load   = 1'b1;
+                filter_preset = after_apply == SEARCH ? SEARCH_FINE : fine;
+            end
+            TRACK: begin
+                filter_load   = hop && !out_of_range;
+                filter_preset = hop_up ? fine - BAND_STEP : fine + BAND_STEP;
+            end
+            OVERRIDE: begin
+                filter_load   = 1'b1;
+                filter_preset = fine_override;
+            end
+            default: ;
+        endcase
+    end
+
+    // Sequencer
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state         <= START;
+            after_apply   <= SEARCH;
+            force_request <= 1'b1;
+            ring_en       <= 1'b0;
+            bias_en       <= 1'b0;
+            short_settle  <= 1'b0;
+            settle_count  <= '0;
+            codes_valid   <= 1'b0;
+            band          <= FIRST_TRIAL;
+            pending_band  <= FIRST_TRIAL;
+            search_bit    <= 3'd4;
+            vote_count    <= '0;
+            early_count   <= '0;
+            late_count    <= '0;
+            rail_count    <= '0;
+            mask_count    <= '0;
+            lol_flag      <= 1'b0;
+            cal_fail_flag <= 1'b0;
+            duty_trimmed  <= 1'b0;
+        end else begin
+            // Sticky flags
+            if (lol_clear)
+                lol_flag <= 1'b0;
+            if (!duty_enable)
+                duty_trimmed <= 1'b0;
+            else if (duty_done)
+                duty_trimmed <= 1'b1;
+
+            if (sleep_request && state != START && state != SLEEP) begin
+                // Self-refresh entry
+                state         <= SLEEP;
+                force_request <= 1'b1;
+            end else begin
+                case (state)
+                    START: begin
+                        ring_en      <= 1'b1;
+                        bias_en      <= 1'b1;
+                        settle_count <= 8'd1;
+                        short_settle <= restore_q;
+                        codes_valid  <= restore_q;
+                        if (restore_q)
+                            band <= restore_band_q;
+                        state        <= SETTLE;
+                    end
+
+                    SETTLE: begin
+                        settle_count <= settle_count + 8'd1;
+                        if (settle_done) begin
+                            force_request <= 1'b0;
+                            start_search_or_track();
+                        end
+                    end
+
+                    LAUNCH: begin
+                        force_request <= 1'b1;
+                        state         <= APPLY;
+                    end
+
+                    APPLY: begin
+                        band          <= pending_band;
+                        force_request <= 1'b0;
+                        if (after_apply == TRACK)
+                            codes_valid <= 1'b1;
+                        state         <= after_apply;
+                    end
+
+                    SEARCH: begin
+                        if (override) begin
+                            state <= OVERRIDE;
+                        end else if (valid) begin
+                            vote_count  <= vote_count + 5'd1;
+                            early_count <= early_total;
+                            late_count  <= late_total;
+                            if (trial_done) begin
+                                vote_count    <= '0;
+                                early_count   <= '0;
+                                late_count    <= '0;
+                                state         <= LAUNCH;
+                                if (search_bit != 0) begin
+                                    pending_band <= decided | (trial_bit >> 1);
+                                    search_bit   <= search_bit - 3'd1;
+                                    after_apply  <= SEARCH;
+                                end else begin
+                                    pending_band <= decided;
+                                    after_apply  <= TRACK;
+                                end
+                            end
+                        end
+                    end
+
+                    TRACK: begin
+                        if (override) begin
+                            state <= OVERRIDE;
+                        end else if (lost) begin
+                            // Loss of lock restarts band search
+                            lol_flag     <= 1'b1;
+                            duty_trimmed <= 1'b0;
+                            restart_search();
+                        end else if (hop) begin
+                            rail_count <= '0;
+                            if (out_of_range) begin
+                                cal_fail_flag <= 1'b1;
+                                codes_valid   <= 1'b0;
+                                state         <= FAIL;
+                            end else begin
+                                band       <= hop_up ? band + 5'd1 : band - 5'd1;
+                                mask_count <= 6'(HOP_MASK);
+                            end
+                        end else if (track_vote) begin
+                            rail_count <= rail ? rail_count + 4'd1 : 4'd0;
+                            if (mask_count != 0)
+                                mask_count <= mask_count - 6'd1;
+                        end
+                    end
+
+                    SLEEP: begin
+                        // Tails go off once FORCE holds the ring
+                        if (force_ring) begin
+                            ring_en <= 1'b0;
+                            bias_en <= 1'b0;
+                        end
+                        if (!sleep_request && !ring_en) begin
+                            ring_en      <= 1'b1;
+                            bias_en      <= 1'b1;
+                            settle_count <= 8'd1;
+                            short_settle <= 1'b1;
+                            state        <= SETTLE;
+                        end
+                    end
+
+                    OVERRIDE: begin
+                        band          <= band_override;
+                        force_request <= 1'b0;
+                        if (!override) begin
+                            codes_valid  <= 1'b1;
+                            pending_band <= band_override;
+                            after_apply  <= TRACK;
+                            state        <= LAUNCH;
+                        end
+                    end
+
+                    FAIL: begin
+                        if (override)
+                            state <= OVERRIDE;
+                    end
+
+                    default: state <= START;
+                endcase
+            end
+        end
+    end
+
+    // Leave the settle phase under FORCE, either into the fine loop from the held
+    // codes or into the first band trial
+    task automatic start_search_or_track();
+        rail_count <= '0;
+        mask_count <= '0;
+        if (codes_valid) begin
+            state <= TRACK;
+        end else begin
+            cal_fail_flag <= 1'b0;
+            band          <= FIRST_TRIAL;
+            search_bit    <= 3'd4;
+            vote_count    <= '0;
+            early_count   <= '0;
+            late_count    <= '0;
+            state         <= SEARCH;
+        end
+    endtask
+
+    task automatic restart_search();
+        codes_valid   <= 1'b0;
+        cal_fail_flag <= 1'b0;
+        pending_band  <= FIRST_TRIAL;
+        search_bit    <= 3'd4;
+        vote_count    <= '0;
+        early_count   <= '0;
+        late_count    <= '0;
+        rail_count    <= '0;
+        mask_count    <= '0;
+        after_apply   <= SEARCH;
+        state         <= LAUNCH;
+    endtask
+
     // Fine loop
     fine_filter filter (
-        .clk        (ref_clk),
-        .rst_n      (rst_n),
-        .load       (load_preset && force_ring),
-        .preset     (fine_preset),
-        .hold       (force_ring),
-        .vote_valid (valid_q),
-        .vote_early (early_q),
-        .vote_miss  (miss_q),
-        .counted    (counted),
-        .vote_up    (vote_up),
-        .tracking   (tracking),
-        .fine       (fine),
-        .rail       (rail)
+        .clk      (ref_clk),
+        .rst_n    (reset_n),
+        .load     (filter_load),
+        .preset   (filter_preset),
+        .counted  (track_vote),
+        .vote_up  (vote_up),
+        .tracking (tracking),
+        .fine     (fine),
+        .rail     (rail)
     );
 
     // Lock
     lock_detect detector (
         .clk       (ref_clk),
-        .rst_n     (rst_n),
-        .hold      (force_ring),
+        .rst_n     (reset_n),
+        .clear     (state != TRACK),
+        .enable    (state == TRACK),
         .tracking  (tracking),
-        .counted   (counted),
+        .counted   (track_vote),
         .vote_up   (vote_up),
-        .miss_seen (valid_q && miss_q),
+        .miss_seen (valid && bad_phase),
         .rail      (rail),
+        .mask      (mask_count != 0),
         .fine      (fine),
         .lock      (lock),
-        .lol       (lol)
+        .lost      (lost)
+    );
+
+    // Duty loop
+    assign duty_start = lock && duty_enable && !duty_trimmed;
+
+    duty_loop #(.SETTLE(DUTY_SETTLE)) duty (
+        .clk   (ref_clk),
+        .rst_n (reset_n),
+        .start (duty_start),
+        .high  (high),
+        .dcc   (duty_dcc),
+        .chop  (chop),
+        .done  (duty_done)
+    );
+
+    assign dcc      = duty_enable ? duty_dcc : dcc_manual;
+    assign ready    = lock && (duty_trimmed || !duty_enable);
+    assign cal_fail = cal_fail_flag;
+    assign lol      = lol_flag;
+
+    // Registers
+    always_comb begin
+        case (state)
+            START, SETTLE:  phase = 3'd0;
+            SEARCH:         phase = 3'd1;
+            LAUNCH, APPLY:  phase = after_apply == SEARCH ? 3'd1 : 3'd2;
+            TRACK:          phase = 3'd2;
+            FAIL:           phase = 3'd3;
+            SLEEP:          phase = 3'd4;
+            default:        phase = 3'd5;
+        endcase
+    end
+
+    mdll_regs regs (
+        .clk           (ref_clk),
+        .rst_n         (reset_n),
+        .reg_wr        (reg_wr),
+        .reg_rd        (reg_rd),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_rdata     (reg_rdata),
+        .reg_err       (reg_err),
+        .lock          (lock),
+        .ready         (ready),
+        .cal_fail      (cal_fail),
+        .lol           (lol),
+        .tracking      (tracking),
+        .phase         (phase),
+        .band          (band),
+        .fine          (fine),
+        .dcc           (dcc),
+        .lol_clear     (lol_clear),
+        .override      (override),
+        .duty_enable   (duty_enable),
+        .band_override (band_override),
+        .fine_override (fine_override),
+        .bias          (bias),
+        .settle_cold   (settle_cold),
+        .settle_exit   (settle_exit),
+        .dcc_manual    (dcc_manual)
     );
 
 endmodule

@@ -7,11 +7,10 @@ out="$root/build/rtl"
 mkdir -p "$out"
 
 status=0
-for bench in mdll_ctrl_reset_tb mdll_ctrl_loop_tb; do
+for bench in mdll_ctrl_reset_tb mdll_ctrl_loop_tb duty_loop_tb mdll_cosim_tb; do
     echo "== $bench"
     if ! iverilog -g2012 -Wall -o "$out/$bench.vvp" -s "$bench" \
-            "$root"/rtl/fine_filter.sv "$root"/rtl/lock_detect.sv "$root"/rtl/mdll_ctrl.sv \
-            "$root/tests/rtl/$bench.sv"; then
+            "$root"/rtl/*.sv "$root/tests/rtl/$bench.sv"; then
         echo "FAIL $bench: compile error"
         status=1
         continue
