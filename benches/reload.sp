@@ -1,0 +1,82 @@
+Reload at the stage-1 mux of the core: one launch from FORCE and the reload that follows
+
+* codes, REF frequency, models and cells, written into the run folder by mdll/reload_bench.py
+.include reload.inc
+
+.param period={1/ref_hz} ring_period={period/8}
+.param release=0.12n launch=0.25n
+.param stop={launch + cycles*period + 0.75*ring_period + 150p}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vdig vdig 0 {vdd}
+
+* The extracted netlists of the kit cells stop the operating point of the whole core,
+* so REF and FORCE come from plain LVT inverters of INVx2 and INVx4 strength. Each
+* node carries 0.5 fF, about a kit cell's own, because without it the transient stalled
+* at the inner node at ff ("timestep too small"), and the sources have 30 ps edges.
+.subckt driver in out vdd vss
+Nap mid in vdd vdd pmos_lvt l=20n nfin=2
+Nan mid in vss vss nmos_lvt l=20n nfin=2
+Nbp out mid vdd vdd pmos_lvt l=20n nfin=4
+Nbn out mid vss vss nmos_lvt l=20n nfin=4
+Cwmid mid vss {0.15f*wscale}
+Ccellmid mid vss 0.5f
+Ccellout out vss 0.5f
+.ends
+
+* REF, low at the operating point
+Vrefsrc refsrc 0 PULSE(0 {vdd} {launch-15p} 30p 30p {period/2-30p} {period})
+Xrefdrv refsrc ref vdig 0 driver
+
+* FORCE released while REF is low
+Vforcesrc forcesrc 0 PWL(0 {vdd} {release} {vdd} {release+30p} 0)
+Xforcedrv forcesrc force vdig 0 driver
+
+* band and fine codes, fine lines active low
+Vb4 b4 0 {b4*vdd}
+Vb3 b3 0 {b3*vdd}
+Vb2 b2 0 {b2*vdd}
+Vb1 b1 0 {b1*vdd}
+Vb0 b0 0 {b0*vdd}
+Vf6 f6 0 {(1-f6)*vdd}
+Vf5 f5 0 {(1-f5)*vdd}
+Vf4 f4 0 {(1-f4)*vdd}
+Vf3 f3 0 {(1-f3)*vdd}
+Vf2 f2 0 {(1-f2)*vdd}
+Vf1 f1 0 {(1-f1)*vdd}
+Vf0 f0 0 {(1-f0)*vdd}
+
+* duty code 16, bias code 8 and enabled, chop low
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 hi lo lo lo lo hi hi lo lo lo lo
++ early miss passed high ckoutp ckoutn vdd 0 mdll_core
+Cloadp ckoutp 0 30f
+Cloadn ckoutn 0 30f
+
+* REF low and selected at the operating point, as in the ring deck
+.nodeset v(xcore.xring.refp)={vdd-0.25} v(xcore.xring.refn)={vdd} v(xcore.xring.o1p)={vdd-0.25}
++ v(xcore.xring.o1n)={vdd} v(xcore.xring.o2p)={vdd-0.25} v(xcore.xring.o2n)={vdd}
++ v(xcore.xring.o3p)={vdd-0.25} v(xcore.xring.o3n)={vdd} v(xcore.xring.o4p)={vdd-0.25} v(xcore.xring.o4n)={vdd}
+
+* A REF cycle costs some 20 s of CPU, so the run holds one launch and the reload after it.
+.tran 1p {stop} 0 2p
+.control
+set num_threads=1
+save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
++ v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(xcore.selb) v(xcore.xring.xcore.xs1.com)
++ v(xcore.xring.xcore.xs1.sref) v(xcore.xring.xcore.xs1.sfb) v(xcore.ck) v(xcore.d) v(force)
++ v(xcore.xpd.clk) v(xcore.xpd.dpos) v(xcore.xpd.dneg)
+run
+let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
+let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
+let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
+let sampled = v(xcore.xpd.dpos)-v(xcore.xpd.dneg)
+set wr_singlescale
+set wr_vecnames
+wrdata reload.dat refd fbd first v(xcore.sel) v(xcore.selb) v(xcore.xring.xcore.xs1.com) v(xcore.xring.xcore.xs1.sref) v(xcore.xring.xcore.xs1.sfb) v(xcore.ck) v(xcore.d) v(force) v(xcore.xpd.clk) sampled
+echo run_complete
+.endc
+.end

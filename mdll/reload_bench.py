@@ -1,0 +1,385 @@
+"""Reload bench: select window, COM, waveform match and static reload error at the stage-1 mux.
+
+Three short ring runs fit the ring period to the codes and give the codes for 3.2 and 2.4 GHz at
+the corner, and one more at each frequency checks them. The core deck then runs one launch from FORCE and the reload after it at each
+frequency. Run it through signoff, which sets the corner:
+    signoff sim signoff/mdll.toml reload --corner tt
+
+We don't run the loop until the detector balances, which would take some 40 REF cycles of the
+core. At balance the sampler in the detector sees its clock edge and its data crossing a fixed
+skew apart, its own offset. FB minus REF at the mux is then that offset plus the REF path (mux
+crossing to sampler clock) minus the FB path (mux crossing to the crossing of the sampler's data
+pair). The core runs give both paths at the real reload, and a skew search on the detector fed by
+its converters gives the offset at the same inner nodes, so the sum is the same quantity that the
+loop settles to. Each mismatch seed reruns only the ring deck, whose REF edge and first FB edge
+give the seed's paths, and adds their change from the nominal ring run to the nominal error. The
+sampler's own offset keeps its nominal value there, because by our estimate its 16-fin input pair
+moves it by a few tenths of a picosecond, against several picoseconds from the 2-fin converters.
+"""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from mdll import measure
+from mdll import reload_measure as rm
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+RATIO = 8
+BAND_BITS, FINE_BITS = 5, 7
+REFERENCES = {"3g2": 400e6, "2g4": 300e6}
+PROBES = ((8, 64), (8, 0), (16, 64))
+RELEASE = 50e-12            # ring deck: the selector leaves REF
+TOGGLE_AT = 0.3e-9          # ring deck: REF rises here
+TOGGLE_WIDTH = 0.2e-9
+OFFSET_SPAN_PS = 4
+OFFSET_STEPS = 5
+SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
+CODE_NOISE = 3              # fine codes: a short run reads the period to about +-0.7 ps
+SIGMA_ONE_FIN = 0.015
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def code_params(band, fine):
+    """.param lines for the band and fine bits."""
+    if not (0 <= band < 2 ** BAND_BITS and 0 <= fine < 2 ** FINE_BITS):
+        raise BenchError(f"band {band} fine {fine} is out of range")
+    band_bits = " ".join(f"b{bit}={band >> bit & 1}" for bit in reversed(range(BAND_BITS)))
+    fine_bits = " ".join(f"f{bit}={fine >> bit & 1}" for bit in reversed(range(FINE_BITS)))
+    return f".param {band_bits}\n.param {fine_bits}\n"
+
+
+DEVICE = re.compile(r"^(N\S*(?:\s+\S+){4}\s+[np]mos_lvt\b)([^$]*)(.*)$", re.IGNORECASE)
+FINS = re.compile(r"\b(nfin|nf|m)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+
+
+def mismatch_netlist(text):
+    """The netlist with a threshold offset on every ASAP7 device, drawn per instance by agauss
+    with a sigma of 15 mV over the root of its fins (nfin x fingers x m)."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            sizes = {key.lower(): float(value) for key, value in FINS.findall(match.group(2))}
+            fins = sizes.get("nfin", 1) * sizes.get("nf", 1) * sizes.get("m", 1)
+            line = (f"{match.group(1)}{match.group(2).rstrip()} "
+                    f"delvtrand={{agauss(0,{SIGMA_ONE_FIN / fins ** 0.5:.6g},1)}} {match.group(3)}").rstrip()
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise BenchError("the netlist has no ASAP7 device to give a mismatch")
+    return "\n".join(lines) + "\n"
+
+
+def include_text(corner, params, netlist=None, seed=None):
+    """The small include that a deck reads from the run folder."""
+    lines = []
+    if seed is not None:
+        # ngspice keeps the first seed it reads, and the header sets one of its own
+        lines.append(f".option seed={seed}")
+    lines += [f'.include "{corner.header}"', f'.include "{netlist or corner.netlist}"',
+              f'.include "{BENCHES / "ring.inc"}"', f'.include "{BENCHES / "mdll_core.inc"}"']
+    return "\n".join(lines) + "\n" + params
+
+
+def ngspice(corner, deck, params_text, tag, simulated, solvers=("klu", "sparse")):
+    """Run benches/DECK.sp in the run folder after writing its include; any error, abort or
+    missing end mark raises. The data file is renamed to TAG.dat, and the CPU of the run goes
+    into cpu.csv with the simulated time.
+
+    The operating point of these decks fails now and then with either solver (a mismatch seed
+    at ss with KLU, the first core deck with the default), so a failed operating point is tried
+    once more with the next solver.
+    """
+    for attempt, solver in enumerate(solvers):
+        (corner.folder / f"{deck}.inc").write_text(params_text + f".option {solver}\n")
+        log = corner.folder / f"{tag}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=corner.folder,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        with open(corner.folder / "cpu.csv", "a") as table:
+            table.write(f"{tag},{deck},{solver},{simulated * 1e9:.4f},{cpu:.2f},{cpu / (simulated * 1e9):.2f}\n")
+        text = log.read_text(errors="replace")
+        trouble = [line for line in text.splitlines()
+                   if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
+                   or "Timestep too small" in line or "solution failed" in line or "failed!" in line]
+        if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
+            continue
+        if done.returncode or trouble or "run_complete" not in text:
+            raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
+                             f"{trouble[:2] or 'no end mark'}; see {log}")
+        data = corner.folder / f"{deck}.dat"
+        if data.exists():
+            data.replace(corner.folder / f"{tag}.dat")
+        return text
+
+
+def waveform(corner, tag, stop):
+    """A run's waveforms, which must reach its stop time: ngspice can end a transient early
+    without an error line."""
+    wave = measure.read_wrdata(corner.folder / f"{tag}.dat")
+    if wave["time"][-1] < stop - 1e-12:
+        raise BenchError(f"{tag} ended at {wave['time'][-1] * 1e9:.4g} ns, before its stop at {stop * 1e9:.4g} ns")
+    return wave
+
+
+# Ring runs
+
+def ring_run(corner, band, fine, stop, toggle=False, netlist=None, seed=None, tag=None):
+    toggle_at = TOGGLE_AT if toggle else stop + 1e-9
+    params = code_params(band, fine) + (f".param release={RELEASE:.6g} stop={stop:.6g} "
+                                        f"toggle_at={toggle_at:.6g} toggle_width={TOGGLE_WIDTH:.6g}\n")
+    tag = tag or f"ring_b{band}_f{fine}"
+    ngspice(corner, "reload_ring", include_text(corner, params, netlist, seed), tag, stop)
+    return waveform(corner, tag, stop)
+
+
+def free_period(wave, band, fine):
+    """Free-running period, from the crossings after the ring's first period."""
+    time = wave["time"]
+    first = measure.crossings(time, wave["first"], 0.0, "rise")
+    if first.size < 2:
+        raise measure.MeasureError(f"the ring made no full period at band {band} fine {fine}")
+    return rm.ring_period(time, [wave["first"], wave["fbd"]], first[1] - 1e-12)
+
+
+def fit_codes(corner, say):
+    """Three probe runs fit the period as a + b band + c fine; the codes for each REF put the
+    fine code nearest mid-range."""
+    probes = {}
+    for band, fine in PROBES:
+        # each band adds about 4.5% of the band-8 period at every corner
+        same_band = [value for (other, _), value in probes.items() if other == band]
+        first = probes.get(PROBES[0], 460e-12)
+        guess = max(same_band) if same_band else first * (1 + 0.045 * (band - PROBES[0][0]))
+        try:
+            probes[(band, fine)] = free_period(ring_run(corner, band, fine, RELEASE + 2.4 * guess), band, fine)
+        except measure.MeasureError:
+            probes[(band, fine)] = free_period(ring_run(corner, band, fine, RELEASE + 4.8 * guess), band, fine)
+        say(f"ring_b{band}_f{fine}_ps = {probes[(band, fine)] * 1e12:.2f}")
+    (band_low, fine_middle), (_, fine_low), (band_high, _) = PROBES
+    per_band = (probes[(band_high, fine_middle)] - probes[(band_low, fine_middle)]) / (band_high - band_low)
+    per_fine = (probes[(band_low, fine_middle)] - probes[(band_low, fine_low)]) / (fine_middle - fine_low)
+    if per_band <= 0 or per_fine <= 0:
+        raise BenchError("the ring period does not rise with the codes")
+    offset = probes[(band_low, fine_middle)] - per_band * band_low - per_fine * fine_middle
+    codes = {}
+    for name, reference in REFERENCES.items():
+        target = 1 / (RATIO * reference)
+        middle = 2 ** (FINE_BITS - 1)
+        band = int(np.clip(round((target - offset - per_fine * middle) / per_band), 0, 2 ** BAND_BITS - 1))
+        codes[name] = list(moved_code(band, round((target - offset - per_band * band) / per_fine), per_band / per_fine))
+    return codes, per_fine, per_band / per_fine
+
+
+def moved_code(band, fine, band_step):
+    """A fine code past either end moves to the next band, band_step fine codes back."""
+    top = 2 ** FINE_BITS - 1
+    if fine < 0 and band > 0:
+        band, fine = band - 1, fine + band_step
+    elif fine > top and band < 2 ** BAND_BITS - 1:
+        band, fine = band + 1, fine - band_step
+    return band, int(np.clip(round(fine), 0, top))
+
+
+def sampler_paths(wave, vdd, ref_edge, fb_edge, within, clock="v(xpd.clk)"):
+    """REF crossing to the sampler clock, and FB crossing to the data pair's crossing nearest
+    that clock edge, which is the one the sampler weighs."""
+    time = wave["time"]
+    clocks = measure.crossings(time, wave[clock], vdd / 2, "rise")
+    clocks = clocks[clocks > ref_edge]
+    if clocks.size == 0 or clocks[0] - ref_edge > within:
+        raise BenchError("the detector's sampler clock missed the REF edge")
+    data = rm.nearest(measure.crossings(time, wave["sampled"], 0.0, "rise"), clocks[0], within)
+    return float(clocks[0] - ref_edge), float(data - fb_edge)
+
+
+def first_edges(wave, period):
+    """The REF edge of a ring run and the first FB rising crossing after half a period."""
+    time = wave["time"]
+    ref_edges = measure.crossings(time, wave["refd"], 0.0, "rise")
+    fb_edges = measure.crossings(time, wave["fbd"], 0.0, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASE + period / 2]
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise BenchError("the ring run lacks its REF edge or an FB edge")
+    return float(ref_edges[0]), float(fb_edges[0])
+
+
+# Core runs
+
+def core_run(corner, name, band, fine, reference):
+    params = code_params(band, fine) + f".param ref_hz={reference:.6g} cycles=1\n"
+    # as the deck's stop: launch, one REF cycle, three quarters of a ring period and 150 ps
+    stop = 0.25e-9 + 1 / reference + 0.75 / (RATIO * reference) + 150e-12
+    ngspice(corner, "reload", include_text(corner, params), f"core_{name}", stop)
+    return waveform(corner, f"core_{name}", stop)
+
+
+def mux_figures(wave, vdd, reference):
+    """Figures of the reload at the mux, with the sampler path delays."""
+    time = wave["time"]
+    period = 1 / (RATIO * reference)
+    half = vdd / 2
+    edges = rm.reload_crossings(time, wave["refd"], wave["fbd"], period)
+    sel_rise, sel_fall = rm.select_edges(time, wave["v(xcore.sel)"], half, (edges["ref"] + edges["fb"]) / 2, period)
+    margins = rm.select_margins(edges, sel_rise, sel_fall)
+
+    com = wave["v(xcore.xring.xcore.xs1.com)"]
+    com_move = max(rm.excursion(time, com, sel_rise - 10e-12, sel_rise + period / 8),
+                   rm.excursion(time, com, sel_fall - 10e-12, sel_fall + period / 8))
+
+    ref_swing = rm.swing_at(time, wave["refd"], edges["ref"], period / 2)
+    fb_swing = rm.swing_at(time, wave["fbd"], edges["fb"], period / 2)
+    ref_slope = rm.slope_at(time, wave["refd"], edges["ref"])
+    fb_slope = rm.slope_at(time, wave["fbd"], edges["fb"])
+    ref_path, fb_path = sampler_paths(wave, vdd, edges["ref"], edges["fb"], period, clock="v(xcore.xpd.clk)")
+
+    launched = measure.crossings(time, wave["fbd"], 0.0, "rise")
+    launched = launched[launched < edges["fb"] - period / 2][1:]
+    if launched.size < 2:
+        raise BenchError("the ring made too few periods between launch and reload")
+    ring_ghz = (launched.size - 1) / (launched[-1] - launched[0]) * 1e-9
+    return {
+        **{f"{key}_ps": value * 1e12 for key, value in margins.items()},
+        "margin_pct": 100 * min(margins.values()) / (period / 8),
+        "ring_ghz": ring_ghz,
+        "launch_error_ps": (edges["fb"] - edges["ref"]) * 1e12,
+        "com_mv": com_move * 1e3,
+        "ref_swing_mv": ref_swing * 1e3,
+        "fb_swing_mv": fb_swing * 1e3,
+        "swing_error_pct": rm.mismatch_pct(ref_swing, fb_swing),
+        "ref_slope_mv_ps": ref_slope * 1e-9,
+        "fb_slope_mv_ps": fb_slope * 1e-9,
+        "slope_error_pct": rm.mismatch_pct(ref_slope, fb_slope),
+        "ref_path_ps": ref_path * 1e12,
+        "fb_path_ps": fb_path * 1e12,
+    }
+
+
+# Detector offset
+
+def sampler_offset(corner):
+    """Clock-to-data skew at the sampler's inner nodes where EARLY flips, and the same at the pins."""
+    params = f".param span_ps={OFFSET_SPAN_PS} steps={OFFSET_STEPS}\n"
+    text = ngspice(corner, "reload_offset", include_text(corner, params), "offset", OFFSET_STEPS * 0.45e-9,
+                   solvers=("sparse", "klu"))
+    found = rm.figures(text, ["early_votes", "late_votes", "low_pin_ps", "high_pin_ps", "low_inner_ps", "high_inner_ps"])
+    if found["early_votes"] < 1 or found["late_votes"] < 1:
+        raise BenchError(f"EARLY did not flip within +-{OFFSET_SPAN_PS} ps of skew")
+    return (found["low_inner_ps"] + found["high_inner_ps"]) / 2, (found["low_pin_ps"] + found["high_pin_ps"]) / 2
+
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    status = 0
+
+    def say(line):
+        print(line, flush=True)
+
+    try:
+        corner = Corner()
+        codes, per_fine, per_band_codes = fit_codes(corner, say)
+
+        # 3.2 GHz code checked on the ring, which is also the quiet run of the toggle test
+        band, fine = codes["3g2"]
+        period = 1 / (RATIO * REFERENCES["3g2"])
+        stop = TOGGLE_AT + TOGGLE_WIDTH + 1.2 * period
+        quiet = ring_run(corner, band, fine, stop, tag="quiet")
+        step = int(round((period - free_period(quiet, band, fine)) / per_fine))
+        if abs(step) > CODE_NOISE:
+            band, fine = moved_code(band, fine + step, per_band_codes)
+            codes["3g2"] = [band, fine]
+            quiet = ring_run(corner, band, fine, stop, tag="quiet")
+        say(f"ring_free_ghz_3g2 = {1e-9 / free_period(quiet, band, fine):.5g}")
+
+        # 2.4 GHz code checked alike, since the fit reaches the slow end of the bands at ff
+        band, fine = codes["2g4"]
+        slow_period = 1 / (RATIO * REFERENCES["2g4"])
+        slow = ring_run(corner, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
+        step = int(round((slow_period - free_period(slow, band, fine)) / per_fine))
+        if abs(step) > CODE_NOISE:
+            band, fine = moved_code(band, fine + step, per_band_codes)
+            codes["2g4"] = [band, fine]
+            slow = ring_run(corner, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
+        say(f"ring_free_ghz_2g4 = {1e-9 / free_period(slow, band, fine):.5g}")
+        band, fine = codes["3g2"]
+        toggled = ring_run(corner, band, fine, stop, toggle=True, tag="toggled")
+        ref_edge, fb_edge = first_edges(toggled, period)
+        shift = rm.crossing_shift(quiet["time"], quiet["first"], toggled["time"], toggled["first"], ref_edge, stop - 20e-12)
+        say(f"toggle_shift_ps = {abs(shift) * 1e12:.4g}")
+        toggled_ref_path, toggled_fb_path = sampler_paths(toggled, corner.vdd, ref_edge, fb_edge, period)
+
+        found = {}
+        for name, reference in REFERENCES.items():
+            band, fine = codes[name]
+            say(f"band_{name} = {band}")
+            say(f"fine_{name} = {fine}")
+            found[name] = mux_figures(core_run(corner, name, band, fine, reference), corner.vdd, reference)
+            for key, value in found[name].items():
+                say(f"{key}_{name} = {value:.4g}")
+        say(f"select_margin_pct = {min(found[name]['margin_pct'] for name in found):.4g}")
+        say(f"com_mv = {max(found[name]['com_mv'] for name in found):.4g}")
+        say(f"swing_error_pct = {rm.worst(found[name]['swing_error_pct'] for name in found):.4g}")
+        say(f"slope_error_pct = {rm.worst(found[name]['slope_error_pct'] for name in found):.4g}")
+
+        inner, pins = sampler_offset(corner)
+        say(f"sampler_offset_ps = {inner:.4g}")
+        say(f"detector_offset_ps = {pins:.4g}")
+        nominal = {name: rm.static_error(inner * 1e-12, found[name]["ref_path_ps"] * 1e-12, found[name]["fb_path_ps"] * 1e-12)
+                   for name in found}
+        for name, value in nominal.items():
+            say(f"static_{name}_ps = {value * 1e12:.4g}")
+        say(f"static_nominal_ps = {abs(rm.worst(nominal.values())) * 1e12:.4g}")
+
+        # Seeds move the paths; the sampler's own offset is taken from the nominal search.
+        # A seed run stops 120 ps after the later sampler edge of the toggled run, which
+        # leaves room for the mismatch of the converters (up to 40 ps seen at ss).
+        seeded = []
+        ref_edge, fb_edge = first_edges(toggled, period)
+        seed_stop = max(ref_edge + toggled_ref_path, fb_edge + toggled_fb_path) + 120e-12
+        for seed in SEEDS:
+            netlist = corner.folder / f"cells_seed{seed}.spice"
+            netlist.write_text(mismatch_netlist(pathlib.Path(corner.netlist).read_text()))
+            wave = ring_run(corner, *codes["3g2"], seed_stop, toggle=True, netlist=netlist, seed=seed, tag=f"seed{seed}")
+            ref_edge, fb_edge = first_edges(wave, period)
+            ref_path, fb_path = sampler_paths(wave, corner.vdd, ref_edge, fb_edge, period)
+            error = nominal["3g2"] + (ref_path - fb_path) - (toggled_ref_path - toggled_fb_path)
+            seeded.append(error)
+            say(f"static_seed{seed}_ps = {error * 1e12:.4g}")
+
+        say(f"static_error_ps = {abs(rm.worst(seeded)) * 1e12:.4g}")
+    except (BenchError, measure.MeasureError) as error:
+        print(f"reload bench: {error}", file=sys.stderr)
+        status = 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

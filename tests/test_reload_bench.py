@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from mdll import reload_bench
+from mdll import reload_measure as rm
+from mdll.measure import MeasureError
+
+PERIOD = 312.5e-12
+STEP = 0.5e-12
+
+
+def sine(delay, period=PERIOD, amplitude=0.15, stop=3e-9):
+    """A differential sine whose rising zero crossings lie at delay + k * period."""
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.sin(2 * math.pi * (time - delay) / period)
+
+
+def ramp(time, moment, slope, high=0.25):
+    """A differential step that rises through zero at moment with the given slope, clipped at +-high."""
+    return np.clip((time - moment) * slope, -high, high)
+
+
+def test_ring_period_of_a_known_sine_and_a_still_ring():
+    time, value = sine(40e-12, period=400e-12)
+    assert rm.ring_period(time, [value, -value], 0.5e-9) == pytest.approx(400e-12, abs=0.01e-12)
+    with pytest.raises(MeasureError):
+        rm.ring_period(time, [np.zeros_like(time)], 0.0)
+
+
+def test_reload_crossings_pick_the_eighth_edge_next_to_ref_in_either_order():
+    time, feedback = sine(100e-12)
+    for ref_moment in (2.6e-9 - 7e-12, 2.6e-9 + 9e-12):
+        edges = rm.reload_crossings(time, ramp(time, ref_moment, 4e9), feedback, PERIOD)
+        assert edges["ref"] == pytest.approx(ref_moment, abs=0.05e-12)
+        assert edges["fb"] == pytest.approx(2.6e-9, abs=0.05e-12)
+        assert edges["fb_previous"] == pytest.approx(2.6e-9 - PERIOD / 2, abs=0.05e-12)
+        assert edges["fb_next"] == pytest.approx(2.6e-9 + PERIOD / 2, abs=0.05e-12)
+
+
+def test_reload_crossings_refuse_a_missing_ref_or_a_far_feedback():
+    time, feedback = sine(100e-12)
+    with pytest.raises(MeasureError):
+        rm.reload_crossings(time, np.full_like(time, -0.2), feedback, PERIOD)
+    with pytest.raises(MeasureError):
+        rm.reload_crossings(time, ramp(time, 2.6e-9, 4e9), np.full_like(time, 0.1), PERIOD)
+
+
+def test_select_margins_take_the_earlier_crossing_for_the_rise_and_the_later_for_the_fall():
+    edges = {"ref": 1000e-12, "fb": 1010e-12, "fb_previous": 844e-12, "fb_next": 1166e-12}
+    margins = rm.select_margins(edges, 950e-12, 1070e-12)
+    assert margins == pytest.approx({"open_after_previous": 106e-12, "open_before_edge": 50e-12,
+                                     "close_after_edge": 60e-12, "close_before_next": 96e-12})
+    swapped = dict(edges, ref=1010e-12, fb=1000e-12)
+    assert rm.select_margins(swapped, 950e-12, 1070e-12) == pytest.approx(margins)
+    late = rm.select_margins(edges, 1005e-12, 1070e-12)
+    assert late["open_before_edge"] == pytest.approx(-5e-12)
+
+
+def test_select_edges_find_the_window_around_the_crossings():
+    time = np.arange(0, 2e-9, STEP)
+    sel = np.where((time > 0.95e-9) & (time < 1.1e-9), 0.7, 0.0)
+    rise, fall = rm.select_edges(time, sel, 0.35, 1.0e-9, PERIOD)
+    assert rise == pytest.approx(0.95e-9, abs=STEP) and fall == pytest.approx(1.1e-9, abs=STEP)
+    with pytest.raises(MeasureError):
+        rm.select_edges(time, np.where(time > 0.95e-9, 0.7, 0.0), 0.35, 1.0e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        rm.select_edges(time, sel, 0.35, 1.8e-9, PERIOD)
+
+
+def test_excursion_of_a_known_dip():
+    time = np.arange(0, 1e-9, STEP)
+    com = 0.29 - 0.05 * np.exp(-((time - 0.5e-9) / 10e-12) ** 2)
+    assert rm.excursion(time, com, 0.4e-9, 0.6e-9) == pytest.approx(0.05, rel=1e-3)
+    assert rm.excursion(time, com + 0.1 * (time > 0.55e-9), 0.4e-9, 0.6e-9) == pytest.approx(0.1, rel=1e-3)
+    with pytest.raises(MeasureError):
+        rm.excursion(time, com, 0.9e-9, 1.2e-9)
+
+
+def test_slope_and_swing_of_known_waveforms():
+    time = np.arange(0, 1e-9, STEP)
+    assert rm.slope_at(time, ramp(time, 0.5e-9, 4e9), 0.5e-9) == pytest.approx(4e9, rel=1e-6)
+    assert rm.slope_at(time, -ramp(time, 0.5e-9, 2e9), 0.5e-9) == pytest.approx(-2e9, rel=1e-6)
+    time, value = sine(0.0, amplitude=0.16)
+    assert rm.swing_at(time, value, 1.5e-9, PERIOD / 2) == pytest.approx(0.16, rel=1e-3)
+    with pytest.raises(MeasureError):
+        rm.swing_at(time, value, 2.95e-9, PERIOD / 2)
+    with pytest.raises(MeasureError):
+        rm.slope_at(time, value, 0.0)
+
+
+def test_mismatch_is_ref_against_fb_with_its_sign():
+    assert rm.mismatch_pct(0.22, 0.2) == pytest.approx(10.0)
+    assert rm.mismatch_pct(0.2, 0.22) == pytest.approx(-9.0909, abs=1e-3)
+    with pytest.raises(MeasureError):
+        rm.mismatch_pct(0.2, 0.0)
+    with pytest.raises(MeasureError):
+        rm.mismatch_pct(float("nan"), 0.2)
+
+
+def test_crossing_shift_after_a_toggle():
+    time, quiet = sine(100e-12)
+    moved = np.where(time < 1e-9, quiet, 0.15 * np.sin(2 * math.pi * (time - 100e-12 - 0.3e-12) / PERIOD))
+    assert rm.crossing_shift(time, quiet, time, moved, 1e-9, 2.9e-9) == pytest.approx(0.3e-12, abs=0.01e-12)
+    assert rm.crossing_shift(time, moved, time, quiet, 1e-9, 2.9e-9) == pytest.approx(-0.3e-12, abs=0.01e-12)
+    assert rm.crossing_shift(time, quiet, time, quiet, 1e-9, 2.9e-9) == 0.0
+    with pytest.raises(MeasureError):
+        rm.crossing_shift(time, quiet, time, np.where(time < 1e-9, quiet, 0.2), 1e-9, 2.9e-9)
+
+
+def test_worst_keeps_the_sign_and_ignores_the_order():
+    assert rm.worst([1.0, -3.0, 2.0]) == -3.0
+    assert rm.worst([2.0, -3.0, 1.0]) == -3.0
+    assert rm.worst([-1.0, 3.0]) == 3.0
+    assert rm.worst([3.0, -1.0]) == 3.0
+    with pytest.raises(MeasureError):
+        rm.worst([])
+    with pytest.raises(MeasureError):
+        rm.worst([1.0, float("nan")])
+
+
+def test_static_error_follows_the_slower_path():
+    # REF's path is 5 ps shorter, so FB must come 5 ps early, less the sampler's own 1 ps
+    assert rm.static_error(1e-12, 60e-12, 65e-12) == pytest.approx(-4e-12)
+    assert rm.static_error(1e-12, 65e-12, 60e-12) == pytest.approx(6e-12)
+
+
+def test_figures_read_each_named_line_once():
+    text = "noise\nlow_pin_ps = 0.7683\nhigh_pin_ps = 1.0066\nearly_votes = 3\n"
+    assert rm.figures(text, ["low_pin_ps", "early_votes"]) == {"low_pin_ps": 0.7683, "early_votes": 3.0}
+    with pytest.raises(MeasureError):
+        rm.figures(text, ["low_inner_ps"])
+    with pytest.raises(MeasureError):
+        rm.figures(text + "low_pin_ps = 1\n", ["low_pin_ps"])
+    with pytest.raises(MeasureError):
+        rm.figures("low_pin_ps = x1\n", ["low_pin_ps"])
+    with pytest.raises(MeasureError):
+        rm.figures("low_pin_ps = nan\n", ["low_pin_ps"])
+
+
+def test_mismatch_netlist_gives_every_device_its_own_sigma():
+    text = ("* cell\nN1 OUTN INP SREF VSS nmos_lvt l=20n nfin=64\n"
+            "NM3 VDD N_M3_g N_M3_s VDD pmos_lvt l=2e-08 nfin=2 $x=0.071 $y=0.189\n"
+            "Nx a b c d nmos_lvt l=20n nfin=2 m=2\nR1 VDD OUTP {1.1k*rscale}\n")
+    lines = reload_bench.mismatch_netlist(text).splitlines()
+    assert "delvtrand={agauss(0,0.001875,1)}" in lines[1]
+    assert "delvtrand={agauss(0,0.0106066,1)}" in lines[2] and lines[2].endswith("$x=0.071 $y=0.189")
+    assert "delvtrand={agauss(0,0.0075,1)}" in lines[3]
+    assert lines[4] == "R1 VDD OUTP {1.1k*rscale}"
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.mismatch_netlist("R1 a b 1k\n")
+
+
+def test_code_params_are_msb_first_and_refuse_a_code_that_does_not_fit():
+    text = reload_bench.code_params(8, 71)
+    assert ".param b4=0 b3=1 b2=0 b1=0 b0=0" in text
+    assert ".param f6=1 f5=0 f4=0 f3=0 f2=1 f1=1 f0=1" in text
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.code_params(32, 0)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.code_params(0, 128)
+
+
+def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.Corner()
+
+
+def test_sampler_paths_weigh_the_data_crossing_nearest_the_clock():
+    time = np.arange(0, 1e-9, STEP)
+    wave = {"time": time, "v(xpd.clk)": np.where(time > 0.47e-9, 0.7, 0.0),
+            "sampled": ramp(time, 0.49e-9, 20e9) + ramp(time, 0.2e-9, 20e9) - ramp(time, 0.3e-9, 20e9)}
+    ref_path, fb_path = reload_bench.sampler_paths(wave, 0.7, 0.4e-9, 0.41e-9, PERIOD)
+    assert ref_path == pytest.approx(70e-12, abs=STEP) and fb_path == pytest.approx(80e-12, abs=0.1e-12)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.sampler_paths(wave, 0.7, 0.8e-9, 0.81e-9, PERIOD)
+
+
+def test_a_fine_code_past_either_end_moves_one_band():
+    assert reload_bench.moved_code(2, -20, 90.0) == (1, 70)
+    assert reload_bench.moved_code(2, 140, 90.0) == (3, 50)
+    assert reload_bench.moved_code(2, 64, 90.0) == (2, 64)
+    assert reload_bench.moved_code(0, -20, 90.0) == (0, 0)
+    assert reload_bench.moved_code(31, 140, 90.0) == (31, 127)
