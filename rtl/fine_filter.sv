@@ -3,6 +3,7 @@
 // the votes first reverse, keeping the fraction. Eight equal votes in a row while
 // tracking put the gain back to 1 LSB, and the fraction is cleared whenever the
 // gain goes back to 1 LSB, so a true overshoot never triggers the return.
+// A coarse vote (MISS or PASSED outside lock) moves the code by 4 LSB at once.
 
 `timescale 1ps / 1ps
 
@@ -13,6 +14,7 @@ module fine_filter (
     input  logic [6:0] preset,
     input  logic       counted,
     input  logic       vote_up,
+    input  logic       coarse,
     output logic       tracking,
     output logic [6:0] fine,
     output logic       rail
@@ -20,6 +22,7 @@ module fine_filter (
 
     localparam int         RETURN_RUN = 8;
     localparam logic [8:0] ACC_MAX    = 9'h1ff;
+    localparam logic [6:0] FAR_STEP   = 7'd4;
 
     logic [8:0] accumulator;
     logic       have_last;
@@ -31,6 +34,7 @@ module fine_filter (
     logic [9:0] lowered;
     logic [8:0] stepped;
     logic [6:0] next_code;
+    logic [6:0] far_code;
     logic       reversal;
     logic       give_up_tracking;
 
@@ -43,6 +47,10 @@ module fine_filter (
     // The vote that ends tracking lands on the next whole code in its own direction
     assign next_code = (vote_up && stepped[1:0] != 2'b00 && stepped[8:2] != 7'd127) ?
                        stepped[8:2] + 7'd1 : stepped[8:2];
+    // A missed window puts the eighth edge at least the window's lead from REF,
+    // 18 codes or more in every band at tt, so a step of 4 cannot pass the target.
+    assign far_code = vote_up ? (fine > 7'd127 - FAR_STEP ? 7'd127 : fine + FAR_STEP)
+                              : (fine < FAR_STEP ? 7'd0 : fine - FAR_STEP);
     assign give_up_tracking = tracking && !reversal && equal_run == 3'(RETURN_RUN - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,7 +70,11 @@ module fine_filter (
             last_up   <= vote_up;
 
             // Gain and fraction
-            if (give_up_tracking) begin
+            if (coarse) begin
+                accumulator <= {far_code, 2'b00};
+                tracking    <= 1'b0;
+                equal_run   <= '0;
+            end else if (give_up_tracking) begin
                 accumulator <= {next_code, 2'b00};
                 tracking    <= 1'b0;
                 equal_run   <= '0;

@@ -1,8 +1,9 @@
 // MDLL controller, clocked by REF. After reset it enables the bias under FORCE,
 // runs a binary band search at fine code 21, then trims the fine code from the
 // detector votes until the lock detector is satisfied, and finally runs the duty
-// loop before READY. Self-refresh stops the ring and holds every code, and its
-// exit (or a reset with restore high) restarts the fine loop from the held codes.
+// loop before READY. A vote that comes with MISS or PASSED relaunches the ring
+// from REF. Self-refresh stops the ring and holds every code, and its exit (or a
+// reset with restore high) restarts the fine loop from the held codes.
 
 `timescale 1ps / 1ps
 
@@ -39,12 +40,12 @@ module mdll_ctrl #(
     output logic       lol
 );
 
-    localparam logic [6:0] SEARCH_FINE = 7'd21;
-    localparam logic [6:0] BAND_STEP   = 7'd85;
-    localparam logic [4:0] FIRST_TRIAL = 5'd16;
-    localparam int         TRIAL_VOTES = 16;
-    localparam int         RAIL_HOLD   = 8;
-    localparam int         HOP_MASK    = 40;
+    localparam logic [6:0] SEARCH_FINE  = 7'd21;
+    localparam logic [6:0] BAND_STEP    = 7'd85;
+    localparam logic [4:0] FIRST_TRIAL  = 5'd16;
+    localparam int         TRIAL_CYCLES = 16;
+    localparam int         RAIL_HOLD    = 8;
+    localparam int         HOP_MASK     = 40;
 
     typedef enum logic [3:0] {
         START, SETTLE, LAUNCH, APPLY, SEARCH, TRACK, FAIL, SLEEP, OVERRIDE
@@ -72,7 +73,7 @@ module mdll_ctrl #(
     logic       codes_valid;
     logic [4:0] pending_band;
     logic [2:0] search_bit;
-    logic [4:0] vote_count;
+    logic [4:0] trial_cycle;
     logic [4:0] early_count;
     logic [4:0] late_count;
     logic [3:0] rail_count;
@@ -96,6 +97,7 @@ module mdll_ctrl #(
     logic       bad_phase;
     logic       vote_up;
     logic       counted;
+    logic       relaunch;
     logic       track_vote;
     logic       settle_done;
     logic       trial_done;
@@ -166,25 +168,30 @@ module mdll_ctrl #(
         end else begin
             force_last   <= force_ring;
             force_before <= force_last;
-            // A dropped vote clears the flag even if it is itself a MISS
-            drop_next    <= valid && bad_phase && !drop_next;
+            drop_next    <= relaunch;
         end
     end
 
     // The decision of the last edge counts only if FORCE was low at that edge and
-    // at the launch before it. PASSED reads early ahead of MISS, and the vote after
-    // either is dropped because its ring phase came from the selector.
+    // at the launch before it. PASSED reads early ahead of MISS.
     assign valid      = !force_last && !force_before;
     assign bad_phase  = passed || miss;
     assign vote_up    = passed || (early && !miss);
     assign counted    = valid && !drop_next;
     assign track_vote = counted && state == TRACK;
 
+    // Relaunch after a missed reload
+    // The ring phase after a MISS or PASSED comes from the selector, or from the ring
+    // itself, so the next decision follows a drifting phase and says nothing about
+    // the ring's frequency. We pulse FORCE for one cycle so that REF launches the
+    // ring again, and drop the one vote that is still in flight.
+    assign relaunch   = counted && bad_phase && (state == SEARCH || state == TRACK);
+
     // Band search bookkeeping
     assign trial_bit   = 5'b00001 << search_bit;
     assign early_total = early_count + 5'(counted && vote_up);
     assign late_total  = late_count + 5'(counted && !vote_up);
-    assign trial_done  = valid && vote_count == 5'(TRIAL_VOTES - 1);
+    assign trial_done  = valid && trial_cycle >= 5'(TRIAL_CYCLES - 1);
     assign decided     = early_total > late_total ? band : band & ~trial_bit;
     assign settle_done = settle_count >= (short_settle ? settle_exit : settle_cold);
 
@@ -236,7 +243,7 @@ module mdll_ctrl #(
             band          <= FIRST_TRIAL;
             pending_band  <= FIRST_TRIAL;
             search_bit    <= 3'd4;
-            vote_count    <= '0;
+            trial_cycle   <= '0;
             early_count   <= '0;
             late_count    <= '0;
             rail_count    <= '0;
@@ -292,14 +299,17 @@ module mdll_ctrl #(
                     end
 
                     SEARCH: begin
+                        force_request <= relaunch;
                         if (override) begin
                             state <= OVERRIDE;
                         end else if (valid) begin
-                            vote_count  <= vote_count + 5'd1;
+                            // A trial lasts 16 cycles from its first vote, relaunches included,
+                            // so one far off decides on four votes instead of taking twice as long
+                            trial_cycle <= trial_cycle + (relaunch ? 5'd3 : 5'd1);
                             early_count <= early_total;
                             late_count  <= late_total;
                             if (trial_done) begin
-                                vote_count    <= '0;
+                                trial_cycle   <= '0;
                                 early_count   <= '0;
                                 late_count    <= '0;
                                 state         <= LAUNCH;
@@ -316,6 +326,7 @@ module mdll_ctrl #(
                     end
 
                     TRACK: begin
+                        force_request <= relaunch;
                         if (override) begin
                             state <= OVERRIDE;
                         end else if (lost) begin
@@ -367,6 +378,7 @@ module mdll_ctrl #(
                     end
 
                     FAIL: begin
+                        force_request <= 1'b0;
                         if (override)
                             state <= OVERRIDE;
                     end
@@ -388,7 +400,7 @@ module mdll_ctrl #(
             cal_fail_flag <= 1'b0;
             band          <= FIRST_TRIAL;
             search_bit    <= 3'd4;
-            vote_count    <= '0;
+            trial_cycle   <= '0;
             early_count   <= '0;
             late_count    <= '0;
             state         <= SEARCH;
@@ -400,7 +412,7 @@ module mdll_ctrl #(
         cal_fail_flag <= 1'b0;
         pending_band  <= FIRST_TRIAL;
         search_bit    <= 3'd4;
-        vote_count    <= '0;
+        trial_cycle   <= '0;
         early_count   <= '0;
         late_count    <= '0;
         rail_count    <= '0;
@@ -417,6 +429,7 @@ module mdll_ctrl #(
         .preset   (filter_preset),
         .counted  (track_vote),
         .vote_up  (vote_up),
+        .coarse   (bad_phase && !lock),
         .tracking (tracking),
         .fine     (fine),
         .rail     (rail)

@@ -151,15 +151,46 @@ module mdll_ctrl_loop_tb;
         if (ref_clk === 1'b1 && rst_n === 1'b1)
             force_while_high++;
 
-    // Band changes and FORCE pulses, for the band search
-    int band_changes_running = 0;
-    int force_pulses = 0;
+    // Band changes and FORCE pulses. A pulse either comes from the sequencer's
+    // launch (LAUNCH, or APPLY once LAUNCH has run) or relaunches the ring after
+    // a MISS or PASSED that the logic sampled on the last REF edge.
+    localparam int STATE_LAUNCH = 2;
+    localparam int STATE_APPLY  = 3;
+    int   band_changes_running = 0;
+    int   force_pulses = 0;
+    int   relaunch_pulses = 0;
+    int   stray_pulses = 0;
+    int   long_relaunches = 0;
+    logic flag_sampled = 1'b0;
+    logic relaunch_high = 1'b0;
     always @(band)
         if (rst_n === 1'b1 && force_ring === 1'b0)
             band_changes_running++;
+    always @(posedge ref_clk)
+        flag_sampled <= miss || passed;
     always @(posedge force_ring)
-        if (rst_n === 1'b1)
-            force_pulses++;
+        if (rst_n === 1'b1) begin
+            if (int'(dut.state) == STATE_LAUNCH || int'(dut.state) == STATE_APPLY) begin
+                force_pulses++;
+            end else if (flag_sampled) begin
+                relaunch_pulses++;
+                relaunch_high = 1'b1;
+            end else begin
+                stray_pulses++;
+            end
+        end
+
+    // A relaunch holds FORCE for exactly one REF edge
+    int relaunch_edges = 0;
+    always @(posedge ref_clk)
+        if (relaunch_high)
+            relaunch_edges++;
+    always @(negedge force_ring) begin
+        if (relaunch_high && relaunch_edges != 1)
+            long_relaunches++;
+        relaunch_high  = 1'b0;
+        relaunch_edges = 0;
+    end
 
     // Monitor
     always @(posedge ref_clk) begin
@@ -366,15 +397,51 @@ module mdll_ctrl_loop_tb;
         start_cold(ring_target);
         band_changes_running = 0;
         force_pulses = 0;
+        relaunch_pulses = 0;
+        stray_pulses = 0;
+        long_relaunches = 0;
         repeat (limit + 100) @(posedge ref_clk);
         #(REF_PERIOD / 2);
         expected_band = int'($floor((ring_target - 21.0) / 85.0));
-        detail = $sformatf("lock at %0d (limit %0d) band %0d (expected %0d) fine %0d passed %0d cal_fail %0d, FORCE pulses %0d, band changes without FORCE %0d",
+        detail = $sformatf("lock at %0d (limit %0d) band %0d (expected %0d) fine %0d passed %0d cal_fail %0d, launches %0d, relaunches %0d, other FORCE pulses %0d, band changes without FORCE %0d",
                            lock_cycle, limit, band, expected_band, fine, pass_count, cal_fail, force_pulses,
-                           band_changes_running);
+                           relaunch_pulses, stray_pulses, band_changes_running);
         report(name, lock_cycle > 0 && lock_cycle <= limit && band == expected_band && !cal_fail &&
                      unlock_after_lock == 0 && worst_error_locked <= 2.0 && !lol && force_pulses == 5 &&
-                     band_changes_running == 0, detail);
+                     stray_pulses == 0 && long_relaunches == 0 && band_changes_running == 0, detail);
+    endtask
+
+    // A ring far off in the fine loop: every counted MISS or PASSED moves the code
+    // by 4 toward the target and relaunches the ring for one cycle, and the wrong
+    // vote that the detector model gives right after it is dropped
+    task automatic relaunch_case(input string name, input real ring_slow, input int direction);
+        string detail;
+        int    last_fine;
+        int    steps;
+        int    bad_steps;
+        start_restore(HOME_BAND, 64, code_of(HOME_BAND, 64), ring_slow);
+        relaunch_pulses = 0;
+        stray_pulses = 0;
+        long_relaunches = 0;
+        last_fine = fine;
+        steps = 0;
+        bad_steps = 0;
+        repeat (48) begin
+            @(posedge ref_clk);
+            #(REF_PERIOD / 4);
+            if (fine != last_fine) begin
+                steps++;
+                if (int'(fine) - last_fine != 4 * direction)
+                    bad_steps++;
+            end
+            last_fine = fine;
+        end
+        detail = $sformatf("fine 64 to %0d in %0d steps (%0d not %0d), relaunches %0d, longer %0d, other pulses %0d, misses %0d passed %0d",
+                           fine, steps, bad_steps, 4 * direction, relaunch_pulses, long_relaunches,
+                           stray_pulses, miss_count, pass_count);
+        report(name, steps >= 10 && bad_steps == 0 && relaunch_pulses >= steps - 1 &&
+                     relaunch_pulses <= steps + 1 && long_relaunches == 0 && stray_pulses == 0 && !lock,
+               detail);
     endtask
 
     // A ring outside the range at one end: CAL_FAIL and never LOCK
@@ -446,6 +513,10 @@ module mdll_ctrl_loop_tb;
             report("ring fast at code 127", railed_locked == 0 && band == HOME_BAND + 1 && lock &&
                                             magnitude(code_of(band, fine) - target) <= 2.0, detail);
         end
+
+        // Relaunch after every counted MISS and PASSED
+        relaunch_case("relaunch after MISS", 1.7, -1);
+        relaunch_case("relaunch after PASSED", 0.7, 1);
 
         // Target drifting faster than 1/4 LSB a cycle: the code slews in
         // tracking and must not lock

@@ -1,0 +1,437 @@
+"""Self-checking bench of the logic, closed around the edge-time model under cocotb and Icarus."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+
+from mdll import model, model_runs
+from mdll.cocotb_loop import Harness, job_relock, locked, lsb_error_ps
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
+RESET_BENCH = ROOT / "tests" / "rtl" / "mdll_ctrl_reset_tb.sv"
+COLD_LIMIT_US = 2.0
+RELOCK_LIMIT = 50
+
+# Twenty codes from lock is twelve more than the relock cases, at one code a decision
+FALSE_REVERSAL_LIMIT = RELOCK_LIMIT + 12
+LOL_RUN = 32
+CAL_FAIL_CYCLES = 320
+DUTY_LIMIT = 600
+
+# Register map
+STATUS, BAND, FINE, CONTROL, BAND_OVERRIDE, FINE_OVERRIDE, BIAS, SETTLE_COLD, SETTLE_EXIT, DCC, \
+    DCC_MANUAL = range(11)
+UNKNOWN_ADDRESS = 0xC
+LOL_CLEAR = 0x08
+
+
+class Checks:
+    def __init__(self):
+        self.items = []
+
+    def add(self, name, ok, detail=""):
+        self.items.append({"name": name, "ok": bool(ok), "detail": detail})
+        return ok
+
+    def result(self, **extra):
+        return dict(extra, passed=all(item["ok"] for item in self.items), checks=self.items)
+
+
+def cold_limit(ref_mhz):
+    return int(COLD_LIMIT_US * ref_mhz)
+
+
+def settled_error(checks, params, records, lsb_count=3):
+    """Every locked reload error within a few fine steps of the static reload error."""
+    errors = [record["error_ps"] for record in records if record["decided"]]
+    worst = max((abs(error - params["reload_error_ps"]) for error in errors), default=math.inf)
+    last = records[-1]
+    lsb = lsb_error_ps(params, last["band"], last["fine"])
+    return checks.add("locked error", worst <= lsb_count * lsb,
+                      f"worst {worst:.2f} ps from the static error, {lsb_count} steps {lsb_count * lsb:.2f} ps")
+
+
+async def lock_cold(bench, checks, ref_mhz):
+    await bench.start()
+    await bench.reset()
+    cycles = await bench.run_until(locked, cold_limit(ref_mhz))
+    checks.add("cold lock", cycles is not None,
+               f"{cycles} cycles" if cycles else f"no lock in {cold_limit(ref_mhz)} cycles")
+    return cycles
+
+
+# Cases
+async def case_cold(dut, params, job):
+    """Cold lock from reset with band search, then 32 locked cycles."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    cycles = await lock_cold(bench, checks, job["ref_mhz"])
+    if cycles is not None:
+        held = await bench.run(32)
+        checks.add("lock held", all(record["lock"] == 1 for record in held))
+        checks.add("no cal_fail", all(record["cal_fail"] == 0 for record in bench.trace))
+        settled_error(checks, params, held)
+        if "band" in job:
+            checks.add("band", held[-1]["band"] == job["band"],
+                       f"band {held[-1]['band']}, expected {job['band']}")
+    return checks.result(cycles=cycles)
+
+
+async def case_duty(dut, params, job):
+    """Duty trim after lock: READY follows, and the comparator offset cancels between the chop states."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    if await lock_cold(bench, checks, job["ref_mhz"]) is None:
+        return checks.result()
+    cycles = await bench.until(lambda record: record["ready"] == 1, DUTY_LIMIT)
+    checks.add("ready", cycles is not None, f"{cycles} cycles after lock, limit {DUTY_LIMIT}")
+    centre = bench.duty.centre_code
+    trim = bench.trace[-1]["dcc"]
+    checks.add("trim at 50%", trim is not None and abs(trim - centre) <= 1.5,
+               f"DCC {trim}, 50% at {centre}, comparator offset {bench.duty.offset_pct / bench.duty.pct_per_code:.1f} codes")
+    checks.add("lock held", all(r["lock"] == 1 for r in bench.trace[-cycles:]) if cycles else False)
+    return checks.result(cycles=cycles)
+
+
+async def case_self_refresh(dut, params, job):
+    """Lock, enter self-refresh, move the ring target by the offset, exit and relock from the held codes."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    cycles = await lock_cold(bench, checks, job["ref_mhz"])
+    if cycles is None:
+        return checks.result()
+    await bench.run(8)
+
+    # Entry
+    bench.inputs["sr_req"] = 1
+    entry = await bench.run(12)
+    asleep = entry[-4:]
+    checks.add("ring off in self-refresh", all(r["force_ring"] == 1 and r["ring_en"] == 0 and
+                                               r["bias_en"] == 0 for r in asleep))
+    checks.add("lock low in self-refresh", all(r["lock"] == 0 for r in asleep))
+    band, fine = asleep[0]["band"], asleep[0]["fine"]
+
+    # Ring moves while asleep, so the held code is off by the offset
+    bench.set_ref_mhz(model.ref_mhz_for_code(params, band, fine - job["offset"] + 0.5))
+    sleep = await bench.run(20)
+    forced = [r for r in entry + sleep if r["force_edge"]]
+    checks.add("codes held", all(r["band"] == band and r["fine"] == fine for r in forced))
+
+    # Exit
+    bench.inputs["sr_req"] = 0
+    exit_start = len(bench.trace)
+    relock = await bench.until(locked, 3 * RELOCK_LIMIT)
+    after = bench.trace[exit_start:]
+    checks.add("relock", relock is not None and relock <= RELOCK_LIMIT,
+               f"{relock} cycles after exit, limit {RELOCK_LIMIT}")
+    checks.add("no band search", all(r["band"] == band for r in after))
+    return checks.result(cycles=relock)
+
+
+async def case_relock(dut, params, job):
+    """Restart from retained codes through restore, optionally with a wrong first vote."""
+    checks = Checks()
+    outcome = await job_relock(dut, params, dict(job, limit=3 * job["limit"]))
+    cycles = outcome["cycles"]
+    checks.add("relock", cycles is not None and cycles <= job["limit"],
+               f"{cycles} cycles, limit {job['limit']}")
+    checks.add("band held", outcome["band"] == job["band"])
+    return checks.result(cycles=cycles)
+
+
+async def case_cal_fail(dut, params, job):
+    """REF outside every band: CAL_FAIL within the bound of the register map, LOCK never."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    await bench.start()
+    await bench.reset()
+
+    # REF cycles from reset release at the reset value of SETTLE_COLD
+    limit = CAL_FAIL_CYCLES
+    cycles = await bench.run_until(lambda record: record["cal_fail"] == 1, limit)
+    await bench.run(64)
+    checks.add("cal_fail", cycles is not None, f"{cycles} cycles" if cycles else f"none in {limit} cycles")
+    checks.add("never lock", all(record["lock"] == 0 for record in bench.trace))
+    checks.add("cal_fail held", bench.trace[-1]["cal_fail"] == 1)
+    return checks.result(cycles=cycles)
+
+
+async def case_sleep_in_search(dut, params, job):
+    """Self-refresh requested during band search, then a normal lock after the exit."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    await bench.start()
+    await bench.reset()
+    await bench.run(job["enter_after"])
+    bench.inputs["sr_req"] = 1
+    sleep = await bench.run(30)
+    held = sleep[8:]
+    checks.add("ring off in self-refresh", all(r["force_ring"] == 1 and r["ring_en"] == 0 for r in held))
+    checks.add("codes held", len({(r["band"], r["fine"]) for r in held}) == 1)
+    bench.inputs["sr_req"] = 0
+    limit = cold_limit(job["ref_mhz"])
+    cycles = await bench.until(locked, limit)
+    checks.add("lock after exit", cycles is not None, f"{cycles} cycles, limit {limit}")
+    checks.add("no cal_fail", all(r["cal_fail"] == 0 for r in bench.trace))
+    return checks.result(cycles=cycles)
+
+
+async def case_reset_in_lock(dut, params, job):
+    """Reset while locked: FORCE high, LOCK low and no unknown output, then a fresh cold lock."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    if await lock_cold(bench, checks, job["ref_mhz"]) is None:
+        return checks.result()
+    await bench.run(8)
+    start = len(bench.trace)
+    await bench.reset(cycles=3)
+    during = bench.trace[start:]
+    checks.add("no unknown output in reset", all(None not in (r[name] for name in
+                                                   ("band", "fine", "force_ring", "lock", "lol", "cal_fail"))
+                                                   for r in during))
+    checks.add("FORCE and no LOCK in reset", all(r["force_ring"] == 1 and r["lock"] == 0 for r in during[1:]))
+    cycles = await bench.run_until(locked, cold_limit(job["ref_mhz"]))
+    checks.add("cold lock after reset", cycles is not None, f"{cycles} cycles")
+    return checks.result(cycles=cycles)
+
+
+async def case_registers(dut, params, job):
+    """Register traffic in lock: legal writes take, refused writes raise reg_err and change nothing."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    if await lock_cold(bench, checks, job["ref_mhz"]) is None:
+        return checks.result()
+    start = len(bench.trace)
+
+    async def snapshot():
+        values = {}
+        for address in (CONTROL, BAND_OVERRIDE, FINE_OVERRIDE, BIAS, SETTLE_COLD, SETTLE_EXIT, DCC_MANUAL):
+            error, values[address] = await bench.register(False, address)
+            checks.add(f"read {address:#x}", error == 0, f"reg_err {error}")
+        return values
+
+    before = await snapshot()
+
+    # Legal writes
+    for address, value in ((SETTLE_EXIT, 12), (DCC_MANUAL, 20), (SETTLE_COLD, 24)):
+        error, _ = await bench.register(True, address, value)
+        checks.add(f"write {address:#x}", error == 0, f"reg_err {error}")
+        before[address] = value
+
+    # Refused writes
+    band = bench.trace[-1]["band"]
+    for name, address, value in (("unknown address", UNKNOWN_ADDRESS, 0x55),
+                                 ("read-only BAND", BAND, (band + 3) % 32),
+                                 ("read-only FINE", FINE, 0),
+                                 ("reserved CONTROL bit", CONTROL, 0x80)):
+        error, _ = await bench.register(True, address, value)
+        checks.add(f"reg_err on {name}", error == 1, f"reg_err {error}")
+
+    after = await snapshot()
+    checks.add("registers unchanged", after == before, f"before {before}, after {after}")
+    checks.add("band unchanged", bench.trace[-1]["band"] == band)
+    checks.add("lock held", all(r["lock"] == 1 for r in bench.trace[start:]))
+    _, status = await bench.register(False, STATUS)
+    checks.add("STATUS shows lock", status is not None and status & 1 == 1, f"STATUS {status}")
+    return checks.result()
+
+
+async def case_loss_of_lock(dut, params, job):
+    """REF jumps far in lock: LOL is set, band search restarts and the loop locks again."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    if await lock_cold(bench, checks, job["ref_mhz"]) is None:
+        return checks.result()
+    await bench.run(8)
+    bench.set_ref_mhz(job["jump_mhz"])
+    limit = cold_limit(job["jump_mhz"])
+    lost = await bench.until(lambda record: record["lol"] == 1, 4 * LOL_RUN)
+    checks.add("lol", lost is not None, f"after {lost} cycles")
+    checks.add("lock cleared", lost is not None and bench.trace[-1]["lock"] == 0)
+    cycles = await bench.until(locked, limit)
+    checks.add("relock after loss", cycles is not None, f"{cycles} cycles, limit {limit}")
+    checks.add("lol sticky", bench.trace[-1]["lol"] == 1)
+    await bench.register(True, STATUS, LOL_CLEAR)
+    record = await bench.cycle()
+    checks.add("lol cleared by STATUS write", record["lol"] == 0)
+    return checks.result(cycles=cycles)
+
+
+async def case_rail_hop(dut, params, job):
+    """REF slows 3% in lock, past the top of the band: one band hop up, LOCK held, no loss of lock."""
+    checks = Checks()
+    band, code = job["band"], job["start_code"]
+    bench = Harness(dut, params, model.ref_mhz_for_code(params, band, code))
+    await bench.start()
+    await bench.reset(restore=(band, int(code)))
+    cycles = await bench.run_until(locked, 3 * RELOCK_LIMIT)
+    checks.add("lock before ramp", cycles is not None)
+    if cycles is None:
+        return checks.result()
+    start = len(bench.trace)
+    period = model.ring_period_ps(params, band, code)
+    for index in range(job["ramp"]):
+        stretch = 1 + job["ramp_pct"] / 100 * index / job["ramp"]
+        bench.set_ref_mhz(1e6 / (model.RATIO * period * stretch))
+        await bench.cycle()
+    await bench.run(64)
+    during = bench.trace[start:]
+    bands = [r["band"] for r in during]
+    checks.add("one band hop", bands[-1] == band + 1 and
+               sum(a != b for a, b in zip(bands, bands[1:])) == 1, f"bands {sorted(set(bands))}")
+    checks.add("lock held", all(r["lock"] == 1 for r in during),
+               f"{sum(r['lock'] == 0 for r in during)} unlocked cycles")
+    checks.add("no lol", all(r["lol"] == 0 for r in during))
+    return checks.result()
+
+
+async def case_slow_ring(dut, params, job):
+    """A ring 70% slow from restored codes must not lock while MISS votes come in."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    await bench.start()
+    await bench.reset(restore=(job["band"], job["fine"]))
+    records = await bench.run(job["cycles"])
+    bad = [index for index, r in enumerate(records) if r["lock"] == 1 and
+           any(q["miss"] or q["passed"] for q in records[max(0, index - 16):index])]
+    checks.add("no lock with MISS in the last 16 decisions", not bad, f"{len(bad)} cycles")
+    return checks.result()
+
+
+CASES = {"cold": case_cold, "duty": case_duty, "self_refresh": case_self_refresh, "relock_case": case_relock,
+         "cal_fail": case_cal_fail, "sleep_in_search": case_sleep_in_search,
+         "reset_in_lock": case_reset_in_lock, "registers": case_registers,
+         "loss_of_lock": case_loss_of_lock, "rail_hop": case_rail_hop, "slow_ring": case_slow_ring}
+
+
+# Case list
+def case_jobs(params):
+    def named(name, kind, **fields):
+        return dict(fields, name=name, kind=kind)
+
+    jobs = [named(f"cold lock {mhz:.0f} MHz", "cold", ref_mhz=mhz) for mhz in (300.0, 350.0, 400.0)]
+
+    # Target 0.8 band step above the search point
+    band, _ = model_runs.target_band(params, 350.0)
+    period = (0.2 * model.ring_period_ps(params, band, model_runs.SEARCH_FINE)
+              + 0.8 * model.ring_period_ps(params, band + 1, model_runs.SEARCH_FINE))
+    jobs.append(named("band search, target 0.8 band step above the search point", "cold",
+                      ref_mhz=1e6 / (model.RATIO * period), band=band))
+
+    # Band trials five bands fast and five bands slow
+    for name, target in (("band trial five bands fast", 13), ("band trial five bands slow", 11)):
+        jobs.append(named(name, "cold", ref_mhz=model.ref_mhz_for_code(params, target, 64.5), band=target))
+
+    jobs.append(named("duty trim after lock", "duty", ref_mhz=350.0))
+
+    jobs += [named(f"self-refresh relock {offset:+d}", "self_refresh", ref_mhz=350.0, offset=offset)
+             for offset in (8, -8)]
+
+    fastest = model.ref_mhz_for_code(params, 0, 0)
+    slowest = model.ref_mhz_for_code(params, model.BANDS - 1, model.FINE_MAX)
+    jobs += [named("REF above range, CAL_FAIL", "cal_fail", ref_mhz=1.1 * fastest),
+             named("REF below range, CAL_FAIL", "cal_fail", ref_mhz=0.9 * slowest)]
+
+    jobs.append(named("self-refresh during band search", "sleep_in_search", ref_mhz=350.0, enter_after=40))
+    jobs.append(named("reset in lock", "reset_in_lock", ref_mhz=350.0))
+    jobs.append(named("register writes in lock", "registers", ref_mhz=350.0))
+    jobs.append(named("loss of lock and restart", "loss_of_lock", ref_mhz=350.0, jump_mhz=350.0 * 1.06))
+
+    # The ring target moves 3% slower across the top of a band
+    band, code = model_runs.target_band(params, 350.0)
+    jobs.append(named("rail hop across a band boundary", "rail_hop", band=band, start_code=110.5,
+                      ramp_pct=3.0, ramp=600))
+
+    # False reversal 20 codes from lock
+    for offset in (20, -20):
+        jobs.append(named(f"false first vote {offset:+d} codes from lock", "relock_case", band=band,
+                          fine=int(code) + offset, ref_mhz=model.ref_mhz_for_code(params, band, int(code) + 0.5),
+                          flip=[0], limit=FALSE_REVERSAL_LIMIT))
+
+    # Relock at the four fraction phases, with and without a false first vote
+    for band, base, mhz in model_runs.relock_points(params):
+        fraction = model.ref_fine_code(params, band, mhz) - base
+        for offset in (8, -8):
+            for flip in ([], [0]):
+                wrong = ", false first vote" if flip else ""
+                jobs.append(named(f"relock {offset:+d} at fraction {fraction:.2f}{wrong}", "relock_case",
+                                  band=band, fine=base + offset, ref_mhz=mhz, flip=flip, limit=RELOCK_LIMIT))
+
+    # Ring 70% slow
+    band, code = model_runs.target_band(params, 350.0)
+    jobs.append(named("ring 70% slow never locks on MISS", "slow_ring", band=band, fine=int(code),
+                      ref_mhz=1.7 * 350.0, cycles=200))
+    return jobs
+
+
+# Reset test
+def reset_unknowns(folder, rtl_dir=None):
+    sources = sorted(pathlib.Path(rtl_dir or ROOT / "rtl").glob("*.sv"))
+    folder = pathlib.Path(folder).resolve()
+    binary = folder / "reset_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "mdll_ctrl_reset_tb",
+                               *map(str, sources), str(RESET_BENCH)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"reset testbench did not compile: {compiled.stderr.strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    found = re.findall(r"(?m)^reset_unknowns = (\d+)\s*$", done.stdout)
+    if len(found) != 1:
+        raise RuntimeError(f"reset testbench printed no reset_unknowns line (exit {done.returncode})")
+    return int(found[0])
+
+
+def run(folder, params_path=PARAMS, rtl_dir=None, only=None):
+    params = model.load_params(params_path)
+    jobs = [job for job in case_jobs(params) if not only or job["name"].startswith(only)]
+    if not jobs:
+        raise RuntimeError(f"no case starts with {only!r}")
+    results = model_runs.simulate(params_path, folder, jobs, rtl_dir, name="logic")
+    failures = 0
+    for job, result in zip(jobs, results):
+        word = "PASS" if result["passed"] else "FAIL"
+        failures += not result["passed"]
+        missed = "; ".join(f"{item['name']}: {item['detail']}" for item in result["checks"] if not item["ok"])
+        print(f"{word} {job['name']}" + (f" ({missed})" if missed else ""))
+    return len(jobs), failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--only", help="run only the cases whose name starts with this")
+    parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
+    args = parser.parse_args(argv)
+
+    status = 0
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = pathlib.Path(args.folder or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            cases, failures = run(folder, args.params, only=args.only)
+            print(f"cases = {cases}")
+            print(f"failures = {failures}")
+            if args.check and failures:
+                status = 1
+        except Exception as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            status = 1
+        try:
+            print(f"reset_unknowns = {reset_unknowns(folder)}")
+        except Exception as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            status = 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

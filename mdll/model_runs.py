@@ -1,0 +1,233 @@
+"""Model figures with the real logic: cold lock, relock, tracking bandwidth and the phase step."""
+
+import argparse
+import json
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+
+from mdll import model
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SEARCH_FINE = 21
+LOCK_CODES = (21, 106)
+COLD_POINTS = 33
+COLD_LIMIT_US = 3.0
+RELOCK_OFFSETS = (8, -8)
+FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+RELOCK_MHZ = 400.0
+RELOCK_LIMIT = 150
+MODULATION_LENGTH = 400
+MODULATION_BINS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
+MODULATION_CODES = 2.0
+
+
+class RunError(Exception):
+    pass
+
+
+# Simulation
+def rtl_sources(rtl_dir=None):
+    folder = pathlib.Path(rtl_dir) if rtl_dir else ROOT / "rtl"
+    sources = sorted(folder.glob("*.sv"))
+    if not any(source.name == "mdll_ctrl.sv" for source in sources):
+        raise RunError(f"no mdll_ctrl.sv in {folder}")
+    return sources
+
+
+def simulate(params_path, folder, jobs, rtl_dir=None, name="jobs"):
+    """Compile the logic into folder and run the jobs in one Icarus process under cocotb."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    params_path = pathlib.Path(params_path).resolve()
+    model.load_params(params_path)
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build = folder / "sim_build"
+    job_file = folder / f"{name}.json"
+    result_file = folder / f"{name}_results.json"
+    job_file.write_text(json.dumps({"params": str(params_path), "jobs": jobs}, indent=1))
+    result_file.unlink(missing_ok=True)
+
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=rtl_sources(rtl_dir), hdl_toplevel="mdll_ctrl", build_dir=build,
+                     always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    except Exception as error:
+        raise RunError(f"the logic did not compile ({error}); see {folder / 'build.log'}") from None
+    environment = {"MDLL_JOBS": str(job_file), "MDLL_RESULTS": str(result_file),
+                   "PYTHONDONTWRITEBYTECODE": "1"}
+    xml = runner.test(test_module="mdll.cocotb_loop", hdl_toplevel="mdll_ctrl", build_dir=build,
+                      test_dir=folder, extra_env=environment, results_xml=str(folder / f"{name}.xml"),
+                      log_file=folder / f"{name}.log")
+    _, failed = get_results(xml)
+    if failed or not result_file.exists():
+        raise RunError(f"the cocotb run failed; see {folder / (name + '.log')}")
+    return [entry["result"] for entry in json.loads(result_file.read_text())]
+
+
+# Operating points
+def target_band(params, ref_mhz):
+    """First band whose lock range (fine 21 to 106) holds the REF frequency."""
+    for band in range(model.BANDS):
+        code = model.ref_fine_code(params, band, ref_mhz)
+        if LOCK_CODES[0] <= code <= LOCK_CODES[1]:
+            return band, code
+    raise RunError(f"no band locks at {ref_mhz:.1f} MHz")
+
+
+def cold_sweep_mhz(params):
+    """REF frequencies in 1/16 band steps over two band steps of the search point, plus 300 and 400 MHz."""
+    points = {b: model.ref_mhz_for_code(params, b, SEARCH_FINE) for b in range(model.BANDS)}
+    inside = [b for b in range(1, model.BANDS - 1) if 300 <= points[b] <= 400]
+    if not inside:
+        raise RunError("no band search point lies between 300 and 400 MHz")
+    centre = min(inside, key=lambda b: abs(points[b] - 350))
+    low = model.ring_period_ps(params, centre - 1, SEARCH_FINE)
+    high = model.ring_period_ps(params, centre + 1, SEARCH_FINE)
+    periods = np.linspace(low, high, COLD_POINTS)
+    sweep = [1e6 / (model.RATIO * period) for period in periods]
+    return sorted(set(round(mhz, 4) for mhz in sweep + [300.0, 400.0]))
+
+
+def relock_points(params, ref_mhz=RELOCK_MHZ):
+    """Band, retained code and REF frequency for each fraction phase of the target code."""
+    band, code = target_band(params, ref_mhz)
+    base = int(np.floor(code))
+    return [(band, base, model.ref_mhz_for_code(params, band, base + fraction))
+            for fraction in FRACTIONS]
+
+
+# Figures
+def cold_jobs(params):
+    return [{"kind": "cold", "ref_mhz": mhz, "limit": int(COLD_LIMIT_US * mhz)}
+            for mhz in cold_sweep_mhz(params)]
+
+
+def relock_jobs(params):
+    return [{"kind": "relock", "ref_mhz": mhz, "band": band, "fine": base + offset,
+             "limit": RELOCK_LIMIT}
+            for band, base, mhz in relock_points(params) for offset in RELOCK_OFFSETS]
+
+
+def modulation_job(params):
+    """Sinusoidal REF phase modulation whose REF period swings by MODULATION_CODES fine codes.
+
+    The tracking bandwidth is where the ring period's response to the REF period modulation has fallen
+    3 dB below its response at the lowest bins. A bang-bang loop has no fixed bandwidth, because its gain
+    falls as the input grows, so the REF period swing is held at the same number of fine codes at every bin.
+    """
+    band, code = target_band(params, RELOCK_MHZ)
+    fine = int(round(code))
+    swing = MODULATION_CODES * model.RATIO * abs(model.ring_period_ps(params, band, fine + 1)
+                                                 - model.ring_period_ps(params, band, fine))
+    return {"kind": "modulation", "band": band, "fine": fine, "target": fine + 0.5, "limit": RELOCK_LIMIT,
+            "bins": list(MODULATION_BINS), "length": MODULATION_LENGTH, "settle": 40,
+            "swing_ps": swing}
+
+
+def transfer(run):
+    """Ring period response to the REF period modulation at the run's bin."""
+    phases = np.asarray(run["phases"])
+    ref_periods = np.diff(np.append(phases, phases[0]))
+    ring_periods = model.RATIO * np.asarray(run["periods"])
+    index = run["bin"]
+    source = np.fft.rfft(ref_periods)[index]
+    response = np.fft.rfft(ring_periods - ring_periods.mean())[index]
+    return abs(response / source)
+
+
+def bandwidth_mhz(gains, frequencies, reference):
+    """Frequency where the gain falls to 1/sqrt(2) of the reference, interpolated in log frequency."""
+    gains = np.asarray(gains) / reference
+    for index in range(1, len(gains)):
+        if gains[index] < 2 ** -0.5:
+            x0, x1 = np.log(frequencies[index - 1]), np.log(frequencies[index])
+            y0, y1 = gains[index - 1], gains[index]
+            return float(np.exp(x0 + (2 ** -0.5 - y0) * (x1 - x0) / (y1 - y0)))
+    return float(frequencies[-1])
+
+
+def figures(params_path, folder, rtl_dir=None):
+    params = model.load_params(params_path)
+    cold = cold_jobs(params)
+    relock = relock_jobs(params)
+    modulation = modulation_job(params)
+    jobs = cold + relock + [modulation]
+    results = simulate(params_path, folder, jobs, rtl_dir, name="figures")
+
+    figures = {}
+    cold_us = []
+    for job, result in zip(cold, results[:len(cold)]):
+        cycles = result["cycles"]
+        if cycles is None:
+            print(f"model_runs: no lock at {job['ref_mhz']:.2f} MHz within {job['limit']} cycles",
+                  file=sys.stderr)
+            cycles = job["limit"]
+        cold_us.append(cycles / job["ref_mhz"])
+    figures["cold_lock_us"] = max(cold_us)
+    figures["cold_lock_points"] = len(cold)
+
+    relock_cycles = []
+    for job, result in zip(relock, results[len(cold):len(cold) + len(relock)]):
+        cycles = result["cycles"]
+        if cycles is None:
+            print(f"model_runs: no relock from band {job['band']} fine {job['fine']} "
+                  f"within {job['limit']} cycles", file=sys.stderr)
+            cycles = job["limit"]
+        relock_cycles.append(cycles)
+    figures["relock_cycles"] = max(relock_cycles)
+
+    outcome = results[-1]
+    if outcome["lock_cycles"] is None:
+        raise RunError("the loop did not lock before the modulation runs")
+    length = modulation["length"]
+    gains = [transfer(run) for run in outcome["runs"]]
+    frequencies = [bin_index * outcome["ref_mhz"] / length for bin_index in modulation["bins"]]
+    # The lowest three bins set the reference, because one bin alone carries the dither of the code
+    figures["loop_bandwidth_mhz"] = bandwidth_mhz(gains, frequencies, np.mean(gains[:3]))
+    if figures["loop_bandwidth_mhz"] >= frequencies[-1]:
+        print(f"model_runs: no 3 dB point below {frequencies[-1]:.1f} MHz", file=sys.stderr)
+    (pathlib.Path(folder) / "figures_detail.json").write_text(json.dumps(
+        {"cold_mhz": [job["ref_mhz"] for job in cold], "cold_us": cold_us,
+         "relock": [dict(job, cycles=c) for job, c in zip(relock, relock_cycles)],
+         "bandwidth": {"mhz": frequencies, "gain": gains}}, indent=1))
+    return figures
+
+
+def phase_step(params_path, folder, band, fine, step_ps, cycles, rtl_dir=None):
+    """Reload errors (ps) of the cycles from the first moved REF edge on, locked at the given codes."""
+    job = {"kind": "phase_step", "band": band, "fine": fine, "target": fine + 0.5, "step_ps": step_ps,
+           "cycles": cycles, "hold": 16, "limit": RELOCK_LIMIT}
+    result = simulate(params_path, folder, [job], rtl_dir, name="phase_step")[0]
+    if result["lock_cycles"] is None:
+        raise RunError(f"no lock at band {band} fine {fine} before the phase step")
+    return result["errors"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params")
+    parser.add_argument("--folder", help="run folder (default: a temporary one)")
+    parser.add_argument("--rtl", help="logic sources (default: rtl/)")
+    args = parser.parse_args(argv)
+    try:
+        if args.folder:
+            results = figures(args.params, args.folder, args.rtl)
+        else:
+            with tempfile.TemporaryDirectory() as folder:
+                results = figures(args.params, folder, args.rtl)
+    except (RunError, model.ParameterError) as error:
+        print(f"model_runs: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

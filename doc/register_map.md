@@ -34,4 +34,15 @@ With override set, the band and fine codes follow BAND_OVERRIDE and FINE_OVERRID
 
 ## Ports outside the register block
 
-`bias` drives bias_dac directly from the BIAS register. `sr_req` and `restore` are pins, not register fields. `restore`, `restore_band` and `restore_fine` are sampled while reset is asserted, which includes the two REF cycles in which the reset synchroniser holds the controller after `rst_n` rises, so they must be stable until then.
+`bias` drives bias_dac directly from the BIAS register. `sr_req` and `restore` are pins, not register fields. `restore`, `restore_band` and `restore_fine` are sampled on every REF rising edge while the controller is held in reset. The reset synchroniser holds it for two REF rising edges after `rst_n` rises, so the last sample is taken on the second REF rising edge after that, and the three inputs must be stable from `rst_n` rising until then. For example, a PHY that drops `restore` one REF cycle after releasing `rst_n` gets a cold band search, because the second sample reads 0.
+
+## Flag timing
+
+LOCK, CAL_FAIL and LOL are set on REF rising edges. The CAL_FAIL bound counts REF cycles from `rst_n` rising, with SETTLE_COLD at its reset value (add SETTLE_COLD minus 16 for another value).
+
+| Flag | Comes within | Set by |
+|---|---|---|
+| CAL_FAIL | 320 REF cycles (1.07 µs at 300 MHz) when REF is outside the range of every band, and LOCK never rises | a fine code held at 127 in band 31, or at 0 in band 0, for 8 counted votes |
+| LOL | 32 counted votes after REF moves out of the ring's reach in lock, at most 4 REF cycles each | 32 equal counted votes in a row outside the 40 votes after a rail hop |
+
+The CAL_FAIL bound holds because band search takes at most 5 trials of 22 cycles, the fine code then crosses from 21 to a rail at about one code per REF cycle (a vote with MISS or PASSED moves it 4 codes in the 4 cycles of a relaunch), and the 8 votes at the rail take at most 32 cycles. That adds up to about 275 cycles. The logic bench (`python3 -m mdll.logic_bench`, the logic with the edge-time model at tt) measured 164 cycles with REF above range and 248 with REF below range.
