@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test pytest rtl-test signoff plots clean
+.PHONY: all deps loop logic test pytest rtl-test signoff plots votes-long dcc-sweep dcc-r2 clean
 
 all: test
 
@@ -19,6 +19,10 @@ deps:
 # Closed loop on transistors at one corner, printing its results
 loop: deps
 	signoff sim signoff/mdll.toml loop --corner $(CORNER)
+
+# Logic closed around the edge-time model (cocotb and Icarus)
+logic: deps
+	signoff sim signoff/mdll.toml logic
 
 test: deps pytest signoff
 
@@ -39,6 +43,19 @@ RECORD ?= build/signoff/mdll.sim.loop/spec/loop/$(CORNER)/cycles.csv
 plots:
 	mkdir -p doc/plots
 	$(PYTHON) -m mdll.plots $(RECORD) doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) -m mdll.noise_budget --plot doc/plots/phase_noise.png
+
+# Long runs kept out of CI; their results are recorded in doc/datasheet.md
+# Forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20 (votes_long.csv)
+votes-long: deps
+	signoff sim signoff/mdll.toml model_votes --corner ss
+
+# Duty against every DCC code, and the comparator with a 3-sigma input offset
+dcc-sweep: deps
+	DCC_CODES=all signoff sim signoff/mdll.toml dcc --corner $(CORNER) --at wscale=1.0
+
+dcc-r2: deps
+	DCC_CASE=r2 signoff sim signoff/mdll.toml dcc --corner $(CORNER) --at wscale=1.0
 
 clean:
 	rm -rf build

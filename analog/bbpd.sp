@@ -1,5 +1,5 @@
-* Bang-bang phase detector: two StrongARM samplers and NAND SR latches
-.subckt bbpd CK D SEL EARLY MISS VDD VSS
+* Bang-bang phase detector: StrongARM samplers and NAND SR latches, with the PASSED flag
+.subckt bbpd CK D SEL EARLY MISS PASSED VDD VSS
 
 * D gated by SEL
 Ngd_pa DNAND D VDD VDD pmos_lvt l=20n nfin=4 $ gate pair matched to the CK dummy
@@ -88,6 +88,67 @@ Nml_n4 MSR2 MQ VSS VSS nmos_lvt l=20n nfin=2 $ as Nel_p1
 Nmo_p MISS MQB VDD VDD pmos_lvt l=20n nfin=2 $ as Neo_p
 Nmo_n MISS MQB VSS VSS nmos_lvt l=20n nfin=2 $ as Neo_p
 
+* PASSED clock, with its own inverters on the CK pin and a copy on the D pin
+* A tap inside the CK path loaded the EARLY sampler's clock and moved the offset
+* by about -0.9 ps, so the flag has its own branch and D carries the same load.
+Npb_p PCLKB CK VDD VDD pmos_lvt l=20n nfin=1 $ one fin on the pin
+Npb_n PCLKB CK VSS VSS nmos_lvt l=20n nfin=1 $ as Npb_p
+Npc_p PCLK PCLKB VDD VDD pmos_lvt l=20n nfin=2 $ fanout 5 into the flag logic
+Npc_n PCLK PCLKB VSS VSS nmos_lvt l=20n nfin=2 $ as Npc_p
+Nqb_p DDUMB D VDD VDD pmos_lvt l=20n nfin=1 $ copy of Npb_p on the D pin
+Nqb_n DDUMB D VSS VSS nmos_lvt l=20n nfin=1 $ as Nqb_p
+Nqc_p DDUM DDUMB VDD VDD pmos_lvt l=20n nfin=2 $ copy of Npc_p, keeps the DDUMB load equal
+Nqc_n DDUM DDUMB VSS VSS nmos_lvt l=20n nfin=2 $ as Nqc_p
+Npd1_p PCLKE PCLK VDD VDD pmos_lvt l=20n nfin=1 $ delays the flag reset past the sampler decision
+Npd1_n PCLKE PCLK VSS VSS nmos_lvt l=20n nfin=1 $ as Npd1_p
+Npd2_p PCLKD PCLKE VDD VDD pmos_lvt l=20n nfin=1 $ as Npd1_p
+Npd2_n PCLKD PCLKE VSS VSS nmos_lvt l=20n nfin=1 $ as Npd1_p
+
+* window seen while REF is low
+* The flag is set by SEL high while PCLK is low and cleared while PCLKD is high.
+* A window that closed after REF (lock) or opened after it (slow ring) never sets it.
+Nws_p1 WSTACK SELB VDD VDD pmos_lvt l=20n nfin=2 $ series pair, twice the nMOS width
+Nws_p2 WSET PCLK WSTACK VDD pmos_lvt l=20n nfin=2 $ as Nws_p1
+Nws_n1 WSET SELB VSS VSS nmos_lvt l=20n nfin=1 $ only loads SELB lightly
+Nws_n2 WSET PCLK VSS VSS nmos_lvt l=20n nfin=1 $ as Nws_n1
+Nwl_p1 WSTK1 PCLKD VDD VDD pmos_lvt l=20n nfin=2 $ NOR latch, series pairs at twice the nMOS
+Nwl_p2 WSEEN WSEENB WSTK1 VDD pmos_lvt l=20n nfin=2 $ as Nwl_p1
+Nwl_n1 WSEEN PCLKD VSS VSS nmos_lvt l=20n nfin=1 $ clears the flag while PCLKD is high
+Nwl_n2 WSEEN WSEENB VSS VSS nmos_lvt l=20n nfin=1 $ as Nwl_n1
+Nwl_p3 WSTK2 WSET VDD VDD pmos_lvt l=20n nfin=2 $ as Nwl_p1
+Nwl_p4 WSEENB WSEEN WSTK2 VDD pmos_lvt l=20n nfin=2 $ as Nwl_p1
+Nwl_n3 WSEENB WSET VSS VSS nmos_lvt l=20n nfin=1 $ as Nwl_n1
+Nwl_n4 WSEENB WSEEN VSS VSS nmos_lvt l=20n nfin=1 $ as Nwl_n1
+
+* window flag sampler, a small StrongARM on full-swing inputs
+Nw_tail WTAIL PCLK VSS VSS nmos_lvt l=20n nfin=2 $ inputs are rail to rail, no offset budget
+Nw_inp WP WSEEN WTAIL VSS nmos_lvt l=20n nfin=2 $ as Nw_tail
+Nw_inn WN WSEENB WTAIL VSS nmos_lvt l=20n nfin=2 $ as Nw_tail
+Nw_xn1 WOUTN WOUTP WP VSS nmos_lvt l=20n nfin=2 $ regeneration
+Nw_xn2 WOUTP WOUTN WN VSS nmos_lvt l=20n nfin=2 $ as Nw_xn1
+Nw_xp1 WOUTN WOUTP VDD VDD pmos_lvt l=20n nfin=1 $ holds the high side
+Nw_xp2 WOUTP WOUTN VDD VDD pmos_lvt l=20n nfin=1 $ as Nw_xp1
+Nw_r1 WOUTN PCLK VDD VDD pmos_lvt l=20n nfin=1 $ reset has the whole low phase
+Nw_r2 WOUTP PCLK VDD VDD pmos_lvt l=20n nfin=1 $ as Nw_r1
+Nw_r3 WP PCLK VDD VDD pmos_lvt l=20n nfin=1 $ as Nw_r1
+Nw_r4 WN PCLK VDD VDD pmos_lvt l=20n nfin=1 $ as Nw_r1
+
+* window flag hold latch
+Nwh_p1 WQ WOUTN VDD VDD pmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_p2 WQ WQB VDD VDD pmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_n1 WQ WOUTN WSR1 VSS nmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_n2 WSR1 WQB VSS VSS nmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_p3 WQB WOUTP VDD VDD pmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_p4 WQB WQ VDD VDD pmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_n3 WQB WOUTP WSR2 VSS nmos_lvt l=20n nfin=2 $ as Nel_p1
+Nwh_n4 WSR2 WQ VSS VSS nmos_lvt l=20n nfin=2 $ as Nel_p1
+
+* PASSED is MISS with the window seen, so it never rises without MISS
+Npo_p1 PSTACK MQB VDD VDD pmos_lvt l=20n nfin=4 $ series pair, drives the wire to the logic
+Npo_p2 PASSED WQB PSTACK VDD pmos_lvt l=20n nfin=4 $ as Npo_p1
+Npo_n1 PASSED MQB VSS VSS nmos_lvt l=20n nfin=2 $ as Neo_p
+Npo_n2 PASSED WQB VSS VSS nmos_lvt l=20n nfin=2 $ as Neo_p
+
 * wire loads
 Cw1 CK VSS {0.15f*wscale}
 Cw2 D VSS {0.15f*wscale}
@@ -125,4 +186,27 @@ Cw33 MQ VSS {0.15f*wscale}
 Cw34 MQB VSS {0.15f*wscale}
 Cw35 MSR1 VSS {0.15f*wscale}
 Cw36 MSR2 VSS {0.15f*wscale}
+Cw37 PASSED VSS {0.15f*wscale}
+Cw38 PCLK VSS {0.15f*wscale}
+Cw39 PCLKB VSS {0.15f*wscale}
+Cw40 PCLKD VSS {0.15f*wscale}
+Cw41 WSTACK VSS {0.15f*wscale}
+Cw42 WSET VSS {0.15f*wscale}
+Cw43 WSTK1 VSS {0.15f*wscale}
+Cw44 WSTK2 VSS {0.15f*wscale}
+Cw45 WSEEN VSS {0.15f*wscale}
+Cw46 WSEENB VSS {0.15f*wscale}
+Cw47 WTAIL VSS {0.15f*wscale}
+Cw48 WP VSS {0.15f*wscale}
+Cw49 WN VSS {0.15f*wscale}
+Cw50 WOUTP VSS {0.15f*wscale}
+Cw51 WOUTN VSS {0.15f*wscale}
+Cw52 WQ VSS {0.15f*wscale}
+Cw53 WQB VSS {0.15f*wscale}
+Cw54 WSR1 VSS {0.15f*wscale}
+Cw55 WSR2 VSS {0.15f*wscale}
+Cw56 PSTACK VSS {0.15f*wscale}
+Cw57 PCLKE VSS {0.15f*wscale}
+Cw58 DDUMB VSS {0.15f*wscale}
+Cw59 DDUM VSS {0.15f*wscale}
 .ends

@@ -46,8 +46,8 @@ NB1SW TAIL C1B B1D VDD pmos_lvt l=20n nfin=2
 NB0 B0D PBIAS VDD VDD pmos_lvt l=20n nfin=1    ; 1 unit
 NB0SW TAIL C0B B0D VDD pmos_lvt l=20n nfin=1
 
-* Output diode, 31.25 uA per fin at code 8
-NDIODE TAIL TAIL VSS VSS nmos_lvt l=20n nfin=2
+* Output diode, about 22 uA per fin at code 8 and tt
+NDIODE TAIL TAIL VSS VSS nmos_lvt l=20n nfin=4
 
 * Disable clamps
 NPBOFF PBIAS EN VDD VDD pmos_lvt l=20n nfin=1    ; only has to win against leakage

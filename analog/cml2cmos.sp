@@ -2,18 +2,18 @@
 .subckt cml2cmos INP INN OUT VDD VSS
 
 * Amplifier A, OA falls when INP rises
-NAIP OA INP SA VSS nmos_lvt l=20n nfin=2    ; 2 fins pull OA close to VSS
-NAIN DA INN SA VSS nmos_lvt l=20n nfin=2
-NALD DA DA VDD VDD pmos_lvt l=20n nfin=2    ; matched to the pair for a symmetric mirror
-NALO OA DA VDD VDD pmos_lvt l=20n nfin=2
-NAT SA VDD VSS VSS nmos_lvt l=20n nfin=1       ; gate at VDD, about 30 uA per amplifier at tt
+NAIP OA INP SA VSS nmos_lvt l=20n nfin=6    ; 6 fins, about 30 ps at ss so the select window stays centered
+NAIN DA INN SA VSS nmos_lvt l=20n nfin=6
+NALD DA DA VDD VDD pmos_lvt l=20n nfin=6    ; matched to the pair for a symmetric mirror
+NALO OA DA VDD VDD pmos_lvt l=20n nfin=6
+NAT SA VDD VSS VSS nmos_lvt l=20n nfin=3       ; gate at VDD, about 90 uA per amplifier at tt
 
 * Amplifier B, the mirror image, OB falls when INN rises
-NBIN OB INN SB VSS nmos_lvt l=20n nfin=2    ; 2 fins pull OB close to VSS
-NBIP DB INP SB VSS nmos_lvt l=20n nfin=2
-NBLD DB DB VDD VDD pmos_lvt l=20n nfin=2    ; matched to the pair for a symmetric mirror
-NBLO OB DB VDD VDD pmos_lvt l=20n nfin=2
-NBT SB VDD VSS VSS nmos_lvt l=20n nfin=1
+NBIN OB INN SB VSS nmos_lvt l=20n nfin=6    ; as NAIP
+NBIP DB INP SB VSS nmos_lvt l=20n nfin=6
+NBLD DB DB VDD VDD pmos_lvt l=20n nfin=6    ; matched to the pair for a symmetric mirror
+NBLO OB DB VDD VDD pmos_lvt l=20n nfin=6
+NBT SB VDD VSS VSS nmos_lvt l=20n nfin=3
 
 * Cross-coupled inverters
 * Each amplifier is slow on its rising edge through the mirror and fast on its

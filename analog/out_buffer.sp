@@ -2,18 +2,18 @@
 .subckt out_buffer INP INN OUTP OUTN VDD VSS
 
 * A side amplifier, YA follows INN
-N1 XA INN TA VSS nmos_lvt l=20n nfin=4 $ gain at 250 mV swing
-N2 YA INP TA VSS nmos_lvt l=20n nfin=4 $ matches N1
-N3 TA VDD VSS VSS nmos_lvt l=20n nfin=2 $ self-biased tail, about 40 uA
-N4 XA XA VDD VDD pmos_lvt l=20n nfin=4 $ mirror, sized for the tail current
-N5 YA XA VDD VDD pmos_lvt l=20n nfin=4 $ matches N4
+N1 XA INN TA VSS nmos_lvt l=20n nfin=16 $ offset sets the duty error that the detector can't see
+N2 YA INP TA VSS nmos_lvt l=20n nfin=16 $ matches N1
+N3 TA VDD VSS VSS nmos_lvt l=20n nfin=8 $ self-biased tail, about 160 uA, same density as the pair
+N4 XA XA VDD VDD pmos_lvt l=20n nfin=16 $ mirror, sized for the tail current
+N5 YA XA VDD VDD pmos_lvt l=20n nfin=16 $ matches N4
 
 * B side amplifier, YB follows INP
-N6 XB INP TB VSS nmos_lvt l=20n nfin=4 $ as N1
-N7 YB INN TB VSS nmos_lvt l=20n nfin=4 $ as N2
-N8 TB VDD VSS VSS nmos_lvt l=20n nfin=2 $ as N3
-N9 XB XB VDD VDD pmos_lvt l=20n nfin=4 $ as N4
-N10 YB XB VDD VDD pmos_lvt l=20n nfin=4 $ as N5
+N6 XB INP TB VSS nmos_lvt l=20n nfin=16 $ as N1
+N7 YB INN TB VSS nmos_lvt l=20n nfin=16 $ as N2
+N8 TB VDD VSS VSS nmos_lvt l=20n nfin=8 $ as N3
+N9 XB XB VDD VDD pmos_lvt l=20n nfin=16 $ as N4
+N10 YB XB VDD VDD pmos_lvt l=20n nfin=16 $ as N5
 
 * first inverters
 N11 ZA YA VSS VSS nmos_lvt l=20n nfin=2 $ light load on the amplifier

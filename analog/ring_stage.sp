@@ -2,25 +2,37 @@
 .subckt ring_stage INP INN FBP FBN SEL SELB OUTP OUTN TAIL VDD VSS
 
 * loads
-R1 VDD OUTP {1.1k*rscale} $ about 160 mV swing in the ring at the real tail current
-R2 VDD OUTN {1.1k*rscale}
+R1 VDD OUTP {700*rscale} $ about 250 mV swing at tt with both tails
+R2 VDD OUTN {700*rscale}
 
 * REF pair
-N1 OUTN INP SREF VSS nmos_lvt l=20n nfin=64 $ weak inversion, gain 2 at ss
-N2 OUTP INN SREF VSS nmos_lvt l=20n nfin=64
+N1 OUTN INP SREF VSS nmos_lvt l=20n nfin=48
+N2 OUTP INN SREF VSS nmos_lvt l=20n nfin=48
 
 * ring feedback pair
-N3 OUTN FBP SFB VSS nmos_lvt l=20n nfin=64 $ same as the REF pair
-N4 OUTP FBN SFB VSS nmos_lvt l=20n nfin=64
+N3 OUTN FBP SFB VSS nmos_lvt l=20n nfin=48 $ same as the REF pair
+N4 OUTP FBN SFB VSS nmos_lvt l=20n nfin=48
 
 * select switches
 N5 SREF SEL COM VSS nmos_lvt l=20n nfin=48 $ small drop, keeps COM up for the tail
 N6 SFB SELB COM VSS nmos_lvt l=20n nfin=48
 
 * tail
-* At 0.7 V the tail runs in triode with about 0.28 V across it, so it carries
-* about 215 uA, not the 250 uA of a saturated 8-fin device.
-N7 COM TAIL VSS VSS nmos_lvt l=20n nfin=8 $ 31.25 uA per fin from the bias_dac
+N7 COM TAIL VSS VSS nmos_lvt l=20n nfin=16 $ about 19 uA per fin at tt, near saturation at COM
+
+* COM charge reservoir
+* SEL and SELB both sit below COM plus a threshold for some picoseconds at every
+* switchover, and the parked source node of the pair coming on dumps its charge
+* into COM. This capacitor holds COM through both, where a bleed current on the
+* off pair would make that pair conduct.
+CCOM COM VSS {100f*cscale}
+
+* cross-coupled pair
+* Regeneration makes every stage switch hard, so the ring settles close to the
+* full swing within its half period, as the replica stages driven by REF do.
+N8 OUTN OUTP XCOM VSS nmos_lvt l=20n nfin=20
+N9 OUTP OUTN XCOM VSS nmos_lvt l=20n nfin=20
+N10 XCOM TAIL VSS VSS nmos_lvt l=20n nfin=6 $ a stronger latch stalls the operating point
 
 * wire loads
 Cw1 INP VSS {0.15f*wscale}
@@ -35,4 +47,5 @@ Cw9 TAIL VSS {0.15f*wscale}
 Cw10 SREF VSS {0.15f*wscale}
 Cw11 SFB VSS {0.15f*wscale}
 Cw12 COM VSS {0.15f*wscale}
+Cw13 XCOM VSS {0.15f*wscale}
 .ends

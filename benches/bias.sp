@@ -18,19 +18,22 @@ Xdac8 en hi lo lo lo tail8 vddb8 0 bias_dac
 Xdac0 en lo lo lo lo tail0 vdd 0 bias_dac
 Xdac15 en hi hi hi hi tail15 vdd 0 bias_dac
 
-* Tail loads, six 8-fin tails and wire on each TAIL
-* The measured tail has its drain at 0.15 V, one more is held at 0.35 V in
-* saturation, and the other four sit at a typical 0.2 V.
-Vd15 dlow 0 0.15
-Vd35 dsat 0 0.35
-Vd20 dmid 0 0.2
+* Tail loads, as the six CML stages and dcc_trim hang on TAIL
+* Each stage has a 16-fin main tail and a 6-fin latch tail. The measured main
+* tail has its drain at 0.22 V, where COM sits in the ring at tt, one more is held
+* at 0.35 V in saturation, and the other tails sit at 0.2 V.
+Vdlow dlow 0 0.22
+Vdsat dsat 0 0.35
+Vdmid dmid 0 0.2
 .subckt tailload TAIL DLOW DSAT DMID VSS
-Nmeas DLOW TAIL VSS VSS nmos_lvt l=20n nfin=8
-Nsat DSAT TAIL VSS VSS nmos_lvt l=20n nfin=8
-Nl1 DMID TAIL VSS VSS nmos_lvt l=20n nfin=8
-Nl2 DMID TAIL VSS VSS nmos_lvt l=20n nfin=8
-Nl3 DMID TAIL VSS VSS nmos_lvt l=20n nfin=8
-Nl4 DMID TAIL VSS VSS nmos_lvt l=20n nfin=8
+Nmeas DLOW TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nsat DSAT TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nl1 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nl2 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nl3 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nl4 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
+Nx DMID TAIL VSS VSS nmos_lvt l=20n nfin=36
+Ndcc DMID TAIL VSS VSS nmos_lvt l=20n nfin=12
 Cwire TAIL VSS {2f*wscale}
 .ends
 Vm8 dlow m8 0
@@ -46,18 +49,13 @@ Vrefraw refraw 0 pulse(0 {vdd} 1n 15p 15p 1.235n 2.5n)
 Rref refraw ref 1k
 Xref ref refp refn vddr 0 ref_buffer
 
-* REF pair loads, two 16-fin pairs per side as in the ref_stage input
-Vtb tb 0 0.6
-Ntl1 ts1 tb 0 0 nmos_lvt l=20n nfin=8
-Ntl2 ts2 tb 0 0 nmos_lvt l=20n nfin=8
-Npa1 la1 refp ts1 0 nmos_lvt l=20n nfin=16
-Npb1 lb1 refn ts1 0 nmos_lvt l=20n nfin=16
-Npa2 la2 refp ts2 0 nmos_lvt l=20n nfin=16
-Npb2 lb2 refn ts2 0 nmos_lvt l=20n nfin=16
-Rla1 vdd la1 {1k*rscale}
-Rlb1 vdd lb1 {1k*rscale}
-Rla2 vdd la2 {1k*rscale}
-Rlb2 vdd lb2 {1k*rscale}
+* REF input load, the 48-fin feedback pair of the first replica stage
+Vtb tb 0 0.5
+Ntl1 ts1 tb 0 0 nmos_lvt l=20n nfin=16
+Npa1 la1 refp ts1 0 nmos_lvt l=20n nfin=48
+Npb1 lb1 refn ts1 0 nmos_lvt l=20n nfin=48
+Rla1 vdd la1 {700*rscale}
+Rlb1 vdd lb1 {700*rscale}
 Cwp refp 0 {1f*wscale}
 Cwn refn 0 {1f*wscale}
 

@@ -1,4 +1,4 @@
-duty trim chain: dcc_trim, out_buffer and duty_det at 3.2 GHz
+duty trim chain: dcc_trim, out_buffer and duty_det behind a ring stage at 3.2 GHz
 .param code=16 chop=0
 
 * code bits
@@ -9,15 +9,20 @@ duty trim chain: dcc_trim, out_buffer and duty_det at 3.2 GHz
 vdd vdd 0 {vdd}
 vstim vs 0 {vdd}
 
-* tail bias, the default bias_dac unit current
-itail vs tail 62.5u
-Nbias tail tail 0 0 nmos_lvt l=20n nfin=2
+* tail bias from bias_dac at its default code
+xbias vs vs 0 0 0 tail vs 0 bias_dac
 
-* ring tap stand-in, 3.2 GHz behind the 1k of a CML load
-vinp sp 0 pulse({vdd} {vdd-0.25} 0 20p 20p 136.25p 312.5p)
-vinn sn 0 pulse({vdd-0.25} {vdd} 0 20p 20p 136.25p 312.5p)
-rinp sp inp 1k
-rinn sn inn 1k
+* The trim hangs on a ring stage with the banks and next-stage load of a ring node at
+* band 8 and fine 64. The stage is driven with 190 mV edges at exactly 3.2 GHz, because the
+* free-running ring's frequency depends on the corner (the dcc bench uses the ring itself).
+vdrvp dp 0 pulse({vdd} {vdd-0.19} 0 40p 40p 116.25p 312.5p)
+vdrvn dn 0 pulse({vdd-0.19} {vdd} 0 40p 40p 116.25p 312.5p)
+xstage vs vs dp dn 0 vs inp inn tail vs 0 ring_stage
+xnext vs vs inp inn 0 vs nxp nxn tail vs 0 ring_stage
+xbandp inp 0 vs 0 0 0 vs 0 band_bank
+xbandn inn 0 vs 0 0 0 vs 0 band_bank
+xfinep inp 0 vs vs vs vs vs vs vs 0 fine_bank
+xfinen inn 0 vs vs vs vs vs vs vs 0 fine_bank
 
 * code and chop lines through kit inverters
 vd4 d4s 0 {(1-b4)*vdd}
@@ -57,6 +62,8 @@ cw6 ckout_n 0 {0.15f*wscale}
 cw7 ck 0 {0.15f*wscale}
 cw8 high 0 {0.15f*wscale}
 cw9 tail 0 {0.15f*wscale}
+cw10 nxp 0 {0.15f*wscale}
+cw11 nxn 0 {0.15f*wscale}
 
 * The averages start at VDD/2, so their difference grows from zero toward its final value and keeps its sign.
 .ic v(xdet.mp)={vdd/2} v(xdet.ap)={vdd/2} v(xdet.mn)={vdd/2} v(xdet.an)={vdd/2}

@@ -19,7 +19,7 @@ Xdcc O2P O2N DC4 DC3 DC2 DC1 DC0 DCP DCN TAIL VDD VSS dcc_trim
 .ends
 
 .subckt mdll_core REF FORCE B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 DC4 DC3 DC2 DC1 DC0
-+ EN BC3 BC2 BC1 BC0 CHOP EARLY MISS HIGH CKOUTP CKOUTN VDD VSS
++ EN BC3 BC2 BC1 BC0 CHOP EARLY MISS PASSED HIGH CKOUTP CKOUTN VDD VSS
 Xbias EN BC3 BC2 BC1 BC0 TAIL VDD VSS bias_dac
 Xrefbuf REF REFIP REFIN VDD VSS ref_buffer
 Xring REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
@@ -28,7 +28,7 @@ Xring REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
 * reload control and detection
 Xdiv CKDIV FORCE Q2 Q1 Q0 TC VDD VSS div8
 Xsel CKT TC FORCE SEL SELB VDD VSS sel_gen
-Xpd CK D SEL EARLY MISS VDD VSS bbpd
+Xpd CK D SEL EARLY MISS PASSED VDD VSS bbpd
 
 * output path
 Xout DCP DCN CKOUTP CKOUTN VDD VSS out_buffer

@@ -3,12 +3,31 @@
 .subckt ring_core REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
 + REFP REFN O1P O1N O2P O2N O3P O3N O4P O4N VDD VSS
 
-* ref_stage
-* Its REF pair is unused, with the inputs at VDD and the switch held off by SEL
-* at VSS. The same holds for stages 2 to 4.
-XREF VDD VDD REFIP REFIN VSS VDD REFP REFN TAIL VDD VSS ring_stage
+* REF replica stages
+* Two ring_stage copies with the ring's banks, so that ref_stage sees an edge
+* shaped like a ring edge and gives the REF pair FB's slope. Their REF pairs are
+* unused, with the inputs at VDD and the switch held off by SEL at VSS, as in
+* stages 2 to 4.
+XPRE VDD VDD REFIP REFIN VSS VDD REFAP REFAN TAIL VDD VSS ring_stage
+XBAP REFAP B4 B3 B2 B1 B0 VDD VSS band_bank
+XBAN REFAN B4 B3 B2 B1 B0 VDD VSS band_bank
+XFAP REFAP F6 F5 F4 F3 F2 F1 F0 VDD VSS fine_bank
+XFAN REFAN F6 F5 F4 F3 F2 F1 F0 VDD VSS fine_bank
+
+XREF VDD VDD REFAP REFAN VSS VDD REFP REFN TAIL VDD VSS ring_stage
 XBRP REFP B4 B3 B2 B1 B0 VDD VSS band_bank
 XBRN REFN B4 B3 B2 B1 B0 VDD VSS band_bank
+XFRP REFP F6 F5 F4 F3 F2 F1 F0 VDD VSS fine_bank
+XFRN REFN F6 F5 F4 F3 F2 F1 F0 VDD VSS fine_bank
+
+* REF swing trim
+* The ring reverses before its nodes settle, while the replicas settle fully
+* between REF edges and would swing some 8% more than FB. A shunt on each replica
+* node brings their swing down to the ring's.
+RSAP VDD REFAP {3.3k*rscale}
+RSAN VDD REFAN {3.3k*rscale}
+RSRP VDD REFP {3.3k*rscale}
+RSRN VDD REFN {3.3k*rscale}
 
 * stage 1, ring crossed at its FB pair
 XS1 REFP REFN O4N O4P SEL SELB O1P O1N TAIL VDD VSS ring_stage

@@ -8,10 +8,8 @@
 Vring vring 0 {vdd}
 Vload vload 0 {vdd}
 
-* tail bias, as the bias_dac makes it
-Ibias vload tail 62.5u
-Nbias tail tail 0 0 nmos_lvt l=20n nfin=2
-Cwtail tail 0 {0.15f*wscale}
+* tail bias at the default code
+Xbias vload vload 0 0 0 tail vload 0 bias_dac
 
 * REF held static, selector on the ring feedback
 Vrefp refip 0 {vdd}

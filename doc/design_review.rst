@@ -77,3 +77,68 @@ The plan was reviewed before design by reading and hand calculation, against the
      - risks duty rows
      - Duty is defined at VDD/2 on each output separately and the worst counts. out_buffer has cross-coupling that forces its outputs to be complementary.
      - out_buffer built with the cross-coupling. The dcc bench that measures each output is not built yet (pending ``duty_common_mode``).
+
+Review after the first closed loop
+----------------------------------
+
+The first transistor loop was read as a designer would, with open-loop runs of its core at tt (band 8, fine 86) and ss (band 1, fine 106) and the stage-1 mux nodes saved (R10 to R14). A second reading of the revised plan worked its changes through by hand (R15 to R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The select window opened only 33 ps before the REF crossing (3 to 6 ps at ss) and closed 127 ps after it, during FB's next edge, because sel_gen was timed against a 28 ps stand-in for a converter that takes 55 ps at tt and up to 84 ps at ss. At ss every REF then came before the window (MISS) and the loop did not lock.
+     - blocks spur and lock at ss
+     - Window defined by crossings (R16), tap and sel_gen timing set from the real converter delay.
+     - Reload bench rows ``reload_select_margin`` at every corner, 2.4 and 3.2 GHz. Met at tt (136%). Pending at ss, where the first reload after FORCE opens the window 25 ps before the eighth edge at 3.2 GHz, and at ff, where the bench has no figure (``doc/notes/sel_gen-window.md``).
+   * - R11
+     - The REF pair's source node parked at 0.54 V with its switch off, so COM fell from about 290 to 85 mV when SEL rose and stage 1 stalled about 30 ps at every reload.
+     - blocks spur
+     - COM held with charge, the off pair kept cut off (R18).
+     - Reload bench rows ``reload_com`` (17 mV at tt, 15 mV at ss) and ``reload_toggle`` (0.19 and 0.25 ps). A 100 fF COM capacitor in every stage (``doc/notes/ring-com-charge.md``). No figure at ff yet, so both rows are pending.
+   * - R12
+     - REFP/N swung 216 mV at 4.0 mV/ps against FB's 161 mV at 3.2 mV/ps (ss: 177 against 113 mV), so the matched converters delayed REF and FB differently and the detector balanced with FB 5.5 ps early at tt and 15 to 19 ps early at ss.
+     - blocks spur
+     - REF and FB swing within 5% and slope within 10% at every corner and both band ends.
+     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error -0.7 ps at tt and -0.2 ps at ss. The swing misses at ss (+9.4%), so the rows are pending.
+   * - R13
+     - At ss the loop started 20 codes from lock, a false reversal dropped the gain to 1/4 LSB, and it did not lock in 52 cycles.
+     - blocks lock at ss
+     - The gain returns to 1 LSB after 8 equal counted votes.
+     - Icarus case of a false reversal 20 codes from lock (``tests/rtl``) and the logic bench case of the same name around the model.
+   * - R14
+     - The loop deck ran at 14 to 17 CPU s per simulated ns, and a whole CI run took 267 CPU minutes, over 120 minutes on two cores.
+     - blocks CI
+     - Budget lines from simulated ns times the measured rate of each deck, loop bench at most 10 CPU minutes a corner, long sweeps as recorded make targets.
+     - Every bench prints ``cpu_s``. The loop deck still runs above 20 CPU s per ns, because every faster setting stalled (``doc/notes/loop-cpu.md``). Pending ``loop_two_run`` and ``cpu_budget``.
+   * - R15
+     - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
+     - blocks cold lock
+     - PASSED flag in the bbpd, counted early ahead of MISS. The model bench then showed that the votes after any missed reload follow the drifting window, so every counted MISS or PASSED is now followed by a one-cycle FORCE relaunch from REF, and the vote in flight is dropped (``doc/notes/logic-relaunch.md``).
+     - Detector bench rows ``passed_when_fast``, ``no_passed_in_lock``, ``no_passed_when_slow`` and ``miss_when_slow``, and the logic bench's band trials five bands fast and slow. In the transistor core a ring 20% fast stalls on REF inside the window and votes early without PASSED (pending ``model_window_stall``).
+   * - R16
+     - A window required to settle to 10% on both inputs with 15 ps margins leaves 0 to 7 ps at 3.2 GHz.
+     - risks spur
+     - Window defined by crossings, at least T/8 from each, and the static error judges the rest.
+     - Reload bench margins measured from crossings (``mdll/reload_measure.py``).
+   * - R17
+     - The 40-cycle vote cases, the model-row fault and the loop bench pushed the CPU sum to 244 to 293 minutes.
+     - blocks CI
+     - Long vote cases as a recorded make target with a short version in CI, faults on short benches.
+     - The long vote runs are the make target ``votes-long`` (pending ``model_votes_long``), and the faults aim at the reload bench, the model bench's band overlap and the logic bench.
+   * - R18
+     - Holding the off pair's source near COM with a bleed current makes it conduct 18% of the tail (26% at 105 °C), and a mid-cycle REF edge then moves stage 1 by about 14 ps.
+     - risks spur
+     - The off pair stays cut off and COM is held with charge.
+     - Reload bench row ``reload_toggle``: a REF toggle on the off pair moves stage 1 by 0.19 ps at tt.
+   * - R19
+     - Returning to 1 LSB after 8 equal votes fires on a true overshoot when the fraction is kept, and relock from 8 codes low with a false first vote took 52 cycles.
+     - risks relock
+     - The fraction is cleared whenever the gain is set to 1 LSB.
+     - Icarus and logic bench cases of relock at each of the four fraction phases, with and without a false first vote (at most 47 cycles).

@@ -1,11 +1,7 @@
-"""Closed loop on transistors at one corner.
+"""Closed loop on transistors at one corner, run through signoff: signoff sim signoff/mdll.toml loop --corner tt"""
 
-Short ring runs find the band and fine codes for 3.2 GHz. The whole transistor deck then runs with the
-logic in d_cosim from a fine code a little off lock, settles, and holds a locked window in which the
-spur and the power are measured. Run it through signoff, which sets the corner:
-    signoff sim signoff/mdll.toml loop --corner tt
-"""
-
+import json
+import math
 import os
 import pathlib
 import resource
@@ -17,20 +13,31 @@ import numpy as np
 from mdll import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+RING_DECK = ROOT / "benches" / "loop_ring.sp"
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+STANDIN = ROOT / "benches" / "standin" / "standin.inc"
+
 REF_HZ = 400e6
 RATIO = 8
 TARGET_HZ = REF_HZ * RATIO
 BAND_BITS, FINE_BITS = 5, 7
-START_OFFSET = -2           # fine codes from the found code (fast side)
-CYCLES = 52                 # REF cycles after FORCE is released
-WINDOW = 16                 # locked window at the end
-LOCK_BAND_PS = 5.0          # reload error spread allowed about its median in the locked window
-SETTLE_BAND_PS = 5.0        # settled once the error stays this close to its locked median
-STEP_PS = 2.0
-RING_NS = 2.2
+MIDDLE = 2 ** (FINE_BITS - 1)
+SEARCH_FINE = 21            # fine code held during band search
+
+RING_STOP_NS = 2.2
 RING_SETTLE_NS = 0.8
-RUN_NS = 8               # bias settled, run raised
-LAUNCH_NS = 10.5         # first REF edge after FORCE is released
+FINE_RUNS = 4
+
+# The logic releases FORCE after REF edge 10 on the restore path (two edges of reset
+# synchroniser, one start edge and eight settle edges), so edge 11 launches the ring.
+LAUNCH_EDGE = 11
+START_OFFSET = -2           # fine codes from the found code, fast side
+LOCK_CYCLES = 32            # REF cycles from the launch to the phase step
+WINDOW = 8                  # locked cycles just before the step
+STEP_PS = 20.0
+STEP_CYCLES = 10
+LOCK_BAND_PS = 5.0
+SETTLE_BAND_PS = 5.0
 
 
 class BenchError(Exception):
@@ -47,78 +54,64 @@ class Corner:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-        self.standin = ""
+        self.wscale = float(os.environ.get("SIGNOFF_WSCALE", "1.0"))
+        self.standin = False
+        self.ring_runs = {}
 
 
-def bits(code, width, high="vdd", low="0"):
-    """Nets for a code, MSB first."""
-    if not 0 <= code < 2 ** width:
-        raise BenchError(f"code {code} does not fit {width} bits")
-    return " ".join(high if code >> bit & 1 else low for bit in reversed(range(width)))
-
-
-def ngspice(corner, name, deck):
-    """Run a deck in the corner's folder; any error, abort or missing end mark raises."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
+def ngspice(corner, deck, log_name):
+    """Run a deck from benches/ in the corner's folder; an error, an abort or a missing end mark raises."""
+    log = corner.folder / f"{log_name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = [line for line in text.splitlines()
                if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
     if done.returncode or trouble or "run_complete" not in text:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
+        raise BenchError(f"ngspice failed in {log_name} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
     return text
 
 
-# Ring frequency at one code
-
-RING_DECK = """* ring frequency at band {band} fine {fine}
-{standin}.include "{header}"
-.include "{netlist}"
-.include "{root}/benches/ring.inc"
-.include "{root}/benches/mdll_core.inc"
-
-Vdd vdd 0 {{vdd}}
-Xbias vdd vdd 0 0 0 tail vdd 0 bias_dac
-Xrefbuf 0 refip refin vdd 0 ref_buffer
-Xring refip refin 0 vdd {band_bits} {fine_bits} tail vdd 0 0 0 0 ck d ckdiv ckt dcp dcn vdd 0 mdll_ring
-Xout dcp dcn ckoutp ckoutn vdd 0 out_buffer
-Cloadp ckoutp 0 30f
-Cloadn ckoutn 0 30f
-.ic v(xring.o1p)={{vdd}} v(xring.o1n)={{vdd-0.25}}
-
-* the loop deck's integration, whose damping moves the frequency by some codes against trap
-.option method=gear maxord=1
-.tran {step}p {stop}n
-.control
-run
-let fb = v(xring.o4n)-v(xring.o4p)
-set wr_singlescale
-set wr_vecnames
-wrdata ring.dat fb
-echo run_complete
-.endc
-.end
-"""
+def write_include(corner, name, lines):
+    text = [f"* {name} for the loop bench at corner {corner.name}"]
+    if corner.standin:
+        # ngspice keeps the first definition of a subcircuit, so the stand-ins go ahead of the cells
+        text.append('.include "standin.inc"')
+    text += [f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines]
+    (corner.folder / name).write_text("\n".join(text) + "\n")
 
 
-def ring_hz(corner, band, fine, stop_ns=RING_NS):
-    deck = RING_DECK.format(band=band, fine=fine, header=corner.header, netlist=corner.netlist, root=ROOT, standin=corner.standin,
-                            band_bits=bits(band, BAND_BITS), fine_bits=bits(fine, FINE_BITS, high="0", low="vdd"), stop=stop_ns, step=STEP_PS)
-    ngspice(corner, "ring", deck)
+def standin_text(names):
+    """The stand-in file cut down to the named blocks, with its models."""
+    text = STANDIN.read_text()
+    blocks = {part.split()[0]: ".subckt " + part.split(".ends")[0] + ".ends" for part in text.split(".subckt ")[1:]}
+    unknown = set(names) - set(blocks)
+    if unknown:
+        raise BenchError(f"no stand-in for {sorted(unknown)}")
+    keep = [line for line in text.split("\n") if line.startswith(".model")]
+    return "\n".join(keep + [blocks[name] for name in names]) + "\n"
+
+
+# Ring frequency
+
+def ring_hz(corner, band, fine):
+    if not (0 <= band < 2 ** BAND_BITS and 0 <= fine < 2 ** FINE_BITS):
+        raise BenchError(f"codes out of range: band {band}, fine {fine}")
+    if (band, fine) in corner.ring_runs:
+        return corner.ring_runs[band, fine]
+    write_include(corner, "loop_ring.inc", [f".param band={band} fine={fine} ring_stop={RING_STOP_NS}n"])
+    ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
     wave = measure.read_wrdata(corner.folder / "ring.dat")
-    time, value = wave["time"], wave["fb"]
-    edges = measure.crossings(time, value, 0.0, "rise")
+    edges = measure.crossings(wave["time"], wave["fb"], 0.0, "rise")
     edges = edges[edges > RING_SETTLE_NS * 1e-9]
-    if edges.size < 3:
-        return 0.0  # slower than the run can show, or still
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    # too slow for the run to show, or still
+    found = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.0
+    corner.ring_runs[band, fine] = found
+    return found
 
 
-def slowest_reaching(frequency, width):
-    """Highest code of the given width whose frequency still reaches the target, by bisection."""
+def slowest_reaching(frequency, width, fine=MIDDLE):
+    """Highest code whose frequency still reaches the target, by bisection (frequency falls as the code rises)."""
     low, high = 0, 2 ** width - 1
     while low < high:
         code = (low + high + 1) // 2
@@ -129,160 +122,182 @@ def slowest_reaching(frequency, width):
     return low
 
 
+def fine_for_target(frequency, runs=FINE_RUNS):
+    """Fine code (real) at which the ring period equals the target, and the period step per code there.
+
+    The period is close to linear in the fine code, so a secant search from the middle and the
+    end on the target's side gets there in a few runs. The step comes from the two runs that
+    lie nearest the answer.
+    """
+    target = 1 / TARGET_HZ
+    periods = {}
+
+    def period(code):
+        hz = frequency(code)
+        if hz <= 0:
+            raise BenchError(f"the ring does not oscillate at fine code {code}")
+        periods[code] = 1 / hz
+        return periods[code]
+
+    period(MIDDLE)
+    period(2 ** FINE_BITS - 1 if periods[MIDDLE] < target else 0)
+    estimate = None
+    for _ in range(runs - 2):
+        nearest = sorted(periods, key=lambda code: abs(periods[code] - target))[:2]
+        first, second = sorted(nearest)
+        slope = (periods[second] - periods[first]) / (second - first)
+        if slope <= 0:
+            raise BenchError(f"the ring period does not rise with the fine code ({periods})")
+        estimate = first + (target - periods[first]) / slope
+        code = int(np.clip(round(estimate), 0, 2 ** FINE_BITS - 1))
+        if code in periods:
+            break
+        period(code)
+    nearest = sorted(periods, key=lambda code: abs(periods[code] - target))[:2]
+    first, second = sorted(nearest)
+    slope = (periods[second] - periods[first]) / (second - first)
+    if slope <= 0:
+        raise BenchError(f"the ring period does not rise with the fine code ({periods})")
+    estimate = first + (target - periods[first]) / slope
+    if not 0 <= estimate <= 2 ** FINE_BITS - 1:
+        raise BenchError(f"the target lies outside the fine range of the band (code {estimate:.1f})")
+    return estimate, slope
+
+
 def find_codes(corner):
-    """The slowest band whose mid fine code still reaches the target, then the slowest fine code
-    that does. Frequency falls as either code rises."""
-    middle = 2 ** (FINE_BITS - 1)
-    band = slowest_reaching(lambda code: ring_hz(corner, code, middle), BAND_BITS)
-    fine = slowest_reaching(lambda code: ring_hz(corner, band, code), FINE_BITS)
-    found = ring_hz(corner, band, fine)
-    if found == 0:
-        raise BenchError(f"the ring does not oscillate at band {band} fine {fine}")
-    return band, fine, found
+    # The band that the logic's band search keeps: the slowest one still fast at the search code,
+    # so the target lies well inside the fine range, away from the rails.
+    band = slowest_reaching(lambda code: ring_hz(corner, code, SEARCH_FINE), BAND_BITS)
+    fine, slope = fine_for_target(lambda code: ring_hz(corner, band, code))
+    return band, fine, slope
 
 
 # Whole loop
 
-LOOP_DECK = """* MDLL closed loop, band {band} fine {fine}
-{standin}.include "{header}"
-.include "{netlist}"
-.include "{root}/benches/ring.inc"
-.include "{root}/benches/mdll_core.inc"
-
-* supplies: the IP's blocks on vdd, kit cells and the REF driver on vdig
-Vdd vdd 0 PWL(0 0 0.2n {{vdd}})
-Vdig vdig 0 PWL(0 0 0.2n {{vdd}})
-
-* REF with real edges from kit inverters
-Vrefsrc refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1.23n 2.5n)
-Xrefa 0 vdig refsrc refb INVx2_ASAP7_75t_L
-Xrefb 0 vdig refb ref INVx4_ASAP7_75t_L
-
-* logic in d_cosim, MSB first on both vectors
-Vrst rst 0 PWL(0 0 1n 0 1.02n {{vdd}})
-Vrun run 0 PWL(0 0 {run_ns}n 0 {run_ns}.02n {{vdd}})
-Xhi 0 vdig hi TIEHIx1_ASAP7_75t_L
-Xlo 0 vdig lo TIELOx1_ASAP7_75t_L
-Atologic [{fine_preset} {band_preset} miss early run rst ref]
-+ [dfp6 dfp5 dfp4 dfp3 dfp2 dfp1 dfp0 dbp4 dbp3 dbp2 dbp1 dbp0 dmiss dearly drun drst dref] to_logic
-Alogic [dfp6 dfp5 dfp4 dfp3 dfp2 dfp1 dfp0 dbp4 dbp3 dbp2 dbp1 dbp0 dmiss dearly drun drst dref]
-+ [drail dlol dlock dforce db4 db3 db2 db1 db0 df6 df5 df4 df3 df2 df1 df0] logic
-Afromlogic [dlock dforce db4 db3 db2 db1 db0 df6 df5 df4 df3 df2 df1 df0]
-+ [lock lforce lb4 lb3 lb2 lb1 lb0 lf6 lf5 lf4 lf3 lf2 lf1 lf0] from_logic
-* one threshold: a band between two would pass X, which Icarus takes as a second clock edge
-.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
-.model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=10e-12 t_fall=10e-12
-.model logic d_cosim simulation="ivlng" delay=1e-12 sim_args=["mdll_cosim.vvp"]
-Clock lock 0 1f
-
-* code lines through kit cells; the fine lines are active low
-Xbforce 0 vdig lforce force BUFx2_ASAP7_75t_L
-{code_buffers}
-* core: duty code 16, bias code 8 and enabled, chop low
-Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 hi lo lo lo lo hi hi lo lo lo lo
-+ early miss high ckoutp ckoutn vdd 0 mdll_core
-Cloadp ckoutp 0 30f
-Cloadn ckoutn 0 30f
-
-* a supply ramp stands in for the operating point, which the dynamic latches leave undefined;
-* backward Euler, because trap and second-order gear stall on the detector's decision
-.option method=gear maxord=1
-.tran {step}p {stop}n uic
-.control
-save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n) v(xcore.xring.o1p) v(xcore.xring.o1n)
-+ v(ckoutp) v(lock) v(force) v(early) v(miss) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) i(vdd)
-run
-let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
-let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
-let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
-let supply = i(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat refd fbd first v(ckoutp) v(lock) v(force) v(early) v(miss) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) supply
-echo run_complete
-.endc
-.end
-"""
-
-STANDIN = ROOT / "benches" / "standin" / "standin.inc"
-
-
-def standin_text(names):
-    """The stand-in file cut down to the named blocks, with its models."""
-    text = STANDIN.read_text()
-    keep = [line for line in text.split("\n") if line.startswith(".model")]
-    for part in text.split(".subckt ")[1:]:
-        name = part.split()[0]
-        if name in names:
-            keep.append(".subckt " + part.split(".ends")[0] + ".ends")
-    unknown = set(names) - {part.split()[0] for part in text.split(".subckt ")[1:]}
-    if unknown:
-        raise BenchError(f"no stand-in for {sorted(unknown)}")
-    return "\n".join(keep) + "\n"
-
-
 def compile_logic(corner):
-    sources = [ROOT / "rtl" / name for name in ("fine_filter.sv", "lock_detect.sv", "mdll_ctrl.sv", "mdll_cosim.sv")]
-    done = subprocess.run(["iverilog", "-g2012", "-o", "mdll_cosim.vvp", "-s", "mdll_cosim", *map(str, sources)],
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-o", "mdll_cosim.vvp", "-s", "mdll_cosim", *sources],
                           cwd=corner.folder, capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:300]}")
 
 
+def source_edge_s(edge):
+    """Time of REF edge number edge at the pulse source (first edge at 0.5 ns)."""
+    return 0.5e-9 + edge / REF_HZ
+
+
 def run_loop(corner, band, fine):
     compile_logic(corner)
-    code_buffers = "\n".join([f"Xbb{bit} 0 vdig lb{bit} b{bit} BUFx2_ASAP7_75t_L" for bit in range(BAND_BITS)]
-                             + [f"Xbf{bit} 0 vdig lf{bit} f{bit} INVx2_ASAP7_75t_L" for bit in range(FINE_BITS)])
-    deck = LOOP_DECK.format(
-        band=band, fine=fine, header=corner.header, netlist=corner.netlist, root=ROOT,
-        standin=corner.standin,
-        fine_preset=bits(fine, FINE_BITS, "hi", "lo"), band_preset=bits(band, BAND_BITS, "hi", "lo"),
-        code_buffers=code_buffers, step=STEP_PS, run_ns=RUN_NS, stop=f"{LAUNCH_NS + CYCLES / REF_HZ * 1e9 + 0.3:.2f}")
-    ngspice(corner, "loop", deck)
-    return measure.read_wrdata(corner.folder / "loop.dat")
+    step_edge = LAUNCH_EDGE + LOCK_CYCLES
+    stop = source_edge_s(step_edge + STEP_CYCLES) + STEP_PS * 1e-12 + 0.4e-9
+    write_include(corner, "loop.inc", [f".param band={band} fine={fine}",
+                                       f".param step_edge={step_edge} step={STEP_PS:g}p",
+                                       f".param loop_stop={stop * 1e9:.3f}n"])
+    ngspice(corner, LOOP_DECK, "loop")
+    return measure.read_wrdata(corner.folder / "loop.dat"), source_edge_s(step_edge)
 
 
-def figures(wave, vdd):
-    """Figures of one loop run, from its waveforms."""
+def figures(wave, vdd, step_s):
+    """Figures of one loop run and its per-cycle record, from its waveforms."""
     time = wave["time"]
-    reference, feedback, first_stage, output = wave["refd"], wave["fbd"], wave["first"], wave["v(ckoutp)"]
     half = vdd / 2
-    lock, force = wave["v(lock)"], wave["v(force)"]
-
-    released = measure.crossings(time, force, half, "fall")
+    released = measure.crossings(time, wave["v(force)"], half, "fall")
     if released.size == 0:
         raise BenchError("FORCE was never released")
-    ref_edges = measure.crossings(time, reference, 0.0, "rise")
+    ref_edges = measure.crossings(time, wave["refd"], 0.0, "rise")
     ref_edges = ref_edges[ref_edges > released[0]]
-    if ref_edges.size < WINDOW + 4:
-        raise BenchError(f"only {ref_edges.size} REF edges after FORCE was released")
-    launch = measure.crossings(time, first_stage, 0.0, "rise")
-    launch = launch[launch > released[0]]
-    period = 1 / TARGET_HZ
-    errors = measure.reload_errors(ref_edges, measure.crossings(time, feedback, 0.0, "rise"), period)
-    levels = np.interp(ref_edges, time, lock)
-    locked = measure.held_lock(levels, errors * 1e12, WINDOW, LOCK_BAND_PS)
+    step_index = int(np.searchsorted(ref_edges, step_s))
+    if step_index < WINDOW + 1 or ref_edges.size < step_index + STEP_CYCLES:
+        raise BenchError(f"{ref_edges.size} REF edges after FORCE was released, the step at edge {step_index}: "
+                         f"too few for a locked window of {WINDOW} and {STEP_CYCLES} cycles after the step")
+    ref_edges = ref_edges[:step_index + STEP_CYCLES]
 
-    window_start = ref_edges[-WINDOW - 1]
-    window_stop = ref_edges[-1]
-    edges = measure.crossings(time, output, half, "rise")
-    edges = edges[(edges >= window_start) & (edges < window_stop)]
+    fb_edges = measure.crossings(time, wave["fbd"], 0.0, "rise")
+    errors = measure.reload_errors(ref_edges, fb_edges, 1 / TARGET_HZ)
+    levels = np.interp(ref_edges, time, wave["v(lock)"])
     code = sum((1 - np.interp(ref_edges, time, wave[f"v(f{bit})"]) / vdd) * 2 ** bit for bit in range(FINE_BITS))
+    locked = measure.held_lock(levels[:step_index], errors[:step_index] * 1e12, WINDOW, LOCK_BAND_PS)
+
+    window_start, window_stop = ref_edges[step_index - WINDOW], ref_edges[step_index]
+    inside = slice(step_index - WINDOW, step_index)
+    output = measure.crossings(time, wave["v(ckoutp)"], half, "rise")
+    output = output[(output >= window_start) & (output < window_stop)]
+    eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[inside]])
+    opens, closes = measure.select_window(measure.crossings(time, wave["v(xcore.sel)"], half, "rise"),
+                                          measure.crossings(time, wave["v(xcore.sel)"], half, "fall"), eighth)
+    launch = measure.crossings(time, wave["first"], 0.0, "rise")
+    launch = launch[launch > released[0]]
 
     found = {
         "locked": int(locked),
         "lock_cycle": int(np.argmax(levels > 0.5)) if np.any(levels > 0.5) else -1,
         "launch_ps": (launch[0] - ref_edges[0]) * 1e12 if launch.size else float("nan"),
-        "reload_error_ps": float(np.nanmean(errors[-WINDOW:])) * 1e12,
-        "reload_error_pp_ps": float(np.nanmax(errors[-WINDOW:]) - np.nanmin(errors[-WINDOW:])) * 1e12,
-        "spur_dbc": measure.spur_dbc(edges, RATIO),
+        "reload_error_ps": float(np.mean(errors[inside])) * 1e12,
+        "reload_error_pp_ps": float(np.ptp(errors[inside])) * 1e12,
+        "window_open_ps": opens * 1e12,
+        "window_close_ps": closes * 1e12,
+        "spur_dbc": measure.spur_dbc(output, RATIO),
         "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
-        "fine_final": float(np.round(code[-1], 2)),
+        "fine_locked": int(round(float(np.median(code[inside])))),
     }
-    settled = measure.settle_cycle(errors * 1e12, SETTLE_BAND_PS, np.nanmedian(errors[-WINDOW:]) * 1e12)
+    settled = measure.settle_cycle(errors[:step_index] * 1e12, SETTLE_BAND_PS, found["reload_error_ps"])
     if settled is not None:
         found["settle_cycles"] = settled
-    return found, {"ref_edges": ref_edges, "errors": errors, "lock": levels, "code": code}
+    record = {"ref_edge_s": ref_edges, "reload_error_s": errors, "lock_v": levels, "fine_code": code,
+              "step_index": step_index}
+    return found, record
+
+
+# Model against transistors after the phase step
+
+def model_params(corner, band, fine, slope_s, found):
+    """Parameters for the edge-time model from this bench's own runs.
+
+    Only the band in use is measured. Its line (period against fine code, through the lock
+    code at the measured slope) is written for every band, which the phase step never leaves.
+    """
+    period_ps = 1e12 / TARGET_HZ
+    step_ps = slope_s * 1e12
+    fast = 1000 / (period_ps - step_ps * fine)
+    slow = 1000 / (period_ps + step_ps * (2 ** FINE_BITS - 1 - fine))
+    steps = [None] * 2 ** BAND_BITS
+    steps[band] = step_ps
+    return {
+        "corner": corner.name, "wscale": corner.wscale, "vdd": corner.vdd,
+        "ring_ghz_fine0": [fast] * 2 ** BAND_BITS,
+        "ring_ghz_fine127": [slow] * 2 ** BAND_BITS,
+        "fine_ps_per_code": steps,
+        "fine_dnl_lsb": 0.0,
+        "detector_offset_ps": 0.0,
+        "reload_error_ps": found["reload_error_ps"],
+        "window_open_ps": found["window_open_ps"],
+        "window_close_ps": found["window_close_ps"],
+        "source": f"python3 -m mdll.loop_bench at {corner.name}: ring runs of band {band} and the locked window",
+    }
+
+
+def model_step(corner, band, params, fine_locked):
+    from mdll import model_runs
+
+    path = corner.folder / "loop_params.json"
+    path.write_text(json.dumps(params, indent=1))
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    return np.asarray(model_runs.phase_step(str(path), str(folder), band, fine_locked, STEP_PS, STEP_CYCLES), float)
+
+
+def write_record(corner, record, model_errors):
+    count = record["ref_edge_s"].size
+    model_column = np.full(count, np.nan)
+    if model_errors is not None:
+        model_column[record["step_index"]:record["step_index"] + model_errors.size] = model_errors * 1e-12
+    step = np.zeros(count)
+    step[record["step_index"]:] = STEP_PS * 1e-12
+    table = np.column_stack([np.arange(count), record["ref_edge_s"], record["reload_error_s"], record["lock_v"],
+                             record["fine_code"], step, model_column])
+    np.savetxt(corner.folder / "cycles.csv", table, delimiter=",", fmt="%.9g",
+               header="cycle,ref_edge_s,reload_error_s,lock_v,fine_code,ref_step_s,model_error_s", comments="")
 
 
 def main(argv=None):
@@ -294,18 +309,31 @@ def main(argv=None):
         corner = Corner()
         if standins:
             (corner.folder / "standin.inc").write_text(standin_text(standins))
-            corner.standin = '.include "standin.inc"\n'
-        band, fine, found = find_codes(corner)
-        print(f"ring_ghz = {found / 1e9:.5g}")
+            corner.standin = True
+        band, fine, slope = find_codes(corner)
+        start = int(np.clip(math.floor(fine) + START_OFFSET, 0, 2 ** FINE_BITS - 1))
         print(f"band = {band}")
-        print(f"fine_found = {fine}")
-        print(f"fine_start = {min(max(fine + START_OFFSET, 0), 2 ** FINE_BITS - 1)}")
-        wave = run_loop(corner, band, min(max(fine + START_OFFSET, 0), 2 ** FINE_BITS - 1))
-        found, cycles = figures(wave, corner.vdd)
-        np.savetxt(corner.folder / "cycles.csv", np.column_stack([cycles[key] for key in ("ref_edges", "errors", "lock", "code")]),
-                   delimiter=",", header="ref_edge_s,reload_error_s,lock_v,fine_code", comments="")
+        print(f"fine_found = {fine:.2f}")
+        print(f"fine_start = {start}")
+        print(f"ring_ps_per_code = {slope * 1e12:.4g}")
+        print(f"ring_runs = {len(corner.ring_runs)}")
+
+        wave, step_s = run_loop(corner, band, start)
+        found, record = figures(wave, corner.vdd, step_s)
         for name, value in found.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+        model_errors = None
+        step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
+        try:
+            params = model_params(corner, band, found["fine_locked"], slope, found)
+            model_errors = model_step(corner, band, params, found["fine_locked"])
+        except Exception as error:  # noqa: BLE001
+            # The model row then has no figure and fails, while the transistor figures stand.
+            print(f"loop bench: no model comparison: {type(error).__name__}: {error}", file=sys.stderr)
+        if model_errors is not None:
+            print(f"model_error_pct = {measure.model_error_pct(model_errors, step_errors, STEP_PS):.4g}")
+        write_record(corner, record, model_errors)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         status = 1

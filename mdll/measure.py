@@ -126,3 +126,33 @@ def power_mw(time, current, volts, start, stop):
     if watts <= 0:
         raise MeasureError(f"the supply takes power in ({watts * 1e3:.3g} mW), so its current is misread")
     return watts * 1e3
+
+
+def select_window(rises, falls, eighth_edges):
+    """Mean lead of the SEL rise before each eighth-edge crossing and mean lag of the SEL fall after it, in s.
+
+    Each eighth edge takes the last SEL rise before it and the first SEL fall after it.
+    """
+    rises, falls, eighth_edges = (np.asarray(values, float) for values in (rises, falls, eighth_edges))
+    if eighth_edges.size == 0:
+        raise MeasureError("a select window needs at least one eighth edge")
+    leads, lags = [], []
+    for edge in eighth_edges:
+        before, after = rises[rises < edge], falls[falls > edge]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"no SEL rise before or no SEL fall after the eighth edge at {edge:g} s")
+        leads.append(edge - before[-1])
+        lags.append(after[0] - edge)
+    return float(np.mean(leads)), float(np.mean(lags))
+
+
+def model_error_pct(model, transistors, step):
+    """Largest per-cycle difference between model and transistor edge times, as a share of the step, in %."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if model.size == 0 or model.shape != transistors.shape:
+        raise MeasureError(f"the model gives {model.size} cycles and the transistors {transistors.size}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("a cycle of the phase step has no edge time")
+    if step == 0:
+        raise MeasureError("the phase step must not be zero")
+    return float(np.max(np.abs(model - transistors)) / abs(step) * 100)

@@ -86,11 +86,16 @@ def pick_codes(params, target_hz):
         raise NoiseError("the ring tables must hold one finite frequency for each of the 32 bands")
     top = 2 ** FINE_BITS - 1
     covering = np.flatnonzero((slow <= target_hz) & (target_hz <= fast))
-    if covering.size == 0:
-        raise NoiseError(f"no band reaches {target_hz / 1e9:.3g} GHz")
-    position = (1 / target_hz - 1 / fast[covering]) / (1 / slow[covering] - 1 / fast[covering])
-    best = int(np.argmin(np.abs(position - 0.5)))
-    return int(covering[best]), min(max(int(round(position[best] * top)), 0), top)
+    if covering.size:
+        position = (1 / target_hz - 1 / fast[covering]) / (1 / slow[covering] - 1 / fast[covering])
+        best = int(np.argmin(np.abs(position - 0.5)))
+        return int(covering[best]), min(max(int(round(position[best] * top)), 0), top)
+
+    # No band reaches the target (a gap or a range fault, which the range rows report), so we
+    # estimate at the nearest code any band reaches.
+    misses = np.concatenate([np.abs(fast - target_hz), np.abs(slow - target_hz)])
+    nearest = int(np.argmin(misses))
+    return nearest % fast.size, 0 if nearest < fast.size else top
 
 
 # Impulse sensitivity

@@ -1,7 +1,4 @@
-"""Plots for the datasheet, made from the loop bench's per-cycle record.
-
-    python3 -m mdll.plots build/signoff/mdll.sim.loop/spec/loop/tt/cycles.csv doc/plots/lock_transient.png
-"""
+"""Lock transient plot from the loop bench's cycles.csv: python3 -m mdll.plots CYCLES.csv OUT.png"""
 
 import pathlib
 import sys
@@ -12,17 +9,48 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+COLUMNS = ("cycle", "reload_error_s", "lock_v", "fine_code", "ref_step_s", "model_error_s")
 
-def lock_transient(record, picture):
-    table = np.genfromtxt(record, delimiter=",", names=True)
+
+def read_cycles(record):
+    try:
+        table = np.genfromtxt(record, delimiter=",", names=True)
+    except OSError as error:
+        raise SystemExit(f"{record}: {error}") from None
+    missing = [name for name in COLUMNS if table.dtype.names is None or name not in table.dtype.names]
+    if missing:
+        raise SystemExit(f"{record} has no column {', '.join(missing)}")
     if table.size < 2:
         raise SystemExit(f"{record} holds no cycles")
-    cycle = np.arange(table.size)
+    return table
+
+
+def run_name(folder):
+    """Corner of a signoff run folder such as tt or tt_wscale_2.0."""
+    corner, _, scale = folder.partition("_wscale_")
+    return corner if not scale or float(scale) == 1 else f"{corner}, wires x{float(scale):g}"
+
+
+def lock_transient(record, picture, corner=None):
+    table = read_cycles(record)
+    corner = corner or run_name(pathlib.Path(record).parent.name)
+    cycle = table["cycle"]
     figure, (error_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    error_axis.plot(cycle, table["reload_error_s"] * 1e12, "o-", markersize=3)
+
+    error_axis.plot(cycle, table["reload_error_s"] * 1e12, "o-", markersize=3, label="transistors")
+    model = np.isfinite(table["model_error_s"])
+    if model.any():
+        error_axis.plot(cycle[model], table["model_error_s"][model] * 1e12, "s", markersize=4,
+                        fillstyle="none", label="model")
+    stepped = table["ref_step_s"] > 0
+    if stepped.any():
+        for axis in (error_axis, code_axis):
+            axis.axvline(cycle[stepped][0] - 0.5, color="gray", linestyle="--", linewidth=0.8)
     error_axis.axhline(0, color="gray", linewidth=0.5)
     error_axis.set_ylabel("reload error (ps)")
-    error_axis.set_title(f"Closed loop on transistors, {pathlib.Path(record).parent.name} (loop bench)")
+    error_axis.set_title(f"Closed loop on transistors at {corner}, 20 ps REF step (loop bench)", fontsize=9)
+    error_axis.legend(loc="best", fontsize=8)
+
     code_axis.step(cycle, table["fine_code"], where="post", label="FINE")
     locked = table["lock_v"] > 0.35
     if locked.any():
@@ -32,9 +60,10 @@ def lock_transient(record, picture):
     code_axis.legend(loc="best", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    lock_transient(sys.argv[1], sys.argv[2])
+    lock_transient(*sys.argv[1:])

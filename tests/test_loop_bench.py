@@ -1,14 +1,11 @@
+import re
+
+import numpy as np
 import pytest
 
-from mdll import loop_bench
+from mdll import loop_bench, model
 
-
-def test_bits_are_msb_first_and_refuse_a_code_that_does_not_fit():
-    assert loop_bench.bits(8, 5) == "0 vdd 0 0 0"
-    assert loop_bench.bits(1, 5) == "0 0 0 0 vdd"
-    assert loop_bench.bits(6, 3, high="hi", low="lo") == "hi hi lo"
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.bits(32, 5)
+TARGET_PERIOD = 1 / loop_bench.TARGET_HZ
 
 
 def test_bisection_finds_the_slowest_code_that_reaches_the_target():
@@ -20,7 +17,163 @@ def test_bisection_finds_the_slowest_code_that_reaches_the_target():
     assert loop_bench.slowest_reaching(lambda code: 2 * loop_bench.TARGET_HZ, 5) == 31
 
 
+def linear_ring(lock_code, step_s):
+    runs = []
+
+    def frequency(code):
+        runs.append(code)
+        return 1 / (TARGET_PERIOD + step_s * (code - lock_code))
+
+    return frequency, runs
+
+
+@pytest.mark.parametrize("lock_code", [3.3, 41.7, 88.25, 120.6])
+def test_fine_search_lands_on_a_linear_ring_in_a_few_runs(lock_code):
+    frequency, runs = linear_ring(lock_code, 0.25e-12)
+    code, step = loop_bench.fine_for_target(frequency)
+    assert code == pytest.approx(lock_code, abs=1e-6)
+    assert step == pytest.approx(0.25e-12, rel=1e-6)
+    assert len(runs) <= loop_bench.FINE_RUNS
+
+
+def test_fine_search_follows_a_curved_ring_to_within_a_code():
+    def frequency(code):
+        return loop_bench.TARGET_HZ * (1.12 - 0.002 * code - 4e-6 * code ** 2)
+
+    lock_code = (-0.002 + np.sqrt(0.002 ** 2 + 4 * 4e-6 * 0.12)) / (2 * 4e-6)
+    code, step = loop_bench.fine_for_target(frequency)
+    assert code == pytest.approx(lock_code, abs=0.5)
+    assert step > 0
+
+
+def test_fine_search_refuses_a_target_outside_the_band_and_a_reversed_ring():
+    frequency, _ = linear_ring(150, 0.25e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.fine_for_target(frequency)
+    frequency, _ = linear_ring(60, -0.25e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.fine_for_target(frequency)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.fine_for_target(lambda code: 0.0)
+
+
+class FakeCorner:
+    name, wscale, vdd = "tt", 1.0, 0.7
+
+
+def test_model_parameters_put_the_lock_code_on_the_target_period():
+    found = {"reload_error_ps": -5.5, "window_open_ps": 40.0, "window_close_ps": 60.0}
+    params = loop_bench.model_params(FakeCorner(), 8, 90, 0.3e-12, found)
+    checked = model.check_params(params)
+    assert model.ring_period_ps(checked, 8, 90) == pytest.approx(TARGET_PERIOD * 1e12, abs=1e-6)
+    assert model.ring_period_ps(checked, 8, 91) - model.ring_period_ps(checked, 8, 90) == pytest.approx(0.3, rel=1e-6)
+    assert params["reload_error_ps"] == -5.5 and params["detector_offset_ps"] == 0.0
+
+
 def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.Corner()
+
+
+def test_source_edges_follow_the_reference_period():
+    assert loop_bench.source_edge_s(0) == pytest.approx(0.5e-9)
+    assert loop_bench.source_edge_s(4) - loop_bench.source_edge_s(3) == pytest.approx(2.5e-9)
+
+
+def option_lines(path):
+    return [line for line in path.read_text().splitlines() if line.startswith((".option", ".tran"))]
+
+
+def test_ring_runs_and_the_loop_deck_integrate_alike():
+    ring, loop = option_lines(loop_bench.RING_DECK), option_lines(loop_bench.LOOP_DECK)
+    method = [line for line in ring if "method" in line]
+    assert method and all("method=gear maxord=1" in line for line in method + [line for line in loop if "method" in line])
+    assert ring[-1].split()[1] == loop[-1].split()[1] == "2p"
+
+
+def vectors(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(line for line in joined.splitlines() if line.startswith(name + " "))
+    return [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+
+
+def test_loop_deck_vectors_match_the_logic_wrapper():
+    deck = loop_bench.LOOP_DECK.read_text()
+    wrapper = (loop_bench.ROOT / "rtl" / "mdll_cosim.sv").read_text()
+    widths = [int(high) + 1 for high in re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]", wrapper)]
+    inputs, outputs = vectors(deck, "Alogic")
+    assert [len(inputs), len(outputs)] == widths
+    to_logic = vectors(deck, "Atologic")
+    from_logic = vectors(deck, "Afromlogic")
+    assert to_logic[1] == inputs and from_logic[0] == outputs
+
+
+def synthetic_loop(error_s, drift_s=0.0, lock_from=4, code=90, vdd=0.7):
+    """Waveforms of a locked loop: REF edges every 2.5 ns from 1.5 ns, the ring's eighth edge error_s
+    after each (plus drift_s more every cycle), SEL from 40 ps before to 90 ps after it."""
+    time = np.arange(0, 60e-9, 1e-12)
+    ref_period, ring_period = 2.5e-9, 2.5e-9 / 8
+    first_ref = 1.5e-9
+    cycle = np.floor((time - first_ref + ref_period / 2) / ref_period)
+    offset = error_s + drift_s * np.clip(cycle, 0, None)
+    ring_phase = time - first_ref - offset
+    eighth = first_ref + cycle * ref_period + offset
+    sel = vdd * np.clip(np.minimum((time - eighth + 40e-12) / 10e-12, (eighth + 90e-12 - time) / 10e-12) + 0.5, 0, 1)
+    wave = {
+        "time": time,
+        "refd": np.sin(2 * np.pi * (time - first_ref) / ref_period),
+        "fbd": np.sin(2 * np.pi * ring_phase / ring_period),
+        "first": np.sin(2 * np.pi * ring_phase / ring_period),
+        "v(ckoutp)": vdd / 2 * (1 + np.sin(2 * np.pi * ring_phase / ring_period)),
+        "v(force)": np.where(time < 1e-9, vdd, 0.0),
+        "v(lock)": np.where(time > first_ref + (lock_from - 0.5) * ref_period, vdd, 0.0),
+        "v(xcore.sel)": sel,
+        "supply": np.full(time.size, -2e-3),
+    }
+    for bit in range(loop_bench.FINE_BITS):
+        wave[f"v(f{bit})"] = np.full(time.size, vdd * (1 - (code >> bit & 1)))
+    return wave
+
+
+STEP_S = 1.5e-9 + 12 * 2.5e-9 - 0.1e-9
+
+
+def test_loop_figures_of_a_known_locked_loop():
+    found, record = loop_bench.figures(synthetic_loop(-5e-12), 0.7, STEP_S)
+    assert found["locked"] == 1
+    assert found["lock_cycle"] == 4
+    assert found["reload_error_ps"] == pytest.approx(-5.0, abs=0.05)
+    assert found["window_open_ps"] == pytest.approx(40.0, abs=0.1)
+    assert found["window_close_ps"] == pytest.approx(90.0, abs=0.1)
+    assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert found["fine_locked"] == 90
+    assert found["spur_dbc"] < -60
+    assert record["step_index"] == 12
+    assert record["ref_edge_s"].size == 12 + loop_bench.STEP_CYCLES
+
+
+def test_loop_figures_read_a_late_ring_as_positive_and_a_drift_as_unlocked():
+    found, _ = loop_bench.figures(synthetic_loop(7e-12), 0.7, STEP_S)
+    assert found["reload_error_ps"] == pytest.approx(7.0, abs=0.05) and found["locked"] == 1
+    found, _ = loop_bench.figures(synthetic_loop(-5e-12, drift_s=-1.5e-12), 0.7, STEP_S)
+    assert found["locked"] == 0
+    found, _ = loop_bench.figures(synthetic_loop(-5e-12, lock_from=7), 0.7, STEP_S)
+    assert found["locked"] == 0 and found["lock_cycle"] == 7
+
+
+def test_loop_figures_refuse_a_run_too_short_or_never_released():
+    wave = synthetic_loop(-5e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.figures(wave, 0.7, STEP_S + 20 * 2.5e-9)
+    wave["v(force)"] = np.full(wave["time"].size, 0.7)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.figures(wave, 0.7, STEP_S)
+
+
+def test_standin_file_is_cut_to_the_named_blocks():
+    text = loop_bench.standin_text(["bbpd", "div8"])
+    assert ".subckt bbpd CK D SEL EARLY MISS PASSED VDD VSS" in text and ".subckt div8 " in text
+    assert ".subckt ring_stage" not in text and ".model stand_dac" in text
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.standin_text(["nokit_block"])

@@ -126,3 +126,55 @@ def test_wrdata_reader_takes_good_files_and_refuses_garbled_ones(tmp_path):
             measure.read_wrdata(tmp_path / name)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "missing.dat")
+
+
+def test_select_window_of_a_known_pulse():
+    eighth = np.array([1e-9, 3.5e-9])
+    rises = eighth - 40e-12
+    falls = eighth + 90e-12
+    opens, closes = measure.select_window(rises, falls, eighth)
+    assert opens == pytest.approx(40e-12, abs=1e-15)
+    assert closes == pytest.approx(90e-12, abs=1e-15)
+    # a swapped rise and fall reads as a different window
+    opens, closes = measure.select_window(eighth - 90e-12, eighth + 40e-12, eighth)
+    assert (opens, closes) == pytest.approx((90e-12, 40e-12), abs=1e-15)
+
+
+def test_select_window_takes_the_nearest_edges_about_each_eighth_edge():
+    eighth = np.array([1e-9])
+    rises = np.array([0.5e-9, 0.97e-9, 1.2e-9])
+    falls = np.array([0.9e-9, 1.05e-9, 1.3e-9])
+    assert measure.select_window(rises, falls, eighth) == pytest.approx((30e-12, 50e-12), abs=1e-15)
+
+
+def test_select_window_refuses_a_missing_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.select_window([1.1e-9], [1.2e-9], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.select_window([0.9e-9], [0.95e-9], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.select_window([0.9e-9], [1.1e-9], [])
+
+
+def test_model_error_is_the_largest_difference_as_a_share_of_the_step():
+    transistors = [-20.0, -15.0, -9.0, -4.0]
+    assert measure.model_error_pct([-20.0, -14.0, -9.0, -4.0], transistors, 20) == pytest.approx(5.0)
+    assert measure.model_error_pct([-18.0, -15.0, -9.0, -4.0], transistors, 20) == pytest.approx(10.0)
+    # worst found in either order and of either sign
+    early, late = [-20.0, -15.0, -9.0, -8.0], [-16.0, -15.0, -9.0, -4.0]
+    assert measure.model_error_pct(early, transistors, 20) == pytest.approx(20.0)
+    assert measure.model_error_pct(late, transistors, 20) == pytest.approx(20.0)
+    assert measure.model_error_pct(transistors, early, 20) == pytest.approx(20.0)
+    # a model with the step's sign flipped is far off
+    assert measure.model_error_pct([20.0, 15.0, 9.0, 4.0], transistors, 20) == pytest.approx(200.0)
+
+
+def test_model_error_refuses_unequal_missing_or_empty_records():
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([1.0, 2.0], [1.0, 2.0, 3.0], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([1.0, np.nan], [1.0, 2.0], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([], [], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([1.0], [1.0], 0)

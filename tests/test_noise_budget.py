@@ -152,11 +152,18 @@ def test_codes_from_ring_tables():
     assert 1 / period == pytest.approx(2.4, abs=0.002)
 
 
+def test_codes_nearest_the_target_when_no_band_reaches_it():
+    fast = [5.0 - 0.1 * band for band in range(32)]
+    slow = [4.8 - 0.1 * band for band in range(32)]
+    tables = {"ring_ghz_fine0": fast, "ring_ghz_fine127": slow}
+    assert nb.pick_codes(tables, 1.0e9) == (31, 127)
+    assert nb.pick_codes(tables, 6.0e9) == (0, 0)
+
+
 @pytest.mark.parametrize("params", [
     {},
     {"ring_ghz_fine0": [3.0] * 31, "ring_ghz_fine127": [2.0] * 31},
     {"ring_ghz_fine0": ["fast"] * 32, "ring_ghz_fine127": [2.0] * 32},
-    {"ring_ghz_fine0": [9.0] * 32, "ring_ghz_fine127": [8.0] * 32},
 ])
 def test_bad_ring_tables_fail(params):
     with pytest.raises(nb.NoiseError):

@@ -93,10 +93,11 @@ Aout [d_sel d_selb] [SEL SELB] stand_dac
 .ends
 
 * Detector: EARLY samples D and SEL, MISS samples SEL low, both on CK
-.subckt bbpd CK D SEL EARLY MISS VDD VSS
-Ain [CK D SEL] [d_ck d_d d_sel] stand_adc
+* PASSED is held low, so this stand-in can't tell a fast ring from a slow one.
+.subckt bbpd CK D SEL EARLY MISS PASSED VDD VSS
+Ain [CK D SEL VSS] [d_ck d_d d_sel d_low] stand_adc
 Ag [d_d d_sel] d_gated stand_and
 Ae d_gated d_ck NULL NULL d_early d_earlyb stand_dff
 Am d_sel d_ck NULL NULL d_selq d_miss stand_dff
-Aout [d_early d_miss] [EARLY MISS] stand_dac
+Aout [d_early d_miss d_low] [EARLY MISS PASSED] stand_dac
 .ends

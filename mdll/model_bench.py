@@ -1,0 +1,568 @@
+"""Block measurements on transistors at one corner, fitted into the model's parameter file.
+
+Run it through signoff, which sets the corner:
+    signoff sim signoff/mdll.toml model --corner tt
+"""
+
+import json
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from mdll import measure, model_runs, noise_budget
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+BANDS = 32
+FINE_MAX = 127
+REF_HZ = 400e6
+RATIO = 8
+LOW_HZ, HIGH_HZ = 2.4e9, 3.2e9
+FAST, SLOW = 1.2, 0.8            # far-off rings for the vote case, as a share of 8 x REF
+DNL_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
+LONG_VOTE_CASES = [(ref_mhz, band) for ref_mhz in (300, 400) for band in (8, 16, 20)]
+LONG_VOTE_CYCLES = 40
+LONG_VOTE_FINE = 64
+SKIP_AFTER_SWITCH = 3            # crossings left to settle after a fine code change
+DNL_CROSSINGS = 5                # two periods for each fine DNL point
+RING_STEPS = (5e-12, 2e-12)
+DETECTOR_STEPS = (2e-12, 1e-12)
+CORE_STEPS = (2e-12, 1e-12)
+OFFSET_SPAN_PS = 16.0
+OFFSET_STEPS = 8
+DECISION_S = 150e-12             # EARLY read this long after the CK edge at the pin
+BIAS_SETTLE_NS = 10.5             # bias_dac start-up from the supply ramp, over 8 ns at ss
+REF_START_NS = 0.5
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.wscale = float(environ["SIGNOFF_WSCALE"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def run_deck(corner, deck, parameters, tag):
+    """Run benches/DECK.sp in the corner's folder with a small include of parameters.
+
+    Any error, abort or missing end mark raises. The log is kept as DECK_TAG.log.
+    """
+    include = f'.include "{corner.header}"\n.include "{corner.netlist}"\n{parameters}'
+    (corner.folder / f"{deck}.inc").write_text(include)
+    (corner.folder / f"{deck}.dat").unlink(missing_ok=True)
+    log = corner.folder / f"{deck}_{tag}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=corner.folder,
+                              stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if done.returncode or trouble or "run_complete" not in text:
+        raise BenchError(f"ngspice failed in {deck} {tag} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
+    return measure.read_wrdata(corner.folder / f"{deck}.dat")
+
+
+# Ring periods
+
+def all_crossings(time, value):
+    """Zero crossings of a differential signal, both directions, in time order."""
+    both = np.concatenate([measure.crossings(time, value, 0.0, "rise"), measure.crossings(time, value, 0.0, "fall")])
+    return np.sort(both)
+
+
+def mean_period(edges):
+    """Mean period from a run of alternating crossings, over the longest even span."""
+    edges = np.asarray(edges, float)
+    span = (edges.size - 1) // 2 * 2
+    if span < 2:
+        raise measure.MeasureError(f"a period needs three crossings, not {edges.size}")
+    return (edges[span] - edges[0]) / (span / 2)
+
+
+def periods_around_switch(time, value, switch, skip=SKIP_AFTER_SWITCH, count=3):
+    """Ring period before a code change and after it.
+
+    Before: the last three crossings ahead of the change, so the start-up crossing is left out
+    whenever the run holds more than three. After: count crossings, once skip crossings have gone by.
+    """
+    edges = all_crossings(time, value)
+    before = edges[edges < switch]
+    after = edges[edges > switch][skip:]
+    if before.size < 3 or after.size < count:
+        raise measure.MeasureError(f"{before.size} crossings before the code change and {after.size} after settling, "
+                                   f"where 3 and {count} are needed")
+    return mean_period(before[-3:]), mean_period(after[:count])
+
+
+# Figures from the sweep
+
+def band_overlap_pct(ghz_fine0, ghz_fine127, low=LOW_HZ / 1e9, high=HIGH_HZ / 1e9):
+    """Smallest overlap of adjacent bands whose joint lies in [low, high], as a share of the wider span.
+
+    Frequency falls as the band rises, so band b + 1 reaches up to ghz_fine0[b + 1] and band b down to
+    ghz_fine127[b]. A gap gives a negative share.
+    """
+    top, bottom = np.asarray(ghz_fine0, float), np.asarray(ghz_fine127, float)
+    if top.shape != (BANDS,) or bottom.shape != (BANDS,):
+        raise measure.MeasureError(f"the sweep needs {BANDS} bands at each fine end")
+    if np.any(top <= bottom):
+        raise measure.MeasureError("a band is not slower at fine 127 than at fine 0")
+    shares = []
+    for band in range(BANDS - 1):
+        overlap = top[band + 1] - bottom[band]
+        joint_low, joint_high = sorted((top[band + 1], bottom[band]))
+        if joint_high < low or joint_low > high:
+            continue
+        span = max(top[band] - bottom[band], top[band + 1] - bottom[band + 1])
+        shares.append(100 * overlap / span)
+    if not shares:
+        raise measure.MeasureError(f"no band joint lies between {low} and {high} GHz")
+    return min(shares)
+
+
+def carry_ratio(period_ps):
+    """Largest and smallest ring-period step at a band carry, over the mean step of bit 0 alone."""
+    period_ps = np.asarray(period_ps, float)
+    if period_ps.shape != (BANDS,):
+        raise measure.MeasureError(f"the sweep needs {BANDS} band periods")
+    steps = np.diff(period_ps)
+    lsb = np.mean(steps[0::2])
+    if lsb <= 0:
+        raise measure.MeasureError("bit 0 of the band code does not slow the ring")
+    carries = steps[1::2] / lsb
+    return float(np.max(carries)), float(np.min(carries))
+
+
+def fine_dnl(period_at):
+    """Worst fine-code DNL in LSB, and the mean step, from the periods at codes 0 and each bit alone.
+
+    The bank is binary, so the period at any code is the sum of its bits' own steps.
+    """
+    missing = [code for code in DNL_CODES if code not in period_at]
+    if missing:
+        raise measure.MeasureError(f"no period at fine codes {missing}")
+    weights = np.array([period_at[1 << bit] - period_at[0] for bit in range(7)])
+    lsb = weights.sum() / FINE_MAX
+    if lsb <= 0:
+        raise measure.MeasureError("the fine code does not slow the ring")
+    codes = np.arange(FINE_MAX + 1)
+    curve = np.array([sum(weights[bit] for bit in range(7) if code >> bit & 1) for code in codes])
+    dnl = np.diff(curve) / lsb - 1
+    return float(np.max(np.abs(dnl))), float(lsb)
+
+
+def code_for(target_ghz, ghz_fine0, ghz_fine127):
+    """Band and fine code nearest a target frequency: the band whose span holds it closest to mid code,
+    with the fine code interpolated in period. Targets outside every band take the nearer end."""
+    top, bottom = np.asarray(ghz_fine0, float), np.asarray(ghz_fine127, float)
+    inside = [band for band in range(BANDS) if bottom[band] <= target_ghz <= top[band]]
+    if not inside:
+        return (0, 0) if target_ghz > top.max() else (BANDS - 1, FINE_MAX)
+    middle = lambda band: abs(target_ghz - (top[band] + bottom[band]) / 2)
+    band = min(inside, key=middle)
+    low, high, target = 1 / top[band], 1 / bottom[band], 1 / target_ghz
+    return band, int(round(FINE_MAX * (target - low) / (high - low)))
+
+
+# Detector offset
+
+def find_flip(early_at, low, high, steps):
+    """Bisection on the skew at which EARLY turns on. early_at(low) must be off and early_at(high) on."""
+    if early_at(low) or not early_at(high):
+        raise measure.MeasureError(f"EARLY does not turn on between {low} and {high} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if early_at(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def clock_edge(wave, half, after):
+    """First CK rising edge at the bbpd pin after a time."""
+    clock = measure.crossings(wave["time"], wave["v(ck)"], half, "rise")
+    clock = clock[clock > after]
+    if clock.size == 0:
+        raise measure.MeasureError("no CK edge at the detector")
+    return clock[0]
+
+
+def pin_skew(wave, half, after):
+    """D rising edge minus CK rising edge at the bbpd pins, for the CK edge after a time."""
+    clock = clock_edge(wave, half, after)
+    data = measure.crossings(wave["time"], wave["v(d)"], half, "rise")
+    if data.size == 0:
+        raise measure.MeasureError("no D edge at the detector")
+    return data[np.argmin(np.abs(data - clock))] - clock
+
+
+def detector_offset_ps(corner):
+    """D minus CK at the pins at which EARLY turns on, the bbpd driven by its own converters.
+
+    The whole search runs at one time step. The kit inverters stalled at 2 ps at ff, so a search
+    that stalls is repeated at 1 ps.
+    """
+    half = corner.vdd / 2
+
+    def search(step):
+        seen = []
+
+        def early_at(skew_ps):
+            parameters = f".param skew_ps={skew_ps:.6g} step={step:.3g}\n"
+            wave = run_deck(corner, "model_detector", parameters, f"{skew_ps:+.4f}")
+            if wave["time"][-1] - clock_edge(wave, half, 0.5e-9) < DECISION_S:
+                raise measure.MeasureError("the detector run stops before EARLY has settled")
+            seen.append(skew_ps * 1e-12 + pin_skew(wave, half, 0.5e-9))
+            return bool(wave["v(early)"][-1] > half)
+
+        low, high = find_flip(early_at, -OFFSET_SPAN_PS, OFFSET_SPAN_PS, OFFSET_STEPS)
+        # the pins see the source skew with its sign turned and a fixed path difference
+        path = float(np.median(seen))
+        return (path - (low + high) / 2 * 1e-12) * 1e12
+
+    for step in DETECTOR_STEPS:
+        try:
+            return search(step)
+        except BenchError:
+            if step == DETECTOR_STEPS[-1]:
+                raise
+
+
+# Core runs
+
+def core_schedule(ref_hz, settle_ns=BIAS_SETTLE_NS):
+    """FORCE and code-change times: launch after the bias has settled, one decision at each code pair.
+
+    FORCE rises again once the decision has been read, half a REF cycle after it, and is released
+    while REF is low, so every launch is a REF edge.
+    """
+    period = 1 / ref_hz
+    first = REF_START_NS * 1e-9
+    launch = int(np.ceil((settle_ns * 1e-9 - first) / period))
+    edges = [first + (launch + 2 * step) * period for step in range(3)]
+    return {
+        "launches": edges,
+        "release1": edges[0] - 0.2 * period,
+        "hold2": edges[1] - 0.42 * period, "release2": edges[1] - 0.2 * period,
+        "hold3": edges[2] - 0.42 * period, "release3": edges[2] - 0.2 * period,
+        "stop": edges[2] + 1.6 * period,
+    }
+
+
+def decision_edge(wave, launch, ref_hz):
+    """REF crossing at the mux one cycle after a launch edge of the REF source."""
+    references = measure.crossings(wave["time"], wave["refd"], 0.0, "rise")
+    references = references[references > launch + 0.5 / ref_hz]
+    if references.size == 0:
+        raise measure.MeasureError("no REF edge after the launch")
+    return references[0]
+
+
+def window_and_reload(wave, launch, ref_hz, half):
+    """At the first REF edge after a launch: the eighth FB crossing nearest REF at the mux, the SEL rise
+    nearest that crossing and the fall after it, the reload error at the mux and the D minus CK skew
+    at the bbpd. A window that opens after the eighth crossing gives a negative open_ps."""
+    time = wave["time"]
+    reference = decision_edge(wave, launch, ref_hz)
+    feedback = measure.crossings(time, wave["fbd"], 0.0, "rise")
+    if feedback.size == 0:
+        raise measure.MeasureError("the ring does not run")
+    eighth = feedback[np.argmin(np.abs(feedback - reference))]
+    nearby = feedback[np.abs(feedback - eighth) < 4 / (RATIO * ref_hz)]
+    if nearby.size < 2:
+        raise measure.MeasureError("FB has no ring period around the eighth edge")
+    period = np.median(np.diff(nearby))
+    rises = measure.crossings(time, wave["v(sel)"], half, "rise")
+    rises = rises[np.abs(rises - eighth) < period]
+    if rises.size == 0:
+        raise measure.MeasureError("SEL does not rise within a ring period of the eighth edge")
+    opened = rises[np.argmin(np.abs(rises - eighth))]
+    falls = measure.crossings(time, wave["v(sel)"], half, "fall")
+    falls = falls[falls > opened]
+    if falls.size == 0 or falls[0] - eighth > period:
+        raise measure.MeasureError("SEL does not fall within a ring period of the eighth edge")
+    return {
+        "open_ps": (eighth - opened) * 1e12,
+        "close_ps": (falls[0] - eighth) * 1e12,
+        "mux_error_ps": (eighth - reference) * 1e12,
+        "pin_skew_ps": pin_skew(wave, half, reference) * 1e12,
+    }
+
+
+def votes(wave, launch, ref_hz, half):
+    """EARLY, MISS and PASSED as latched at the first REF edge after a launch, read half a cycle later."""
+    time = wave["time"]
+    moment = decision_edge(wave, launch, ref_hz) + 0.5 / ref_hz
+    if moment > time[-1]:
+        raise measure.MeasureError("the run stops before the votes can be read")
+    return {name: int(np.interp(moment, time, wave[f"v({name})"]) > half) for name in ("early", "miss", "passed")}
+
+
+def vote_sequence(wave, launch, ref_hz, half, cycles):
+    """EARLY, MISS and PASSED at each of the REF edges after a launch, read half a cycle after each."""
+    time = wave["time"]
+    references = measure.crossings(time, wave["refd"], 0.0, "rise")
+    references = references[references > launch + 0.5 / ref_hz][:cycles]
+    moments = references + 0.5 / ref_hz
+    if references.size < cycles or moments[-1] > time[-1]:
+        raise measure.MeasureError(f"the run holds {references.size} of {cycles} decisions")
+    return {name: (np.interp(moments, time, wave[f"v({name})"]) > half).astype(int) for name in ("early", "miss", "passed")}
+
+
+def bias_settled(wave, launch, limit=0.005):
+    """True when TAIL at the launch is within limit volts of its value at the end of the run."""
+    time, tail = wave["time"], wave["v(tail)"]
+    return abs(np.interp(launch, time, tail) - tail[-1]) < limit
+
+
+def run_core(corner, codes, ref_hz=REF_HZ, cycles=None, tag="votes"):
+    """The core at three code pairs in turn, or with cycles given, at the first pair for that many decisions."""
+    schedule = core_schedule(ref_hz)
+    if cycles is not None:
+        stop = schedule["launches"][0] + (cycles + 0.6) / ref_hz
+        schedule.update({name: stop + 1e-9 for name in ("hold2", "release2", "hold3", "release3")}, stop=stop)
+    names = ("release1", "hold2", "release2", "hold3", "release3", "stop")
+    parameters = (f".param ref_hz={ref_hz:.6g}\n"
+                  + "".join(f".param band{index}={band} fine{index}={fine}\n" for index, (band, fine) in enumerate(codes, 1))
+                  + "".join(f".param {name}={schedule[name]:.6g}\n" for name in names))
+    for step in CORE_STEPS:
+        try:
+            wave = run_deck(corner, "model_core", parameters + f".param step={step:.3g}\n", tag)
+            break
+        except BenchError:
+            # the REF driver stalled at ff at 2 ps
+            if step == CORE_STEPS[-1]:
+                raise
+    if not bias_settled(wave, schedule["launches"][0]):
+        raise BenchError("the tail bias was still moving at the first launch")
+    return wave, schedule
+
+
+# Parameter file
+
+def params_record(corner, sweep, fine_step, dnl, offset, reload_error, window, source):
+    record = {
+        "corner": corner.name, "wscale": corner.wscale, "vdd": corner.vdd,
+        "ring_ghz_fine0": [round(value, 6) for value in sweep["fine0"]],
+        "ring_ghz_fine127": [round(value, 6) for value in sweep["fine127"]],
+        "fine_ps_per_code": fine_step,
+        "fine_dnl_lsb": dnl,
+        "detector_offset_ps": offset,
+        "reload_error_ps": reload_error,
+        "window_open_ps": window["open_ps"],
+        "window_close_ps": window["close_ps"],
+        "source": source,
+    }
+    check_record(record)
+    return record
+
+
+def check_record(record):
+    for key in ("ring_ghz_fine0", "ring_ghz_fine127", "fine_ps_per_code"):
+        if len(record[key]) != BANDS:
+            raise BenchError(f"{key} holds {len(record[key])} values, not {BANDS}")
+    numbers = record["ring_ghz_fine0"] + record["ring_ghz_fine127"] + [record[key] for key in (
+        "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "window_open_ps", "window_close_ps")]
+    numbers += [step for step in record["fine_ps_per_code"] if step is not None]
+    if not all(isinstance(value, float) and np.isfinite(value) for value in numbers):
+        raise BenchError("the parameter record holds a value that is not a finite number")
+
+
+# Bench
+
+def ring_wave(corner, band, fine, switch, stop, tag, steps=RING_STEPS):
+    """One ring run. A start-up that stalls at the 5 ps step (seen at ff) is run again at 2 ps."""
+    for step in steps:
+        parameters = (f".param band={band} fine_start=0 fine_end={fine} switch={switch:.4g} stop={stop:.4g}"
+                      f" step={step:.3g}\n")
+        try:
+            return run_deck(corner, "model_ring", parameters, tag)
+        except BenchError:
+            if step == steps[-1]:
+                raise
+
+
+def ring_pair(corner, band, switch, stop):
+    wave = ring_wave(corner, band, FINE_MAX, switch, stop, f"band{band}")
+    return periods_around_switch(wave["time"], wave["fb"], switch)
+
+
+def sweep_rings(corner):
+    """Every band at fine 0 and then fine 127 in one run each; the run length follows the periods
+    of the band before, with room for a band a tenth slower."""
+    fine0, fine127 = [], []
+    guess0, guess127 = 0.30e-9, 0.36e-9
+    for band in range(BANDS):
+        switch = 2.3 * guess0 * 1.1
+        stop = switch + (SKIP_AFTER_SWITCH + 2.6) / 2 * guess127 * 1.1
+        try:
+            period0, period127 = ring_pair(corner, band, switch, stop)
+        except measure.MeasureError:
+            # a band much slower than the one before: once more with twice the time
+            period0, period127 = ring_pair(corner, band, 2 * switch, 2 * stop)
+        fine0.append(1e-9 / period0)
+        fine127.append(1e-9 / period127)
+        if band:
+            guess0 = period0 + max(period0 - 1e-9 / fine0[-2], 0)
+            guess127 = period127 + max(period127 - 1e-9 / fine127[-2], 0)
+        else:
+            guess0, guess127 = period0, period127
+    return {"fine0": fine0, "fine127": fine127}
+
+
+def sweep_fine(corner, band, period_guess):
+    """Periods at fine 0 and each fine bit alone, each switched in from fine 0 at the same moment.
+
+    The operating point is always found at fine 0, where it converges at every band, and the runs
+    share their start-up and time step, so the bit weights come out of the differences.
+    """
+    switch = 1.7 * period_guess
+    stop = switch + (SKIP_AFTER_SWITCH + DNL_CROSSINGS + 0.6) / 2 * period_guess * 1.05
+    for step in RING_STEPS:
+        try:
+            period_at = {}
+            for code in DNL_CODES:
+                wave = ring_wave(corner, band, code, switch, stop, f"band{band}_fine{code}", (step,))
+                period_at[code] = periods_around_switch(wave["time"], wave["fb"], switch, count=DNL_CROSSINGS)[1] * 1e12
+            return period_at
+        except BenchError:
+            if step == RING_STEPS[-1]:
+                raise
+
+
+def model_figures(params_path, folder):
+    try:
+        return model_runs.figures(str(params_path), str(folder))
+    except Exception as error:
+        raise BenchError(f"the model runs failed: {error}") from error
+
+
+def noise_figures(corner, record):
+    try:
+        found = noise_budget.estimate(corner.header, corner.netlist, str(corner.folder), record)
+    except Exception as error:
+        raise BenchError(f"the noise budget failed: {error}") from error
+    return {key: value for key, value in found.items() if key.startswith("jitter")}
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def long_votes(corner):
+    """Forty decisions at fixed codes for each REF frequency and band of the slow-ring review case (R5),
+    with the sequences written to votes_long.csv."""
+    rows = []
+    half = corner.vdd / 2
+    for ref_mhz, band in LONG_VOTE_CASES:
+        codes = [(band, LONG_VOTE_FINE)] * 3
+        wave, schedule = run_core(corner, codes, ref_mhz * 1e6, LONG_VOTE_CYCLES, f"long_{ref_mhz}_{band}")
+        sequence = vote_sequence(wave, schedule["launches"][0], ref_mhz * 1e6, half, LONG_VOTE_CYCLES)
+        for name, levels in sequence.items():
+            show(f"long_{ref_mhz}mhz_band{band}_{name}", int(levels.sum()))
+        for cycle in range(LONG_VOTE_CYCLES):
+            rows.append(f"{ref_mhz},{band},{cycle + 1}," + ",".join(str(sequence[name][cycle]) for name in ("early", "miss", "passed")))
+    (corner.folder / "votes_long.csv").write_text("ref_mhz,band,decision,early,miss,passed\n" + "\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    status = 0
+    try:
+        corner = Corner()
+        if "--long-votes" in arguments:
+            long_votes(corner)
+            return status
+
+        # ring sweep
+        phase = children_cpu()
+        sweep = sweep_rings(corner)
+        fine0, fine127 = np.array(sweep["fine0"]), np.array(sweep["fine127"])
+        show("ring_fmax_ghz", float(fine0[0]))
+        show("ring_fmin_ghz", float(fine127[-1]))
+        show("band_overlap_pct", band_overlap_pct(fine0, fine127))
+        worst_carry, least_carry = carry_ratio(1e3 / fine0)
+        show("band_carry_max_lsb", worst_carry)
+        show("band_carry_min_lsb", least_carry)
+
+        # fine DNL at the band that holds 3.2 GHz
+        lock_band, lock_fine = code_for(HIGH_HZ / 1e9, fine0, fine127)
+        period_at = sweep_fine(corner, lock_band, 1e-9 / fine0[lock_band])
+        dnl, lsb = fine_dnl(period_at)
+        fine_step = [None] * BANDS
+        fine_step[lock_band] = (period_at[64] - period_at[0]) / 64
+        show("fine_dnl_lsb", dnl)
+        show("fine_lsb_ps", lsb)
+        show("cpu_ring_s", round(children_cpu() - phase, 1))
+        phase = children_cpu()
+
+        # detector
+        offset = detector_offset_ps(corner)
+        show("detector_offset_ps", offset)
+        show("cpu_detector_s", round(children_cpu() - phase, 1))
+        phase = children_cpu()
+
+        # core: 3.2 GHz, then far fast, then far slow
+        codes = [(lock_band, lock_fine), code_for(FAST * HIGH_HZ / 1e9, fine0, fine127),
+                 code_for(SLOW * HIGH_HZ / 1e9, fine0, fine127)]
+        wave, schedule = run_core(corner, codes)
+        half = corner.vdd / 2
+        window = window_and_reload(wave, schedule["launches"][0], REF_HZ, half)
+        reload_error = offset - (window["pin_skew_ps"] - window["mux_error_ps"])
+        show("window_open_ps", window["open_ps"])
+        show("window_close_ps", window["close_ps"])
+        show("reload_error_ps", reload_error)
+        for case, launch in zip(("lock", "fast", "slow"), schedule["launches"]):
+            for name, level in votes(wave, launch, REF_HZ, half).items():
+                show(f"{case}_{name}", level)
+
+        show("cpu_core_s", round(children_cpu() - phase, 1))
+
+        # parameter file and model
+        source = f"signoff sim signoff/mdll.toml model --corner {corner.name}"
+        if corner.wscale != 1:
+            source += f" --at wscale={corner.wscale:g}"
+        record = params_record(corner, sweep, fine_step, dnl, offset, reload_error, window, source)
+        params_path = corner.folder / "params.json"
+        params_path.write_text(json.dumps(record, indent=1) + "\n")
+        found = model_figures(params_path, corner.folder)
+
+        # The jitter row is stated at the slow corner alone, so the noise budget runs only there.
+        if corner.name == "ss":
+            found.update(noise_figures(corner, record))
+        for name, value in found.items():
+            if isinstance(value, (int, float)):
+                show(name, value)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        status = 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

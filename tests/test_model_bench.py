@@ -1,0 +1,343 @@
+import math
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from mdll import measure, model_bench as bench
+
+
+def sine(period, stop, step=1e-12, phase=0.3):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * math.pi * time / period + phase)
+
+
+def two_tone(first, second, switch, stop, step=1e-12):
+    """A sine whose period changes at the switch time, phase continuous."""
+    time = np.arange(0, stop, step)
+    rate = np.where(time < switch, 1 / first, 1 / second)
+    phase = 2 * math.pi * np.cumsum(rate) * step + 0.3
+    return time, np.sin(phase)
+
+
+# ring periods
+
+def test_mean_period_of_a_sine_is_its_period_not_half():
+    time, value = sine(300e-12, 2e-9)
+    assert bench.mean_period(bench.all_crossings(time, value)) == pytest.approx(300e-12, rel=1e-4)
+
+
+def test_periods_around_a_switch_come_back_in_order():
+    time, value = two_tone(300e-12, 330e-12, 1e-9, 2.5e-9)
+    before, after = bench.periods_around_switch(time, value, 1e-9)
+    assert before == pytest.approx(300e-12, rel=1e-3)
+    assert after == pytest.approx(330e-12, rel=1e-3)
+
+    time, value = two_tone(330e-12, 300e-12, 1e-9, 2.5e-9)
+    before, after = bench.periods_around_switch(time, value, 1e-9)
+    assert (before, after) == (pytest.approx(330e-12, rel=1e-3), pytest.approx(300e-12, rel=1e-3))
+
+
+def test_a_run_too_short_after_the_switch_fails():
+    time, value = two_tone(300e-12, 330e-12, 1e-9, 1.4e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.periods_around_switch(time, value, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.mean_period([1e-9, 1.2e-9])
+
+
+# sweep figures
+
+def bands(spans=0.10, step=0.05, top=3.8):
+    """32 bands falling by step GHz, each spanning spans GHz, so adjacent bands overlap by spans - step."""
+    fine0 = top - step * np.arange(bench.BANDS)
+    return fine0, fine0 - spans
+
+
+def test_overlap_share_of_evenly_spaced_bands():
+    fine0, fine127 = bands(spans=0.10, step=0.05)
+    assert bench.band_overlap_pct(fine0, fine127) == pytest.approx(50.0)
+
+
+def test_overlap_picks_the_worst_joint_inside_the_range_in_either_place():
+    fine0, fine127 = bands(spans=0.10, step=0.05)
+    outside, inside = fine0.copy(), fine0.copy()
+    # the joint of bands 9 and 10 lies above 3.2 GHz, that of bands 19 and 20 inside the range
+    outside[10] -= 0.03
+    inside[20] -= 0.03
+    assert bench.band_overlap_pct(outside, fine127) == pytest.approx(50.0)
+    assert bench.band_overlap_pct(inside, fine127) == pytest.approx(20.0)
+
+    # two dips inside the range, of unequal depth, in both orders
+    first, second = fine0.copy(), fine0.copy()
+    first[16] -= 0.02
+    first[22] -= 0.04
+    second[16] -= 0.04
+    second[22] -= 0.02
+    assert bench.band_overlap_pct(first, fine127) == pytest.approx(10.0)
+    assert bench.band_overlap_pct(second, fine127) == pytest.approx(10.0)
+
+
+def test_a_gap_between_bands_gives_a_negative_overlap():
+    fine0, fine127 = bands(spans=0.04, step=0.05)
+    assert bench.band_overlap_pct(fine0, fine127) == pytest.approx(-25.0)
+
+
+def test_overlap_refuses_a_short_or_upside_down_sweep():
+    fine0, fine127 = bands()
+    with pytest.raises(measure.MeasureError):
+        bench.band_overlap_pct(fine0[:31], fine127[:31])
+    with pytest.raises(measure.MeasureError):
+        bench.band_overlap_pct(fine127, fine0)
+    with pytest.raises(measure.MeasureError):
+        bench.band_overlap_pct(fine0 + 10, fine127 + 10)
+
+
+def test_carry_ratio_finds_the_largest_and_smallest_carry_in_either_order():
+    period = 200.0 + 10.0 * np.arange(bench.BANDS)
+    assert bench.carry_ratio(period) == (pytest.approx(1.0), pytest.approx(1.0))
+
+    steps = np.full(bench.BANDS - 1, 10.0)
+    steps[7] = 12.0     # carry into bit 3
+    steps[15] = 9.0     # carry into bit 4
+    large, small = bench.carry_ratio(np.concatenate([[200.0], 200.0 + np.cumsum(steps)]))
+    assert (large, small) == (pytest.approx(1.2), pytest.approx(0.9))
+
+    steps[7], steps[15] = 9.0, 12.0
+    large, small = bench.carry_ratio(np.concatenate([[200.0], 200.0 + np.cumsum(steps)]))
+    assert (large, small) == (pytest.approx(1.2), pytest.approx(0.9))
+
+
+def test_carry_ratio_refuses_a_band_code_that_speeds_the_ring():
+    with pytest.raises(measure.MeasureError):
+        bench.carry_ratio(300.0 - np.arange(bench.BANDS))
+    with pytest.raises(measure.MeasureError):
+        bench.carry_ratio(np.arange(10.0))
+
+
+def test_fine_dnl_of_a_binary_bank():
+    ideal = {code: 300.0 + 0.2 * code for code in bench.DNL_CODES}
+    dnl, lsb = bench.fine_dnl(ideal)
+    assert dnl == pytest.approx(0.0, abs=1e-9)
+    assert lsb == pytest.approx(0.2)
+
+    # the MSB one LSB light: the 63 to 64 step is zero, so the DNL there is -1
+    light = {**ideal, 64: 300.0 + 0.2 * 63}
+    dnl, lsb = bench.fine_dnl(light)
+    assert lsb == pytest.approx(0.2 * 126 / 127)
+    assert dnl == pytest.approx(1.0)
+
+    # bit 0 at one and a half times its weight: the 1 to 2 step is half an LSB short
+    heavy = {**ideal, 1: 300.3}
+    dnl, lsb = bench.fine_dnl(heavy)
+    assert lsb == pytest.approx(25.5 / 127)
+    assert dnl == pytest.approx(1 - 0.1 / lsb)
+
+
+def test_fine_dnl_needs_every_bit():
+    periods = {code: 300.0 + code for code in bench.DNL_CODES if code != 8}
+    with pytest.raises(measure.MeasureError):
+        bench.fine_dnl(periods)
+
+
+def test_code_for_a_target_inside_a_band():
+    fine0, fine127 = bands(spans=0.10, step=0.05)
+    band, fine = bench.code_for(3.2, fine0, fine127)
+    assert fine0[band] >= 3.2 >= fine127[band]
+    assert abs(3.2 - (fine0[band] + fine127[band]) / 2) <= 0.025 + 1e-9
+    assert 0 <= fine <= bench.FINE_MAX
+    assert bench.code_for(9.0, fine0, fine127) == (0, 0)
+    assert bench.code_for(0.5, fine0, fine127) == (bench.BANDS - 1, bench.FINE_MAX)
+
+
+# detector offset
+
+def test_bisection_brackets_the_flip():
+    low, high = bench.find_flip(lambda skew: skew > 3.3, -16, 16, 8)
+    assert low < 3.3 <= high
+    assert high - low == pytest.approx(32 / 256)
+    with pytest.raises(measure.MeasureError):
+        bench.find_flip(lambda skew: skew < 3.3, -16, 16, 8)
+    with pytest.raises(measure.MeasureError):
+        bench.find_flip(lambda skew: True, -16, 16, 8)
+
+
+def edge_wave(edges, stop, names, step=0.5e-12, vdd=0.7):
+    """Square waves with 10 ps ramps rising at the given times, one per name."""
+    time = np.arange(0, stop, step)
+    wave = {"time": time}
+    for name, rising in zip(names, edges):
+        level = np.zeros_like(time)
+        for start, end in rising:
+            level += np.clip((time - start) / 10e-12 + 0.5, 0, 1) - np.clip((time - end) / 10e-12 + 0.5, 0, 1)
+        wave[name] = level * vdd
+    return wave
+
+
+def test_detector_offset_is_d_minus_ck_at_the_pins_where_early_turns_on(monkeypatch, tmp_path):
+    path_ps, flip_ps = 5.0, -1.5          # pins see 5 ps minus the source skew; EARLY on below -1.5 ps
+
+    def fake_run(corner, deck, parameters, tag):
+        skew = float(parameters.split()[1].split("=")[1])
+        pins = path_ps - skew
+        wave = edge_wave([[(0.7e-9, 1.0e-9)], [(0.7e-9 + pins * 1e-12, 1.0e-9)]], 1.0e-9, ["v(ck)", "v(d)"])
+        wave["v(early)"] = np.full(wave["time"].size, 0.7 if pins < flip_ps else 0.0)
+        return wave
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    assert bench.detector_offset_ps(corner) == pytest.approx(flip_ps, abs=0.1)
+
+
+def test_pin_skew_sign_and_missing_edges():
+    wave = edge_wave([[(1.0e-9, 1.2e-9)], [(0.996e-9, 1.2e-9)]], 1.5e-9, ["v(ck)", "v(d)"])
+    assert bench.pin_skew(wave, 0.35, 0.5e-9) == pytest.approx(-4e-12, abs=0.05e-12)
+    wave["v(d)"][:] = 0
+    with pytest.raises(measure.MeasureError):
+        bench.pin_skew(wave, 0.35, 0.5e-9)
+
+
+# core runs
+
+def core_wave():
+    """One decision: REF at the mux at 3.0 ns, FB eighth edge 10 ps early, SEL rising 30 ps before it and
+    falling 160 ps after it, CK and D 55 and 53 ps after their mux crossings, then EARLY high, MISS and PASSED low."""
+    wave = edge_wave(
+        [[(2.96e-9, 3.15e-9)], [(0.5e-9, 1.75e-9), (3.0e-9, 4.25e-9)],
+         [(start, start + 156e-12) for start in 2.99e-9 + 312.5e-12 * np.arange(-2, 3)],
+         [(0.555e-9, 1.8e-9), (3.055e-9, 4.3e-9)], [(3.043e-9, 3.2e-9)]],
+        4.5e-9, ["v(sel)", "refd_level", "fbd_level", "v(ck)", "v(d)"])
+    wave["refd"] = wave.pop("refd_level") - 0.35
+    wave["fbd"] = wave.pop("fbd_level") - 0.35
+    time = wave["time"]
+    wave["v(early)"] = np.where(time > 3.1e-9, 0.7, 0.0)
+    wave["v(miss)"] = np.zeros_like(time)
+    wave["v(passed)"] = np.where(time > 3.1e-9, 0.0, 0.7)
+    return wave
+
+
+def test_window_and_reload_at_the_decision():
+    found = bench.window_and_reload(core_wave(), 0.5e-9, 400e6, 0.35)
+    assert found["open_ps"] == pytest.approx(30.0, abs=0.1)
+    assert found["close_ps"] == pytest.approx(160.0, abs=0.1)
+    assert found["mux_error_ps"] == pytest.approx(-10.0, abs=0.1)
+    assert found["pin_skew_ps"] == pytest.approx(-12.0, abs=0.1)
+
+
+def test_a_window_that_opens_after_the_eighth_edge_reads_negative():
+    wave = core_wave()
+    wave["v(sel)"][(wave["time"] > 2.9e-9) & (wave["time"] < 3.0e-9)] = 0.0
+    found = bench.window_and_reload(wave, 0.5e-9, 400e6, 0.35)
+    assert found["open_ps"] == pytest.approx(-10.0, abs=0.5)
+    assert found["close_ps"] == pytest.approx(160.0, abs=0.1)
+
+
+def test_a_window_away_from_the_eighth_edge_is_refused():
+    wave = core_wave()
+    wave["v(sel)"][:] = 0.0
+    wave["v(sel)"][(wave["time"] > 2.5e-9) & (wave["time"] < 2.6e-9)] = 0.7
+    with pytest.raises(measure.MeasureError):
+        bench.window_and_reload(wave, 0.5e-9, 400e6, 0.35)
+
+
+def test_votes_are_read_after_the_decision():
+    assert bench.votes(core_wave(), 0.5e-9, 400e6, 0.35) == {"early": 1, "miss": 0, "passed": 0}
+    with pytest.raises(measure.MeasureError):
+        bench.votes(core_wave(), 0.5e-9, 250e6, 0.35)
+
+
+def test_core_schedule_releases_force_while_ref_is_low():
+    schedule = bench.core_schedule(400e6)
+    period = 2.5e-9
+    first = bench.REF_START_NS * 1e-9
+    launches = schedule["launches"]
+    assert launches[0] >= bench.BIAS_SETTLE_NS * 1e-9
+    for launch in launches:
+        assert (launch - first) / period == pytest.approx(round((launch - first) / period))
+    for release, launch in zip(("release1", "release2", "release3"), launches):
+        assert launch - period / 2 < schedule[release] < launch
+    # FORCE rises again only after the decision of the code before has been read
+    assert schedule["hold2"] > launches[0] + 1.5 * period
+    assert schedule["hold3"] > launches[1] + 1.5 * period
+    assert schedule["stop"] > launches[2] + 1.5 * period
+
+
+def test_bias_settled():
+    time = np.linspace(0, 10e-9, 101)
+    wave = {"time": time, "v(tail)": 0.59 * (1 - np.exp(-time / 1e-9))}
+    assert bench.bias_settled(wave, 8e-9)
+    assert not bench.bias_settled(wave, 2e-9)
+
+
+# records and failures
+
+def record_inputs():
+    corner = type("Corner", (), {"name": "tt", "wscale": 1.0, "vdd": 0.7})()
+    sweep = {"fine0": list(3.8 - 0.05 * np.arange(32)), "fine127": list(3.7 - 0.05 * np.arange(32))}
+    window = {"open_ps": 40.0, "close_ps": 60.0}
+    return corner, sweep, window
+
+
+def test_params_record_is_complete_and_refuses_garbage():
+    corner, sweep, window = record_inputs()
+    record = bench.params_record(corner, sweep, [None] * 32, 0.3, -0.5, 1.2, window, "command")
+    assert len(record["ring_ghz_fine0"]) == 32 and record["detector_offset_ps"] == -0.5
+    with pytest.raises(bench.BenchError):
+        bench.params_record(corner, sweep, [None] * 31, 0.3, -0.5, 1.2, window, "command")
+    with pytest.raises(bench.BenchError):
+        bench.params_record(corner, sweep, [None] * 32, float("nan"), -0.5, 1.2, window, "command")
+
+
+def test_the_bench_refuses_to_run_outside_signoff():
+    with pytest.raises(bench.BenchError):
+        bench.Corner({})
+
+
+def test_a_run_without_its_end_mark_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Note: no such model'\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    corner = bench.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_WSCALE": "1.0"})
+    with pytest.raises(bench.BenchError):
+        bench.run_deck(corner, "model_ring", ".param band=0\n", "check")
+
+
+def test_vote_sequence_reads_each_decision_and_refuses_a_short_run():
+    time = np.arange(0, 12e-9, 1e-12)
+    references = 0.5e-9 + 2.5e-9 * np.arange(5)
+    refd = np.sin(2 * math.pi * (time - 0.5e-9) / 2.5e-9 - 1e-9)
+    decision = np.searchsorted(references, time)
+    wave = {"time": time, "refd": refd,
+            "v(early)": np.where(decision % 2 == 1, 0.7, 0.0),
+            "v(miss)": np.where(decision == 3, 0.7, 0.0),
+            "v(passed)": np.zeros_like(time)}
+    found = bench.vote_sequence(wave, 0.5e-9, 400e6, 0.35, 3)
+    assert list(found["early"]) == [0, 1, 0]
+    assert list(found["miss"]) == [0, 1, 0]
+    assert list(found["passed"]) == [0, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        bench.vote_sequence(wave, 0.5e-9, 400e6, 0.35, 5)
+
+
+def test_more_crossings_after_the_switch_average_two_periods():
+    time, value = two_tone(300e-12, 330e-12, 1e-9, 3e-9)
+    before, after = bench.periods_around_switch(time, value, 1e-9, count=5)
+    assert (before, after) == (pytest.approx(300e-12, rel=1e-3), pytest.approx(330e-12, rel=1e-3))
+    with pytest.raises(measure.MeasureError):
+        bench.periods_around_switch(time, value, 1e-9, count=50)
+
+
+
+def test_a_detector_run_that_stops_before_the_decision_fails(monkeypatch):
+    def fake_run(corner, deck, parameters, tag):
+        wave = edge_wave([[(0.8e-9, 1.0e-9)], [(0.8e-9, 1.0e-9)]], 0.85e-9, ["v(ck)", "v(d)"])
+        wave["v(early)"] = np.zeros(wave["time"].size)
+        return wave
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    with pytest.raises(measure.MeasureError):
+        bench.detector_offset_ps(type("Corner", (), {"vdd": 0.7})())

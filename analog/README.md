@@ -1,6 +1,6 @@
 # Analog blocks
 
-Each leaf block is one hand-written SPICE subcircuit in its own file, named after the block. The levels above (ring, mdll_core) are include files in `benches/` and are never listed as cells.
+Each leaf block is one hand-written SPICE subcircuit in its own file, named after the block. The levels above (ring, mdll_core) are include files in `benches/` and are never listed as cells. The ring level also holds the four shunt resistors of the REF replica stages, written like any other resistor.
 
 ## Netlist rules
 
@@ -19,13 +19,16 @@ There are no sources, switches, controlled sources or behavioural elements insid
 
 | Signal | Level | Source | Loads |
 |---|---|---|---|
-| ring nodes, REFP/N | CML, high at VDD, 250 mV single-ended swing | ring_stage, ref_buffer | next ring_stage, cml2cmos, dcc_trim |
-| TAIL | gate voltage of the CML tail devices | bias_dac | ring_stage (5), dcc_trim |
+| ring nodes, REFP/N | CML, high at VDD, about 225 mV single-ended swing at tt (175 to 190 at ss, 250 at ff) | ring_stage | next ring_stage, cml2cmos, dcc_trim |
+| REFIP/N | CML, high at VDD, about 250 mV swing | ref_buffer | first REF replica stage |
+| TAIL | gate voltage of the CML tail devices | bias_dac | ring_stage (6), dcc_trim |
 | CK, D, CKT, div8 CK | CMOS, full swing | cml2cmos | bbpd, div8, sel_gen |
 | SEL, SELB | CMOS, complementary | sel_gen | stage 1 select switches, bbpd |
 | BAND, DCC, FORCE, CHOP, EN, BIAS | CMOS, static or REF-rate | kit buffer cells driven by the logic | banks, div8, sel_gen, duty_det, bias_dac |
 | FINE lines | CMOS, active low | kit inverters driven by the logic's FINE code | fine_bank |
-| EARLY, MISS, HIGH | CMOS, held for a REF cycle | bbpd, duty_det | logic, through adc_bridge |
+| EARLY, MISS, PASSED, HIGH | CMOS, held for a REF cycle | bbpd, duty_det | logic, through adc_bridge |
 | CKOUT_P/N | CMOS into 30 fF each | out_buffer | the PHY, duty_det |
 
-The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage, whose diode in bias_dac carries 31.25 µA per fin at the default code (8). A ring tail has 8 fins and, because it sits in triode with about 0.28 V across it, carries about 218 µA at tt rather than 250 µA (`doc/notes/bias-headroom.md`).
+The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage, whose 4-fin diode in bias_dac carries about 22 µA per fin at the default code (8) and tt. A ring_stage has a 16-fin main tail, which carries about 300 µA at tt with COM near 0.22 V, and a 6-fin tail under its cross-coupled pair.
+
+REFP/N comes from two replica ring_stages in series, each with its own band_bank and fine_bank on the ring's codes and a 3.3 kΩ shunt from VDD on each node. The replicas then give the REF pair of stage 1 the swing and slope of FB, which the matched converters of the detector need (`doc/notes/ring-reload-waveform.md`).

@@ -10,4 +10,4 @@ The loop was closed in steps, each a run of `mdll/loop_bench.py` at tt outside s
 | 4 | none | every block | backward Euler, 2 ps, 52 cycles, ring runs in trap: LOCK at cycle 39, so held 14 cycles and not 16, reload error settled at -5.6 ps (3 ps peak to peak), spur -33.0 dBc, 1.46 mW, 2531 s of CPU. The lock code sat 15 codes above the trap ring runs' code |
 | 5 | none | every block | the same with the ring runs in backward Euler: the sign-off run in the README |
 
-Step 3 showed two things that the stand-ins hid. The transistor detector and its converters settle the loop where the ring's own edge is about 5 ps early at the mux inputs, against 0.1 ps for the detector on its own bench, so the lock code is some four codes faster than the free-running 3.2 GHz code. The cause is not found yet (the reload bench will measure it over corners and seeds). And the ring, held still under FORCE, gives a first reload error of 20 to 28 ps, which the loop removes within three cycles. The loop bench therefore starts two codes on the fast side of the free-running code and runs 52 cycles, because the lock detector, which waits for tracking and 16 balanced votes, rises after about 30.
+Step 3 showed two things that the stand-ins hid. The transistor detector and its converters settle the loop where the ring's own edge is about 5 ps early at the mux inputs, against 0.1 ps for the detector on its own bench, so the lock code is some four codes faster than the free-running 3.2 GHz code. The cause is not found yet (the reload bench will measure it over corners and seeds). And the ring, held still under FORCE, gives a first reload error of 20 to 28 ps, which the loop removes within three cycles. The loop bench therefore started two codes on the fast side of the free-running code and ran 52 cycles, because the lock detector, which waits for tracking and 16 balanced votes, rose after about 30. It still starts two codes fast, now through the logic's restore path, and takes the phase step 28 cycles after the launch (`loop-cpu.md`).

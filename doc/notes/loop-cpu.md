@@ -1,0 +1,39 @@
+# Loop bench CPU time
+
+The loop bench spends almost all of its CPU time in the transistor loop deck (`benches/loop.sp`), and about 87% of that in evaluating the BSIM-CMG devices at every Newton iteration. Its cost is therefore the number of iterations, and that is set by the 2 ps maximum step and by how many iterations each step needs. We measured it with partial runs at tt, never with whole loops.
+
+## Partial runs
+
+Every run below is the loop deck of the first closed loop (netlists and logic as committed before the PASSED flag and the new logic) at tt, band 8, fine 91, from 0 to 20 ns. That is 10.5 ns under FORCE and four REF cycles of loop operation. All are backward Euler with a 2 ps step unless the table says otherwise. CPU seconds were taken with `/usr/bin/time` on the shared machine and vary by about 20% with its load, so the iteration counts are the better comparison.
+
+| Settings | Result | Time points | Iterations | CPU s |
+|---|---|---|---|---|
+| trtol 1 (ngspice lowers it to 1 for XSPICE devices) | ran | 12121 | 44748 | 310 |
+| xtrtol=3 | ran, to 31 ns | 16419 | 53444 | 465 |
+| xtrtol=7, KLU | ran | 10232 | 30317 | 193 |
+| xtrtol=7, KLU, reltol=2e-3 | ran | 10136 | 28879 | 157 |
+| xtrtol=7, KLU, maximum step 2.5 ps | stalled at 13.17 ns | | | |
+| xtrtol=7, KLU, maximum step 3 ps | stalled at 8.33 ns | | | |
+| xtrtol=7, maximum step 4 ps | stalled at 3.18 ns | | | |
+| trap with xmu=0.2, xtrtol=7, KLU, maximum step 4 ps | stalled at 3.18 ns | | | |
+
+Per simulated ns that is 2237 iterations at trtol 1, 1724 at 3 and 1516 at 7. Every stall was "timestep too small" about 80 ps after a REF edge, at the detector's decision, as in `loop-timestep.md`. Trap damped by xmu stalled at the same instant as backward Euler with the same step, so it gives no room for a larger step, and we did not run it at 2 ps.
+
+KLU saves nothing here, because factor and solve take under 10% of the time. It also warned of a singular matrix at a fine_bank switch node, and it made the ring runs (no XSPICE devices) 35% slower. Both decks keep the default Sparse solver. A looser reltol took only 5% fewer iterations, so we kept the default. The bridges were left as they are (1 ps delays into the logic, 10 ps edges out of it), because they only add time points at REF edges and code changes.
+
+## xtrtol
+
+With xtrtol=7 the whole first-loop deck, Sparse and KLU alike, stalled at 30.65 ns. The REF edge before it (30.576 ns at the mux) met a ring edge only 3.7 ps earlier, so the detector's decision was nearly balanced. With xtrtol=3 that deck ran past the same instant, but the present loop deck (restore path of the new logic, tt, band 8, restore fine 91) then stalled at 75.65 ns, 19 cycles after the launch. The loop had settled by then, with the fine code between 88 and 89 and a reload error of -4.0 to -6.6 ps, so every decision was close to balance. At trtol 1 the first-loop deck ran 52 cycles at tt and at ss in the sign-off run. A balanced decision comes in every cycle of a locked loop, so we keep trtol at 1 and accept its iterations. No faster setting ran through a locked window, so there was nothing to compare against the locked figures of the slower one.
+
+## Budget
+
+The loop deck runs the restore path of the logic: 11 REF cycles under FORCE and bias settling, 32 cycles from the launch to the phase step (of which the last 8 are the locked window), and 10 cycles after the step, about 133 ns in all. The ring runs that find the codes are 7 runs of 2.2 ns each (5 for the band, 2 for the fine code), against 13 before.
+
+| Part | Simulated ns | Rate (CPU s per ns) | CPU s |
+|---|---|---|---|
+| ring runs, tt | 15 | 3.5 to 5 | about 60 (116 at ss on the loaded machine) |
+| loop deck, core before the REF replica stages, xtrtol=3 | 75.65 (stalled) | 17.6 | 1330 |
+| loop deck, present core with the REF replica stages, trtol 1 | under 133 | over 24 | over 3260 |
+| model phase step (cocotb and Icarus) | | | about 2 |
+
+The last loop run (`signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0`, netlists with the core's REF replica stages and the PASSED flag) used 54 CPU minutes in the loop deck and was stopped by the bench's time-out of 60 minutes before it reached 133 ns, so it gave no figure. The loop bench therefore takes about an hour of CPU a corner, six times the 10 minutes of its budget and twice the 30 minutes past which the specification allows two runs in its place: the settling run with behavioural oscillator and dividers fitted at that corner, and ten REF cycles on transistors alone started in lock. That two-run bench is not built, and the time-out of the loop bench is now 120 minutes.
