@@ -11,6 +11,7 @@ import zlib
 import numpy as np
 
 from mdll import measure
+from mdll.bench import BenchError, Corner, children_cpu
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "dcc_ring.sp"
@@ -37,20 +38,6 @@ R2_DEVICE = ("duty_det", "N12")
 R2_SIGMAS = 3.0
 
 
-class BenchError(Exception):
-    pass
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
 
 # Mismatch
@@ -560,7 +547,7 @@ def final_duty(corner, ring, codes):
 
 
 def main():
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = children_cpu()
     status = 0
     try:
         corner = Corner()
@@ -589,7 +576,7 @@ def main():
             (trip_low, sense_low), (trip_high, sense_high) = trip_points(corner, seed, extra.get("duty_det") if extra else None)
             tables.append((high_table(difference, trip_low, sense_low), high_table(difference, trip_high, sense_high)))
             trips.append((trip_low, sense_low, trip_high, sense_high))
-            duty_p, duty_n = interpolate(codes, row["p"]), interpolate(codes, row["n"])
+            duty_p = interpolate(codes, row["p"])
             print(f"seed{seed}_duty_p_code0_pct = {duty_p[0] * 100:.3f}")
             print(f"seed{seed}_duty_p_code31_pct = {duty_p[-1] * 100:.3f}")
             print(f"seed{seed}_trip_chop0_mv = {trip_low * 1e3:.2f}")
@@ -617,12 +604,11 @@ def main():
         low, high = worst(duties)
         print(f"duty_min_pct = {low:.3f}")
         print(f"duty_max_pct = {high:.3f}")
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"dcc bench: {error}", file=sys.stderr)
         status = 1
     finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+        print(f"cpu_s = {children_cpu() - started:.1f}")
     return status
 
 

@@ -2,15 +2,13 @@
 
 import json
 import math
-import os
 import pathlib
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from mdll import measure
+from mdll import bench, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
@@ -40,21 +38,12 @@ LOCK_BAND_PS = 5.0
 SETTLE_BAND_PS = 5.0
 
 
-class BenchError(Exception):
-    pass
+BenchError = bench.BenchError
 
 
-class Corner:
+class Corner(bench.Corner):
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-        self.wscale = float(os.environ.get("SIGNOFF_WSCALE", "1.0"))
+        super().__init__()
         self.standin = False
         self.ring_runs = {}
 
@@ -303,7 +292,7 @@ def write_record(corner, record, model_errors):
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     standins = arguments[arguments.index("--standin") + 1].split(",") if "--standin" in arguments else []
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = bench.children_cpu()
     status = 0
     try:
         corner = Corner()
@@ -338,8 +327,7 @@ def main(argv=None):
         print(f"loop bench: {error}", file=sys.stderr)
         status = 1
     finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+        print(f"cpu_s = {bench.children_cpu() - started:.1f}")
     return status
 
 

@@ -5,15 +5,14 @@ Run it through signoff, which sets the corner:
 """
 
 import json
-import os
 import pathlib
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from mdll import measure, model_runs, noise_budget
+from mdll.bench import BenchError, Corner, children_cpu
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -37,24 +36,6 @@ OFFSET_STEPS = 8
 DECISION_S = 150e-12             # EARLY read this long after the CK edge at the pin
 BIAS_SETTLE_NS = 10.5             # bias_dac start-up from the supply ramp, over 8 ns at ss
 REF_START_NS = 0.5
-
-
-class BenchError(Exception):
-    pass
-
-
-class Corner:
-    def __init__(self, environ=None):
-        environ = os.environ if environ is None else environ
-        try:
-            self.header = environ["SIGNOFF_HEADER"]
-            self.netlist = environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
-            self.name = environ["SIGNOFF_CORNER"]
-            self.vdd = float(environ["SIGNOFF_VDD"])
-            self.wscale = float(environ["SIGNOFF_WSCALE"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
 
 def run_deck(corner, deck, parameters, tag):
@@ -461,11 +442,6 @@ def noise_figures(corner, record):
     return {key: value for key, value in found.items() if key.startswith("jitter")}
 
 
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
@@ -488,7 +464,7 @@ def long_votes(corner):
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = children_cpu()
     status = 0
     try:
         corner = Corner()
@@ -559,8 +535,7 @@ def main(argv=None):
         print(f"model bench: {error}", file=sys.stderr)
         status = 1
     finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+        print(f"cpu_s = {children_cpu() - started:.1f}")
     return status
 
 

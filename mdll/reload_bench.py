@@ -17,7 +17,6 @@ sampler's own offset keeps its nominal value there, because by our estimate its 
 moves it by a few tenths of a picosecond, against several picoseconds from the 2-fin converters.
 """
 
-import os
 import pathlib
 import re
 import resource
@@ -27,6 +26,7 @@ import sys
 import numpy as np
 
 from mdll import measure
+from mdll.bench import BenchError, Corner, children_cpu
 from mdll import reload_measure as rm
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -45,20 +45,6 @@ CODE_NOISE = 3              # fine codes: a short run reads the period to about 
 SIGMA_ONE_FIN = 0.015
 
 
-class BenchError(Exception):
-    pass
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
 
 def code_params(band, fine):
@@ -294,7 +280,7 @@ def sampler_offset(corner):
 
 
 def main():
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = children_cpu()
     status = 0
 
     def say(line):
@@ -376,8 +362,7 @@ def main():
         print(f"reload bench: {error}", file=sys.stderr)
         status = 1
     finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+        print(f"cpu_s = {children_cpu() - started:.1f}")
     return status
 
 
