@@ -3,44 +3,51 @@
 A multiplying DLL that clocks a DRAM PHY. It multiplies a 300 to 400 MHz reference (REF) by 8 to a 2.4 to 3.2 GHz differential clock, corrects its duty cycle and drives 30 fF on each CMOS output. A four-stage differential CML ring runs freely for seven periods, and on the eighth a glitch-free selector in the first stage launches the REF edge in place of the ring's own edge (reference reload), so jitter builds up over one reference period at most. A sense-amplifier bang-bang detector compares the ring's would-be eighth edge with REF, and logic clocked by REF trims the ring with a 5-bit band code and a 7-bit fine code until the two coincide. The design is pre-layout on the ASAP7 LVT FinFET models at 0.7 V ±5%, from -20 to 105 °C.
 
 ```
-REF ─► ref_buffer ─► ref_stage ─► REFP/N ─► stage 1 mux ─► ring (4 × ring_stage, band_bank, fine_bank) ─┬─► dcc_trim ─► out_buffer ─► CKOUT_P/N
-                                     │                       ▲ SEL                                       │ FB                             │
-                                     └─► cml2cmos ─► CK ─► bbpd ◄── cml2cmos ◄── FB                      │                   duty_det ◄───┘
-                                                            ├─► EARLY     sel_gen ◄── div8 ◄── cml2cmos ◄┘ taps
-                                                            └─► MISS        ▲ FORCE
+REF ─► ref_buffer ─► 2 replica stages ─► REFP/N ─► stage 1 mux ─► ring (4 × ring_stage, band_bank, fine_bank) ─┬─► dcc_trim ─► out_buffer ─► CKOUT_P/N
+                                │                     ▲ SEL                                                  │ FB                             │
+                                └─► cml2cmos ─► CK ─► bbpd ◄── cml2cmos ◄── FB                               │                   duty_det ◄───┘
+                                                      ├─► EARLY, PASSED    sel_gen ◄── div8 ◄── cml2cmos ◄───┘ taps                  └─► HIGH
+                                                      └─► MISS             ▲ FORCE
 bias_dac ─► every CML tail
-mdll_ctrl (SystemVerilog, clocked by REF) ─► BAND, FINE, FORCE, LOCK
+mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, lock, registers, duty loop
+   ─► BAND, FINE, DCC, CHOP, FORCE, RING_EN, BIAS_EN, BIAS, LOCK, READY, CAL_FAIL, LOL
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mdll.toml`, whose loop bench (`python3 -m mdll.loop_bench`) runs the whole loop on transistors at each corner: ngspice on the schematic netlists (ASAP7 has no layout here) with the wire loads of the netlist rules, and the logic in Icarus through d_cosim. Noise is not simulated, because ngspice's devices are silent in transient, and no jitter figure is given yet.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. The ff loop runs had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock held for 16 REF cycles (tt / ss / ff) | 1 / 0 / not finished | at least 1 | loop bench, `signoff run` | transistors |
-| LOCK rises at REF cycle after release (tt / ss / ff) | 27 / never / not finished |  | loop bench, `signoff run` | transistors |
-| Cycles until the reload error stays within 5 ps of its locked value | 5 / 41 / not finished |  | loop bench, `signoff run` | transistors |
-| Static reload error in lock, ring edge minus REF edge (tt / ss / ff) | -5.5 ps / -15.4 ps / not finished |  | loop bench, `signoff run` | transistors |
-| Reference spur at 400 MHz offset (tt / ss / ff) | -33.0 dBc / -20.2 dBc / not finished | at most -35 dBc | loop bench, `signoff run` | transistors |
-| Power, locked at 3.2 GHz, CKOUT into 30 fF each (tt) | 1.46 mW | at most 15 mW | loop bench, `signoff run` | transistors |
-| Lock and spur with wire loads doubled (tt / ss / ff) | 1 / 0 / not finished; -32.1 dBc / -18.0 dBc / not finished | stretch | loop bench, `signoff run` | transistors |
-| Loop bench CPU per corner (tt / ss / ff) | 2854 s / 1899 s / not finished |  | loop bench, `signoff run` | transistors |
+| Figure | tt | ss | ff | Limit | Bench | Source |
+|---|---|---|---|---|---|---|
+| Loop locked and held | yes (LOCK at cycle 19) | yes (cycle 19) | not finished | lock at every corner | loop | transistors |
+| Reference spur | -53.1 dBc | -37.3 dBc | not finished | at most -35 dBc | loop | transistors |
+| Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
+| Model against transistors, 20 ps REF step | 28.5% | 31.3% | not finished | at most 20% | loop | model against transistors |
+| Band range | 1.44 to 5.23 GHz | 0.97 to 3.71 GHz | 2.26 to 7.72 GHz | covers 2.4 to 3.2 GHz | model | transistors |
+| Smallest band overlap | 34.5% | 17.5% | 60.9% | at least 10% | model | transistors |
+| Cold lock, worst of 35 REF frequencies | 0.60 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
+| Relock from held codes ±8 steps | 40 cycles | 41 cycles | 40 cycles | at most 50 | model | model |
+| Fine-loop bandwidth | 21.5 MHz | 21.0 MHz | 21.7 MHz | at most 40 MHz | model | model |
+| Integrated jitter, 1 to 200 MHz | | 1.23 ps | | at most 5 ps at ss | model | estimate |
+| Duty after trim, eight seeds, each output | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 48 to 52% | dcc | transistors and logic |
+| Static reload error, no mismatch | 1.09 ps | 0.76 ps | no figure | within 3 ps | reload | transistors |
+| Select window margin, share of T/8 | 129% | 65% | no figure | at least 100% | reload | transistors |
+| Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 
-The ff runs of this `signoff run` had not finished when the table was written, so their cells say so. At ss the loop starts about 20 codes from its lock code, slews at a quarter step after an early vote reversal, and does not lock within 52 cycles. The lock transient at tt is in `doc/plots/lock_transient.png` (made by `make plots RECORD=...` from the run's `cycles.csv`).
-
-
-The block benches' figures (ring range, detector offset, converters, select window, duty trim, logic testbenches) are in `doc/datasheet.md`. Only the loop rows come from a run of the whole loop. Rows of the specification that need the model, the band search, the duty loop or the flow are not measured yet and stand in `signoff/pending`.
+What is not met is listed in `signoff/pending`: the ff loop and the model's step response, the select window and the REF swing at ss, every reload row at ff (the bench's core run stops at the REF driver there), the flow, and the CPU budget. The loop bench takes 49 to over 85 CPU minutes a run, so a whole `signoff run` is far over its budget of 180 CPU minutes and a `.ci/run` takes over two hours. The lock transient is plotted by `make plots`, and the phase noise by source is in `doc/plots/phase_noise.png`.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed with the kit. `signoff` judges every figure against the locked limits in `signoff/mdll.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog with ngspice's `ivlng` co-simulation library, Yosys, Python 3 with the packages in `requirements.txt` (numpy, matplotlib, pytest and cocotb, which `make deps` installs), and `signoff`, the sign-off command installed with the kit. `signoff` judges every figure against the locked limits in `signoff/mdll.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed loop at the typical corner on transistors, with the doubled-wire run beside it, printing its figures (about 45 minutes on two cores) |
-| `make test` | pytest (measurement code and the logic testbenches), then `signoff run` on each configuration in `signoff/` |
-| `make plots` | the lock transient plot from the last `make loop` |
+| `make test` | installs the Python packages, runs pytest (measurement code, model and logic testbenches), then `signoff run` on each configuration in `signoff/` |
+| `make loop CORNER=tt` | the closed loop on transistors at one corner, with the doubled-wire run beside it (about an hour of CPU a run) |
+| `make logic` | the logic closed around the edge-time model under cocotb and Icarus |
+| `make plots CORNER=tt` | the lock transient from the last `make loop`, and the phase noise by source from the last model bench at ss |
+| `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
+| `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 
 Block benches are run one corner at a time while designing, for example `signoff sim signoff/mdll.toml ring --corner tt`.
 
@@ -49,9 +56,9 @@ Block benches are run one corner at a time while designing, for example `signoff
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit for each leaf block, with the netlist rules in its README |
-| `benches/` | block benches, the ring and core include levels, behavioural stand-ins used for the first loop closure |
-| `rtl/` | loop logic and its d_cosim wrapper |
-| `mdll/` | the loop bench, its measurements and the plot generator |
+| `benches/` | block benches, the ring and core include levels, and the plain decks of the command benches |
+| `rtl/` | the controller, its register block and duty loop, and the d_cosim wrapper |
+| `mdll/` | the command benches (loop, model, reload, dcc, logic, rtl), their measurements, the edge-time model, the noise budget and the plot generator |
 | `tests/` | pytest tests, Icarus testbenches (`tests/rtl`), test inputs (`tests/cases`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |

@@ -1,52 +1,162 @@
 # MDLL clock multiplier datasheet
 
-This is the datasheet of the first closed loop. Every figure names the run that made it and says whether it comes from the transistors (schematic netlists with estimated wire loads, no layout), the logic alone, or the model. The model, the band search, the duty loop and the registers are not built yet, so their rows have no figure.
+The IP multiplies a 300 to 400 MHz reference (REF) by exactly 8 to a 2.4 to 3.2 GHz differential clock for a DRAM PHY, corrects its duty cycle and drives 30 fF on each CMOS output. It is a multiplying DLL with reference reload. A four-stage differential CML ring runs freely for seven periods, and on the eighth a glitch-free selector in the first stage launches the REF edge in place of the ring's own edge, so jitter builds up over one reference period at most. A sense-amplifier bang-bang detector compares the ring's would-be eighth edge with REF, and logic clocked by REF trims the ring with a 5-bit band code and a 7-bit fine code until the two coincide. The design is pre-layout on the ASAP7 LVT FinFET models at 0.7 V ±5%, from -20 to 105 °C.
 
-## Operation
+Every figure here names the run that made it and says whether it comes from the transistors (schematic netlists with the estimated wire loads of `analog/README.md`, no layout), the logic (Icarus), or the model (the Python edge-time loop closed around the logic). Jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
-REF (300 to 400 MHz, CMOS) enters ref_buffer and a replica ring stage, whose CML output is one input of the stage-1 mux of a four-stage CML ring. The divider counts eight ring periods and sel_gen opens the select window for half a period around the eighth edge, so the REF edge replaces that edge. The bang-bang detector samples the ring feedback at the REF edge (EARLY) and samples the select window (MISS). The logic registers both on the next REF edge and moves the fine code by one step a decision until the votes first reverse, then by a quarter step. The duty trim and the CML-to-CMOS buffer drive CKOUT_P/N.
+## Block diagram
 
-At start-up the logic holds FORCE, which keeps SEL high and presets the divider, so the ring follows REF and stands still while REF is low. FORCE is released on a falling edge of REF, so the first ring edge after a start is a REF edge. Votes taken under FORCE and at that launch edge are discarded.
+```
+REF ─► ref_buffer ─► 2 replica ring stages ─► REFP/N ─► stage 1 mux ─► ring: 4 × ring_stage, band_bank, fine_bank ─┬─► dcc_trim ─► out_buffer ─► CKOUT_P/N (30 fF each)
+                                     │                        ▲ SEL                                  │ FB                              │
+                                     └─► cml2cmos ─► CK ─► bbpd ◄── cml2cmos ◄── FB, SEL             │              duty_det ◄──────────┘
+                                                           ├─► EARLY, PASSED    sel_gen ◄── div8 ◄── cml2cmos ◄── ring taps           ─► HIGH
+                                                           └─► MISS        ▲ FORCE
+bias_dac ─► ring, replica and CML tails
+mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, lock and loss of lock, registers, duty loop
+   EARLY, MISS, PASSED, HIGH ─► mdll_ctrl ─► BAND, FINE, DCC, CHOP, FORCE, RING_EN, BIAS_EN, BIAS, LOCK, READY, CAL_FAIL, LOL
+```
 
-## Ports of the core
+## Ports
+
+The analog core (`benches/mdll_core.inc`) and the controller (`rtl/mdll_ctrl.sv`) meet at the code and flag lines. The code lines are driven through kit buffer cells, and the fine lines are active low at the banks.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | REF | in | CMOS | reference clock, 300 to 400 MHz |
-| FORCE | in | CMOS | holds SEL high and presets the divider |
-| B4..B0 | in | CMOS, active high | band code, capacitor bank on every ring node |
-| F6..F0 | in | CMOS, active low | fine code lines, driven by kit inverters from the logic's FINE code |
-| DC4..DC0 | in | CMOS | duty trim code, 16 is no trim |
-| EN, BC3..BC0 | in | CMOS | bias enable and current code, 8 is nominal |
-| CHOP | in | CMOS | swaps the duty comparator inputs |
-| EARLY, MISS | out | CMOS | detector votes, held for a REF cycle |
-| HIGH | out | CMOS | duty comparator decision |
 | CKOUT_P, CKOUT_N | out | CMOS | 2.4 to 3.2 GHz clock, 30 fF each |
+| rst_n | in | CMOS, REF domain | asynchronous reset of the controller, released through a two-flop synchroniser |
+| sr_req | in | CMOS | self-refresh: 1 stops the ring and holds the codes, 0 relocks from them |
+| restore, restore_band, restore_fine | in | CMOS | at reset release, start as on self-refresh exit from these codes (no band search) |
+| reg_wr, reg_rd, reg_addr[3:0], reg_wdata[7:0] | in | REF domain | register port |
+| reg_rdata[7:0], reg_err | out | REF domain | read data, refused access |
+| LOCK, READY, CAL_FAIL, LOL | out | REF domain | status (see the register map) |
+
+Inside the IP the controller drives BAND[4:0], FINE[6:0], DCC[4:0], CHOP, FORCE, RING_EN, BIAS_EN and BIAS[3:0], and reads EARLY, MISS, PASSED (bbpd) and HIGH (duty_det). EARLY, MISS and PASSED come from SR latches that settle within tens of picoseconds of the REF edge on which the detector decides, so the controller registers them once on the next REF edge with no synchroniser. This is a timing exception.
+
+## Operation
+
+After reset the controller holds FORCE, which keeps SEL high and presets div8 to its terminal count, so the ring waits on REF. It enables the bias and waits 16 REF cycles for the tails to settle. FORCE only ever changes while REF is low, so the first ring edge after every start is a REF edge, and the vote taken at that launch is discarded.
+
+Band search then runs a binary search over the 5 band bits with the fine code at 21, a quarter of a band step, so the target of the chosen band lies between fine codes 21 and 106. Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
+
+MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. PASSED means that the window opened and closed while REF was low and counts as early. In both cases the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code held at a rail for 8 decisions hops one band and moves the fine code 85 codes the other way. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
+
+## Relock after self-refresh
+
+In self-refresh the controller raises FORCE, then turns off the ring and its tails and holds every code. The exit, counted in REF rising edges after sr_req falls, runs as below (read from `rtl/mdll_ctrl.sv`; the totals come from the logic closed around the model).
+
+| REF edge | What happens |
+|---|---|
+| 1 and 2 | sr_req passes the two-flop synchroniser |
+| 3 | bias and ring enabled under FORCE, band and fine held |
+| 3 to 10 | bias settles for SETTLE_EXIT cycles (8 by default) |
+| between 10 and 11 | FORCE falls while REF is low |
+| 11 | REF launches the ring, and the vote at this launch is discarded |
+| from 12 | fine loop at 1 LSB a decision from the held code, 1/4 LSB after the first reversal |
+| about 40 | LOCK, after 16 tracking decisions |
+
+From codes 8 fine steps off, relock takes 40 REF cycles in the model at tt (`python3 -m mdll.model_runs tests/cases/model_tt.json`, limit 50), and 39 to 47 cycles in the Icarus testbench over the four fraction phases with and without a false first vote (`bash tests/rtl/run.sh`).
+
+## Register map
+
+The register block is on REF, with one write and one read port, each 8 bits wide with a 4-bit address. A write takes effect from the next cycle, and `reg_rdata` holds a read until the next read.
+
+| Address | Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | STATUS | 0 | lock | RO | 0 | LOCK output |
+| 0x0 | STATUS | 1 | ready | RO | 0 | LOCK and, with the duty loop enabled, its trim done |
+| 0x0 | STATUS | 2 | cal_fail | RO | 0 | the fine code railed at band 0 or 31 |
+| 0x0 | STATUS | 3 | lol | W1C | 0 | sticky loss of lock, cleared by writing 1 |
+| 0x0 | STATUS | 4 | tracking | RO | 0 | the fine filter runs at 1/4 LSB a decision |
+| 0x0 | STATUS | 7:5 | phase | RO | 0 | 0 bias settle, 1 band search, 2 fine loop, 3 calibration failed, 4 self-refresh, 5 override |
+| 0x1 | BAND | 4:0 | band | RO | 16 | band code driven to the ring |
+| 0x2 | FINE | 6:0 | fine | RO | 21 | integer fine code driven to the ring |
+| 0x3 | CONTROL | 0 | override | RW | 0 | drive BAND_OVERRIDE and FINE_OVERRIDE and stop the loop (test) |
+| 0x3 | CONTROL | 1 | duty_enable | RW | 1 | run the duty loop after LOCK, otherwise drive DCC_MANUAL |
+| 0x4 | BAND_OVERRIDE | 4:0 | band_override | RW | 16 | band code in override |
+| 0x5 | FINE_OVERRIDE | 6:0 | fine_override | RW | 64 | fine code in override |
+| 0x6 | BIAS | 3:0 | bias | RW | 8 | tail current code of bias_dac |
+| 0x7 | SETTLE_COLD | 7:0 | settle_cold | RW | 16 | REF cycles of bias settling under FORCE after reset |
+| 0x8 | SETTLE_EXIT | 7:0 | settle_exit | RW | 8 | REF cycles of bias settling on self-refresh exit or restore |
+| 0x9 | DCC | 4:0 | dcc | RO | 16 | duty code driven to dcc_trim |
+| 0xA | DCC_MANUAL | 4:0 | dcc_manual | RW | 16 | duty code while the duty loop is disabled |
+
+Addresses 0xB to 0xF are unused. A write to an unused address, to a register with no writable field, or setting a bit outside the writable fields is refused whole and sets `reg_err`, and so does a read of an unused address. For example, writing 0x01 to STATUS is refused, while writing 0x08 to STATUS clears lol. The restore inputs are sampled on every REF rising edge up to the second one after `rst_n` rises, so they must be stable until then. CAL_FAIL comes within 320 REF cycles of `rst_n` rising when REF is outside every band (1.07 µs at 300 MHz), and LOL within 32 counted votes of REF moving out of reach, at most 4 REF cycles each. `doc/register_map.md` gives the reasoning behind these bounds.
 
 ## Results
 
-Loop figures come from the loop bench in `signoff run signoff/mdll.toml`, block figures from the block benches at tt (`signoff sim signoff/mdll.toml BENCH --corner tt`), all on the schematic netlists with the wire loads of the netlist rules. Noise is not simulated (ngspice's devices are silent in transient), and no jitter figure is given yet.
+All figures in this section come from one `signoff run signoff/mdll.toml` of the committed design (the CI run of commit 116cde2, on the 8-core machine), unless a row names another run. That run had not finished its ff loop runs and its faults when this was written, so those cells say so. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
 
-| Figure | Value | Limit | Run | Source |
+### Rows of the specification
+
+| Row | Limit | tt | ss | ff | Wires doubled (tt / ss / ff) | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.444 | 0.966 | 2.261 | 1.436 / 0.961 / 2.245 | model | transistors |
+| Highest frequency of the bands (range_high) | at least 3.2 GHz | 5.227 | 3.706 | 7.721 | 5.015 / 3.573 / 7.357 | model | transistors |
+| Smallest band overlap (band_overlap) | at least 10% | 34.5% | 17.5% | 60.9% | 29.4 / 14.0 / 57.1% | model | transistors |
+| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.60 µs | 0.66 µs | 0.57 µs | 0.63 / no lock at 339.0 MHz within 3 µs / 0.53 µs | model | model with the logic, fitted to transistors |
+| Relock from held codes ±8 steps (relock) | at most 50 cycles | 40 | 41 | 40 | 40 / 41 / 40 | model | model with the logic |
+| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.5 / 21.5 MHz | model | model with the logic |
+| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.23 ps | | 1.20 ps at ss | model | estimate from transistor ISF and .noise |
+| Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
+| Lock reached and held 8 cycles before the phase step (lock, lock_typical) | 1 | 1 (LOCK at cycle 19) | 1 (cycle 19) | not finished | 0 (LOCK at cycle 28, too late for the window) / 0 (cycle 28) / not finished | loop | transistors with the logic |
+| Reference spur in the locked window (spur) | at most -35 dBc | -53.1 dBc | -37.3 dBc | not finished | -42.6 / -35.3 dBc / not finished | loop | transistors |
+| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | | | 2.95 mW at tt | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 28.5% | 31.3% | not finished | 15.5 / 16.8% / not finished | loop | model against transistors |
+| Static reload error in lock, ring edge minus REF edge | | +0.38 ps | +2.07 ps | not finished | +1.15 / +2.14 ps | loop | transistors |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
+| Flow rows (flow_*) | | not built | | | | flow | pending |
+
+The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.23 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
+
+The lock transients at tt and ss, with the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png` and `doc/plots/lock_transient_ss.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the run's per-cycle records.
+
+### Reload at the stage-1 mux
+
+The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE released and reads the first reload after the launch, at the code it fits for 2.4 and 3.2 GHz. Its rows are the project's own and hold the review findings R10 to R12.
+
+| Figure | Limit | tt 3.2 / 2.4 GHz | ss 3.2 / 2.4 GHz | ff |
 |---|---|---|---|---|
-| Lock held for 16 REF cycles (tt / ss / ff) | 1 / 0 / not finished | at least 1 | loop bench, `signoff run` | transistors |
-| LOCK rises at REF cycle after release (tt / ss / ff) | 27 / never / not finished |  | loop bench, `signoff run` | transistors |
-| Cycles until the reload error stays within 5 ps of its locked value | 5 / 41 / not finished |  | loop bench, `signoff run` | transistors |
-| Static reload error in lock, ring edge minus REF edge (tt / ss / ff) | -5.5 ps / -15.4 ps / not finished |  | loop bench, `signoff run` | transistors |
-| Reference spur at 400 MHz offset (tt / ss / ff) | -33.0 dBc / -20.2 dBc / not finished | at most -35 dBc | loop bench, `signoff run` | transistors |
-| Power, locked at 3.2 GHz, CKOUT into 30 fF each (tt) | 1.46 mW | at most 15 mW | loop bench, `signoff run` | transistors |
-| Lock and spur with wire loads doubled (tt / ss / ff) | 1 / 0 / not finished; -32.1 dBc / -18.0 dBc / not finished | stretch | loop bench, `signoff run` | transistors |
-| Loop bench CPU per corner (tt / ss / ff) | 2854 s / 1899 s / not finished |  | loop bench, `signoff run` | transistors |
+| SEL rise after FB's previous crossing | at least T/8 | 95.6 / 111.6 ps | 111.5 / 128 ps | no figure |
+| SEL rise before the eighth-edge crossing | at least T/8 | 50.4 / 86.1 ps | 25.2 / 58.5 ps | no figure |
+| SEL fall after the eighth-edge crossing | at least T/8 | 85.1 / 101.3 ps | 91.8 / 105.5 ps | no figure |
+| SEL fall before FB's next crossing | at least T/8 | 61.9 / 98.3 ps | 46.9 / 81.3 ps | no figure |
+| Smallest margin, share of T/8 (reload_select_margin) | at least 100% | 129% | 65% | no figure |
+| COM excursion (reload_com) | under 30 mV | 17.0 / 17.1 mV | 15.3 / 13.9 mV | no figure |
+| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.25 ps | no figure |
+| REF against FB swing (reload_swing) | within 5% | +3.2 / +2.8% | +7.2 / +9.4% | no figure |
+| REF against FB slope (reload_slope) | within 10% | -8.2 / -6.3% | -9.1 / -6.9% | no figure |
+| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.69 / 1.09 ps | 0.15 / 0.76 ps | no figure |
+| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.26 ps | 4.70 ps | no figure |
 
-The ff runs of this `signoff run` had not finished when the table was written, so their cells say so. At ss the loop starts about 20 codes from its lock code, slews at a quarter step after an early vote reversal, and does not lock within 52 cycles. The lock transient at tt is in `doc/plots/lock_transient.png` (made by `make plots RECORD=...` from the run's `cycles.csv`).
-| Ring range, band 0 fine 0 to band 31 fine 127 | 5.27 to 1.50 GHz | covers 2.4 to 3.2 | ring bench at tt, every band by hand, before the fine bank lost its inverters (not run again) | transistors |
-| Ring swing and current | 160 mV, 1.09 mA (5 stages) | 250 mV planned | ring bench at tt, same netlist as above | transistors |
-| Detector offset (D against CK where EARLY flips) | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | | detector bench, driven by kit inverters | transistors |
-| cml2cmos delay and duty at 3.2 GHz | 26.4 ps, 50.6% | 47 to 53% | cml bench at tt | transistors |
-| Select window at 3.2 GHz | rises 61 ps before and falls 94 ps after the eighth edge | ±78 ps nominal | divider bench at tt, with a stand-in converter delay of 28 ps | transistors |
-| Duty trim range and step | 42.0 to 57.6%, about 0.5% a code | | duty bench at tt, codes 0 to 31 | transistors |
-| Logic testbenches | 16 passed, 0 failed | no failure | rtl bench (Icarus) | logic |
+At ff the bench's 3.2 GHz core run stops at the REF driver, so the rows have no figure there (`doc/notes/reload-operating-point.md`). At ss the window opens only 25 ps before the eighth edge at 3.2 GHz in this first reload, where FB still lags REF by 17.7 ps.
 
-## Not yet in this datasheet
+### Blocks
 
-The relock sequence after self-refresh, the register map and the margins with doubled wire loads need the full sequencer, the registers and the model, which are not built. `signoff/pending` lists each of them.
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Detector offset, CK after D where EARLY flips | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | detector bench, `signoff run` | transistors |
+| PASSED for a window that closed 100 ps before REF, and not in lock or for a slow ring | as required at tt, ss and ff | detector bench, `signoff run` | transistors |
+| Fine step and DNL at the 3.2 GHz band | 0.224 ps and 0.06 LSB (tt), 0.221 ps and 0.03 LSB (ss), 0.234 ps and 0.02 LSB (ff) | model bench, `signoff run` | transistors |
+| Worst band carry over the band LSB | 1.43 (tt), 1.49 (ss), 1.47 (ff) | model bench, `signoff run` | transistors |
+| Select window against the eighth edge at 3.2 GHz (open before, close after) | 61 and 117 ps (tt), 45 and 123 ps (ss), 70 and 91 ps (ff) | model bench, `signoff run` | transistors |
+| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.50% (tt), 0.62% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
+| Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
+| Core supply power, open loop at 2.76 GHz (band 11, fine 61) | 2.92 mW at tt | a hand run of the open-loop core, outside CI | transistors |
+| Logic testbenches | 89 cases, 0 failed | rtl bench, `signoff run` | logic |
+
+### CPU of each bench
+
+Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The sum over the whole `signoff run` is given below with the faults included.
+
+| Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
+|---|---|---|---|---|---|---|---|
+| loop | 4562 s | 3149 s | over 5100 s, not finished | 4217 s | 2938 s | not finished | 600 s |
+| model | 784 s | 847 s | 1445 s | 712 s | 831 s | 741 s | 300 s |
+| dcc | 285 s | 282 s | 278 s | 256 s | 245 s | 269 s | 240 s |
+| reload | 309 s | 337 s | 117 s to its failure | | | | 180 s |
+| logic, rtl | 4.8 s and 1.5 s | | | | | | 180 s |
+
+The loop bench alone takes 5 to 6 CPU hours over its six runs, so the sum over a whole run is well over the 180 CPU minutes of the plan, and a whole `.ci/run` takes over 120 minutes even on 8 cores. The loop deck runs at about 34 CPU s per simulated ns at tt on the revised core, and every faster solver setting tried stalled at the detector's decision (`doc/notes/loop-cpu.md`). The specification's two-run fallback is the next step and is not built.

@@ -1,26 +1,8 @@
-# Register map of mdll_ctrl
+# Register block of mdll_ctrl
 
 The controller has a small register block on REF with one write port and one read port, each 8 bits wide with a 4-bit address. A write is taken on the REF rising edge on which `reg_wr` is high, and its effect is visible from the next cycle. A read is taken on the rising edge on which `reg_rd` is high, and `reg_rdata` holds the value until the next read. Reset values apply after `rst_n`, and every field not listed reads 0.
 
-| Address | Register | Bits | Field | Access | Reset | Meaning |
-|---|---|---|---|---|---|---|
-| 0x0 | STATUS | 0 | lock | RO | 0 | LOCK output |
-| 0x0 | STATUS | 1 | ready | RO | 0 | READY output: LOCK and, with the duty loop enabled, its trim done |
-| 0x0 | STATUS | 2 | cal_fail | RO | 0 | CAL_FAIL output: the fine code railed at band 0 or 31 |
-| 0x0 | STATUS | 3 | lol | W1C | 0 | sticky loss of lock, cleared by writing 1 |
-| 0x0 | STATUS | 4 | tracking | RO | 0 | the fine filter runs at 1/4 LSB per decision |
-| 0x0 | STATUS | 7:5 | phase | RO | 0 | 0 bias settle, 1 band search, 2 fine loop, 3 calibration failed, 4 self-refresh, 5 override |
-| 0x1 | BAND | 4:0 | band | RO | 16 | band code driven to the ring |
-| 0x2 | FINE | 6:0 | fine | RO | 21 | integer fine code driven to the ring |
-| 0x3 | CONTROL | 0 | override | RW | 0 | drive BAND_OVERRIDE and FINE_OVERRIDE and stop the loop |
-| 0x3 | CONTROL | 1 | duty_enable | RW | 1 | run the duty loop after LOCK, otherwise drive DCC_MANUAL |
-| 0x4 | BAND_OVERRIDE | 4:0 | band_override | RW | 16 | band code in override |
-| 0x5 | FINE_OVERRIDE | 6:0 | fine_override | RW | 64 | fine code in override |
-| 0x6 | BIAS | 3:0 | bias | RW | 8 | tail current code of bias_dac |
-| 0x7 | SETTLE_COLD | 7:0 | settle_cold | RW | 16 | REF cycles of bias settling under FORCE after reset |
-| 0x8 | SETTLE_EXIT | 7:0 | settle_exit | RW | 8 | REF cycles of bias settling under FORCE on self-refresh exit or restore |
-| 0x9 | DCC | 4:0 | dcc | RO | 16 | duty code driven to dcc_trim |
-| 0xA | DCC_MANUAL | 4:0 | dcc_manual | RW | 16 | duty code while the duty loop is disabled |
+The fields, their access and reset values are listed in the register map of `doc/datasheet.md`.
 
 Addresses 0xB to 0xF are unused. A settle count of 0 behaves as 1.
 
