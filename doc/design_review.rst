@@ -96,7 +96,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The select window opened only 33 ps before the REF crossing (3 to 6 ps at ss) and closed 127 ps after it, during FB's next edge, because sel_gen was timed against a 28 ps stand-in for a converter that takes 55 ps at tt and up to 84 ps at ss. At ss every REF then came before the window (MISS) and the loop did not lock.
      - blocks spur and lock at ss
      - Window defined by crossings (R16), tap and sel_gen timing set from the real converter delay.
-     - Reload bench rows ``reload_select_margin`` at every corner, 2.4 and 3.2 GHz. Met at tt (136%). Pending at ss, where the first reload after FORCE opens the window 25 ps before the eighth edge at 3.2 GHz, and at ff, where the bench has no figure (``doc/notes/sel_gen-window.md``).
+     - Reload bench rows ``reload_select_margin`` at every corner, 2.4 and 3.2 GHz. Met at tt (129% in the sign-off run of commit 116cde2). Pending at ss, where the first reload after FORCE opens the window 25 ps before the eighth edge at 3.2 GHz, and at ff, where the bench has no figure (``doc/notes/sel_gen-window.md``).
    * - R11
      - The REF pair's source node parked at 0.54 V with its switch off, so COM fell from about 290 to 85 mV when SEL rose and stage 1 stalled about 30 ps at every reload.
      - blocks spur
@@ -106,7 +106,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - REFP/N swung 216 mV at 4.0 mV/ps against FB's 161 mV at 3.2 mV/ps (ss: 177 against 113 mV), so the matched converters delayed REF and FB differently and the detector balanced with FB 5.5 ps early at tt and 15 to 19 ps early at ss.
      - blocks spur
      - REF and FB swing within 5% and slope within 10% at every corner and both band ends.
-     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error -0.7 ps at tt and -0.2 ps at ss. The swing misses at ss (+9.4%), so the rows are pending.
+     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error without mismatch within 1.1 ps at tt and 0.8 ps at ss, and the loop locks at tt and ss with spurs of -53.1 and -37.3 dBc. The swing misses at ss (+9.4%), so the rows are pending.
    * - R13
      - At ss the loop started 20 codes from lock, a false reversal dropped the gain to 1/4 LSB, and it did not lock in 52 cycles.
      - blocks lock at ss
@@ -116,7 +116,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The loop deck ran at 14 to 17 CPU s per simulated ns, and a whole CI run took 267 CPU minutes, over 120 minutes on two cores.
      - blocks CI
      - Budget lines from simulated ns times the measured rate of each deck, loop bench at most 10 CPU minutes a corner, long sweeps as recorded make targets.
-     - Every bench prints ``cpu_s``. The loop deck still runs above 20 CPU s per ns, because every faster setting stalled (``doc/notes/loop-cpu.md``). Pending ``loop_two_run`` and ``cpu_budget``.
+     - Every bench prints ``cpu_s``. The loop deck still runs above 20 CPU s per ns, because every faster setting stalled (``doc/notes/loop-cpu.md``). Pending ``loop_two_run``, ``cpu_budget`` and ``ci_time``.
    * - R15
      - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
      - blocks cold lock
