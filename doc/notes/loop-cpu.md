@@ -37,3 +37,5 @@ The loop deck runs the restore path of the logic: 11 REF cycles under FORCE and 
 | model phase step (cocotb and Icarus) | | | about 2 |
 
 The last loop run (`signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0`, netlists with the core's REF replica stages and the PASSED flag) used 54 CPU minutes in the loop deck and was stopped by the bench's time-out of 60 minutes before it reached 133 ns, so it gave no figure. The loop bench therefore takes about an hour of CPU a corner, six times the 10 minutes of its budget and twice the 30 minutes past which the specification allows two runs in its place: the settling run with behavioural oscillator and dividers fitted at that corner, and ten REF cycles on transistors alone started in lock. That two-run bench is not built, and the time-out of the loop bench is now 120 minutes.
+
+The sign-off run of commit 116cde2 (the CI run on the 8-core machine) gave the first whole figures on the present core, with the codes now found at the band-search code 21. The loop deck took 4562 CPU s at tt (about 33 CPU s per ns), 3149 s at ss, 4217 s and 2938 s with the wire loads doubled at tt and ss, and more than 5100 s at ff, which was still running 85 minutes in. The loop locked at tt and ss, so the figures hold, but six such runs keep a whole `.ci/run` above its 120 minutes even on 8 cores. The two-run fallback is therefore needed at every corner, not only to meet the plan's CPU line.
