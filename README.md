@@ -15,14 +15,14 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. The ff loop runs had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. The loop run at ff with doubled wires and the faults had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop locked and held | yes (LOCK at cycle 19) | yes (cycle 19) | not finished | lock at every corner | loop | transistors |
-| Reference spur | -53.1 dBc | -37.3 dBc | not finished | at most -35 dBc | loop | transistors |
+| Loop locked and held | yes (LOCK at cycle 19) | yes (cycle 19) | yes (cycle 20) | lock at every corner | loop | transistors |
+| Reference spur | -53.1 dBc | -37.3 dBc | -60.3 dBc | at most -35 dBc | loop | transistors |
 | Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
-| Model against transistors, 20 ps REF step | 28.5% | 31.3% | not finished | at most 20% | loop | model against transistors |
+| Model against transistors, 20 ps REF step | 28.5% | 31.3% | 15.5% | at most 20% | loop | model against transistors |
 | Band range | 1.44 to 5.23 GHz | 0.97 to 3.71 GHz | 2.26 to 7.72 GHz | covers 2.4 to 3.2 GHz | model | transistors |
 | Smallest band overlap | 34.5% | 17.5% | 60.9% | at least 10% | model | transistors |
 | Cold lock, worst of 35 REF frequencies | 0.60 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
@@ -34,7 +34,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde
 | Select window margin, share of T/8 | 129% | 65% | no figure | at least 100% | reload | transistors |
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 
-What is not met is listed in `signoff/pending`: the ff loop and the model's step response, the select window and the REF swing at ss, every reload row at ff (the bench's core run stops at the REF driver there), the flow, and the CPU budget. The loop bench takes 49 to over 85 CPU minutes a run, so a whole `signoff run` is far over its budget of 180 CPU minutes and a `.ci/run` takes over two hours. The lock transient is plotted by `make plots`, and the phase noise by source is in `doc/plots/phase_noise.png`.
+What is not met is listed in `signoff/pending`: the model's step response at tt and ss, the select window and the REF swing at ss, every reload row at ff (the bench's core run stops at the REF driver there), the flow, and the CPU budget. The loop bench takes 49 to 90 CPU minutes a run, so a whole `signoff run` is far over its budget of 180 CPU minutes and a `.ci/run` takes over two hours. The lock transient is plotted by `make plots`, and the phase noise by source is in `doc/plots/phase_noise.png`.
 
 ## Using it
 
