@@ -106,7 +106,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - REFP/N swung 216 mV at 4.0 mV/ps against FB's 161 mV at 3.2 mV/ps (ss: 177 against 113 mV), so the matched converters delayed REF and FB differently and the detector balanced with FB 5.5 ps early at tt and 15 to 19 ps early at ss.
      - blocks spur
      - REF and FB swing within 5% and slope within 10% at every corner and both band ends.
-     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error without mismatch within 1.1 ps at tt and 0.8 ps at ss, and the loop locks at tt and ss with spurs of -53.1 and -37.3 dBc. The swing misses at ss (+9.4%), so the rows are pending.
+     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error without mismatch within 1.1 ps at tt and 0.8 ps at ss, and the loop locks at tt, ss and ff with spurs of -53.1, -37.3 and -60.3 dBc (rows ``lock`` and ``spur`` met). The swing misses at ss (+9.4%), so the rows are pending.
    * - R13
      - At ss the loop started 20 codes from lock, a false reversal dropped the gain to 1/4 LSB, and it did not lock in 52 cycles.
      - blocks lock at ss
