@@ -15,7 +15,7 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. The loop run at ff with doubled wires and the faults had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. Its spec group ended in OPEN after 6992 s, with 28 of 42 items passed and every failing item listed in `signoff/pending`. Its faults had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|

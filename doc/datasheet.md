@@ -86,7 +86,7 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of the committed design (the CI run of commit 116cde2, on the 8-core machine), unless a row names another run. That run had not finished its loop run at ff with doubled wires and its faults when this was written, so those cells say so. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
+All figures in this section come from one `signoff run signoff/mdll.toml` of the committed design (the CI run of commit 116cde2, on the 8-core machine), unless a row names another run. Its spec group ended in OPEN (28 of 42 items passed, every failing item listed in `signoff/pending`) after 6992 s, and its faults had not finished when this was written. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
 
 ### Rows of the specification
 
@@ -100,11 +100,11 @@ All figures in this section come from one `signoff run signoff/mdll.toml` of the
 | Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.5 / 21.5 MHz | model | model with the logic |
 | Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.23 ps | | 1.20 ps at ss | model | estimate from transistor ISF and .noise |
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
-| Lock reached and held 8 cycles before the phase step (lock, lock_typical) | 1 | 1 (LOCK at cycle 19) | 1 (cycle 19) | 1 (cycle 20) | 0 (LOCK at cycle 28, too late for the window) / 0 (cycle 28) / not finished | loop | transistors with the logic |
-| Reference spur in the locked window (spur) | at most -35 dBc | -53.1 dBc | -37.3 dBc | -60.3 dBc | -42.6 / -35.3 dBc / not finished | loop | transistors |
+| Lock reached and held 8 cycles before the phase step (lock, lock_typical) | 1 | 1 (LOCK at cycle 19) | 1 (cycle 19) | 1 (cycle 20) | 0 (LOCK at cycle 28, too late for the window) / 0 (cycle 28) / 1 (cycle 20) | loop | transistors with the logic |
+| Reference spur in the locked window (spur) | at most -35 dBc | -53.1 dBc | -37.3 dBc | -60.3 dBc | -42.6 / -35.3 / -48.4 dBc | loop | transistors |
 | Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.02 mW | 4.24 mW | 2.95 mW at tt | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 28.5% | 31.3% | 15.5% | 15.5 / 16.8% / not finished | loop | model against transistors |
-| Static reload error in lock, ring edge minus REF edge | | +0.38 ps | +2.07 ps | +0.56 ps | +1.15 / +2.14 ps | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 28.5% | 31.3% | 15.5% | 15.5 / 16.8 / 23.1% | loop | model against transistors |
+| Static reload error in lock, ring edge minus REF edge | | +0.38 ps | +2.07 ps | +0.56 ps | +1.15 / +2.14 / -0.82 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Flow rows (flow_*) | | not built | | | | flow | pending |
@@ -153,7 +153,7 @@ Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop | 4562 s | 3149 s | 5418 s | 4217 s | 2938 s | not finished | 600 s |
+| loop | 4562 s | 3149 s | 5418 s | 4217 s | 2938 s | 5463 s | 600 s |
 | model | 784 s | 847 s | 1445 s | 712 s | 831 s | 741 s | 300 s |
 | dcc | 285 s | 282 s | 278 s | 256 s | 245 s | 269 s | 240 s |
 | reload | 309 s | 337 s | 117 s to its failure | | | | 180 s |
