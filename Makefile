@@ -4,21 +4,34 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop logic test pytest rtl-test signoff plots votes-long dcc-sweep dcc-r2 clean
+.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots votes-long dcc-sweep dcc-r2 clean
 
 all: test
 
 # Python packages, and a check for the tools that come with the kit
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in signoff ngspice iverilog vvp yosys; do \
+	@for tool in signoff ngspice iverilog vvp yosys openroad; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models under PDK_ROOT" >&2; exit 1; }
 
-# Closed loop on transistors at one corner, printing its results
+# Loop at one corner: the model settling with the logic, and ten REF cycles on transistors in lock
 loop: deps
 	signoff sim signoff/mdll.toml loop --corner $(CORNER)
+
+# Whole closed loop on transistors with the logic, kept out of CI for its length (about an hour of CPU)
+loop-whole: deps
+	signoff sim signoff/mdll.toml loop_whole --corner $(CORNER) --at wscale=1.0
+
+# Logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners
+FLOW_RUN ?= build/signoff/mdll.sim.flow/spec/flow/tt/orfs
+flow: deps
+	signoff sim signoff/mdll.toml flow
+
+# Picture of the routed logic from the last flow run (no GDS is kept in the project)
+flow-layout:
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_RUN)/results/asap7/mdll_ctrl/base/6_final.gds doc/plots/mdll_ctrl_layout.png --width 600
 
 # Logic closed around the edge-time model (cocotb and Icarus)
 logic: deps

@@ -1,20 +1,25 @@
 Model bench: reload, select window and votes of the core at three code pairs
 
-* codes, REF frequency, FORCE schedule and time step, with the corner's header and cells
+* codes, REF frequency, FORCE schedule, time step and the bias_dac's starting voltages,
+* with the corner's header and cells
 .include model_core.inc
 .include ring.inc
 .include mdll_core.inc
 
-* supply ramp in place of an operating point, which the dynamic latches leave undefined
-Vdd vdd 0 PWL(0 0 0.2n {vdd})
-Vdig vdig 0 PWL(0 0 0.2n {vdd})
+* The dynamic latches leave the core without an operating point, so the run starts from zero with
+* the supplies up and the bias_dac at its own operating point (.ic in the include). From a supply
+* ramp the bias took 6 ns at tt and 9 ns at ss to settle, slewing its 100 fF compensation. The
+* supply nodes need their own .ic, otherwise that capacitor starts with PBIAS 0.7 V too high.
+Vdd vdd 0 {vdd}
+Vdig vdig 0 {vdd}
+.ic v(vdd)={vdd} v(vdig)={vdd}
 
 * REF from kit inverters, rising at 0.5 ns and every period after
 Vrefsrc refsrc 0 PULSE(0 {vdd} 0.5n 20p 20p {0.5/ref_hz-20p} {1/ref_hz})
 Xrefa 0 vdig refsrc refb INVx2_ASAP7_75t_L
 Xrefb 0 vdig refb ref INVx4_ASAP7_75t_L
 
-* FORCE while the bias settles and again at each code change, released while REF is low
+* FORCE while the core starts and again at each code change, released while REF is low
 Vforcesrc forcesrc 0 PWL(0 {vdd} {release1} {vdd} {release1+20p} 0 {hold2} 0 {hold2+20p} {vdd}
 + {release2} {vdd} {release2+20p} 0 {hold3} 0 {hold3+20p} {vdd} {release3} {vdd} {release3+20p} 0)
 Xforce 0 vdig forcesrc force BUFx2_ASAP7_75t_L

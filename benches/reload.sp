@@ -4,8 +4,8 @@ Reload at the stage-1 mux of the core: one launch from FORCE and the reload that
 .include reload.inc
 
 .param period={1/ref_hz} ring_period={period/8}
-.param release=0.12n launch=0.25n
-.param stop={launch + cycles*period + 0.75*ring_period + 150p}
+.param release=0.02n launch=0.15n
+.param stop={launch + cycles*period + 0.75*ring_period + 90p}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -61,10 +61,18 @@ Cloadn ckoutn 0 30f
 + v(xcore.xring.o1n)={vdd} v(xcore.xring.o2p)={vdd-0.25} v(xcore.xring.o2n)={vdd}
 + v(xcore.xring.o3p)={vdd-0.25} v(xcore.xring.o3n)={vdd} v(xcore.xring.o4p)={vdd-0.25} v(xcore.xring.o4n)={vdd}
 
-* A REF cycle costs some 20 s of CPU, so the run holds one launch and the reload after it.
-.tran 1p {stop} 0 2p
+* A REF cycle costs some 30 s of CPU at tt, so the run holds one launch and the reload after it.
+* The maximum step comes from the include: 2 ps, or 1 ps where trap stalls at the
+* detector's first decision with 2 ps (ff).
+.tran 1p {stop} 0 {max_step}
 .control
 set num_threads=1
+
+* operating point, kept as nodesets for the next run
+op
+set filetype=ascii
+write reload_op.raw
+
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(xcore.selb) v(xcore.xring.xcore.xs1.com)
 + v(xcore.xring.xcore.xs1.sref) v(xcore.xring.xcore.xs1.sfb) v(xcore.ck) v(xcore.d) v(force)

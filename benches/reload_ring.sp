@@ -61,9 +61,16 @@ Xpd ck d hi early miss passed vdd 0 bbpd
 + v(xring.o2p)={vdd-0.25} v(xring.o2n)={vdd} v(xring.o3p)={vdd-0.25} v(xring.o3n)={vdd}
 + v(xring.o4p)={vdd-0.25} v(xring.o4n)={vdd}
 
-.tran 1p {stop} 0 2p
+* maximum step from the include: 2 ps, or 1.5 ps for the runs that give figures at ff
+.tran 1p {stop} 0 {max_step}
 .control
 set num_threads=1
+
+* operating point, kept as nodesets for the next run
+op
+set filetype=ascii
+write reload_ring_op.raw
+
 save v(xring.refp) v(xring.refn) v(xring.o4p) v(xring.o4n) v(xring.o1p) v(xring.o1n) v(ck) v(d)
 + v(xpd.clk) v(xpd.dpos) v(xpd.dneg)
 run

@@ -116,7 +116,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The loop deck ran at 14 to 17 CPU s per simulated ns, and a whole CI run took 267 CPU minutes, over 120 minutes on two cores.
      - blocks CI
      - Budget lines from simulated ns times the measured rate of each deck, loop bench at most 10 CPU minutes a corner, long sweeps as recorded make targets.
-     - Every bench prints ``cpu_s``. The loop deck still runs above 20 CPU s per ns, because every faster setting stalled (``doc/notes/loop-cpu.md``). Pending ``loop_two_run``, ``cpu_budget`` and ``ci_time``.
+     - Every bench prints ``cpu_s``. The whole-loop deck still runs above 30 CPU s per ns, because every faster setting stalled, so the loop bench runs the specification's two-run fallback at every corner: the model with the logic settling from preset codes, and ten REF cycles on transistors started in lock with the codes held, at about 13 CPU s per ns (``doc/notes/loop-cpu.md``). The whole loop is ``make loop-whole``.
    * - R15
      - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
      - blocks cold lock

@@ -184,6 +184,23 @@ async def job_relock(dut, params, job):
     return {"cycles": cycles, "band": bench.trace[-1]["band"], "fine": bench.trace[-1]["fine"]}
 
 
+async def job_settle(dut, params, job):
+    """Restore from preset codes, move REF by phase_ps once the ring runs, then LOCK and hold."""
+    bench = Harness(dut, params, job["ref_mhz"])
+    await bench.start()
+    await bench.reset(restore=(job["band"], job["fine"]))
+    launched = await bench.until(lambda record: record["reload"] and not record["force_edge"], job["limit"])
+    if launched is None:
+        return {"lock_cycles": None, "trace": []}
+    bench.ref_phase_ps = job["phase_ps"]
+    cycles = await bench.run_until(locked, job["limit"])
+    if cycles is not None:
+        await bench.run(job["hold"])
+    trace = [{name: record[name] for name in ("lock", "fine", "band", "error_ps", "early", "miss", "passed")}
+             for record in bench.trace[bench.trace_start:]]
+    return {"lock_cycles": cycles, "trace": trace}
+
+
 async def job_phase_step(dut, params, job):
     """Lock at the given codes, then move every later REF edge by step_ps."""
     ref_mhz = model.ref_mhz_for_code(params, job["band"], job["target"])
@@ -224,7 +241,7 @@ async def job_modulation(dut, params, job):
     return {"lock_cycles": cycles, "ref_mhz": ref_mhz, "runs": results}
 
 
-JOBS = {"cold": job_cold, "relock": job_relock, "phase_step": job_phase_step,
+JOBS = {"cold": job_cold, "relock": job_relock, "settle": job_settle, "phase_step": job_phase_step,
         "modulation": job_modulation}
 
 

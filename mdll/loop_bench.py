@@ -1,4 +1,9 @@
-"""Closed loop on transistors at one corner, run through signoff: signoff sim signoff/mdll.toml loop --corner tt"""
+"""Loop at one corner in two runs, run through signoff: signoff sim signoff/mdll.toml loop --corner tt
+
+The settling run is the edge-time model with the logic, fitted to this bench's ring runs and locked
+window. The transistor run starts in lock with the codes held, and shows the count and the sign of
+the correction. --whole runs the closed loop on transistors with the logic in d_cosim instead
+(make loop-whole, about an hour of CPU)."""
 
 import json
 import math
@@ -8,11 +13,12 @@ import sys
 
 import numpy as np
 
-from mdll import bench, measure
+from mdll import bench, measure, model, model_bench, model_runs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
+LOCKED_DECK = ROOT / "benches" / "loop_locked.sp"
 STANDIN = ROOT / "benches" / "standin" / "standin.inc"
 
 REF_HZ = 400e6
@@ -36,6 +42,29 @@ STEP_PS = 20.0
 STEP_CYCLES = 10
 LOCK_BAND_PS = 5.0
 SETTLE_BAND_PS = 5.0
+
+# Transistor run started in lock: FORCE over the first REF edge, one decision left to the new
+# ring, one that sets the held code, one left to the code change, the locked window, the step
+# and the cycles after it.
+FORCE_EDGES = 1
+ADJUST_DECISION = 2
+LOCKED_WINDOW = 4
+LOCKED_STEP_CYCLES = 3
+STEP_EDGE = FORCE_EDGES + ADJUST_DECISION + 1 + LOCKED_WINDOW + 1
+HELD_OFFSET = -2            # first held fine code from the free-running one, see locked_code
+DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
+VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
+SIGN_BAND_PS = 2.0          # window errors this small may go either way
+IN_LOCK_CODES = 1.0         # held code at most this far from the balance code
+# Maximum step of the locked run. At ff 2 ps and 1.5 ps stall at the detector's first decision
+# after the launch, and trtol 1 at 2 ps costs more than 1 ps (doc/notes/loop-locked-start.md).
+LOCKED_STEPS = {"ff": 1e-12}
+
+# Settling run on the model with the logic
+SETTLE_START = 4            # preset codes slow of the balance
+SETTLE_PHASE_PS = 30.0      # REF phase error from the first cycle after launch
+SETTLE_LIMIT = 150
+SETTLE_HOLD = 16
 
 
 BenchError = bench.BenchError
@@ -187,20 +216,26 @@ def run_loop(corner, band, fine):
     return measure.read_wrdata(corner.folder / "loop.dat"), source_edge_s(step_edge)
 
 
+def edges_after_release(wave, vdd, step_s, before, after, window):
+    """REF crossings at the mux from the launch on, cut to after cycles from the step, with the
+    FORCE release and the step's index; before cycles must lead the step."""
+    released = measure.crossings(wave["time"], wave["v(force)"], vdd / 2, "fall")
+    if released.size == 0:
+        raise BenchError("FORCE was never released")
+    ref_edges = measure.crossings(wave["time"], wave["refd"], 0.0, "rise")
+    ref_edges = ref_edges[ref_edges > released[0]]
+    step_index = int(np.searchsorted(ref_edges, step_s))
+    if step_index < before or ref_edges.size < step_index + after:
+        raise BenchError(f"{ref_edges.size} REF edges after FORCE was released, the step at edge {step_index}: "
+                         f"too few for a locked window of {window} and {after} cycles after the step")
+    return ref_edges[:step_index + after], released, step_index
+
+
 def figures(wave, vdd, step_s):
     """Figures of one loop run and its per-cycle record, from its waveforms."""
     time = wave["time"]
     half = vdd / 2
-    released = measure.crossings(time, wave["v(force)"], half, "fall")
-    if released.size == 0:
-        raise BenchError("FORCE was never released")
-    ref_edges = measure.crossings(time, wave["refd"], 0.0, "rise")
-    ref_edges = ref_edges[ref_edges > released[0]]
-    step_index = int(np.searchsorted(ref_edges, step_s))
-    if step_index < WINDOW + 1 or ref_edges.size < step_index + STEP_CYCLES:
-        raise BenchError(f"{ref_edges.size} REF edges after FORCE was released, the step at edge {step_index}: "
-                         f"too few for a locked window of {WINDOW} and {STEP_CYCLES} cycles after the step")
-    ref_edges = ref_edges[:step_index + STEP_CYCLES]
+    ref_edges, released, step_index = edges_after_release(wave, vdd, step_s, WINDOW + 1, STEP_CYCLES, WINDOW)
 
     fb_edges = measure.crossings(time, wave["fbd"], 0.0, "rise")
     errors = measure.reload_errors(ref_edges, fb_edges, 1 / TARGET_HZ)
@@ -238,7 +273,157 @@ def figures(wave, vdd, step_s):
     return found, record
 
 
-# Model against transistors after the phase step
+# Transistor run started in lock
+
+def locked_code(fine_found):
+    """Held fine code. The static reload error moves the balance some two codes fast of the
+    free-running target at every corner (the whole loop locked at 45 and 46 at tt against
+    47.9 free running, in the sign-off run of the first revised core), so the run holds the
+    code there and the bench reports how far from the balance it turned out to be."""
+    return int(np.clip(math.floor(fine_found) + HELD_OFFSET, 0, 2 ** FINE_BITS - 1))
+
+
+def bias_point(corner):
+    """bias_dac node voltages at the operating point of the last ring run, as .ic for the core."""
+    logs = sorted(corner.folder.glob("ring_*.log"), key=lambda path: path.stat().st_mtime)
+    if not logs:
+        raise BenchError("no ring run to take the bias operating point from")
+    nodes = model_bench.bias_start(logs[-1].read_text(errors="replace"))
+    return ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in sorted(nodes.items()))
+
+
+def run_locked(corner, band, fine, slope_s):
+    stop = source_edge_s(STEP_EDGE + LOCKED_STEP_CYCLES - 1) + STEP_PS * 1e-12 + 0.6e-9
+    force_end = source_edge_s(FORCE_EDGES - 1) + 0.1e-9
+    adjust_edge = source_edge_s(FORCE_EDGES + ADJUST_DECISION)
+    write_include(corner, "loop_locked.inc", [f".param band={band} fine={fine} dcc={DCC_HELD} bias={BIAS_HELD}",
+                                              f".param force_end={force_end * 1e9:.3f}n",
+                                              f".param adjust_edge={adjust_edge * 1e9:.3f}n "
+                                              f"adjust_at={(adjust_edge + 0.5e-9) * 1e9:.3f}n "
+                                              f"code_s={RATIO * slope_s:.6g}",
+                                              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
+                                              f".param loop_stop={stop * 1e9:.3f}n "
+                                              f"locked_step={LOCKED_STEPS.get(corner.name, 2e-12) * 1e12:g}p",
+                                              bias_point(corner)])
+    ngspice(corner, LOCKED_DECK, "loop_locked")
+    return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE)
+
+
+def fine_code_at(wave, times, vdd):
+    """Fine code on the active-low lines at the given times."""
+    return [int(round(sum((1 - np.interp(moment, wave["time"], wave[f"v(f{bit})"]) / vdd) * 2 ** bit
+                          for bit in range(FINE_BITS)))) for moment in times]
+
+
+def locked_figures(wave, vdd, step_s, code_s=None):
+    """Figures of the run started in lock: the edge count and votes of every cycle, the locked
+    window (error, spur, power, select window) and the errors after the step. With code_s (the
+    REF-cycle error of one fine code) the deck's code adjustment is checked against the error
+    this function reads at the adjusting decision."""
+    time = wave["time"]
+    half = vdd / 2
+    period = 1 / TARGET_HZ
+    ref_edges, _, step_index = edges_after_release(wave, vdd, step_s, ADJUST_DECISION + 2 + LOCKED_WINDOW,
+                                                   LOCKED_STEP_CYCLES, LOCKED_WINDOW)
+    if time[-1] < ref_edges[-1] + VOTE_READ_S:
+        raise BenchError("the run stops before the last votes can be read")
+
+    fb_edges = measure.crossings(time, wave["fbd"], 0.0, "rise")
+    sel_rises = measure.crossings(time, wave["v(xcore.sel)"], half, "rise")
+    errors = measure.reload_errors(ref_edges, fb_edges, period)
+    fb_count = measure.edges_per_cycle(ref_edges, fb_edges, period / 2)
+    sel_count = measure.edges_per_cycle(ref_edges, sel_rises, period / 2)
+    votes = {name: (np.interp(ref_edges[1:] + VOTE_READ_S, time, wave[f"v({name})"]) > half).astype(int)
+             for name in ("early", "miss", "passed")}
+
+    # decision k (from 0) is taken at ref_edges[k + 1]
+    window = slice(step_index - LOCKED_WINDOW, step_index)
+    decided = slice(step_index - LOCKED_WINDOW - 1, step_index - 1)
+    step_vote = step_index - 1
+    window_errors = errors[window] * 1e12
+    clear = np.abs(window_errors) > SIGN_BAND_PS
+    sign_ok = (votes["early"][step_vote] == 1 and votes["miss"][step_vote] == 0 and votes["passed"][step_vote] == 0
+               and not votes["miss"][decided].any() and not votes["passed"][decided].any()
+               and np.all(votes["early"][decided][clear] == (window_errors[clear] < 0)))
+
+    window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
+    output = measure.crossings(time, wave["v(ckoutp)"], half, "rise")
+    output = output[(output >= window_start) & (output < window_stop)]
+    eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[window]])
+    opens, closes = measure.select_window(sel_rises, measure.crossings(time, wave["v(xcore.sel)"], half, "fall"),
+                                          eighth)
+    codes = fine_code_at(wave, [ref_edges[0], window_start, ref_edges[-1]], vdd)
+    if codes[1] != codes[2]:
+        raise BenchError(f"the fine code moved after the adjustment ({codes[1]} to {codes[2]})")
+    if code_s is not None:
+        wanted = np.clip(codes[0] - errors[ADJUST_DECISION] / code_s, 0, 2 ** FINE_BITS - 1)
+        if not abs(codes[1] - wanted) <= 1.0:
+            raise BenchError(f"the deck held fine {codes[1]} where the error at the adjustment asks for {wanted:.2f}")
+    found = {
+        "count_ok": int(np.all(fb_count == RATIO) and np.all(sel_count == 1)),
+        "sign_ok": int(bool(sign_ok)),
+        "step_vote_early": int(votes["early"][step_vote]),
+        "fine_first": codes[0],
+        "fine_held": codes[1],
+        "adjust_error_ps": float(errors[ADJUST_DECISION]) * 1e12,
+        "reload_error_ps": float(np.mean(window_errors)),
+        "reload_error_pp_ps": float(np.ptp(window_errors)),
+        "window_open_ps": opens * 1e12,
+        "window_close_ps": closes * 1e12,
+        "spur_dbc": measure.spur_dbc(output, RATIO),
+        "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
+    }
+    record = {"ref_edge_s": ref_edges, "reload_error_s": errors, "fb_count": fb_count, "sel_count": sel_count,
+              "votes": votes, "step_index": step_index}
+    return found, record
+
+
+# Settling run on the model
+
+def settle_params(corner, band, held, slope_s, found):
+    """Model parameters from the ring runs and the locked window of the transistor run.
+
+    The reloaded ring balances at a code other than the free-running one, because the reload
+    moves each REF cycle's eighth edge. The ring's line therefore runs through the balance code
+    read from the window (the held code less the window's mean error in codes), with the
+    reload error in the ring's period, so the model settles where the transistors do and its
+    error at the held code is the window's.
+    """
+    balance = held - found["reload_error_ps"] / (RATIO * slope_s * 1e12)
+    params = model_params(corner, band, balance, slope_s, dict(found, reload_error_ps=0.0))
+    params["source"] = (f"python3 -m mdll.loop_bench at {corner.name}: ring runs of band {band} "
+                        f"and the locked window of the transistor run at fine {held}")
+    return params
+
+
+def settle_run(corner, params, band, start):
+    path = corner.folder / "loop_params.json"
+    path.write_text(json.dumps(params, indent=1))
+    job = {"kind": "settle", "ref_mhz": REF_HZ / 1e6, "band": band, "fine": start, "phase_ps": SETTLE_PHASE_PS,
+           "limit": SETTLE_LIMIT, "hold": SETTLE_HOLD}
+    return model_runs.simulate(str(path), str(corner.folder / "model"), [job], name="settle")[0]
+
+
+def settle_figures(result):
+    trace = result["trace"]
+    if not trace or result["lock_cycles"] is None:
+        return {"settle_locked": 0, "settle_lock_cycle": -1}
+    levels = np.array([record["lock"] or 0 for record in trace], float)
+    errors = np.array([np.nan if record["error_ps"] is None else record["error_ps"] for record in trace], float)
+    return {"settle_locked": int(measure.held_lock(levels, errors, SETTLE_HOLD, LOCK_BAND_PS)),
+            "settle_lock_cycle": int(result["lock_cycles"]),
+            "settle_fine": int(trace[-1]["fine"])}
+
+
+def model_open_step(params, band, held, step_index_edge):
+    """Reload errors of the model at the held codes for the cycles from the moved REF edge on."""
+    cycles = step_index_edge + LOCKED_STEP_CYCLES
+    edges = model.ref_edges_ps(REF_HZ / 1e6, cycles, model.phase_step_ps(cycles, step_index_edge, STEP_PS))
+    history = model.run_open(model.check_params(dict(params)), edges, band, held, FORCE_EDGES)
+    return np.array([edge.error_ps for edge in history[step_index_edge:]], float)
+
+
+# Model against transistors after the phase step (whole run)
 
 def model_params(corner, band, fine, slope_s, found):
     """Parameters for the edge-time model from this bench's own runs.
@@ -267,8 +452,6 @@ def model_params(corner, band, fine, slope_s, found):
 
 
 def model_step(corner, band, params, fine_locked):
-    from mdll import model_runs
-
     path = corner.folder / "loop_params.json"
     path.write_text(json.dumps(params, indent=1))
     folder = corner.folder / "model"
@@ -289,6 +472,91 @@ def write_record(corner, record, model_errors):
                header="cycle,ref_edge_s,reload_error_s,lock_v,fine_code,ref_step_s,model_error_s", comments="")
 
 
+def write_locked_record(corner, record, model_errors):
+    count = record["ref_edge_s"].size
+    model_column = np.full(count, np.nan)
+    start = record["step_index"]
+    model_column[start:start + model_errors.size] = model_errors * 1e-12
+    step = np.zeros(count)
+    step[start:] = STEP_PS * 1e-12
+    votes = {name: np.concatenate(([-1], values)) for name, values in record["votes"].items()}
+    counts = [np.concatenate(([-1], record[name])) for name in ("fb_count", "sel_count")]
+    table = np.column_stack([np.arange(count), record["ref_edge_s"], record["reload_error_s"], votes["early"],
+                             votes["miss"], votes["passed"], *counts, step, model_column])
+    np.savetxt(corner.folder / "cycles.csv", table, delimiter=",", fmt="%.9g",
+               header="cycle,ref_edge_s,reload_error_s,early,miss,passed,fb_edges,sel_rises,ref_step_s,model_error_s",
+               comments="")
+
+
+def write_settle_record(corner, result):
+    rows = [f"{index},{record['lock'] or 0},{record['fine']},{'' if record['error_ps'] is None else record['error_ps']}"
+            for index, record in enumerate(result["trace"])]
+    (corner.folder / "settle.csv").write_text("cycle,lock,fine_code,reload_error_ps\n" + "\n".join(rows) + "\n")
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def two_runs(corner):
+    band, fine, slope = find_codes(corner)
+    held = locked_code(fine)
+    show("band", band)
+    show("fine_found", round(fine, 2))
+    show("ring_ps_per_code", round(slope * 1e12, 4))
+    show("ring_runs", len(corner.ring_runs))
+
+    wave, step_s = run_locked(corner, band, held, slope)
+    found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope)
+    for name, value in found.items():
+        show(name, value)
+    held = found["fine_held"]
+    # Codes from the held code to the one where the window's mean error would vanish
+    offset = found["reload_error_ps"] / (RATIO * slope * 1e12)
+    show("held_code_offset", round(offset, 3))
+
+    params = settle_params(corner, band, held, slope, found)
+    result = settle_run(corner, params, band, held + SETTLE_START)
+    write_settle_record(corner, result)
+    settled = settle_figures(result)
+    for name, value in settled.items():
+        show(name, value)
+    show("locked", int(settled["settle_locked"] == 1 and found["count_ok"] == 1 and found["sign_ok"] == 1
+                       and abs(offset) <= IN_LOCK_CODES))
+
+    model_errors = model_open_step(params, band, held, STEP_EDGE)
+    step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
+    write_locked_record(corner, record, model_errors)
+    show("model_error_pct", round(measure.model_error_pct(model_errors, step_errors, STEP_PS), 2))
+
+
+def whole_loop(corner):
+    band, fine, slope = find_codes(corner)
+    start = int(np.clip(math.floor(fine) + START_OFFSET, 0, 2 ** FINE_BITS - 1))
+    show("band", band)
+    show("fine_found", round(fine, 2))
+    show("fine_start", start)
+    show("ring_ps_per_code", round(slope * 1e12, 4))
+    show("ring_runs", len(corner.ring_runs))
+
+    wave, step_s = run_loop(corner, band, start)
+    found, record = figures(wave, corner.vdd, step_s)
+    for name, value in found.items():
+        show(name, value)
+
+    model_errors = None
+    step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
+    try:
+        params = model_params(corner, band, found["fine_locked"], slope, found)
+        model_errors = model_step(corner, band, params, found["fine_locked"])
+    except Exception as error:  # noqa: BLE001
+        # The model row then has no figure and fails, while the transistor figures stand.
+        print(f"loop bench: no model comparison: {type(error).__name__}: {error}", file=sys.stderr)
+    if model_errors is not None:
+        show("model_error_pct", round(measure.model_error_pct(model_errors, step_errors, STEP_PS), 2))
+    write_record(corner, record, model_errors)
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     standins = arguments[arguments.index("--standin") + 1].split(",") if "--standin" in arguments else []
@@ -299,31 +567,11 @@ def main(argv=None):
         if standins:
             (corner.folder / "standin.inc").write_text(standin_text(standins))
             corner.standin = True
-        band, fine, slope = find_codes(corner)
-        start = int(np.clip(math.floor(fine) + START_OFFSET, 0, 2 ** FINE_BITS - 1))
-        print(f"band = {band}")
-        print(f"fine_found = {fine:.2f}")
-        print(f"fine_start = {start}")
-        print(f"ring_ps_per_code = {slope * 1e12:.4g}")
-        print(f"ring_runs = {len(corner.ring_runs)}")
-
-        wave, step_s = run_loop(corner, band, start)
-        found, record = figures(wave, corner.vdd, step_s)
-        for name, value in found.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-        model_errors = None
-        step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
-        try:
-            params = model_params(corner, band, found["fine_locked"], slope, found)
-            model_errors = model_step(corner, band, params, found["fine_locked"])
-        except Exception as error:  # noqa: BLE001
-            # The model row then has no figure and fails, while the transistor figures stand.
-            print(f"loop bench: no model comparison: {type(error).__name__}: {error}", file=sys.stderr)
-        if model_errors is not None:
-            print(f"model_error_pct = {measure.model_error_pct(model_errors, step_errors, STEP_PS):.4g}")
-        write_record(corner, record, model_errors)
-    except (BenchError, measure.MeasureError) as error:
+        if "--whole" in arguments:
+            whole_loop(corner)
+        else:
+            two_runs(corner)
+    except (BenchError, measure.MeasureError, model.ParameterError, model_runs.RunError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         status = 1
     finally:

@@ -66,6 +66,17 @@ def reload_errors(ref_edges, fb_edges, period):
     return errors
 
 
+def edges_per_cycle(ref_edges, edges, lag):
+    """Edges in each REF cycle, counted from lag after one REF edge to lag after the next."""
+    ref_edges, edges = np.asarray(ref_edges, float), np.asarray(edges, float)
+    if ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("counting edges a cycle needs two or more rising REF edges")
+    if lag < 0:
+        raise MeasureError("the count window must start after the REF edge")
+    bounds = ref_edges + lag
+    return np.array([np.count_nonzero((edges > start) & (edges <= stop)) for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
 def settle_cycle(errors, band, center=0.0):
     """Index of the first error after which every error stays within +-band of center, or None."""
     errors = np.asarray(errors, float)

@@ -31,10 +31,10 @@ DNL_CROSSINGS = 5                # two periods for each fine DNL point
 RING_STEPS = (5e-12, 2e-12)
 DETECTOR_STEPS = (2e-12, 1e-12)
 CORE_STEPS = (2e-12, 1e-12)
-OFFSET_SPAN_PS = 16.0
-OFFSET_STEPS = 8
+STALLS_TO_DROP = 2               # runs in a row that stall at the longer step before it is given up
+OFFSET_BRACKETS = ((4.0, 6), (16.0, 8))   # span either side (ps) and bisection steps, 0.125 ps apiece
 DECISION_S = 150e-12             # EARLY read this long after the CK edge at the pin
-BIAS_SETTLE_NS = 10.5             # bias_dac start-up from the supply ramp, over 8 ns at ss
+FIRST_LAUNCH_NS = 5.5            # once the ring period has all but stopped creeping after the start
 REF_START_NS = 0.5
 
 
@@ -56,6 +56,36 @@ def run_deck(corner, deck, parameters, tag):
     if done.returncode or trouble or "run_complete" not in text:
         raise BenchError(f"ngspice failed in {deck} {tag} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
     return measure.read_wrdata(corner.folder / f"{deck}.dat")
+
+
+class StepLadder:
+    """Time steps to try, longest first, for a series of runs at one corner.
+
+    Once the longest step has stalled in STALLS_TO_DROP runs in a row, the later runs start at the next
+    one. At ff every ring run stalled at 5 ps and each stall cost about 6 CPU s before the 2 ps run.
+    """
+
+    def __init__(self, steps, stalls=STALLS_TO_DROP):
+        self.steps = list(steps)
+        self.limit = stalls
+        self.stalls = 0
+
+    def run(self, attempt):
+        steps = self.steps
+        for index, step in enumerate(steps):
+            try:
+                result = attempt(step)
+            except BenchError:
+                if index == len(steps) - 1:
+                    raise
+                if index == 0:
+                    self.stalls += 1
+                    if self.stalls >= self.limit:
+                        self.steps = steps[1:]
+                continue
+            if index == 0:
+                self.stalls = 0
+            return result
 
 
 # Ring periods
@@ -162,10 +192,14 @@ def code_for(target_ghz, ghz_fine0, ghz_fine127):
 
 # Detector offset
 
+class NoFlip(measure.MeasureError):
+    pass
+
+
 def find_flip(early_at, low, high, steps):
     """Bisection on the skew at which EARLY turns on. early_at(low) must be off and early_at(high) on."""
     if early_at(low) or not early_at(high):
-        raise measure.MeasureError(f"EARLY does not turn on between {low} and {high} ps")
+        raise NoFlip(f"EARLY does not turn on between {low} and {high} ps")
     for _ in range(steps):
         middle = (low + high) / 2
         if early_at(middle):
@@ -196,6 +230,7 @@ def pin_skew(wave, half, after):
 def detector_offset_ps(corner):
     """D minus CK at the pins at which EARLY turns on, the bbpd driven by its own converters.
 
+    The search starts within 4 ps of zero skew and widens to 16 ps when EARLY does not flip there.
     The whole search runs at one time step. The kit inverters stalled at 2 ps at ff, so a search
     that stalls is repeated at 1 ps.
     """
@@ -212,7 +247,13 @@ def detector_offset_ps(corner):
             seen.append(skew_ps * 1e-12 + pin_skew(wave, half, 0.5e-9))
             return bool(wave["v(early)"][-1] > half)
 
-        low, high = find_flip(early_at, -OFFSET_SPAN_PS, OFFSET_SPAN_PS, OFFSET_STEPS)
+        for span, steps in OFFSET_BRACKETS:
+            try:
+                low, high = find_flip(early_at, -span, span, steps)
+                break
+            except NoFlip:
+                if span == OFFSET_BRACKETS[-1][0]:
+                    raise
         # the pins see the source skew with its sign turned and a fixed path difference
         path = float(np.median(seen))
         return (path - (low + high) / 2 * 1e-12) * 1e12
@@ -227,15 +268,37 @@ def detector_offset_ps(corner):
 
 # Core runs
 
-def core_schedule(ref_hz, settle_ns=BIAS_SETTLE_NS):
-    """FORCE and code-change times: launch after the bias has settled, one decision at each code pair.
+def bias_start(log_text):
+    """Voltages of the bias_dac nodes and TAIL in the initial transient solution that ngspice prints."""
+    lines = log_text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if not heads:
+        raise measure.MeasureError("the log holds no initial transient solution")
+    nodes = {}
+    for line in lines[heads[0] + 1:]:
+        fields = line.split()
+        if "#branch" in line or line.startswith("Note") or line.startswith("No. of"):
+            break
+        if len(fields) == 2 and (fields[0].startswith("xbias.") or fields[0] == "tail"):
+            try:
+                nodes[fields[0]] = float(fields[1])
+            except ValueError:
+                raise measure.MeasureError(f"unreadable bias node line: {line.strip()}") from None
+    if "xbias.pbias" not in nodes or "tail" not in nodes:
+        raise measure.MeasureError("the initial transient solution lacks PBIAS or TAIL of the bias_dac")
+    return nodes
+
+
+def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
+    """FORCE and code-change times: first launch once the core runs, one decision at each code pair.
 
     FORCE rises again once the decision has been read, half a REF cycle after it, and is released
     while REF is low, so every launch is a REF edge.
     """
     period = 1 / ref_hz
     first = REF_START_NS * 1e-9
-    launch = int(np.ceil((settle_ns * 1e-9 - first) / period))
+    # rounded first, so a settle time on a REF edge is not pushed a cycle later
+    launch = int(np.ceil(round((settle_ns * 1e-9 - first) / period, 6)))
     edges = [first + (launch + 2 * step) * period for step in range(3)]
     return {
         "launches": edges,
@@ -306,14 +369,25 @@ def vote_sequence(wave, launch, ref_hz, half, cycles):
     return {name: (np.interp(moments, time, wave[f"v({name})"]) > half).astype(int) for name in ("early", "miss", "passed")}
 
 
+def bias_operating_point(corner):
+    """bias_dac node voltages at the operating point of the ring deck, which biases the ring as the core does."""
+    parameters = ".param band=0 fine_start=0 fine_end=0 switch=5p stop=10p step=1p\n"
+    run_deck(corner, "model_ring", parameters, "bias")
+    return bias_start((corner.folder / "model_ring_bias.log").read_text(errors="replace"))
+
+
 def bias_settled(wave, launch, limit=0.005):
     """True when TAIL at the launch is within limit volts of its value at the end of the run."""
     time, tail = wave["time"], wave["v(tail)"]
     return abs(np.interp(launch, time, tail) - tail[-1]) < limit
 
 
-def run_core(corner, codes, ref_hz=REF_HZ, cycles=None, tag="votes"):
-    """The core at three code pairs in turn, or with cycles given, at the first pair for that many decisions."""
+def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes"):
+    """The core at three code pairs in turn, or with cycles given, at the first pair for that many decisions.
+
+    The bias_dac starts from its operating point (bias, from bias_operating_point) and the rest of the
+    core from zero.
+    """
     schedule = core_schedule(ref_hz)
     if cycles is not None:
         stop = schedule["launches"][0] + (cycles + 0.6) / ref_hz
@@ -321,7 +395,8 @@ def run_core(corner, codes, ref_hz=REF_HZ, cycles=None, tag="votes"):
     names = ("release1", "hold2", "release2", "hold3", "release3", "stop")
     parameters = (f".param ref_hz={ref_hz:.6g}\n"
                   + "".join(f".param band{index}={band} fine{index}={fine}\n" for index, (band, fine) in enumerate(codes, 1))
-                  + "".join(f".param {name}={schedule[name]:.6g}\n" for name in names))
+                  + "".join(f".param {name}={schedule[name]:.6g}\n" for name in names)
+                  + ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(bias.items())) + "\n")
     for step in CORE_STEPS:
         try:
             wave = run_deck(corner, "model_core", parameters + f".param step={step:.3g}\n", tag)
@@ -367,24 +442,18 @@ def check_record(record):
 
 # Bench
 
-def ring_wave(corner, band, fine, switch, stop, tag, steps=RING_STEPS):
-    """One ring run. A start-up that stalls at the 5 ps step (seen at ff) is run again at 2 ps."""
-    for step in steps:
-        parameters = (f".param band={band} fine_start=0 fine_end={fine} switch={switch:.4g} stop={stop:.4g}"
-                      f" step={step:.3g}\n")
-        try:
-            return run_deck(corner, "model_ring", parameters, tag)
-        except BenchError:
-            if step == steps[-1]:
-                raise
+def ring_wave(corner, band, fine, switch, stop, tag, step):
+    parameters = (f".param band={band} fine_start=0 fine_end={fine} switch={switch:.4g} stop={stop:.4g}"
+                  f" step={step:.3g}\n")
+    return run_deck(corner, "model_ring", parameters, tag)
 
 
-def ring_pair(corner, band, switch, stop):
-    wave = ring_wave(corner, band, FINE_MAX, switch, stop, f"band{band}")
+def ring_pair(corner, band, switch, stop, ladder):
+    wave = ladder.run(lambda step: ring_wave(corner, band, FINE_MAX, switch, stop, f"band{band}", step))
     return periods_around_switch(wave["time"], wave["fb"], switch)
 
 
-def sweep_rings(corner):
+def sweep_rings(corner, ladder):
     """Every band at fine 0 and then fine 127 in one run each; the run length follows the periods
     of the band before, with room for a band a tenth slower."""
     fine0, fine127 = [], []
@@ -393,10 +462,10 @@ def sweep_rings(corner):
         switch = 2.3 * guess0 * 1.1
         stop = switch + (SKIP_AFTER_SWITCH + 2.6) / 2 * guess127 * 1.1
         try:
-            period0, period127 = ring_pair(corner, band, switch, stop)
+            period0, period127 = ring_pair(corner, band, switch, stop, ladder)
         except measure.MeasureError:
             # a band much slower than the one before: once more with twice the time
-            period0, period127 = ring_pair(corner, band, 2 * switch, 2 * stop)
+            period0, period127 = ring_pair(corner, band, 2 * switch, 2 * stop, ladder)
         fine0.append(1e-9 / period0)
         fine127.append(1e-9 / period127)
         if band:
@@ -407,7 +476,7 @@ def sweep_rings(corner):
     return {"fine0": fine0, "fine127": fine127}
 
 
-def sweep_fine(corner, band, period_guess):
+def sweep_fine(corner, band, period_guess, ladder):
     """Periods at fine 0 and each fine bit alone, each switched in from fine 0 at the same moment.
 
     The operating point is always found at fine 0, where it converges at every band, and the runs
@@ -415,16 +484,15 @@ def sweep_fine(corner, band, period_guess):
     """
     switch = 1.7 * period_guess
     stop = switch + (SKIP_AFTER_SWITCH + DNL_CROSSINGS + 0.6) / 2 * period_guess * 1.05
-    for step in RING_STEPS:
-        try:
-            period_at = {}
-            for code in DNL_CODES:
-                wave = ring_wave(corner, band, code, switch, stop, f"band{band}_fine{code}", (step,))
-                period_at[code] = periods_around_switch(wave["time"], wave["fb"], switch, count=DNL_CROSSINGS)[1] * 1e12
-            return period_at
-        except BenchError:
-            if step == RING_STEPS[-1]:
-                raise
+
+    def at_step(step):
+        period_at = {}
+        for code in DNL_CODES:
+            wave = ring_wave(corner, band, code, switch, stop, f"band{band}_fine{code}", step)
+            period_at[code] = periods_around_switch(wave["time"], wave["fb"], switch, count=DNL_CROSSINGS)[1] * 1e12
+        return period_at
+
+    return ladder.run(at_step)
 
 
 def model_figures(params_path, folder):
@@ -451,9 +519,10 @@ def long_votes(corner):
     with the sequences written to votes_long.csv."""
     rows = []
     half = corner.vdd / 2
+    bias = bias_operating_point(corner)
     for ref_mhz, band in LONG_VOTE_CASES:
         codes = [(band, LONG_VOTE_FINE)] * 3
-        wave, schedule = run_core(corner, codes, ref_mhz * 1e6, LONG_VOTE_CYCLES, f"long_{ref_mhz}_{band}")
+        wave, schedule = run_core(corner, codes, bias, ref_mhz * 1e6, LONG_VOTE_CYCLES, f"long_{ref_mhz}_{band}")
         sequence = vote_sequence(wave, schedule["launches"][0], ref_mhz * 1e6, half, LONG_VOTE_CYCLES)
         for name, levels in sequence.items():
             show(f"long_{ref_mhz}mhz_band{band}_{name}", int(levels.sum()))
@@ -474,7 +543,8 @@ def main(argv=None):
 
         # ring sweep
         phase = children_cpu()
-        sweep = sweep_rings(corner)
+        ladder = StepLadder(RING_STEPS)
+        sweep = sweep_rings(corner, ladder)
         fine0, fine127 = np.array(sweep["fine0"]), np.array(sweep["fine127"])
         show("ring_fmax_ghz", float(fine0[0]))
         show("ring_fmin_ghz", float(fine127[-1]))
@@ -485,7 +555,7 @@ def main(argv=None):
 
         # fine DNL at the band that holds 3.2 GHz
         lock_band, lock_fine = code_for(HIGH_HZ / 1e9, fine0, fine127)
-        period_at = sweep_fine(corner, lock_band, 1e-9 / fine0[lock_band])
+        period_at = sweep_fine(corner, lock_band, 1e-9 / fine0[lock_band], ladder)
         dnl, lsb = fine_dnl(period_at)
         fine_step = [None] * BANDS
         fine_step[lock_band] = (period_at[64] - period_at[0]) / 64
@@ -503,7 +573,7 @@ def main(argv=None):
         # core: 3.2 GHz, then far fast, then far slow
         codes = [(lock_band, lock_fine), code_for(FAST * HIGH_HZ / 1e9, fine0, fine127),
                  code_for(SLOW * HIGH_HZ / 1e9, fine0, fine127)]
-        wave, schedule = run_core(corner, codes)
+        wave, schedule = run_core(corner, codes, bias_operating_point(corner))
         half = corner.vdd / 2
         window = window_and_reload(wave, schedule["launches"][0], REF_HZ, half)
         reload_error = offset - (window["pin_skew_ps"] - window["mux_error_ps"])

@@ -1,4 +1,7 @@
-"""Lock transient plot from the loop bench's cycles.csv: python3 -m mdll.plots CYCLES.csv OUT.png"""
+"""Lock transient plot from a loop bench folder: python3 -m mdll.plots FOLDER/cycles.csv OUT.png
+
+A folder with settle.csv beside cycles.csv holds the two runs (the model settling with the logic,
+and the transistor run started in lock); one without it holds a whole transistor run (make loop-whole)."""
 
 import pathlib
 import sys
@@ -10,14 +13,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 COLUMNS = ("cycle", "reload_error_s", "lock_v", "fine_code", "ref_step_s", "model_error_s")
+LOCKED_COLUMNS = ("cycle", "reload_error_s", "ref_step_s", "model_error_s")
+SETTLE_COLUMNS = ("cycle", "lock", "fine_code", "reload_error_ps")
 
 
-def read_cycles(record):
+def read_cycles(record, columns=COLUMNS):
     try:
         table = np.genfromtxt(record, delimiter=",", names=True)
     except OSError as error:
         raise SystemExit(f"{record}: {error}") from None
-    missing = [name for name in COLUMNS if table.dtype.names is None or name not in table.dtype.names]
+    missing = [name for name in columns if table.dtype.names is None or name not in table.dtype.names]
     if missing:
         raise SystemExit(f"{record} has no column {', '.join(missing)}")
     if table.size < 2:
@@ -31,23 +36,32 @@ def run_name(folder):
     return corner if not scale or float(scale) == 1 else f"{corner}, wires x{float(scale):g}"
 
 
+def error_panel(axis, table):
+    """Reload error of the transistors and of the model by cycle; returns where the step falls, or None."""
+    cycle = table["cycle"]
+    axis.plot(cycle, table["reload_error_s"] * 1e12, "o-", markersize=3, label="transistors")
+    model = np.isfinite(table["model_error_s"])
+    if model.any():
+        axis.plot(cycle[model], table["model_error_s"][model] * 1e12, "s", markersize=4, fillstyle="none",
+                  label="model")
+    axis.axhline(0, color="gray", linewidth=0.5)
+    axis.set_ylabel("reload error (ps)")
+    stepped = table["ref_step_s"] > 0
+    if not stepped.any():
+        return None
+    axis.axvline(cycle[stepped][0] - 0.5, color="gray", linestyle="--", linewidth=0.8)
+    return cycle[stepped][0] - 0.5
+
+
 def lock_transient(record, picture, corner=None):
     table = read_cycles(record)
     corner = corner or run_name(pathlib.Path(record).parent.name)
     cycle = table["cycle"]
     figure, (error_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
 
-    error_axis.plot(cycle, table["reload_error_s"] * 1e12, "o-", markersize=3, label="transistors")
-    model = np.isfinite(table["model_error_s"])
-    if model.any():
-        error_axis.plot(cycle[model], table["model_error_s"][model] * 1e12, "s", markersize=4,
-                        fillstyle="none", label="model")
-    stepped = table["ref_step_s"] > 0
-    if stepped.any():
-        for axis in (error_axis, code_axis):
-            axis.axvline(cycle[stepped][0] - 0.5, color="gray", linestyle="--", linewidth=0.8)
-    error_axis.axhline(0, color="gray", linewidth=0.5)
-    error_axis.set_ylabel("reload error (ps)")
+    stepped = error_panel(error_axis, table)
+    if stepped is not None:
+        code_axis.axvline(stepped, color="gray", linestyle="--", linewidth=0.8)
     error_axis.set_title(f"Closed loop on transistors at {corner}, 20 ps REF step (loop bench)", fontsize=9)
     error_axis.legend(loc="best", fontsize=8)
 
@@ -63,7 +77,35 @@ def lock_transient(record, picture, corner=None):
     plt.close(figure)
 
 
+def two_runs(record, picture, corner=None):
+    record = pathlib.Path(record)
+    locked = read_cycles(record, LOCKED_COLUMNS)
+    settle = read_cycles(record.with_name("settle.csv"), SETTLE_COLUMNS)
+    corner = corner or run_name(record.parent.name)
+    figure, (code_axis, error_axis) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100)
+
+    cycle = settle["cycle"]
+    code_axis.step(cycle, settle["fine_code"], where="post", label="FINE")
+    locked_cycles = settle["lock"] > 0.5
+    if locked_cycles.any():
+        code_axis.axvspan(cycle[locked_cycles][0], cycle[-1], color="green", alpha=0.15, label="LOCK")
+    code_axis.set_ylabel("fine code")
+    code_axis.set_xlabel("REF cycle after reset (model with the logic)")
+    code_axis.set_title(f"Loop at {corner}: settling run on the model, locked run on transistors", fontsize=9)
+    code_axis.legend(loc="best", fontsize=8)
+
+    error_panel(error_axis, locked)
+    error_axis.set_xlabel("REF cycle from the launch (transistors, codes held), 20 ps REF step")
+    error_axis.legend(loc="best", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    lock_transient(*sys.argv[1:])
+    if pathlib.Path(sys.argv[1]).with_name("settle.csv").exists():
+        two_runs(*sys.argv[1:])
+    else:
+        lock_transient(*sys.argv[1:])

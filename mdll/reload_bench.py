@@ -19,7 +19,6 @@ moves it by a few tenths of a picosecond, against several picoseconds from the 2
 
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -35,14 +34,19 @@ RATIO = 8
 BAND_BITS, FINE_BITS = 5, 7
 REFERENCES = {"3g2": 400e6, "2g4": 300e6}
 PROBES = ((8, 64), (8, 0), (16, 64))
-RELEASE = 50e-12            # ring deck: the selector leaves REF
-TOGGLE_AT = 0.3e-9          # ring deck: REF rises here
+RELEASE = 20e-12            # ring deck: the selector leaves REF
+TOGGLE_AT = 0.27e-9         # ring deck: REF rises here
 TOGGLE_WIDTH = 0.2e-9
 OFFSET_SPAN_PS = 4
 OFFSET_STEPS = 5
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
 CODE_NOISE = 3              # fine codes: a short run reads the period to about +-0.7 ps
 SIGMA_ONE_FIN = 0.015
+# Maximum steps. Runs that only give a ring period take 2 ps. At ff trap stalls at the
+# detector's decisions with 2 ps, at the first one in every core run and once in a toggled
+# ring run, so there the core runs take 1 ps and the ring deck's figure runs 1.5 ps.
+PERIOD_STEP = 2e-12
+FIGURE_STEPS = {"ff": {"reload": 1e-12, "reload_ring": 1.5e-12}}
 
 
 
@@ -89,39 +93,59 @@ def include_text(corner, params, netlist=None, seed=None):
     return "\n".join(lines) + "\n" + params
 
 
-def ngspice(corner, deck, params_text, tag, simulated, solvers=("klu", "sparse")):
-    """Run benches/DECK.sp in the run folder after writing its include; any error, abort or
-    missing end mark raises. The data file is renamed to TAG.dat, and the CPU of the run goes
-    into cpu.csv with the simulated time.
+class Decks:
+    """Runs the decks of one corner. The first run of a deck leaves its operating point, which
+    later runs of that deck get as nodesets: without them Newton needs gmin stepping, some 4 s
+    of CPU a run."""
 
-    The operating point of these decks fails now and then with either solver (a mismatch seed
-    at ss with KLU, the first core deck with the default), so a failed operating point is tried
-    once more with the next solver.
-    """
-    for attempt, solver in enumerate(solvers):
-        (corner.folder / f"{deck}.inc").write_text(params_text + f".option {solver}\n")
-        log = corner.folder / f"{tag}.log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=corner.folder,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        with open(corner.folder / "cpu.csv", "a") as table:
-            table.write(f"{tag},{deck},{solver},{simulated * 1e9:.4f},{cpu:.2f},{cpu / (simulated * 1e9):.2f}\n")
-        text = log.read_text(errors="replace")
-        trouble = [line for line in text.splitlines()
-                   if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
-                   or "Timestep too small" in line or "solution failed" in line or "failed!" in line]
-        if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
-            continue
-        if done.returncode or trouble or "run_complete" not in text:
-            raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
-                             f"{trouble[:2] or 'no end mark'}; see {log}")
-        data = corner.folder / f"{deck}.dat"
-        if data.exists():
-            data.replace(corner.folder / f"{tag}.dat")
-        return text
+    def __init__(self, corner):
+        self.corner = corner
+        self.figure_steps = FIGURE_STEPS.get(corner.name, {})
+        self.nodesets = {}
+
+    def figure_step(self, deck):
+        return self.figure_steps.get(deck, PERIOD_STEP)
+
+    def run(self, deck, params_text, tag, simulated, step=PERIOD_STEP, solvers=("klu", "sparse")):
+        """Run benches/DECK.sp in the run folder after writing its include; any error, abort or
+        missing end mark raises. The data file is renamed to TAG.dat, and the CPU of the run goes
+        into cpu.csv with the simulated time.
+
+        The operating point of these decks fails now and then with either solver (a mismatch seed
+        at ss with KLU, the first core deck with the default), so a failed operating point is tried
+        once more with the next solver.
+        """
+        folder = self.corner.folder
+        for attempt, solver in enumerate(solvers):
+            (folder / f"{deck}.inc").write_text(params_text + self.nodesets.get(deck, "")
+                                                + f".param max_step={step:.3g}\n.option {solver}\n")
+            log = folder / f"{tag}.log"
+            before = children_cpu()
+            with open(log, "w") as stream:
+                done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=folder,
+                                      stdout=stream, stderr=subprocess.STDOUT)
+            cpu = children_cpu() - before
+            with open(folder / "cpu.csv", "a") as table:
+                table.write(f"{tag},{deck},{solver},{step * 1e12:.3g},{simulated * 1e9:.4f},{cpu:.2f},"
+                            f"{cpu / (simulated * 1e9):.2f}\n")
+            text = log.read_text(errors="replace")
+            trouble = [line for line in text.splitlines()
+                       if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
+                       or "Timestep too small" in line or "solution failed" in line or "failed!" in line]
+            if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
+                continue
+            if done.returncode or trouble or "run_complete" not in text:
+                raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
+                                 f"{trouble[:2] or 'no end mark'}; see {log}")
+            point = folder / f"{deck}_op.raw"
+            if point.exists():
+                if deck not in self.nodesets:
+                    self.nodesets[deck] = rm.nodeset_lines(rm.operating_point(point.read_text()))
+                point.replace(folder / f"{tag}_op.raw")
+            data = folder / f"{deck}.dat"
+            if data.exists():
+                data.replace(folder / f"{tag}.dat")
+            return text
 
 
 def waveform(corner, tag, stop):
@@ -135,13 +159,13 @@ def waveform(corner, tag, stop):
 
 # Ring runs
 
-def ring_run(corner, band, fine, stop, toggle=False, netlist=None, seed=None, tag=None):
+def ring_run(decks, band, fine, stop, toggle=False, netlist=None, seed=None, tag=None, step=PERIOD_STEP):
     toggle_at = TOGGLE_AT if toggle else stop + 1e-9
     params = code_params(band, fine) + (f".param release={RELEASE:.6g} stop={stop:.6g} "
                                         f"toggle_at={toggle_at:.6g} toggle_width={TOGGLE_WIDTH:.6g}\n")
     tag = tag or f"ring_b{band}_f{fine}"
-    ngspice(corner, "reload_ring", include_text(corner, params, netlist, seed), tag, stop)
-    return waveform(corner, tag, stop)
+    decks.run("reload_ring", include_text(decks.corner, params, netlist, seed), tag, stop, step)
+    return waveform(decks.corner, tag, stop)
 
 
 def free_period(wave, band, fine):
@@ -153,7 +177,7 @@ def free_period(wave, band, fine):
     return rm.ring_period(time, [wave["first"], wave["fbd"]], first[1] - 1e-12)
 
 
-def fit_codes(corner, say):
+def fit_codes(decks, say):
     """Three probe runs fit the period as a + b band + c fine; the codes for each REF put the
     fine code nearest mid-range."""
     probes = {}
@@ -163,9 +187,9 @@ def fit_codes(corner, say):
         first = probes.get(PROBES[0], 460e-12)
         guess = max(same_band) if same_band else first * (1 + 0.045 * (band - PROBES[0][0]))
         try:
-            probes[(band, fine)] = free_period(ring_run(corner, band, fine, RELEASE + 2.4 * guess), band, fine)
+            probes[(band, fine)] = free_period(ring_run(decks, band, fine, RELEASE + 2.4 * guess), band, fine)
         except measure.MeasureError:
-            probes[(band, fine)] = free_period(ring_run(corner, band, fine, RELEASE + 4.8 * guess), band, fine)
+            probes[(band, fine)] = free_period(ring_run(decks, band, fine, RELEASE + 4.8 * guess), band, fine)
         say(f"ring_b{band}_f{fine}_ps = {probes[(band, fine)] * 1e12:.2f}")
     (band_low, fine_middle), (_, fine_low), (band_high, _) = PROBES
     per_band = (probes[(band_high, fine_middle)] - probes[(band_low, fine_middle)]) / (band_high - band_low)
@@ -217,12 +241,12 @@ def first_edges(wave, period):
 
 # Core runs
 
-def core_run(corner, name, band, fine, reference):
+def core_run(decks, name, band, fine, reference):
     params = code_params(band, fine) + f".param ref_hz={reference:.6g} cycles=1\n"
-    # as the deck's stop: launch, one REF cycle, three quarters of a ring period and 150 ps
-    stop = 0.25e-9 + 1 / reference + 0.75 / (RATIO * reference) + 150e-12
-    ngspice(corner, "reload", include_text(corner, params), f"core_{name}", stop)
-    return waveform(corner, f"core_{name}", stop)
+    # as the deck's stop: launch, one REF cycle, three quarters of a ring period and 90 ps
+    stop = 0.15e-9 + 1 / reference + 0.75 / (RATIO * reference) + 90e-12
+    decks.run("reload", include_text(decks.corner, params), f"core_{name}", stop, decks.figure_step("reload"))
+    return waveform(decks.corner, f"core_{name}", stop)
 
 
 def mux_figures(wave, vdd, reference):
@@ -268,11 +292,11 @@ def mux_figures(wave, vdd, reference):
 
 # Detector offset
 
-def sampler_offset(corner):
+def sampler_offset(decks):
     """Clock-to-data skew at the sampler's inner nodes where EARLY flips, and the same at the pins."""
     params = f".param span_ps={OFFSET_SPAN_PS} steps={OFFSET_STEPS}\n"
-    text = ngspice(corner, "reload_offset", include_text(corner, params), "offset", OFFSET_STEPS * 0.45e-9,
-                   solvers=("sparse", "klu"))
+    text = decks.run("reload_offset", include_text(decks.corner, params), "offset", OFFSET_STEPS * 0.45e-9,
+                     step=1e-12, solvers=("sparse", "klu"))
     found = rm.figures(text, ["early_votes", "late_votes", "low_pin_ps", "high_pin_ps", "low_inner_ps", "high_inner_ps"])
     if found["early_votes"] < 1 or found["late_votes"] < 1:
         raise BenchError(f"EARLY did not flip within +-{OFFSET_SPAN_PS} ps of skew")
@@ -288,32 +312,33 @@ def main():
 
     try:
         corner = Corner()
-        codes, per_fine, per_band_codes = fit_codes(corner, say)
+        decks = Decks(corner)
+        ring_step = decks.figure_step("reload_ring")
+        codes, per_fine, per_band_codes = fit_codes(decks, say)
 
         # 3.2 GHz code checked on the ring, which is also the quiet run of the toggle test
         band, fine = codes["3g2"]
         period = 1 / (RATIO * REFERENCES["3g2"])
         stop = TOGGLE_AT + TOGGLE_WIDTH + 1.2 * period
-        quiet = ring_run(corner, band, fine, stop, tag="quiet")
+        quiet = ring_run(decks, band, fine, stop, tag="quiet", step=ring_step)
         step = int(round((period - free_period(quiet, band, fine)) / per_fine))
         if abs(step) > CODE_NOISE:
             band, fine = moved_code(band, fine + step, per_band_codes)
             codes["3g2"] = [band, fine]
-            quiet = ring_run(corner, band, fine, stop, tag="quiet")
+            quiet = ring_run(decks, band, fine, stop, tag="quiet", step=ring_step)
         say(f"ring_free_ghz_3g2 = {1e-9 / free_period(quiet, band, fine):.5g}")
 
-        # 2.4 GHz code checked alike, since the fit reaches the slow end of the bands at ff
+        # 2.4 GHz code checked alike, since the fit reaches the slow end of the bands at ff. A
+        # moved code is not run again here: the core run gives its frequency (ring_ghz_2g4).
         band, fine = codes["2g4"]
         slow_period = 1 / (RATIO * REFERENCES["2g4"])
-        slow = ring_run(corner, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
+        slow = ring_run(decks, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
+        say(f"ring_fit_ghz_2g4 = {1e-9 / free_period(slow, band, fine):.5g}")
         step = int(round((slow_period - free_period(slow, band, fine)) / per_fine))
         if abs(step) > CODE_NOISE:
-            band, fine = moved_code(band, fine + step, per_band_codes)
-            codes["2g4"] = [band, fine]
-            slow = ring_run(corner, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
-        say(f"ring_free_ghz_2g4 = {1e-9 / free_period(slow, band, fine):.5g}")
+            codes["2g4"] = list(moved_code(band, fine + step, per_band_codes))
         band, fine = codes["3g2"]
-        toggled = ring_run(corner, band, fine, stop, toggle=True, tag="toggled")
+        toggled = ring_run(decks, band, fine, stop, toggle=True, tag="toggled", step=ring_step)
         ref_edge, fb_edge = first_edges(toggled, period)
         shift = rm.crossing_shift(quiet["time"], quiet["first"], toggled["time"], toggled["first"], ref_edge, stop - 20e-12)
         say(f"toggle_shift_ps = {abs(shift) * 1e12:.4g}")
@@ -324,7 +349,7 @@ def main():
             band, fine = codes[name]
             say(f"band_{name} = {band}")
             say(f"fine_{name} = {fine}")
-            found[name] = mux_figures(core_run(corner, name, band, fine, reference), corner.vdd, reference)
+            found[name] = mux_figures(core_run(decks, name, band, fine, reference), corner.vdd, reference)
             for key, value in found[name].items():
                 say(f"{key}_{name} = {value:.4g}")
         say(f"select_margin_pct = {min(found[name]['margin_pct'] for name in found):.4g}")
@@ -332,7 +357,7 @@ def main():
         say(f"swing_error_pct = {rm.worst(found[name]['swing_error_pct'] for name in found):.4g}")
         say(f"slope_error_pct = {rm.worst(found[name]['slope_error_pct'] for name in found):.4g}")
 
-        inner, pins = sampler_offset(corner)
+        inner, pins = sampler_offset(decks)
         say(f"sampler_offset_ps = {inner:.4g}")
         say(f"detector_offset_ps = {pins:.4g}")
         nominal = {name: rm.static_error(inner * 1e-12, found[name]["ref_path_ps"] * 1e-12, found[name]["fb_path_ps"] * 1e-12)
@@ -342,15 +367,16 @@ def main():
         say(f"static_nominal_ps = {abs(rm.worst(nominal.values())) * 1e12:.4g}")
 
         # Seeds move the paths; the sampler's own offset is taken from the nominal search.
-        # A seed run stops 120 ps after the later sampler edge of the toggled run, which
-        # leaves room for the mismatch of the converters (up to 40 ps seen at ss).
+        # A seed run stops 40 ps after the later sampler edge of the toggled run. The seeds
+        # move those edges by under 15 ps at every corner.
         seeded = []
         ref_edge, fb_edge = first_edges(toggled, period)
-        seed_stop = max(ref_edge + toggled_ref_path, fb_edge + toggled_fb_path) + 120e-12
+        seed_stop = max(ref_edge + toggled_ref_path, fb_edge + toggled_fb_path) + 40e-12
         for seed in SEEDS:
             netlist = corner.folder / f"cells_seed{seed}.spice"
             netlist.write_text(mismatch_netlist(pathlib.Path(corner.netlist).read_text()))
-            wave = ring_run(corner, *codes["3g2"], seed_stop, toggle=True, netlist=netlist, seed=seed, tag=f"seed{seed}")
+            wave = ring_run(decks, *codes["3g2"], seed_stop, toggle=True, netlist=netlist, seed=seed,
+                            tag=f"seed{seed}", step=ring_step)
             ref_edge, fb_edge = first_edges(wave, period)
             ref_path, fb_path = sampler_paths(wave, corner.vdd, ref_edge, fb_edge, period)
             error = nominal["3g2"] + (ref_path - fb_path) - (toggled_ref_path - toggled_fb_path)

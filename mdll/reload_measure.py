@@ -158,6 +158,31 @@ def static_error(offset, ref_delay, fb_delay):
     return offset + ref_delay - fb_delay
 
 
+def operating_point(text):
+    """Node voltages of an ngspice ASCII raw file of one operating point, device-internal nodes left out."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        variables = [line.split() for line in lines[start:start + count]]
+        values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError("the operating point file is garbled") from None
+    if len(values) != count or any(len(fields) != 3 for fields in variables):
+        raise MeasureError("the operating point file is cut short")
+    voltages = {name[2:-1]: value for (_, name, kind), value in zip(variables, values)
+                if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise MeasureError("the operating point holds no finite node voltage")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines that start Newton at a known operating point."""
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items())
+
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 

@@ -177,3 +177,123 @@ def test_standin_file_is_cut_to_the_named_blocks():
     assert ".subckt ring_stage" not in text and ".model stand_dac" in text
     with pytest.raises(loop_bench.BenchError):
         loop_bench.standin_text(["nokit_block"])
+
+
+def synthetic_locked(error_s, step_cycle=8, step_s=20e-12, early_wrong=False, drop_sel=None, code=45, vdd=0.7):
+    """Waveforms of a run started in lock: FORCE released at 1 ns, REF edges every 2.5 ns from 1.5 ns,
+    moved late by step_s from edge step_cycle on, and the ring relaunched by each REF edge, so its
+    eighth edge lands error_s after REF except at the moved edge. EARLY follows the error's sign
+    (or the wrong one), and SEL runs from 40 ps before to 90 ps after each eighth edge."""
+    time = np.arange(0, 1.5e-9 + 10 * 2.5e-9 + 1.2e-9, 1e-12)
+    ref_period, ring_period = 2.5e-9, 2.5e-9 / 8
+    first_ref = 1.5e-9
+    # cycle boundaries at a peak of the ring's sine, so a phase jump there adds no crossing
+    cycle = np.floor((time - first_ref + ref_period / 2 - ring_period / 4) / ref_period)
+    moved = np.where(cycle >= step_cycle, step_s, 0.0)
+    launched = np.where(cycle > step_cycle, step_s, 0.0)
+    ring_phase = time - first_ref - error_s - launched
+    eighth = first_ref + cycle * ref_period + error_s + launched
+    sel = vdd * np.clip(np.minimum((time - eighth + 40e-12) / 10e-12, (eighth + 90e-12 - time) / 10e-12) + 0.5, 0, 1)
+    if drop_sel is not None:
+        sel[cycle == drop_sel] = 0.0
+    ref_time = time - first_ref - moved
+    decision = np.floor((time - first_ref) / ref_period)
+    error_at = np.where(decision == step_cycle, error_s - step_s, error_s)
+    early = (error_at < 0) != early_wrong
+    wave = {
+        "time": time,
+        "refd": np.sin(2 * np.pi * ref_time / ref_period),
+        "fbd": np.sin(2 * np.pi * ring_phase / ring_period),
+        "first": np.sin(2 * np.pi * ring_phase / ring_period),
+        "v(ckoutp)": vdd / 2 * (1 + np.sin(2 * np.pi * ring_phase / ring_period)),
+        "v(force)": np.where(time < 1e-9, vdd, 0.0),
+        "v(xcore.sel)": sel,
+        "v(early)": np.where(early, vdd, 0.0),
+        "v(miss)": np.zeros(time.size),
+        "v(passed)": np.zeros(time.size),
+        "supply": np.full(time.size, -3e-3),
+    }
+    for bit in range(loop_bench.FINE_BITS):
+        wave[f"v(f{bit})"] = np.full(time.size, vdd * (1 - (code >> bit & 1)))
+    return wave
+
+
+LOCKED_STEP_S = 1.5e-9 + 8 * 2.5e-9 - 0.1e-9
+
+
+def test_locked_figures_of_a_known_run():
+    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12), 0.7, LOCKED_STEP_S)
+    assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["step_vote_early"] == 1
+    assert found["reload_error_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert found["window_open_ps"] == pytest.approx(40.0, abs=0.1)
+    assert found["window_close_ps"] == pytest.approx(90.0, abs=0.1)
+    assert found["power_mw"] == pytest.approx(2.1, rel=1e-3)
+    assert found["fine_first"] == found["fine_held"] == 45
+    assert record["step_index"] == 8
+    errors = record["reload_error_s"] * 1e12
+    assert errors[8] == pytest.approx(-21.0, abs=0.05)
+    assert errors[9] == pytest.approx(-1.0, abs=0.05)
+    assert list(record["fb_count"]) == [8] * (record["ref_edge_s"].size - 1)
+
+
+def test_locked_figures_check_the_vote_against_the_error_in_both_signs():
+    for error in (-3e-12, 3e-12):
+        found, _ = loop_bench.locked_figures(synthetic_locked(error), 0.7, LOCKED_STEP_S)
+        assert found["sign_ok"] == 1
+        assert found["reload_error_ps"] == pytest.approx(error * 1e12, abs=0.05)
+        found, _ = loop_bench.locked_figures(synthetic_locked(error, early_wrong=True), 0.7, LOCKED_STEP_S)
+        assert found["sign_ok"] == 0
+
+
+def test_locked_figures_catch_a_missing_select_pulse():
+    found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, drop_sel=3), 0.7, LOCKED_STEP_S)
+    assert found["count_ok"] == 0
+
+
+def test_locked_figures_check_the_decks_code_adjustment():
+    # -1 ps at 1.8 ps a code asks for 45.6, so 45 and 46 stand and 47 does not
+    wave = synthetic_locked(-1e-12)
+    found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S, code_s=1.8e-12)
+    assert found["fine_held"] == 45
+    wave = synthetic_locked(-1e-12, code=47)
+    for bit in range(loop_bench.FINE_BITS):
+        wave[f"v(f{bit})"][:2000] = 0.7 * (1 - (45 >> bit & 1))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S, code_s=1.8e-12)
+
+
+def test_locked_figures_refuse_a_short_or_never_released_run():
+    wave = synthetic_locked(-1e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S + 2 * 2.5e-9)
+    wave["v(force)"] = np.full(wave["time"].size, 0.7)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+
+
+def test_held_code_sits_two_codes_fast_of_the_free_running_one():
+    assert loop_bench.locked_code(47.94) == 45
+    assert loop_bench.locked_code(1.2) == 0
+    assert loop_bench.locked_code(126.9) == 124
+
+
+def test_settle_parameters_put_the_balance_where_the_window_says():
+    found = {"reload_error_ps": 1.0, "window_open_ps": 60.0, "window_close_ps": 100.0}
+    params = loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found)
+    checked = model.check_params(dict(params))
+    # 1 ps late at 2 ps a code: the balance is half a code fast of the held code
+    assert model.ref_fine_code(checked, 8, 400.0) == pytest.approx(44.5, abs=1e-6)
+    errors = loop_bench.model_open_step(checked, 8, 45, loop_bench.STEP_EDGE)
+    assert errors[0] == pytest.approx(1.0 - 20.0, abs=1e-6)
+    assert errors[1:] == pytest.approx(1.0, abs=1e-6)
+    found["reload_error_ps"] = -1.0
+    checked = model.check_params(loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found))
+    assert model.ref_fine_code(checked, 8, 400.0) == pytest.approx(45.5, abs=1e-6)
+
+
+def test_model_open_step_follows_the_step_edge():
+    found = {"reload_error_ps": 0.0, "window_open_ps": 60.0, "window_close_ps": 100.0}
+    params = model.check_params(loop_bench.model_params(FakeCorner(), 8, 60, 0.25e-12, found))
+    errors = loop_bench.model_open_step(params, 8, 60, loop_bench.STEP_EDGE)
+    assert errors.size == loop_bench.LOCKED_STEP_CYCLES
+    assert errors[0] == pytest.approx(-20.0, abs=1e-6) and errors[2] == pytest.approx(0.0, abs=1e-6)

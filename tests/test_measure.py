@@ -178,3 +178,19 @@ def test_model_error_refuses_unequal_missing_or_empty_records():
         measure.model_error_pct([], [], 20)
     with pytest.raises(measure.MeasureError):
         measure.model_error_pct([1.0], [1.0], 0)
+
+
+def test_edges_per_cycle_counts_from_lag_after_each_reference_edge():
+    ref = np.array([0.0, 10.0, 20.0])
+    edges = np.array([0.5, 1.5, 9.0, 10.5, 12.0, 15.0, 19.9, 20.2])
+    assert list(measure.edges_per_cycle(ref, edges, 0.3)) == [3, 5]
+    assert list(measure.edges_per_cycle(ref, edges, 0.0)) == [3, 4]
+
+
+def test_edges_per_cycle_refuses_a_garbled_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_cycle([5.0], [1.0], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_cycle([5.0, 1.0], [1.0], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.edges_per_cycle([0.0, 1.0], [0.5], -0.1)

@@ -190,6 +190,23 @@ def test_detector_offset_is_d_minus_ck_at_the_pins_where_early_turns_on(monkeypa
     assert bench.detector_offset_ps(corner) == pytest.approx(flip_ps, abs=0.1)
 
 
+@pytest.mark.parametrize("path_ps, flip_ps, runs", [(0.5, 0.3, 8), (0.5, -0.3, 8), (-9.0, 0.4, 11), (9.0, -0.4, 12)])
+def test_detector_search_widens_only_when_early_does_not_flip_near_zero(monkeypatch, path_ps, flip_ps, runs):
+    asked = []
+
+    def fake_run(corner, deck, parameters, tag):
+        skew = float(parameters.split()[1].split("=")[1])
+        asked.append(skew)
+        pins = path_ps - skew
+        wave = edge_wave([[(0.7e-9, 1.0e-9)], [(0.7e-9 + pins * 1e-12, 1.0e-9)]], 1.0e-9, ["v(ck)", "v(d)"])
+        wave["v(early)"] = np.full(wave["time"].size, 0.7 if pins < flip_ps else 0.0)
+        return wave
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    assert bench.detector_offset_ps(type("Corner", (), {"vdd": 0.7})()) == pytest.approx(flip_ps, abs=0.07)
+    assert len(asked) == runs
+
+
 def test_pin_skew_sign_and_missing_edges():
     wave = edge_wave([[(1.0e-9, 1.2e-9)], [(0.996e-9, 1.2e-9)]], 1.5e-9, ["v(ck)", "v(d)"])
     assert bench.pin_skew(wave, 0.35, 0.5e-9) == pytest.approx(-4e-12, abs=0.05e-12)
@@ -252,7 +269,7 @@ def test_core_schedule_releases_force_while_ref_is_low():
     period = 2.5e-9
     first = bench.REF_START_NS * 1e-9
     launches = schedule["launches"]
-    assert launches[0] >= bench.BIAS_SETTLE_NS * 1e-9
+    assert launches[0] > bench.FIRST_LAUNCH_NS * 1e-9 - 1e-15
     for launch in launches:
         assert (launch - first) / period == pytest.approx(round((launch - first) / period))
     for release, launch in zip(("release1", "release2", "release3"), launches):
@@ -261,6 +278,45 @@ def test_core_schedule_releases_force_while_ref_is_low():
     assert schedule["hold2"] > launches[0] + 1.5 * period
     assert schedule["hold3"] > launches[1] + 1.5 * period
     assert schedule["stop"] > launches[2] + 1.5 * period
+
+
+def test_a_settle_time_on_a_ref_edge_launches_at_that_edge():
+    assert bench.core_schedule(400e6, 3.0)["launches"][0] == pytest.approx(3.0e-9)
+    assert bench.core_schedule(400e6, 10.5)["launches"][0] == pytest.approx(10.5e-9)
+    assert bench.core_schedule(400e6, 10.6)["launches"][0] == pytest.approx(13.0e-9)
+
+
+RING_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias.enb                          9.92029e-07
+xbias.pbias                            0.30276
+tail                                  0.507433
+xring.o1p                                  0.7
+vdd#branch                         -0.00536386
+
+No. of Data Rows : 12
+"""
+
+
+def test_bias_start_reads_the_bias_nodes_and_tail_alone():
+    nodes = bench.bias_start(RING_LOG)
+    assert nodes == {"xbias.enb": pytest.approx(9.92029e-07), "xbias.pbias": pytest.approx(0.30276),
+                     "tail": pytest.approx(0.507433)}
+
+
+def test_bias_start_refuses_a_log_without_the_solution_or_pbias():
+    with pytest.raises(measure.MeasureError):
+        bench.bias_start(RING_LOG.replace("Initial Transient Solution", "Initial Solution"))
+    with pytest.raises(measure.MeasureError):
+        bench.bias_start(RING_LOG.replace("xbias.pbias ", "xbias.other "))
+    with pytest.raises(measure.MeasureError):
+        bench.bias_start(RING_LOG.replace("0.30276", "nan-ish"))
 
 
 def test_bias_settled():
@@ -341,3 +397,44 @@ def test_a_detector_run_that_stops_before_the_decision_fails(monkeypatch):
     monkeypatch.setattr(bench, "run_deck", fake_run)
     with pytest.raises(measure.MeasureError):
         bench.detector_offset_ps(type("Corner", (), {"vdd": 0.7})())
+
+
+# time steps
+
+def stalling(stalls_at):
+    """A run that stalls at the given steps, with a log of the steps it was asked for."""
+    asked = []
+
+    def attempt(step):
+        asked.append(step)
+        if step in stalls_at:
+            raise bench.BenchError(f"stalled at {step}")
+        return step
+
+    return attempt, asked
+
+
+def test_step_ladder_gives_up_the_long_step_after_two_stalls_in_a_row():
+    ladder = bench.StepLadder((5e-12, 2e-12))
+    attempt, asked = stalling({5e-12})
+    assert [ladder.run(attempt) for _ in range(4)] == [2e-12] * 4
+    assert asked == [5e-12, 2e-12, 5e-12, 2e-12, 2e-12, 2e-12]
+
+
+def test_step_ladder_keeps_the_long_step_after_a_single_stall():
+    ladder = bench.StepLadder((5e-12, 2e-12))
+    attempt, asked = stalling({5e-12})
+    assert ladder.run(attempt) == 2e-12
+    attempt, asked = stalling(set())
+    assert [ladder.run(attempt) for _ in range(3)] == [5e-12] * 3
+    attempt, asked = stalling({5e-12})
+    assert ladder.run(attempt) == 2e-12 and asked == [5e-12, 2e-12]
+    assert ladder.steps == [5e-12, 2e-12]
+
+
+def test_step_ladder_fails_when_the_shortest_step_stalls():
+    ladder = bench.StepLadder((5e-12, 2e-12))
+    attempt, asked = stalling({5e-12, 2e-12})
+    with pytest.raises(bench.BenchError):
+        ladder.run(attempt)
+    assert asked == [5e-12, 2e-12]

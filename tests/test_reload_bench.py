@@ -184,3 +184,41 @@ def test_a_fine_code_past_either_end_moves_one_band():
     assert reload_bench.moved_code(2, 64, 90.0) == (2, 64)
     assert reload_bench.moved_code(0, -20, 90.0) == (0, 0)
     assert reload_bench.moved_code(31, 140, 90.0) == (31, 127)
+
+
+OPERATING_POINT = """Title: ring
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xring.o1p)\tvoltage
+\t2\tv(n.xring.xs1.n1#di)\tvoltage
+\t3\ti(vdd)\tcurrent
+\t4\tv(xring.o1n)\tvoltage
+Values:
+ 0\t7.000000000000000e-01
+\t4.500000000000000e-01
+\t1.000000000000000e-01
+\t-5.000000000000000e-03
+\t6.990000000000000e-01
+"""
+
+
+def test_operating_point_keeps_circuit_nodes_in_their_own_places():
+    voltages = rm.operating_point(OPERATING_POINT)
+    assert voltages == {"vdd": 0.7, "xring.o1p": 0.45, "xring.o1n": 0.699}
+    assert rm.nodeset_lines(voltages).splitlines() == [
+        ".nodeset v(vdd)=0.7", ".nodeset v(xring.o1p)=0.45", ".nodeset v(xring.o1n)=0.699"]
+
+
+def test_operating_point_refuses_a_cut_or_garbled_file():
+    with pytest.raises(MeasureError):
+        rm.operating_point(OPERATING_POINT[:-40])
+    with pytest.raises(MeasureError):
+        rm.operating_point(OPERATING_POINT.replace("4.500000000000000e-01", "x"))
+    with pytest.raises(MeasureError):
+        rm.operating_point("")
+    with pytest.raises(MeasureError):
+        rm.operating_point(OPERATING_POINT.replace("6.990000000000000e-01", "nan"))

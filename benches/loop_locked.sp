@@ -1,0 +1,143 @@
+MDLL loop on transistors started in lock, codes held
+* loop_locked.inc holds the corner's models and cells, the held codes (band, fine, dcc,
+* bias), the FORCE release (force_end), the code adjustment (adjust_edge, adjust_at and
+* code_s, the REF-cycle error moved by one fine code), the REF phase step (step_edge, step)
+* and the run length (loop_stop). The loop bench writes it into its run folder, and this
+* deck is run from there.
+
+.include "loop_locked.inc"
+.include "ring.inc"
+.include "mdll_core.inc"
+.param ref_period=2.5n
+
+* supplies: the IP's blocks on vdd, kit cells and the REF driver on vdig
+* The run starts with the supplies up and bias_dac at its operating point (.ic in the include,
+* from a ring run at the same corner). From a supply ramp the bias took 5 ns at tt and longer
+* at ss to settle. The supply nodes need their own .ic, or uic charges the compensation
+* capacitor as if they started at 0 V.
+Vdd vdd 0 {vdd}
+Vdig vdig 0 {vdd}
+.ic v(vdd)={vdd} v(vdig)={vdd}
+
+* REF with real edges from kit inverters
+* The second pulse source takes over at REF edge step_edge (counted from 0) and moves
+* that edge and every later one late by step.
+Vrefa refsrc refmid PULSE(0 {vdd} 0.5n 20p 20p 1.23n {ref_period} {step_edge})
+Vrefb refmid 0 PULSE(0 {vdd} {0.5n + step_edge*ref_period + step} 20p 20p 1.23n {ref_period})
+Xrefa 0 vdig refsrc refb INVx2_ASAP7_75t_L
+Xrefb 0 vdig refb ref INVx4_ASAP7_75t_L
+
+* FORCE through a kit buffer
+* Released just after a REF edge, as the sequencer does, so the next edge launches the ring.
+Vforce lforce 0 PWL(0 {vdd} {force_end} {vdd} {force_end + 20p} 0)
+Xbforce 0 vdig lforce force BUFx2_ASAP7_75t_L
+
+* held codes, fine lines active low
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight)) > 0.5 ? vdd : 0}
+Vb4 b4 0 {bit(band, 16)}
+Vb3 b3 0 {bit(band, 8)}
+Vb2 b2 0 {bit(band, 4)}
+Vb1 b1 0 {bit(band, 2)}
+Vb0 b0 0 {bit(band, 1)}
+Vf6 f6 0 {vdd - bit(fine, 64)}
+Vf5 f5 0 {vdd - bit(fine, 32)}
+Vf4 f4 0 {vdd - bit(fine, 16)}
+Vf3 f3 0 {vdd - bit(fine, 8)}
+Vf2 f2 0 {vdd - bit(fine, 4)}
+Vf1 f1 0 {vdd - bit(fine, 2)}
+Vf0 f0 0 {vdd - bit(fine, 1)}
+Vdc4 dc4 0 {bit(dcc, 16)}
+Vdc3 dc3 0 {bit(dcc, 8)}
+Vdc2 dc2 0 {bit(dcc, 4)}
+Vdc1 dc1 0 {bit(dcc, 2)}
+Vdc0 dc0 0 {bit(dcc, 1)}
+Ven en 0 {vdd}
+Vbc3 bc3 0 {bit(bias, 8)}
+Vbc2 bc2 0 {bit(bias, 4)}
+Vbc1 bc1 0 {bit(bias, 2)}
+Vbc0 bc0 0 {bit(bias, 1)}
+Vchop chop 0 0
+
+* values for the code adjustment
+.csparam adjust_at={adjust_at}
+.csparam ref_td={adjust_edge - 0.2n}
+.csparam held={fine}
+.csparam code_s={code_s}
+.csparam half_ring={ref_period/16}
+.csparam vline={vdd}
+
+* core, outputs into 30 fF each
+Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 dc4 dc3 dc2 dc1 dc0 en bc3 bc2 bc1 bc0 chop
++ early miss passed high ckoutp ckoutn vdd 0 mdll_core
+Cloadp ckoutp 0 30f
+Cloadn ckoutn 0 30f
+
+* uic, because the dynamic latches leave the operating point undefined. Backward Euler
+* at 2 ps (1 ps at ff, locked_step), because trap and larger steps stall on the detector's
+* decision.
+.option method=gear maxord=1
+.tran {locked_step} {loop_stop} uic
+
+.control
+save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
++ v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
++ v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+
+* Code adjustment
+* The run stops after the REF edge at adjust_edge, takes the eighth edge's error there and
+* moves the fine code to the one that nulls it, so the locked window sits at the balance
+* code, as a locked loop's dither does.
+stop when time > $&adjust_at
+run
+meas tran ref_cross when v(xcore.xring.refp)=v(xcore.xring.refn) rise=1 td=$&ref_td
+let fb_td = ref_cross - half_ring
+meas tran fb_cross when v(xcore.xring.o4n)=v(xcore.xring.o4p) rise=1 td=$&fb_td
+let chosen = floor(held - (fb_cross - ref_cross) / code_s + 0.5)
+if chosen < 0
+  let chosen = 0
+end
+if chosen > 127
+  let chosen = 127
+end
+let rest = chosen
+let bit6 = floor(rest / 64)
+let rest = rest - 64 * bit6
+let bit5 = floor(rest / 32)
+let rest = rest - 32 * bit5
+let bit4 = floor(rest / 16)
+let rest = rest - 16 * bit4
+let bit3 = floor(rest / 8)
+let rest = rest - 8 * bit3
+let bit2 = floor(rest / 4)
+let rest = rest - 4 * bit2
+let bit1 = floor(rest / 2)
+let bit0 = rest - 2 * bit1
+let line6 = vline * (1 - bit6)
+let line5 = vline * (1 - bit5)
+let line4 = vline * (1 - bit4)
+let line3 = vline * (1 - bit3)
+let line2 = vline * (1 - bit2)
+let line1 = vline * (1 - bit1)
+let line0 = vline * (1 - bit0)
+alter vf6 dc = $&line6
+alter vf5 dc = $&line5
+alter vf4 dc = $&line4
+alter vf3 dc = $&line3
+alter vf2 dc = $&line2
+alter vf1 dc = $&line1
+alter vf0 dc = $&line0
+echo adjusted_fine = $&chosen
+delete all
+resume
+
+let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
+let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
+let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
+let supply = i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
++ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+echo run_complete
+.endc
+.end

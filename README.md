@@ -43,9 +43,10 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs pytest (measurement code, model and logic testbenches), then `signoff run` on each configuration in `signoff/` |
-| `make loop CORNER=tt` | the closed loop on transistors at one corner, with the doubled-wire run beside it (about an hour of CPU a run) |
+| `make loop CORNER=tt` | the loop bench at one corner, with the doubled-wire run beside it: the model settling with the logic, and ten REF cycles on transistors started in lock (about ten CPU minutes a run) |
+| `make loop-whole CORNER=tt` | the whole closed loop on transistors with the logic in d_cosim (about an hour of CPU, outside CI) |
 | `make logic` | the logic closed around the edge-time model under cocotb and Icarus |
-| `make plots CORNER=tt` | the lock transient from the last `make loop`, and the phase noise by source from the last model bench at ss |
+| `make plots CORNER=tt` | the lock transient from the last `make loop` (or `make loop-whole`), and the phase noise by source from the last model bench at ss |
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 

@@ -39,3 +39,19 @@ The loop deck runs the restore path of the logic: 11 REF cycles under FORCE and 
 The last loop run (`signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0`, netlists with the core's REF replica stages and the PASSED flag) used 54 CPU minutes in the loop deck and was stopped by the bench's time-out of 60 minutes before it reached 133 ns, so it gave no figure. The loop bench therefore takes about an hour of CPU a corner, six times the 10 minutes of its budget and twice the 30 minutes past which the specification allows two runs in its place: the settling run with behavioural oscillator and dividers fitted at that corner, and ten REF cycles on transistors alone started in lock. That two-run bench is not built, and the time-out of the loop bench is now 120 minutes.
 
 The sign-off run of commit 116cde2 (the CI run on the 8-core machine) gave the first whole figures on the present core, with the codes now found at the band-search code 21. The loop deck took 4562 CPU s at tt (about 33 CPU s per ns), 3149 s at ss, 4217 s and 2938 s with the wire loads doubled at tt and ss, and more than 5100 s at ff, which was still running 85 minutes in. The loop locked at tt and ss, so the figures hold, but six such runs keep a whole `.ci/run` above its 120 minutes even on 8 cores. The two-run fallback is therefore needed at every corner, not only to meet the plan's CPU line.
+
+## Two runs in place of the whole loop
+
+The loop bench now runs the specification's two-run fallback at every corner, and the whole loop moved to `make loop-whole` (bench loop_whole, no rows). The settling run is the edge-time model with the logic under cocotb, fitted to the bench's own ring runs and to the locked window of the transistor run. The transistor run (`benches/loop_locked.sp`) holds every code as a DC level, so it has no XSPICE device and ngspice keeps its default trtol. It starts with the supplies up and bias_dac at its operating point, holds FORCE over the first REF edge, launches the ring at the second, and moves the fine code once, after the second decision, to the code that nulls the error read there (alter and resume in the deck's .control section). Then come four locked cycles, the 20 ps REF step and three cycles after it, ten REF cycles from the launch in all, 28 ns of simulated time.
+
+| Run | Simulated ns | CPU s | Rate (CPU s per ns) |
+|---|---|---|---|
+| Whole loop at tt, sign-off run of 116cde2 | 133 | 4562 | 34 |
+| Locked run at tt, codes held at fine 45, FORCE over three edges, trial on the shared machine | 33.5 | 441 | 13 |
+| Loop bench at tt, eight ring runs and the locked run | 28 and 8 x 2.2 | 512 | |
+| Loop bench at ss | 28 and 8 x 2.2 | 467 | |
+| Loop bench at ff, locked run at 1 ps | 28 and 8 x 2.2 | 779 | |
+
+The last three rows are `signoff sim signoff/mdll.toml loop --corner C --at wscale=1.0` on the shared machine, with two other benches running. A run with the codes held and no logic takes about a third of the CPU a simulated ns of the whole loop. The rest of the saving is the shorter start: the whole loop spent 27.5 ns under FORCE on the restore path of the logic (eight settle cycles) before its first decision.
+
+The held code matters for the spur. Held at fine 45, two codes fast of the free-running 47.9 as the whole loop had dithered there, the ring came 3.3 ps early every cycle and the spur was -38.3 dBc at tt. The whole loop had run with the duty loop's DCC code, which loads tap 2 differently from the reset code 16 held here. After the deck's adjustment to fine 47 the window's mean error was -0.3 ps and the spur -53.5 dBc, against -53.1 dBc in the whole loop.

@@ -4,19 +4,31 @@ The reload bench (`python3 -m mdll.reload_bench`, run as `signoff sim signoff/md
 
 ## Figures
 
-The tt and ss columns come from `signoff sim signoff/mdll.toml reload --corner tt` (and `--corner ss`) on the circuits with the regenerating ring stage and its COM capacitor. They measure the first reload after FORCE is released.
+The columns come from `signoff sim signoff/mdll.toml reload --corner tt` (and `ss`, `ff`) on the final netlists, with the decks as they are now. tt and ss gave the figures of the sign-off run of commit 116cde2, with single seeds moving by up to 0.004 ps. The figures are taken at the first reload after FORCE is released.
 
-| Figure | Limit | tt | ss |
-|---|---|---|---|
-| Smallest select margin, share of T/8 | at least 100% | 136% | 87% |
-| COM move when SEL switches | under 30 mV | 16.8 mV | 13.6 mV |
-| Stage-1 crossing shift from a REF toggle (3.2 GHz) | under 0.5 ps | 0.21 ps | 0.27 ps |
-| REF swing against FB swing | within 5% | +2.3% | +4.6% |
-| REF slope against FB slope | within 10% | -5.3% | -8.5% |
-| Static reload error, no mismatch, worst of 2.4 and 3.2 GHz | within 3 ps | -0.64 ps | -0.23 ps |
-| Static reload error, worst of eight seeds (3.2 GHz) | within 5 ps (stretch) | 3.85 ps | 3.72 ps |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Smallest select margin, share of T/8 | at least 100% | 129.1% | 64.5% | 159.1% |
+| COM move when SEL switches | under 30 mV | 17.1 mV | 15.3 mV | 22.2 mV |
+| Stage-1 crossing shift from a REF toggle (3.2 GHz) | under 0.5 ps | 0.19 ps | 0.25 ps | 0.21 ps |
+| REF swing against FB swing | within 5% | +3.2% | +9.4% | +4.4% |
+| REF slope against FB slope | within 10% | -8.2% | -9.1% | -3.8% |
+| Static reload error, no mismatch, worst of 2.4 and 3.2 GHz | within 3 ps | -1.09 ps | -0.76 ps | -1.36 ps |
+| Static reload error, worst of eight seeds (3.2 GHz) | within 5 ps (stretch) | 5.26 ps | 4.70 ps | 6.94 ps |
 
-At ss and 3.2 GHz the window opens 34 ps before the earlier crossing and closes 49 ps before FB's next crossing, both under T/8 (39 ps), so the select margin is the one row that is missed there. At ff the bench did not get past its first ring run, because ngspice found no operating point for the ring deck (see `reload-operating-point.md`).
+The codes were band 8 fine 32 and band 14 fine 101 at tt, band 2 fine 5 and band 6 fine 79 at ss, and band 19 fine 66 and band 30 fine 58 at ff (3.2 and 2.4 GHz). The worst seed is seed 97 at every corner.
+
+### Select margin and swing at ss
+
+At ss the ring's first periods after the launch are slow, so at the first reload FB crosses 17.7 ps after REF at 3.2 GHz. The window moves with the ring, and the margin before the edge is taken from the earlier crossing, which is REF. FB's swing at the mux also depends on how late FB comes. Hand runs of the core deck at ss and 3.2 GHz (2 ps steps, as in the bench), with faster codes that bring FB nearer to REF, show both rows following the launch error:
+
+| Code | FB minus REF at the reload | SEL rise before the earlier crossing | Select margin | FB swing (REF 186.5 mV) | Swing error | Slope error |
+|---|---|---|---|---|---|---|
+| band 2 fine 5 (the bench's code) | +17.7 ps | 25.2 ps | 64.5% | 174.3 mV | +7.2% | -9.1% |
+| band 1 fine 101 | +9.1 ps | 33.3 ps | 85.3% | 179.7 mV | +3.8% | -9.5% |
+| band 1 fine 93 | -5.4 ps | 41.6 ps | 106.5% | 185.6 mV | +0.4% | -9.9% |
+
+In lock FB lands on REF, so the select margin there would be some 42 ps (108%) and the swing error near +2%, but we have not run a locked reload at ss. The slope error grows toward its limit as FB moves earlier.
 
 On the circuits of the first closed loop the same bench gave, at tt, a select margin of 5%, a COM move of 204 mV, a crossing shift of 1.2 ps, REF 37% above FB in swing and 23% in slope, and a static error of -5.6 ps at 3.2 GHz. The loop bench had settled at -5.5 ps there, so the decomposition below agrees with the closed loop. The seeds then spread the static error from -30 to +12 ps, mostly through the two cml2cmos converters, whose 1- and 2-fin devices carry 10 to 15 mV of threshold sigma against an input slope of 3 to 4 mV/ps.
 
@@ -24,19 +36,25 @@ On the circuits of the first closed loop the same bench gave, at tt, a select ma
 
 The detector balances when its sampler sees the clock edge and the crossing of its data pair a fixed skew apart. FB minus REF at the mux is then that skew plus the REF path (mux crossing to the sampler clock) minus the FB path (mux crossing to the crossing of the data pair). The core run gives both paths at the real reload, and the detector deck gives the skew by bisection, so the bench needs no run of the loop. For a seed, only the ring deck is rerun with every device drawn with 15 mV over the root of its fins, and the change of its two paths from the nominal ring run is added to the nominal error. The sampler's own skew keeps its nominal value in the seeds.
 
-## CPU
+## Steps, operating points and CPU
 
-A corner took 318 to 322 s of CPU on the shared machine (load near 8), against the 180 s that the bench was planned for. Under that load the core deck ran at 12 to 16 s of CPU per simulated ns and the ring deck at 12 to 23 s, where a quieter machine had given 8.6 and about 6 s. At those rates a corner would take about 170 s. Each run's CPU and simulated time are in `cpu.csv` in the run folder.
+Every run is trap. Runs that only fit the ring period take a maximum step of 2 ps. At tt and ss every run does. At ff the core runs take 1 ps and the ring deck's figure runs (quiet, toggled and the seeds) take 1.5 ps, because trap stalls at the detector's decisions there with 2 ps (`reload-timestep.md`). The first run of each deck at a corner writes its operating point, and later runs of that deck start Newton from it as nodesets, which saves some 4 s of gmin stepping in every ring run (`reload-operating-point.md`).
 
-| Run | Simulated | Count |
-|---|---|---|
-| ring probes | 0.8 to 1.5 ns each | 3 |
-| code checks at 3.2 and 2.4 GHz | 0.88 and 1.05 ns | 2, and one more each when the fine code moves |
-| toggled ring run | 0.88 ns | 1 |
-| core deck, 3.2 and 2.4 GHz | 3.13 and 4.05 ns | 2 |
-| detector skew search | 0.45 ns each | 5 |
-| mismatch seeds | 0.57 to 0.59 ns each | 8 |
+CPU seconds of the runs above, from `cpu.csv` in each run folder. The machine was shared, with a load of 5 to 7 on 8 cores, and the same run varied by up to 20% between bench runs (tt took 196.0 s in an earlier run of the same decks).
+
+| Runs | Simulated, each | tt | ss | ff |
+|---|---|---|---|---|
+| three ring probes | 0.5 to 1.5 ns | 35.2 | 45.8 | 31.0 |
+| 3.2 GHz code check (the quiet run), run again when the code moves | 0.85 ns | 8.7 | 16.1 (2 runs) | 19.6 (2 runs) |
+| 2.4 GHz code check | 1.02 ns | 8.5 | 9.4 | 7.7 |
+| toggled ring run | 0.85 ns | 8.8 | 8.7 | 11.8 |
+| core runs, 3.2 and 2.4 GHz | 2.97 and 3.89 ns | 99.1 | 88.4 | 185.5 |
+| detector skew search | five of 0.45 ns | 15.2 | 26.3 | 18.3 |
+| eight mismatch seeds | 0.45 to 0.48 ns | 40.5 | 37.3 | 41.0 |
+| whole bench (cpu_s) | | 215.9 | 231.9 | 314.8 |
+
+The sign-off run of commit 116cde2 took 309 s at tt and 337 s at ss. Besides the nodesets, the runs are shorter where nothing they measure happens. The ring deck releases the ring 20 ps into the run (was 50 ps) and the core deck releases FORCE at 20 ps and launches at 150 ps (was 120 and 250 ps), with the same spacing, because before those events the circuit sits at its operating point. The core runs stop three quarters of a ring period and 90 ps after the reloading REF edge leaves its source (was 150 ps). At ss the last point they measure comes 31 ps before that. A seed stops 40 ps after the later sampler edge of the toggled run (was 120 ps), while the seeds moved those edges by under 15 ps at every corner. When the 2.4 GHz code check moves the code, it is no longer run again, because the core run gives the ring frequency at the moved code (`ring_ghz_2g4`).
 
 ## What is not covered
 
-The margins are taken at the first reload after FORCE, where the ring's first period from rest leaves FB 5 to 12 ps after REF. A later reload in lock would have FB within the static error of REF. The crossing shift is measured at 3.2 GHz only, and only for the REF input toggling while FB is selected.
+The margins are taken at the first reload after FORCE, where the ring's first periods from rest leave FB 4.8 to 20.6 ps after REF. A later reload in lock would have FB within the static error of REF. The crossing shift is measured at 3.2 GHz only, and only for the REF input toggling while FB is selected.

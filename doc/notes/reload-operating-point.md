@@ -12,4 +12,6 @@ The 2.4 GHz core run at ff still stalled there, 0.40 ns into the run. A capacita
 
 With the regenerating ring stage, the operating point of the ring deck failed at tt as well (band 8, fine 0), with both solvers. A `.nodeset` of every ring node to the state that REF low and selected gives (P outputs at VDD less 0.25 V, N outputs at VDD) brought it back, so the ring and core decks carry one. At ff the ring deck still finds no operating point with it, nor with more gmin and source steps, a larger gmin or a pseudo-transient start of 6 ns: Newton diverges on every node in its first iterations. The bench therefore gives no figure at ff on these circuits. A start from zero with `uic` would avoid the operating point, but the bias then needs some nanoseconds to settle (TAIL stayed near 0.17 V for 1.5 ns at tt), which is more than the whole run.
 
-On the final core the ring deck at ff finds its operating point again, and the toggle run gives 0.21 ps, but the 3.2 GHz core run stops with "Timestep too small" at the REF driver's inner node 0.39 ns into the run, with KLU, and again with the Sparse solver in a run of the bench changed to retry with it on that error (`signoff sim signoff/mdll.toml reload --corner ff`, 145 CPU s to the failure; the retry was not kept because it did not help). The reload rows therefore still have no figure at ff. The open-loop core ran through at ff with a 1 ps step in a hand run, so a smaller step for the core deck at ff is the next thing to try.
+On the final core the ring deck at ff finds its operating point again, and the toggle run gives 0.21 ps, but the 3.2 GHz core run stops with "Timestep too small" at the REF driver's inner node 0.39 ns into the run, with KLU, and again with the Sparse solver in a run of the bench changed to retry with it on that error (`signoff sim signoff/mdll.toml reload --corner ff`, 145 CPU s to the failure; the retry was not kept because it did not help). The cause was the detector's first decision, not the driver, and a 1 ps step at ff cured it (`reload-timestep.md`).
+
+The first run of each deck at a corner now writes its operating point (`op` ahead of the transient), and every later run of that deck gets each circuit node of it as a `.nodeset`. Newton then converges in about 0.1 s without gmin stepping, against 4.3 s for the ring deck at tt (band 8, fine 32, run by hand), and the seeds that failed the operating point with KLU at tt and ss (seed 11 in the sign-off run of commit 116cde2) pass with it. The figures at tt and ss came out as before to the last printed digit but one (`reload-bench.md`).

@@ -6,6 +6,7 @@ Every file here is written by the project's own runs. Each entry names the comma
 |---|---|---|
 | `model_tt.json` | model parameters at tt, wire scale 1, read by the logic bench | `signoff sim signoff/mdll.toml model --corner tt`, file `params.json` of its run at `tt` |
 | `model_tt_w2.json` | model parameters at tt with wire loads doubled | the same command, file `params.json` of its run at `tt_wscale_2.0` |
+| `flow/` | a router log and the two timing reports of one flow run, read by the flow bench's tests | `signoff sim signoff/mdll.toml flow`, see `flow/README.md` there |
 
 Both files come from one run of the model bench on the schematic netlists: the ring sweep over every band at fine 0 and 127, the fine step near mid code in the band that holds 3.2 GHz, the detector offset, and the select window and static reload error from the core at 3.2 GHz. The `source` field of each file repeats its command.
 

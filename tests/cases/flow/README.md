@@ -1,0 +1,9 @@
+# Flow bench inputs
+
+These files come from one run of `signoff sim signoff/mdll.toml flow` (logic, routed on asap7), taken from its run folder `build/signoff/mdll.sim.flow/spec/flow/tt/orfs/`.
+
+| File | Contents | Taken from |
+|---|---|---|
+| `5_2_route.log` | the detailed router's iteration lines, cut from its log with `grep -E "DRT-019[4-9]"` | `logs/asap7/mdll_ctrl/base/5_2_route.log` |
+| `7_time_slow.rpt` | timing of the routed database at the slow corner, written by `flow/time.tcl` | `reports/asap7/mdll_ctrl/base/7_time_slow.rpt` |
+| `7_time_fast.rpt` | the same at the fast corner | `reports/asap7/mdll_ctrl/base/7_time_fast.rpt` |
