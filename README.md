@@ -15,14 +15,14 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde2 (its CI run on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Loop figures are transistors with the logic in d_cosim. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. Its spec group ended in OPEN after 6992 s, with 28 of 42 items passed and every failing item listed in `signoff/pending`. Its faults had not finished when this was written. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 1b29d14 (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop locked and held | yes (LOCK at cycle 19) | yes (cycle 19) | yes (cycle 20) | lock at every corner | loop | transistors |
-| Reference spur | -53.1 dBc | -37.3 dBc | -60.3 dBc | at most -35 dBc | loop | transistors |
+| Loop locked | yes (model LOCK at cycle 42, transistors in lock at fine 47) | yes (43, fine 116) | yes (43, fine 30) | lock at every corner | loop | model with the logic, and transistors |
+| Reference spur | -53.5 dBc | -40.4 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
 | Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
-| Model against transistors, 20 ps REF step | 28.5% | 31.3% | 15.5% | at most 20% | loop | model against transistors |
+| Model against transistors, 20 ps REF step | 15.2% | 20.6% | 10.4% | at most 20% | loop | model against transistors |
 | Band range | 1.44 to 5.23 GHz | 0.97 to 3.71 GHz | 2.26 to 7.72 GHz | covers 2.4 to 3.2 GHz | model | transistors |
 | Smallest band overlap | 34.5% | 17.5% | 60.9% | at least 10% | model | transistors |
 | Cold lock, worst of 35 REF frequencies | 0.60 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
@@ -30,15 +30,16 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 116cde
 | Fine-loop bandwidth | 21.5 MHz | 21.0 MHz | 21.7 MHz | at most 40 MHz | model | model |
 | Integrated jitter, 1 to 200 MHz | | 1.23 ps | | at most 5 ps at ss | model | estimate |
 | Duty after trim, eight seeds, each output | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 48 to 52% | dcc | transistors and logic |
-| Static reload error, no mismatch | 1.09 ps | 0.76 ps | no figure | within 3 ps | reload | transistors |
-| Select window margin, share of T/8 | 129% | 65% | no figure | at least 100% | reload | transistors |
+| Static reload error, no mismatch | 1.09 ps | 0.76 ps | 1.36 ps | within 3 ps | reload | transistors |
+| Select window margin, share of T/8 | 129% | 65% | 159% | at least 100% | reload | transistors |
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
+| Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-What is not met is listed in `signoff/pending`: the model's step response at tt and ss, the select window and the REF swing at ss, every reload row at ff (the bench's core run stops at the REF driver there), the flow, and the CPU budget. The loop bench takes 49 to 90 CPU minutes a run, so a whole `signoff run` is far over its budget of 180 CPU minutes and a `.ci/run` takes over two hours. The lock transient is plotted by `make plots`, and the phase noise by source is in `doc/plots/phase_noise.png`.
+What is not met is listed in `signoff/pending`: the model's step response at ss (20.6% against 20%), the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes about 239 CPU minutes against 180, so a `.ci/run` on two cores would take over two hours, while on eight it took 60 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog with ngspice's `ivlng` co-simulation library, Yosys, Python 3 with the packages in `requirements.txt` (numpy, matplotlib, pytest and cocotb, which `make deps` installs), and `signoff`, the sign-off command installed with the kit. `signoff` judges every figure against the locked limits in `signoff/mdll.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog with ngspice's `ivlng` co-simulation library, Yosys, OpenROAD with the stock OpenROAD flow and its asap7 platform under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt` (numpy, matplotlib, pytest and cocotb, which `make deps` installs), and `signoff`, the sign-off command installed with the kit. `signoff` judges every figure against the locked limits in `signoff/mdll.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
 
 | Command | What it does |
 |---|---|
@@ -46,6 +47,8 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make loop CORNER=tt` | the loop bench at one corner, with the doubled-wire run beside it: the model settling with the logic, and ten REF cycles on transistors started in lock (about ten CPU minutes a run) |
 | `make loop-whole CORNER=tt` | the whole closed loop on transistors with the logic in d_cosim (about an hour of CPU, outside CI) |
 | `make logic` | the logic closed around the edge-time model under cocotb and Icarus |
+| `make flow` | the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 17 CPU minutes) |
+| `make flow-layout` | the picture of the routed logic from the last `make flow` |
 | `make plots CORNER=tt` | the lock transient from the last `make loop` (or `make loop-whole`), and the phase noise by source from the last model bench at ss |
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
@@ -59,7 +62,8 @@ Block benches are run one corner at a time while designing, for example `signoff
 | `analog/` | one SPICE subcircuit for each leaf block, with the netlist rules in its README |
 | `benches/` | block benches, the ring and core include levels, and the plain decks of the command benches |
 | `rtl/` | the controller, its register block and duty loop, and the d_cosim wrapper |
-| `mdll/` | the command benches (loop, model, reload, dcc, logic, rtl), their measurements, the edge-time model, the noise budget and the plot generator |
+| `flow/` | the configuration, constraints and scripts that take the logic through the stock OpenROAD flow and time it |
+| `mdll/` | the command benches (loop, model, reload, dcc, logic, rtl, flow), their measurements, the edge-time model, the noise budget and the plot generator |
 | `tests/` | pytest tests, Icarus testbenches (`tests/rtl`), test inputs (`tests/cases`) |
 | `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
