@@ -32,31 +32,56 @@ Xrefb 0 vdig refb ref INVx4_ASAP7_75t_L
 Vforce lforce 0 PWL(0 {vdd} {force_end} {vdd} {force_end + 20p} 0)
 Xbforce 0 vdig lforce force BUFx2_ASAP7_75t_L
 
-* held codes, fine lines active low
+* held codes at the logic's levels, into the code lines through kit cells as from the
+* logic, fine lines active low
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight)) > 0.5 ? vdd : 0}
-Vb4 b4 0 {bit(band, 16)}
-Vb3 b3 0 {bit(band, 8)}
-Vb2 b2 0 {bit(band, 4)}
-Vb1 b1 0 {bit(band, 2)}
-Vb0 b0 0 {bit(band, 1)}
-Vf6 f6 0 {vdd - bit(fine, 64)}
-Vf5 f5 0 {vdd - bit(fine, 32)}
-Vf4 f4 0 {vdd - bit(fine, 16)}
-Vf3 f3 0 {vdd - bit(fine, 8)}
-Vf2 f2 0 {vdd - bit(fine, 4)}
-Vf1 f1 0 {vdd - bit(fine, 2)}
-Vf0 f0 0 {vdd - bit(fine, 1)}
-Vdc4 dc4 0 {bit(dcc, 16)}
-Vdc3 dc3 0 {bit(dcc, 8)}
-Vdc2 dc2 0 {bit(dcc, 4)}
-Vdc1 dc1 0 {bit(dcc, 2)}
-Vdc0 dc0 0 {bit(dcc, 1)}
-Ven en 0 {vdd}
-Vbc3 bc3 0 {bit(bias, 8)}
-Vbc2 bc2 0 {bit(bias, 4)}
-Vbc1 bc1 0 {bit(bias, 2)}
-Vbc0 bc0 0 {bit(bias, 1)}
-Vchop chop 0 0
+Vlb4 lb4 0 {bit(band, 16)}
+Vlb3 lb3 0 {bit(band, 8)}
+Vlb2 lb2 0 {bit(band, 4)}
+Vlb1 lb1 0 {bit(band, 2)}
+Vlb0 lb0 0 {bit(band, 1)}
+Vlf6 lf6 0 {bit(fine, 64)}
+Vlf5 lf5 0 {bit(fine, 32)}
+Vlf4 lf4 0 {bit(fine, 16)}
+Vlf3 lf3 0 {bit(fine, 8)}
+Vlf2 lf2 0 {bit(fine, 4)}
+Vlf1 lf1 0 {bit(fine, 2)}
+Vlf0 lf0 0 {bit(fine, 1)}
+Vldc4 ldc4 0 {bit(dcc, 16)}
+Vldc3 ldc3 0 {bit(dcc, 8)}
+Vldc2 ldc2 0 {bit(dcc, 4)}
+Vldc1 ldc1 0 {bit(dcc, 2)}
+Vldc0 ldc0 0 {bit(dcc, 1)}
+Vlen len 0 {vdd}
+Vlbc3 lbc3 0 {bit(bias, 8)}
+Vlbc2 lbc2 0 {bit(bias, 4)}
+Vlbc1 lbc1 0 {bit(bias, 2)}
+Vlbc0 lbc0 0 {bit(bias, 1)}
+Vlchop lchop 0 0
+
+Xbb4 0 vdig lb4 b4 BUFx2_ASAP7_75t_L
+Xbb3 0 vdig lb3 b3 BUFx2_ASAP7_75t_L
+Xbb2 0 vdig lb2 b2 BUFx2_ASAP7_75t_L
+Xbb1 0 vdig lb1 b1 BUFx2_ASAP7_75t_L
+Xbb0 0 vdig lb0 b0 BUFx2_ASAP7_75t_L
+Xbf6 0 vdig lf6 f6 INVx2_ASAP7_75t_L
+Xbf5 0 vdig lf5 f5 INVx2_ASAP7_75t_L
+Xbf4 0 vdig lf4 f4 INVx2_ASAP7_75t_L
+Xbf3 0 vdig lf3 f3 INVx2_ASAP7_75t_L
+Xbf2 0 vdig lf2 f2 INVx2_ASAP7_75t_L
+Xbf1 0 vdig lf1 f1 INVx2_ASAP7_75t_L
+Xbf0 0 vdig lf0 f0 INVx2_ASAP7_75t_L
+Xbdc4 0 vdig ldc4 dc4 BUFx2_ASAP7_75t_L
+Xbdc3 0 vdig ldc3 dc3 BUFx2_ASAP7_75t_L
+Xbdc2 0 vdig ldc2 dc2 BUFx2_ASAP7_75t_L
+Xbdc1 0 vdig ldc1 dc1 BUFx2_ASAP7_75t_L
+Xbdc0 0 vdig ldc0 dc0 BUFx2_ASAP7_75t_L
+Xben 0 vdig len en BUFx2_ASAP7_75t_L
+Xbbc3 0 vdig lbc3 bc3 BUFx2_ASAP7_75t_L
+Xbbc2 0 vdig lbc2 bc2 BUFx2_ASAP7_75t_L
+Xbbc1 0 vdig lbc1 bc1 BUFx2_ASAP7_75t_L
+Xbbc0 0 vdig lbc0 bc0 BUFx2_ASAP7_75t_L
+Xbchop 0 vdig lchop chop BUFx2_ASAP7_75t_L
 
 * values for the code adjustment
 .csparam adjust_at={adjust_at}
@@ -112,20 +137,20 @@ let bit2 = floor(rest / 4)
 let rest = rest - 4 * bit2
 let bit1 = floor(rest / 2)
 let bit0 = rest - 2 * bit1
-let line6 = vline * (1 - bit6)
-let line5 = vline * (1 - bit5)
-let line4 = vline * (1 - bit4)
-let line3 = vline * (1 - bit3)
-let line2 = vline * (1 - bit2)
-let line1 = vline * (1 - bit1)
-let line0 = vline * (1 - bit0)
-alter vf6 dc = $&line6
-alter vf5 dc = $&line5
-alter vf4 dc = $&line4
-alter vf3 dc = $&line3
-alter vf2 dc = $&line2
-alter vf1 dc = $&line1
-alter vf0 dc = $&line0
+let line6 = vline * bit6
+let line5 = vline * bit5
+let line4 = vline * bit4
+let line3 = vline * bit3
+let line2 = vline * bit2
+let line1 = vline * bit1
+let line0 = vline * bit0
+alter vlf6 dc = $&line6
+alter vlf5 dc = $&line5
+alter vlf4 dc = $&line4
+alter vlf3 dc = $&line3
+alter vlf2 dc = $&line2
+alter vlf1 dc = $&line1
+alter vlf0 dc = $&line0
 echo adjusted_fine = $&chosen
 delete all
 resume

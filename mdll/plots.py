@@ -53,6 +53,15 @@ def error_panel(axis, table):
     return cycle[stepped][0] - 0.5
 
 
+def code_panel(axis, cycle, code, locked):
+    """Fine code by cycle, with LOCK shaded from its first cycle."""
+    axis.step(cycle, code, where="post", label="FINE")
+    if locked.any():
+        axis.axvspan(cycle[locked][0], cycle[-1], color="green", alpha=0.15, label="LOCK")
+    axis.set_ylabel("fine code")
+    axis.legend(loc="best", fontsize=8)
+
+
 def lock_transient(record, picture, corner=None):
     table = read_cycles(record)
     corner = corner or run_name(pathlib.Path(record).parent.name)
@@ -65,13 +74,8 @@ def lock_transient(record, picture, corner=None):
     error_axis.set_title(f"Closed loop on transistors at {corner}, 20 ps REF step (loop bench)", fontsize=9)
     error_axis.legend(loc="best", fontsize=8)
 
-    code_axis.step(cycle, table["fine_code"], where="post", label="FINE")
-    locked = table["lock_v"] > 0.35
-    if locked.any():
-        code_axis.axvspan(cycle[locked][0], cycle[-1], color="green", alpha=0.15, label="LOCK")
-    code_axis.set_ylabel("fine code")
+    code_panel(code_axis, cycle, table["fine_code"], table["lock_v"] > 0.35)
     code_axis.set_xlabel("REF cycle after FORCE release")
-    code_axis.legend(loc="best", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
@@ -84,15 +88,9 @@ def two_runs(record, picture, corner=None):
     corner = corner or run_name(record.parent.name)
     figure, (code_axis, error_axis) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100)
 
-    cycle = settle["cycle"]
-    code_axis.step(cycle, settle["fine_code"], where="post", label="FINE")
-    locked_cycles = settle["lock"] > 0.5
-    if locked_cycles.any():
-        code_axis.axvspan(cycle[locked_cycles][0], cycle[-1], color="green", alpha=0.15, label="LOCK")
-    code_axis.set_ylabel("fine code")
+    code_panel(code_axis, settle["cycle"], settle["fine_code"], settle["lock"] > 0.5)
     code_axis.set_xlabel("REF cycle after reset (model with the logic)")
     code_axis.set_title(f"Loop at {corner}: settling run on the model, locked run on transistors", fontsize=9)
-    code_axis.legend(loc="best", fontsize=8)
 
     error_panel(error_axis, locked)
     error_axis.set_xlabel("REF cycle from the launch (transistors, codes held), 20 ps REF step")
