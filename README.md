@@ -15,14 +15,14 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 1b29d14 (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 5ef5fc9 (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | Loop locked | yes (model LOCK at cycle 42, transistors in lock at fine 47) | yes (43, fine 116) | yes (43, fine 30) | lock at every corner | loop | model with the logic, and transistors |
-| Reference spur | -53.5 dBc | -40.4 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
+| Reference spur | -53.6 dBc | -40.4 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
 | Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
-| Model against transistors, 20 ps REF step | 15.2% | 20.6% | 10.4% | at most 20% | loop | model against transistors |
+| Model against transistors, 20 ps REF step | 15.2% | 20.6% | 10.5% | at most 20% | loop | model against transistors |
 | Band range | 1.44 to 5.23 GHz | 0.97 to 3.71 GHz | 2.26 to 7.72 GHz | covers 2.4 to 3.2 GHz | model | transistors |
 | Smallest band overlap | 34.5% | 17.5% | 60.9% | at least 10% | model | transistors |
 | Cold lock, worst of 35 REF frequencies | 0.60 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
@@ -35,7 +35,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 1b29d1
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-What is not met is listed in `signoff/pending`: the model's step response at ss (20.6% against 20%), the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes about 239 CPU minutes against 180, so a `.ci/run` on two cores would take over two hours, while on eight it took 60 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+What is not met is listed in `signoff/pending`: the model's step response at ss (20.6% against 20%), the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes about 234 CPU minutes against 180, so a `.ci/run` on two cores would take over two hours, while on eight it took 59 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

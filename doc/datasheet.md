@@ -86,7 +86,7 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit 1b29d14 (a `.ci/run` on a clean clone on the 8-core machine), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 39 of 42 items in 1731 s, and every failing item is listed in `signoff/pending`. The faults passed 3 of 3 in 1818 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit 5ef5fc9 (a `.ci/run` on a clean clone on the 8-core machine), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 39 of 42 items in 1774 s, and every failing item is listed in `signoff/pending`. The faults passed 3 of 3 in 1757 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
 
 ### Loop in two runs
 
@@ -110,11 +110,11 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
 | Settling run: LOCK cycle after reset, held 16 cycles | | 42 | 43 | 43 | 43 / 43 / 43 | loop | model with the logic |
-| Transistor run: held fine code, distance from its balance | within 1 code | 47, -0.17 | 116, +0.61 | 30, +0.91 | 101, +0.15 / 75, +0.39 / 55, +0.36 | loop | transistors |
-| Reference spur in the locked window (spur) | at most -35 dBc | -53.5 dBc | -40.4 dBc | -45.8 dBc | -44.8 / -37.8 / -51.6 dBc | loop | transistors |
+| Transistor run: held fine code, distance from its balance | within 1 code | 47, -0.16 | 116, +0.60 | 30, +0.90 | 101, +0.16 / 75, +0.38 / 55, +0.36 | loop | transistors |
+| Reference spur in the locked window (spur) | at most -35 dBc | -53.6 dBc | -40.4 dBc | -45.8 dBc | -44.8 / -37.8 / -51.6 dBc | loop | transistors |
 | Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.03 mW | 4.24 mW | 2.95 mW / 2.04 mW / 4.26 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 15.2% | 20.6% (pending) | 10.4% | 16.2 / 16.2 / 10.0% | loop | model against transistors |
-| Reload error in the locked window, ring edge minus REF edge | | -0.30 ps | +1.07 ps | +1.71 ps | +0.28 / +0.68 / +0.67 ps | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 15.2% | 20.6% (pending) | 10.5% | 16.2 / 16.2 / 10.0% | loop | model against transistors |
+| Reload error in the locked window, ring edge minus REF edge | | -0.29 ps | +1.07 ps | +1.70 ps | +0.29 / +0.68 / +0.68 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -170,10 +170,10 @@ Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 541 s | 454 s | 790 s | 520 s | 466 s | 858 s | 600 s |
-| model | 604 s | 665 s | 1018 s | 622 s | 739 s | 619 s | 300 s |
-| dcc | 209 s | 255 s | 247 s | 265 s | 247 s | 253 s | 240 s |
-| reload | 202 s | 213 s | 280 s | | | | 180 s |
-| flow, logic, rtl | 1001 s, 4.0 s and 1.3 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 625 s | 549 s | 966 s | 611 s | 570 s | 893 s | 600 s |
+| model | 556 s | 620 s | 949 s | 529 s | 638 s | 551 s | 300 s |
+| dcc | 239 s | 248 s | 217 s | 249 s | 241 s | 231 s | 240 s |
+| reload | 194 s | 196 s | 261 s | | | | 180 s |
+| flow, logic, rtl | 883 s, 3.3 s and 1.1 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 11073 CPU s (185 minutes), and the faults add 3256 CPU s (54 minutes) (band_bit1_as_bit2 reruns the model bench at three corners, reload_com_cap the reload bench at three), for 14329 CPU s (239 minutes) in all, against the 180 CPU minutes of the plan. The spec group took 29 minutes and the whole `.ci/run` 60 minutes on eight cores. On two cores the same sum would take over two hours, so the budget stays pending. The loop bench was the largest item before the two-run fallback (49 to 90 CPU minutes a run). Now the model bench is, because its ring sweep of 40 runs stalls at any step over 5 ps (`doc/notes/model_bench-cpu.md`), and the flow's detailed router takes about 6 of its 17 minutes.
+The spec group sums to 11022 CPU s (184 minutes), and the faults add 3024 CPU s (50 minutes) (band_bit1_as_bit2 reruns the model bench at three corners, reload_com_cap the reload bench at three), for 14046 CPU s (234 minutes) in all, against the 180 CPU minutes of the plan. The spec group took 30 minutes and the whole `.ci/run` 59 minutes on eight cores. On two cores the same sum would take over two hours, so the budget stays pending. The loop bench was the largest item before the two-run fallback (49 to 90 CPU minutes a run). Now the model bench is, because its ring sweep of 40 runs stalls at any step over 5 ps (`doc/notes/model_bench-cpu.md`), and the flow's detailed router takes about 6 of its 17 minutes.

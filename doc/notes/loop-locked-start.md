@@ -16,3 +16,7 @@ The locked run therefore takes 1 ps at ff and 2 ps at tt and ss.
 ## Bias start
 
 At ss the 1 ns ramp also cost the figures. bias_dac was still settling when the deck read the error for its code adjustment, so it read -2.74 ps at fine 116 where the run with full supplies had read +2.17 ps, held fine 118, and ended with the window 2.0 codes from its balance and a spur of -34.5 dBc. The deck now starts with the supplies up and the bias_dac's nodes at their operating point, taken from the initial solution of a ring run at the same corner, with .ic on the supply nodes too, as the model bench's core deck does. In 7 ns trials TAIL stayed within 2 mV of its end value from 0.5 ns on at ss and ff (ff at 1 ps, where the full-supply start no longer stalls). FORCE is now held over one REF edge instead of three, which also takes 5 ns off every run.
+
+## Code lines
+
+The first version of the deck drove the band, fine, DCC, bias, enable and chop lines straight from DC sources, so the banks' switch gates saw an ideal driver where the core sees the kit cells that the logic drives them through. The lines now go through the same kit cells as in the whole-loop deck (BUFx2, and INVx2 for the active-low fine lines), and the code adjustment alters the sources ahead of them. With `signoff sim signoff/mdll.toml loop --corner C --at wscale=1.0` every figure stayed within 0.03 ps, 0.03 dB and 0.05 points of the earlier run at tt, ss and ff (spur -53.55, -40.42 and -45.83 dBc, model error 15.2, 20.59 and 10.45%). The run costs about a quarter more CPU (671, 602 and 1015 s on the shared machine, against 541, 454 and 790 s in the sign-off run of 1b29d14).
