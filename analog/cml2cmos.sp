@@ -28,6 +28,8 @@ NOUTP OUT OA VDD VDD pmos_lvt l=20n nfin=2    ; 2 fins drive a 16-fin gate and w
 NOUTN OUT OA VSS VSS nmos_lvt l=20n nfin=2
 NDUMP OUTB OB VDD VDD pmos_lvt l=20n nfin=2    ; copies the OUT inverter load on OB
 NDUMN OUTB OB VSS VSS nmos_lvt l=20n nfin=2
+NDLP VDD OUTB VDD VDD pmos_lvt l=20n nfin=8    ; gate load as on OUT, so OB sees OA's Miller charge
+NDLN VSS OUTB VSS VSS nmos_lvt l=20n nfin=8    ; as NDLP
 
 * Wire load
 Cw1 INP VSS {0.15f*wscale}

@@ -12,6 +12,7 @@ Xbias vdd vdd 0 0 0 tail vdd 0 bias_dac
 Xrefbuf 0 refip refin vdd 0 ref_buffer
 Xring refip refin 0 vdd b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 tail
 + vdd 0 0 0 0 ck d ckdiv ckt dcp dcn vdd 0 mdll_ring
+Xtaps ck d ckdiv ckt vdd 0 tap_loads
 Xout0 dcp dcn p0 n0 vdd 0 out_buffer
 Cp0 p0 0 30f
 Cn0 n0 0 30f

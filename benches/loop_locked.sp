@@ -97,10 +97,8 @@ Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 dc4 dc3 dc2 dc1 dc0 en bc3 b
 Cloadp ckoutp 0 30f
 Cloadn ckoutn 0 30f
 
-* uic, because the dynamic latches leave the operating point undefined. Backward Euler
-* at 2 ps (1 ps at ff, locked_step), because trap and larger steps stall on the detector's
-* decision.
-.option method=gear maxord=1
+* uic, because the dynamic latches leave the operating point undefined. The include sets the
+* integration, trap at 2 ps, or backward Euler at 1 ps at ff, where trap and longer steps stall.
 .tran {locked_step} {loop_stop} uic
 
 .control

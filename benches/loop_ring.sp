@@ -32,14 +32,15 @@ Vf0 f0 0 {fine - 2*floor(fine/2) > 0.5 ? 0 : vdd}
 * ring on its feedback, duty code 16, output into 30 fF
 Xring refip refin 0 vdd b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 tail
 + vdd 0 0 0 0 ck d ckdiv ckt dcp dcn vdd 0 mdll_ring
+Xtaps ck d ckdiv ckt vdd 0 tap_loads
 Xout dcp dcn ckoutp ckoutn vdd 0 out_buffer
 Cloadp ckoutp 0 30f
 Cloadn ckoutn 0 30f
 .ic v(xring.o1p)={vdd} v(xring.o1n)={vdd-0.25}
 
-* Integration as in loop.sp. Backward Euler damps the ring and moves its frequency by
-* several fine codes against trap, so the codes found here only hold for that method.
-.option method=gear maxord=1
+* Integration from the include, as in the locked run. Backward Euler damps the ring and moves
+* its frequency by several fine codes against trap, so the codes found here only hold for the
+* method they were found with.
 .tran 2p {ring_stop}
 
 .control

@@ -18,6 +18,21 @@ Xc2ct O1N O1P CKT VDD VSS cml2cmos
 Xdcc O2P O2N DC4 DC3 DC2 DC1 DC0 DCP DCN TAIL VDD VSS dcc_trim
 .ends
 
+* Converter taps into gates the size of their next stage's input
+* Runs of the ring alone load CK, D, CKDIV and CKT with these in place of the detector, counter
+* and select blocks, whose dynamic nodes would hold the runs to 1 or 2 ps steps. The ring sees
+* these loads only through its converters. Fins from the bbpd, div8 and sel_gen inputs.
+.subckt tap_loads CK D CKDIV CKT VDD VSS
+NCKP VDD CK VDD VDD pmos_lvt l=20n nfin=5
+NCKN VSS CK VSS VSS nmos_lvt l=20n nfin=5
+NDP VDD D VDD VDD pmos_lvt l=20n nfin=5
+NDN VSS D VSS VSS nmos_lvt l=20n nfin=5
+NDIVP VDD CKDIV VDD VDD pmos_lvt l=20n nfin=16
+NDIVN VSS CKDIV VSS VSS nmos_lvt l=20n nfin=20
+NTP VDD CKT VDD VDD pmos_lvt l=20n nfin=10
+NTN VSS CKT VSS VSS nmos_lvt l=20n nfin=9
+.ends
+
 .subckt mdll_core REF FORCE B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 DC4 DC3 DC2 DC1 DC0
 + EN BC3 BC2 BC1 BC0 CHOP EARLY MISS PASSED HIGH CKOUTP CKOUTN VDD VSS
 Xbias EN BC3 BC2 BC1 BC0 TAIL VDD VSS bias_dac

@@ -63,8 +63,8 @@ Xout dcp dcn ckoutp ckoutn vdd 0 out_buffer
 Cloadp ckoutp 0 30f
 Cloadn ckoutn 0 30f
 
-* backward Euler, because trap stalls on the detector's decision, as in the loop deck
-.option method=gear maxord=1
+* integration and step from the include: trap, or backward Euler where trap stalls on the
+* detector's decision
 .tran {step} {stop} uic
 
 .control

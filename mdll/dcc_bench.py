@@ -11,7 +11,7 @@ import zlib
 import numpy as np
 
 from mdll import measure
-from mdll.bench import BenchError, Corner, children_cpu
+from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "dcc_ring.sp"
@@ -120,18 +120,16 @@ def ngspice(corner, deck, name):
     """Run a deck from benches/ in the corner's folder; an error, abort or missing end mark raises."""
     log = corner.folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+    returncode, text = run_ngspice(deck, corner.folder, log, corner.folder / f"{pathlib.Path(deck).stem}.inc")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(corner.folder / "dcc_cpu.txt", "a") as stream:
         stream.write(f"{name} {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}\n")
-    text = log.read_text(errors="replace")
     trouble = [line for line in text.splitlines()
                if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
                or "timestep too small" in line.lower() or "solution failed" in line.lower()
                or ("meas" in line.lower() and "failed" in line.lower())]
-    if done.returncode or trouble or "run_complete" not in text:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
+    if returncode or trouble or "run_complete" not in text:
+        raise BenchError(f"ngspice failed in {name} (exit {returncode}): {trouble[:2] or 'no end mark'}; see {log}")
     return text
 
 

@@ -56,9 +56,11 @@ DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS regist
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 SIGN_BAND_PS = 2.0          # window errors this small may go either way
 IN_LOCK_CODES = 1.0         # held code at most this far from the balance code
-# Maximum step of the locked run. At ff 2 ps and 1.5 ps stall at the detector's first decision
-# after the launch, and trtol 1 at 2 ps costs more than 1 ps (doc/notes/loop-locked-start.md).
+# Maximum step and integration of the locked run, and the integration of the ring runs that set
+# its codes. At ff trap stalls after the launch, and backward Euler stalls at 2 ps and 1.5 ps
+# (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md).
 LOCKED_STEPS = {"ff": 1e-12}
+LOCKED_METHODS = {"ff": "gear maxord=1"}
 
 # Settling run on the model with the logic
 SETTLE_START = 4            # preset codes slow of the balance
@@ -74,19 +76,19 @@ class Corner(bench.Corner):
     def __init__(self):
         super().__init__()
         self.standin = False
+        self.whole = False
+        self.ring_nodeset = ""
         self.ring_runs = {}
 
 
 def ngspice(corner, deck, log_name):
     """Run a deck from benches/ in the corner's folder; an error, an abort or a missing end mark raises."""
     log = corner.folder / f"{log_name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    returncode, text = bench.run_ngspice(deck, corner.folder, log, corner.folder / f"{pathlib.Path(deck).stem}.inc")
     trouble = [line for line in text.splitlines()
                if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if done.returncode or trouble or "run_complete" not in text:
-        raise BenchError(f"ngspice failed in {log_name} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
+    if returncode or trouble or "run_complete" not in text:
+        raise BenchError(f"ngspice failed in {log_name} (exit {returncode}): {trouble[:2] or 'no end mark'}; see {log}")
     return text
 
 
@@ -110,6 +112,13 @@ def standin_text(names):
     return "\n".join(keep + [blocks[name] for name in names]) + "\n"
 
 
+def method_line(corner):
+    """Integration of the ring runs and of the transistor run they set the codes for; the whole
+    loop deck (loop.sp) runs backward Euler at every corner."""
+    method = "gear maxord=1" if corner.whole else LOCKED_METHODS.get(corner.name, "trap")
+    return f".option method={method}"
+
+
 # Ring frequency
 
 def ring_hz(corner, band, fine):
@@ -117,8 +126,12 @@ def ring_hz(corner, band, fine):
         raise BenchError(f"codes out of range: band {band}, fine {fine}")
     if (band, fine) in corner.ring_runs:
         return corner.ring_runs[band, fine]
-    write_include(corner, "loop_ring.inc", [f".param band={band} fine={fine} ring_stop={RING_STOP_NS}n"])
-    ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
+    write_include(corner, "loop_ring.inc", [f".param band={band} fine={fine} ring_stop={RING_STOP_NS}n",
+                                            method_line(corner), corner.ring_nodeset])
+    text = ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
+    if not corner.ring_nodeset:
+        # the later runs start their operating point from this one's
+        corner.ring_nodeset = model_bench.nodeset_text(model_bench.initial_solution(text))
     wave = measure.read_wrdata(corner.folder / "ring.dat")
     edges = measure.crossings(wave["time"], wave["fb"], 0.0, "rise")
     edges = edges[edges > RING_SETTLE_NS * 1e-9]
@@ -304,7 +317,7 @@ def run_locked(corner, band, fine, slope_s):
                                               f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
                                               f".param loop_stop={stop * 1e9:.3f}n "
                                               f"locked_step={LOCKED_STEPS.get(corner.name, 2e-12) * 1e12:g}p",
-                                              bias_point(corner)])
+                                              method_line(corner), bias_point(corner)])
     ngspice(corner, LOCKED_DECK, "loop_locked")
     return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE)
 
@@ -499,14 +512,18 @@ def show(name, value):
 
 
 def two_runs(corner):
+    phase = bench.children_cpu()
     band, fine, slope = find_codes(corner)
+    show("cpu_ring_s", round(bench.children_cpu() - phase, 1))
     held = locked_code(fine)
     show("band", band)
     show("fine_found", round(fine, 2))
     show("ring_ps_per_code", round(slope * 1e12, 4))
     show("ring_runs", len(corner.ring_runs))
 
+    phase = bench.children_cpu()
     wave, step_s = run_locked(corner, band, held, slope)
+    show("cpu_locked_s", round(bench.children_cpu() - phase, 1))
     found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope)
     for name, value in found.items():
         show(name, value)
@@ -568,6 +585,7 @@ def main(argv=None):
             (corner.folder / "standin.inc").write_text(standin_text(standins))
             corner.standin = True
         if "--whole" in arguments:
+            corner.whole = True
             whole_loop(corner)
         else:
             two_runs(corner)

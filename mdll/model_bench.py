@@ -6,13 +6,12 @@ Run it through signoff, which sets the corner:
 
 import json
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 from mdll import measure, model_runs, noise_budget
-from mdll.bench import BenchError, Corner, children_cpu
+from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -28,13 +27,21 @@ LONG_VOTE_CYCLES = 40
 LONG_VOTE_FINE = 64
 SKIP_AFTER_SWITCH = 3            # crossings left to settle after a fine code change
 DNL_CROSSINGS = 5                # two periods for each fine DNL point
+# The band sweep runs at 10 ps, which makes the period 0.3 to 0.8% long against 5 ps, and the fine
+# runs that set the lock code and the fine step run at 5 ps (doc/notes/model_bench-cpu.md). At ff
+# the sweep stalls at 10 ps and starts at 5 ps.
 RING_STEPS = (5e-12, 2e-12)
+SWEEP_STEPS = {"ff": RING_STEPS}
+SWEEP_STEPS_DEFAULT = (10e-12, 5e-12, 2e-12)
 DETECTOR_STEPS = (2e-12, 1e-12)
-CORE_STEPS = (2e-12, 1e-12)
+# Integration and maximum step of the core run, tried in turn. Trap stalls now and then on the
+# detector's decision, and at ff everything down to 1 ps stalls at the REF driver.
+CORE_RUNS = {"ff": (("gear maxord=1", 1e-12),)}
+CORE_RUNS_DEFAULT = (("trap", 2e-12), ("gear maxord=1", 2e-12), ("gear maxord=1", 1e-12))
 STALLS_TO_DROP = 2               # runs in a row that stall at the longer step before it is given up
 OFFSET_BRACKETS = ((4.0, 6), (16.0, 8))   # span either side (ps) and bisection steps, 0.125 ps apiece
 DECISION_S = 150e-12             # EARLY read this long after the CK edge at the pin
-FIRST_LAUNCH_NS = 5.5            # once the ring period has all but stopped creeping after the start
+FIRST_LAUNCH_NS = 3.0             # the window and reload error stay within 0.05 ps of a 13 ns start
 REF_START_NS = 0.5
 
 
@@ -47,14 +54,11 @@ def run_deck(corner, deck, parameters, tag):
     (corner.folder / f"{deck}.inc").write_text(include)
     (corner.folder / f"{deck}.dat").unlink(missing_ok=True)
     log = corner.folder / f"{deck}_{tag}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=corner.folder,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    returncode, text = run_ngspice(BENCHES / f"{deck}.sp", corner.folder, log, corner.folder / f"{deck}.inc")
     trouble = [line for line in text.splitlines()
                if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if done.returncode or trouble or "run_complete" not in text:
-        raise BenchError(f"ngspice failed in {deck} {tag} (exit {done.returncode}): {trouble[:2] or 'no end mark'}; see {log}")
+    if returncode or trouble or "run_complete" not in text:
+        raise BenchError(f"ngspice failed in {deck} {tag} (exit {returncode}): {trouble[:2] or 'no end mark'}; see {log}")
     return measure.read_wrdata(corner.folder / f"{deck}.dat")
 
 
@@ -177,6 +181,16 @@ def fine_dnl(period_at):
     return float(np.max(np.abs(dnl))), float(lsb)
 
 
+def fine_for(target_ps, period_at):
+    """Fine code whose period, from the periods at fine 0 and each fine bit alone, lies nearest a target."""
+    missing = [code for code in DNL_CODES if code not in period_at]
+    if missing:
+        raise measure.MeasureError(f"no period at fine codes {missing}")
+    weights = [period_at[1 << bit] - period_at[0] for bit in range(7)]
+    curve = [period_at[0] + sum(weights[bit] for bit in range(7) if code >> bit & 1) for code in range(FINE_MAX + 1)]
+    return int(np.argmin(np.abs(np.array(curve) - target_ps)))
+
+
 def code_for(target_ghz, ghz_fine0, ghz_fine127):
     """Band and fine code nearest a target frequency: the band whose span holds it closest to mid code,
     with the fine code interpolated in period. Targets outside every band take the nearer end."""
@@ -268,8 +282,8 @@ def detector_offset_ps(corner):
 
 # Core runs
 
-def bias_start(log_text):
-    """Voltages of the bias_dac nodes and TAIL in the initial transient solution that ngspice prints."""
+def initial_solution(log_text):
+    """Node voltages of the initial transient solution that ngspice prints, without branch currents."""
     lines = log_text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
     if not heads:
@@ -279,14 +293,40 @@ def bias_start(log_text):
         fields = line.split()
         if "#branch" in line or line.startswith("Note") or line.startswith("No. of"):
             break
-        if len(fields) == 2 and (fields[0].startswith("xbias.") or fields[0] == "tail"):
+        if len(fields) == 2 and fields[0] not in ("Node", "----"):
             try:
                 nodes[fields[0]] = float(fields[1])
             except ValueError:
-                raise measure.MeasureError(f"unreadable bias node line: {line.strip()}") from None
+                raise measure.MeasureError(f"unreadable node line: {line.strip()}") from None
+            if not np.isfinite(nodes[fields[0]]):
+                raise measure.MeasureError(f"unreadable node line: {line.strip()}")
+    return nodes
+
+
+def bias_nodes(solution):
+    """The bias_dac nodes and TAIL of an operating point."""
+    nodes = {name: value for name, value in solution.items() if name.startswith("xbias.") or name == "tail"}
     if "xbias.pbias" not in nodes or "tail" not in nodes:
         raise measure.MeasureError("the initial transient solution lacks PBIAS or TAIL of the bias_dac")
     return nodes
+
+
+def bias_start(log_text):
+    """Voltages of the bias_dac nodes and TAIL in the initial transient solution."""
+    return bias_nodes(initial_solution(log_text))
+
+
+def nodeset_text(nodes, per_line=6):
+    """A .nodeset of every circuit node of a ring run's operating point, for the next ring runs.
+
+    Supplies and the models' internal nodes (named with #) are left out.
+    """
+    names = sorted(name for name in nodes if "#" not in name and name != "vdd")
+    if not names:
+        raise measure.MeasureError("no node to set")
+    groups = [names[start:start + per_line] for start in range(0, len(names), per_line)]
+    lines = [" ".join(f"v({name})={nodes[name]:.6g}" for name in group) for group in groups]
+    return ".nodeset " + "\n+ ".join(lines) + "\n"
 
 
 def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
@@ -369,11 +409,16 @@ def vote_sequence(wave, launch, ref_hz, half, cycles):
     return {name: (np.interp(moments, time, wave[f"v({name})"]) > half).astype(int) for name in ("early", "miss", "passed")}
 
 
-def bias_operating_point(corner):
-    """bias_dac node voltages at the operating point of the ring deck, which biases the ring as the core does."""
+def ring_operating_point(corner):
+    """Node voltages at the operating point of the ring deck at band 0, which biases the ring as the core does."""
     parameters = ".param band=0 fine_start=0 fine_end=0 switch=5p stop=10p step=1p\n"
     run_deck(corner, "model_ring", parameters, "bias")
-    return bias_start((corner.folder / "model_ring_bias.log").read_text(errors="replace"))
+    return initial_solution((corner.folder / "model_ring_bias.log").read_text(errors="replace"))
+
+
+def bias_operating_point(corner):
+    """bias_dac node voltages at the operating point of the ring deck."""
+    return bias_nodes(ring_operating_point(corner))
 
 
 def bias_settled(wave, launch, limit=0.005):
@@ -397,13 +442,13 @@ def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes"):
                   + "".join(f".param band{index}={band} fine{index}={fine}\n" for index, (band, fine) in enumerate(codes, 1))
                   + "".join(f".param {name}={schedule[name]:.6g}\n" for name in names)
                   + ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(bias.items())) + "\n")
-    for step in CORE_STEPS:
+    attempts = CORE_RUNS.get(corner.name, CORE_RUNS_DEFAULT)
+    for index, (method, step) in enumerate(attempts):
         try:
-            wave = run_deck(corner, "model_core", parameters + f".param step={step:.3g}\n", tag)
+            wave = run_deck(corner, "model_core", parameters + f".param step={step:.3g}\n.option method={method}\n", tag)
             break
         except BenchError:
-            # the REF driver stalled at ff at 2 ps
-            if step == CORE_STEPS[-1]:
+            if index == len(attempts) - 1:
                 raise
     if not bias_settled(wave, schedule["launches"][0]):
         raise BenchError("the tail bias was still moving at the first launch")
@@ -442,30 +487,31 @@ def check_record(record):
 
 # Bench
 
-def ring_wave(corner, band, fine, switch, stop, tag, step):
+def ring_wave(corner, band, fine, switch, stop, tag, step, nodeset=""):
     parameters = (f".param band={band} fine_start=0 fine_end={fine} switch={switch:.4g} stop={stop:.4g}"
-                  f" step={step:.3g}\n")
+                  f" step={step:.3g}\n") + nodeset
     return run_deck(corner, "model_ring", parameters, tag)
 
 
-def ring_pair(corner, band, switch, stop, ladder):
-    wave = ladder.run(lambda step: ring_wave(corner, band, FINE_MAX, switch, stop, f"band{band}", step))
+def ring_pair(corner, band, switch, stop, ladder, nodeset):
+    wave = ladder.run(lambda step: ring_wave(corner, band, FINE_MAX, switch, stop, f"band{band}", step, nodeset))
     return periods_around_switch(wave["time"], wave["fb"], switch)
 
 
-def sweep_rings(corner, ladder):
+def sweep_rings(corner, ladder, nodeset=""):
     """Every band at fine 0 and then fine 127 in one run each; the run length follows the periods
-    of the band before, with room for a band a tenth slower."""
+    of the band before, with room for a band a tenth slower. The operating point of each run starts
+    from nodeset, which halves its CPU."""
     fine0, fine127 = [], []
     guess0, guess127 = 0.30e-9, 0.36e-9
     for band in range(BANDS):
         switch = 2.3 * guess0 * 1.1
         stop = switch + (SKIP_AFTER_SWITCH + 2.6) / 2 * guess127 * 1.1
         try:
-            period0, period127 = ring_pair(corner, band, switch, stop, ladder)
+            period0, period127 = ring_pair(corner, band, switch, stop, ladder, nodeset)
         except measure.MeasureError:
             # a band much slower than the one before: once more with twice the time
-            period0, period127 = ring_pair(corner, band, 2 * switch, 2 * stop, ladder)
+            period0, period127 = ring_pair(corner, band, 2 * switch, 2 * stop, ladder, nodeset)
         fine0.append(1e-9 / period0)
         fine127.append(1e-9 / period127)
         if band:
@@ -476,7 +522,7 @@ def sweep_rings(corner, ladder):
     return {"fine0": fine0, "fine127": fine127}
 
 
-def sweep_fine(corner, band, period_guess, ladder):
+def sweep_fine(corner, band, period_guess, ladder, nodeset=""):
     """Periods at fine 0 and each fine bit alone, each switched in from fine 0 at the same moment.
 
     The operating point is always found at fine 0, where it converges at every band, and the runs
@@ -488,7 +534,7 @@ def sweep_fine(corner, band, period_guess, ladder):
     def at_step(step):
         period_at = {}
         for code in DNL_CODES:
-            wave = ring_wave(corner, band, code, switch, stop, f"band{band}_fine{code}", step)
+            wave = ring_wave(corner, band, code, switch, stop, f"band{band}_fine{code}", step, nodeset)
             period_at[code] = periods_around_switch(wave["time"], wave["fb"], switch, count=DNL_CROSSINGS)[1] * 1e12
         return period_at
 
@@ -541,10 +587,11 @@ def main(argv=None):
             long_votes(corner)
             return status
 
-        # ring sweep
+        # ring sweep, each run starting from the operating point at band 0
         phase = children_cpu()
-        ladder = StepLadder(RING_STEPS)
-        sweep = sweep_rings(corner, ladder)
+        start = ring_operating_point(corner)
+        nodeset = nodeset_text(start)
+        sweep = sweep_rings(corner, StepLadder(SWEEP_STEPS.get(corner.name, SWEEP_STEPS_DEFAULT)), nodeset)
         fine0, fine127 = np.array(sweep["fine0"]), np.array(sweep["fine127"])
         show("ring_fmax_ghz", float(fine0[0]))
         show("ring_fmin_ghz", float(fine127[-1]))
@@ -554,8 +601,9 @@ def main(argv=None):
         show("band_carry_min_lsb", least_carry)
 
         # fine DNL at the band that holds 3.2 GHz
-        lock_band, lock_fine = code_for(HIGH_HZ / 1e9, fine0, fine127)
-        period_at = sweep_fine(corner, lock_band, 1e-9 / fine0[lock_band], ladder)
+        lock_band = code_for(HIGH_HZ / 1e9, fine0, fine127)[0]
+        period_at = sweep_fine(corner, lock_band, 1e-9 / fine0[lock_band], StepLadder(RING_STEPS), nodeset)
+        lock_fine = fine_for(1e12 / HIGH_HZ, period_at)
         dnl, lsb = fine_dnl(period_at)
         fine_step = [None] * BANDS
         fine_step[lock_band] = (period_at[64] - period_at[0]) / 64
@@ -573,7 +621,7 @@ def main(argv=None):
         # core: 3.2 GHz, then far fast, then far slow
         codes = [(lock_band, lock_fine), code_for(FAST * HIGH_HZ / 1e9, fine0, fine127),
                  code_for(SLOW * HIGH_HZ / 1e9, fine0, fine127)]
-        wave, schedule = run_core(corner, codes, bias_operating_point(corner))
+        wave, schedule = run_core(corner, codes, bias_nodes(start))
         half = corner.vdd / 2
         window = window_and_reload(wave, schedule["launches"][0], REF_HZ, half)
         reload_error = offset - (window["pin_skew_ps"] - window["mux_error_ps"])

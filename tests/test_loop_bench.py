@@ -85,11 +85,25 @@ def option_lines(path):
     return [line for line in path.read_text().splitlines() if line.startswith((".option", ".tran"))]
 
 
+class NamedCorner:
+    def __init__(self, name, whole=False):
+        self.name, self.whole = name, whole
+
+
 def test_ring_runs_and_the_loop_deck_integrate_alike():
     ring, loop = option_lines(loop_bench.RING_DECK), option_lines(loop_bench.LOOP_DECK)
-    method = [line for line in ring if "method" in line]
-    assert method and all("method=gear maxord=1" in line for line in method + [line for line in loop if "method" in line])
+    assert not [line for line in ring if "method" in line]
+    whole = loop_bench.method_line(NamedCorner("tt", whole=True))
+    assert [line for line in loop if "method" in line] == [whole] == [".option method=gear maxord=1"]
     assert ring[-1].split()[1] == loop[-1].split()[1] == "2p"
+
+
+def test_ring_runs_and_the_locked_run_integrate_alike():
+    locked = option_lines(loop_bench.LOCKED_DECK)
+    assert not [line for line in locked if "method" in line]
+    assert loop_bench.method_line(NamedCorner("tt")) == ".option method=trap"
+    assert loop_bench.method_line(NamedCorner("ss")) == ".option method=trap"
+    assert loop_bench.method_line(NamedCorner("ff")) == ".option method=gear maxord=1"
 
 
 def vectors(text, name):

@@ -438,3 +438,62 @@ def test_step_ladder_fails_when_the_shortest_step_stalls():
     with pytest.raises(bench.BenchError):
         ladder.run(attempt)
     assert asked == [5e-12, 2e-12]
+
+
+def test_initial_solution_reads_every_node_and_stops_at_the_branches():
+    nodes = bench.initial_solution(RING_LOG.replace("xring.o1p ", "xring.xs1.n1#di "))
+    assert list(nodes) == ["vdd", "xbias.enb", "xbias.pbias", "tail", "xring.xs1.n1#di"]
+    assert nodes["tail"] == pytest.approx(0.507433)
+    with pytest.raises(measure.MeasureError):
+        bench.initial_solution(RING_LOG.replace("0.507433", "0.5o7"))
+    with pytest.raises(measure.MeasureError):
+        bench.initial_solution(RING_LOG.replace("0.507433", "nan"))
+    with pytest.raises(measure.MeasureError):
+        bench.initial_solution("Doing analysis\nNo. of Data Rows : 12\n")
+
+
+def test_nodeset_leaves_out_the_supply_and_internal_nodes():
+    nodes = {"vdd": 0.7, "tail": 0.5074, "xbias.pbias": 0.3028, "xring.xs1.n1#di": 0.2, "xring.o1p": 0.7}
+    text = bench.nodeset_text(nodes, per_line=2)
+    assert text == ".nodeset v(tail)=0.5074 v(xbias.pbias)=0.3028\n+ v(xring.o1p)=0.7\n"
+    with pytest.raises(measure.MeasureError):
+        bench.nodeset_text({"vdd": 0.7})
+
+
+def core_attempts(tmp_path, monkeypatch, name, failing):
+    corner = bench.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_CORNER": name, "SIGNOFF_VDD": "0.7", "SIGNOFF_WSCALE": "1.0"})
+    tried = []
+
+    def fake_run(corner, deck, parameters, tag):
+        method = parameters.split(".option method=")[1].split("\n")[0]
+        step = parameters.split(".param step=")[1].split("\n")[0]
+        tried.append((method, step))
+        if len(tried) <= failing:
+            raise bench.BenchError("Timestep too small")
+        time = np.linspace(0, 20e-9, 101)
+        return {"time": time, "v(tail)": np.full_like(time, 0.5)}
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    bench.run_core(corner, [(8, 40)] * 3, {"tail": 0.5, "xbias.pbias": 0.3})
+    return tried
+
+
+def test_the_core_run_tries_trap_then_backward_euler(tmp_path, monkeypatch):
+    assert core_attempts(tmp_path, monkeypatch, "tt", 0) == [("trap", "2e-12")]
+    assert core_attempts(tmp_path, monkeypatch, "ss", 2) == [("trap", "2e-12"), ("gear maxord=1", "2e-12"),
+                                                             ("gear maxord=1", "1e-12")]
+    assert core_attempts(tmp_path, monkeypatch, "ff", 0) == [("gear maxord=1", "1e-12")]
+    with pytest.raises(bench.BenchError):
+        core_attempts(tmp_path, monkeypatch, "ff", 1)
+
+
+def test_fine_for_follows_the_bit_weights():
+    period_at = {0: 300.0, 1: 300.25, 2: 300.5, 4: 301.0, 8: 302.0, 16: 304.0, 32: 308.0, 64: 316.0}
+    assert bench.fine_for(310.0, period_at) == 40
+    assert bench.fine_for(290.0, period_at) == 0 and bench.fine_for(340.0, period_at) == 127
+    # a heavy bit 6 puts 64 above 63 by 5 LSB, so a target nearer 63 takes 63
+    heavy = {**period_at, 64: 317.0}
+    assert bench.fine_for(316.3, heavy) == 63 and bench.fine_for(316.8, heavy) == 64
+    with pytest.raises(measure.MeasureError):
+        bench.fine_for(310.0, {0: 300.0, 64: 316.0})

@@ -11,9 +11,14 @@ In the cycle of the step both agree within a fraction of a picosecond, because t
 | Whole loop with the logic, sign-off run of 116cde2 | 28.5% | 31.3% | 15.5% |
 | Two-run bench, codes held, FORCE over three edges and 1 ns supply ramp | 14.7% | 20.1% (constant supplies) | stalled |
 | Two-run bench, bias started at its operating point, code lines from DC sources (1b29d14) | 15.2% | 20.6% | 10.4% |
-| Two-run bench as committed, code lines through kit cells (5ef5fc9) | 15.2% | 20.6% | 10.5% |
+| Two-run bench, code lines through kit cells (5ef5fc9) | 15.2% | 20.6% | 10.5% |
+| Two-run bench with trap at tt and ss (`loop-trap.md`) | 13.1% | 16.8% | 10.45% (backward Euler, as before) |
 
 In the whole loop the logic also moved the fine code by one after the early vote of the step cycle, which adds about 1.8 ps to the next cycle in both the model and the transistors but made the overshoot larger against the model's simpler code response. With the codes held the difference is the reload memory alone.
+
+## Fix
+
+Part of the memory was backward Euler's damping of the ring. With trap in the locked run and its ring runs at tt and ss, the model met the transistors within 16.8% at ss and 12.4% at ss with doubled wires, so the row is met. The reload memory that is left is still not in the model.
 
 ## Fix not made
 

@@ -42,3 +42,24 @@ The ring period then still creeps up after the start, as in the ring runs, and t
 | 13 ns (sign-off run, supply ramp) | 61.11 | 116.69 | -24.62 ps | 0.316 | 308.57 ps |
 
 The static reload error and the window opening stay put, because they are differences within one decision. The closing follows the eighth edge, eight periods after the launch. The first launch is now at 5.5 ns and the run is 19.5 ns long in place of 27 ns. On the whole bench the closing then came out 0.1 to 2.1 ps later than in the sign-off run (1.6 ps at tt, 2.1 ps at ss, 0.1 ps at ff), about one 2 ps step, while the model figures did not move. The second and third launches agreed with the sign-off run to 0.05 ps at the mux in the hand runs.
+
+## Second round
+
+The figures in this section come from `signoff sim signoff/mdll.toml model` at one corner at a time, with up to ten runs sharing the 8-core machine, so CPU seconds carry about 15% of load.
+
+- **KLU** in place of Sparse, the default of this ngspice build, with Sparse kept for an operating point that fails (`mdll/bench.py`). Same waveform to 10 nV on a ring run, and 10 to 15% less CPU under load.
+- **Ring runs at ff at 5 ps.** They had stalled at 5 ps on the converters' unloaded CMOS nodes (`ring-tap-loads.md`). The ring sweep at ff went from 494 to 235 CPU s.
+- **Operating points from a nodeset.** A short run at band 0 gives the operating point, and every ring run starts its own from it. The operating point then takes about 0.5 CPU s in place of 1.5 and needs no gmin stepping.
+- **Band sweep at 10 ps**, with the fine runs at the band that holds 3.2 GHz kept at 5 ps. The lock code of the core run now comes from those fine runs (`fine_for`), so the 10 ps sweep only sets the band. At ff the sweep still stalls at 10 ps and runs at 5 ps. The ring part of the bench took 217 CPU s at tt and 246 at ss, against 282 and 375 with the whole sweep at 5 ps in the same conditions.
+- **Trap for the core run at tt and ss**, as in the loop bench's locked run (`loop-trap.md`), with backward Euler at 2 ps and then 1 ps kept as fallbacks, and backward Euler at 1 ps straight away at ff. The CPU hardly changed, but the core's ring now runs at the frequency that the sweep found. With backward Euler the window closing had come out 119.8 ps after the eighth edge at tt, against 91.6 ps in the loop bench's locked run. With trap it is 89.9 ps.
+- **First launch at 3.0 ns**, from the table above.
+
+The 10 ps sweep against the 5 ps sweep, same code otherwise:
+
+| Figure | tt, 5 ps | tt, 10 ps | ss, 5 ps | ss, 10 ps | ss w2, 5 ps | ss w2, 10 ps |
+|---|---|---|---|---|---|---|
+| ring_fmax_ghz | 5.21496 | 5.17284 | 3.70594 | 3.69240 | 3.57338 | 3.56095 |
+| ring_fmin_ghz | 1.44402 | 1.44311 | 0.965601 | 0.965369 | 0.960666 | 0.960425 |
+| band_overlap_pct | 34.505 | 34.565 | 17.456 | 17.426 | 14.010 | 13.984 |
+
+The longer step lengthens the short periods most: band 0 at tt (192 ps) comes out 0.8% slow, the slowest band 0.06%. Band overlap moved by 0.06 points at most. The model's figures moved by less than their resolution (cold lock 0.599 to 0.594 µs at tt, relock 40 cycles at both, loop bandwidth 21.51 to 21.47 MHz), though the core run changed to trap between the two runs as well.
