@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots votes-long dcc-sweep dcc-r2 clean
+.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning votes-long dcc-sweep dcc-r2 clean
 
 all: test
 
@@ -57,6 +57,12 @@ plots:
 	mkdir -p doc/plots
 	$(PYTHON) -m mdll.plots $(RECORD) doc/plots/lock_transient_$(CORNER).png
 	$(PYTHON) -m mdll.noise_budget --plot doc/plots/phase_noise.png
+
+# Tuning curves of every band from the model bench folders of a signoff run (RUN, default the last one)
+RUN ?= build/signoff/mdll
+tuning:
+	mkdir -p doc/plots
+	$(PYTHON) -m mdll.plots --tuning doc/plots/tuning_curves.png $(wildcard $(RUN)/spec/model/*/params.json)
 
 # Long runs kept out of CI; their results are recorded in doc/datasheet.md
 # Forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20 (votes_long.csv)

@@ -41,7 +41,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - After self-refresh exit the divider and select generator wake in unknown states, and relock takes 48 to 60 cycles.
      - risks relock
      - FORCE holds SEL high with div8 preset and is released while REF is low, so the first ring edge is a REF edge.
-     - The loop bench's transistor run starts from FORCE at every corner and counts eight ring edges and one SEL pulse in every cycle after the launch (``loop.count_ok``). The model bench's relock row runs from held codes ±8 steps at every corner (``relock``, 40 to 41 cycles in the sign-off run of commit 5ef5fc9). The whole loop on the restore path is ``make loop-whole``, which reports the launch (``loop_whole.launch_ps``).
+     - The loop bench's transistor run starts from FORCE at every corner and counts eight ring edges and one SEL pulse in every cycle after the launch (``loop.count_ok``). The model bench's relock row runs from held codes ±8 steps at every corner (``relock``, 40 to 41 cycles in the sign-off run of commit efab6ea). The whole loop on the restore path is ``make loop-whole``, which reports the launch (``loop_whole.launch_ps``).
    * - R7
      - With two cycles of latency the acquisition limit cycle spans four to six codes, so a lock window referenced to its first code may never fill.
      - risks cold lock and relock
@@ -96,7 +96,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The select window opened only 33 ps before the REF crossing (3 to 6 ps at ss) and closed 127 ps after it, during FB's next edge, because sel_gen was timed against a 28 ps stand-in for a converter that takes 55 ps at tt and up to 84 ps at ss. At ss every REF then came before the window (MISS) and the loop did not lock.
      - blocks spur and lock at ss
      - Window defined by crossings (R16), tap and sel_gen timing set from the real converter delay.
-     - Reload bench rows ``reload_select_margin`` at every corner, 2.4 and 3.2 GHz. Met at tt (129%) and ff (159%) in the sign-off run of commit 5ef5fc9. Pending at ss, where the first reload after FORCE opens the window 25 ps before the eighth edge at 3.2 GHz, because FB still lags REF by 17.7 ps there (``doc/notes/sel_gen-window.md``).
+     - Reload bench rows ``reload_select_margin`` at every corner, 2.4 and 3.2 GHz. Met at tt (129%) and ff (159%) in the sign-off runs of commits 5ef5fc9 and efab6ea. Pending at ss, where the first reload after FORCE opens the window 25 ps before the eighth edge at 3.2 GHz, because FB still lags REF by 17.7 ps there (``doc/notes/sel_gen-window.md``).
    * - R11
      - The REF pair's source node parked at 0.54 V with its switch off, so COM fell from about 290 to 85 mV when SEL rose and stage 1 stalled about 30 ps at every reload.
      - blocks spur
@@ -106,7 +106,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - REFP/N swung 216 mV at 4.0 mV/ps against FB's 161 mV at 3.2 mV/ps (ss: 177 against 113 mV), so the matched converters delayed REF and FB differently and the detector balanced with FB 5.5 ps early at tt and 15 to 19 ps early at ss.
      - blocks spur
      - REF and FB swing within 5% and slope within 10% at every corner and both band ends.
-     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error without mismatch within 1.1 ps at tt, 0.8 ps at ss and 1.4 ps at ff, and the slope within -9.1% at every corner (rows met). The loop locks at tt, ss and ff with spurs of -53.6, -40.4 and -45.8 dBc in the two-run bench of commit 5ef5fc9 (rows ``lock`` and ``spur`` met). The swing misses at ss (+9.4%) in the first reload after FORCE, so ``reload_swing`` is pending.
+     - Reload bench rows ``reload_swing``, ``reload_slope`` and ``reload_static_nominal``. A cross-coupled pair makes the ring settle near I·R, and two replica stages shape REF (``doc/notes/ring-reload-waveform.md``). Static error without mismatch within 1.1 ps at tt, 0.8 ps at ss and 1.4 ps at ff, and the slope within -9.1% at every corner (rows met). The loop locks at tt, ss and ff with spurs of -54.4, -42.8 and -45.8 dBc in the two-run bench of commit efab6ea (rows ``lock`` and ``spur`` met). The swing misses at ss (+9.4%) in the first reload after FORCE, so ``reload_swing`` is pending.
    * - R13
      - At ss the loop started 20 codes from lock, a false reversal dropped the gain to 1/4 LSB, and it did not lock in 52 cycles.
      - blocks lock at ss
@@ -116,7 +116,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The loop deck ran at 14 to 17 CPU s per simulated ns, and a whole CI run took 267 CPU minutes, over 120 minutes on two cores.
      - blocks CI
      - Budget lines from simulated ns times the measured rate of each deck, loop bench at most 10 CPU minutes a corner, long sweeps as recorded make targets.
-     - Every bench prints ``cpu_s``. The whole-loop deck still runs above 30 CPU s per ns, because every faster setting stalled, so the loop bench runs the specification's two-run fallback at every corner: the model with the logic settling from preset codes, and ten REF cycles on transistors started in lock with the codes held, at about 13 CPU s per ns (``doc/notes/loop-cpu.md``). The whole loop is ``make loop-whole``.
+     - Every bench prints ``cpu_s``. The whole-loop deck still runs above 30 CPU s per ns, because every faster setting stalled, so the loop bench runs the specification's two-run fallback at every corner: the model with the logic settling from preset codes, and ten REF cycles on transistors started in lock with the codes held, at about 13 CPU s per ns (``doc/notes/loop-cpu.md``). The whole loop is ``make loop-whole``. A whole ``signoff run`` of commit efab6ea took 197 CPU minutes with eight benches at once and 189 with two (234 for 5ef5fc9), still over the 180 of the plan, so ``cpu_budget`` stays pending. Pinned to two cores the whole ``.ci/run`` took 105 minutes, within the 120-minute limit. The runs at ff need 1 ps throughout (``doc/notes/loop-trap.md``).
    * - R15
      - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
      - blocks cold lock

@@ -1,4 +1,5 @@
 """Lock transient plot from a loop bench folder: python3 -m mdll.plots FOLDER/cycles.csv OUT.png
+Tuning curves from model bench folders: python3 -m mdll.plots --tuning OUT.png FOLDER/params.json ...
 
 A folder with settle.csv beside cycles.csv holds the two runs (the model settling with the logic,
 and the transistor run started in lock); one without it holds a whole transistor run (make loop-whole)."""
@@ -11,6 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from mdll import model  # noqa: E402
 
 COLUMNS = ("cycle", "reload_error_s", "lock_v", "fine_code", "ref_step_s", "model_error_s")
 LOCKED_COLUMNS = ("cycle", "reload_error_s", "ref_step_s", "model_error_s")
@@ -100,7 +103,42 @@ def two_runs(record, picture, corner=None):
     plt.close(figure)
 
 
+def tuning_curves(picture, records):
+    """Every band's span from fine 0 to fine 127, a panel for each corner, nominal and doubled wires side by side."""
+    runs = {}
+    for record in records:
+        try:
+            params = model.load_params(record)
+        except (OSError, model.ParameterError) as error:
+            raise SystemExit(f"{record}: {error}") from None
+        runs[params["corner"], float(params["wscale"])] = params
+    corners = [corner for corner in ("tt", "ss", "ff") if any(key[0] == corner for key in runs)]
+    if not corners:
+        raise SystemExit("no model bench record of tt, ss or ff")
+    figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(3 * len(corners), 3.4), dpi=100, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        for offset, scale, colour in ((-0.18, 1.0, "C0"), (0.18, 2.0, "C1")):
+            params = runs.get((corner, scale))
+            if params is None:
+                continue
+            bands = np.arange(len(params["ring_ghz_fine0"])) + offset
+            axis.vlines(bands, params["ring_ghz_fine127"], params["ring_ghz_fine0"], colors=colour, linewidth=1.6,
+                        label="wires as estimated" if scale == 1 else "wires doubled")
+        axis.axhspan(2.4, 3.2, color="gray", alpha=0.15)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("band (fine 0 to 127)")
+    axes[0][0].set_ylabel("ring frequency (GHz)")
+    axes[0][0].legend(loc="upper right", fontsize=7)
+    figure.suptitle("Ring tuning, model bench on transistors (2.4 to 3.2 GHz shaded)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) >= 4 and sys.argv[1] == "--tuning":
+        tuning_curves(sys.argv[2], sys.argv[3:])
+        sys.exit(0)
     if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     if pathlib.Path(sys.argv[1]).with_name("settle.csv").exists():

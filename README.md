@@ -15,27 +15,27 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 5ef5fc9 (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit efab6ea (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop locked | yes (model LOCK at cycle 42, transistors in lock at fine 47) | yes (43, fine 116) | yes (43, fine 30) | lock at every corner | loop | model with the logic, and transistors |
-| Reference spur | -53.6 dBc | -40.4 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
-| Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
-| Model against transistors, 20 ps REF step | 15.2% | 20.6% | 10.5% | at most 20% | loop | model against transistors |
-| Band range | 1.44 to 5.23 GHz | 0.97 to 3.71 GHz | 2.26 to 7.72 GHz | covers 2.4 to 3.2 GHz | model | transistors |
-| Smallest band overlap | 34.5% | 17.5% | 60.9% | at least 10% | model | transistors |
-| Cold lock, worst of 35 REF frequencies | 0.60 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
+| Loop locked | yes (model LOCK at cycle 42, transistors in lock at fine 31) | yes (43, fine 100) | yes (43, fine 30) | lock at every corner | loop | model with the logic, and transistors |
+| Reference spur | -54.4 dBc | -42.8 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
+| Power, locked at 3.2 GHz | 2.95 mW | | | at most 15 mW | loop | transistors |
+| Model against transistors, 20 ps REF step | 13.1% | 16.8% | 10.5% | at most 20% | loop | model against transistors |
+| Band range | 1.44 to 5.17 GHz | 0.97 to 3.69 GHz | 2.26 to 7.68 GHz | covers 2.4 to 3.2 GHz | model | transistors |
+| Smallest band overlap | 34.6% | 17.4% | 60.9% | at least 10% | model | transistors |
+| Cold lock, worst of 35 REF frequencies | 0.59 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
 | Relock from held codes ±8 steps | 40 cycles | 41 cycles | 40 cycles | at most 50 | model | model |
 | Fine-loop bandwidth | 21.5 MHz | 21.0 MHz | 21.7 MHz | at most 40 MHz | model | model |
-| Integrated jitter, 1 to 200 MHz | | 1.23 ps | | at most 5 ps at ss | model | estimate |
+| Integrated jitter, 1 to 200 MHz | | 1.19 ps | | at most 5 ps at ss | model | estimate |
 | Duty after trim, eight seeds, each output | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 48 to 52% | dcc | transistors and logic |
-| Static reload error, no mismatch | 1.09 ps | 0.76 ps | 1.36 ps | within 3 ps | reload | transistors |
+| Static reload error, no mismatch | 1.12 ps | 0.80 ps | 1.40 ps | within 3 ps | reload | transistors |
 | Select window margin, share of T/8 | 129% | 65% | 159% | at least 100% | reload | transistors |
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-What is not met is listed in `signoff/pending`: the model's step response at ss (20.6% against 20%), the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes about 234 CPU minutes against 180, so a `.ci/run` on two cores would take over two hours, while on eight it took 59 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+What is not met is listed in `signoff/pending`: the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes 197 CPU minutes against 180 with eight benches at once, and 189 with two. The `.ci/run` took 44 minutes on eight cores and 105 minutes pinned to two. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 
@@ -50,6 +50,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make flow` | the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 17 CPU minutes) |
 | `make flow-layout` | the picture of the routed logic from the last `make flow` |
 | `make plots CORNER=tt` | the lock transient from the last `make loop` (or `make loop-whole`), and the phase noise by source from the last model bench at ss |
+| `make tuning` | the tuning curves of every band from the model bench folders of the last `signoff run` (or `RUN=FOLDER`) |
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 

@@ -86,35 +86,35 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit 5ef5fc9 (a `.ci/run` on a clean clone on the 8-core machine), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 39 of 42 items in 1774 s, and every failing item is listed in `signoff/pending`. The faults passed 3 of 3 in 1757 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit efab6ea (a `.ci/run` on a clean clone on the 8-core machine), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 40 of 42 items in 1738 s, and both failing items are listed in `signoff/pending`. The faults passed 3 of 3 in 856 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
 
 ### Loop in two runs
 
 A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU minutes a corner (`make loop-whole`, `doc/notes/loop-cpu.md`), so the loop bench runs the specification's two-run fallback at every corner. Each of its figures names its run.
 
 - The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved to the balance code that the transistor run's locked window shows. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code as a DC level and starts with bias_dac at its operating point. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalls (`doc/notes/loop-trap.md`). The ring runs that set its codes use the same integration. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
 - locked is 1 when both hold. The spur, the power and the select window come from the locked window, and model_agreement compares the model at the held codes with the transistors after the step.
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt / ss / ff) | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.444 | 0.966 | 2.261 | 1.436 / 0.961 / 2.245 | model | transistors |
-| Highest frequency of the bands (range_high) | at least 3.2 GHz | 5.227 | 3.706 | 7.721 | 5.015 / 3.573 / 7.357 | model | transistors |
-| Smallest band overlap (band_overlap) | at least 10% | 34.5% | 17.5% | 60.9% | 29.4 / 14.0 / 57.1% | model | transistors |
-| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.60 µs | 0.66 µs | 0.57 µs | 0.63 µs / no lock at 339.0 MHz within 3 µs / 0.53 µs | model | model with the logic, fitted to transistors |
+| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.443 | 0.965 | 2.260 | 1.435 / 0.960 / 2.245 | model | transistors |
+| Highest frequency of the bands (range_high) | at least 3.2 GHz | 5.173 | 3.692 | 7.678 | 4.976 / 3.561 / 7.357 | model | transistors |
+| Smallest band overlap (band_overlap) | at least 10% | 34.6% | 17.4% | 60.9% | 29.4 / 14.0 / 57.1% | model | transistors |
+| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.59 µs | 0.66 µs | 0.57 µs | 0.62 µs / no lock at 338.4 MHz within 3 µs / 0.53 µs | model | model with the logic, fitted to transistors |
 | Relock from held codes ±8 steps (relock) | at most 50 cycles | 40 | 41 | 40 | 40 / 41 / 40 | model | model with the logic |
 | Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.5 / 21.5 MHz | model | model with the logic |
-| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.23 ps | | 1.20 ps at ss | model | estimate from transistor ISF and .noise |
+| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.19 ps | | 1.23 ps at ss | model | estimate from transistor ISF and .noise |
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
-| Settling run: LOCK cycle after reset, held 16 cycles | | 42 | 43 | 43 | 43 / 43 / 43 | loop | model with the logic |
-| Transistor run: held fine code, distance from its balance | within 1 code | 47, -0.16 | 116, +0.60 | 30, +0.90 | 101, +0.16 / 75, +0.38 / 55, +0.36 | loop | transistors |
-| Reference spur in the locked window (spur) | at most -35 dBc | -53.6 dBc | -40.4 dBc | -45.8 dBc | -44.8 / -37.8 / -51.6 dBc | loop | transistors |
-| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.03 mW | 4.24 mW | 2.95 mW / 2.04 mW / 4.26 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 15.2% | 20.6% (pending) | 10.5% | 16.2 / 16.2 / 10.0% | loop | model against transistors |
-| Reload error in the locked window, ring edge minus REF edge | | -0.29 ps | +1.07 ps | +1.70 ps | +0.29 / +0.68 / +0.68 ps | loop | transistors |
+| Settling run: LOCK cycle after reset, held 16 cycles | | 42 | 43 | 43 | 42 / 43 / 43 | loop | model with the logic |
+| Transistor run: held fine code, distance from its balance | within 1 code | 31, -0.07 | 100, +0.27 | 30, +0.91 | 85, -0.02 / 59, +0.13 / 55, +0.36 | loop | transistors |
+| Reference spur in the locked window (spur) | at most -35 dBc | -54.4 dBc | -42.8 dBc | -45.8 dBc | -46.4 / -39.9 / -51.5 dBc | loop | transistors |
+| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.95 mW | 2.03 mW | 4.25 mW | 2.96 mW / 2.04 mW / 4.26 mW | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 13.1% | 16.8% | 10.5% | 13.8 / 12.4 / 10.0% | loop | model against transistors |
+| Reload error in the locked window, ring edge minus REF edge | | -0.13 ps | +0.47 ps | +1.71 ps | -0.03 / +0.23 / +0.68 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -122,9 +122,11 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.022 ns and 0.023 ns | | | | flow | routed logic, OpenSTA |
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
 
+The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
+
 The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.23 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
-The model misses the step response at ss by 0.6 points: in the cycle after the step the transistors' eighth edge comes 4.0 ps late, a memory of the early edge across the reload that the model's reload does not have (`doc/notes/loop-model-agreement.md`).
+The model meets the step response within 16.8% at every corner. The transistors keep a memory of the early edge across the reload that the model's reload does not have, so most of what is left sits in the cycle after the step (`doc/notes/loop-model-agreement.md`). Backward Euler had added to it by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the run's per-cycle records.
 
@@ -136,19 +138,19 @@ The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE rel
 
 | Figure | Limit | tt 3.2 / 2.4 GHz | ss 3.2 / 2.4 GHz | ff |
 |---|---|---|---|---|
-| SEL rise after FB's previous crossing | at least T/8 | 95.6 / 111.6 ps | 111.5 / 128 ps | 86.5 / 102.6 ps |
-| SEL rise before the eighth-edge crossing | at least T/8 | 50.4 / 86.1 ps | 25.2 / 58.5 ps | 62.1 / 100.7 ps |
-| SEL fall after the eighth-edge crossing | at least T/8 | 85.1 / 101.3 ps | 91.8 / 105.5 ps | 78.1 / 96.7 ps |
-| SEL fall before FB's next crossing | at least T/8 | 61.9 / 98.3 ps | 46.9 / 81.3 ps | 70.8 / 106.7 ps |
+| SEL rise after FB's previous crossing | at least T/8 | 95.6 / 111.5 ps | 111.4 / 127.8 ps | 86.4 / 102.5 ps |
+| SEL rise before the eighth-edge crossing | at least T/8 | 50.5 / 86.2 ps | 25.3 / 58.6 ps | 62.2 / 100.8 ps |
+| SEL fall after the eighth-edge crossing | at least T/8 | 85.0 / 101.2 ps | 91.6 / 105.4 ps | 78.0 / 96.6 ps |
+| SEL fall before FB's next crossing | at least T/8 | 62.0 / 98.3 ps | 47.0 / 81.4 ps | 70.8 / 106.8 ps |
 | Smallest margin, share of T/8 (reload_select_margin) | at least 100% | 129% | 65% (pending) | 159% |
 | COM excursion (reload_com) | under 30 mV | 17.0 / 17.1 mV | 15.3 / 13.9 mV | 22.0 / 22.2 mV |
 | Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.25 ps | 0.21 ps |
 | REF against FB swing (reload_swing) | within 5% | +3.2 / +2.8% | +7.2 / +9.4% (pending) | +4.3 / +4.4% |
 | REF against FB slope (reload_slope) | within 10% | -8.2 / -6.3% | -9.1 / -6.9% | -3.8 / -2.7% |
-| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.69 / 1.09 ps | 0.15 / 0.76 ps | 1.31 / 1.36 ps |
-| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.26 ps | 4.70 ps | 6.94 ps |
+| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.76 / 1.12 ps | 0.24 / 0.80 ps | 1.32 / 1.40 ps |
+| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.89 ps | 6.85 ps | 6.51 ps |
 
-At ff trap stalls at the detector's first decision with a 2 ps step, so the core runs take 1 ps and the ring runs that give figures 1.5 ps there (`doc/notes/reload-timestep.md`). At ss the window opens only 25 ps before the eighth edge at 3.2 GHz in this first reload after FORCE, where FB still lags REF by 17.7 ps because the ring is still slow from rest. Hand runs of the core deck with FB moved onto REF gave about 42 ps (108% of T/8) and a swing error of +0.4 to +3.8%, but the bench reads the first reload, so both rows stay pending. The stretch row reload_static misses at tt (5.26 ps) and ff (6.94 ps), both at seed 97.
+At ff trap stalls at the detector's first decision with a 2 ps step, so the core runs take 1 ps and the ring runs that give figures 1.5 ps there (`doc/notes/reload-timestep.md`). At ss the window opens only 25 ps before the eighth edge at 3.2 GHz in this first reload after FORCE, where FB still lags REF by 17.7 ps because the ring is still slow from rest. Hand runs of the core deck with FB moved onto REF gave about 42 ps (108% of T/8) and a swing error of +0.4 to +3.8%, but the bench reads the first reload, so both rows stay pending. The stretch row reload_static misses at every corner, at seed 41 at tt (5.89 ps), seed 23 at ss (6.85 ps) and seed 97 at ff (6.51 ps). The loaded converter dummies (`doc/notes/ring-tap-loads.md`) added devices, and ngspice draws the offsets in netlist order, so every seed now gives most devices other offsets than in the run of 5ef5fc9, where the worst were 5.26, 4.70 and 6.94 ps.
 
 ### Blocks
 
@@ -156,9 +158,9 @@ At ff trap stalls at the detector's first decision with a 2 ps step, so the core
 |---|---|---|---|
 | Detector offset, CK after D where EARLY flips | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | detector bench, `signoff run` | transistors |
 | PASSED for a window that closed 100 ps before REF, and not in lock or for a slow ring | as required at tt, ss and ff | detector bench, `signoff run` | transistors |
-| Fine step and DNL at the 3.2 GHz band | 0.224 ps and 0.06 LSB (tt), 0.221 ps and 0.03 LSB (ss), 0.234 ps and 0.02 LSB (ff) | model bench, `signoff run` | transistors |
+| Fine step and DNL at the 3.2 GHz band | 0.224 ps and 0.12 LSB (tt), 0.221 ps and 0.05 LSB (ss), 0.233 ps and 0.01 LSB (ff) | model bench, `signoff run` | transistors |
 | Worst band carry over the band LSB | 1.43 (tt), 1.49 (ss), 1.47 (ff) | model bench, `signoff run` | transistors |
-| Select window against the eighth edge at 3.2 GHz (open before, close after) | 61 and 118 ps (tt), 45 and 125 ps (ss), 70 and 91 ps (ff) | model bench, `signoff run` | transistors |
+| Select window against the eighth edge at 3.2 GHz (open before, close after) | 60 and 90 ps (tt), 44 and 99 ps (ss), 70 and 96 ps (ff) | model bench, `signoff run` | transistors |
 | Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.50% (tt), 0.62% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
 | Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
 | Core supply power, open loop at 2.76 GHz (band 11, fine 61) | 2.92 mW at tt | a hand run of the open-loop core, outside CI | transistors |
@@ -166,14 +168,16 @@ At ff trap stalls at the detector's first decision with a 2 ps step, so the core
 
 ### CPU of each bench
 
-Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, on the 8-core machine with up to eight benches at once.
+Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, on the 8-core machine with up to eight benches at once, which adds about 15% against a bench run alone.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 625 s | 549 s | 966 s | 611 s | 570 s | 893 s | 600 s |
-| model | 556 s | 620 s | 949 s | 529 s | 638 s | 551 s | 300 s |
-| dcc | 239 s | 248 s | 217 s | 249 s | 241 s | 231 s | 240 s |
-| reload | 194 s | 196 s | 261 s | | | | 180 s |
-| flow, logic, rtl | 883 s, 3.3 s and 1.1 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 589 s | 577 s | 1000 s | 478 s | 461 s | 826 s | 600 s |
+| model | 440 s | 543 s | 673 s | 399 s | 447 s | 521 s | 300 s |
+| dcc | 207 s | 217 s | 243 s | 159 s | 159 s | 172 s | 240 s |
+| reload | 227 s | 247 s | 294 s | | | | 180 s |
+| flow, logic, rtl | 1052 s, 3.8 s and 1.5 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 11022 CPU s (184 minutes), and the faults add 3024 CPU s (50 minutes) (band_bit1_as_bit2 reruns the model bench at three corners, reload_com_cap the reload bench at three), for 14046 CPU s (234 minutes) in all, against the 180 CPU minutes of the plan. The spec group took 30 minutes and the whole `.ci/run` 59 minutes on eight cores. On two cores the same sum would take over two hours, so the budget stays pending. The loop bench was the largest item before the two-run fallback (49 to 90 CPU minutes a run). Now the model bench is, because its ring sweep of 40 runs stalls at any step over 5 ps (`doc/notes/model_bench-cpu.md`), and the flow's detailed router takes about 6 of its 17 minutes.
+The spec group sums to 9936 CPU s (166 minutes), and the faults add 1864 CPU s (31 minutes) (band_bit1_as_bit2 reruns the model bench at three corners in 1261 s, reload_com_cap the reload bench at three in 601 s), for 11800 CPU s (197 minutes) in all, against the 180 CPU minutes of the plan, so the budget stays pending. The run of 5ef5fc9 took 14046 CPU s (234 minutes). The saving came from the KLU solver, from ring runs at ff that no longer stall at 5 ps, from operating points started from a nodeset, and from a 10 ps band sweep (`doc/notes/model_bench-cpu.md`, `doc/notes/ring-tap-loads.md`). The spec group took 29 minutes and the whole `.ci/run` 44 minutes on eight cores. The same commit, in a second clean clone pinned to two cores (`taskset -c 0,1`, so that signoff ran two benches at once), took 105 minutes for the whole `.ci/run` and 11329 CPU s (189 minutes) over the benches, 9097 s in the spec group and 2231 s in the faults, with the same verdict. A bench's CPU time depends on how many others run beside it, by up to about 20% either way in these runs, so the loop bench took 458 s at tt there and 589 s here, while its doubled-wire run at ff took 979 s there and 826 s here.
+
+The largest items are now the runs at ff. Every ff run on the whole core needs 1 ps, because longer steps stall with trap and with backward Euler alike (`doc/notes/loop-trap.md`), so the loop bench takes 1000 and 826 CPU s there against 460 to 590 s at the other corners, and the model bench's core run takes 378 s against 140 to 210 s. The flow's detailed router takes about 11 of its 17.5 minutes.

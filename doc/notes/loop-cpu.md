@@ -55,3 +55,5 @@ The loop bench now runs the specification's two-run fallback at every corner, an
 The last three rows are `signoff sim signoff/mdll.toml loop --corner C --at wscale=1.0` on the shared machine, with two other benches running. A run with the codes held and no logic takes about a third of the CPU a simulated ns of the whole loop. The rest of the saving is the shorter start: the whole loop spent 27.5 ns under FORCE on the restore path of the logic (eight settle cycles) before its first decision.
 
 The held code matters for the spur. Held at fine 45, two codes fast of the free-running 47.9 as the whole loop had dithered there, the ring came 3.3 ps early every cycle and the spur was -38.3 dBc at tt. The whole loop had run with the duty loop's DCC code, which loads tap 2 differently from the reset code 16 held here. After the deck's adjustment to fine 47 the window's mean error was -0.3 ps and the spur -53.5 dBc, against -53.1 dBc in the whole loop.
+
+In the sign-off run of commit efab6ea the bench prints its ring runs and its locked run apart. The eight ring runs took 96 to 126 CPU s a corner and the locked run 355 to 479 s at tt and ss (trap at 2 ps, `loop-trap.md`) and 713 and 873 s at ff (backward Euler at 1 ps), with up to eight benches sharing the 8-core machine. Trap at 2.5 ps stalled at tt at 10.7 ns and at 3 ps at the launch, so 2 ps stays.
