@@ -14,6 +14,6 @@ Backward Euler damps the ring, and the damping was part of what the model was co
 
 The backward Euler figures of tt w2 and ss w2 are from the same sign-off run. The held code moved with the method (31 in place of 47 at tt, 100 in place of 116 at ss), since backward Euler slowed the ring by about 15 fine codes.
 
-At ff neither method runs at 2 ps. Trap stalled at 0.64 ns, 40 ps after FORCE is released, and backward Euler at 0.71 ns. We tried backward Euler at 2 ps with rshunt, a larger gmin, a looser and a tighter abstol, reltol=2e-3, vntol, itl4=100, trtol from 2 to 20 and chgtol from 1e-13 to 1e-15, and each stalled. Only chgtol=1e-16 and a 1.8 ps step ran through the first 2.5 ns, at about four and three times the CPU of 1 ps. At 1 ps trap and backward Euler cost the same (892 and 890 CPU s for the whole run), so ff keeps backward Euler, as before.
+At ff neither method runs at 2 ps. Trap stalled at 0.64 ns, 40 ps after FORCE is released, and backward Euler at 0.71 ns. We tried backward Euler at 2 ps with rshunt, a larger gmin, a looser and a tighter abstol, reltol=2e-3, vntol, itl4=100, trtol of 2 and of 20, and chgtol=1e-13, and each stalled, as did a 2.5 ps step. A tighter chgtol (1e-15 and 1e-16) and a 1.8 ps step ran through the first 2.5 ns, at 147, 372 and 103 CPU s, against about 76 s at 1 ps. In diagnostic copies without duty_det, without the REF driver's kit cells or without the FORCE buffer, the run got past 1.2 ns each time, so the stall follows the path of the solution rather than one circuit. At 1 ps trap and backward Euler cost the same (892 and 890 CPU s for the whole run), so ff keeps backward Euler, as before.
 
 The CPU of the locked run did not change much with the method. Loaded with seven other runs on the 8-core machine, it took 590 to 600 CPU s a corner either way, about 17 CPU s per simulated ns at 2 ps.
