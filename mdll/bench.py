@@ -32,8 +32,8 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-# KLU takes a third less CPU than Sparse on the ring runs with the same waveforms, and about a
-# tenth less on the core runs. An operating point that fails with one solver is tried with the other.
+# KLU takes a tenth to a third less CPU than Sparse on the ring runs, with the same waveforms, and
+# about a tenth less on the core runs. An operating point that fails with KLU is tried with Sparse.
 SOLVERS = ("klu", "sparse")
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from mdll import bench, measure, model, model_bench, model_runs
+from mdll import bench, measure, model, model_bench, model_runs, reload_measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
@@ -131,7 +131,7 @@ def ring_hz(corner, band, fine):
     text = ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
     if not corner.ring_nodeset:
         # the later runs start their operating point from this one's
-        corner.ring_nodeset = model_bench.nodeset_text(model_bench.initial_solution(text))
+        corner.ring_nodeset = reload_measure.nodeset_lines(model_bench.initial_solution(text))
     wave = measure.read_wrdata(corner.folder / "ring.dat")
     edges = measure.crossings(wave["time"], wave["fb"], 0.0, "rise")
     edges = edges[edges > RING_SETTLE_NS * 1e-9]

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from mdll import measure, model_runs, noise_budget
+from mdll import measure, model_runs, noise_budget, reload_measure
 from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -163,32 +163,30 @@ def carry_ratio(period_ps):
     return float(np.max(carries)), float(np.min(carries))
 
 
-def fine_dnl(period_at):
-    """Worst fine-code DNL in LSB, and the mean step, from the periods at codes 0 and each bit alone.
-
-    The bank is binary, so the period at any code is the sum of its bits' own steps.
-    """
+def fine_curve(period_at):
+    """Period at every fine code, from the periods at code 0 and at each bit alone: the bank is binary,
+    so a code's period is code 0's plus its bits' own steps."""
     missing = [code for code in DNL_CODES if code not in period_at]
     if missing:
         raise measure.MeasureError(f"no period at fine codes {missing}")
-    weights = np.array([period_at[1 << bit] - period_at[0] for bit in range(7)])
-    lsb = weights.sum() / FINE_MAX
+    weights = [period_at[1 << bit] - period_at[0] for bit in range(7)]
+    return period_at[0] + np.array([sum(weights[bit] for bit in range(7) if code >> bit & 1)
+                                    for code in range(FINE_MAX + 1)])
+
+
+def fine_dnl(period_at):
+    """Worst fine-code DNL in LSB, and the mean step, from the periods at codes 0 and each bit alone."""
+    curve = fine_curve(period_at)
+    lsb = (curve[-1] - curve[0]) / FINE_MAX
     if lsb <= 0:
         raise measure.MeasureError("the fine code does not slow the ring")
-    codes = np.arange(FINE_MAX + 1)
-    curve = np.array([sum(weights[bit] for bit in range(7) if code >> bit & 1) for code in codes])
     dnl = np.diff(curve) / lsb - 1
     return float(np.max(np.abs(dnl))), float(lsb)
 
 
 def fine_for(target_ps, period_at):
-    """Fine code whose period, from the periods at fine 0 and each fine bit alone, lies nearest a target."""
-    missing = [code for code in DNL_CODES if code not in period_at]
-    if missing:
-        raise measure.MeasureError(f"no period at fine codes {missing}")
-    weights = [period_at[1 << bit] - period_at[0] for bit in range(7)]
-    curve = [period_at[0] + sum(weights[bit] for bit in range(7) if code >> bit & 1) for code in range(FINE_MAX + 1)]
-    return int(np.argmin(np.abs(np.array(curve) - target_ps)))
+    """Fine code whose period lies nearest a target."""
+    return int(np.argmin(np.abs(fine_curve(period_at) - target_ps)))
 
 
 def code_for(target_ghz, ghz_fine0, ghz_fine127):
@@ -283,7 +281,8 @@ def detector_offset_ps(corner):
 # Core runs
 
 def initial_solution(log_text):
-    """Node voltages of the initial transient solution that ngspice prints, without branch currents."""
+    """Node voltages of the initial transient solution that ngspice prints, without branch currents
+    and the models' internal nodes (named with #)."""
     lines = log_text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
     if not heads:
@@ -293,7 +292,7 @@ def initial_solution(log_text):
         fields = line.split()
         if "#branch" in line or line.startswith("Note") or line.startswith("No. of"):
             break
-        if len(fields) == 2 and fields[0] not in ("Node", "----"):
+        if len(fields) == 2 and fields[0] not in ("Node", "----") and "#" not in fields[0]:
             try:
                 nodes[fields[0]] = float(fields[1])
             except ValueError:
@@ -314,19 +313,6 @@ def bias_nodes(solution):
 def bias_start(log_text):
     """Voltages of the bias_dac nodes and TAIL in the initial transient solution."""
     return bias_nodes(initial_solution(log_text))
-
-
-def nodeset_text(nodes, per_line=6):
-    """A .nodeset of every circuit node of a ring run's operating point, for the next ring runs.
-
-    Supplies and the models' internal nodes (named with #) are left out.
-    """
-    names = sorted(name for name in nodes if "#" not in name and name != "vdd")
-    if not names:
-        raise measure.MeasureError("no node to set")
-    groups = [names[start:start + per_line] for start in range(0, len(names), per_line)]
-    lines = [" ".join(f"v({name})={nodes[name]:.6g}" for name in group) for group in groups]
-    return ".nodeset " + "\n+ ".join(lines) + "\n"
 
 
 def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
@@ -590,7 +576,7 @@ def main(argv=None):
         # ring sweep, each run starting from the operating point at band 0
         phase = children_cpu()
         start = ring_operating_point(corner)
-        nodeset = nodeset_text(start)
+        nodeset = reload_measure.nodeset_lines(start)
         sweep = sweep_rings(corner, StepLadder(SWEEP_STEPS.get(corner.name, SWEEP_STEPS_DEFAULT)), nodeset)
         fine0, fine127 = np.array(sweep["fine0"]), np.array(sweep["fine127"])
         show("ring_fmax_ghz", float(fine0[0]))

@@ -442,7 +442,8 @@ def test_step_ladder_fails_when_the_shortest_step_stalls():
 
 def test_initial_solution_reads_every_node_and_stops_at_the_branches():
     nodes = bench.initial_solution(RING_LOG.replace("xring.o1p ", "xring.xs1.n1#di "))
-    assert list(nodes) == ["vdd", "xbias.enb", "xbias.pbias", "tail", "xring.xs1.n1#di"]
+    assert list(nodes) == ["vdd", "xbias.enb", "xbias.pbias", "tail"]
+    assert list(bench.initial_solution(RING_LOG)) == ["vdd", "xbias.enb", "xbias.pbias", "tail", "xring.o1p"]
     assert nodes["tail"] == pytest.approx(0.507433)
     with pytest.raises(measure.MeasureError):
         bench.initial_solution(RING_LOG.replace("0.507433", "0.5o7"))
@@ -452,12 +453,11 @@ def test_initial_solution_reads_every_node_and_stops_at_the_branches():
         bench.initial_solution("Doing analysis\nNo. of Data Rows : 12\n")
 
 
-def test_nodeset_leaves_out_the_supply_and_internal_nodes():
-    nodes = {"vdd": 0.7, "tail": 0.5074, "xbias.pbias": 0.3028, "xring.xs1.n1#di": 0.2, "xring.o1p": 0.7}
-    text = bench.nodeset_text(nodes, per_line=2)
-    assert text == ".nodeset v(tail)=0.5074 v(xbias.pbias)=0.3028\n+ v(xring.o1p)=0.7\n"
-    with pytest.raises(measure.MeasureError):
-        bench.nodeset_text({"vdd": 0.7})
+def test_the_ring_nodeset_holds_each_node_of_the_solution():
+    text = bench.reload_measure.nodeset_lines(bench.initial_solution(RING_LOG))
+    assert text.splitlines()[1:4] == [".nodeset v(xbias.enb)=9.92029e-07", ".nodeset v(xbias.pbias)=0.30276",
+                                      ".nodeset v(tail)=0.507433"]
+    assert len(text.splitlines()) == 5
 
 
 def core_attempts(tmp_path, monkeypatch, name, failing):
