@@ -1,6 +1,6 @@
 MDLL ring frequency at one band and fine code, loaded as in the core
-* loop_ring.inc holds the corner's models and cells, the codes (band, fine) and the
-* run length (ring_stop). The loop bench writes it into its run folder, and this deck
+* loop_ring.inc holds the corner's models and cells, the codes (band, fine), the
+* run length (ring_stop) and the maximum step (ring_step). The loop bench writes it into its run folder, and this deck
 * is run from there.
 
 .include "loop_ring.inc"
@@ -41,7 +41,7 @@ Cloadn ckoutn 0 30f
 * Integration from the include, as in the locked run. Backward Euler damps the ring and moves
 * its frequency by several fine codes against trap, so the codes found here only hold for the
 * method they were found with.
-.tran 2p {ring_stop}
+.tran {ring_step} {ring_stop}
 
 .control
 run

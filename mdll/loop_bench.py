@@ -29,6 +29,11 @@ MIDDLE = 2 ** (FINE_BITS - 1)
 SEARCH_FINE = 21            # fine code held during band search
 
 RING_STOP_NS = 2.2
+# Maximum step of the ring runs. With trap a 5 ps step lengthens the period by 0.28 ps (about one
+# fine code) against 2 ps, at half the CPU, and the locked run moves the code to the balance
+# itself, so the two-run bench uses 5 ps where the locked run runs trap. Backward Euler damps the
+# ring by an amount that follows the step, so its ring runs keep 2 ps.
+RING_STEPS = {"tt": 5e-12, "ss": 5e-12}
 RING_SETTLE_NS = 0.8
 FINE_RUNS = 4
 
@@ -57,10 +62,12 @@ VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the
 SIGN_BAND_PS = 2.0          # window errors this small may go either way
 IN_LOCK_CODES = 1.0         # held code at most this far from the balance code
 # Maximum step and integration of the locked run, and the integration of the ring runs that set
-# its codes. At ff trap stalls after the launch, and backward Euler stalls at 2 ps and 1.5 ps
-# (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md).
+# its codes. At ff trap and backward Euler stall at 2 ps, and trap at 1.5 ps stalled in one run of
+# two (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md). A locked run that stalls is run
+# once more with backward Euler at 1 ps.
 LOCKED_STEPS = {"ff": 1e-12}
 LOCKED_METHODS = {"ff": "gear maxord=1"}
+LOCKED_FALLBACK = ("gear maxord=1", 1e-12)
 
 # Settling run on the model with the logic
 SETTLE_START = 4            # preset codes slow of the balance
@@ -121,12 +128,17 @@ def method_line(corner):
 
 # Ring frequency
 
+def ring_step(corner):
+    return 2e-12 if corner.whole else RING_STEPS.get(corner.name, 2e-12)
+
+
 def ring_hz(corner, band, fine):
     if not (0 <= band < 2 ** BAND_BITS and 0 <= fine < 2 ** FINE_BITS):
         raise BenchError(f"codes out of range: band {band}, fine {fine}")
     if (band, fine) in corner.ring_runs:
         return corner.ring_runs[band, fine]
-    write_include(corner, "loop_ring.inc", [f".param band={band} fine={fine} ring_stop={RING_STOP_NS}n",
+    write_include(corner, "loop_ring.inc", [f".param band={band} fine={fine} ring_stop={RING_STOP_NS}n "
+                                            f"ring_step={ring_step(corner) * 1e12:g}p",
                                             method_line(corner), corner.ring_nodeset])
     text = ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
     if not corner.ring_nodeset:
@@ -306,20 +318,32 @@ def bias_point(corner):
 
 
 def run_locked(corner, band, fine, slope_s):
+    """The locked run, and once more with the fallback integration if it stalls (any other failure
+    ends the bench); returns its waveforms, the step's REF edge time, and 1 if the fallback ran or
+    else 0."""
     stop = source_edge_s(STEP_EDGE + LOCKED_STEP_CYCLES - 1) + STEP_PS * 1e-12 + 0.6e-9
     force_end = source_edge_s(FORCE_EDGES - 1) + 0.1e-9
     adjust_edge = source_edge_s(FORCE_EDGES + ADJUST_DECISION)
-    write_include(corner, "loop_locked.inc", [f".param band={band} fine={fine} dcc={DCC_HELD} bias={BIAS_HELD}",
-                                              f".param force_end={force_end * 1e9:.3f}n",
-                                              f".param adjust_edge={adjust_edge * 1e9:.3f}n "
-                                              f"adjust_at={(adjust_edge + 0.5e-9) * 1e9:.3f}n "
-                                              f"code_s={RATIO * slope_s:.6g}",
-                                              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
-                                              f".param loop_stop={stop * 1e9:.3f}n "
-                                              f"locked_step={LOCKED_STEPS.get(corner.name, 2e-12) * 1e12:g}p",
-                                              method_line(corner), bias_point(corner)])
-    ngspice(corner, LOCKED_DECK, "loop_locked")
-    return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE)
+    lines = [f".param band={band} fine={fine} dcc={DCC_HELD} bias={BIAS_HELD}",
+             f".param force_end={force_end * 1e9:.3f}n",
+             f".param adjust_edge={adjust_edge * 1e9:.3f}n adjust_at={(adjust_edge + 0.5e-9) * 1e9:.3f}n "
+             f"code_s={RATIO * slope_s:.6g}",
+             f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
+             f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner)]
+    attempts = [(method_line(corner).split("=", 1)[1], LOCKED_STEPS.get(corner.name, 2e-12))]
+    attempts += [LOCKED_FALLBACK] if LOCKED_FALLBACK not in attempts else []
+    for index, (method, step) in enumerate(attempts):
+        write_include(corner, "loop_locked.inc", lines + [f".param locked_step={step * 1e12:g}p",
+                                                          f".option method={method}"])
+        try:
+            ngspice(corner, LOCKED_DECK, "loop_locked")
+            break
+        except BenchError as error:
+            if index == len(attempts) - 1 or "Timestep too small" not in str(error):
+                raise
+            print(f"loop bench: the locked run stalled with {method} at {step * 1e12:g} ps, "
+                  f"once more with {attempts[-1][0]} at {attempts[-1][1] * 1e12:g} ps ({error})", file=sys.stderr)
+    return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE), index
 
 
 def fine_code_at(wave, times, vdd):
@@ -522,8 +546,9 @@ def two_runs(corner):
     show("ring_runs", len(corner.ring_runs))
 
     phase = bench.children_cpu()
-    wave, step_s = run_locked(corner, band, held, slope)
+    wave, step_s, fallback = run_locked(corner, band, held, slope)
     show("cpu_locked_s", round(bench.children_cpu() - phase, 1))
+    show("locked_fallback", fallback)
     found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope)
     for name, value in found.items():
         show(name, value)

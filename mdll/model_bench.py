@@ -35,7 +35,8 @@ SWEEP_STEPS = {"ff": RING_STEPS}
 SWEEP_STEPS_DEFAULT = (10e-12, 5e-12, 2e-12)
 DETECTOR_STEPS = (2e-12, 1e-12)
 # Integration and maximum step of the core run, tried in turn. Trap stalls now and then on the
-# detector's decision, and at ff everything down to 1 ps stalls at the REF driver.
+# detector's decision, and at ff trap and backward Euler stall at 2 ps, and trap at 1.5 ps stalled
+# in one locked run of the loop bench in two (doc/notes/loop-trap.md).
 CORE_RUNS = {"ff": (("gear maxord=1", 1e-12),)}
 CORE_RUNS_DEFAULT = (("trap", 2e-12), ("gear maxord=1", 2e-12), ("gear maxord=1", 1e-12))
 STALLS_TO_DROP = 2               # runs in a row that stall at the longer step before it is given up
@@ -161,6 +162,18 @@ def carry_ratio(period_ps):
         raise measure.MeasureError("bit 0 of the band code does not slow the ring")
     carries = steps[1::2] / lsb
     return float(np.max(carries)), float(np.min(carries))
+
+
+def faster_bands(ghz_fine0, ghz_fine127):
+    """Bands that run faster than the band below them at fine 0 or at fine 127. The logic's band
+    search bisects on the band code, so it needs every band slower than the one before."""
+    found = []
+    for values in (ghz_fine0, ghz_fine127):
+        values = np.asarray(values, float)
+        if values.shape != (BANDS,):
+            raise measure.MeasureError(f"the sweep needs {BANDS} bands at each fine end")
+        found += [band + 1 for band in np.flatnonzero(np.diff(values) >= 0)]
+    return sorted(set(int(band) for band in found))
 
 
 def fine_curve(period_at):
@@ -585,6 +598,15 @@ def main(argv=None):
         worst_carry, least_carry = carry_ratio(1e3 / fine0)
         show("band_carry_max_lsb", worst_carry)
         show("band_carry_min_lsb", least_carry)
+        # Past a band code that speeds the ring, the band search, the lock code and the fitted model
+        # mean nothing, so the bench stops here. The band figures printed above are measured and
+        # are judged; every later row has no figure and fails as not measured.
+        wrong = faster_bands(fine0, fine127)
+        if wrong:
+            print(f"model bench: bands {wrong} run faster than the band below them, so the band code is "
+                  f"not monotonic and the bench stops after the band figures", file=sys.stderr)
+            show("cpu_ring_s", round(children_cpu() - phase, 1))
+            return status
 
         # fine DNL at the band that holds 3.2 GHz
         lock_band = code_for(HIGH_HZ / 1e9, fine0, fine127)[0]

@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import numpy as np
@@ -95,7 +96,14 @@ def test_ring_runs_and_the_loop_deck_integrate_alike():
     assert not [line for line in ring if "method" in line]
     whole = loop_bench.method_line(NamedCorner("tt", whole=True))
     assert [line for line in loop if "method" in line] == [whole] == [".option method=gear maxord=1"]
-    assert ring[-1].split()[1] == loop[-1].split()[1] == "2p"
+    assert ring[-1].split()[1] == "{ring_step}" and loop[-1].split()[1] == "2p"
+    assert loop_bench.ring_step(NamedCorner("tt", whole=True)) == 2e-12
+
+
+def test_ring_runs_keep_2_ps_where_they_run_backward_euler():
+    assert loop_bench.ring_step(NamedCorner("tt")) == loop_bench.ring_step(NamedCorner("ss")) == 5e-12
+    assert loop_bench.ring_step(NamedCorner("ff")) == 2e-12
+    assert loop_bench.method_line(NamedCorner("ff")) == ".option method=gear maxord=1"
 
 
 def test_ring_runs_and_the_locked_run_integrate_alike():
@@ -311,3 +319,45 @@ def test_model_open_step_follows_the_step_edge():
     errors = loop_bench.model_open_step(params, 8, 60, loop_bench.STEP_EDGE)
     assert errors.size == loop_bench.LOCKED_STEP_CYCLES
     assert errors[0] == pytest.approx(-20.0, abs=1e-6) and errors[2] == pytest.approx(0.0, abs=1e-6)
+
+
+def locked_attempts(monkeypatch, stalls, name="tt", message="Timestep too small"):
+    """The integrations that run_locked asks for when its first `stalls` runs stall."""
+    written, runs = [], []
+    monkeypatch.setattr(loop_bench, "bias_point", lambda corner: ".ic v(xcore.tail)=0.5")
+    monkeypatch.setattr(loop_bench, "write_include", lambda corner, name, lines: written.append(lines[-2:]))
+    monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path: "wave")
+
+    def ngspice(corner, deck, name):
+        runs.append(name)
+        if len(runs) <= stalls:
+            raise loop_bench.BenchError(message)
+        return "run_complete"
+
+    monkeypatch.setattr(loop_bench, "ngspice", ngspice)
+    corner = NamedCorner(name)
+    corner.folder = pathlib.Path("run")
+    found = loop_bench.run_locked(corner, 20, 34, 0.24e-12)
+    return written, found
+
+
+def test_the_locked_run_falls_back_to_backward_euler_at_1_ps_once(monkeypatch):
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0)
+    assert written == [[".param locked_step=2p", ".option method=trap"]] and fallback == 0
+    assert step_s == pytest.approx(loop_bench.source_edge_s(loop_bench.STEP_EDGE))
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1)
+    assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 1
+    with pytest.raises(loop_bench.BenchError):
+        locked_attempts(monkeypatch, 2)
+
+
+def test_at_ff_the_locked_run_is_the_fallback_and_runs_once(monkeypatch):
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0, "ff")
+    assert written == [[".param locked_step=1p", ".option method=gear maxord=1"]] and fallback == 0
+    with pytest.raises(loop_bench.BenchError):
+        locked_attempts(monkeypatch, 1, "ff")
+
+
+def test_a_locked_run_that_fails_otherwise_is_not_run_again(monkeypatch):
+    with pytest.raises(loop_bench.BenchError, match="no end mark"):
+        locked_attempts(monkeypatch, 1, message="ngspice failed in loop_locked (exit 1): no end mark")

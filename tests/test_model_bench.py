@@ -116,6 +116,24 @@ def test_carry_ratio_refuses_a_band_code_that_speeds_the_ring():
         bench.carry_ratio(np.arange(10.0))
 
 
+def test_faster_bands_finds_a_band_that_speeds_the_ring_at_either_fine_end():
+    fine0 = 5.0 - 0.1 * np.arange(bench.BANDS)
+    fine127 = fine0 - 0.5
+    assert bench.faster_bands(fine0, fine127) == []
+    faster = fine0.copy()
+    faster[4] = faster[2]          # bit 1 with bit 2's capacitor: band 4 as fast as band 2
+    assert bench.faster_bands(faster, fine127) == [4]
+    slower = fine127.copy()
+    slower[9] = slower[8]          # equal is not slower
+    assert bench.faster_bands(fine0, slower) == [9]
+    assert bench.faster_bands(faster, slower) == [4, 9]
+
+
+def test_faster_bands_refuses_a_short_sweep():
+    with pytest.raises(measure.MeasureError):
+        bench.faster_bands(np.arange(10.0), np.arange(10.0))
+
+
 def test_fine_dnl_of_a_binary_bank():
     ideal = {code: 300.0 + 0.2 * code for code in bench.DNL_CODES}
     dnl, lsb = bench.fine_dnl(ideal)
@@ -497,3 +515,33 @@ def test_fine_for_follows_the_bit_weights():
     assert bench.fine_for(316.3, heavy) == 63 and bench.fine_for(316.8, heavy) == 64
     with pytest.raises(measure.MeasureError):
         bench.fine_for(310.0, {0: 300.0, 64: 316.0})
+
+
+def stopped_bench(monkeypatch, capsys, fine0):
+    """Output and status of the bench's main with a given band sweep, past which nothing may run."""
+    class Stub:
+        name, wscale, vdd = "tt", 1.0, 0.7
+    monkeypatch.setattr(bench, "Corner", Stub)
+    monkeypatch.setattr(bench, "ring_operating_point", lambda corner: {"tail": 0.5})
+    monkeypatch.setattr(bench, "sweep_rings", lambda corner, ladder, nodeset: {"fine0": list(fine0),
+                                                                               "fine127": list(fine0 - 0.6)})
+
+    def later(*args, **kwargs):
+        raise AssertionError("the bench ran on past the band check")
+    monkeypatch.setattr(bench, "sweep_fine", later)
+    status = bench.main([])
+    return status, capsys.readouterr()
+
+
+def test_the_bench_stops_after_the_band_figures_when_a_band_speeds_the_ring(monkeypatch, capsys):
+    fine0 = 5.0 - 0.1 * np.arange(bench.BANDS)
+    fine0[4] = fine0[2]
+    status, out = stopped_bench(monkeypatch, capsys, fine0)
+    assert status == 0
+    assert "band_overlap_pct = " in out.out and "cpu_s = " in out.out and "fine_dnl_lsb" not in out.out
+    assert "bands [4]" in out.err
+
+
+def test_a_monotonic_sweep_goes_on_to_the_fine_runs(monkeypatch, capsys):
+    with pytest.raises(AssertionError, match="band check"):
+        stopped_bench(monkeypatch, capsys, 5.0 - 0.1 * np.arange(bench.BANDS))

@@ -57,3 +57,16 @@ The last three rows are `signoff sim signoff/mdll.toml loop --corner C --at wsca
 The held code matters for the spur. Held at fine 45, two codes fast of the free-running 47.9 as the whole loop had dithered there, the ring came 3.3 ps early every cycle and the spur was -38.3 dBc at tt. The whole loop had run with the duty loop's DCC code, which loads tap 2 differently from the reset code 16 held here. After the deck's adjustment to fine 47 the window's mean error was -0.3 ps and the spur -53.5 dBc, against -53.1 dBc in the whole loop.
 
 In the sign-off run of commit efab6ea the bench prints its ring runs and its locked run apart. The eight ring runs took 96 to 126 CPU s a corner and the locked run 355 to 479 s at tt and ss (trap at 2 ps, `loop-trap.md`) and 713 and 873 s at ff (backward Euler at 1 ps), with up to eight benches sharing the 8-core machine. Trap at 2.5 ps stalled at tt at 10.7 ns and at 3 ps at the launch, so 2 ps stays.
+
+**Ring runs at 5 ps.** With trap, a ring run's period hardly depends on the step: at tt, band 8 fine 32 gave 312.585 ps at 2 ps, 312.650 ps at 3 ps and 312.861 ps at 5 ps (0.28 ps, about one fine code), at 15.6, 12.7 and 7.7 CPU s. The bench's ring runs only choose the band, the first held code and the period per code, and the locked run moves the code to the one that nulls the error it reads, so at tt and ss (trap) the ring runs now take 5 ps. At ff they run backward Euler, whose damping follows the step, and keep 2 ps, as does the whole loop. `signoff sim signoff/mdll.toml loop` at tt and ss, nominal and doubled wires, against the sign-off run of efab6ea:
+
+| Figure | tt | tt w2 | ss | ss w2 |
+|---|---|---|---|---|
+| cpu_ring_s, 2 ps (efab6ea) | 111.8 | 110.7 | 96.3 | 105.0 |
+| cpu_ring_s, 5 ps | 69.7 | 63.5 | 59.2 | 57.2 |
+| fine_held, 2 ps and 5 ps | 31, 31 | 85, 85 | 100, 100 | 59, 59 |
+| spur_dbc, 2 ps and 5 ps | -54.4, -54.45 | -46.4, -46.45 | -42.8, -42.83 | -39.9, -39.89 |
+| model_error_pct, 2 ps and 5 ps | 13.07, 13.05 | 13.81, 13.79 | 16.82, 16.81 | 12.39, 12.37 |
+| held_code_offset, 5 ps | -0.067 | -0.013 | +0.275 | +0.132 |
+
+The band and every locked figure stayed put. fine_found came out 1.1 to 1.2 codes lower (31.62 to 30.38 at tt), as the 0.28 ps longer period predicts, and the locked run's adjustment took it back.

@@ -63,3 +63,11 @@ The 10 ps sweep against the 5 ps sweep, same code otherwise:
 | band_overlap_pct | 34.505 | 34.565 | 17.456 | 17.426 | 14.010 | 13.984 |
 
 The longer step lengthens the short periods most: band 0 at tt (192 ps) comes out 0.8% slow, the slowest band 0.06%. Band overlap moved by 0.06 points at most. The model's figures moved by less than their resolution (cold lock 0.599 to 0.594 µs at tt, relock 40 cycles at both, loop bandwidth 21.51 to 21.47 MHz), though the core run changed to trap between the two runs as well.
+
+## Third round: a band code that speeds the ring
+
+The planted fault band_bit1_as_bit2 reran the whole bench at tt, ss and ff, 1261 CPU s in the sign-off run of efab6ea on eight cores and 1486 on two, though a band code whose bit 1 steps by three LSB makes everything after the sweep meaningless: band 4 runs faster than band 3, so the logic's band search (a bisection on the band code) and the lock code the core run is given have no meaning. The bench now checks after the band figures that every band is slower than the one below it at fine 0 and at fine 127 (`faster_bands`), and stops there when one is not. The band figures printed so far are judged as usual, and every later row fails as not measured. In the sign-off run of efab6ea the smallest carry step was 0.96 band LSB (tt) and the fault's -0.94, so the check has a wide margin on either side.
+
+`signoff sim signoff/mdll.toml model --corner ss` of the patched copy stopped after the sweep at 153 CPU s (nominal wires) and 160 s (doubled), with band_overlap_pct at -90.8% and -91.8%, judged as missed, and cold_lock, relock, jitter and loop_bandwidth not measured. In the fault run of efab6ea on two cores the whole bench had taken 481 s at ss. A first version that exited with an error at the check gave no figure at all, since signoff reads none from a command that fails; the bench now ends normally there, so that the band figures it did measure are judged.
+
+Core runs at ff at other steps are in `loop-trap.md`: trap at 1.5 ps ran through here at both wire loads, but stalled in one of two locked runs of the loop bench, so the core run at ff keeps backward Euler at 1 ps. A first launch at 0.5 ns (REF's first edge) failed at tt: SEL did not fall within a ring period of the eighth edge, because the ring had not reached its swing; the launch stays at 3.0 ns.
