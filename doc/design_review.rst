@@ -116,7 +116,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - The loop deck ran at 14 to 17 CPU s per simulated ns, and a whole CI run took 267 CPU minutes, over 120 minutes on two cores.
      - blocks CI
      - Budget lines from simulated ns times the measured rate of each deck, loop bench at most 10 CPU minutes a corner, long sweeps as recorded make targets.
-     - Every bench prints ``cpu_s``. The whole-loop deck still runs above 30 CPU s per ns, because every faster setting stalled, so the loop bench runs the specification's two-run fallback at every corner: the model with the logic settling from preset codes, and ten REF cycles on transistors started in lock with the codes held, at about 13 CPU s per ns (``doc/notes/loop-cpu.md``). The whole loop is ``make loop-whole``. A whole ``signoff run`` of commit efab6ea took 197 CPU minutes with eight benches at once and 189 with two (234 for 5ef5fc9), still over the 180 of the plan, so ``cpu_budget`` stays pending. Pinned to two cores the whole ``.ci/run`` took 105 minutes, within the 120-minute limit. The runs at ff need 1 ps throughout (``doc/notes/loop-trap.md``).
+     - Every bench prints ``cpu_s``. The whole-loop deck still runs above 30 CPU s per ns, because every faster setting stalled, so the loop bench runs the specification's two-run fallback at every corner: the model with the logic settling from preset codes, and ten REF cycles on transistors started in lock with the codes held, at about 13 CPU s per ns (``doc/notes/loop-cpu.md``). The whole loop is ``make loop-whole``. A whole ``signoff run`` of commit d87002a took 176.8 CPU minutes pinned to two cores and 179.3 with eight benches at once (197 for efab6ea, 234 for 5ef5fc9), under the 180 of the plan but by less than the spread between runs. Pinned to two cores the whole ``.ci/run`` took 94.8 minutes, within the 120-minute limit. The last saving came from the model bench stopping after the band figures under a band code that speeds the ring, which cut the planted band fault's reruns from 1486 to 470 CPU s, and from the loop bench's ring runs at 5 ps under trap. The runs at ff need 1 ps throughout (``doc/notes/loop-trap.md``).
    * - R15
      - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
      - blocks cold lock

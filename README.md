@@ -15,7 +15,7 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit efab6ea (a `.ci/run` on a clean clone on the 8-core machine), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit d87002a (a `.ci/run` on a clean clone pinned to two cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit efab6e
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-What is not met is listed in `signoff/pending`: the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest, and the CPU budget. A whole `signoff run` takes 197 CPU minutes against 180 with eight benches at once, and 189 with two. The `.ci/run` took 44 minutes on eight cores and 105 minutes pinned to two. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+What is not met is listed in `signoff/pending`: the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest. A whole `signoff run` of d87002a took 176.8 CPU minutes pinned to two cores and 179.3 with eight benches at once on eight, against a budget of 180; the same decks vary by up to about 20% from run to run, so that margin is thin. The `.ci/run` took 94.8 minutes pinned to two cores and 36.6 minutes on eight. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

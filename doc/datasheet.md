@@ -86,14 +86,14 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit efab6ea (a `.ci/run` on a clean clone on the 8-core machine), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 40 of 42 items in 1738 s, and both failing items are listed in `signoff/pending`. The faults passed 3 of 3 in 856 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit d87002a (a `.ci/run` on a clean clone, pinned to two cores of the 8-core machine with `taskset -c 0,1`, so that signoff ran two benches at once), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 40 of 42 items in 4925 s, and both failing items are listed in `signoff/pending`. The faults passed 3 of 3 in 748 s, and the layout fault runs only at a release. Every figure of the model, dcc and reload benches came out as in the run of efab6ea on eight cores, to the printed digits but for fine_dnl_lsb in its sixth; the loop bench's locked figures moved in their last digit, because its ring runs at tt and ss now take 5 ps (`doc/notes/loop-cpu.md`). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
 
 ### Loop in two runs
 
 A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU minutes a corner (`make loop-whole`, `doc/notes/loop-cpu.md`), so the loop bench runs the specification's two-run fallback at every corner. Each of its figures names its run.
 
 - The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved to the balance code that the transistor run's locked window shows. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalls (`doc/notes/loop-trap.md`). The ring runs that set its codes use the same integration. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalled in one run or another (`doc/notes/loop-trap.md`); a run that stalls is run once more with backward Euler at 1 ps (locked_fallback, 0 in every run here). The ring runs that set its codes use the same integration, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
 - locked is 1 when both hold. The spur, the power and the select window come from the locked window, and model_agreement compares the model at the held codes with the transistors after the step.
 
 ### Rows of the specification
@@ -110,11 +110,11 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
 | Settling run: LOCK cycle after reset, held 16 cycles | | 42 | 43 | 43 | 42 / 43 / 43 | loop | model with the logic |
-| Transistor run: held fine code, distance from its balance | within 1 code | 31, -0.07 | 100, +0.27 | 30, +0.91 | 85, -0.02 / 59, +0.13 / 55, +0.36 | loop | transistors |
+| Transistor run: held fine code, distance from its balance | within 1 code | 31, -0.07 | 100, +0.28 | 30, +0.91 | 85, -0.01 / 59, +0.13 / 55, +0.36 | loop | transistors |
 | Reference spur in the locked window (spur) | at most -35 dBc | -54.4 dBc | -42.8 dBc | -45.8 dBc | -46.4 / -39.9 / -51.5 dBc | loop | transistors |
 | Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.95 mW | 2.03 mW | 4.25 mW | 2.96 mW / 2.04 mW / 4.26 mW | loop | transistors |
 | Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 13.1% | 16.8% | 10.5% | 13.8 / 12.4 / 10.0% | loop | model against transistors |
-| Reload error in the locked window, ring edge minus REF edge | | -0.13 ps | +0.47 ps | +1.71 ps | -0.03 / +0.23 / +0.68 ps | loop | transistors |
+| Reload error in the locked window, ring edge minus REF edge | | -0.12 ps | +0.47 ps | +1.71 ps | -0.02 / +0.23 / +0.68 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -122,7 +122,7 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.022 ns and 0.023 ns | | | | flow | routed logic, OpenSTA |
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
 
-The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
+The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run (the drawing came out byte for byte as the one from the run of efab6ea).
 
 The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.23 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
@@ -168,16 +168,18 @@ At ff trap stalls at the detector's first decision with a 2 ps step, so the core
 
 ### CPU of each bench
 
-Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, on the 8-core machine with up to eight benches at once, which adds about 15% against a bench run alone.
+Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, pinned to two cores with two benches at once.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 589 s | 577 s | 1000 s | 478 s | 461 s | 826 s | 600 s |
-| model | 440 s | 543 s | 673 s | 399 s | 447 s | 521 s | 300 s |
-| dcc | 207 s | 217 s | 243 s | 159 s | 159 s | 172 s | 240 s |
-| reload | 227 s | 247 s | 294 s | | | | 180 s |
-| flow, logic, rtl | 1052 s, 3.8 s and 1.5 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 535 s | 470 s | 914 s | 450 s | 458 s | 930 s | 600 s |
+| model | 383 s | 469 s | 627 s | 379 s | 450 s | 570 s | 300 s |
+| dcc | 203 s | 182 s | 179 s | 231 s | 185 s | 206 s | 240 s |
+| reload | 174 s | 190 s | 266 s | | | | 180 s |
+| flow, logic, rtl | 938 s, 5.2 s and 0.9 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 9936 CPU s (166 minutes), and the faults add 1864 CPU s (31 minutes) (band_bit1_as_bit2 reruns the model bench at three corners in 1261 s, reload_com_cap the reload bench at three in 601 s), for 11800 CPU s (197 minutes) in all, against the 180 CPU minutes of the plan, so the budget stays pending. The run of 5ef5fc9 took 14046 CPU s (234 minutes). The saving came from the KLU solver, from ring runs at ff that no longer stall at 5 ps, from operating points started from a nodeset, and from a 10 ps band sweep (`doc/notes/model_bench-cpu.md`, `doc/notes/ring-tap-loads.md`). The spec group took 29 minutes and the whole `.ci/run` 44 minutes on eight cores. The same commit, in a second clean clone pinned to two cores (`taskset -c 0,1`, so that signoff ran two benches at once), took 105 minutes for the whole `.ci/run` and 11329 CPU s (189 minutes) over the benches, 9097 s in the spec group and 2231 s in the faults, with the same verdict. A bench's CPU time depends on how many others run beside it, by up to about 20% either way in these runs, so the loop bench took 458 s at tt there and 589 s here, while its doubled-wire run at ff took 979 s there and 826 s here.
+The spec group sums to 9394 CPU s (156.6 minutes), and the faults add 1215 CPU s (20.3 minutes): band_bit1_as_bit2 reruns the model bench at three corners in 470 s, since the bench now stops after the band figures when a band runs faster than the one below it (`doc/notes/model_bench-cpu.md`), reload_com_cap the reload bench at three in 742 s, and passed_read_late the logic bench in 2.5 s. That makes 10609 CPU s, 176.8 minutes, against the 180 CPU minutes of the plan. The whole `.ci/run` took 94.8 minutes of wall time, within the 120-minute limit for two cores.
 
-The largest items are now the runs at ff. Every ff run on the whole core needs 1 ps, because longer steps stall with trap and with backward Euler alike (`doc/notes/loop-trap.md`), so the loop bench takes 1000 and 826 CPU s there against 460 to 590 s at the other corners, and the model bench's core run takes 378 s against 140 to 210 s. The flow's detailed router takes about 11 of its 17.5 minutes.
+The margin is small against the spread between runs. The same decks took up to 22% more or 12% less CPU in this run than in the run of efab6ea pinned to the same two cores (the model bench's ring sweep at tt 196 s against 161 s, the reload bench at ss 190 s against 156 s, the model bench at ss with doubled wires 450 s against 513 s), and three copies of one ring run started together on three idle cores took 11.2, 13.2 and 14.4 CPU s. The run of efab6ea took 11329 CPU s (189 minutes) on two cores and 11800 (197 minutes) with eight benches at once on eight cores. Against it, this commit saves about 1000 CPU s for the fault band_bit1_as_bit2 and about 40% of the loop bench's ring runs, which now take 5 ps under trap at tt and ss (`doc/notes/loop-cpu.md`). The same commit on the 8-core machine with eight benches at once, in a second clean clone, took 10755 CPU s (179.3 minutes: 9589 s in the spec group and 1167 s in the faults), with the same verdict and the same figures, and its `.ci/run` 36.6 minutes of wall time. Both runs are under the budget, by 3.2 and 0.7 minutes, which is well inside the spread between runs, so a run on a slower or busier machine can come out over it.
+
+The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stalled with trap and with backward Euler alike (`doc/notes/loop-trap.md`): the loop bench takes 914 and 930 CPU s there against 450 to 535 s at the other corners, and the model bench's core run 343 and 301 s against 148 to 165 s. The flow's detailed router takes about 10 of its 15.6 minutes.

@@ -70,3 +70,5 @@ In the sign-off run of commit efab6ea the bench prints its ring runs and its loc
 | held_code_offset, 5 ps | -0.067 | -0.013 | +0.275 | +0.132 |
 
 The band and every locked figure stayed put. fine_found came out 1.1 to 1.2 codes lower (31.62 to 30.38 at tt), as the 0.28 ps longer period predicts, and the locked run's adjustment took it back.
+
+In the sign-off runs of d87002a the ring runs took 62, 47, 44 and 42 CPU s at tt, ss, tt w2 and ss w2 pinned to two cores (74, 101, 109 and 105 s in the run of efab6ea on the same cores), and 86 to 106 s at ff, where they still take 2 ps. No locked run needed the fallback (locked_fallback 0 at every corner and wire load).

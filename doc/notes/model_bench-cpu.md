@@ -71,3 +71,5 @@ The planted fault band_bit1_as_bit2 reran the whole bench at tt, ss and ff, 1261
 `signoff sim signoff/mdll.toml model --corner ss` of the patched copy stopped after the sweep at 153 CPU s (nominal wires) and 160 s (doubled), with band_overlap_pct at -90.8% and -91.8%, judged as missed, and cold_lock, relock, jitter and loop_bandwidth not measured. In the fault run of efab6ea on two cores the whole bench had taken 481 s at ss. A first version that exited with an error at the check gave no figure at all, since signoff reads none from a command that fails; the bench now ends normally there, so that the band figures it did measure are judged.
 
 Core runs at ff at other steps are in `loop-trap.md`: trap at 1.5 ps ran through here at both wire loads, but stalled in one of two locked runs of the loop bench, so the core run at ff keeps backward Euler at 1 ps. A first launch at 0.5 ns (REF's first edge) failed at tt: SEL did not fall within a ring period of the eighth edge, because the ring had not reached its swing; the launch stays at 3.0 ns.
+
+In the sign-off runs of d87002a the fault's three reruns took 470 CPU s pinned to two cores (153, 143 and 175 s at tt, ss and ff) and 486 s with eight benches at once on eight cores, with band_overlap_pct missed at each corner as before, and the whole run's CPU came to 176.8 and 179.3 minutes.
