@@ -61,13 +61,12 @@ DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS regist
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 SIGN_BAND_PS = 2.0          # window errors this small may go either way
 IN_LOCK_CODES = 1.0         # held code at most this far from the balance code
-# Maximum step and integration of the locked run, and the integration of the ring runs that set
-# its codes. At ff trap and backward Euler stall at 2 ps, and trap at 1.5 ps stalled in one run of
-# two (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md). A locked run that stalls is run
-# once more with backward Euler at 1 ps.
-LOCKED_STEPS = {"ff": 1e-12}
-LOCKED_METHODS = {"ff": "gear maxord=1"}
-LOCKED_FALLBACK = ("gear maxord=1", 1e-12)
+# Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
+# bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. At ff trap
+# and backward Euler stall at 2 ps, and trap at 1.5 ps stalled in one run of two
+# (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md).
+LOCKED_RUNS = {"ff": (("gear maxord=1", 1e-12),)}
+LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("gear maxord=1", 1e-12))
 
 # Settling run on the model with the logic
 SETTLE_START = 4            # preset codes slow of the balance
@@ -122,7 +121,7 @@ def standin_text(names):
 def method_line(corner):
     """Integration of the ring runs and of the transistor run they set the codes for; the whole
     loop deck (loop.sp) runs backward Euler at every corner."""
-    method = "gear maxord=1" if corner.whole else LOCKED_METHODS.get(corner.name, "trap")
+    method = "gear maxord=1" if corner.whole else LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)[0][0]
     return f".option method={method}"
 
 
@@ -330,8 +329,7 @@ def run_locked(corner, band, fine, slope_s):
              f"code_s={RATIO * slope_s:.6g}",
              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
              f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner)]
-    attempts = [(method_line(corner).split("=", 1)[1], LOCKED_STEPS.get(corner.name, 2e-12))]
-    attempts += [LOCKED_FALLBACK] if LOCKED_FALLBACK not in attempts else []
+    attempts = LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)
     for index, (method, step) in enumerate(attempts):
         write_include(corner, "loop_locked.inc", lines + [f".param locked_step={step * 1e12:g}p",
                                                           f".option method={method}"])
@@ -342,7 +340,8 @@ def run_locked(corner, band, fine, slope_s):
             if index == len(attempts) - 1 or "Timestep too small" not in str(error):
                 raise
             print(f"loop bench: the locked run stalled with {method} at {step * 1e12:g} ps, "
-                  f"once more with {attempts[-1][0]} at {attempts[-1][1] * 1e12:g} ps ({error})", file=sys.stderr)
+                  f"once more with {attempts[index + 1][0]} at {attempts[index + 1][1] * 1e12:g} ps ({error})",
+                  file=sys.stderr)
     return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE), index
 
 
