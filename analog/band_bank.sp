@@ -2,37 +2,40 @@
 .subckt band_bank NODE B4 B3 B2 B1 B0 VDD VSS
 
 * fixed part
-CB NODE VSS {24f*cscale} $ sets band 0 near 3.8 GHz at ss
+CB NODE VSS {26.8f*cscale} $ band 0 near 3.3 GHz at ss with doubled wires, band 31 near 2.34 GHz at ff
 
-* Each capacitor was trimmed from the simulated band steps with the wire loads
-* included, and all five were then scaled by 1.15 to keep 2.4 GHz within reach
-* at ff after the ring stage changed. RK holds an off switch net near VSS,
-* because without it the net is pumped through the switch and the ring drifts
-* 0.3% in 50 ns at ss.
+* Bits 1 to 4 are exactly binary at 1.08 fF per switch fin, so every switch
+* adds the same RC and the four bits keep equal shares of their steps (within 2%
+* at every corner and wire load). The carries then follow bit 0 alone.
+* RK holds an off switch net near VSS, because without it the net is pumped
+* through the switch and the ring drifts 0.3% in 50 ns at ss.
 
 * bit 4
-C4 NODE X4 {47.7f*cscale}
-N4 X4 B4 VSS VSS nmos_lvt l=20n nfin=41 $ on resistance times C near 5 ps
+C4 NODE X4 {43.2f*cscale} $ band step as small as the range allows, with about 2.4% to spare at 3.2 GHz (ss) and 2.4 GHz (ff)
+N4 X4 B4 VSS VSS nmos_lvt l=20n nfin=40 $ on resistance times C near 5 ps
 RK4 X4 VSS {100k*rscale} $ holds the net against the pumping and adds about 1% to the load conductance
 
 * bit 3
-C3 NODE X3 {23.64f*cscale}
-N3 X3 B3 VSS VSS nmos_lvt l=20n nfin=21
+C3 NODE X3 {21.6f*cscale}
+N3 X3 B3 VSS VSS nmos_lvt l=20n nfin=20
 RK3 X3 VSS {100k*rscale}
 
 * bit 2
-C2 NODE X2 {11.64f*cscale}
+C2 NODE X2 {10.8f*cscale}
 N2 X2 B2 VSS VSS nmos_lvt l=20n nfin=10
 RK2 X2 VSS {100k*rscale}
 
 * bit 1
-C1 NODE X1 {5.62f*cscale}
-N1 X1 B1 VSS VSS nmos_lvt l=20n nfin=6
+C1 NODE X1 {5.4f*cscale}
+N1 X1 B1 VSS VSS nmos_lvt l=20n nfin=5
 RK1 X1 VSS {100k*rscale}
 
 * bit 0
-C0 NODE X0 {2.84f*cscale}
-N0 X0 B0 VSS VSS nmos_lvt l=20n nfin=2
+* Doubled wires take 4 to 5% of bit 0's share at tt and ff and 7% at ss. C0 is
+* 1.5% above half of C1, which keeps bit 0 within 0.96 to 1.05 of half of bit 1
+* over corners and wire loads.
+C0 NODE X0 {2.74f*cscale}
+N0 X0 B0 VSS VSS nmos_lvt l=20n nfin=3 $ with two fins bit 0 kept 8% less of its step than the big bits at ss
 RK0 X0 VSS {100k*rscale}
 
 * wire loads
