@@ -60,6 +60,8 @@ Cloadn ckoutn 0 30f
 .nodeset v(xcore.xring.refp)={vdd-0.25} v(xcore.xring.refn)={vdd} v(xcore.xring.o1p)={vdd-0.25}
 + v(xcore.xring.o1n)={vdd} v(xcore.xring.o2p)={vdd-0.25} v(xcore.xring.o2n)={vdd}
 + v(xcore.xring.o3p)={vdd-0.25} v(xcore.xring.o3n)={vdd} v(xcore.xring.o4p)={vdd-0.25} v(xcore.xring.o4n)={vdd}
+* The include starts the switch nets of the off band bits where REF toggling under FORCE
+* leaves them, since the operating point holds REF low.
 
 * A REF cycle costs some 30 s of CPU at tt, so the run holds one launch and the reload after it.
 * The maximum step comes from the include: 2 ps, or 1 ps where trap stalls at the

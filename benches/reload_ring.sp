@@ -60,6 +60,8 @@ Xpd ck d hi early miss passed vdd 0 bbpd
 .nodeset v(xring.refp)={vdd-0.25} v(xring.refn)={vdd} v(xring.o1p)={vdd-0.25} v(xring.o1n)={vdd}
 + v(xring.o2p)={vdd-0.25} v(xring.o2n)={vdd} v(xring.o3p)={vdd-0.25} v(xring.o3n)={vdd}
 + v(xring.o4p)={vdd-0.25} v(xring.o4n)={vdd}
+* The include starts the switch nets of the off band bits where REF toggling under FORCE
+* leaves them, since the operating point holds REF low.
 
 * maximum step from the include: 2 ps, or 1.5 ps for the runs that give figures at ff
 .tran 1p {stop} 0 {max_step}

@@ -1,8 +1,8 @@
 """Reload bench: select window, COM, waveform match and static reload error at the stage-1 mux.
 
 Three short ring runs fit the ring period to the codes and give the codes for 3.2 and 2.4 GHz at
-the corner, and one more at each frequency checks them. The core deck then runs one launch from FORCE and the reload after it at each
-frequency. Run it through signoff, which sets the corner:
+the corner, and more ring runs check them (up to three at 3.2 GHz, one at 2.4 GHz). The core deck
+then runs one launch from FORCE and the reload after it at each frequency. Run it through signoff, which sets the corner:
     signoff sim signoff/mdll.toml reload --corner tt
 
 We don't run the loop until the detector balances, which would take some 40 REF cycles of the
@@ -40,13 +40,17 @@ TOGGLE_WIDTH = 0.2e-9
 OFFSET_SPAN_PS = 4
 OFFSET_STEPS = 5
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
-CODE_NOISE = 3              # fine codes: a short run reads the period to about +-0.7 ps
+# Fine codes a checked code may be off. A code off by one moves the first reload by about 2 ps at
+# ss, against 10 ps or so that the ring's first period from rest adds.
+CODE_TOLERANCE = 1
+CODE_CHECKS = 3             # quiet runs at 3.2 GHz at most
 SIGMA_ONE_FIN = 0.015
 # Maximum steps. Runs that only give a ring period take 2 ps. At ff trap stalls at the
 # detector's decisions with 2 ps, at the first one in every core run and once in a toggled
 # ring run, so there the core runs take 1 ps and the ring deck's figure runs 1.5 ps.
 PERIOD_STEP = 2e-12
 FIGURE_STEPS = {"ff": {"reload": 1e-12, "reload_ring": 1.5e-12}}
+STALL_STEP = 2 / 3            # share of the step for the one rerun after a stall
 
 
 
@@ -102,6 +106,7 @@ class Decks:
         self.corner = corner
         self.figure_steps = FIGURE_STEPS.get(corner.name, {})
         self.nodesets = {}
+        self.swings = None
 
     def figure_step(self, deck):
         return self.figure_steps.get(deck, PERIOD_STEP)
@@ -113,39 +118,47 @@ class Decks:
 
         The operating point of these decks fails now and then with either solver (a mismatch seed
         at ss with KLU, the first core deck with the default), so a failed operating point is tried
-        once more with the next solver.
+        once more with the next solver. A run that stops with "timestep too small" is run once more
+        with two thirds of its step. Trap stalls at the detector's decisions at ff, and whether a
+        run meets the stall changes with its operating point (doc/notes/reload-bench.md). The step
+        used goes into cpu.csv.
         """
         folder = self.corner.folder
-        for attempt, solver in enumerate(solvers):
-            (folder / f"{deck}.inc").write_text(params_text + self.nodesets.get(deck, "")
-                                                + f".param max_step={step:.3g}\n.option {solver}\n")
-            log = folder / f"{tag}.log"
-            before = children_cpu()
-            with open(log, "w") as stream:
-                done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=folder,
-                                      stdout=stream, stderr=subprocess.STDOUT)
-            cpu = children_cpu() - before
-            with open(folder / "cpu.csv", "a") as table:
-                table.write(f"{tag},{deck},{solver},{step * 1e12:.3g},{simulated * 1e9:.4f},{cpu:.2f},"
-                            f"{cpu / (simulated * 1e9):.2f}\n")
-            text = log.read_text(errors="replace")
-            trouble = [line for line in text.splitlines()
-                       if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
-                       or "Timestep too small" in line or "solution failed" in line or "failed!" in line]
-            if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
-                continue
-            if done.returncode or trouble or "run_complete" not in text:
-                raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
-                                 f"{trouble[:2] or 'no end mark'}; see {log}")
-            point = folder / f"{deck}_op.raw"
-            if point.exists():
-                if deck not in self.nodesets:
-                    self.nodesets[deck] = rm.nodeset_lines(rm.operating_point(point.read_text()))
-                point.replace(folder / f"{tag}_op.raw")
-            data = folder / f"{deck}.dat"
-            if data.exists():
-                data.replace(folder / f"{tag}.dat")
-            return text
+        steps = (step, step * STALL_STEP)
+        for used in steps:
+            for attempt, solver in enumerate(solvers):
+                (folder / f"{deck}.inc").write_text(params_text + self.nodesets.get(deck, "")
+                                                    + f".param max_step={used:.3g}\n.option {solver}\n")
+                log = folder / f"{tag}.log"
+                before = children_cpu()
+                with open(log, "w") as stream:
+                    done = subprocess.run(["ngspice", "-b", str(BENCHES / f"{deck}.sp")], cwd=folder,
+                                          stdout=stream, stderr=subprocess.STDOUT)
+                cpu = children_cpu() - before
+                with open(folder / "cpu.csv", "a") as table:
+                    table.write(f"{tag},{deck},{solver},{used * 1e12:.3g},{simulated * 1e9:.4f},{cpu:.2f},"
+                                f"{cpu / (simulated * 1e9):.2f}\n")
+                text = log.read_text(errors="replace")
+                trouble = [line for line in text.splitlines()
+                           if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
+                           or "Timestep too small" in line or "solution failed" in line or "failed!" in line]
+                if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
+                    continue
+                if "Timestep too small" in text and used != steps[-1]:
+                    break
+                if done.returncode or trouble or "run_complete" not in text:
+                    raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
+                                     f"{trouble[:2] or 'no end mark'}; see {log}")
+                point = folder / f"{deck}_op.raw"
+                if point.exists():
+                    if deck not in self.nodesets:
+                        self.nodesets[deck] = rm.nodeset_lines(rm.operating_point(point.read_text()))
+                    point.replace(folder / f"{tag}_op.raw")
+                data = folder / f"{deck}.dat"
+                if data.exists():
+                    data.replace(folder / f"{tag}.dat")
+                return text
+        raise BenchError(f"{tag} ran at no step")
 
 
 def waveform(corner, tag, stop):
@@ -159,10 +172,29 @@ def waveform(corner, tag, stop):
 
 # Ring runs
 
+def settle_band_nets(decks):
+    """The ring at rest, run only to its operating point, whose node pairs set where every later
+    run starts the switch nets of the off band bits.
+
+    Under FORCE the ring follows REF, which keeps toggling, so over many REF cycles each switch
+    net settles around 0 V through its keeper while its node swings about the pair's mean. An
+    operating point with REF held low leaves the nets at 0 V instead, some 0.1 V from where the
+    ring finds them at a release, and they then relax through the keepers for several ns and
+    slow the ring's first periods (doc/notes/reload-first-cycle.md)."""
+    params = code_params(*PROBES[0]) + (f".param release={RELEASE:.6g} stop={RELEASE / 2:.6g} "
+                                        f"toggle_at=1e-9 toggle_width={TOGGLE_WIDTH:.6g}\n")
+    decks.run("reload_ring", include_text(decks.corner, params), "rest", RELEASE / 2)
+    point = decks.corner.folder / "rest_op.raw"
+    if not point.exists():
+        raise BenchError("the ring deck wrote no operating point")
+    decks.swings = rm.rest_swings(rm.operating_point(point.read_text()), "xring.")
+
+
 def ring_run(decks, band, fine, stop, toggle=False, netlist=None, seed=None, tag=None, step=PERIOD_STEP):
     toggle_at = TOGGLE_AT if toggle else stop + 1e-9
     params = code_params(band, fine) + (f".param release={RELEASE:.6g} stop={stop:.6g} "
                                         f"toggle_at={toggle_at:.6g} toggle_width={TOGGLE_WIDTH:.6g}\n")
+    params += rm.band_net_lines(decks.swings, band, "xring.")
     tag = tag or f"ring_b{band}_f{fine}"
     decks.run("reload_ring", include_text(decks.corner, params, netlist, seed), tag, stop, step)
     return waveform(decks.corner, tag, stop)
@@ -243,6 +275,7 @@ def first_edges(wave, period):
 
 def core_run(decks, name, band, fine, reference):
     params = code_params(band, fine) + f".param ref_hz={reference:.6g} cycles=1\n"
+    params += rm.band_net_lines(decks.swings, band, "xcore.xring.")
     # as the deck's stop: launch, one REF cycle, three quarters of a ring period and 90 ps
     stop = 0.15e-9 + 1 / reference + 0.75 / (RATIO * reference) + 90e-12
     decks.run("reload", include_text(decks.corner, params), f"core_{name}", stop, decks.figure_step("reload"))
@@ -314,18 +347,20 @@ def main():
         corner = Corner()
         decks = Decks(corner)
         ring_step = decks.figure_step("reload_ring")
+        settle_band_nets(decks)
         codes, per_fine, per_band_codes = fit_codes(decks, say)
 
         # 3.2 GHz code checked on the ring, which is also the quiet run of the toggle test
         band, fine = codes["3g2"]
         period = 1 / (RATIO * REFERENCES["3g2"])
         stop = TOGGLE_AT + TOGGLE_WIDTH + 1.2 * period
-        quiet = ring_run(decks, band, fine, stop, tag="quiet", step=ring_step)
-        step = int(round((period - free_period(quiet, band, fine)) / per_fine))
-        if abs(step) > CODE_NOISE:
+        for check in range(CODE_CHECKS):
+            quiet = ring_run(decks, band, fine, stop, tag="quiet", step=ring_step)
+            step = int(round((period - free_period(quiet, band, fine)) / per_fine))
+            if abs(step) <= CODE_TOLERANCE or check + 1 == CODE_CHECKS:
+                break
             band, fine = moved_code(band, fine + step, per_band_codes)
             codes["3g2"] = [band, fine]
-            quiet = ring_run(decks, band, fine, stop, tag="quiet", step=ring_step)
         say(f"ring_free_ghz_3g2 = {1e-9 / free_period(quiet, band, fine):.5g}")
 
         # 2.4 GHz code checked alike, since the fit reaches the slow end of the bands at ff. A
@@ -335,7 +370,7 @@ def main():
         slow = ring_run(decks, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
         say(f"ring_fit_ghz_2g4 = {1e-9 / free_period(slow, band, fine):.5g}")
         step = int(round((slow_period - free_period(slow, band, fine)) / per_fine))
-        if abs(step) > CODE_NOISE:
+        if abs(step) > CODE_TOLERANCE:
             codes["2g4"] = list(moved_code(band, fine + step, per_band_codes))
         band, fine = codes["3g2"]
         toggled = ring_run(decks, band, fine, stop, toggle=True, tag="toggled", step=ring_step)

@@ -183,6 +183,44 @@ def nodeset_lines(voltages):
     return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items())
 
 
+# band_bank instances of ring_core and the node pair each one loads, P side first
+BAND_BANKS = {"xb1": ("o1p", "o1n"), "xb2": ("o2p", "o2n"), "xb3": ("o3p", "o3n"), "xb4": ("o4p", "o4n"),
+              "xba": ("xcore.refap", "xcore.refan"), "xbr": ("refp", "refn")}
+BAND_BITS = 5
+
+
+def rest_swings(voltages, prefix):
+    """Each band_bank pair's node difference, N side minus P side, at an operating point of
+    the ring at rest; prefix is the ring instance's path, such as 'xring.'."""
+    swings = {}
+    for bank, (plus, minus) in BAND_BANKS.items():
+        try:
+            swing = voltages[prefix + minus] - voltages[prefix + plus]
+        except KeyError as missing:
+            raise MeasureError(f"the operating point lacks the ring node {missing}") from None
+        if not math.isfinite(swing) or abs(swing) < 0.05:
+            raise MeasureError(f"the ring is not at rest at {prefix}{plus}: {swing:.3g} V across the pair")
+        swings[bank] = swing
+    return swings
+
+
+def band_net_lines(swings, band, prefix):
+    """.ic lines that start the switch net of every off band bit where REF toggling under FORCE
+    leaves it: around 0 V over a REF cycle, so half the pair's swing below 0 on a node resting
+    low and above 0 on a node resting high. The capacitor's share of the net is taken as 1."""
+    if not 0 <= band < 2 ** BAND_BITS:
+        raise MeasureError(f"band {band} is out of range")
+    if set(swings) != set(BAND_BANKS):
+        raise MeasureError("the swings do not cover every band_bank pair")
+    lines = []
+    for bank, swing in swings.items():
+        for side, sign in (("p", -1), ("n", 1)):
+            for bit in range(BAND_BITS):
+                if not band >> bit & 1:
+                    lines.append(f".ic v({prefix}xcore.{bank}{side}.x{bit})={sign * swing / 2:.5g}\n")
+    return "".join(lines)
+
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 

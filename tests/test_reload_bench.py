@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -222,3 +223,70 @@ def test_operating_point_refuses_a_cut_or_garbled_file():
         rm.operating_point("")
     with pytest.raises(MeasureError):
         rm.operating_point(OPERATING_POINT.replace("6.990000000000000e-01", "nan"))
+
+
+REST = {"xring.o1p": 0.42, "xring.o1n": 0.66, "xring.o2p": 0.43, "xring.o2n": 0.65,
+        "xring.o3p": 0.43, "xring.o3n": 0.65, "xring.o4p": 0.44, "xring.o4n": 0.65,
+        "xring.xcore.refap": 0.47, "xring.xcore.refan": 0.665, "xring.refp": 0.46, "xring.refn": 0.66}
+
+
+def test_rest_swings_are_n_minus_p_for_every_bank():
+    swings = rm.rest_swings(REST, "xring.")
+    assert swings["xb1"] == pytest.approx(0.24) and swings["xb4"] == pytest.approx(0.21)
+    assert swings["xba"] == pytest.approx(0.195) and swings["xbr"] == pytest.approx(0.20)
+    with pytest.raises(MeasureError):
+        rm.rest_swings(REST, "xcore.xring.")
+    with pytest.raises(MeasureError):
+        rm.rest_swings(dict(REST, **{"xring.o2p": 0.65}), "xring.")
+
+
+def test_band_nets_start_only_off_bits_at_half_the_swing_with_the_node_sign():
+    swings = rm.rest_swings(REST, "xring.")
+    lines = rm.band_net_lines(swings, 0b10110, "xcore.xring.").splitlines()
+    assert len(lines) == 2 * 6 * 2
+    assert ".ic v(xcore.xring.xcore.xb1p.x0)=-0.12" in lines
+    assert ".ic v(xcore.xring.xcore.xb1n.x3)=0.12" in lines
+    assert ".ic v(xcore.xring.xcore.xbrn.x0)=0.1" in lines
+    assert not any(".x1)" in line or ".x2)" in line or ".x4)" in line for line in lines)
+    assert rm.band_net_lines(swings, 31, "xring.") == ""
+    assert len(rm.band_net_lines(swings, 0, "xring.").splitlines()) == 60
+    with pytest.raises(MeasureError):
+        rm.band_net_lines(swings, 32, "xring.")
+    with pytest.raises(MeasureError):
+        rm.band_net_lines({"xb1": 0.24}, 3, "xring.")
+
+
+def fake_ngspice(tmp_path, monkeypatch, logs):
+    """Decks of a fake corner whose ngspice writes the given logs in turn; the steps it was run
+    with are collected from the include."""
+    steps = []
+
+    def run(command, cwd, stdout, stderr):
+        include = (tmp_path / "reload_ring.inc").read_text()
+        steps.append(float(include.split("max_step=")[1].split()[0]))
+        stdout.write(logs[len(steps) - 1])
+        return types.SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(reload_bench.subprocess, "run", run)
+    monkeypatch.setattr(reload_bench, "children_cpu", lambda: 0.0)
+    corner = types.SimpleNamespace(name="ff", folder=tmp_path)
+    return reload_bench.Decks(corner), steps
+
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 4.07e-10\nrun simulation(s) aborted\n"
+
+
+def test_a_stalled_run_is_run_once_more_at_two_thirds_of_its_step(tmp_path, monkeypatch):
+    decks, steps = fake_ngspice(tmp_path, monkeypatch, [STALL, "run_complete\n"])
+    assert "run_complete" in decks.run("reload_ring", "", "toggled", 1e-9, step=1.5e-12)
+    assert steps == pytest.approx([1.5e-12, 1e-12])
+
+
+def test_a_second_stall_or_a_missing_end_mark_fails(tmp_path, monkeypatch):
+    decks, _ = fake_ngspice(tmp_path, monkeypatch, [STALL, STALL])
+    with pytest.raises(reload_bench.BenchError):
+        decks.run("reload_ring", "", "toggled", 1e-9, step=1.5e-12)
+    decks, steps = fake_ngspice(tmp_path, monkeypatch, ["no end\n"])
+    with pytest.raises(reload_bench.BenchError):
+        decks.run("reload_ring", "", "quiet", 1e-9, step=2e-12)
+    assert len(steps) == 1

@@ -4,31 +4,31 @@ The reload bench (`python3 -m mdll.reload_bench`, run as `signoff sim signoff/md
 
 ## Figures
 
-The columns come from `signoff sim signoff/mdll.toml reload --corner tt` (and `ss`, `ff`) on the final netlists, with the decks as they are now. tt and ss gave the figures of the sign-off run of commit 116cde2, with single seeds moving by up to 0.004 ps. The figures are taken at the first reload after FORCE is released.
+The columns come from `signoff sim signoff/mdll.toml reload --corner tt` (and `ss`, `ff`) with the gated sel_gen, the band nets started settled and the 3.2 GHz code checked to one fine code (`reload-first-cycle.md`). The figures are taken at the first reload after FORCE is released.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Smallest select margin, share of T/8 | at least 100% | 129.1% | 64.5% | 159.1% |
-| COM move when SEL switches | under 30 mV | 17.1 mV | 15.3 mV | 22.2 mV |
-| Stage-1 crossing shift from a REF toggle (3.2 GHz) | under 0.5 ps | 0.19 ps | 0.25 ps | 0.21 ps |
-| REF swing against FB swing | within 5% | +3.2% | +9.4% | +4.4% |
-| REF slope against FB slope | within 10% | -8.2% | -9.1% | -3.8% |
-| Static reload error, no mismatch, worst of 2.4 and 3.2 GHz | within 3 ps | -1.09 ps | -0.76 ps | -1.36 ps |
-| Static reload error, worst of eight seeds (3.2 GHz) | within 5 ps (stretch) | 5.26 ps | 4.70 ps | 6.94 ps |
+| Smallest select margin, share of T/8 | at least 100% | 171.3% | 135.9% | 173.8% |
+| COM move when SEL switches | under 30 mV | 16.3 mV | 13.5 mV | 20.9 mV |
+| Stage-1 crossing shift from a REF toggle (3.2 GHz) | under 0.5 ps | 0.19 ps | 0.24 ps | 0.22 ps |
+| REF swing against FB swing | within 5% | +2.3% | +4.7% | +4.3% |
+| REF slope against FB slope | within 10% | -6.4% | -8.1% | -4.0% |
+| Static reload error, no mismatch, worst of 2.4 and 3.2 GHz | within 3 ps | -0.88 ps | 1.02 ps | -1.13 ps |
+| Static reload error, worst of eight seeds (3.2 GHz) | within 5 ps (stretch) | 5.37 ps | 7.90 ps | 6.29 ps |
 
-The codes were band 8 fine 32 and band 14 fine 101 at tt, band 2 fine 5 and band 6 fine 79 at ss, and band 19 fine 66 and band 30 fine 58 at ff (3.2 and 2.4 GHz). The worst seed is seed 97 at every corner.
+The codes were band 7 fine 64 and band 15 fine 37 at tt, band 0 fine 81 and band 5 fine 94 at ss, and band 20 fine 51 and band 31 fine 83 at ff (3.2 and 2.4 GHz), on the band bank as resized for the carries. FB crossed 4.7 and 6.2 ps after REF at tt, 5.6 and 10.6 ps at ss, and 4.0 and 2.8 ps at ff. The worst seeds were 41 at tt, 23 at ss and 97 at ff. The seeds draw their offsets in netlist order, and band_bank and sel_gen now hold other devices than before, so each seed is another part than in earlier runs.
 
 ### Select margin and swing at ss
 
-At ss the ring's first periods after the launch are slow, so at the first reload FB crosses 17.7 ps after REF at 3.2 GHz. The window moves with the ring, and the margin before the edge is taken from the earlier crossing, which is REF. FB's swing at the mux also depends on how late FB comes. Hand runs of the core deck at ss and 3.2 GHz (2 ps steps, as in the bench), with faster codes that bring FB nearer to REF, show both rows following the launch error:
+Before these changes FB crossed 17.7 ps after REF at ss and 3.2 GHz, the margin before the edge was 25.2 ps (64.5%) and REF swung 7.2% (9.4% at 2.4 GHz) above FB. The window moves with the ring and the margin before the edge is taken from the earlier crossing, REF. FB's swing at the mux also depends on how late FB comes, because its peak after the crossing is cut short when REF has already reloaded the ring. Hand runs of the core deck at ss and 3.2 GHz with the old sel_gen, at faster codes that brought FB nearer to REF, showed both rows following the launch error:
 
 | Code | FB minus REF at the reload | SEL rise before the earlier crossing | Select margin | FB swing (REF 186.5 mV) | Swing error | Slope error |
 |---|---|---|---|---|---|---|
-| band 2 fine 5 (the bench's code) | +17.7 ps | 25.2 ps | 64.5% | 174.3 mV | +7.2% | -9.1% |
+| band 2 fine 5 (the bench's code then) | +17.7 ps | 25.2 ps | 64.5% | 174.3 mV | +7.2% | -9.1% |
 | band 1 fine 101 | +9.1 ps | 33.3 ps | 85.3% | 179.7 mV | +3.8% | -9.5% |
 | band 1 fine 93 | -5.4 ps | 41.6 ps | 106.5% | 185.6 mV | +0.4% | -9.9% |
 
-In lock FB lands on REF, so the select margin there would be some 42 ps (108%) and the swing error near +2%, but we have not run a locked reload at ss. The slope error grows toward its limit as FB moves earlier.
+Most of the 17.7 ps came from the bench (band nets started from an operating point with REF held low, and a code three fine codes slow), and the rest is the ring's first period from rest, about 7 ps at 3.2 GHz and 12 ps at 2.4 GHz at ss (`reload-first-cycle.md`). The swing error at ss and 2.4 GHz (+4.7%) is what that first period leaves, so it has little room.
 
 On the circuits of the first closed loop the same bench gave, at tt, a select margin of 5%, a COM move of 204 mV, a crossing shift of 1.2 ps, REF 37% above FB in swing and 23% in slope, and a static error of -5.6 ps at 3.2 GHz. The loop bench had settled at -5.5 ps there, so the decomposition below agrees with the closed loop. The seeds then spread the static error from -30 to +12 ps, mostly through the two cml2cmos converters, whose 1- and 2-fin devices carry 10 to 15 mV of threshold sigma against an input slope of 3 to 4 mV/ps.
 
@@ -38,7 +38,7 @@ The detector balances when its sampler sees the clock edge and the crossing of i
 
 ## Steps, operating points and CPU
 
-Every run is trap. Runs that only fit the ring period take a maximum step of 2 ps. At tt and ss every run does. At ff the core runs take 1 ps and the ring deck's figure runs (quiet, toggled and the seeds) take 1.5 ps, because trap stalls at the detector's decisions there with 2 ps (`reload-timestep.md`). The first run of each deck at a corner writes its operating point, and later runs of that deck start Newton from it as nodesets, which saves some 4 s of gmin stepping in every ring run (`reload-operating-point.md`).
+Every run is trap. Runs that only fit the ring period take a maximum step of 2 ps. At tt and ss every run does. At ff the core runs take 1 ps and the ring deck's figure runs (quiet, toggled and the seeds) take 1.5 ps, because trap stalls at the detector's decisions there with 2 ps (`reload-timestep.md`). The first run of each deck at a corner writes its operating point, and later runs of that deck start Newton from it as nodesets, which saves some 4 s of gmin stepping in every ring run (`reload-operating-point.md`). The first ring run is the rest run, which stops 10 ps in and gives the node pairs that start the band nets of every later run. A run that stops with "timestep too small" is run once more with two thirds of its step. In the ff run above the toggled run stalled at 1.5 ps after the band nets were started settled and ran through at 1 ps. The 1 and 1.5 ps runs gave the same crossing shift within 0.001 ps before (`reload-timestep.md`).
 
 CPU seconds of the runs above, from `cpu.csv` in each run folder. The machine was shared, with a load of 5 to 7 on 8 cores, and the same run varied by up to 20% between bench runs (tt took 196.0 s in an earlier run of the same decks).
 
@@ -57,4 +57,4 @@ The sign-off run of commit 116cde2 took 309 s at tt and 337 s at ss. Besides the
 
 ## What is not covered
 
-The margins are taken at the first reload after FORCE, where the ring's first periods from rest leave FB 4.8 to 20.6 ps after REF. A later reload in lock would have FB within the static error of REF. The crossing shift is measured at 3.2 GHz only, and only for the REF input toggling while FB is selected.
+The margins are taken at the first reload after FORCE, where the ring's first period from rest leaves FB 2.8 to 10.6 ps after REF at the bench's codes. A later reload in lock would have FB within the static error of REF. The crossing shift is measured at 3.2 GHz only, and only for the REF input toggling while FB is selected.
