@@ -6,10 +6,6 @@
 * period           ring period
 * edge             10 to 90% transition time of a ring node
 
-* The detector's latches defeat gmin stepping, which then takes seconds, so the
-* operating point goes straight to source stepping.
-.option gminsteps=0
-
 Vdd vdd 0 {vdd}
 Vhigh high 0 {high}
 Vlow low 0 {low}
