@@ -34,4 +34,4 @@ Hand runs of the ff locked deck of the sign-off run of efab6ea (band 20, fine 34
 
 A longer step costs more Newton iterations at each point, so the CPU falls by far less than the number of points. With the whole bench at ff, trap at 1.5 ps and the codes of trap ring runs, the locked run at doubled wires ran through (434 CPU s, model_error_pct 8.61, spur -54.5 dBc), while the one at nominal wires stalled at 13.1 ns and had to be run again. So ff keeps backward Euler at 1 ps, and a locked run that stalls at any corner is now run once more with backward Euler at 1 ps (`LOCKED_RUNS_DEFAULT`).
 
-Each stall came with ngspice's warning of a singular matrix at an inner drain node of a device whose drain and source are tied (a fine-bank capacitor, the converters' dummy gate loads) or at a dynamic node of the detector, and ended with the trouble reported at a node of a kit cell (`xrefa`, `xbforce`). The same stall came with the kit cells taken from the kit's CDL netlist in a diagnostic copy, and the REF driver alone ran through at 2 ps, so neither the kit cells' extracted resistors nor one block is the cause. At 2 ps the stall point moved with every change; it follows the path of the solution at -20 °C, where an off device conducts least.
+Each stall came with ngspice's warning of a singular matrix, often at an inner node of a device whose drain and source are tied (a fine-bank capacitor, the converters' dummy gate loads) and otherwise at a dynamic node of the detector, and ended with the trouble reported at a node of a kit cell (`xrefa`, `xbforce`). The tied devices are not the cause. With their sources moved to a net of their own the warnings left them, and the locked deck still stalled at the same instant (`ff-step.md`). The same stall came with the kit cells taken from the kit's CDL netlist in a diagnostic copy, and the REF driver alone ran through at 2 ps, so neither the kit cells' extracted resistors nor one block is the cause. At 2 ps the stall point moved with every change; it follows the path of the solution at -20 °C, where an off device conducts least.
