@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning votes-long dcc-sweep dcc-r2 clean
+.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins votes-long dcc-sweep dcc-r2 crossings clean
 
 all: test
 
@@ -64,6 +64,12 @@ tuning:
 	mkdir -p doc/plots
 	$(PYTHON) -m mdll.plots --tuning doc/plots/tuning_curves.png $(wildcard $(RUN)/spec/model/*/params.json)
 
+# Margin table of the datasheet from the values of a whole signoff run (VALUES, and RUN_NAME for its caption)
+VALUES ?= build/signoff/mdll/spec/values.csv
+RUN_NAME ?= the last signoff run
+margins:
+	$(PYTHON) -m mdll.margins $(VALUES) --run "$(RUN_NAME)"
+
 # Long runs kept out of CI; their results are recorded in doc/datasheet.md
 # Forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20 (votes_long.csv)
 votes-long: deps
@@ -75,6 +81,12 @@ dcc-sweep: deps
 
 dcc-r2: deps
 	DCC_CASE=r2 signoff sim signoff/mdll.toml dcc --corner $(CORNER) --at wscale=1.0
+
+# Block benches at the four crossings of the specification's ranges, judged into doc/crossings.md
+# (outside CI, about an hour of CPU). JOBS runs go at once, each with one ngspice.
+JOBS ?= 2
+crossings: deps
+	$(PYTHON) -m mdll.crossings --jobs $(JOBS)
 
 clean:
 	rm -rf build
