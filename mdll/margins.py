@@ -56,7 +56,9 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise MarginError(f"row {line['row']} at {line['where']} has no number: {line['value']!r}")
-            key = (line["row"], match.group(1), match.group(2).strip())
+            # the estimated wire load is the corner's own, so wscale=1.0 is no other place
+            extra = [token for token in match.group(2).split() if token not in ("wscale=1.0", "wscale=1")]
+            key = (line["row"], match.group(1), " ".join(extra))
             values.setdefault(key, []).append(value)
     if not values:
         raise MarginError(f"{path} holds no values")

@@ -73,3 +73,9 @@ def test_splice_needs_one_mark_pair():
     assert margins.splice(document, "new\n") == f"head\n{margins.BEGIN}\nnew\n{margins.END}\ntail\n"
     with pytest.raises(margins.MarginError):
         margins.splice("no marks", "new\n")
+
+
+def test_estimated_wires_are_the_corner(tmp_path):
+    values = margins.read_values(write(tmp_path, VALUES.replace("spur,tt,", "spur,tt wscale=1.0,")))
+    assert values[("spur", "tt", "")] == [-54.4]
+    assert values[("spur_w2", "tt", "wscale=2.0")] == [-46.4]

@@ -15,27 +15,27 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit d87002a (a `.ci/run` on a clean clone pinned to two cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads, the reload conditions, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e955 (its `.ci/run` on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7), and it ended in SIGNOFF PASS. The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the reload conditions, the crossings, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop locked | yes (model LOCK at cycle 42, transistors in lock at fine 31) | yes (43, fine 100) | yes (43, fine 30) | lock at every corner | loop | model with the logic, and transistors |
-| Reference spur | -54.4 dBc | -42.8 dBc | -45.8 dBc | at most -35 dBc | loop | transistors |
-| Power, locked at 3.2 GHz | 2.95 mW | | | at most 15 mW | loop | transistors |
-| Model against transistors, 20 ps REF step | 13.1% | 16.8% | 10.5% | at most 20% | loop | model against transistors |
-| Band range | 1.44 to 5.17 GHz | 0.97 to 3.69 GHz | 2.26 to 7.68 GHz | covers 2.4 to 3.2 GHz | model | transistors |
-| Smallest band overlap | 34.6% | 17.4% | 60.9% | at least 10% | model | transistors |
-| Cold lock, worst of 35 REF frequencies | 0.59 µs | 0.66 µs | 0.57 µs | at most 2 µs | model | model |
+| Loop locked | yes (model LOCK at cycle 43, transistors in lock at band 7, fine 64) | yes (43, band 0, fine 82) | yes (43, band 21, fine 22) | lock at every corner | loop | model with the logic, and transistors |
+| Reference spur | -55.6 dBc | -46.8 dBc | -54.2 dBc | at most -35 dBc | loop | transistors |
+| Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
+| Model against transistors, 20 ps REF step | 9.8% | 14.1% | 9.0% | at most 20% | loop | model against transistors |
+| Band range | 1.50 to 4.81 GHz | 1.00 to 3.40 GHz | 2.34 to 7.18 GHz | covers 2.4 to 3.2 GHz | model | transistors |
+| Smallest band overlap | 49.1% | 23.4% | 68.2% | at least 10% | model | transistors |
+| Cold lock, worst of 35 REF frequencies | 0.56 µs | 0.68 µs | 0.64 µs | at most 2 µs | model | model |
 | Relock from held codes ±8 steps | 40 cycles | 41 cycles | 40 cycles | at most 50 | model | model |
 | Fine-loop bandwidth | 21.5 MHz | 21.0 MHz | 21.7 MHz | at most 40 MHz | model | model |
-| Integrated jitter, 1 to 200 MHz | | 1.19 ps | | at most 5 ps at ss | model | estimate |
-| Duty after trim, eight seeds, each output | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 48 to 52% | dcc | transistors and logic |
-| Static reload error, no mismatch | 1.12 ps | 0.80 ps | 1.40 ps | within 3 ps | reload | transistors |
-| Select window margin, share of T/8 | 129% | 65% | 159% | at least 100% | reload | transistors |
+| Integrated jitter, 1 to 200 MHz | | 1.17 ps | | at most 5 ps at ss | model | estimate |
+| Duty after trim, eight seeds, each output | 49.55 to 50.65% | 49.22 to 50.69% | 49.70 to 50.65% | 48 to 52% | dcc | transistors and logic |
+| Static reload error, no mismatch | 0.88 ps | 1.02 ps | 1.13 ps | within 3 ps | reload | transistors |
+| Select window margin, share of T/8 | 171% | 136% | 174% | at least 100% | reload | transistors |
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-What is not met is listed in `signoff/pending`: the select window and the REF swing at ss, where the reload bench reads the first reload after FORCE with the ring still slow from rest. A whole `signoff run` of d87002a took 176.8 CPU minutes pinned to two cores and 179.3 with eight benches at once on eight, against a budget of 180; the same decks vary by up to about 20% from run to run, so that margin is thin. The `.ci/run` took 94.8 minutes pinned to two cores and 36.6 minutes on eight. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the whole run was 135.6 CPU minutes against a budget of 180, and the `.ci/run` took 26.6 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 
@@ -54,6 +54,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 | `make crossings JOBS=2` | each block's shortest bench and the reload bench at the four crossings of the specification's ranges, with the model and dcc benches standing in where signoff can't set a deck bench, judged into `doc/crossings.md` (outside CI, about an hour of CPU) |
+| `make margins VALUES=... RUN_NAME=...` | the margin table of the datasheet from the `spec/values.csv` of a whole `signoff run` |
 
 Block benches are run one corner at a time while designing, for example `signoff sim signoff/mdll.toml ring --corner tt`.
 

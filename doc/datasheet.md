@@ -38,7 +38,7 @@ Inside the IP the controller drives BAND[4:0], FINE[6:0], DCC[4:0], CHOP, FORCE,
 
 After reset the controller holds FORCE, which keeps SEL high and presets div8 to its terminal count, so the ring waits on REF. It enables the bias and waits 16 REF cycles for the tails to settle. FORCE only ever changes while REF is low, so the first ring edge after every start is a REF edge, and the vote taken at that launch is discarded.
 
-Band search then runs a binary search over the 5 band bits with the fine code at 21, a quarter of a band step, so the target of the chosen band lies between fine codes 21 and 106. Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
+Band search then runs a binary search over the 5 band bits with the fine code at 21, so the target of the chosen band lies between fine code 21 and 21 plus the carry into the next band. The worst carry is 66 fine codes at tt, 106 at ss and 40 at ff, with either wire load (model bench sweeps), so at ss the next band's search point lies within a code of the rail. A model check with the logic at every REF that puts a band's balance between fine codes 118 and 127, in quarter codes, at every corner and wire scale, locked every time within 0.64 µs (`doc/notes/band_bank-carry.md`, a run outside CI). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
 
 MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. PASSED means that the window opened and closed while REF was low and counts as early. In both cases the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code held at a rail for 8 decisions hops one band and moves the fine code 85 codes the other way. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
 
@@ -86,35 +86,35 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit d87002a (a `.ci/run` on a clean clone, pinned to two cores of the 8-core machine with `taskset -c 0,1`, so that signoff ran two benches at once), unless a row names another run. It ended in SIGNOFF OPEN. The spec group passed 40 of 42 items in 4925 s, and both failing items are listed in `signoff/pending`. The faults passed 3 of 3 in 748 s, and the layout fault runs only at a release. Every figure of the model, dcc and reload benches came out as in the run of efab6ea on eight cores, to the printed digits but for fine_dnl_lsb in its sixth; the loop bench's locked figures moved in their last digit, because its ring runs at tt and ss now take 5 ps (`doc/notes/loop-cpu.md`). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Rows marked pending are listed in `signoff/pending` with their reasons.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit 2b9e955, made by its `.ci/run` on a clean clone on the 8-core machine with eight benches at once, unless a row names another run. It ended in SIGNOFF PASS. The spec group passed 42 of 42 items in 1262 s of wall time and the faults 3 of 3 in 321 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). What is not met is listed in `signoff/pending` with its reason.
 
 ### Loop in two runs
 
 A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU minutes a corner (`make loop-whole`, `doc/notes/loop-cpu.md`), so the loop bench runs the specification's two-run fallback at every corner. Each of its figures names its run.
 
 - The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved to the balance code that the transistor run's locked window shows. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalled in one run or another (`doc/notes/loop-trap.md`); a run that stalls is run once more with backward Euler at 1 ps (locked_fallback, 0 in every run here). The ring runs that set its codes use the same integration, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalled in one run or another (`doc/notes/loop-trap.md`, `doc/notes/ff-step.md`). A run that stalls is run once more with backward Euler at 1 ps (locked_fallback, 0 in every run here). The ring runs that set its codes use the same integration, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
 - locked is 1 when both hold. The spur, the power and the select window come from the locked window, and model_agreement compares the model at the held codes with the transistors after the step.
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt / ss / ff) | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.443 | 0.965 | 2.260 | 1.435 / 0.960 / 2.245 | model | transistors |
-| Highest frequency of the bands (range_high) | at least 3.2 GHz | 5.173 | 3.692 | 7.678 | 4.976 / 3.561 / 7.357 | model | transistors |
-| Smallest band overlap (band_overlap) | at least 10% | 34.6% | 17.4% | 60.9% | 29.4 / 14.0 / 57.1% | model | transistors |
-| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.59 µs | 0.66 µs | 0.57 µs | 0.62 µs / no lock at 338.4 MHz within 3 µs / 0.53 µs | model | model with the logic, fitted to transistors |
+| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.497 | 1.003 | 2.341 | 1.489 / 0.997 / 2.324 | model | transistors |
+| Highest frequency of the bands (range_high) | at least 3.2 GHz | 4.806 | 3.404 | 7.181 | 4.637 / 3.276 / 6.900 | model | transistors |
+| Smallest band overlap (band_overlap) | at least 10% | 49.1% | 23.4% | 68.2% | 48.4 / 26.5 / 66.8% | model | transistors |
+| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.56 µs | 0.68 µs | 0.64 µs | 0.62 / 0.65 / 0.60 µs | model | model with the logic, fitted to transistors |
 | Relock from held codes ±8 steps (relock) | at most 50 cycles | 40 | 41 | 40 | 40 / 41 / 40 | model | model with the logic |
-| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.5 / 21.5 MHz | model | model with the logic |
-| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.19 ps | | 1.23 ps at ss | model | estimate from transistor ISF and .noise |
-| Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.21 to 50.70% | 49.70 to 50.65% | 49.48–50.66 / 49.10–50.64 / 49.66–50.64% | dcc | transistors and logic |
+| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.6 / 21.4 MHz | model | model with the logic |
+| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.17 ps | | 1.18 ps at ss | model | estimate from transistor ISF and .noise |
+| Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.22 to 50.69% | 49.70 to 50.65% | 49.50–50.64 / 49.12–50.63 / 49.66–50.65% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
-| Settling run: LOCK cycle after reset, held 16 cycles | | 42 | 43 | 43 | 42 / 43 / 43 | loop | model with the logic |
-| Transistor run: held fine code, distance from its balance | within 1 code | 31, -0.07 | 100, +0.28 | 30, +0.91 | 85, -0.01 / 59, +0.13 / 55, +0.36 | loop | transistors |
-| Reference spur in the locked window (spur) | at most -35 dBc | -54.4 dBc | -42.8 dBc | -45.8 dBc | -46.4 / -39.9 / -51.5 dBc | loop | transistors |
-| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.95 mW | 2.03 mW | 4.25 mW | 2.96 mW / 2.04 mW / 4.26 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 13.1% | 16.8% | 10.5% | 13.8 / 12.4 / 10.0% | loop | model against transistors |
-| Reload error in the locked window, ring edge minus REF edge | | -0.12 ps | +0.47 ps | +1.71 ps | -0.02 / +0.23 / +0.68 ps | loop | transistors |
+| Settling run: LOCK cycle after reset, held 16 cycles | | 43 | 43 | 43 | 43 / 42 / 42 | loop | model with the logic |
+| Transistor run: band, held fine code, distance from its balance | within 1 code | 7, 64, +0.02 | 0, 82, +0.56 | 21, 22, +0.51 | 7, 40, +0.46 / 0, 36, -0.17 / 20, 38, -0.03 | loop | transistors |
+| Reference spur in the locked window (spur) | at most -35 dBc | -55.6 dBc | -46.8 dBc | -54.2 dBc | -48.1 / -44.4 / -56.4 dBc | loop | transistors |
+| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.03 mW | 4.25 mW | 2.95 / 2.03 / 4.26 mW | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 9.8% | 14.1% | 9.0% | 11.2 / 14.9 / 9.1% | loop | model against transistors |
+| Reload error in the locked window, ring edge minus REF edge | | +0.04 ps | +0.97 ps | +0.96 ps | +0.82 / -0.28 / -0.06 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -122,35 +122,105 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.022 ns and 0.023 ns | | | | flow | routed logic, OpenSTA |
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
 
-The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run (the drawing came out byte for byte as the one from the run of efab6ea).
+Every row is met with the wires as estimated and with the wires doubled. With the old band bank, cold lock with doubled wires at ss hung at REF 338.4 MHz, where band 3's balance sat at the fine code's rail. The band bank was made binary at its carries, which brought the worst carry at ss from 145 to 106 fine codes, and the model with the logic now locks at every REF that puts a band's balance between fine codes 118 and 127 (`doc/notes/band_bank-carry.md`). The plan's landing rule (search code plus worst carry at most 123) still misses at ss, at 126 with nominal and 127 with doubled wires, which leaves no room for the move of a later reload trim. The range ends are now closer to their limits, 2.4% at ss with doubled wires (3.276 GHz against 3.2) and 2.5% at ff (2.341 GHz against 2.4).
 
-The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.23 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
+The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
 
-The model meets the step response within 16.8% at every corner. The transistors keep a memory of the early edge across the reload that the model's reload does not have, so most of what is left sits in the cycle after the step (`doc/notes/loop-model-agreement.md`). Backward Euler had added to it by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
+The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.16 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
+
+The model meets the step response within 14.9% at every corner and wire scale. The transistors keep a memory of the early edge across the reload that the model's reload does not have, so most of what is left sits in the cycle after the step (`doc/notes/loop-model-agreement.md`). Backward Euler had added to it by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the run's per-cycle records.
 
 The logic through the stock flow has 2036 cells, 207 of them flip-flops, and 230.8 µm² of cells in a 597 µm² core (`doc/notes/flow-closing.md`). Its routed layout is drawn in `doc/plots/mdll_ctrl_layout.png` by `make flow-layout`.
 
+### Margins
+
+Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
+
+<!-- margins: begin -->
+Generated by `python3 -m mdll.margins` from the `.ci/run` of commit 2b9e955 on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+
+| Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
+|---|---|---|---|---|---|---|---|---|
+| range_low | at most 2.4 GHz | model | 1.497 (+0.903) | 1.003 (+1.4) | 2.341 (+0.0591) | 1.488 (+0.911) | 0.9975 (+1.4) | 2.324 (+0.0756) |
+| range_high | at least 3.2 GHz | model | 4.806 (+1.61) | 3.404 (+0.204) | 7.181 (+3.98) | 4.637 (+1.44) | 3.276 (+0.0764) | 6.9 (+3.7) |
+| band_overlap | at least 10 % | model | 49.15 (+39.1) | 23.37 (+13.4) | 68.17 (+58.2) | 48.41 (+38.4) | 26.48 (+16.5) | 66.79 (+56.8) |
+| cold_lock | at most 2 us | model | 0.564 (+1.44) | 0.6767 (+1.32) | 0.6367 (+1.36) | 0.62 (+1.38) | 0.6542 (+1.35) | 0.6 (+1.4) |
+| relock | at most 50 cycles | model | 40 (+10) | 41 (+9) | 40 (+10) | 40 (+10) | 41 (+9) | 40 (+10) |
+| jitter | at most 5 ps | model |  | 1.167 (+3.83) |  |  | 1.176 (+3.82) |  |
+| loop_bandwidth | at most 40 MHz | model | 21.51 (+18.5) | 21.03 (+19) | 21.66 (+18.3) | 21.35 (+18.6) | 21.58 (+18.4) | 21.44 (+18.6) |
+| spur | at most -35 dBc | loop | -55.56 (+20.6) | -46.84 (+11.8) | -54.23 (+19.2) | -48.15 (+13.1) | -44.37 (+9.37) | -56.37 (+21.4) |
+| duty_low | at least 48 % | dcc | 49.55 (+1.55) | 49.22 (+1.22) | 49.7 (+1.7) | 49.49 (+1.49) | 49.12 (+1.12) | 49.66 (+1.66) |
+| duty_high | at most 52 % | dcc | 50.65 (+1.35) | 50.69 (+1.31) | 50.65 (+1.35) | 50.64 (+1.36) | 50.63 (+1.37) | 50.65 (+1.35) |
+| power | at most 15 mW | loop | 2.943 (+12.1) |  |  | 2.953 (+12) |  |  |
+| model_agreement | at most 20 % | loop | 9.8 (+10.2) | 14.09 (+5.91) | 9.03 (+11) | 11.21 (+8.79) | 14.89 (+5.11) | 9.09 (+10.9) |
+| lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
+| logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
+| logic_cases | at least 6 | logic | 35 (+29) |  |  |  |  |  |
+| logic_reset | at most 0 | logic | 0 (+0) |  |  |  |  |  |
+| flow_violations | at most 0 | flow | 0 (+0) |  |  |  |  |  |
+| flow_setup_slow | at least 0 ns | flow | 0.1172 (+0.117) |  |  |  |  |  |
+| flow_hold_slow | at least 0 ns | flow | 0.02176 (+0.0218) |  |  |  |  |  |
+| flow_setup_fast | at least 0 ns | flow | 0.1836 (+0.184) |  |  |  |  |  |
+| flow_hold_fast | at least 0 ns | flow | 0.02263 (+0.0226) |  |  |  |  |  |
+| flow_period | at most 2.5 ns | flow | 2.5 (+0) |  |  |  |  |  |
+| flow_derate | at least 5 % | flow | 5 (+0) |  |  |  |  |  |
+| reload_static (stretch) | at most 5 ps | reload | 5.371 (-0.371) | 7.904 (-2.9) | 6.294 (-1.29) |  |  |  |
+| reload_select_margin | at least 100 % | reload | 171.3 (+71.3) | 135.9 (+35.9) | 173.8 (+73.8) |  |  |  |
+| reload_com | at most 30 mV | reload | 16.3 (+13.7) | 13.5 (+16.5) | 20.9 (+9.1) |  |  |  |
+| reload_toggle | at most 0.5 ps | reload | 0.1942 (+0.306) | 0.2445 (+0.256) | 0.2194 (+0.281) |  |  |  |
+| reload_swing | -5 to 5 % | reload | 2.26 (+2.74) | 4.706 (+0.294) | 4.309 (+0.691) |  |  |  |
+| reload_slope | -10 to 10 % | reload | -6.39 (+3.61) | -8.113 (+1.89) | -3.997 (+6) |  |  |  |
+| reload_static_nominal | at most 3 ps | reload | 0.875 (+2.12) | 1.015 (+1.99) | 1.134 (+1.87) |  |  |  |
+| rtl_testbenches | at most 0 | rtl | 0 (+0) |  |  |  |  |  |
+| relock_held_code_slow | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| relock_held_code_fast | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| no_lock_while_slewing | at most 0 | rtl | 0 (+0) |  |  |  |  |  |
+| no_lock_slow_ring | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| rail_hop_keeps_lock | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| band_search_relaunch | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| detector_offset | -1 to 1 ps | detector | 0.09766 (+0.902) | -0.6445 (+0.355) | 0.5273 (+0.473) |  |  |  |
+| passed_when_fast | at least 1 | detector | 1 (+0) | 1 (+0) | 1 (+0) |  |  |  |
+| no_passed_in_lock | at most 0 | detector | 0 (+0) | 0 (+0) | 0 (+0) |  |  |  |
+| no_passed_when_slow | at most 0 | detector | 0 (+0) | 0 (+0) | 0 (+0) |  |  |  |
+| miss_when_slow | at least 1 | detector | 1 (+0) | 1 (+0) | 1 (+0) |  |  |  |
+<!-- margins: end -->
+
 ### Reload at the stage-1 mux
 
-The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE released and reads the first reload after the launch, at the code it fits for 2.4 and 3.2 GHz. Its rows are the project's own and hold the review findings R10 to R12.
+The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE released and reads the first reload after the launch, at the codes it fits for 2.4 and 3.2 GHz and checks on the ring to within one fine code. Its rows are the project's own and hold the review findings R10 to R12. The switch nets of the off band bits start where FORCE leaves them, about half the pair's swing from 0 V, because under FORCE the ring keeps following REF (`doc/notes/reload-first-cycle.md`).
 
-| Figure | Limit | tt 3.2 / 2.4 GHz | ss 3.2 / 2.4 GHz | ff |
+| Figure | Limit | tt 3.2 / 2.4 GHz | ss 3.2 / 2.4 GHz | ff 3.2 / 2.4 GHz |
 |---|---|---|---|---|
-| SEL rise after FB's previous crossing | at least T/8 | 95.6 / 111.5 ps | 111.4 / 127.8 ps | 86.4 / 102.5 ps |
-| SEL rise before the eighth-edge crossing | at least T/8 | 50.5 / 86.2 ps | 25.3 / 58.6 ps | 62.2 / 100.8 ps |
-| SEL fall after the eighth-edge crossing | at least T/8 | 85.0 / 101.2 ps | 91.6 / 105.4 ps | 78.0 / 96.6 ps |
-| SEL fall before FB's next crossing | at least T/8 | 62.0 / 98.3 ps | 47.0 / 81.4 ps | 70.8 / 106.8 ps |
-| Smallest margin, share of T/8 (reload_select_margin) | at least 100% | 129% | 65% (pending) | 159% |
-| COM excursion (reload_com) | under 30 mV | 17.0 / 17.1 mV | 15.3 / 13.9 mV | 22.0 / 22.2 mV |
-| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.25 ps | 0.21 ps |
-| REF against FB swing (reload_swing) | within 5% | +3.2 / +2.8% | +7.2 / +9.4% (pending) | +4.3 / +4.4% |
-| REF against FB slope (reload_slope) | within 10% | -8.2 / -6.3% | -9.1 / -6.9% | -3.8 / -2.7% |
-| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.76 / 1.12 ps | 0.24 / 0.80 ps | 1.32 / 1.40 ps |
-| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.89 ps | 6.85 ps | 6.51 ps |
+| SEL rise after FB's previous crossing | at least T/8 | 84.3 / 100.4 ps | 97.2 / 113.7 ps | 77.5 / 93.6 ps |
+| SEL rise before the eighth-edge crossing | at least T/8 | 66.9 / 101.6 ps | 53.1 / 84.2 ps | 74.5 / 111.6 ps |
+| SEL fall after the eighth-edge crossing | at least T/8 | 79.0 / 94.2 ps | 89.8 / 102.6 ps | 73.3 / 90.6 ps |
+| SEL fall before FB's next crossing | at least T/8 | 72.5 / 108.7 ps | 60.8 / 96.2 ps | 79.0 / 115.1 ps |
+| Smallest margin, share of T/8 (reload_select_margin) | at least 100% | 171% | 136% | 174% |
+| FB after REF at the first reload | | 4.7 / 6.2 ps | 5.6 / 10.6 ps | 4.0 / 2.8 ps |
+| COM excursion (reload_com) | under 30 mV | 16.2 / 16.3 mV | 13.4 / 13.5 mV | 20.3 / 20.9 mV |
+| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.24 ps | 0.22 ps |
+| REF against FB swing (reload_swing) | within 5% | +1.0 / +2.3% | +1.2 / +4.7% | +4.3 / +3.9% |
+| REF against FB slope (reload_slope) | within 10% | -6.4 / -5.4% | -8.1 / -6.7% | -4.0 / -2.3% |
+| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.25 / 0.88 ps | 1.02 / 0.37 ps | 1.01 / 1.13 ps |
+| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.37 ps | 7.90 ps | 6.29 ps |
 
-At ff trap stalls at the detector's first decision with a 2 ps step, so the core runs take 1 ps and the ring runs that give figures 1.5 ps there (`doc/notes/reload-timestep.md`). At ss the window opens only 25 ps before the eighth edge at 3.2 GHz in this first reload after FORCE, where FB still lags REF by 17.7 ps because the ring is still slow from rest. Hand runs of the core deck with FB moved onto REF gave about 42 ps (108% of T/8) and a swing error of +0.4 to +3.8%, but the bench reads the first reload, so both rows stay pending. The stretch row reload_static misses at every corner, at seed 41 at tt (5.89 ps), seed 23 at ss (6.85 ps) and seed 97 at ff (6.51 ps). The loaded converter dummies (`doc/notes/ring-tap-loads.md`) added devices, and ngspice draws the offsets in netlist order, so every seed now gives most devices other offsets than in the run of 5ef5fc9, where the worst were 5.26, 4.70 and 6.94 ps.
+At ff trap stalls at the detector's first decision with a 2 ps step, so the core runs take 1 ps and the ring runs that give figures 1.5 ps there (`doc/notes/reload-timestep.md`), and a run that stalls is run once more at two thirds of its step. The window is now gated straight from the ring tap: a latch passes the terminal count while CKT is low, and SEL is the latch output and CKT, so both edges of SEL follow the tap through one gate (`doc/notes/sel_gen-window.md`). CKT to SEL's rise now takes 16.2 ps at tt against 29.2 ps through the two flip-flop stages before (divider bench, outside CI), and the select row, missed at ss before (65%), is met at every corner. With doubled wires, in runs of the same tree outside CI (`signoff sim signoff/mdll.toml reload --corner ss --at wscale=2.0`, and at ff), the select margin is 107% at ss and 178% at ff, the swing error +4.8% and +3.8%, COM 15.7 and 25.1 mV, and every other reload row is met too, while the worst seed's static error reaches 9.77 and 5.02 ps. The first reload after FORCE is still late by the ring's first period from rest (5 to 11 ps at ss), because every stage starts from its settled swing, which is why the swing row at ss and 2.4 GHz keeps only 0.3% of margin. The stretch row reload_static misses at every corner, at seed 41 at tt (5.37 ps), seed 23 at ss (7.90 ps) and seed 97 at ff (6.29 ps). The seeds draw their offsets in netlist order, so a changed netlist gives every seed other offsets.
+
+### Crossings
+
+The sign-off corners pair slow transistors with a hot chip and high passives, and fast ones with a cold chip and low passives. `make crossings` runs each block's shortest bench once, outside CI, at the four other pairings that the specification's ranges allow, and writes every figure with its run to `doc/crossings.md`.
+
+| Crossing | Process, °C, V, R and C | Result |
+|---|---|---|
+| slow_cold | ss, -20, 0.665, +20% | every block works, reload_swing misses at -6.6% |
+| fast_hot_low | ff, 105, 0.665, -20% | every block works, reload_swing misses at +9.7% |
+| slow_passives_low | ss, 105, 0.665, -20% | the ring swings 69 mV against 123 mV of the REF replicas, the reload swing, slope and toggle rows miss and no CKOUT toggles in the dcc bench |
+| fast_passives_high | ff, -20, 0.735, +20% | every block works, reload_swing misses at +10.4% |
+
+The misses have one cause. bias_dac's current does not follow its resistor as intended, because its reference pMOS has too little drop and the error amplifier sits at its output floor, so the ring stage's gain moves with the transistors and the passives. At slow_passives_low the stage gain falls to about 1.6 and the ring runs as a near-linear oscillator (`doc/notes/ring-passives-low.md`). The replica stages are driven with a full swing and do not follow, so their swing parts from the ring's at the other crossings too (`doc/notes/reload-swing-crossings.md`). A bias that holds the stage gain was tried by hand and moved the ss corner by 3% in frequency and 7% in swing, so it was not taken. All three crossings stay listed in `signoff/pending`, as does a limit of the sign-off command: it refuses to set R and C for the ring, bias and duty decks, so at the two passive crossings the model and dcc benches stand in for them.
 
 ### Blocks
 
@@ -158,28 +228,29 @@ At ff trap stalls at the detector's first decision with a 2 ps step, so the core
 |---|---|---|---|
 | Detector offset, CK after D where EARLY flips | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | detector bench, `signoff run` | transistors |
 | PASSED for a window that closed 100 ps before REF, and not in lock or for a slow ring | as required at tt, ss and ff | detector bench, `signoff run` | transistors |
-| Fine step and DNL at the 3.2 GHz band | 0.224 ps and 0.12 LSB (tt), 0.221 ps and 0.05 LSB (ss), 0.233 ps and 0.01 LSB (ff) | model bench, `signoff run` | transistors |
-| Worst band carry over the band LSB | 1.43 (tt), 1.49 (ss), 1.47 (ff) | model bench, `signoff run` | transistors |
-| Select window against the eighth edge at 3.2 GHz (open before, close after) | 60 and 90 ps (tt), 44 and 99 ps (ss), 70 and 96 ps (ff) | model bench, `signoff run` | transistors |
-| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.50% (tt), 0.62% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
+| Fine step and DNL at the 3.2 GHz band | 0.223 ps and 0.12 LSB (tt), 0.217 ps and 0.01 LSB (ss), 0.233 ps and 0.01 LSB (ff) | model bench, `signoff run` | transistors |
+| Worst band carry over the mean step of bit 0, nominal and doubled wires | 1.08 and 1.15 (tt), 1.04 and 1.17 (ss), 1.09 and 1.20 (ff) | model bench, `signoff run` | transistors |
+| Worst band carry in fine codes, nominal and doubled wires | 66 and 67 (tt), 105 and 106 (ss), 38 and 40 (ff) | model bench sweeps, `doc/notes/band_bank-carry.md` | transistors |
+| Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 83 ps (tt), 59 and 85 ps (ss), 79 and 87 ps (ff) | model bench, `signoff run` | transistors |
+| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.51% (tt), 0.61% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
 | Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
-| Core supply power, open loop at 2.76 GHz (band 11, fine 61) | 2.92 mW at tt | a hand run of the open-loop core, outside CI | transistors |
+| Core supply power, open loop at 2.76 GHz (band 11, fine 61) | 2.92 mW at tt | a hand run of the open-loop core, outside CI, before the band bank change | transistors |
 | Logic testbenches | 89 cases, 0 failed | rtl bench, `signoff run` | logic |
 
 ### CPU of each bench
 
-Each bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, pinned to two cores with two benches at once.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, with eight benches at once on eight cores.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 535 s | 470 s | 914 s | 450 s | 458 s | 930 s | 600 s |
-| model | 383 s | 469 s | 627 s | 379 s | 450 s | 570 s | 300 s |
-| dcc | 203 s | 182 s | 179 s | 231 s | 185 s | 206 s | 240 s |
-| reload | 174 s | 190 s | 266 s | | | | 180 s |
-| flow, logic, rtl | 938 s, 5.2 s and 0.9 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 368 s | 356 s | 752 s | 376 s | 351 s | 639 s | 600 s |
+| model | 298 s | 348 s | 460 s | 311 s | 385 s | 451 s | 300 s |
+| dcc | 169 s | 163 s | 149 s | 143 s | 158 s | 187 s | 240 s |
+| reload | 160 s | 184 s | 247 s | | | | 180 s |
+| flow, logic, rtl | 627 s, 2.9 s and 1.1 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 9394 CPU s (156.6 minutes), and the faults add 1215 CPU s (20.3 minutes): band_bit1_as_bit2 reruns the model bench at three corners in 470 s, since the bench now stops after the band figures when a band runs faster than the one below it (`doc/notes/model_bench-cpu.md`), reload_com_cap the reload bench at three in 742 s, and passed_read_late the logic bench in 2.5 s. That makes 10609 CPU s, 176.8 minutes, against the 180 CPU minutes of the plan. The whole `.ci/run` took 94.8 minutes of wall time, within the 120-minute limit for two cores.
+The spec group sums to 7288 CPU s (121.5 minutes), and the faults add 845 CPU s (14.1 minutes): band_bit1_as_bit2 reruns the model bench's sweep at three corners in 353 s, reload_com_cap the reload bench at three in 491 s, and passed_read_late the logic bench in 1.3 s. That makes 8134 CPU s, 135.6 minutes, against the 180 CPU minutes of the plan. The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes. The whole `.ci/run` took 26.6 minutes of wall time on eight cores. It was not run pinned to two cores this time. The last two-core run, of d87002a, took 94.8 minutes for 176.8 CPU minutes.
 
-The margin is small against the spread between runs. The same decks took up to 22% more or 12% less CPU in this run than in the run of efab6ea pinned to the same two cores (the model bench's ring sweep at tt 196 s against 161 s, the reload bench at ss 190 s against 156 s, the model bench at ss with doubled wires 450 s against 513 s), and three copies of one ring run started together on three idle cores took 11.2, 13.2 and 14.4 CPU s. The run of efab6ea took 11329 CPU s (189 minutes) on two cores and 11800 (197 minutes) with eight benches at once on eight cores. Against it, this commit saves about 1000 CPU s for the fault band_bit1_as_bit2 and about 40% of the loop bench's ring runs, which now take 5 ps under trap at tt and ss (`doc/notes/loop-cpu.md`). The same commit on the 8-core machine with eight benches at once, in a second clean clone, took 10755 CPU s (179.3 minutes: 9589 s in the spec group and 1167 s in the faults), with the same verdict and the same figures, and its `.ci/run` 36.6 minutes of wall time. Both runs are under the budget, by 3.2 and 0.7 minutes, which is well inside the spread between runs, so a run on a slower or busier machine can come out over it.
+The sum fell by about a quarter against the run of d87002a on the same machine with eight benches at once (179.3 minutes), but most of that is the machine, not the design: the flow, which did not change, took 627 CPU s against 957 s there. The reload bench now adds a short operating-point run and up to two more code checks at 3.2 GHz. Runs of the same decks have spread by 20 to 35% between sign-off runs, so this sum alone doesn't show a saving.
 
-The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stalled with trap and with backward Euler alike (`doc/notes/loop-trap.md`): the loop bench takes 914 and 930 CPU s there against 450 to 535 s at the other corners, and the model bench's core run 343 and 301 s against 148 to 165 s. The flow's detailed router takes about 10 of its 15.6 minutes.
+The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stall with trap and with backward Euler alike. The tied drain and source devices are not the cause (`doc/notes/ff-step.md`). In the run of d87002a the flow's detailed router took about 10 of its 15.6 minutes.

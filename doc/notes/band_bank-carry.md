@@ -48,6 +48,6 @@ Attempts 1, 2 and 4 were hand runs of the ring sweep at ss with both wire scales
 
 Attempt 1 showed that two fins, not the wire, had cost bit 0 most of its step. Attempt 4 tested whether a larger switch RC shrinks the band step more at ss than at ff. It shrank both by about 2.4%, made the step less even over the bands and left only 0.7% at the range bottom at ff, so it was dropped.
 
-## Not run
+## Loop and reload with the new bank
 
-The loop bench and the reload bench were not run with the new bank. The bank keeps its device count. The CPU of these runs was not compared with the old bank on a quiet machine.
+The loop and reload benches ran on the new bank in the sign-off run of commit 2b9e955 (`doc/datasheet.md`), and every row held at every corner and wire scale. The 3.2 GHz point now sits in band 0 at ss (fine 82, and 36 with doubled wires), where the reload bench found it at band 2, fine 5 with the old bank.
