@@ -200,8 +200,18 @@ def rest_swings(voltages, prefix):
             raise MeasureError(f"the operating point lacks the ring node {missing}") from None
         if not math.isfinite(swing) or abs(swing) < 0.05:
             raise MeasureError(f"the ring is not at rest at {prefix}{plus}: {swing:.3g} V across the pair")
+        # ngspice passes over an .ic on a node it doesn't have, so a renamed bank would go unseen
+        for _, net in switch_nets(bank, prefix):
+            if net not in voltages:
+                raise MeasureError(f"the operating point lacks the band switch net {net}")
         swings[bank] = swing
     return swings
+
+
+def switch_nets(bank, prefix, band=0):
+    """(side, net) for the switch net of every off bit of one band_bank pair, P side first."""
+    return [(side, f"{prefix}xcore.{bank}{side}.x{bit}") for side in "pn" for bit in range(BAND_BITS)
+            if not band >> bit & 1]
 
 
 def band_net_lines(swings, band, prefix):
@@ -214,10 +224,9 @@ def band_net_lines(swings, band, prefix):
         raise MeasureError("the swings do not cover every band_bank pair")
     lines = []
     for bank, swing in swings.items():
-        for side, sign in (("p", -1), ("n", 1)):
-            for bit in range(BAND_BITS):
-                if not band >> bit & 1:
-                    lines.append(f".ic v({prefix}xcore.{bank}{side}.x{bit})={sign * swing / 2:.5g}\n")
+        for side, net in switch_nets(bank, prefix, band):
+            sign = -1 if side == "p" else 1
+            lines.append(f".ic v({net})={sign * swing / 2:.5g}\n")
     return "".join(lines)
 
 

@@ -228,6 +228,7 @@ def test_operating_point_refuses_a_cut_or_garbled_file():
 REST = {"xring.o1p": 0.42, "xring.o1n": 0.66, "xring.o2p": 0.43, "xring.o2n": 0.65,
         "xring.o3p": 0.43, "xring.o3n": 0.65, "xring.o4p": 0.44, "xring.o4n": 0.65,
         "xring.xcore.refap": 0.47, "xring.xcore.refan": 0.665, "xring.refp": 0.46, "xring.refn": 0.66}
+REST.update({f"xring.xcore.{bank}{side}.x{bit}": 0.0 for bank in rm.BAND_BANKS for side in "pn" for bit in range(5)})
 
 
 def test_rest_swings_are_n_minus_p_for_every_bank():
@@ -238,6 +239,9 @@ def test_rest_swings_are_n_minus_p_for_every_bank():
         rm.rest_swings(REST, "xcore.xring.")
     with pytest.raises(MeasureError):
         rm.rest_swings(dict(REST, **{"xring.o2p": 0.65}), "xring.")
+    renamed = {name: value for name, value in REST.items() if not name.startswith("xring.xcore.xb3n.")}
+    with pytest.raises(MeasureError):
+        rm.rest_swings(renamed, "xring.")
 
 
 def test_band_nets_start_only_off_bits_at_half_the_swing_with_the_node_sign():
