@@ -19,6 +19,8 @@ import sys
 import tempfile
 import tomllib
 
+from mdll import margins
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/mdll.toml"
 LIMITS = "signoff/mdll.limits.toml"
@@ -114,12 +116,7 @@ def run_logs(folder, bench):
 
 def rows():
     """The [[spec]] rows of the configuration and the locked limits, by name."""
-    found = {}
-    for path in (CONFIG, LIMITS):
-        with open(ROOT / path, "rb") as stream:
-            for row in tomllib.load(stream).get("spec", []):
-                found[row["name"]] = row
-    return found
+    return {row["name"]: row for row in margins.rows_of((CONFIG, LIMITS))}
 
 
 @dataclasses.dataclass
@@ -560,12 +557,7 @@ def criteria_rows(known_rows):
     return "\n".join(lines)
 
 
-def locked_rows():
-    with open(ROOT / LIMITS, "rb") as stream:
-        return {row["name"] for row in tomllib.load(stream).get("spec", [])}
-
-
-LOCKED_ROWS = locked_rows()
+LOCKED_ROWS = {row["name"] for row in margins.rows_of((LIMITS,))}
 
 
 def write_doc(results, known_rows, path=DOC):

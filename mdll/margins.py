@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("signoff/mdll.limits.toml", "signoff/mdll.toml")
 CORNERS = ("tt", "ss", "ff")
 SCALES = ("", "wscale=2.0")
@@ -20,7 +21,7 @@ class MarginError(Exception):
 def rows_of(paths):
     rows = []
     for path in paths:
-        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     if not rows:
         raise MarginError("no [[spec]] rows in " + ", ".join(str(path) for path in paths))
     return rows
