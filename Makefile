@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins votes-long dcc-sweep dcc-r2 crossings clean
+.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins rail-check votes-long dcc-sweep dcc-r2 crossings clean
 
 all: test
 
@@ -69,6 +69,10 @@ VALUES ?= build/signoff/mdll/spec/values.csv
 RUN_NAME ?= the last signoff run
 margins:
 	$(PYTHON) -m mdll.margins $(VALUES) --run "$(RUN_NAME)"
+
+# Cold lock at every REF that puts a band's balance between fine 118 and 127, from the model bench folders of a signoff run
+rail-check:
+	$(PYTHON) -m mdll.rail_check $(wildcard $(RUN)/spec/model/*/params.json)
 
 # Long runs kept out of CI; their results are recorded in doc/datasheet.md
 # Forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20 (votes_long.csv)

@@ -29,7 +29,7 @@ Every after figure is from the model bench (`signoff sim signoff/mdll.toml model
 
 With the new bank the model bench gives, at every corner and wire scale, cold lock within 0.68 µs over its 35 REF points, relock within 41 cycles and a loop bandwidth of 21.0 to 21.7 MHz. The jitter at ss is 1.17 ps with nominal wires and 1.18 ps with doubled wires (estimates, as every figure of the noise budget).
 
-The REF frequencies between the bench's points were checked too. The model with the logic ran at every REF between 300 and 400 MHz that puts a band's balance at fine 118 to 127 in quarter codes (185 cases at ss with doubled wires, up to 444 at ff). At ss with doubled wires the old bank hung in four of them, all in band 3 (balance 125.5 to 126.25, REF 338.32 to 338.48 MHz). The new bank locks in every case at every corner and wire scale, within 0.64 µs.
+The REF frequencies between the bench's points were checked too. The model with the logic ran at every REF between 300 and 400 MHz that puts a band's balance at fine 118 to 127 in quarter codes (185 cases at ss with doubled wires, up to 444 at ff). At ss with doubled wires the old bank hung in four of them, all in band 3 (balance 125.5 to 126.25, REF 338.32 to 338.48 MHz). The new bank locks in every case at every corner and wire scale, within 0.64 µs. The check is kept as `make rail-check` (`mdll/rail_check.py`), and on the model bench folders of the sign-off run of 2b9e955 it gave 284, 185 and 430 points with nominal wires and 296, 185 and 444 with doubled wires at tt, ss and ff, none hung, the worst lock at 0.64 µs.
 
 ## What is still missed
 
