@@ -35,7 +35,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e95
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 
-Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the whole run was 135.6 CPU minutes against a budget of 180, and the `.ci/run` took 26.6 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the whole run was 135.6 CPU minutes against a budget of 180, and the `.ci/run` took 26.6 minutes. A second `.ci/run` of the same decks (commit 26fa61d) gave the same figures in 171.5 CPU minutes and 36.1 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

@@ -251,6 +251,6 @@ Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and sys
 
 The spec group sums to 7288 CPU s (121.5 minutes), and the faults add 845 CPU s (14.1 minutes): band_bit1_as_bit2 reruns the model bench's sweep at three corners in 353 s, reload_com_cap the reload bench at three in 491 s, and passed_read_late the logic bench in 1.3 s. That makes 8134 CPU s, 135.6 minutes, against the 180 CPU minutes of the plan. The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes. The whole `.ci/run` took 26.6 minutes of wall time on eight cores. It was not run pinned to two cores this time. The last two-core run, of d87002a, took 94.8 minutes for 176.8 CPU minutes.
 
-The sum fell by about a quarter against the run of d87002a on the same machine with eight benches at once (179.3 minutes), but most of that is the machine, not the design: the flow, which did not change, took 627 CPU s against 957 s there. The reload bench now adds a short operating-point run and up to two more code checks at 3.2 GHz. Runs of the same decks have spread by 20 to 35% between sign-off runs, so this sum alone doesn't show a saving.
+A second `.ci/run`, of commit 26fa61d on a fresh clone (the same decks and circuits, with later changes only in the docs, the margin and crossing scripts and a check in the reload bench's start), gave every figure of values.csv exactly as this run and SIGNOFF PASS, but took 10291 CPU s (171.5 minutes: 9094 s in the spec group and 1198 s in the faults) and 36.1 minutes of wall time. Every bench took about a quarter more CPU there (the loop bench at ff 919 s against 752 s, the flow 718 s against 627 s), so the budget holds in both runs, by 44 and 8.5 minutes. The first run's sum fell by about a quarter against the run of d87002a on the same machine with eight benches at once (179.3 minutes), but most of that is the machine, not the design: the flow, which did not change, took 627 CPU s against 957 s there. The reload bench now adds a short operating-point run and up to two more code checks at 3.2 GHz. Runs of the same decks have spread by 20 to 35% between sign-off runs, so this sum alone doesn't show a saving.
 
 The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stall with trap and with backward Euler alike. The tied drain and source devices are not the cause (`doc/notes/ff-step.md`). In the run of d87002a the flow's detailed router took about 10 of its 15.6 minutes.
