@@ -121,7 +121,7 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - A ring more than about 3% fast lets the window close before REF, SEL reads low and MISS votes late, so band search runs down to band 0 and raises CAL_FAIL.
      - blocks cold lock
      - PASSED flag in the bbpd, counted early ahead of MISS. The model bench then showed that the votes after any missed reload follow the drifting window, so every counted MISS or PASSED is now followed by a one-cycle FORCE relaunch from REF, and the vote in flight is dropped (``doc/notes/logic-relaunch.md``).
-     - Detector bench rows ``passed_when_fast``, ``no_passed_in_lock``, ``no_passed_when_slow`` and ``miss_when_slow``, and the logic bench's band trials five bands fast and slow. In the transistor core a ring 20% fast stalls on REF inside the window and votes early without PASSED (pending ``model_window_stall``).
+     - Detector bench rows ``passed_when_fast``, ``no_passed_in_lock``, ``no_passed_when_slow`` and ``miss_when_slow``, and the logic bench's band trials five bands fast and slow. In the transistor core a ring 20% fast stalls on REF inside the window and votes early without PASSED, and the edge-time model now stalls it the same way (``doc/notes/model-window-stall.md``).
    * - R16
      - A window required to settle to 10% on both inputs with 15 ps margins leaves 0 to 7 ps at 3.2 GHz.
      - risks spur

@@ -172,9 +172,16 @@ class EdgeLoop:
             cycle = RATIO * self.period_ps
             opens, closes = self.window(self.period_ps)
 
-            # First window still open at this REF edge
+            half = 0.5 * (ref_ps - self.last_ref_ps)
+
+            # First window still open at this REF edge, and first window that opens while REF is low
             k = max(1, math.ceil((ref_ps - closes - self.anchor_ps) / cycle))
-            eighth = self.anchor_ps + k * cycle
+            stall = max(1, math.ceil((ref_ps - half + opens - self.anchor_ps) / cycle))
+
+            # A window that opens while REF is low stalls the ring, because stage 1 then follows
+            # REF and holds it low. SEL stays high until REF rises and reloads the ring, with the
+            # detector seeing that window's eighth edge against REF even if it came long before.
+            eighth = self.anchor_ps + min(k, stall) * cycle
             last_closed = self.anchor_ps + (k - 1) * cycle
 
             if eighth - opens <= ref_ps:
@@ -183,17 +190,16 @@ class EdgeLoop:
                 early = int(eighth - ref_ps < self.params["detector_offset_ps"])
                 launch = ref_ps
             else:
-                # REF outside every window. PASSED needs a window that was open while REF was
-                # low, in the half period before this edge.
+                # REF outside every window. PASSED is left only for a window that opened while
+                # REF was high and closed in its low half.
                 miss = 1
-                half = 0.5 * (ref_ps - self.last_ref_ps)
                 passed = int(k > 1 and last_closed + closes > ref_ps - half)
                 error = self.error(last_closed if passed else eighth, ref_ps)
 
                 # Relaunch by the selector. If SEL rises while REF is still high (a slow ring),
                 # stage 1 switches to REF at SEL's rise and the next cycle starts there. A window
-                # spent in REF's low half (a fast ring, or one slow by more than half a REF
-                # period) leaves stage 1 on FB, so the ring keeps its own phase.
+                # that opens in REF's next low half stalls the ring until the next REF edge, which
+                # finds it above, so until then the ring keeps its own phase.
                 if eighth - opens < ref_ps + half:
                     launch = eighth - opens
                 else:

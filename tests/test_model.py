@@ -87,33 +87,81 @@ def test_slow_ring_restarts_at_the_window_opening():
     assert second.error_ps > first.error_ps
 
 
-def test_ring_slow_by_over_half_a_ref_period_keeps_its_own_phase():
-    period = REF_PS / 8 * 1.7
+def test_fast_ring_stalls_on_ref_low_and_reloads_early():
+    period = REF_PS / 8 / 1.2
     edges = run(ring_at(period))
     launch, first, second = edges[1], edges[2], edges[3]
-    assert first.miss == 1 and first.passed == 0
-    assert first.launch_ps == pytest.approx(launch.launch_ps)
+    assert launch.reload and not launch.decided
 
-    # Its window then falls in REF's low half and reads PASSED
-    assert second.miss == 1 and second.passed == 1
-    assert second.error_ps == pytest.approx(8 * period - 2 * REF_PS)
+    # The window opens and would close in REF's low half, so REF reloads the stalled ring
+    for edge in (first, second):
+        assert edge.reload and edge.early == 1 and edge.miss == 0 and edge.passed == 0
+    assert first.launch_ps == pytest.approx(launch.launch_ps + REF_PS)
+    assert second.launch_ps == pytest.approx(launch.launch_ps + 2 * REF_PS)
+    assert first.error_ps == pytest.approx(8 * period - REF_PS)
+    assert first.error_ps == pytest.approx(-REF_PS / 6)
+    assert second.error_ps == pytest.approx(first.error_ps)
 
 
-def test_fast_ring_passes_the_window_and_keeps_its_own_phase():
-    period = REF_PS / 8 * 0.8
-    edges = run(ring_at(period))
+def test_stall_error_carries_offset_and_static_error():
+    params = ring_at(REF_PS / 8 / 1.2)
+    params["reload_error_ps"] = -3.0
+    params["detector_offset_ps"] = 2.0
+    first = run(params)[2]
+    assert first.reload and first.early == 1
+    assert first.error_ps == pytest.approx(8 * REF_PS / 8 / 1.2 - REF_PS - 2.0 - 3.0)
+
+
+@pytest.mark.parametrize("share", [0.6, 0.24])
+def test_much_faster_ring_stalls_at_its_first_window_in_ref_low(share):
+    # At 0.24 the windows at 3 and 4 cycles both open in REF's low half and close before REF
+    cycle = REF_PS * share
+    edges = run(ring_at(cycle / 8))
+    launch, first = edges[1], edges[2]
+    stalled = launch.launch_ps + cycle * math.ceil(REF_PS / 2 / cycle)
+    assert first.reload and first.early == 1 and first.miss == 0 and first.passed == 0
+    assert first.eighth_ps == pytest.approx(stalled)
+    assert first.error_ps == pytest.approx(stalled - launch.launch_ps - REF_PS)
+    assert first.error_ps == pytest.approx({0.6: -1000.0, 0.24: -700.0}[share])
+
+
+def cycle_opening_at(offset_ps):
+    """Eight ring periods whose first window opens offset_ps after REF falls."""
+    return (REF_PS / 2 + offset_ps) / (1 - 60.0 / model.WINDOW_PERIOD_PS / 8)
+
+
+def test_window_from_ref_high_into_ref_low_reads_passed():
+    # Window 1 opens 5 ps before REF falls and closes in the low half, window 2 opens after REF
+    cycle = cycle_opening_at(-5.0)
+    edges = run(ring_at(cycle / 8))
     launch, first = edges[1], edges[2]
     assert first.miss == 1 and first.passed == 1 and not first.reload
-    assert first.error_ps == pytest.approx(8 * period - REF_PS)
-    assert first.launch_ps == pytest.approx(launch.launch_ps + 8 * period)
+    assert first.error_ps == pytest.approx(-1224.4, abs=0.1)
+    assert first.launch_ps == pytest.approx(launch.launch_ps + 2 * cycle - window_open_ps(cycle / 8))
 
 
-def test_much_faster_ring_restarts_when_its_next_window_opens_in_ref_high():
-    period = REF_PS / 8 * 0.6
-    edges = run(ring_at(period))
+def test_window_opening_just_after_ref_falls_stalls():
+    cycle = cycle_opening_at(5.0)
+    edges = run(ring_at(cycle / 8))
     launch, first = edges[1], edges[2]
-    assert first.miss == 1 and first.passed == 1
-    assert first.launch_ps == pytest.approx(launch.launch_ps + 16 * period - window_open_ps(period))
+    assert first.reload and first.early == 1 and first.miss == 0 and first.passed == 0
+    assert first.error_ps == pytest.approx(-1214.1, abs=0.1)
+    assert first.launch_ps == pytest.approx(launch.launch_ps + REF_PS)
+
+
+def test_ring_slow_by_over_half_a_ref_period_reloads_every_second_edge():
+    period = REF_PS / 8 * 1.7
+    edges = run(ring_at(period))
+    launch, first, second, third = edges[1], edges[2], edges[3], edges[4]
+    assert first.miss == 1 and first.passed == 0 and first.early == 0
+    assert first.error_ps == pytest.approx(8 * period - REF_PS)
+    assert first.launch_ps == pytest.approx(launch.launch_ps)
+
+    # Its window opens in the next low half, so the ring stalls and that REF edge reloads it early
+    assert second.reload and second.miss == 0 and second.passed == 0 and second.early == 1
+    assert second.error_ps == pytest.approx(8 * period - 2 * REF_PS)
+    assert second.launch_ps == pytest.approx(launch.launch_ps + 2 * REF_PS)
+    assert third.miss == 1 and third.error_ps == pytest.approx(first.error_ps)
 
 
 def test_window_edges_decide_reload():
@@ -121,8 +169,11 @@ def test_window_edges_decide_reload():
     assert run(ring_at(REF_PS / 8 + 58 / 8))[2].reload
     assert run(ring_at(REF_PS / 8 + 62 / 8))[2].miss
     assert run(ring_at(REF_PS / 8 - 85 / 8))[2].reload
+
+    # Past the window's close a fast ring stalls on REF low and still reloads
     late = run(ring_at(REF_PS / 8 - 95 / 8))[2]
-    assert late.miss and late.passed
+    assert late.reload and late.early == 1 and not late.miss and not late.passed
+    assert late.error_ps == pytest.approx(-95.0)
 
 
 def test_phase_step_moves_one_cycle_only():

@@ -40,7 +40,7 @@ After reset the controller holds FORCE, which keeps SEL high and presets div8 to
 
 Band search then runs a binary search over the 5 band bits with the fine code at 21, so the target of the chosen band lies between fine code 21 and 21 plus the carry into the next band. The worst carry is 66 fine codes at tt, 106 at ss and 40 at ff, with either wire load (model bench sweeps), so at ss the next band's search point lies within a code of the rail. A model check with the logic at every REF that puts a band's balance between fine codes 118 and 127, in quarter codes, at every corner and wire scale, locked every time within 0.64 µs (`make rail-check RUN=...` on the model bench folders of the sign-off run below, outside CI: 185 to 444 points a configuration, none hung; `doc/notes/band_bank-carry.md`). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
 
-MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. PASSED means that the window opened and closed while REF was low and counts as early. In both cases the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code held at a rail for 8 decisions hops one band and moves the fine code 85 codes the other way. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
+MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. A fast ring opens its window while REF is still low. Stage 1 then follows REF, which holds the ring until REF rises, so the next REF edge reloads it and the detector votes early (`doc/notes/model-window-stall.md`). PASSED means that the window opened and closed while REF was low, which takes a window that opened while REF was still high, so a ring close to twice fast. It counts as early. After MISS or PASSED the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code held at a rail for 8 decisions hops one band and moves the fine code 85 codes the other way. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
 
 ## Relock after self-refresh
 

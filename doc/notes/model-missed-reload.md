@@ -11,7 +11,7 @@ Three more cases of the logic bench (`signoff sim signoff/mdll.toml logic`) fail
 | REF above range, REF below range | the fine code at band 0 or 31 gets too few counted votes in the right direction, and CAL_FAIL does not come within 2 µs |
 | loss of lock and restart | after REF moves 6% in lock, every decision is MISS or MISS and PASSED, LOCK stays high and LOL never sets, because loss of lock counts only 32 equal counted votes |
 
-The model first let the ring keep its own phase at every MISS. It now follows the selector. A slow ring whose window opens while REF is still high restarts at SEL's rise, because stage 1 switches to REF there. A window spent in REF's low half (a fast ring that reads PASSED, or a ring slow by more than half a REF period) leaves stage 1 on FB, and the ring keeps its own phase. The drift per cycle of a slow ring is then smaller by the window's lead, but the flags still follow a drifting phase. With this model and the logic as it was, the cold-lock sweep found no lock within 3 µs at 339.0, 339.8 and 357.4 MHz, and the same three logic bench cases failed.
+The model first let the ring keep its own phase at every MISS. It now follows the selector. A slow ring whose window opens while REF is still high restarts at SEL's rise, because stage 1 switches to REF there. A window spent in REF's low half (a fast ring that reads PASSED, or a ring slow by more than half a REF period) was taken to leave stage 1 on FB, so that the ring kept its own phase. The transistor core later showed that such a ring stalls on REF instead and the next REF edge reloads it, and the model now does the same (`model-window-stall.md`). The drift per cycle of a slow ring is then smaller by the window's lead, but the flags still follow a drifting phase. With this model and the logic as it was, the cold-lock sweep found no lock within 3 µs at 339.0, 339.8 and 357.4 MHz, and the same three logic bench cases failed.
 
 We tried two changes in scratch copies of the logic:
 
