@@ -9,10 +9,17 @@ import subprocess
 import sys
 
 from mdll.bench import BenchError, children_cpu
+from mdll.logic_bench import reset_test
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STAGES = "asap7/mdll_ctrl/base"
 CORNERS = ("slow", "fast")
+# The kit ships its Verilog cell models for the RVT cells only. The LVT cells have the same
+# functions under another suffix.
+CELL_MODELS = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
+               "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SEQ_RVT_TT_220101.v",
+               "asap7sc7p5t_SIMPLE_RVT_TT_201020.v")
+NETLISTS = {"synth": "1_2_yosys.v", "routed": "6_final.v"}
 # Nanoseconds in one unit of report_units
 TIME_UNITS = {"1fs": 1e-6, "1ps": 1e-3, "1ns": 1.0}
 
@@ -58,6 +65,24 @@ def corner_timing(report):
     }
 
 
+def logic_power(report):
+    """Total power of the routed logic at each corner in mW, from the finish report's report_power
+    (OpenSTA's vectorless activity at the constrained clock)."""
+    section = re.search(r"(?ms)^finish report_power\n-+\n(.*?)(?:^=+$|\Z)", report)
+    if section is None:
+        raise BenchError("the finish report has no report_power")
+    found = {}
+    for corner, table in re.findall(r"(?ms)^Corner: (\w+)\n(.*?)(?=^Corner: |\Z)", section[1]):
+        total = re.search(r"(?m)^Total\s+\S+\s+\S+\s+\S+\s+([\d.eE+-]+)\s", table)
+        if total is None:
+            raise BenchError(f"no total power at the {corner} corner")
+        found[corner] = float(total[1]) * 1e3
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise BenchError(f"no power at the {', '.join(missing)} corner")
+    return found
+
+
 def figures(build):
     """Every figure of the bench from the flow's logs and reports under build."""
     logs = build / "logs" / STAGES
@@ -65,6 +90,7 @@ def figures(build):
     try:
         found = {"router_violations": router_violations((logs / "5_2_route.log").read_text())}
         timed = {corner: corner_timing((reports / f"7_time_{corner}.rpt").read_text()) for corner in CORNERS}
+        power = logic_power((reports / "6_finish.rpt").read_text())
     except FileNotFoundError as missing:
         raise BenchError(f"no {missing.filename}") from None
     periods = {round(timing["period_ns"], 6) for timing in timed.values()}
@@ -75,6 +101,45 @@ def figures(build):
         found[f"hold_slack_{corner}_ns"] = timing["hold_slack_ns"]
     found["period_ns"] = periods.pop()
     found["derate_pct"] = min(timing["derate_pct"] for timing in timed.values())
+    for corner in CORNERS:
+        found[f"logic_power_{corner}_mw"] = power[corner]
+    return found
+
+
+def lvt_models(folder):
+    """The kit's cell models renamed to the LVT cells that the flow maps to."""
+    stdcells = pathlib.Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "asap7" / "verilog" / "stdcell"
+    models = folder / "cell_models"
+    models.mkdir(exist_ok=True)
+    written = []
+    for name in CELL_MODELS:
+        try:
+            text = (stdcells / name).read_text()
+        except FileNotFoundError:
+            raise BenchError(f"no cell models {stdcells / name}") from None
+        renamed = re.sub(r"_ASAP7_75t_R\b", "_ASAP7_75t_L", text)
+        if renamed == text:
+            raise BenchError(f"{name} names no _ASAP7_75t_R cell")
+        written.append(models / name.replace("_RVT_", "_LVT_"))
+        written[-1].write_text(renamed)
+    return written
+
+
+def gate_reset(build, folder):
+    """Failed checks of the reset testbench on the synthesised and the routed netlist, zero delay."""
+    results = build / "results" / STAGES
+    models = lvt_models(folder)
+    found = {}
+    for stage, name in NETLISTS.items():
+        netlist = results / name
+        if not netlist.is_file():
+            raise BenchError(f"no {netlist}")
+        try:
+            outcome = reset_test(folder, [*models, netlist], name=f"reset_{stage}")
+        except RuntimeError as error:
+            raise BenchError(f"{stage} netlist: {error}") from None
+        found[f"{stage}_reset_failed"] = outcome["failed"]
+        found[f"{stage}_reset_unknowns"] = outcome["unknowns"]
     return found
 
 
@@ -95,8 +160,8 @@ def main(argv=None):
     with open(log, "w") as output:
         done = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(build)], stdout=output,
                               stderr=subprocess.STDOUT)
-    print(f"cpu_s = {children_cpu():.1f}")
     if done.returncode:
+        print(f"cpu_s = {children_cpu():.1f}")
         tail = log.read_text(errors="replace").splitlines()[-20:]
         print("\n".join(tail), file=sys.stderr)
         print(f"flow bench: the flow stopped with exit {done.returncode}, log in {log}", file=sys.stderr)
@@ -104,9 +169,12 @@ def main(argv=None):
 
     try:
         found = figures(build)
+        found.update(gate_reset(build, folder))
     except BenchError as error:
+        print(f"cpu_s = {children_cpu():.1f}")
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
+    print(f"cpu_s = {children_cpu():.1f}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -372,19 +372,34 @@ def case_jobs(params):
 
 
 # Reset test
-def reset_unknowns(folder, rtl_dir=None):
-    sources = sorted(pathlib.Path(rtl_dir or ROOT / "rtl").glob("*.sv"))
+def reset_result(output):
+    """Unknown samples, passed and failed checks from the reset testbench's printout."""
+    unknowns = re.findall(r"(?m)^reset_unknowns = (\d+)\s*$", output)
+    tally = re.findall(r"(?m)^(\d+) passed, (\d+) failed\s*$", output)
+    if len(unknowns) != 1 or len(tally) != 1:
+        raise RuntimeError("reset testbench printed no reset_unknowns line or no tally")
+    passed, failed = map(int, tally[0])
+    if passed + failed == 0:
+        raise RuntimeError("reset testbench ran no check")
+    return {"unknowns": int(unknowns[0]), "passed": passed, "failed": failed}
+
+
+def reset_test(folder, sources, name="reset_tb"):
+    """The reset testbench on the given design sources (RTL, or a netlist with its cell models)."""
     folder = pathlib.Path(folder).resolve()
-    binary = folder / "reset_tb.vvp"
+    binary = folder / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "mdll_ctrl_reset_tb",
                                *map(str, sources), str(RESET_BENCH)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise RuntimeError(f"reset testbench did not compile: {compiled.stderr.strip()[:400]}")
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
-    found = re.findall(r"(?m)^reset_unknowns = (\d+)\s*$", done.stdout)
-    if len(found) != 1:
-        raise RuntimeError(f"reset testbench printed no reset_unknowns line (exit {done.returncode})")
-    return int(found[0])
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return reset_result(done.stdout)
+
+
+def reset_unknowns(folder, rtl_dir=None):
+    sources = sorted(pathlib.Path(rtl_dir or ROOT / "rtl").glob("*.sv"))
+    return reset_test(folder, sources)["unknowns"]
 
 
 def run(folder, params_path=PARAMS, rtl_dir=None, only=None):

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from mdll import flow_bench
+from mdll import flow_bench, logic_bench
 from mdll.bench import BenchError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "flow"
@@ -22,6 +22,7 @@ def build_folder(root, slow=None, fast=None):
     shutil.copy(CASES / "5_2_route.log", logs / "5_2_route.log")
     (reports / "7_time_slow.rpt").write_text(slow or text("7_time_slow.rpt"))
     (reports / "7_time_fast.rpt").write_text(fast or text("7_time_fast.rpt"))
+    shutil.copy(CASES / "6_finish.rpt", reports / "6_finish.rpt")
     return root
 
 
@@ -102,6 +103,24 @@ def test_figures_keep_each_corner_apart(tmp_path):
     assert found["hold_slack_fast_ns"] == pytest.approx(0.02263)
     assert found["period_ns"] == pytest.approx(2.5)
     assert found["derate_pct"] == pytest.approx(5.0)
+    assert found["logic_power_slow_mw"] == pytest.approx(0.392)
+    assert found["logic_power_fast_mw"] == pytest.approx(0.585)
+
+
+def test_logic_power_keeps_the_corners_apart_in_either_order():
+    report = text("6_finish.rpt")
+    slow, fast = report.index("Corner: slow"), report.index("Corner: fast")
+    swapped = report[:slow] + report[fast:].rstrip("\n") + "\n" + report[slow:fast]
+    assert flow_bench.logic_power(swapped) == pytest.approx({"slow": 0.392, "fast": 0.585})
+
+
+@pytest.mark.parametrize("cut", ["finish report_power", "Corner: fast",
+                                 "Total                  3.64e-04   2.20e-04   8.86e-07   5.85e-04 100.0%"])
+def test_logic_power_without_a_section_corner_or_total_fails(cut):
+    report = text("6_finish.rpt")
+    assert cut in report
+    with pytest.raises(BenchError):
+        flow_bench.logic_power(report.replace(cut, ""))
 
 
 def test_figures_take_the_smaller_derate_in_either_order(tmp_path):
@@ -118,3 +137,85 @@ def test_figures_fail_on_a_missing_report_or_unequal_periods(tmp_path):
     other = text("7_time_fast.rpt").replace("ref_clk                2500.00", "ref_clk                   2.50")
     with pytest.raises(BenchError):
         flow_bench.figures(build_folder(tmp_path / "periods", fast=other))
+
+
+# Reset testbench on the flow's netlists
+RESET_LOG = """PASS reset before clock       force 1
+reset_unknowns = 0
+PASS reset                    0 unknown samples
+7 passed, 0 failed
+"""
+
+
+def test_reset_result_reads_the_tally():
+    assert logic_bench.reset_result(RESET_LOG) == {"unknowns": 0, "passed": 7, "failed": 0}
+    failing = RESET_LOG.replace("reset_unknowns = 0", "reset_unknowns = 12").replace("7 passed, 0 failed",
+                                                                                     "5 passed, 2 failed")
+    assert logic_bench.reset_result(failing) == {"unknowns": 12, "passed": 5, "failed": 2}
+
+
+@pytest.mark.parametrize("log", [RESET_LOG.replace("reset_unknowns = 0\n", ""),
+                                 RESET_LOG.replace("7 passed, 0 failed\n", ""),
+                                 RESET_LOG.replace("7 passed", "0 passed"),
+                                 RESET_LOG + "reset_unknowns = 0\n",
+                                 RESET_LOG.replace("reset_unknowns = 0", "reset_unknowns = x"), ""])
+def test_reset_result_without_a_line_fails(log):
+    with pytest.raises(RuntimeError):
+        logic_bench.reset_result(log)
+
+
+def fake_flow_home(root, suffix="ASAP7_75t_R"):
+    """One inverter model a file, INV0x1_ASAP7_75t_R to INV4x1_ASAP7_75t_R."""
+    stdcells = root / "platforms" / "asap7" / "verilog" / "stdcell"
+    stdcells.mkdir(parents=True)
+    for index, name in enumerate(flow_bench.CELL_MODELS):
+        (stdcells / name).write_text(f"module INV{index}x1_{suffix} (Y, A);\n  output Y;\n  input A;\n"
+                                     "  assign Y = ~A;\nendmodule\n")
+    return root
+
+
+def test_cell_models_are_renamed_to_lvt(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow_home(tmp_path / "orfs")))
+    models = flow_bench.lvt_models(tmp_path)
+    assert len(models) == len(flow_bench.CELL_MODELS)
+    assert all("_LVT_" in model.name for model in models)
+    assert "module INV0x1_ASAP7_75t_L (Y, A);" in models[0].read_text()
+    assert "module INV4x1_ASAP7_75t_L (Y, A);" in models[4].read_text()
+
+
+def test_missing_or_unrenamed_cell_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nothing"))
+    with pytest.raises(BenchError, match="no cell models"):
+        flow_bench.lvt_models(tmp_path)
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow_home(tmp_path / "orfs", suffix="nokit")))
+    with pytest.raises(BenchError, match="names no"):
+        flow_bench.lvt_models(tmp_path)
+
+
+def netlist_build(root, netlist):
+    results = root / "results" / flow_bench.STAGES
+    results.mkdir(parents=True)
+    for name in flow_bench.NETLISTS.values():
+        (results / name).write_text(netlist)
+    return root
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed")
+def test_floating_netlist_fails_the_reset_test(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow_home(tmp_path / "orfs")))
+    build = netlist_build(tmp_path / "build", text("floating_ctrl.v"))
+    found = flow_bench.gate_reset(build, tmp_path)
+    assert found["synth_reset_unknowns"] > 0 and found["routed_reset_unknowns"] > 0
+    assert found["synth_reset_failed"] == 7 and found["routed_reset_failed"] == 7
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed")
+def test_netlist_with_an_unknown_cell_or_no_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow_home(tmp_path / "orfs")))
+    unknown = text("floating_ctrl.v").replace("endmodule", "  NAND9x1_ASAP7_75t_L u1 (.Y(lock));\nendmodule")
+    with pytest.raises(BenchError, match="did not compile"):
+        flow_bench.gate_reset(netlist_build(tmp_path / "unknown", unknown), tmp_path)
+    empty = tmp_path / "empty"
+    (empty / "results" / flow_bench.STAGES).mkdir(parents=True)
+    with pytest.raises(BenchError, match="no "):
+        flow_bench.gate_reset(empty, tmp_path)
