@@ -14,10 +14,12 @@ MDLL loop on transistors started in lock, codes held
 * The run starts with the supplies up and bias_dac at its operating point (.ic in the include,
 * from a ring run at the same corner). From a supply ramp the bias took 5 ns at tt and longer
 * at ss to settle. The supply nodes need their own .ic, or uic charges the compensation
-* capacitor as if they started at 0 V.
+* capacitor as if they started at 0 V. So do the core's supply probe nodes.
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
 .ic v(vdd)={vdd} v(vdig)={vdd}
+.ic v(xcore.vbias)={vdd} v(xcore.vref)={vdd} v(xcore.vring)={vdd} v(xcore.vdiv)={vdd}
+.ic v(xcore.vsel)={vdd} v(xcore.vpd)={vdd} v(xcore.vout)={vdd}
 
 * REF with real edges from kit inverters
 * The second pulse source takes over at REF edge step_edge (counted from 0) and moves
@@ -105,6 +107,8 @@ Cloadn ckoutn 0 30f
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
 + v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
++ i(v.xcore.vpbias) i(v.xcore.vpref) i(v.xcore.vpring) i(v.xcore.vpdiv) i(v.xcore.vpsel)
++ i(v.xcore.vppd) i(v.xcore.vpout)
 
 * Code adjustment
 * The run stops after the REF edge at adjust_edge, takes the eighth edge's error there and
@@ -157,10 +161,18 @@ let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
 let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
 let supply = i(vdd)
+let p_bias = i(v.xcore.vpbias)
+let p_ref_buffer = i(v.xcore.vpref)
+let p_ring = i(v.xcore.vpring)
+let p_div8 = i(v.xcore.vpdiv)
+let p_sel_gen = i(v.xcore.vpsel)
+let p_bbpd = i(v.xcore.vppd)
+let p_out_buffer = i(v.xcore.vpout)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
 + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
++ p_bias p_ref_buffer p_ring p_div8 p_sel_gen p_bbpd p_out_buffer
 echo run_complete
 .endc
 .end

@@ -56,6 +56,7 @@ ADJUST_DECISION = 2
 LOCKED_WINDOW = 4
 LOCKED_STEP_CYCLES = 3
 STEP_EDGE = FORCE_EDGES + ADJUST_DECISION + 1 + LOCKED_WINDOW + 1
+POWER_BLOCKS = ("bias", "ref_buffer", "ring", "div8", "sel_gen", "bbpd", "out_buffer")   # on supply probes
 HELD_OFFSET = -2            # first held fine code from the free-running one, see locked_code
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
@@ -351,6 +352,16 @@ def fine_code_at(wave, times, vdd):
                           for bit in range(FINE_BITS)))) for moment in times]
 
 
+def block_power_mw(wave, vdd, start, stop):
+    """Power of each block of the core over the window, from its supply probe (the ring's figure
+    holds its converters and the duty trim). duty_det has no probe and takes what is left."""
+    found = {f"power_{block}_mw": measure.power_mw(wave["time"], wave[f"p_{block}"], vdd, start, stop)
+             for block in POWER_BLOCKS}
+    total = measure.power_mw(wave["time"], wave["supply"], vdd, start, stop)
+    found["power_duty_det_mw"] = total - sum(found.values())
+    return found
+
+
 def locked_figures(wave, vdd, step_s, code_s=None):
     """Figures of the run started in lock: the edge count and votes of every cycle, the locked
     window (error, spur, power, select window) and the errors after the step. With code_s (the
@@ -409,6 +420,7 @@ def locked_figures(wave, vdd, step_s, code_s=None):
         "spur_dbc": measure.spur_dbc(output, RATIO),
         "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
     }
+    found.update(block_power_mw(wave, vdd, window_start, window_stop))
     record = {"ref_edge_s": ref_edges, "reload_error_s": errors, "fb_count": fb_count, "sel_count": sel_count,
               "votes": votes, "step_index": step_index}
     return found, record

@@ -237,7 +237,14 @@ def synthetic_locked(error_s, step_cycle=8, step_s=20e-12, early_wrong=False, dr
     }
     for bit in range(loop_bench.FINE_BITS):
         wave[f"v(f{bit})"] = np.full(time.size, vdd * (1 - (code >> bit & 1)))
+    for block, amps in BLOCK_CURRENTS.items():
+        wave[f"p_{block}"] = np.full(time.size, -amps)
     return wave
+
+
+# Supply probe currents of the synthetic run, 2.8 mA of its 3 mA
+BLOCK_CURRENTS = {"bias": 0.1e-3, "ref_buffer": 0.2e-3, "ring": 1.5e-3, "div8": 0.3e-3, "sel_gen": 0.1e-3,
+                  "bbpd": 0.2e-3, "out_buffer": 0.4e-3}
 
 
 LOCKED_STEP_S = 1.5e-9 + 8 * 2.5e-9 - 0.1e-9
@@ -250,12 +257,25 @@ def test_locked_figures_of_a_known_run():
     assert found["window_open_ps"] == pytest.approx(40.0, abs=0.1)
     assert found["window_close_ps"] == pytest.approx(90.0, abs=0.1)
     assert found["power_mw"] == pytest.approx(2.1, rel=1e-3)
+    assert found["power_ring_mw"] == pytest.approx(1.05, rel=1e-3)
+    assert found["power_duty_det_mw"] == pytest.approx(0.14, rel=1e-3)
     assert found["fine_first"] == found["fine_held"] == 45
     assert record["step_index"] == 8
     errors = record["reload_error_s"] * 1e12
     assert errors[8] == pytest.approx(-21.0, abs=0.05)
     assert errors[9] == pytest.approx(-1.0, abs=0.05)
     assert list(record["fb_count"]) == [8] * (record["ref_edge_s"].size - 1)
+
+
+def test_block_power_keeps_each_probe_apart_and_needs_every_one():
+    wave = synthetic_locked(-1e-12)
+    wave["p_out_buffer"], wave["p_bbpd"] = wave["p_bbpd"], wave["p_out_buffer"]
+    found = loop_bench.block_power_mw(wave, 0.7, 2e-9, 20e-9)
+    assert found["power_out_buffer_mw"] == pytest.approx(0.14, rel=1e-3)
+    assert found["power_bbpd_mw"] == pytest.approx(0.28, rel=1e-3)
+    del wave["p_sel_gen"]
+    with pytest.raises(KeyError):
+        loop_bench.block_power_mw(wave, 0.7, 2e-9, 20e-9)
 
 
 def test_locked_figures_check_the_vote_against_the_error_in_both_signs():
