@@ -66,14 +66,20 @@ def test_smaller_side_of_an_uneven_derate_counts():
     assert flow_bench.corner_timing(report.replace("late 1.05", "late 1.02"))["derate_pct"] == pytest.approx(2)
 
 
-@pytest.mark.parametrize("line", ["worst slack min 21.76", "worst slack max 117.15", " time 1ps",
-                                  "constraint check done", "derate early 0.95 late 1.05",
-                                  "ref_clk                2500.00"])
-def test_report_without_a_line_fails(line):
-    report = text("7_time_slow.rpt")
+TIMING_LINES = ["worst slack min 21.76", "worst slack max 117.15", " time 1ps", "constraint check done",
+                "derate early 0.95 late 1.05", "ref_clk                2500.00"]
+POWER_LINES = ["finish report_power", "Corner: fast",
+               "Total                  3.64e-04   2.20e-04   8.86e-07   5.85e-04 100.0%"]
+
+
+@pytest.mark.parametrize("name, reader, line",
+                         [("7_time_slow.rpt", flow_bench.corner_timing, line) for line in TIMING_LINES] +
+                         [("6_finish.rpt", flow_bench.logic_power, line) for line in POWER_LINES])
+def test_report_without_a_line_fails(name, reader, line):
+    report = text(name)
     assert line in report
     with pytest.raises(BenchError):
-        flow_bench.corner_timing(report.replace(line, ""))
+        reader(report.replace(line, ""))
 
 
 def test_constraint_warning_fails():
@@ -112,15 +118,6 @@ def test_logic_power_keeps_the_corners_apart_in_either_order():
     slow, fast = report.index("Corner: slow"), report.index("Corner: fast")
     swapped = report[:slow] + report[fast:].rstrip("\n") + "\n" + report[slow:fast]
     assert flow_bench.logic_power(swapped) == pytest.approx({"slow": 0.392, "fast": 0.585})
-
-
-@pytest.mark.parametrize("cut", ["finish report_power", "Corner: fast",
-                                 "Total                  3.64e-04   2.20e-04   8.86e-07   5.85e-04 100.0%"])
-def test_logic_power_without_a_section_corner_or_total_fails(cut):
-    report = text("6_finish.rpt")
-    assert cut in report
-    with pytest.raises(BenchError):
-        flow_bench.logic_power(report.replace(cut, ""))
 
 
 def test_figures_take_the_smaller_derate_in_either_order(tmp_path):
