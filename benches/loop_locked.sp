@@ -14,12 +14,10 @@ MDLL loop on transistors started in lock, codes held
 * The run starts with the supplies up and bias_dac at its operating point (.ic in the include,
 * from a ring run at the same corner). From a supply ramp the bias took 5 ns at tt and longer
 * at ss to settle. The supply nodes need their own .ic, or uic charges the compensation
-* capacitor as if they started at 0 V. So do the core's supply probe nodes.
+* capacitor as if they started at 0 V.
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
 .ic v(vdd)={vdd} v(vdig)={vdd}
-.ic v(xcore.vbias)={vdd} v(xcore.vref)={vdd} v(xcore.vring)={vdd} v(xcore.vdiv)={vdd}
-.ic v(xcore.vsel)={vdd} v(xcore.vpd)={vdd} v(xcore.vout)={vdd}
 
 * REF with real edges from kit inverters
 * The second pulse source takes over at REF edge step_edge (counted from 0) and moves
@@ -92,6 +90,7 @@ Xbchop 0 vdig lchop chop BUFx2_ASAP7_75t_L
 .csparam code_s={code_s}
 .csparam half_ring={ref_period/16}
 .csparam vline={vdd}
+.csparam probes={probes}
 
 * core, outputs into 30 fF each
 Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 dc4 dc3 dc2 dc1 dc0 en bc3 bc2 bc1 bc0 chop
@@ -107,8 +106,6 @@ Cloadn ckoutn 0 30f
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
 + v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
-+ i(v.xcore.vpbias) i(v.xcore.vpref) i(v.xcore.vpring) i(v.xcore.vpdiv) i(v.xcore.vpsel)
-+ i(v.xcore.vppd) i(v.xcore.vpout)
 
 * Code adjustment
 * The run stops after the REF edge at adjust_edge, takes the eighth edge's error there and
@@ -161,18 +158,24 @@ let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
 let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
 let supply = i(vdd)
-let p_bias = i(v.xcore.vpbias)
-let p_ref_buffer = i(v.xcore.vpref)
-let p_ring = i(v.xcore.vpring)
-let p_div8 = i(v.xcore.vpdiv)
-let p_sel_gen = i(v.xcore.vpsel)
-let p_bbpd = i(v.xcore.vppd)
-let p_out_buffer = i(v.xcore.vpout)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
-+ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
-+ p_bias p_ref_buffer p_ring p_div8 p_sel_gen p_bbpd p_out_buffer
+* At tt the include defines mdll_core with a supply probe on each block (see the loop bench)
+if probes > 0
+  let p_bias = i(v.xcore.vpbias)
+  let p_ref_buffer = i(v.xcore.vpref_buffer)
+  let p_ring = i(v.xcore.vpring)
+  let p_div8 = i(v.xcore.vpdiv8)
+  let p_sel_gen = i(v.xcore.vpsel_gen)
+  let p_bbpd = i(v.xcore.vpbbpd)
+  let p_out_buffer = i(v.xcore.vpout_buffer)
+  wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
+  + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+  + p_bias p_ref_buffer p_ring p_div8 p_sel_gen p_bbpd p_out_buffer
+else
+  wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
+  + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+end
 echo run_complete
 .endc
 .end

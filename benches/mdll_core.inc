@@ -35,27 +35,17 @@ NTN VSS CKT VSS VSS nmos_lvt l=20n nfin=9
 
 .subckt mdll_core REF FORCE B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 DC4 DC3 DC2 DC1 DC0
 + EN BC3 BC2 BC1 BC0 CHOP EARLY MISS PASSED HIGH CKOUTP CKOUTN VDD VSS
-* Supply probes, one a block, each reading negative while its block draws. duty_det stays on
-* VDD, whose draw is the core's less the probes': a node with only sources on it stops KLU.
-Vpbias VBIAS VDD 0
-Vpref VREF VDD 0
-Vpring VRING VDD 0
-Vpdiv VDIV VDD 0
-Vpsel VSEL VDD 0
-Vppd VPD VDD 0
-Vpout VOUT VDD 0
-
-Xbias EN BC3 BC2 BC1 BC0 TAIL VBIAS VSS bias_dac
-Xrefbuf REF REFIP REFIN VREF VSS ref_buffer
+Xbias EN BC3 BC2 BC1 BC0 TAIL VDD VSS bias_dac
+Xrefbuf REF REFIP REFIN VDD VSS ref_buffer
 Xring REFIP REFIN SEL SELB B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 TAIL
-+ DC4 DC3 DC2 DC1 DC0 CK D CKDIV CKT DCP DCN VRING VSS mdll_ring
++ DC4 DC3 DC2 DC1 DC0 CK D CKDIV CKT DCP DCN VDD VSS mdll_ring
 
 * reload control and detection
-Xdiv CKDIV FORCE Q2 Q1 Q0 TC VDIV VSS div8
-Xsel CKT TC FORCE SEL SELB VSEL VSS sel_gen
-Xpd CK D SEL EARLY MISS PASSED VPD VSS bbpd
+Xdiv CKDIV FORCE Q2 Q1 Q0 TC VDD VSS div8
+Xsel CKT TC FORCE SEL SELB VDD VSS sel_gen
+Xpd CK D SEL EARLY MISS PASSED VDD VSS bbpd
 
 * output path
-Xout DCP DCN CKOUTP CKOUTN VOUT VSS out_buffer
+Xout DCP DCN CKOUTP CKOUTN VDD VSS out_buffer
 Xduty CKOUTP CKOUTN CHOP REF HIGH VDD VSS duty_det
 .ends

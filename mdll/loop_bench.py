@@ -8,6 +8,7 @@ the correction. --whole runs the closed loop on transistors with the logic in d_
 import json
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -56,7 +57,14 @@ ADJUST_DECISION = 2
 LOCKED_WINDOW = 4
 LOCKED_STEP_CYCLES = 3
 STEP_EDGE = FORCE_EDGES + ADJUST_DECISION + 1 + LOCKED_WINDOW + 1
-POWER_BLOCKS = ("bias", "ref_buffer", "ring", "div8", "sel_gen", "bbpd", "out_buffer")   # on supply probes
+CORE = ROOT / "benches" / "mdll_core.inc"
+# Blocks of the core on supply probes, by subcircuit. duty_det stays on VDD and takes what is
+# left, because a node with only sources on it stops KLU.
+PROBED_BLOCKS = {"bias_dac": "bias", "ref_buffer": "ref_buffer", "mdll_ring": "ring", "div8": "div8",
+                 "sel_gen": "sel_gen", "bbpd": "bbpd", "out_buffer": "out_buffer"}
+POWER_BLOCKS = tuple(PROBED_BLOCKS.values())
+# The probes' branch currents slowed the locked run at ff about twofold, so only tt has them.
+PROBED_CORNERS = ("tt",)
 HELD_OFFSET = -2            # first held fine code from the free-running one, see locked_code
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
@@ -106,6 +114,43 @@ def write_include(corner, name, lines):
         text.append('.include "standin.inc"')
     text += [f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines]
     (corner.folder / name).write_text("\n".join(text) + "\n")
+
+
+def probed_core(text):
+    """mdll_core from the core include with each block of PROBED_BLOCKS on a zero-volt supply
+    probe Vp<block> from VDD, for a run that defines it ahead of the include."""
+    found = re.search(r"(?ms)^\.subckt mdll_core .*?^\.ends\b", text)
+    if found is None:
+        raise BenchError("the core include holds no mdll_core")
+    lines = found[0].splitlines()
+    header = 1
+    while lines[header].startswith("+"):
+        header += 1
+    body = lines[header:]
+    probes, moved = [], set()
+    for index, line in enumerate(body):
+        words = line.split()
+        if len(words) >= 3 and words[-1] in PROBED_BLOCKS and words[-3:-1] == ["VDD", "VSS"]:
+            block = PROBED_BLOCKS[words[-1]]
+            body[index] = re.sub(r"\bVDD VSS (\S+)\s*$", rf"VP_{block.upper()} VSS \1", line)
+            probes.append(f"Vp{block} VP_{block.upper()} VDD 0")
+            moved.add(words[-1])
+    missing = sorted(set(PROBED_BLOCKS) - moved)
+    if missing or len(probes) != len(PROBED_BLOCKS):
+        raise BenchError(f"the core include has no single instance on VDD of {', '.join(missing) or 'some block'}")
+    return "\n".join(["* mdll_core with supply probes, written by the loop bench", *lines[:header], *probes,
+                      *body])
+
+
+def probe_lines(corner):
+    """The probed core, its saves and the .ic of its probe nodes where the corner has probes."""
+    if corner.name not in PROBED_CORNERS:
+        return [".param probes=0"]
+    nodes = [f"VP_{block.upper()}" for block in POWER_BLOCKS]
+    return [".param probes=1", probed_core(CORE.read_text()),
+            ".save " + " ".join(f"i(v.xcore.vp{block})" for block in POWER_BLOCKS),
+            # uic starts every node at 0 V that has no .ic of its own, as the supply nodes
+            ".ic " + " ".join(f"v(xcore.{node.lower()})={corner.vdd:g}" for node in nodes)]
 
 
 def standin_text(names):
@@ -329,7 +374,7 @@ def run_locked(corner, band, fine, slope_s):
              f".param adjust_edge={adjust_edge * 1e9:.3f}n adjust_at={(adjust_edge + 0.5e-9) * 1e9:.3f}n "
              f"code_s={RATIO * slope_s:.6g}",
              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
-             f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner)]
+             f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner), *probe_lines(corner)]
     attempts = LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)
     for index, (method, step) in enumerate(attempts):
         write_include(corner, "loop_locked.inc", lines + [f".param locked_step={step * 1e12:g}p",
@@ -362,11 +407,11 @@ def block_power_mw(wave, vdd, start, stop):
     return found
 
 
-def locked_figures(wave, vdd, step_s, code_s=None):
+def locked_figures(wave, vdd, step_s, code_s=None, probed=False):
     """Figures of the run started in lock: the edge count and votes of every cycle, the locked
     window (error, spur, power, select window) and the errors after the step. With code_s (the
     REF-cycle error of one fine code) the deck's code adjustment is checked against the error
-    this function reads at the adjusting decision."""
+    this function reads at the adjusting decision. With probed, the power of each block too."""
     time = wave["time"]
     half = vdd / 2
     period = 1 / TARGET_HZ
@@ -420,7 +465,8 @@ def locked_figures(wave, vdd, step_s, code_s=None):
         "spur_dbc": measure.spur_dbc(output, RATIO),
         "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
     }
-    found.update(block_power_mw(wave, vdd, window_start, window_stop))
+    if probed:
+        found.update(block_power_mw(wave, vdd, window_start, window_stop))
     record = {"ref_edge_s": ref_edges, "reload_error_s": errors, "fb_count": fb_count, "sel_count": sel_count,
               "votes": votes, "step_index": step_index}
     return found, record
@@ -560,7 +606,7 @@ def two_runs(corner):
     wave, step_s, fallback = run_locked(corner, band, held, slope)
     show("cpu_locked_s", round(bench.children_cpu() - phase, 1))
     show("locked_fallback", fallback)
-    found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope)
+    found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope, probed=corner.name in PROBED_CORNERS)
     for name, value in found.items():
         show(name, value)
     held = found["fine_held"]

@@ -88,7 +88,7 @@ def option_lines(path):
 
 class NamedCorner:
     def __init__(self, name, whole=False):
-        self.name, self.whole = name, whole
+        self.name, self.whole, self.vdd = name, whole, 0.7
 
 
 def test_ring_runs_and_the_loop_deck_integrate_alike():
@@ -251,7 +251,7 @@ LOCKED_STEP_S = 1.5e-9 + 8 * 2.5e-9 - 0.1e-9
 
 
 def test_locked_figures_of_a_known_run():
-    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12), 0.7, LOCKED_STEP_S)
+    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12), 0.7, LOCKED_STEP_S, probed=True)
     assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["step_vote_early"] == 1
     assert found["reload_error_ps"] == pytest.approx(-1.0, abs=0.05)
     assert found["window_open_ps"] == pytest.approx(40.0, abs=0.1)
@@ -276,6 +276,37 @@ def test_block_power_keeps_each_probe_apart_and_needs_every_one():
     del wave["p_sel_gen"]
     with pytest.raises(KeyError):
         loop_bench.block_power_mw(wave, 0.7, 2e-9, 20e-9)
+    assert "power_ring_mw" not in loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)[0]
+
+
+def test_probed_core_puts_each_block_on_its_own_probe():
+    core = loop_bench.probed_core(loop_bench.CORE.read_text())
+    assert core.count("\n.subckt mdll_core ") == 1 and core.rstrip().endswith(".ends")
+    for subckt, block in loop_bench.PROBED_BLOCKS.items():
+        rail = f"VP_{block.upper()}"
+        assert f"Vp{block} {rail} VDD 0" in core
+        assert re.search(rf"(?m) {rail} VSS {subckt}$", core)
+    assert re.search(r"(?m) VDD VSS duty_det$", core)
+    assert len(re.findall(r"(?m) VDD VSS \w+$", core)) == 1
+
+
+def test_probed_core_needs_every_block_once():
+    text = loop_bench.CORE.read_text()
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.probed_core(text.replace("VDD VSS bbpd", "VDD VSS nokit_bbpd"))
+    twice = text.replace("Xpd CK D SEL", "Xpd2 CK D SEL EARLY2 MISS2 PASSED2 VDD VSS bbpd\nXpd CK D SEL")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.probed_core(twice)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.probed_core(text.replace(".subckt mdll_core ", ".subckt nokit_core "))
+
+
+def test_only_the_probed_corners_get_the_probed_core():
+    lines = loop_bench.probe_lines(NamedCorner("tt"))
+    assert lines[0] == ".param probes=1" and ".subckt mdll_core" in lines[1]
+    assert lines[2].split() == [".save"] + [f"i(v.xcore.vp{block})" for block in loop_bench.POWER_BLOCKS]
+    assert "v(xcore.vp_ring)=0.7" in lines[3]
+    assert loop_bench.probe_lines(NamedCorner("ff")) == [".param probes=0"]
 
 
 def test_locked_figures_check_the_vote_against_the_error_in_both_signs():
