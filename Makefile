@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins rail-check votes-long dcc-sweep dcc-r2 crossings clean
+.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
 
 all: test
 
@@ -78,6 +78,12 @@ rail-check:
 # Forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20 (votes_long.csv)
 votes-long: deps
 	signoff sim signoff/mdll.toml model_votes --corner ss
+
+# The long vote sequences against the model at the same codes, with the ss parameters of a model bench run
+VOTES ?= build/signoff/mdll.sim.model_votes/spec/model_votes/ss/votes_long.csv
+VOTES_PARAMS ?= build/signoff/mdll/spec/model/ss/params.json
+votes-compare:
+	$(PYTHON) -m mdll.votes_compare $(VOTES) $(VOTES_PARAMS)
 
 # Duty against every DCC code, and the comparator with a 3-sigma input offset
 dcc-sweep: deps
