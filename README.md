@@ -21,11 +21,11 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e95
 |---|---|---|---|---|---|---|
 | Loop locked | yes (model LOCK at cycle 43, transistors in lock at band 7, fine 64) | yes (43, band 0, fine 82) | yes (43, band 21, fine 22) | lock at every corner | loop | model with the logic, and transistors |
 | Reference spur | -55.6 dBc | -46.8 dBc | -54.2 dBc | at most -35 dBc | loop | transistors |
-| Power, locked at 3.2 GHz | 2.94 mW | | | at most 15 mW | loop | transistors |
+| Power, locked at 3.2 GHz | 2.94 mW (ring 2.39, output buffer 0.43) | | | at most 15 mW at tt | loop | transistors |
 | Model against transistors, 20 ps REF step | 9.8% | 14.1% | 9.0% | at most 20% | loop | model against transistors |
 | Band range | 1.50 to 4.81 GHz | 1.00 to 3.40 GHz | 2.34 to 7.18 GHz | covers 2.4 to 3.2 GHz | model | transistors |
 | Smallest band overlap | 49.1% | 23.4% | 68.2% | at least 10% | model | transistors |
-| Cold lock, worst of 35 REF frequencies | 0.56 µs | 0.68 µs | 0.64 µs | at most 2 µs | model | model |
+| Cold lock, worst of 35 REF frequencies | 0.58 µs | 0.69 µs | 0.67 µs | at most 2 µs | model | model |
 | Relock from held codes ±8 steps | 40 cycles | 41 cycles | 40 cycles | at most 50 | model | model |
 | Fine-loop bandwidth | 21.5 MHz | 21.0 MHz | 21.7 MHz | at most 40 MHz | model | model |
 | Integrated jitter, 1 to 200 MHz | | 1.17 ps | | at most 5 ps at ss | model | estimate |
@@ -34,6 +34,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e95
 | Select window margin, share of T/8 | 171% | 136% | 174% | at least 100% | reload | transistors |
 | Logic bench around the model | 35 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
+| Reset testbench on the synthesised and routed netlists | 0 of 7 checks failed on each | | | no failure | flow | gate-level logic, zero delay |
 
 Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the whole run was 135.6 CPU minutes against a budget of 180, and the `.ci/run` took 26.6 minutes. A second `.ci/run` of the same decks (commit 26fa61d) gave the same figures in 171.5 CPU minutes and 36.1 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
@@ -52,6 +53,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make plots CORNER=tt` | the lock transient from the last `make loop` (or `make loop-whole`), and the phase noise by source from the last model bench at ss |
 | `make tuning` | the tuning curves of every band from the model bench folders of the last `signoff run` (or `RUN=FOLDER`) |
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
+| `make votes-compare VOTES=... VOTES_PARAMS=...` | those sequences against the edge-time model at the same codes, with the ss parameters of a model bench run |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 | `make crossings JOBS=2` | each block's shortest bench and the reload bench at the four crossings of the specification's ranges, with the model and dcc benches standing in where signoff can't set a deck bench, judged into `doc/crossings.md` (outside CI, about an hour of CPU) |
 | `make rail-check` | cold lock with the logic at every REF that puts a band's balance between fine codes 118 and 127 in quarter codes, from the model bench folders of the last `signoff run` (or `RUN=FOLDER`), outside CI |
