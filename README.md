@@ -15,7 +15,7 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e955 (its `.ci/run` on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7), and it ended in SIGNOFF PASS. The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the reload conditions, the crossings, the block figures and the CPU of each bench.
+The figures below come from one `signoff run signoff/mdll.toml --release` of commit 1d8152e (on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Every row of the specification passed (44 of 44 items). The run ended in SIGNOFF FAIL, because the planted logic fault passed_read_late is no longer caught since the model follows the transistors' stall of a fast ring (`doc/notes/fault-passed-read-late.md`). The fault is now listed in `signoff/pending`, and a second logic fault, miss_no_relaunch, is caught. The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and ten REF cycles on transistors, started in lock with the codes held, show the count of ring edges, the sign of the detector's correction, the spur, the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the reload conditions, the crossings, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from one `signoff run signoff/mdll.toml` of commit 2b9e95
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 117 ps (slow) and 184 ps (fast), hold slack 22 ps at both, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 | Reset testbench on the synthesised and routed netlists | 0 of 7 checks failed on each | | | no failure | flow | gate-level logic, zero delay |
 
-Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the whole run was 135.6 CPU minutes against a budget of 180, and the `.ci/run` took 26.6 minutes. A second `.ci/run` of the same decks (commit 26fa61d) gave the same figures in 171.5 CPU minutes and 36.1 minutes. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row also holds with every wire load doubled, with 2.4% of margin left on the highest band frequency at ss (3.28 GHz). The static reload error over eight mismatch seeds reaches 5.37, 7.90 and 6.29 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out, the REF swing parts from the ring's by 6.6 to 10.4%, and at ss, 105 °C with R and C at -20% the ring's swing collapses, because the tail bias does not follow its resistor (`doc/crossings.md`). Both are listed in `signoff/pending`. The sum of cpu_s over the release run was 141.0 CPU minutes against a budget of 180, of which a `.ci/run` leaves out the layout fault's 14.8, and the run took 35.6 minutes. The same decks have taken up to 171.5 CPU minutes in another run on this machine (commit 26fa61d). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source in `doc/plots/phase_noise.png` and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

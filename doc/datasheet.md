@@ -38,7 +38,7 @@ Inside the IP the controller drives BAND[4:0], FINE[6:0], DCC[4:0], CHOP, FORCE,
 
 After reset the controller holds FORCE, which keeps SEL high and presets div8 to its terminal count, so the ring waits on REF. It enables the bias and waits 16 REF cycles for the tails to settle. FORCE only ever changes while REF is low, so the first ring edge after every start is a REF edge, and the vote taken at that launch is discarded.
 
-Band search then runs a binary search over the 5 band bits with the fine code at 21, so the target of the chosen band lies between fine code 21 and 21 plus the carry into the next band. The worst carry is 66 fine codes at tt, 106 at ss and 40 at ff, with either wire load (model bench sweeps), so at ss the next band's search point lies within a code of the rail. A model check with the logic at every REF that puts a band's balance between fine codes 118 and 127, in quarter codes, at every corner and wire scale, locked every time within 0.64 µs (`make rail-check RUN=...` on the model bench folders of the sign-off run below, outside CI: 185 to 444 points a configuration, none hung; `doc/notes/band_bank-carry.md`). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
+Band search then runs a binary search over the 5 band bits with the fine code at 21, so the target of the chosen band lies between fine code 21 and 21 plus the carry into the next band. The worst carry is 66 fine codes at tt, 106 at ss and 40 at ff, with either wire load (model bench sweeps), so at ss the next band's search point lies within a code of the rail. A model check with the logic at every REF that puts a band's balance between fine codes 118 and 127, in quarter codes, at every corner and wire scale, locked every time within 0.67 µs (`make rail-check RUN=...` on the model bench folders of the release run below, outside CI: 185 to 444 points a configuration, none hung; `doc/notes/band_bank-carry.md`). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
 
 MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. A fast ring opens its window while REF is still low. Stage 1 then follows REF, which holds the ring until REF rises, so the next REF edge reloads it and the detector votes early (`doc/notes/model-window-stall.md`). PASSED means that the window opened and closed while REF was low, which takes a window that opened while REF was still high, so a ring close to twice fast. It counts as early. After MISS or PASSED the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code held at a rail for 8 decisions hops one band and moves the fine code 85 codes the other way. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
 
@@ -86,7 +86,7 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit 2b9e955, made by its `.ci/run` on a clean clone on the 8-core machine with eight benches at once, unless a row names another run. It ended in SIGNOFF PASS. The spec group passed 42 of 42 items in 1262 s of wall time and the faults 3 of 3 in 321 s, and the layout fault runs only at a release. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). What is not met is listed in `signoff/pending` with its reason.
+All figures in this section come from one `signoff run signoff/mdll.toml --release` of commit 1d8152e on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. The spec group passed 44 of 44 items in 1294 s of wall time. The faults passed 3 of 4 in 843 s: the layout fault was caught (setup slack -1.395 ns at the slow corner), and the logic fault passed_read_late was not, so the run ended in SIGNOFF FAIL (see What is not met). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
@@ -103,7 +103,7 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.497 | 1.003 | 2.341 | 1.489 / 0.997 / 2.324 | model | transistors |
 | Highest frequency of the bands (range_high) | at least 3.2 GHz | 4.806 | 3.404 | 7.181 | 4.637 / 3.276 / 6.900 | model | transistors |
 | Smallest band overlap (band_overlap) | at least 10% | 49.1% | 23.4% | 68.2% | 48.4 / 26.5 / 66.8% | model | transistors |
-| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.56 µs | 0.68 µs | 0.64 µs | 0.62 / 0.65 / 0.60 µs | model | model with the logic, fitted to transistors |
+| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.58 µs | 0.69 µs | 0.67 µs | 0.63 / 0.67 / 0.63 µs | model | model with the logic, fitted to transistors |
 | Relock from held codes ±8 steps (relock) | at most 50 cycles | 40 | 41 | 40 | 40 / 41 / 40 | model | model with the logic |
 | Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.6 / 21.4 MHz | model | model with the logic |
 | Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.17 ps | | 1.18 ps at ss | model | estimate from transistor ISF and .noise |
@@ -121,6 +121,7 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Setup slack, slow and fast corner, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 | 0.117 ns and 0.184 ns | | | | flow | routed logic, OpenSTA |
 | Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.022 ns and 0.023 ns | | | | flow | routed logic, OpenSTA |
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
+| Reset testbench on the synthesised and the routed netlist, failed checks (flow_gate_reset, flow_routed_reset) | 0 | 0 of 7 and 0 of 7 | | | | flow | gate-level logic (Icarus, kit cell models, zero delay) |
 
 Every row is met with the wires as estimated and with the wires doubled. With the old band bank, cold lock with doubled wires at ss hung at REF 338.4 MHz, where band 3's balance sat at the fine code's rail. The band bank was made binary at its carries, which brought the worst carry at ss from 145 to 106 fine codes, and the model with the logic now locks at every REF that puts a band's balance between fine codes 118 and 127 (`doc/notes/band_bank-carry.md`). The plan's landing rule (search code plus worst carry at most 123) still misses at ss, at 126 with nominal and 127 with doubled wires, which leaves no room for the move of a later reload trim. The range ends are now closer to their limits, 2.4% at ss with doubled wires (3.276 GHz against 3.2) and 2.5% at ff (2.341 GHz against 2.4).
 
@@ -134,19 +135,21 @@ The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step 
 
 The logic through the stock flow has 2036 cells, 207 of them flip-flops, and 230.8 µm² of cells in a 597 µm² core (`doc/notes/flow-closing.md`). Its routed layout is drawn in `doc/plots/mdll_ctrl_layout.png` by `make flow-layout`.
 
+The flow bench also runs the logic bench's reset testbench on the flow's synthesised netlist (`1_2_yosys.v`) and on its routed netlist (`6_final.v`), under Icarus with the kit's Verilog cell models. The kit ships these models for its RVT cells only, so the bench renames them to the LVT cells that the flow maps to, which have the same functions. Icarus skips the models' specify blocks (it reports that it can't handle their ifnone paths), so these runs have zero delay. They check the netlists' function through reset, a cold start and a restore, and OpenSTA judges their timing. All 7 checks pass on both netlists, with no unknown output.
+
 ### Margins
 
 Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
 
 <!-- margins: begin -->
-Generated by `python3 -m mdll.margins` from the `.ci/run` of commit 2b9e955 on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+Generated by `python3 -m mdll.margins` from the `signoff run signoff/mdll.toml --release` of commit 1d8152e on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
 
 | Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 2.4 GHz | model | 1.497 (+0.903) | 1.003 (+1.4) | 2.341 (+0.0591) | 1.488 (+0.911) | 0.9975 (+1.4) | 2.324 (+0.0756) |
 | range_high | at least 3.2 GHz | model | 4.806 (+1.61) | 3.404 (+0.204) | 7.181 (+3.98) | 4.637 (+1.44) | 3.276 (+0.0764) | 6.9 (+3.7) |
 | band_overlap | at least 10 % | model | 49.15 (+39.1) | 23.37 (+13.4) | 68.17 (+58.2) | 48.41 (+38.4) | 26.48 (+16.5) | 66.79 (+56.8) |
-| cold_lock | at most 2 us | model | 0.564 (+1.44) | 0.6767 (+1.32) | 0.6367 (+1.36) | 0.62 (+1.38) | 0.6542 (+1.35) | 0.6 (+1.4) |
+| cold_lock | at most 2 us | model | 0.5818 (+1.42) | 0.69 (+1.31) | 0.67 (+1.33) | 0.6333 (+1.37) | 0.6666 (+1.33) | 0.6267 (+1.37) |
 | relock | at most 50 cycles | model | 40 (+10) | 41 (+9) | 40 (+10) | 40 (+10) | 41 (+9) | 40 (+10) |
 | jitter | at most 5 ps | model |  | 1.167 (+3.83) |  |  | 1.176 (+3.82) |  |
 | loop_bandwidth | at most 40 MHz | model | 21.51 (+18.5) | 21.03 (+19) | 21.66 (+18.3) | 21.35 (+18.6) | 21.58 (+18.4) | 21.44 (+18.6) |
@@ -154,7 +157,7 @@ Generated by `python3 -m mdll.margins` from the `.ci/run` of commit 2b9e955 on a
 | duty_low | at least 48 % | dcc | 49.55 (+1.55) | 49.22 (+1.22) | 49.7 (+1.7) | 49.49 (+1.49) | 49.12 (+1.12) | 49.66 (+1.66) |
 | duty_high | at most 52 % | dcc | 50.65 (+1.35) | 50.69 (+1.31) | 50.65 (+1.35) | 50.64 (+1.36) | 50.63 (+1.37) | 50.65 (+1.35) |
 | power | at most 15 mW | loop | 2.943 (+12.1) |  |  | 2.953 (+12) |  |  |
-| model_agreement | at most 20 % | loop | 9.8 (+10.2) | 14.09 (+5.91) | 9.03 (+11) | 11.21 (+8.79) | 14.89 (+5.11) | 9.09 (+10.9) |
+| model_agreement | at most 20 % | loop | 9.8 (+10.2) | 14.09 (+5.91) | 9.03 (+11) | 11.23 (+8.77) | 14.89 (+5.11) | 9.09 (+10.9) |
 | lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
 | logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
@@ -181,6 +184,8 @@ Generated by `python3 -m mdll.margins` from the `.ci/run` of commit 2b9e955 on a
 | no_lock_slow_ring | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | rail_hop_keeps_lock | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | band_search_relaunch | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| flow_gate_reset | at most 0 | flow | 0 (+0) |  |  |  |  |  |
+| flow_routed_reset | at most 0 | flow | 0 (+0) |  |  |  |  |  |
 | detector_offset | -1 to 1 ps | detector | 0.09766 (+0.902) | -0.6445 (+0.355) | 0.5273 (+0.473) |  |  |  |
 | passed_when_fast | at least 1 | detector | 1 (+0) | 1 (+0) | 1 (+0) |  |  |  |
 | no_passed_in_lock | at most 0 | detector | 0 (+0) | 0 (+0) | 0 (+0) |  |  |  |
@@ -234,23 +239,56 @@ The misses have one cause. bias_dac's current does not follow its resistor as in
 | Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 83 ps (tt), 59 and 85 ps (ss), 79 and 87 ps (ff) | model bench, `signoff run` | transistors |
 | Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.51% (tt), 0.61% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
 | Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
-| Core supply power, open loop at 2.76 GHz (band 11, fine 61) | 2.92 mW at tt | a hand run of the open-loop core, outside CI, before the band bank change | transistors |
 | Logic testbenches | 89 cases, 0 failed | rtl bench, `signoff run` | logic |
+
+### Power by block
+
+Power of each block at tt in the transistor run's locked window at 3.2 GHz, with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
+
+| Block | Power (mW) | Share of the core |
+|---|---|---|
+| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.388 | 81.1% |
+| out_buffer | 0.435 | 14.8% |
+| bias_dac | 0.083 | 2.8% |
+| ref_buffer | 0.022 | 0.8% |
+| div8 | 0.0065 | 0.2% |
+| bbpd | 0.0061 | 0.2% |
+| sel_gen | 0.0025 | 0.1% |
+| duty_det | 0.0004 | 0.0% |
+| core | 2.943 | 100% |
+
+The logic draws 0.392 mW at the slow corner and 0.585 mW at the fast corner by OpenSTA's report_power of the routed logic at 400 MHz with its default, vectorless activity (flow bench). This is an estimate, and the flow has no typical library, so no logic figure is given at tt.
+
+### What is not met
+
+Every item below is listed in `signoff/pending` with its reason, and the sign-off run still runs and prints it.
+
+| Item | State |
+|---|---|
+| reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 5.37 ps at tt, 7.90 ps at ss and 6.29 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
+| Crossing slow_passives_low (ss, 105 °C, 0.665 V, R and C -20%) | The ring's stage gain falls to about 1.6 and it swings 69 mV against the REF replicas' 123 mV, so the reload rows miss and no CKOUT toggles in the dcc bench. Four attempts on the bias and the stage are recorded in `doc/notes/ring-passives-low.md`, and none was taken. |
+| reload_swing at the other crossings | -6.6% at slow_cold, +9.7% at fast_hot_low and +10.4% at fast_passives_high, against ±5%, with the same cause. |
+| The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, so the model and dcc benches stand in for them there. |
+| Watchdog and formal liveness check of the logic | Not built yet. At ss the band search code plus the worst band carry is 126 (127 with doubled wires) against the plan's 123, and `make rail-check` found no hang. |
+| Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
+| The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
+| The logic fault passed_read_late | Not caught. The model now stalls a fast ring on REF as the transistors do, so no case of the logic bench raises PASSED, and a vote that ignores PASSED changes no case (`doc/notes/fault-passed-read-late.md`). The fault stays in, and miss_no_relaunch is the logic fault that is caught. |
+| Long vote sequences against the model | `make votes-long` ran at ss. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the same run, with eight benches at once on eight cores.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the release run, with eight benches at once on eight cores.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 368 s | 356 s | 752 s | 376 s | 351 s | 639 s | 600 s |
-| model | 298 s | 348 s | 460 s | 311 s | 385 s | 451 s | 300 s |
-| dcc | 169 s | 163 s | 149 s | 143 s | 158 s | 187 s | 240 s |
-| reload | 160 s | 184 s | 247 s | | | | 180 s |
-| flow, logic, rtl | 627 s, 2.9 s and 1.1 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 374 s | 361 s | 666 s | 317 s | 292 s | 638 s | 600 s |
+| model | 270 s | 336 s | 435 s | 264 s | 300 s | 365 s | 300 s |
+| dcc | 140 s | 136 s | 162 s | 119 s | 120 s | 159 s | 240 s |
+| reload | 174 s | 177 s | 211 s | | | | 180 s |
+| flow, logic, rtl | 629 s, 2.5 s and 1.0 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 7288 CPU s (121.5 minutes), and the faults add 845 CPU s (14.1 minutes): band_bit1_as_bit2 reruns the model bench's sweep at three corners in 353 s, reload_com_cap the reload bench at three in 491 s, and passed_read_late the logic bench in 1.3 s. That makes 8134 CPU s, 135.6 minutes, against the 180 CPU minutes of the plan. The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes. The whole `.ci/run` took 26.6 minutes of wall time on eight cores. It was not run pinned to two cores this time. The last two-core run, of d87002a, took 94.8 minutes for 176.8 CPU minutes.
+The spec group sums to 6648 CPU s (110.8 minutes). The faults add 1811 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 372 s, reload_com_cap the reload bench at three in 548 s, the layout fault period_in_ns the flow in 889 s, and passed_read_late the logic bench in 1.4 s. That makes 8459 CPU s, 141.0 minutes, against the 180 CPU minutes of the plan. A `.ci/run` leaves out the layout fault and adds miss_no_relaunch (about 2 s), so its sum from the same benches would be about 7570 CPU s (126 minutes). The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes. The release run took 35.6 minutes of wall time on eight cores.
 
-A second `.ci/run`, of commit 26fa61d on a fresh clone (the same decks and circuits, with later changes only in the docs, the margin and crossing scripts and a check in the reload bench's start), gave every figure of values.csv exactly as this run and SIGNOFF PASS, but took 10291 CPU s (171.5 minutes: 9094 s in the spec group and 1198 s in the faults) and 36.1 minutes of wall time. Every bench took about a quarter more CPU there (the loop bench at ff 919 s against 752 s, the flow 718 s against 627 s), so the budget holds in both runs, by 44 and 8.5 minutes. The first run's sum fell by about a quarter against the run of d87002a on the same machine with eight benches at once (179.3 minutes), but most of that is the machine, not the design: the flow, which did not change, took 627 CPU s against 957 s there. The reload bench now adds a short operating-point run and up to two more code checks at 3.2 GHz. Runs of the same decks have spread by 20 to 35% between sign-off runs, so this sum alone doesn't show a saving.
+The same decks have spread by 20 to 35% in CPU between sign-off runs on this machine: a `.ci/run` of commit 26fa61d took 10291 CPU s (171.5 minutes), with the loop bench at ff 919 s and the flow 718 s, for the same circuits, so the budget holds by less than this run suggests. The last run pinned to two cores, of commit d87002a, took 94.8 minutes of wall time for 176.8 CPU minutes.
 
 The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stall with trap and with backward Euler alike. The tied drain and source devices are not the cause (`doc/notes/ff-step.md`). In the run of d87002a the flow's detailed router took about 10 of its 15.6 minutes.
