@@ -160,6 +160,9 @@ let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
 let supply = i(vdd)
 set wr_singlescale
 set wr_vecnames
+wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
++ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+
 * At tt the include defines mdll_core with a supply probe on each block (see the loop bench)
 if probes > 0
   let p_bias = i(v.xcore.vpbias)
@@ -169,12 +172,7 @@ if probes > 0
   let p_sel_gen = i(v.xcore.vpsel_gen)
   let p_bbpd = i(v.xcore.vpbbpd)
   let p_out_buffer = i(v.xcore.vpout_buffer)
-  wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
-  + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
-  + p_bias p_ref_buffer p_ring p_div8 p_sel_gen p_bbpd p_out_buffer
-else
-  wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
-  + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+  wrdata loop_power.dat p_bias p_ref_buffer p_ring p_div8 p_sel_gen p_bbpd p_out_buffer
 end
 echo run_complete
 .endc

@@ -160,24 +160,22 @@ def main(argv=None):
     with open(log, "w") as output:
         done = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(build)], stdout=output,
                               stderr=subprocess.STDOUT)
+    found = {}
     if done.returncode:
-        print(f"cpu_s = {children_cpu():.1f}")
         tail = log.read_text(errors="replace").splitlines()[-20:]
         print("\n".join(tail), file=sys.stderr)
         print(f"flow bench: the flow stopped with exit {done.returncode}, log in {log}", file=sys.stderr)
-        return 1
-
-    try:
-        found = figures(build)
-        found.update(gate_reset(build, folder))
-    except BenchError as error:
-        print(f"cpu_s = {children_cpu():.1f}")
-        print(f"flow bench: {error}", file=sys.stderr)
-        return 1
+    else:
+        try:
+            found = figures(build)
+            found.update(gate_reset(build, folder))
+        except BenchError as error:
+            print(f"flow bench: {error}", file=sys.stderr)
+            found = {}
     print(f"cpu_s = {children_cpu():.1f}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
-    return 0
+    return 0 if found else 1
 
 
 if __name__ == "__main__":

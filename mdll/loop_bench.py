@@ -388,7 +388,18 @@ def run_locked(corner, band, fine, slope_s):
             print(f"loop bench: the locked run stalled with {method} at {step * 1e12:g} ps, "
                   f"once more with {attempts[index + 1][0]} at {attempts[index + 1][1] * 1e12:g} ps ({error})",
                   file=sys.stderr)
-    return measure.read_wrdata(corner.folder / "loop_locked.dat"), source_edge_s(STEP_EDGE), index
+    return read_locked(corner), source_edge_s(STEP_EDGE), index
+
+
+def read_locked(corner):
+    """Waveforms of the locked run, with the supply probes' currents where the corner has them."""
+    wave = measure.read_wrdata(corner.folder / "loop_locked.dat")
+    if corner.name in PROBED_CORNERS:
+        power = measure.read_wrdata(corner.folder / "loop_power.dat")
+        if power["time"].shape != wave["time"].shape or (power["time"] != wave["time"]).any():
+            raise BenchError("the supply probes were written on other time points than the run")
+        wave.update({name: values for name, values in power.items() if name != "time"})
+    return wave
 
 
 def fine_code_at(wave, times, vdd):

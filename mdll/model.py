@@ -198,8 +198,8 @@ class EdgeLoop:
 
                 # Relaunch by the selector. If SEL rises while REF is still high (a slow ring),
                 # stage 1 switches to REF at SEL's rise and the next cycle starts there. A window
-                # that opens in REF's next low half stalls the ring until the next REF edge, which
-                # finds it above, so until then the ring keeps its own phase.
+                # that opens in REF's next low half stalls the ring, and the next REF edge reloads
+                # it as above, so until then the ring keeps its own phase.
                 if eighth - opens < ref_ps + half:
                     launch = eighth - opens
                 else:

@@ -216,3 +216,16 @@ def test_netlist_with_an_unknown_cell_or_no_netlist_fails(tmp_path, monkeypatch)
     (empty / "results" / flow_bench.STAGES).mkdir(parents=True)
     with pytest.raises(BenchError, match="no "):
         flow_bench.gate_reset(empty, tmp_path)
+
+
+class Done:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+
+@pytest.mark.parametrize("returncode", [2, 0])
+def test_a_failed_flow_or_a_build_without_reports_fails_with_its_cpu(tmp_path, monkeypatch, capsys, returncode):
+    monkeypatch.setattr(flow_bench.subprocess, "run", lambda *args, **kwargs: Done(returncode))
+    assert flow_bench.main(["--folder", str(tmp_path)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1 and printed[0].startswith("cpu_s = ")

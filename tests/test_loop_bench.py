@@ -301,6 +301,26 @@ def test_probed_core_needs_every_block_once():
         loop_bench.probed_core(text.replace(".subckt mdll_core ", ".subckt nokit_core "))
 
 
+def write_columns(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+
+
+def test_the_probe_currents_join_the_run_at_tt_alone(tmp_path):
+    write_columns(tmp_path / "loop_locked.dat", ["time", "supply"], [(0, -3e-3), (1e-12, -3e-3)])
+    write_columns(tmp_path / "loop_power.dat", ["time", "p_ring"], [(0, -1e-3), (1e-12, -2e-3)])
+    typical, fast = NamedCorner("tt"), NamedCorner("ff")
+    typical.folder = fast.folder = tmp_path
+    wave = loop_bench.read_locked(typical)
+    assert list(wave["p_ring"]) == [-1e-3, -2e-3] and list(wave["supply"]) == [-3e-3, -3e-3]
+    assert "p_ring" not in loop_bench.read_locked(fast)
+    write_columns(tmp_path / "loop_power.dat", ["time", "p_ring"], [(0, -1e-3), (2e-12, -2e-3)])
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_locked(typical)
+    (tmp_path / "loop_power.dat").unlink()
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_locked(typical)
+
+
 def test_only_the_probed_corners_get_the_probed_core():
     lines = loop_bench.probe_lines(NamedCorner("tt"))
     assert lines[0] == ".param probes=1" and ".subckt mdll_core" in lines[1]
@@ -377,7 +397,7 @@ def locked_attempts(monkeypatch, stalls, name="tt", message="Timestep too small"
     written, runs = [], []
     monkeypatch.setattr(loop_bench, "bias_point", lambda corner: ".ic v(xcore.tail)=0.5")
     monkeypatch.setattr(loop_bench, "write_include", lambda corner, name, lines: written.append(lines[-2:]))
-    monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path: "wave")
+    monkeypatch.setattr(loop_bench, "read_locked", lambda corner: "wave")
 
     def ngspice(corner, deck, name):
         runs.append(name)
