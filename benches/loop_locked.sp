@@ -1,9 +1,8 @@
 MDLL loop on transistors started in lock, codes held
-* loop_locked.inc holds the corner's models and cells, the held codes (band, fine, dcc,
-* bias), the FORCE release (force_end), the code adjustment (adjust_edge, adjust_at and
-* code_s, the REF-cycle error moved by one fine code), the REF phase step (step_edge, step)
-* and the run length (loop_stop). The loop bench writes it into its run folder, and this
-* deck is run from there.
+* loop_locked.inc holds the corner's models and cells, the first held codes (band, fine,
+* dcc, bias), the FORCE release (force_end), the vote walk (walk_read, walk_slots, window),
+* the REF phase step (step_edge, step) and the run length (loop_stop). The loop bench
+* writes it into its run folder, and this deck is run from there.
 
 .include "loop_locked.inc"
 .include "ring.inc"
@@ -83,12 +82,12 @@ Xbbc1 0 vdig lbc1 bc1 BUFx2_ASAP7_75t_L
 Xbbc0 0 vdig lbc0 bc0 BUFx2_ASAP7_75t_L
 Xbchop 0 vdig lchop chop BUFx2_ASAP7_75t_L
 
-* values for the code adjustment
-.csparam adjust_at={adjust_at}
-.csparam ref_td={adjust_edge - 0.2n}
+* values for the vote walk
+.csparam walk_read={walk_read}
+.csparam walk_slots={walk_slots}
+.csparam window={window}
+.csparam ref_period={ref_period}
 .csparam held={fine}
-.csparam code_s={code_s}
-.csparam half_ring={ref_period/16}
 .csparam vline={vdd}
 .csparam probes={probes}
 
@@ -107,51 +106,105 @@ save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
 + v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 
-* Code adjustment
-* The run stops after the REF edge at adjust_edge, takes the eighth edge's error there and
-* moves the fine code to the one that nulls it, so the locked window sits at the balance
-* code, as a locked loop's dither does.
-stop when time > $&adjust_at
-run
-meas tran ref_cross when v(xcore.xring.refp)=v(xcore.xring.refn) rise=1 td=$&ref_td
-let fb_td = ref_cross - half_ring
-meas tran fb_cross when v(xcore.xring.o4n)=v(xcore.xring.o4p) rise=1 td=$&fb_td
-let chosen = floor(held - (fb_cross - ref_cross) / code_s + 0.5)
-if chosen < 0
-  let chosen = 0
+* Vote walk
+* The held code follows the detector's own votes, as the logic does at one code a
+* decision, read 0.4 ns after each REF edge from the second reload on (the first
+* reload's vote is left out, since the ring's first period from rest makes it late).
+* At the first reversal the code goes back to the one before the last step (A), which
+* the window after the next cycle holds. Its votes then choose the neighbour toward the
+* balance (B), held for a window in turn, so the two windows bracket the balance.
+* A late vote is MISS, or no EARLY without PASSED. Comparisons are written gt, lt and ne,
+* since the control language takes > and < as redirections.
+let slot = 0
+let code = held
+let prev = 0
+let walking = 1
+let codea = held
+let codeb = held
+let votes_a = 0
+let last_slot = walk_slots + window
+while slot le last_slot
+  let at = walk_read + slot * ref_period
+  stop when time > $&at
+  if slot = 0
+    run
+  else
+    resume
+  end
+  let n = length(v(early)) - 1
+  let vote = 2 * (v(early)[n] gt vline / 2) - 1
+  if v(passed)[n] gt vline / 2
+    let vote = 1
+  end
+  if v(miss)[n] gt vline / 2
+    let vote = -1
+  end
+
+  * walk, then A
+  if walking = 1
+    if prev ne 0 and vote ne prev
+      let code = code - prev
+      let walking = 0
+    else
+      let code = code + vote
+      let prev = vote
+    end
+    if slot = walk_slots - 1
+      let walking = 0
+    end
+    if walking = 0
+      let codea = code
+    end
+  end
+
+  * window A's votes, then B
+  if slot gt walk_slots
+    let votes_a = votes_a + vote
+  end
+  if slot = last_slot
+    let code = codea + 2 * (votes_a gt 0) - 1
+    let codeb = code
+  end
+
+  if code lt 0
+    let code = 0
+  end
+  if code gt 127
+    let code = 127
+  end
+  let rest = code
+  let bit6 = floor(rest / 64)
+  let rest = rest - 64 * bit6
+  let bit5 = floor(rest / 32)
+  let rest = rest - 32 * bit5
+  let bit4 = floor(rest / 16)
+  let rest = rest - 16 * bit4
+  let bit3 = floor(rest / 8)
+  let rest = rest - 8 * bit3
+  let bit2 = floor(rest / 4)
+  let rest = rest - 4 * bit2
+  let bit1 = floor(rest / 2)
+  let bit0 = rest - 2 * bit1
+  let line6 = vline * bit6
+  let line5 = vline * bit5
+  let line4 = vline * bit4
+  let line3 = vline * bit3
+  let line2 = vline * bit2
+  let line1 = vline * bit1
+  let line0 = vline * bit0
+  alter vlf6 dc = $&line6
+  alter vlf5 dc = $&line5
+  alter vlf4 dc = $&line4
+  alter vlf3 dc = $&line3
+  alter vlf2 dc = $&line2
+  alter vlf1 dc = $&line1
+  alter vlf0 dc = $&line0
+  echo walk_slot $&slot vote $&vote code $&code
+  delete all
+  let slot = slot + 1
 end
-if chosen > 127
-  let chosen = 127
-end
-let rest = chosen
-let bit6 = floor(rest / 64)
-let rest = rest - 64 * bit6
-let bit5 = floor(rest / 32)
-let rest = rest - 32 * bit5
-let bit4 = floor(rest / 16)
-let rest = rest - 16 * bit4
-let bit3 = floor(rest / 8)
-let rest = rest - 8 * bit3
-let bit2 = floor(rest / 4)
-let rest = rest - 4 * bit2
-let bit1 = floor(rest / 2)
-let bit0 = rest - 2 * bit1
-let line6 = vline * bit6
-let line5 = vline * bit5
-let line4 = vline * bit4
-let line3 = vline * bit3
-let line2 = vline * bit2
-let line1 = vline * bit1
-let line0 = vline * bit0
-alter vlf6 dc = $&line6
-alter vlf5 dc = $&line5
-alter vlf4 dc = $&line4
-alter vlf3 dc = $&line3
-alter vlf2 dc = $&line2
-alter vlf1 dc = $&line1
-alter vlf0 dc = $&line0
-echo adjusted_fine = $&chosen
-delete all
+echo held_a = $&codea
+echo held_b = $&codeb
 resume
 
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
@@ -164,7 +217,7 @@ wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v
 + v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 
 * At tt the include defines mdll_core with a supply probe on each block (see the loop bench)
-if probes > 0
+if probes gt 0
   let p_bias = i(v.xcore.vpbias)
   let p_ref_buffer = i(v.xcore.vpref_buffer)
   let p_ring = i(v.xcore.vpring)

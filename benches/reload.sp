@@ -1,11 +1,14 @@
-Reload at the stage-1 mux of the core: one launch from FORCE and the reload that follows
+Reload at the stage-1 mux of the core: one launch from FORCE and the reloads that follow
 
-* codes, REF frequency, models and cells, written into the run folder by mdll/reload_bench.py
+* codes, REF frequency, REF cycles, models and cells, and for the code adjustment the reload it
+* follows, the held fine code, the target error and the error step of one fine code, written into
+* the run folder by mdll/reload_bench.py
 .include reload.inc
 
 .param period={1/ref_hz} ring_period={period/8}
 .param release=0.02n launch=0.15n
 .param stop={launch + cycles*period + 0.75*ring_period + 90p}
+.param adjust_at={launch + adjust_after*period + ring_period}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -63,7 +66,17 @@ Cloadn ckoutn 0 30f
 * The include starts the switch nets of the off band bits where REF toggling under FORCE
 * leaves them, since the operating point holds REF low.
 
-* A REF cycle costs some 30 s of CPU at tt, so the run holds one launch and the reload after it.
+* values for the code adjustment
+.csparam adjust_at={adjust_at}
+.csparam ref_td={launch + adjust_after*period}
+.csparam half_ring={ring_period/2}
+.csparam held={held}
+.csparam target={target}
+.csparam code_step={code_step}
+.csparam vline={vdd}
+
+* The core costs 5 to 16 s of CPU per simulated ns at tt, with the load on the machine, so the
+* run holds five reloads: the first and the last are measured, and the code moves after the third.
 * The maximum step comes from the include: 2 ps, or 1 ps where trap stalls at the
 * detector's first decision with 2 ps (ff).
 .tran 1p {stop} 0 {max_step}
@@ -78,8 +91,59 @@ write reload_op.raw
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(xcore.selb) v(xcore.xring.xcore.xs1.com)
 + v(xcore.xring.xcore.xs1.sref) v(xcore.xring.xcore.xs1.sfb) v(xcore.ck) v(xcore.d) v(force)
-+ v(xcore.xpd.clk) v(xcore.xpd.dpos) v(xcore.xpd.dneg)
++ v(xcore.xpd.clk) v(xcore.xpd.dpos) v(xcore.xpd.dneg) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+
+* Code adjustment
+* The run stops a ring period after reload adjust_after and moves the fine code to the one at
+* which FB minus REF at the mux comes to the detector's balance (target), as a locked loop holds
+* it. The bench checks the measured error and the code against the waveforms. The lines step
+* within one time step and kick the ring through the fine caps, so the next reload is not measured.
+stop when time > $&adjust_at
 run
+meas tran ref_cross when v(xcore.xring.refp)=v(xcore.xring.refn) rise=1 td=$&ref_td
+let fb_td = ref_cross - half_ring
+meas tran fb_cross when v(xcore.xring.o4n)=v(xcore.xring.o4p) rise=1 td=$&fb_td
+let error = fb_cross - ref_cross
+let chosen = floor(held - (error - target) / code_step + 0.5)
+if chosen < 0
+  let chosen = 0
+end
+if chosen > 127
+  let chosen = 127
+end
+let rest = chosen
+let bit6 = floor(rest / 64)
+let rest = rest - 64 * bit6
+let bit5 = floor(rest / 32)
+let rest = rest - 32 * bit5
+let bit4 = floor(rest / 16)
+let rest = rest - 16 * bit4
+let bit3 = floor(rest / 8)
+let rest = rest - 8 * bit3
+let bit2 = floor(rest / 4)
+let rest = rest - 4 * bit2
+let bit1 = floor(rest / 2)
+let bit0 = rest - 2 * bit1
+let line6 = vline * (1 - bit6)
+let line5 = vline * (1 - bit5)
+let line4 = vline * (1 - bit4)
+let line3 = vline * (1 - bit3)
+let line2 = vline * (1 - bit2)
+let line1 = vline * (1 - bit1)
+let line0 = vline * (1 - bit0)
+alter vf6 dc = $&line6
+alter vf5 dc = $&line5
+alter vf4 dc = $&line4
+alter vf3 dc = $&line3
+alter vf2 dc = $&line2
+alter vf1 dc = $&line1
+alter vf0 dc = $&line0
+let error_ps = error * 1e12
+echo adjusted_error_ps = $&error_ps
+echo adjusted_fine = $&chosen
+delete all
+resume
+
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
 let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
@@ -87,6 +151,7 @@ let sampled = v(xcore.xpd.dpos)-v(xcore.xpd.dneg)
 set wr_singlescale
 set wr_vecnames
 wrdata reload.dat refd fbd first v(xcore.sel) v(xcore.selb) v(xcore.xring.xcore.xs1.com) v(xcore.xring.xcore.xs1.sref) v(xcore.xring.xcore.xs1.sfb) v(xcore.ck) v(xcore.d) v(force) v(xcore.xpd.clk) sampled
++ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 echo run_complete
 .endc
 .end

@@ -142,3 +142,73 @@ The first transistor loop was read as a designer would, with open-loop runs of i
      - risks relock
      - The fraction is cleared whenever the gain is set to 1 LSB.
      - Icarus and logic bench cases of relock at each of the four fraction phases, with and without a false first vote (at most 47 cycles).
+
+Review after logic, model and corners
+-------------------------------------
+
+The landed design was read again, with runs its own benches did not make: the model and logic at REF frequencies between the sweep points and with doubled wires at ss, the reload bench at ss and ff with doubled wires, and the transistor run started in lock with its held code set for a given static error (R20 to R23, R29, R30). A fresh reading of the revised plan worked the calibration through by hand (R24 to R28). Most of these cases belong to parts that are not built yet, and the table says so for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The spur row holds only without mismatch. Over eight seeds the static reload error reaches 5.89, 6.85 and 6.51 ps (tt, ss, ff), and a transistor run held at 6.36 ps at ss reads -31.1 dBc. A seed number also draws other offsets in the loop deck than in the reload deck.
+     - blocks spur over mismatch
+     - Detector path sized for at most 5 ps over eight seeds, then calibrated with pd_swap, pd_trim and a trip-code search in the logic. The same offsets in every deck that simulates a seed.
+     - Not built yet. The reload bench prints the uncalibrated error over eight seeds (stretch row ``reload_static``, 7.90 ps at ss in the release run of 1d8152e). The calibration and per-device offsets are not built, and the loop bench runs without mismatch (pending ``seed_parts``).
+   * - R21
+     - At ss with doubled wires, REF between 338.28 and 338.48 MHz leaves the fine code dithering at 126 and 127, the lock window restarts at every rail vote and the hop waits for 8 rail votes in a row, so nothing fires for 3 µs and beyond.
+     - blocks cold lock (doubled wires)
+     - Landing rule s + c ≤ 123 - m, a rail counted on half of the last 8 decisions, a watchdog that restarts band search and then raises CAL_FAIL, and a formal check that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends.
+     - Not built yet (pending ``sequence_watchdog``). ``make rail-check`` runs the model in fine REF steps around each band junction and found no hang at 185 to 444 points a corner and wire scale on the release run of 1d8152e.
+   * - R22
+     - The reload rows were met only at the first reload after FORCE and at nominal wires. At ss with doubled wires the select margin was 30.8% of T/8 and REF swung 9.5% above FB, and at the first reload FB came 17.7 ps late.
+     - risks lock and spur at ss
+     - Select window taken from the ring's own tap through one converter and one gate (``doc/notes/sel_gen-window.md``), band nets started where FORCE leaves them (``doc/notes/reload-first-cycle.md``), and the rows judged at the first reload and at a locked reload, at both wire scales.
+     - Reload bench: the core runs five REF cycles and moves the fine code to the detector's balance after the third reload, and every reload row takes the worse of the first and the fifth reload at 2.4 and 3.2 GHz (``doc/notes/reload-locked.md``). Rows ``reload_select_margin_w2``, ``reload_com_w2``, ``reload_swing_w2`` and ``reload_slope_w2`` at ss and ff. What is left at the first reload is the ring's first period from the state FORCE leaves, 4.3 to 9.1 ps longer than after a reload, and no fault.
+   * - R23
+     - Relock keeps 3 to 4 cycles of margin at ss from codes 8 steps slow with a fraction of 0.5 and a wrong first vote (46 and 47 cycles against 50).
+     - risks relock
+     - Relock measured in the model with the wrong first vote and the four fraction phases at every corner, and a gain rule that loses fewer cycles to one false reversal.
+     - Partly. The Icarus and logic bench cases cover the four fraction phases with and without a false first vote against the committed typical-corner model (at most 47 cycles). The model cases at every corner are not built yet.
+   * - R24
+     - With SWAP high the sampler would be clocked by FB at all eight ring edges, so every swapped vote reads alike and the trim search runs to a rail.
+     - blocks spur
+     - SEL qualification on whichever path carries FB, so the sampler is clocked once a REF cycle in both SWAP states.
+     - Not built yet. pd_swap and its detector path bench are part of the calibration.
+   * - R25
+     - A swapped majority at a held integer fine code leaves 1.5 to 1.9 ps of residual error against the 1 ps row.
+     - risks the calibrated row
+     - Trip-code search of TRIM at a held code in each SWAP state, TRIM set to their mean.
+     - Not built yet (calibration in the logic).
+   * - R26
+     - TRIM[4:0] in 0.5 ps steps spans only ±7.75 ps, and at ff a switched load's step shrinks, so a 3-sigma part saturates the trim.
+     - risks the calibrated row
+     - TRIM[6:0], at most 0.5 ps a step where largest and at least ±13 ps where smallest.
+     - Not built yet (pd_trim and its bench).
+   * - R27
+     - A fixed hop of 85 codes against carries of up to 108 codes lands 19 codes from the target, and relock then takes about 57 cycles.
+     - risks relock
+     - Carries within 85 ± 10 codes or a hop by the measured carry, and relock from lock points near each rail.
+     - Not built yet. The model bench prints the carries of every band junction at each corner and wire scale.
+   * - R28
+     - The calibration runs as planned would take the CPU sum past 180 minutes.
+     - risks CI
+     - Budget lines from simulated ns times each deck's rate, both SWAP states in one transient, the ff stall's cause removed.
+     - FF_STEP_TEXT
+   * - R29
+     - The loop bench's transistor run held its fine code where an ideal measurement of the mux crossings put the error at zero, so every spur figure was that of a perfect detector. At ss with seed 23 the mismatched detector balanced between +7.05 and +8.52 ps, not at 1.17 ps.
+     - blocks the spur row's meaning
+     - The held codes are the transistor detector's balance: the two codes that bracket it are run, and the spur row takes the worse.
+     - Loop bench: the held code walks by the detector's own votes, one code a decision, and two windows hold the codes either side of the first reversal, whose votes must bracket the balance (``loop.bracket_ok``, part of the ``lock`` row). The spur rows take the worse window (``doc/notes/loop-detector-balance.md``). Mismatch in the loop deck comes with the calibration.
+   * - R30
+     - At zero static error the locked runs read -42.8 dBc at ss and -45.8 at ff, far above what the error alone gives, so a reference-rate pattern in the ring periods sets a floor.
+     - blocks the calibrated spur row at ss
+     - Find the pattern's cause from the eight periods of a locked REF cycle and remove it.
+     - Partly. The loop bench prints the eight ring periods of each window at every corner (``ring_period_a1_ps`` to ``ring_period_b8_ps``). The cause is not found yet.

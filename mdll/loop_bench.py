@@ -49,14 +49,17 @@ STEP_CYCLES = 10
 LOCK_BAND_PS = 5.0
 SETTLE_BAND_PS = 5.0
 
-# Transistor run started in lock: FORCE over the first REF edge, one decision left to the new
-# ring, one that sets the held code, one left to the code change, the locked window, the step
-# and the cycles after it.
+# Transistor run started in lock: FORCE over the first REF edge, the launch, the first reload
+# (its vote is left out), a walk of the held code by the detector's votes, two windows on the
+# codes that bracket the detector's balance (each after one cycle for the code change), the
+# step and the cycles after it. Edges are counted at the REF source from 0.
 FORCE_EDGES = 1
-ADJUST_DECISION = 2
-LOCKED_WINDOW = 4
+WALK_FIRST = FORCE_EDGES + 2
+WALK_SLOTS = 4
+LOCKED_WINDOW = 3           # odd, so a window's votes have a majority
 LOCKED_STEP_CYCLES = 3
-STEP_EDGE = FORCE_EDGES + ADJUST_DECISION + 1 + LOCKED_WINDOW + 1
+STEP_EDGE = WALK_FIRST + WALK_SLOTS + 2 * (LOCKED_WINDOW + 1)
+VOTE_DELAY_S = 0.4e-9       # the deck reads the votes this long after a REF source edge
 CORE = ROOT / "benches" / "mdll_core.inc"
 # Blocks of the core on supply probes, by subcircuit. duty_det stays on VDD and takes what is
 # left, because a node with only sources on it stops KLU.
@@ -65,17 +68,19 @@ PROBED_BLOCKS = {"bias_dac": "bias", "ref_buffer": "ref_buffer", "mdll_ring": "r
 POWER_BLOCKS = tuple(PROBED_BLOCKS.values())
 # The probes' branch currents slowed the locked run at ff about twofold, so only tt has them.
 PROBED_CORNERS = ("tt",)
-HELD_OFFSET = -2            # first held fine code from the free-running one, see locked_code
+# First held fine code from the free-running one, by corner. The balance codes of the release run
+# of 1d8152e lay 1 to 2 codes slow of the free-running code at tt and 1 fast at ss, and at ff,
+# where both runs now take trap at 2 ps, the two agreed within a code in a run of the walk.
+START_OFFSETS = {"tt": 1, "ss": -1, "ff": 0}
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
-SIGN_BAND_PS = 2.0          # window errors this small may go either way
-IN_LOCK_CODES = 1.0         # held code at most this far from the balance code
 # Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
-# bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. At ff trap
-# and backward Euler stall at 2 ps, and trap at 1.5 ps stalled in one run of two
-# (doc/notes/loop-locked-start.md, doc/notes/loop-trap.md).
-LOCKED_RUNS = {"ff": (("gear maxord=1", 1e-12),)}
-LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("gear maxord=1", 1e-12))
+# bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. A stall
+# is a Newton iterate that runs away at a detector decision, and a shorter step usually passes
+# it. At ff trap stalls at 2 ps at the first decisions, and 1.5 ps ran through every ff deck
+# tried (doc/notes/ff-step.md, doc/notes/loop-trap.md).
+LOCKED_RUNS = {"ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
+LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("trap", 1.5e-12), ("gear maxord=1", 1e-12))
 
 # Settling run on the model with the logic
 SETTLE_START = 4            # preset codes slow of the balance
@@ -345,12 +350,9 @@ def figures(wave, vdd, step_s):
 
 # Transistor run started in lock
 
-def locked_code(fine_found):
-    """Held fine code. The static reload error moves the balance some two codes fast of the
-    free-running target at every corner (the whole loop locked at 45 and 46 at tt against
-    47.9 free running, in the sign-off run of the first revised core), so the run holds the
-    code there and the bench reports how far from the balance it turned out to be."""
-    return int(np.clip(math.floor(fine_found) + HELD_OFFSET, 0, 2 ** FINE_BITS - 1))
+def locked_code(fine_found, corner_name):
+    """First held fine code, where the vote walk starts."""
+    return int(np.clip(math.floor(fine_found) + START_OFFSETS.get(corner_name, 0), 0, 2 ** FINE_BITS - 1))
 
 
 def bias_point(corner):
@@ -362,17 +364,16 @@ def bias_point(corner):
     return ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in sorted(nodes.items()))
 
 
-def run_locked(corner, band, fine, slope_s):
+def run_locked(corner, band, fine):
     """The locked run, and once more with the fallback integration if it stalls (any other failure
     ends the bench); returns its waveforms, the step's REF edge time, and 1 if the fallback ran or
     else 0."""
     stop = source_edge_s(STEP_EDGE + LOCKED_STEP_CYCLES - 1) + STEP_PS * 1e-12 + 0.6e-9
     force_end = source_edge_s(FORCE_EDGES - 1) + 0.1e-9
-    adjust_edge = source_edge_s(FORCE_EDGES + ADJUST_DECISION)
     lines = [f".param band={band} fine={fine} dcc={DCC_HELD} bias={BIAS_HELD}",
              f".param force_end={force_end * 1e9:.3f}n",
-             f".param adjust_edge={adjust_edge * 1e9:.3f}n adjust_at={(adjust_edge + 0.5e-9) * 1e9:.3f}n "
-             f"code_s={RATIO * slope_s:.6g}",
+             f".param walk_read={(source_edge_s(WALK_FIRST) + VOTE_DELAY_S) * 1e9:.3f}n walk_slots={WALK_SLOTS} "
+             f"window={LOCKED_WINDOW} ref_period={1e9 / REF_HZ:g}n",
              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
              f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner), *probe_lines(corner)]
     attempts = LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)
@@ -418,15 +419,33 @@ def block_power_mw(wave, vdd, start, stop):
     return found
 
 
-def locked_figures(wave, vdd, step_s, code_s=None, probed=False):
-    """Figures of the run started in lock: the edge count and votes of every cycle, the locked
-    window (error, spur, power, select window) and the errors after the step. With code_s (the
-    REF-cycle error of one fine code) the deck's code adjustment is checked against the error
-    this function reads at the adjusting decision. With probed, the power of each block too."""
+def window_votes(votes, window):
+    """+1 for each early vote of a window's decisions and -1 for each late one, as the logic counts
+    them (a MISS is late, a PASSED early); decision k (from 0) is read at REF edge k + 1."""
+    decided = slice(window.start - 1, window.stop - 1)
+    early = (votes["early"][decided] == 1) | (votes["passed"][decided] == 1)
+    return np.where(early & (votes["miss"][decided] == 0), 1, -1)
+
+
+def brackets(votes_low, votes_high):
+    """True when the windows of two neighbouring codes lie either side of the detector's balance:
+    one window's votes take both signs, or the lower code's votes are early and the higher's late."""
+    votes_low, votes_high = np.asarray(votes_low), np.asarray(votes_high)
+    if votes_low.size == 0 or votes_high.size == 0:
+        raise measure.MeasureError("a window without votes can't bracket the balance")
+    mixed = np.unique(votes_low).size > 1 or np.unique(votes_high).size > 1
+    return bool(mixed or (votes_low.sum() > 0 > votes_high.sum()))
+
+
+def locked_figures(wave, vdd, step_s, probed=False):
+    """Figures of the run started in lock: the edge count and votes of every cycle, the two windows
+    on the codes that bracket the detector's balance (error, spur, the eight ring periods), and
+    from the second window the power, the select window and the errors after the step. The spur is
+    the worse window's. With probed, the power of each block too."""
     time = wave["time"]
     half = vdd / 2
     period = 1 / TARGET_HZ
-    ref_edges, _, step_index = edges_after_release(wave, vdd, step_s, ADJUST_DECISION + 2 + LOCKED_WINDOW,
+    ref_edges, _, step_index = edges_after_release(wave, vdd, step_s, 2 * LOCKED_WINDOW + 2 + WALK_SLOTS,
                                                    LOCKED_STEP_CYCLES, LOCKED_WINDOW)
     if time[-1] < ref_edges[-1] + VOTE_READ_S:
         raise BenchError("the run stops before the last votes can be read")
@@ -438,42 +457,57 @@ def locked_figures(wave, vdd, step_s, code_s=None, probed=False):
     sel_count = measure.edges_per_cycle(ref_edges, sel_rises, period / 2)
     votes = {name: (np.interp(ref_edges[1:] + VOTE_READ_S, time, wave[f"v({name})"]) > half).astype(int)
              for name in ("early", "miss", "passed")}
-
-    # decision k (from 0) is taken at ref_edges[k + 1]
-    window = slice(step_index - LOCKED_WINDOW, step_index)
-    decided = slice(step_index - LOCKED_WINDOW - 1, step_index - 1)
-    step_vote = step_index - 1
-    window_errors = errors[window] * 1e12
-    clear = np.abs(window_errors) > SIGN_BAND_PS
-    sign_ok = (votes["early"][step_vote] == 1 and votes["miss"][step_vote] == 0 and votes["passed"][step_vote] == 0
-               and not votes["miss"][decided].any() and not votes["passed"][decided].any()
-               and np.all(votes["early"][decided][clear] == (window_errors[clear] < 0)))
-
-    window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
     output = measure.crossings(time, wave["v(ckoutp)"], half, "rise")
-    output = output[(output >= window_start) & (output < window_stop)]
+
+    # window b holds the code up to the step, window a the other code of the bracket
+    windows = {"b": slice(step_index - LOCKED_WINDOW, step_index)}
+    windows["a"] = slice(windows["b"].start - 1 - LOCKED_WINDOW, windows["b"].start - 1)
+    found, sides = {}, {}
+    sign_ok = True
+    for name in ("a", "b"):
+        window = windows[name]
+        # the code holds from the cycle of its change to the window's end
+        codes = fine_code_at(wave, [ref_edges[window.start - 1], ref_edges[window.stop - 1]], vdd)
+        if codes[0] != codes[1]:
+            raise BenchError(f"the fine code moved inside window {name} ({codes[0]} to {codes[1]})")
+        window_errors = errors[window] * 1e12
+        decided = slice(window.start - 1, window.stop - 1)
+        sign_ok = sign_ok and not votes["miss"][decided].any() and not votes["passed"][decided].any()
+        start, stop = ref_edges[window.start], ref_edges[window.stop]
+        sides[name] = (codes[0], window_votes(votes, window))
+        found[f"fine_{name}"] = codes[0]
+        found[f"early_votes_{name}"] = int(np.sum(sides[name][1] > 0))
+        found[f"reload_error_{name}_ps"] = float(np.mean(window_errors))
+        found[f"spur_{name}_dbc"] = measure.spur_dbc(output[(output >= start) & (output < stop)], RATIO)
+        # a cycle closed by the moved REF edge has that move in its last period
+        periods = measure.cycle_periods(output, ref_edges[window.start:min(window.stop, step_index - 1)], RATIO)
+        found.update({f"ring_period_{name}{slot + 1}_ps": value * 1e12 for slot, value in enumerate(periods)})
+    (low, low_votes), (high, high_votes) = sorted(sides.values(), key=lambda side: side[0])
+    found["bracket_ok"] = int(high - low == 1 and brackets(low_votes, high_votes))
+
+    step_vote = step_index - 1
+    sign_ok = (sign_ok and votes["early"][step_vote] == 1 and votes["miss"][step_vote] == 0
+               and votes["passed"][step_vote] == 0)
+    window = windows["b"]
+    window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
     eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[window]])
     opens, closes = measure.select_window(sel_rises, measure.crossings(time, wave["v(xcore.sel)"], half, "fall"),
                                           eighth)
-    codes = fine_code_at(wave, [ref_edges[0], window_start, ref_edges[-1]], vdd)
-    if codes[1] != codes[2]:
-        raise BenchError(f"the fine code moved after the adjustment ({codes[1]} to {codes[2]})")
-    if code_s is not None:
-        wanted = np.clip(codes[0] - errors[ADJUST_DECISION] / code_s, 0, 2 ** FINE_BITS - 1)
-        if not abs(codes[1] - wanted) <= 1.0:
-            raise BenchError(f"the deck held fine {codes[1]} where the error at the adjustment asks for {wanted:.2f}")
+    codes = fine_code_at(wave, [ref_edges[0], ref_edges[-1]], vdd)
+    if codes[1] != found["fine_b"]:
+        raise BenchError(f"the fine code moved after window b ({found['fine_b']} to {codes[1]})")
     found = {
         "count_ok": int(np.all(fb_count == RATIO) and np.all(sel_count == 1)),
         "sign_ok": int(bool(sign_ok)),
         "step_vote_early": int(votes["early"][step_vote]),
         "fine_first": codes[0],
-        "fine_held": codes[1],
-        "adjust_error_ps": float(errors[ADJUST_DECISION]) * 1e12,
-        "reload_error_ps": float(np.mean(window_errors)),
-        "reload_error_pp_ps": float(np.ptp(window_errors)),
+        **found,
+        "fine_held": found["fine_b"],
+        "reload_error_ps": found["reload_error_b_ps"],
+        "reload_error_pp_ps": float(np.ptp(errors[window])) * 1e12,
         "window_open_ps": opens * 1e12,
         "window_close_ps": closes * 1e12,
-        "spur_dbc": measure.spur_dbc(output, RATIO),
+        "spur_dbc": max(found["spur_a_dbc"], found["spur_b_dbc"]),
         "power_mw": measure.power_mw(time, wave["supply"], vdd, window_start, window_stop),
     }
     if probed:
@@ -607,21 +641,22 @@ def two_runs(corner):
     phase = bench.children_cpu()
     band, fine, slope = find_codes(corner)
     show("cpu_ring_s", round(bench.children_cpu() - phase, 1))
-    held = locked_code(fine)
+    held = locked_code(fine, corner.name)
     show("band", band)
     show("fine_found", round(fine, 2))
     show("ring_ps_per_code", round(slope * 1e12, 4))
     show("ring_runs", len(corner.ring_runs))
 
     phase = bench.children_cpu()
-    wave, step_s, fallback = run_locked(corner, band, held, slope)
+    wave, step_s, fallback = run_locked(corner, band, held)
     show("cpu_locked_s", round(bench.children_cpu() - phase, 1))
     show("locked_fallback", fallback)
-    found, record = locked_figures(wave, corner.vdd, step_s, RATIO * slope, probed=corner.name in PROBED_CORNERS)
+    found, record = locked_figures(wave, corner.vdd, step_s, probed=corner.name in PROBED_CORNERS)
     for name, value in found.items():
         show(name, value)
     held = found["fine_held"]
-    # Codes from the held code to the one where the window's mean error would vanish
+    # Codes from the held code to the one where the window's mean error at the mux would vanish.
+    # The detector balances elsewhere by its own offset, so this is printed and not judged.
     offset = found["reload_error_ps"] / (RATIO * slope * 1e12)
     show("held_code_offset", round(offset, 3))
 
@@ -632,7 +667,7 @@ def two_runs(corner):
     for name, value in settled.items():
         show(name, value)
     show("locked", int(settled["settle_locked"] == 1 and found["count_ok"] == 1 and found["sign_ok"] == 1
-                       and abs(offset) <= IN_LOCK_CODES))
+                       and found["bracket_ok"] == 1))
 
     model_errors = model_open_step(params, band, held, STEP_EDGE)
     step_errors = record["reload_error_s"][record["step_index"]:] * 1e12

@@ -120,6 +120,24 @@ def spur_dbc(edges, ratio):
     return 20 * math.log10(max(sideband, 1e-12))
 
 
+def cycle_periods(edges, ref_edges, ratio):
+    """Mean length of each of the ratio clock periods of a REF cycle, in s.
+
+    Period 1 of a cycle runs from the first clock edge after its REF edge to the next one, so a
+    reference-rate pattern in the ring shows as unequal entries that sum to the REF period.
+    """
+    edges, ref_edges = np.asarray(edges, float), np.asarray(ref_edges, float)
+    if ratio < 2 or ref_edges.size == 0:
+        raise MeasureError("the periods of a REF cycle need a ratio of 2 or more and a REF edge")
+    rows = []
+    for ref_edge in ref_edges:
+        first = int(np.searchsorted(edges, ref_edge, side="right"))
+        if first + ratio >= edges.size:
+            raise MeasureError(f"fewer than {ratio} clock periods follow the REF edge at {ref_edge:g} s")
+        rows.append(np.diff(edges[first:first + ratio + 1]))
+    return np.mean(rows, axis=0)
+
+
 def power_mw(time, current, volts, start, stop):
     """Average power drawn from a supply source over [start, stop], in mW.
 

@@ -35,9 +35,9 @@ SWEEP_STEPS = {"ff": RING_STEPS}
 SWEEP_STEPS_DEFAULT = (10e-12, 5e-12, 2e-12)
 DETECTOR_STEPS = (2e-12, 1e-12)
 # Integration and maximum step of the core run, tried in turn. Trap stalls now and then on the
-# detector's decision, and at ff trap and backward Euler stall at 2 ps, and trap at 1.5 ps stalled
-# in one locked run of the loop bench in two (doc/notes/loop-trap.md).
-CORE_RUNS = {"ff": (("gear maxord=1", 1e-12),)}
+# detector's decision, and at ff at 2 ps on the first ones, where 1.5 ps ran through
+# (doc/notes/ff-step.md).
+CORE_RUNS = {"ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
 CORE_RUNS_DEFAULT = (("trap", 2e-12), ("gear maxord=1", 2e-12), ("gear maxord=1", 1e-12))
 STALLS_TO_DROP = 2               # runs in a row that stall at the longer step before it is given up
 OFFSET_BRACKETS = ((4.0, 6), (16.0, 8))   # span either side (ps) and bisection steps, 0.125 ps apiece

@@ -2,7 +2,10 @@
 
 Three short ring runs fit the ring period to the codes and give the codes for 3.2 and 2.4 GHz at
 the corner, and more ring runs check them (up to three at 3.2 GHz, one at 2.4 GHz). The core deck
-then runs one launch from FORCE and the reload after it at each frequency. Run it through signoff, which sets the corner:
+then runs one launch from FORCE and five reloads at each frequency. After the third reload it
+moves the fine code to the balance code, where FB minus REF at the mux equals the static error
+below, so the fifth reload is one the locked loop makes. The window, COM and waveform figures are
+taken at the first and at the fifth reload. Run it through signoff, which sets the corner:
     signoff sim signoff/mdll.toml reload --corner tt
 
 We don't run the loop until the detector balances, which would take some 40 REF cycles of the
@@ -11,10 +14,13 @@ skew apart, its own offset. FB minus REF at the mux is then that offset plus the
 crossing to sampler clock) minus the FB path (mux crossing to the crossing of the sampler's data
 pair). The core runs give both paths at the real reload, and a skew search on the detector fed by
 its converters gives the offset at the same inner nodes, so the sum is the same quantity that the
-loop settles to. Each mismatch seed reruns only the ring deck, whose REF edge and first FB edge
-give the seed's paths, and adds their change from the nominal ring run to the nominal error. The
-sampler's own offset keeps its nominal value there, because by our estimate its 16-fin input pair
-moves it by a few tenths of a picosecond, against several picoseconds from the 2-fin converters.
+loop settles to. The balance code of the core runs is found from the same sum, with the paths of
+a ring run, so it is known before the core runs. Each mismatch seed reruns only the ring deck,
+whose REF edge and first FB edge give the seed's paths, and adds their change from the nominal
+ring run to the nominal error. The sampler's own offset keeps its nominal value there, because by
+our estimate its 16-fin input pair moves it by a few tenths of a picosecond, against several
+picoseconds from the 2-fin converters. With other wire loads than the estimate (wscale) the seeds
+are not run, since no row reads them there.
 """
 
 import pathlib
@@ -40,6 +46,13 @@ TOGGLE_WIDTH = 0.2e-9
 OFFSET_SPAN_PS = 4
 OFFSET_STEPS = 5
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
+# REF cycles of a core run, and the reload after which the deck moves the code. A reload leaves
+# a tenth to a quarter of FB's error in the next cycle, so the late first reload still moves the
+# second by 1 to 3 ps at ss, and the code is taken from the third. The fourth reload comes after a
+# cycle that ran partly at the old code and is not measured.
+CYCLES = 5
+ADJUST_AFTER = 3
+RELOADS = {"first": 1, "locked": CYCLES}
 # Fine codes a checked code may be off. A code off by one moves the first reload by about 2 ps at
 # ss, against 10 ps or so that the ring's first period from rest adds.
 CODE_TOLERANCE = 1
@@ -47,9 +60,10 @@ CODE_CHECKS = 3             # quiet runs at 3.2 GHz at most
 SIGMA_ONE_FIN = 0.015
 # Maximum steps. Runs that only give a ring period take 2 ps. At ff trap stalls at the
 # detector's decisions with 2 ps, at the first one in every core run and once in a toggled
-# ring run, so there the core runs take 1 ps and the ring deck's figure runs 1.5 ps.
+# ring run, so there the core runs and the ring deck's figure runs take 1.5 ps
+# (doc/notes/ff-step.md).
 PERIOD_STEP = 2e-12
-FIGURE_STEPS = {"ff": {"reload": 1e-12, "reload_ring": 1.5e-12}}
+FIGURE_STEPS = {"ff": {"reload": 1.5e-12, "reload_ring": 1.5e-12}}
 STALL_STEP = 2 / 3            # share of the step for the one rerun after a stall
 
 
@@ -145,6 +159,8 @@ class Decks:
                 if "operating point could not be simulated" in text and attempt + 1 < len(solvers):
                     continue
                 if "Timestep too small" in text and used != steps[-1]:
+                    # kept, since the rerun writes over the log
+                    log.replace(folder / f"{tag}_stalled.log")
                     break
                 if done.returncode or trouble or "run_complete" not in text:
                     raise BenchError(f"ngspice failed in {tag} with {solver} (exit {done.returncode}): "
@@ -273,21 +289,51 @@ def first_edges(wave, period):
 
 # Core runs
 
-def core_run(decks, name, band, fine, reference):
-    params = code_params(band, fine) + f".param ref_hz={reference:.6g} cycles=1\n"
+def core_run(decks, name, band, fine, reference, target, code_step):
+    """The core run with its code adjustment: the waveforms, and the error at the reload before the
+    adjustment and the code that the deck chose from it, both checked against the waveforms."""
+    params = code_params(band, fine) + (f".param ref_hz={reference:.6g} cycles={CYCLES} adjust_after={ADJUST_AFTER} "
+                                        f"held={fine} target={target:.6g} code_step={code_step:.6g}\n")
     params += rm.band_net_lines(decks.swings, band, "xcore.xring.")
-    # as the deck's stop: launch, one REF cycle, three quarters of a ring period and 90 ps
-    stop = 0.15e-9 + 1 / reference + 0.75 / (RATIO * reference) + 90e-12
-    decks.run("reload", include_text(decks.corner, params), f"core_{name}", stop, decks.figure_step("reload"))
-    return waveform(decks.corner, f"core_{name}", stop)
+    # as the deck's stop: launch, the REF cycles, three quarters of a ring period and 90 ps
+    stop = 0.15e-9 + CYCLES / reference + 0.75 / (RATIO * reference) + 90e-12
+    tag = f"core_{name}"
+    text = decks.run("reload", include_text(decks.corner, params), tag, stop, decks.figure_step("reload"))
+    wave = waveform(decks.corner, tag, stop)
+    try:
+        error, held = adjustment(text, wave, decks.corner.vdd, 1 / (RATIO * reference), fine, target, code_step)
+    except BenchError as problem:
+        raise BenchError(f"{tag}: {problem}") from None
+    return wave, error, held
 
 
-def mux_figures(wave, vdd, reference):
-    """Figures of the reload at the mux, with the sampler path delays."""
+def adjustment(text, wave, vdd, period, fine, target, code_step, after=ADJUST_AFTER):
+    """FB minus REF at the reload before the adjustment and the fine code held after it, once the
+    deck's log agrees with the waveforms on both. ngspice keeps an old value when a meas fails,
+    so the deck's figures are taken again here."""
+    adjusted = rm.figures(text, ["adjusted_error_ps", "adjusted_fine"])
+    before = rm.reload_crossings(wave["time"], wave["refd"], wave["fbd"], period, after)
+    error = before["fb"] - before["ref"]
+    if abs(error * 1e12 - adjusted["adjusted_error_ps"]) > 0.2:
+        raise BenchError(f"the deck read {adjusted['adjusted_error_ps']:.4g} ps at reload {after}, "
+                         f"the waveforms {error * 1e12:.4g} ps")
+    balance = rm.balance_code(fine, error, target, code_step, 2 ** FINE_BITS - 1)
+    if abs(adjusted["adjusted_fine"] - balance) > 0.55:
+        raise BenchError(f"the deck chose fine {adjusted['adjusted_fine']:.0f} for a balance at {balance:.2f}")
+    held = rm.fine_code([wave[f"v(f{bit})"][-1] for bit in reversed(range(FINE_BITS))], vdd)
+    if held != adjusted["adjusted_fine"]:
+        raise BenchError(f"the fine lines hold {held} at the end, not {adjusted['adjusted_fine']:.0f}")
+    return error, held
+
+
+def mux_figures(wave, vdd, reference, reload):
+    """Figures of one reload at the mux, with the sampler path delays; reload 1 is the first."""
+    if reload < 1:
+        raise BenchError("the launch is no reload")
     time = wave["time"]
     period = 1 / (RATIO * reference)
     half = vdd / 2
-    edges = rm.reload_crossings(time, wave["refd"], wave["fbd"], period)
+    edges = rm.reload_crossings(time, wave["refd"], wave["fbd"], period, reload)
     sel_rise, sel_fall = rm.select_edges(time, wave["v(xcore.sel)"], half, (edges["ref"] + edges["fb"]) / 2, period)
     margins = rm.select_margins(edges, sel_rise, sel_fall)
 
@@ -301,8 +347,10 @@ def mux_figures(wave, vdd, reference):
     fb_slope = rm.slope_at(time, wave["fbd"], edges["fb"])
     ref_path, fb_path = sampler_paths(wave, vdd, edges["ref"], edges["fb"], period, clock="v(xcore.xpd.clk)")
 
+    # ring frequency over the REF cycle before this reload, its first period left out
+    previous = measure.crossings(time, wave["refd"], 0.0, "rise")[reload - 1]
     launched = measure.crossings(time, wave["fbd"], 0.0, "rise")
-    launched = launched[launched < edges["fb"] - period / 2][1:]
+    launched = launched[(launched > previous) & (launched < edges["fb"] - period / 2)][1:]
     if launched.size < 2:
         raise BenchError("the ring made too few periods between launch and reload")
     ring_ghz = (launched.size - 1) / (launched[-1] - launched[0]) * 1e-9
@@ -364,7 +412,7 @@ def main():
         say(f"ring_free_ghz_3g2 = {1e-9 / free_period(quiet, band, fine):.5g}")
 
         # 2.4 GHz code checked alike, since the fit reaches the slow end of the bands at ff. A
-        # moved code is not run again here: the core run gives its frequency (ring_ghz_2g4).
+        # moved code is not run again here: the core run gives its frequency (ring_ghz_first_2g4).
         band, fine = codes["2g4"]
         slow_period = 1 / (RATIO * REFERENCES["2g4"])
         slow = ring_run(decks, band, fine, RELEASE + 2.4 * slow_period, tag="slow")
@@ -379,27 +427,55 @@ def main():
         say(f"toggle_shift_ps = {abs(shift) * 1e12:.4g}")
         toggled_ref_path, toggled_fb_path = sampler_paths(toggled, corner.vdd, ref_edge, fb_edge, period)
 
-        found = {}
+        inner, pins = sampler_offset(decks)
+        say(f"sampler_offset_ps = {inner:.4g}")
+        say(f"detector_offset_ps = {pins:.4g}")
+
+        # Balance of the core runs, from the ring run's paths at 3.2 GHz for both frequencies.
+        # The core's own paths at the locked reload put it up to 0.5 ps later, which the
+        # residual shows.
+        target = rm.static_error(inner * 1e-12, toggled_ref_path, toggled_fb_path)
+        code_step = RATIO * per_fine
+        say(f"balance_target_ps = {target * 1e12:.4g}")
+        say(f"code_step_ps = {code_step * 1e12:.4g}")
+
+        found, nominal, locked = {}, {}, {}
         for name, reference in REFERENCES.items():
             band, fine = codes[name]
             say(f"band_{name} = {band}")
             say(f"fine_{name} = {fine}")
-            found[name] = mux_figures(core_run(decks, name, band, fine, reference), corner.vdd, reference)
-            for key, value in found[name].items():
-                say(f"{key}_{name} = {value:.4g}")
-        say(f"select_margin_pct = {min(found[name]['margin_pct'] for name in found):.4g}")
-        say(f"com_mv = {max(found[name]['com_mv'] for name in found):.4g}")
-        say(f"swing_error_pct = {rm.worst(found[name]['swing_error_pct'] for name in found):.4g}")
-        say(f"slope_error_pct = {rm.worst(found[name]['slope_error_pct'] for name in found):.4g}")
+            wave, held_error, held = core_run(decks, name, band, fine, reference, target, code_step)
+            say(f"launch_error_ps_adjust_{name} = {held_error * 1e12:.4g}")
+            say(f"fine_locked_{name} = {held}")
+            found[name] = {when: mux_figures(wave, corner.vdd, reference, reload) for when, reload in RELOADS.items()}
+            for when, figures in found[name].items():
+                for key, value in figures.items():
+                    say(f"{key}_{when}_{name} = {value:.4g}")
 
-        inner, pins = sampler_offset(decks)
-        say(f"sampler_offset_ps = {inner:.4g}")
-        say(f"detector_offset_ps = {pins:.4g}")
-        nominal = {name: rm.static_error(inner * 1e-12, found[name]["ref_path_ps"] * 1e-12, found[name]["fb_path_ps"] * 1e-12)
-                   for name in found}
-        for name, value in nominal.items():
-            say(f"static_{name}_ps = {value * 1e12:.4g}")
+            # static error from each reload's own paths; at the locked reload, what is left of it
+            first, last = found[name]["first"], found[name]["locked"]
+            nominal[name] = rm.static_error(inner * 1e-12, first["ref_path_ps"] * 1e-12, first["fb_path_ps"] * 1e-12)
+            locked[name] = rm.static_error(inner * 1e-12, last["ref_path_ps"] * 1e-12, last["fb_path_ps"] * 1e-12)
+            say(f"static_{name}_ps = {nominal[name] * 1e12:.4g}")
+            say(f"static_locked_{name}_ps = {locked[name] * 1e12:.4g}")
+            say(f"residual_locked_{name}_ps = {last['launch_error_ps'] - locked[name] * 1e12:.4g}")
+
+        for when in RELOADS:
+            figures = [found[name][when] for name in found]
+            say(f"select_margin_{when}_pct = {min(figure['margin_pct'] for figure in figures):.4g}")
+            say(f"com_{when}_mv = {max(figure['com_mv'] for figure in figures):.4g}")
+            say(f"swing_error_{when}_pct = {rm.worst(figure['swing_error_pct'] for figure in figures):.4g}")
+            say(f"slope_error_{when}_pct = {rm.worst(figure['slope_error_pct'] for figure in figures):.4g}")
+        figures = [found[name][when] for name in found for when in RELOADS]
+        say(f"select_margin_pct = {min(figure['margin_pct'] for figure in figures):.4g}")
+        say(f"com_mv = {max(figure['com_mv'] for figure in figures):.4g}")
+        say(f"swing_error_pct = {rm.worst(figure['swing_error_pct'] for figure in figures):.4g}")
+        say(f"slope_error_pct = {rm.worst(figure['slope_error_pct'] for figure in figures):.4g}")
         say(f"static_nominal_ps = {abs(rm.worst(nominal.values())) * 1e12:.4g}")
+        say(f"static_locked_ps = {abs(rm.worst(locked.values())) * 1e12:.4g}")
+
+        if corner.wscale != 1.0:
+            return status
 
         # Seeds move the paths; the sampler's own offset is taken from the nominal search.
         # A seed run stops 40 ps after the later sampler edge of the toggled run. The seeds

@@ -45,13 +45,22 @@ def nearest(edges, moment, within):
     return float(pick)
 
 
-def reload_crossings(time, reference, feedback, period):
-    """The last REF rising crossing, FB's eighth-edge crossing next to it, and FB's crossings
-    just before and after that one."""
+def reload_crossings(time, reference, feedback, period, reload=None):
+    """REF's rising crossing at a reload, FB's eighth-edge crossing next to it, and FB's crossings
+    just before and after that one.
+
+    reload counts REF's rising crossings at the mux from 0, the launch, so 1 is the first reload;
+    None takes the last one in the run.
+    """
     ref_edges = crossings(time, reference, 0.0, "rise")
     if ref_edges.size == 0:
         raise MeasureError("REF never crosses at the mux")
-    ref_edge = float(ref_edges[-1])
+    if reload is None:
+        ref_edge = float(ref_edges[-1])
+    elif 0 <= reload < ref_edges.size:
+        ref_edge = float(ref_edges[reload])
+    else:
+        raise MeasureError(f"REF crosses {ref_edges.size} times at the mux, so there is no reload {reload}")
     eighth = nearest(crossings(time, feedback, 0.0, "rise"), ref_edge, period / 2)
     every = all_crossings(time, feedback)
     before, after = every[every < eighth - 1e-13], every[every > eighth + 1e-13]
@@ -156,6 +165,31 @@ def static_error(offset, ref_delay, fb_delay):
     delay REF by ref_delay and FB by fb_delay, so FB must cross offset + ref_delay - fb_delay after REF.
     """
     return offset + ref_delay - fb_delay
+
+
+def balance_code(held, error, target, code_step, top=127):
+    """The fine code, not yet rounded, at which FB minus REF at the mux moves from error (at the
+    held code) to target. A higher code slows the ring, so each code adds code_step to the
+    REF-cycle error. The code must fall within 0 to top after rounding."""
+    values = (held, error, target, code_step)
+    if not all(math.isfinite(value) for value in values) or code_step <= 0:
+        raise MeasureError("the code step must be positive and every value finite")
+    code = held - (error - target) / code_step
+    if not -0.5 <= code < top + 0.5:
+        raise MeasureError(f"the balance code {code:.1f} lies outside 0 to {top}")
+    return code
+
+
+def fine_code(levels, vdd):
+    """The fine code that the active-low fine lines hold, levels given MSB first."""
+    code = 0
+    for level in levels:
+        if not math.isfinite(level) or 0.25 * vdd < level < 0.75 * vdd:
+            raise MeasureError(f"a fine line sits at {level:.3g} V, between the levels")
+        code = 2 * code + (level < vdd / 2)
+    if not levels:
+        raise MeasureError("no fine line to read")
+    return code
 
 
 def operating_point(text):

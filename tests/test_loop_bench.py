@@ -100,10 +100,9 @@ def test_ring_runs_and_the_loop_deck_integrate_alike():
     assert loop_bench.ring_step(NamedCorner("tt", whole=True)) == 2e-12
 
 
-def test_ring_runs_keep_2_ps_where_they_run_backward_euler():
+def test_ring_runs_keep_2_ps_at_ff():
     assert loop_bench.ring_step(NamedCorner("tt")) == loop_bench.ring_step(NamedCorner("ss")) == 5e-12
     assert loop_bench.ring_step(NamedCorner("ff")) == 2e-12
-    assert loop_bench.method_line(NamedCorner("ff")) == ".option method=gear maxord=1"
 
 
 def test_ring_runs_and_the_locked_run_integrate_alike():
@@ -111,7 +110,7 @@ def test_ring_runs_and_the_locked_run_integrate_alike():
     assert not [line for line in locked if "method" in line]
     assert loop_bench.method_line(NamedCorner("tt")) == ".option method=trap"
     assert loop_bench.method_line(NamedCorner("ss")) == ".option method=trap"
-    assert loop_bench.method_line(NamedCorner("ff")) == ".option method=gear maxord=1"
+    assert loop_bench.method_line(NamedCorner("ff")) == ".option method=trap"
 
 
 def vectors(text, name):
@@ -201,27 +200,42 @@ def test_standin_file_is_cut_to_the_named_blocks():
         loop_bench.standin_text(["nokit_block"])
 
 
-def synthetic_locked(error_s, step_cycle=8, step_s=20e-12, early_wrong=False, drop_sel=None, code=45, vdd=0.7):
-    """Waveforms of a run started in lock: FORCE released at 1 ns, REF edges every 2.5 ns from 1.5 ns,
-    moved late by step_s from edge step_cycle on, and the ring relaunched by each REF edge, so its
-    eighth edge lands error_s after REF except at the moved edge. EARLY follows the error's sign
-    (or the wrong one), and SEL runs from 40 ps before to 90 ps after each eighth edge."""
-    time = np.arange(0, 1.5e-9 + 10 * 2.5e-9 + 1.2e-9, 1e-12)
+def synthetic_locked(error_a, error_b=None, code_a=45, code_b=46, step_s=20e-12, early_wrong=False,
+                     drop_sel=None, vdd=0.7, swing_a_s=0.0):
+    """Waveforms of a run started in lock: FORCE released at 1 ns, REF edges every 2.5 ns from
+    1.5 ns (edge 0 the launch), the ring relaunched by each REF edge. Its eighth edge lands
+    error_a after REF up to cycle 9 and error_b from cycle 10 on, and the fine lines hold code_a
+    from 0.3 ns after REF edge 5 and code_b from 0.3 ns after REF edge 9. REF edge 14 moves late by step_s, and
+    EARLY follows the error's sign (or the wrong one). SEL runs from 40 ps before to 90 ps after
+    each eighth edge. With swing_a_s, the ring periods swing by that much
+    about their mean up to cycle 10, the first four of a cycle long and the last four short; period 1 of the
+    measure is the second of these, since the ring's edge at the reload comes before REF."""
+    error_b = error_a if error_b is None else error_b
+    step_cycle = loop_bench.STEP_EDGE - 1
     ref_period, ring_period = 2.5e-9, 2.5e-9 / 8
+    time = np.arange(0, 1.5e-9 + (step_cycle + 3) * ref_period, 1e-12)
     first_ref = 1.5e-9
     # cycle boundaries at a peak of the ring's sine, so a phase jump there adds no crossing
     cycle = np.floor((time - first_ref + ref_period / 2 - ring_period / 4) / ref_period)
     moved = np.where(cycle >= step_cycle, step_s, 0.0)
     launched = np.where(cycle > step_cycle, step_s, 0.0)
-    ring_phase = time - first_ref - error_s - launched
-    eighth = first_ref + cycle * ref_period + error_s + launched
+    error = np.where(cycle < 10, error_a, error_b)
+    since_ref = time - first_ref - error - launched
+    # a pattern of +swing over the first four ring periods after the reload and -swing over the last four
+    position = np.mod(since_ref, ref_period) / ring_period
+    wobble = np.where(since_ref < 11 * ref_period, swing_a_s, 0.0) * np.minimum(position, 8 - position)
+    ring_phase = since_ref - wobble
+    eighth = first_ref + cycle * ref_period + error + launched
     sel = vdd * np.clip(np.minimum((time - eighth + 40e-12) / 10e-12, (eighth + 90e-12 - time) / 10e-12) + 0.5, 0, 1)
     if drop_sel is not None:
         sel[cycle == drop_sel] = 0.0
     ref_time = time - first_ref - moved
     decision = np.floor((time - first_ref) / ref_period)
-    error_at = np.where(decision == step_cycle, error_s - step_s, error_s)
+    error_at = np.where(decision < 10, error_a, error_b)
+    error_at = np.where(decision == step_cycle, error_at - step_s, error_at)
     early = (error_at < 0) != early_wrong
+    code = np.where(time < first_ref + 5 * ref_period + 0.3e-9, 44, np.where(time < first_ref + 9 * ref_period + 0.3e-9,
+                                                                     code_a, code_b))
     wave = {
         "time": time,
         "refd": np.sin(2 * np.pi * ref_time / ref_period),
@@ -236,7 +250,7 @@ def synthetic_locked(error_s, step_cycle=8, step_s=20e-12, early_wrong=False, dr
         "supply": np.full(time.size, -3e-3),
     }
     for bit in range(loop_bench.FINE_BITS):
-        wave[f"v(f{bit})"] = np.full(time.size, vdd * (1 - (code >> bit & 1)))
+        wave[f"v(f{bit})"] = vdd * (1 - (code.astype(int) >> bit & 1))
     for block, amps in BLOCK_CURRENTS.items():
         wave[f"p_{block}"] = np.full(time.size, -amps)
     return wave
@@ -247,24 +261,49 @@ BLOCK_CURRENTS = {"bias": 0.1e-3, "ref_buffer": 0.2e-3, "ring": 1.5e-3, "div8": 
                   "bbpd": 0.2e-3, "out_buffer": 0.4e-3}
 
 
-LOCKED_STEP_S = 1.5e-9 + 8 * 2.5e-9 - 0.1e-9
+LOCKED_STEP_S = 1.5e-9 + (loop_bench.STEP_EDGE - 1) * 2.5e-9 - 0.1e-9
+
+
+def test_the_run_holds_the_walk_the_windows_and_the_step_in_order():
+    assert loop_bench.WALK_FIRST == 3 and loop_bench.STEP_EDGE == 15
+    assert loop_bench.LOCKED_WINDOW % 2 == 1
 
 
 def test_locked_figures_of_a_known_run():
-    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12), 0.7, LOCKED_STEP_S, probed=True)
+    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12), 0.7, LOCKED_STEP_S, probed=True)
     assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["step_vote_early"] == 1
-    assert found["reload_error_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert found["bracket_ok"] == 1
+    assert (found["fine_first"], found["fine_a"], found["fine_b"], found["fine_held"]) == (44, 45, 46, 46)
+    assert found["early_votes_a"] == 3 and found["early_votes_b"] == 0
+    assert found["reload_error_a_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert found["reload_error_b_ps"] == pytest.approx(1.0, abs=0.05)
+    assert found["reload_error_ps"] == pytest.approx(1.0, abs=0.05)
     assert found["window_open_ps"] == pytest.approx(40.0, abs=0.1)
     assert found["window_close_ps"] == pytest.approx(90.0, abs=0.1)
     assert found["power_mw"] == pytest.approx(2.1, rel=1e-3)
     assert found["power_ring_mw"] == pytest.approx(1.05, rel=1e-3)
     assert found["power_duty_det_mw"] == pytest.approx(0.14, rel=1e-3)
-    assert found["fine_first"] == found["fine_held"] == 45
-    assert record["step_index"] == 8
+    assert found["ring_period_b1_ps"] == pytest.approx(312.5, abs=0.05)
+    assert record["step_index"] == 14
     errors = record["reload_error_s"] * 1e12
-    assert errors[8] == pytest.approx(-21.0, abs=0.05)
-    assert errors[9] == pytest.approx(-1.0, abs=0.05)
+    assert errors[14] == pytest.approx(-19.0, abs=0.05)
+    assert errors[15] == pytest.approx(1.0, abs=0.05)
     assert list(record["fb_count"]) == [8] * (record["ref_edge_s"].size - 1)
+
+
+def test_the_spur_is_the_worse_windows_and_the_periods_show_its_pattern():
+    for swing in (0.5e-12, 2e-12):
+        found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, swing_a_s=swing), 0.7, LOCKED_STEP_S)
+        assert found["spur_a_dbc"] > found["spur_b_dbc"] + 10
+        assert found["spur_dbc"] == found["spur_a_dbc"]
+        assert found["ring_period_a1_ps"] == pytest.approx(312.5 + swing * 1e12, abs=0.05)
+        assert found["ring_period_a5_ps"] == pytest.approx(312.5 - swing * 1e12, abs=0.05)
+        assert sum(found[f"ring_period_b{slot}_ps"] for slot in range(1, 9)) == pytest.approx(2500.0, abs=0.1)
+        steady, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, swing_a_s=swing), 0.7, LOCKED_STEP_S)
+        assert sum(steady[f"ring_period_a{slot}_ps"] for slot in range(1, 9)) == pytest.approx(2500.0, abs=0.1)
+    swapped, _ = loop_bench.locked_figures(synthetic_locked(1e-12, -1e-12, 46, 45, swing_a_s=0.5e-12), 0.7,
+                                           LOCKED_STEP_S)
+    assert swapped["bracket_ok"] == 1 and swapped["spur_dbc"] == swapped["spur_a_dbc"]
 
 
 def test_block_power_keeps_each_probe_apart_and_needs_every_one():
@@ -329,34 +368,56 @@ def test_only_the_probed_corners_get_the_probed_core():
     assert loop_bench.probe_lines(NamedCorner("ff")) == [".param probes=0"]
 
 
-def test_locked_figures_check_the_vote_against_the_error_in_both_signs():
-    for error in (-3e-12, 3e-12):
-        found, _ = loop_bench.locked_figures(synthetic_locked(error), 0.7, LOCKED_STEP_S)
-        assert found["sign_ok"] == 1
-        assert found["reload_error_ps"] == pytest.approx(error * 1e12, abs=0.05)
-        found, _ = loop_bench.locked_figures(synthetic_locked(error, early_wrong=True), 0.7, LOCKED_STEP_S)
-        assert found["sign_ok"] == 0
+def test_votes_of_the_wrong_sign_fail_the_step_and_the_bracket():
+    for first, second in ((-3e-12, 3e-12), (3e-12, -3e-12)):
+        wave = synthetic_locked(first, second, *((45, 46) if first < 0 else (46, 45)))
+        found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+        assert found["sign_ok"] == 1 and found["bracket_ok"] == 1
+        wave = synthetic_locked(first, second, *((45, 46) if first < 0 else (46, 45)), early_wrong=True)
+        found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+        assert found["sign_ok"] == 0 and found["bracket_ok"] == 0
+    wave = synthetic_locked(-1e-12, 1e-12)
+    wave["v(miss)"][(wave["time"] > 1.5e-9 + 12 * 2.5e-9) & (wave["time"] < 1.5e-9 + 12.5 * 2.5e-9)] = 0.7
+    assert loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)[0]["sign_ok"] == 0
 
 
-def test_locked_figures_catch_a_missing_select_pulse():
-    found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, drop_sel=3), 0.7, LOCKED_STEP_S)
+def test_the_bracket_needs_neighbouring_codes_on_either_side_of_the_balance():
+    lower_late, _ = loop_bench.locked_figures(synthetic_locked(1e-12, -1e-12), 0.7, LOCKED_STEP_S)
+    assert lower_late["bracket_ok"] == 0
+    same_side, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, -3e-12), 0.7, LOCKED_STEP_S)
+    assert same_side["bracket_ok"] == 0
+    apart, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, 45, 47), 0.7, LOCKED_STEP_S)
+    assert apart["bracket_ok"] == 0
+
+
+def test_brackets_reads_both_orders_and_mixed_windows():
+    assert loop_bench.brackets([1, 1, 1], [-1, -1, -1])
+    assert not loop_bench.brackets([-1, -1, -1], [1, 1, 1])
+    assert not loop_bench.brackets([1, 1, 1], [1, 1, 1])
+    assert loop_bench.brackets([1, -1, 1], [1, 1, 1]) and loop_bench.brackets([-1, -1, -1], [-1, 1, -1])
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.brackets([], [-1])
+
+
+def test_window_votes_count_miss_as_late_and_passed_as_early():
+    votes = {"early": np.array([1, 0, 0, 1, 0]), "miss": np.array([0, 0, 0, 1, 0]),
+             "passed": np.array([0, 0, 1, 0, 0])}
+    assert list(loop_bench.window_votes(votes, slice(1, 5))) == [1, -1, 1, -1]
+
+
+def test_locked_figures_catch_a_missing_select_pulse_and_a_moving_code():
+    found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, drop_sel=3), 0.7, LOCKED_STEP_S)
     assert found["count_ok"] == 0
-
-
-def test_locked_figures_check_the_decks_code_adjustment():
-    # -1 ps at 1.8 ps a code asks for 45.6, so 45 and 46 stand and 47 does not
-    wave = synthetic_locked(-1e-12)
-    found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S, code_s=1.8e-12)
-    assert found["fine_held"] == 45
-    wave = synthetic_locked(-1e-12, code=47)
+    wave = synthetic_locked(-1e-12, 1e-12)
+    late = wave["time"] > 1.5e-9 + 8 * 2.5e-9
     for bit in range(loop_bench.FINE_BITS):
-        wave[f"v(f{bit})"][:2000] = 0.7 * (1 - (45 >> bit & 1))
+        wave[f"v(f{bit})"][late] = 0.7 * (1 - (47 >> bit & 1))
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S, code_s=1.8e-12)
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
 
 
 def test_locked_figures_refuse_a_short_or_never_released_run():
-    wave = synthetic_locked(-1e-12)
+    wave = synthetic_locked(-1e-12, 1e-12)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S + 2 * 2.5e-9)
     wave["v(force)"] = np.full(wave["time"].size, 0.7)
@@ -364,10 +425,12 @@ def test_locked_figures_refuse_a_short_or_never_released_run():
         loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
 
 
-def test_held_code_sits_two_codes_fast_of_the_free_running_one():
-    assert loop_bench.locked_code(47.94) == 45
-    assert loop_bench.locked_code(1.2) == 0
-    assert loop_bench.locked_code(126.9) == 124
+def test_the_walk_starts_from_the_free_running_code_by_corner():
+    assert loop_bench.locked_code(47.94, "tt") == 48
+    assert loop_bench.locked_code(47.94, "ss") == 46
+    assert loop_bench.locked_code(47.94, "ff") == 47
+    assert loop_bench.locked_code(0.6, "ss") == 0
+    assert loop_bench.locked_code(126.9, "tt") == 127
 
 
 def test_settle_parameters_put_the_balance_where_the_window_says():
@@ -408,25 +471,29 @@ def locked_attempts(monkeypatch, stalls, name="tt", message="Timestep too small"
     monkeypatch.setattr(loop_bench, "ngspice", ngspice)
     corner = NamedCorner(name)
     corner.folder = pathlib.Path("run")
-    found = loop_bench.run_locked(corner, 20, 34, 0.24e-12)
+    found = loop_bench.run_locked(corner, 20, 34)
     return written, found
 
 
-def test_the_locked_run_falls_back_to_backward_euler_at_1_ps_once(monkeypatch):
+def test_a_stalled_locked_run_runs_again_at_shorter_steps(monkeypatch):
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0)
     assert written == [[".param locked_step=2p", ".option method=trap"]] and fallback == 0
     assert step_s == pytest.approx(loop_bench.source_edge_s(loop_bench.STEP_EDGE))
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1)
+    assert written[-1] == [".param locked_step=1.5p", ".option method=trap"] and fallback == 1
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 2)
+    assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 2
+    with pytest.raises(loop_bench.BenchError):
+        locked_attempts(monkeypatch, 3)
+
+
+def test_at_ff_the_locked_run_starts_at_1_5_ps(monkeypatch):
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0, "ff")
+    assert written == [[".param locked_step=1.5p", ".option method=trap"]] and fallback == 0
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1, "ff")
     assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 1
     with pytest.raises(loop_bench.BenchError):
-        locked_attempts(monkeypatch, 2)
-
-
-def test_at_ff_the_locked_run_is_the_fallback_and_runs_once(monkeypatch):
-    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0, "ff")
-    assert written == [[".param locked_step=1p", ".option method=gear maxord=1"]] and fallback == 0
-    with pytest.raises(loop_bench.BenchError):
-        locked_attempts(monkeypatch, 1, "ff")
+        locked_attempts(monkeypatch, 2, "ff")
 
 
 def test_a_locked_run_that_fails_otherwise_is_not_run_again(monkeypatch):

@@ -194,3 +194,23 @@ def test_edges_per_cycle_refuses_a_garbled_reference():
         measure.edges_per_cycle([5.0, 1.0], [1.0], 0.0)
     with pytest.raises(measure.MeasureError):
         measure.edges_per_cycle([0.0, 1.0], [0.5], -0.1)
+
+
+def test_cycle_periods_of_a_known_pattern():
+    # eight periods a REF cycle, the third 2 ps long and the seventh 2 ps short
+    pattern = np.full(8, 312.5e-12)
+    pattern[2] += 2e-12
+    pattern[6] -= 2e-12
+    edges = np.concatenate(([0.0], np.cumsum(np.tile(pattern, 4)))) + 1e-9
+    ref_edges = 1e-9 + np.arange(3) * 2.5e-9 - 10e-12
+    periods = measure.cycle_periods(edges, ref_edges, 8)
+    assert periods == pytest.approx(pattern, abs=1e-15)
+    assert measure.cycle_periods(edges, ref_edges + 320e-12, 8) == pytest.approx(np.roll(pattern, -1), abs=1e-15)
+
+
+def test_cycle_periods_refuse_a_short_run_and_a_missing_reference():
+    edges = 1e-9 + np.arange(17) * 312.5e-12
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_periods(edges, [1e-9 + 2.5e-9], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_periods(edges, [], 8)

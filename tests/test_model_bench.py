@@ -501,9 +501,9 @@ def test_the_core_run_tries_trap_then_backward_euler(tmp_path, monkeypatch):
     assert core_attempts(tmp_path, monkeypatch, "tt", 0) == [("trap", "2e-12")]
     assert core_attempts(tmp_path, monkeypatch, "ss", 2) == [("trap", "2e-12"), ("gear maxord=1", "2e-12"),
                                                              ("gear maxord=1", "1e-12")]
-    assert core_attempts(tmp_path, monkeypatch, "ff", 0) == [("gear maxord=1", "1e-12")]
+    assert core_attempts(tmp_path, monkeypatch, "ff", 1) == [("trap", "1.5e-12"), ("gear maxord=1", "1e-12")]
     with pytest.raises(bench.BenchError):
-        core_attempts(tmp_path, monkeypatch, "ff", 1)
+        core_attempts(tmp_path, monkeypatch, "ff", 2)
 
 
 def test_fine_for_follows_the_bit_weights():

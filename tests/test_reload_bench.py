@@ -40,6 +40,19 @@ def test_reload_crossings_pick_the_eighth_edge_next_to_ref_in_either_order():
         assert edges["fb_next"] == pytest.approx(2.6e-9 + PERIOD / 2, abs=0.05e-12)
 
 
+def test_reload_crossings_pick_the_numbered_reload():
+    # REF rises at 0.4 ns (the launch) and every 2.5 ns after, FB crosses 3 ps late
+    time = np.arange(0, 5.7e-9, STEP)
+    reference = np.where(time < 0.4e-9 - 0.625e-9, -0.2, 0.2 * np.sin(2 * math.pi * (time - 0.4e-9) / 2.5e-9))
+    _, feedback = sine(0.4e-9 + 3e-12, stop=5.7e-9)
+    for reload, moment in ((0, 0.4e-9), (1, 2.9e-9), (2, 5.4e-9), (None, 5.4e-9)):
+        edges = rm.reload_crossings(time, reference, feedback, PERIOD, reload)
+        assert edges["ref"] == pytest.approx(moment, abs=0.05e-12)
+        assert edges["fb"] - edges["ref"] == pytest.approx(3e-12, abs=0.05e-12)
+    with pytest.raises(MeasureError):
+        rm.reload_crossings(time, reference, feedback, PERIOD, 3)
+
+
 def test_reload_crossings_refuse_a_missing_ref_or_a_far_feedback():
     time, feedback = sine(100e-12)
     with pytest.raises(MeasureError):
@@ -125,6 +138,34 @@ def test_static_error_follows_the_slower_path():
     # REF's path is 5 ps shorter, so FB must come 5 ps early, less the sampler's own 1 ps
     assert rm.static_error(1e-12, 60e-12, 65e-12) == pytest.approx(-4e-12)
     assert rm.static_error(1e-12, 65e-12, 60e-12) == pytest.approx(6e-12)
+
+
+def test_balance_code_moves_against_the_error_and_stays_in_range():
+    # 5 ps late against a balance at -1 ps, with 2 ps a code: three codes faster
+    assert rm.balance_code(64, 5e-12, -1e-12, 2e-12) == pytest.approx(61.0)
+    assert rm.balance_code(64, -1e-12, 5e-12, 2e-12) == pytest.approx(67.0)
+    assert rm.balance_code(0, 0.9e-12, 0.0, 2e-12) == pytest.approx(-0.45)
+    with pytest.raises(MeasureError):
+        rm.balance_code(1, 5e-12, 0.0, 2e-12)
+    with pytest.raises(MeasureError):
+        rm.balance_code(126, -5e-12, 0.0, 2e-12)
+    with pytest.raises(MeasureError):
+        rm.balance_code(64, 5e-12, 0.0, -2e-12)
+    with pytest.raises(MeasureError):
+        rm.balance_code(64, float("nan"), 0.0, 2e-12)
+
+
+def test_fine_code_reads_active_low_lines_msb_first():
+    levels = [0.0, 0.7, 0.7, 0.7, 0.7, 0.02, 0.69]
+    assert rm.fine_code(levels, 0.7) == 0b1000010
+    assert rm.fine_code(levels[::-1], 0.7) == 0b0100001
+    assert rm.fine_code([0.7] * 7, 0.7) == 0
+    with pytest.raises(MeasureError):
+        rm.fine_code([0.0, 0.35, 0.7], 0.7)
+    with pytest.raises(MeasureError):
+        rm.fine_code([], 0.7)
+    with pytest.raises(MeasureError):
+        rm.fine_code([float("nan")], 0.7)
 
 
 def test_figures_read_each_named_line_once():
@@ -284,6 +325,8 @@ def test_a_stalled_run_is_run_once_more_at_two_thirds_of_its_step(tmp_path, monk
     decks, steps = fake_ngspice(tmp_path, monkeypatch, [STALL, "run_complete\n"])
     assert "run_complete" in decks.run("reload_ring", "", "toggled", 1e-9, step=1.5e-12)
     assert steps == pytest.approx([1.5e-12, 1e-12])
+    assert "Timestep too small" in (tmp_path / "toggled_stalled.log").read_text()
+    assert "Timestep too small" not in (tmp_path / "toggled.log").read_text()
 
 
 def test_a_second_stall_or_a_missing_end_mark_fails(tmp_path, monkeypatch):
@@ -294,3 +337,85 @@ def test_a_second_stall_or_a_missing_end_mark_fails(tmp_path, monkeypatch):
     with pytest.raises(reload_bench.BenchError):
         decks.run("reload_ring", "", "quiet", 1e-9, step=2e-12)
     assert len(steps) == 1
+
+
+REF_PERIOD = 8 * PERIOD
+LAUNCH = 0.4e-9
+
+
+def core_wave(late_first=5e-12, late_after=-3e-12, reloads=4, fine=65, vdd=0.7):
+    """A core run in the deck's names: REF launches at LAUNCH and reloads every REF period, FB
+    crosses late_first after REF up to the first reload and late_after from the second on, SEL
+    opens 40 ps before each REF crossing and shuts 60 ps after it, the sampler clock follows REF
+    by 45 ps and its data follows FB by 50 ps. COM dips 10 mV at the first reload's window."""
+    time = np.arange(0, LAUNCH + reloads * REF_PERIOD + 0.4e-9, STEP)
+
+    def feedback(moment):
+        late = np.where(moment < LAUNCH + 1.5 * REF_PERIOD + PERIOD / 4, late_first, late_after)
+        return 0.18 * np.sin(2 * math.pi * (moment - LAUNCH - late) / PERIOD)
+
+    reference = 0.2 * np.clip(20 * np.sin(2 * math.pi * (time - LAUNCH) / REF_PERIOD), -1, 1)
+    reference[time < LAUNCH - REF_PERIOD / 4] = -0.2
+    edges = LAUNCH + REF_PERIOD * np.arange(1, reloads + 1)
+    sel = np.zeros_like(time)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        sel[(time > edge - 40e-12) & (time < edge + 60e-12)] = vdd
+        clock[(time > edge + 45e-12) & (time < edge + 245e-12)] = vdd
+    com = 0.25 - 0.01 * np.exp(-((time - (edges[0] - 35e-12)) / 3e-12) ** 2)
+    wave = {"time": time, "refd": reference, "fbd": feedback(time), "sampled": feedback(time - 50e-12),
+            "v(xcore.sel)": sel, "v(xcore.xring.xcore.xs1.com)": com, "v(xcore.xpd.clk)": clock}
+    for bit in range(7):
+        wave[f"v(f{bit})"] = np.full_like(time, 0.0 if fine >> bit & 1 else vdd)
+    return wave
+
+
+def test_mux_figures_at_the_first_and_the_fourth_reload():
+    wave = core_wave()
+    first = reload_bench.mux_figures(wave, 0.7, 400e6, 1)
+    locked = reload_bench.mux_figures(wave, 0.7, 400e6, 4)
+    assert first["launch_error_ps"] == pytest.approx(5, abs=0.05)
+    assert locked["launch_error_ps"] == pytest.approx(-3, abs=0.05)
+    # the rise is held against the earlier crossing, the fall against the later one
+    assert first["open_before_edge_ps"] == pytest.approx(40, abs=0.6)
+    assert locked["open_before_edge_ps"] == pytest.approx(37, abs=0.6)
+    assert first["close_after_edge_ps"] == pytest.approx(55, abs=0.6)
+    assert locked["close_after_edge_ps"] == pytest.approx(60, abs=0.6)
+    assert first["open_after_previous_ps"] == pytest.approx(111.25, abs=0.6)
+    assert first["close_before_next_ps"] == pytest.approx(101.25, abs=0.6)
+    assert first["margin_pct"] == pytest.approx(100 * 40 / 39.0625, abs=2)
+    assert locked["margin_pct"] == pytest.approx(100 * 37 / 39.0625, abs=2)
+    assert first["com_mv"] == pytest.approx(10, abs=0.2) and locked["com_mv"] == pytest.approx(0, abs=0.01)
+    assert first["ring_ghz"] == pytest.approx(3.2, abs=0.001) and locked["ring_ghz"] == pytest.approx(3.2, abs=0.001)
+    for figures in (first, locked):
+        assert figures["swing_error_pct"] == pytest.approx(100 * (0.2 / 0.18 - 1), abs=0.1)
+        ref_slope, fb_slope = 0.2 * 20 * 2 * math.pi / REF_PERIOD, 0.18 * 2 * math.pi / PERIOD
+        assert figures["slope_error_pct"] == pytest.approx(100 * (ref_slope / fb_slope - 1), abs=0.5)
+        assert figures["ref_path_ps"] == pytest.approx(45, abs=0.6)
+        assert figures["fb_path_ps"] == pytest.approx(50, abs=0.1)
+
+
+def test_mux_figures_refuse_the_launch_and_a_reload_past_the_run():
+    wave = core_wave(reloads=2)
+    with pytest.raises(MeasureError):
+        reload_bench.mux_figures(wave, 0.7, 400e6, 4)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.mux_figures(wave, 0.7, 400e6, 0)
+
+
+def test_adjustment_agrees_with_the_deck_or_fails():
+    # 3 ps early at the second reload, balance at -1 ps, 2 ps a code: one code slower than 64
+    wave = core_wave(fine=65)
+    log = "ref_cross = 5.4e-09\nadjusted_error_ps = -3.01\nadjusted_fine = 65\n"
+    error, held = reload_bench.adjustment(log, wave, 0.7, PERIOD, 64, -1e-12, 2e-12)
+    assert error == pytest.approx(-3e-12, abs=0.05e-12) and held == 65
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.adjustment(log.replace("-3.01", "-1.2"), wave, 0.7, PERIOD, 64, -1e-12, 2e-12)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.adjustment(log.replace("= 65", "= 66"), core_wave(fine=66), 0.7, PERIOD, 64, -1e-12, 2e-12)
+    with pytest.raises(reload_bench.BenchError):
+        reload_bench.adjustment(log, core_wave(fine=64), 0.7, PERIOD, 64, -1e-12, 2e-12)
+    with pytest.raises(MeasureError):
+        reload_bench.adjustment("adjusted_fine = 65\n", wave, 0.7, PERIOD, 64, -1e-12, 2e-12)
+    with pytest.raises(MeasureError):
+        reload_bench.adjustment(log, core_wave(reloads=1), 0.7, PERIOD, 64, -1e-12, 2e-12)

@@ -28,6 +28,23 @@ The bench fits its codes from short ring runs and checks the 3.2 GHz code once m
 
 What is left is the ring's own first period. Under FORCE every stage settles to its full swing and its COM to its rest level between REF edges, while a running stage reverses at about 0.92 of its swing. The launch edge therefore passes each stage about 2 ps later than a running edge, and REF to O1 takes 44.8 ps at the launch against 40.0 ps at a reload (ss, 3.2 GHz). The first period comes out 7.2 ps long at 3.2 GHz and 12.6 ps long at 2.4 GHz (reload bench at ss, r2 below), and the first reload is late by about that much at the code the loop would hold. A hand run without the COM capacitor in stages 2 to 4 cut the 3.2 GHz figure by 1.6 ps only, so most of it is the settled swing.
 
+## What is left at the first reload
+
+The core deck now runs past the first reload at the same code up to the third (`reload-locked.md`), so the first cycle can be set against the third one period by period. The difference between the two reloads splits into the first period after the launch, the seven periods after it, and the REF cycle at the mux. Nearly all of it is the first period. The seven later periods add at most 0.5 ps (the band nets' remainder above), and REF's first cycle at the mux is up to 0.5 ps long, which takes about as much back.
+
+| Run | FB minus REF, reload 1 / reload 3 | first period, after the launch / after reload 2 | seven later periods, cycle 1 less cycle 3 | REF cycle at the mux, cycle 1 less cycle 3 |
+|---|---|---|---|---|
+| tt, 3.2 GHz | 4.74 / 0.17 ps | +4.67 / +0.34 ps | +0.11 ps | -0.13 ps |
+| tt, 2.4 GHz | 6.18 / 0.48 ps | +6.75 / +1.29 ps | +0.07 ps | -0.16 ps |
+| ss, 3.2 GHz | 5.65 / -0.71 ps | +6.60 / +0.22 ps | +0.47 ps | +0.51 ps |
+| ss, 2.4 GHz | 10.56 / 1.86 ps | +11.31 / +2.59 ps | +0.41 ps | +0.43 ps |
+| ff, 3.2 GHz | 4.01 / -0.24 ps | +4.79 / +0.46 ps | +0.31 ps | +0.39 ps |
+| ff, 2.4 GHz | 2.82 / -2.06 ps | +5.13 / +0.52 ps | +0.02 ps | -0.24 ps |
+| ss, doubled wires, 3.2 GHz | 6.66 / -0.47 ps | +5.93 / -1.19 ps | +0.43 ps | +0.44 ps |
+| ss, doubled wires, 2.4 GHz | 10.00 / 0.93 ps | +10.72 / +1.65 ps | +0.38 ps | +0.38 ps |
+
+The periods are given against T/8. So what remains at the first reload is the ring's first period from the state FORCE leaves, 4.3 to 9.1 ps longer than the first period after a reload, and longest at ss and on the slow bands. It is not a fault in the reload path or the bench. It comes once per FORCE release, where it makes the first vote LATE for any code within a few codes of the balance. At the fifth reload, at the balance code, FB minus REF is -0.9 to +1.7 ps (`reload-locked.md`). The figures are from `signoff sim signoff/mdll.toml reload --corner tt` (and `ss`, `ff`, and `ss` with `--at wscale=2.0`). The first period does not limit any row now (`reload-bench.md`), so ring_stage was not changed.
+
 ## Results
 
 `signoff sim signoff/mdll.toml reload --corner ss` on the gated sel_gen (`sel_gen-window.md`). r1 and r2 ran on the band bank as it was, r3 on the band bank as resized for the carries, which moved the codes.
