@@ -1,7 +1,7 @@
 MDLL loop on transistors started in lock, codes held
 * loop_locked.inc holds the corner's models and cells, the first held codes (band, fine,
-* dcc, bias), the FORCE release (force_end), the vote walk (walk_read, walk_slots, window),
-* the REF phase step (step_edge, step) and the run length (loop_stop). The loop bench
+* dcc, bias), the FORCE release (force_end), the windows (vote_read, window), the REF
+* phase step (step_edge, step) and the run length (loop_stop). The loop bench
 * writes it into its run folder, and this deck is run from there.
 
 .include "loop_locked.inc"
@@ -82,9 +82,8 @@ Xbbc1 0 vdig lbc1 bc1 BUFx2_ASAP7_75t_L
 Xbbc0 0 vdig lbc0 bc0 BUFx2_ASAP7_75t_L
 Xbchop 0 vdig lchop chop BUFx2_ASAP7_75t_L
 
-* values for the vote walk
-.csparam walk_read={walk_read}
-.csparam walk_slots={walk_slots}
+* values for the windows
+.csparam vote_read={vote_read}
 .csparam window={window}
 .csparam ref_period={ref_period}
 .csparam held={fine}
@@ -106,25 +105,22 @@ save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4
 + v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
 + v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 
-* Vote walk
-* The held code follows the detector's own votes, as the logic does at one code a
-* decision, read 0.4 ns after each REF edge from the second reload on (the first
-* reload's vote is left out, since the ring's first period from rest makes it late).
-* At the first reversal the code goes back to the one before the last step (A), which
-* the window after the next cycle holds. Its votes then choose the neighbour toward the
-* balance (B), held for a window in turn, so the two windows bracket the balance.
-* A late vote is MISS, or no EARLY without PASSED. Comparisons are written gt, lt and ne,
-* since the control language takes > and < as redirections.
+* Windows on the detector's votes
+* The first window holds the starting code over the third to fifth reloads (the first
+* ones still carry the launch's late first period). Its last vote sets the second
+* window's code one step toward the balance. If the second window's last vote agrees with
+* the first's, the third window takes one more step; else it holds the second window's
+* code. After a code step the reload error settles over a few cycles, so a window's last
+* vote stands for it. Each code change waits one cycle before its window, and votes are
+* read 0.4 ns after each REF source edge. A late vote is MISS, or no EARLY without PASSED.
+* Comparisons are written gt and lt, since the control language takes > and < as
+* redirections.
 let slot = 0
 let code = held
-let prev = 0
-let walking = 1
-let codea = held
-let codeb = held
-let votes_a = 0
-let last_slot = walk_slots + window
+let side_first = 0
+let last_slot = 2 * window
 while slot le last_slot
-  let at = walk_read + slot * ref_period
+  let at = vote_read + slot * ref_period
   stop when time > $&at
   if slot = 0
     run
@@ -140,71 +136,58 @@ while slot le last_slot
     let vote = -1
   end
 
-  * walk, then A
-  if walking = 1
-    if prev ne 0 and vote ne prev
-      let code = code - prev
-      let walking = 0
-    else
-      let code = code + vote
-      let prev = vote
-    end
-    if slot = walk_slots - 1
-      let walking = 0
-    end
-    if walking = 0
-      let codea = code
-    end
-  end
-
-  * window A's votes, then B
-  if slot gt walk_slots
-    let votes_a = votes_a + vote
+  * next code
+  let change = 0
+  if slot = window - 1
+    let side_first = vote
+    let code = held + side_first
+    let change = 1
   end
   if slot = last_slot
-    let code = codea + 2 * (votes_a gt 0) - 1
-    let codeb = code
+    if vote = side_first
+      let code = held + 2 * side_first
+      let change = 1
+    end
   end
-
   if code lt 0
     let code = 0
   end
   if code gt 127
     let code = 127
   end
-  let rest = code
-  let bit6 = floor(rest / 64)
-  let rest = rest - 64 * bit6
-  let bit5 = floor(rest / 32)
-  let rest = rest - 32 * bit5
-  let bit4 = floor(rest / 16)
-  let rest = rest - 16 * bit4
-  let bit3 = floor(rest / 8)
-  let rest = rest - 8 * bit3
-  let bit2 = floor(rest / 4)
-  let rest = rest - 4 * bit2
-  let bit1 = floor(rest / 2)
-  let bit0 = rest - 2 * bit1
-  let line6 = vline * bit6
-  let line5 = vline * bit5
-  let line4 = vline * bit4
-  let line3 = vline * bit3
-  let line2 = vline * bit2
-  let line1 = vline * bit1
-  let line0 = vline * bit0
-  alter vlf6 dc = $&line6
-  alter vlf5 dc = $&line5
-  alter vlf4 dc = $&line4
-  alter vlf3 dc = $&line3
-  alter vlf2 dc = $&line2
-  alter vlf1 dc = $&line1
-  alter vlf0 dc = $&line0
-  echo walk_slot $&slot vote $&vote code $&code
+  if change = 1
+    let rest = code
+    let bit6 = floor(rest / 64)
+    let rest = rest - 64 * bit6
+    let bit5 = floor(rest / 32)
+    let rest = rest - 32 * bit5
+    let bit4 = floor(rest / 16)
+    let rest = rest - 16 * bit4
+    let bit3 = floor(rest / 8)
+    let rest = rest - 8 * bit3
+    let bit2 = floor(rest / 4)
+    let rest = rest - 4 * bit2
+    let bit1 = floor(rest / 2)
+    let bit0 = rest - 2 * bit1
+    let line6 = vline * bit6
+    let line5 = vline * bit5
+    let line4 = vline * bit4
+    let line3 = vline * bit3
+    let line2 = vline * bit2
+    let line1 = vline * bit1
+    let line0 = vline * bit0
+    alter vlf6 dc = $&line6
+    alter vlf5 dc = $&line5
+    alter vlf4 dc = $&line4
+    alter vlf3 dc = $&line3
+    alter vlf2 dc = $&line2
+    alter vlf1 dc = $&line1
+    alter vlf0 dc = $&line0
+  end
+  echo window_slot $&slot vote $&vote code $&code
   delete all
   let slot = slot + 1
 end
-echo held_a = $&codea
-echo held_b = $&codeb
 resume
 
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)

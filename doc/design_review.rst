@@ -201,12 +201,12 @@ The landed design was read again, with runs its own benches did not make: the mo
      - The calibration runs as planned would take the CPU sum past 180 minutes.
      - risks CI
      - Budget lines from simulated ns times each deck's rate, both SWAP states in one transient, the ff stall's cause removed.
-     - FF_STEP_TEXT
+     - Partly. A stall at ff is a Newton iterate that runs away at a detector sampler's decision, not the tied devices (``doc/notes/ff-step.md``). Three recorded attempts on bbpd let ff run at 2 ps only by moving the detector offset at ss out of its row, so the core decks at ff run trap at 1.5 ps (pending ``ff_step``). The CPU of each bench is in the datasheet. Both SWAP states in one transient come with the calibration.
    * - R29
      - The loop bench's transistor run held its fine code where an ideal measurement of the mux crossings put the error at zero, so every spur figure was that of a perfect detector. At ss with seed 23 the mismatched detector balanced between +7.05 and +8.52 ps, not at 1.17 ps.
      - blocks the spur row's meaning
      - The held codes are the transistor detector's balance: the two codes that bracket it are run, and the spur row takes the worse.
-     - Loop bench: the held code walks by the detector's own votes, one code a decision, and two windows hold the codes either side of the first reversal, whose votes must bracket the balance (``loop.bracket_ok``, part of the ``lock`` row). The spur rows take the worse window (``doc/notes/loop-detector-balance.md``). Mismatch in the loop deck comes with the calibration.
+     - Loop bench: three windows of three REF cycles each hold fine codes one step apart, each chosen from the previous window's majority of the detector's own votes, and the two windows on neighbouring codes with opposite majorities bracket the balance (``loop.bracket_ok``, part of the ``lock`` row). The spur rows take the worse of the two (``doc/notes/loop-detector-balance.md``). Mismatch in the loop deck comes with the calibration.
    * - R30
      - At zero static error the locked runs read -42.8 dBc at ss and -45.8 at ff, far above what the error alone gives, so a reference-rate pattern in the ring periods sets a floor.
      - blocks the calibrated spur row at ss

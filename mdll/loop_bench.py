@@ -49,16 +49,16 @@ STEP_CYCLES = 10
 LOCK_BAND_PS = 5.0
 SETTLE_BAND_PS = 5.0
 
-# Transistor run started in lock: FORCE over the first REF edge, the launch, the first reload
-# (its vote is left out), a walk of the held code by the detector's votes, two windows on the
-# codes that bracket the detector's balance (each after one cycle for the code change), the
+# Transistor run started in lock: FORCE over the first REF edge, the launch, two reloads left to
+# the launch's late first period, three windows of the detector's votes on codes that step
+# toward its balance by each window's last vote (each after one cycle for the code change), the
 # step and the cycles after it. Edges are counted at the REF source from 0.
 FORCE_EDGES = 1
-WALK_FIRST = FORCE_EDGES + 2
-WALK_SLOTS = 4
-LOCKED_WINDOW = 3           # odd, so a window's votes have a majority
+FIRST_WINDOW_EDGE = FORCE_EDGES + 3
+LOCKED_WINDOW = 3
+WINDOWS = 3
 LOCKED_STEP_CYCLES = 3
-STEP_EDGE = WALK_FIRST + WALK_SLOTS + 2 * (LOCKED_WINDOW + 1)
+STEP_EDGE = FIRST_WINDOW_EDGE + WINDOWS * (LOCKED_WINDOW + 1) - 1
 VOTE_DELAY_S = 0.4e-9       # the deck reads the votes this long after a REF source edge
 CORE = ROOT / "benches" / "mdll_core.inc"
 # Blocks of the core on supply probes, by subcircuit. duty_det stays on VDD and takes what is
@@ -68,10 +68,10 @@ PROBED_BLOCKS = {"bias_dac": "bias", "ref_buffer": "ref_buffer", "mdll_ring": "r
 POWER_BLOCKS = tuple(PROBED_BLOCKS.values())
 # The probes' branch currents slowed the locked run at ff about twofold, so only tt has them.
 PROBED_CORNERS = ("tt",)
-# First held fine code from the free-running one, by corner. The balance codes of the release run
-# of 1d8152e lay 1 to 2 codes slow of the free-running code at tt and 1 fast at ss, and at ff,
-# where both runs now take trap at 2 ps, the two agreed within a code in a run of the walk.
-START_OFFSETS = {"tt": 1, "ss": -1, "ff": 0}
+# First held fine code from the free-running one, by corner. The first run of the windows put
+# the detector's balance 1 to 2 codes slow of the free-running code at tt, within a code of it
+# at ss and ff, and a code slow at ss with doubled wires, so the three windows reach it.
+START_OFFSETS = {"tt": 1, "ss": 0, "ff": 0}
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 # Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
@@ -351,7 +351,7 @@ def figures(wave, vdd, step_s):
 # Transistor run started in lock
 
 def locked_code(fine_found, corner_name):
-    """First held fine code, where the vote walk starts."""
+    """Fine code of the first window."""
     return int(np.clip(math.floor(fine_found) + START_OFFSETS.get(corner_name, 0), 0, 2 ** FINE_BITS - 1))
 
 
@@ -372,7 +372,7 @@ def run_locked(corner, band, fine):
     force_end = source_edge_s(FORCE_EDGES - 1) + 0.1e-9
     lines = [f".param band={band} fine={fine} dcc={DCC_HELD} bias={BIAS_HELD}",
              f".param force_end={force_end * 1e9:.3f}n",
-             f".param walk_read={(source_edge_s(WALK_FIRST) + VOTE_DELAY_S) * 1e9:.3f}n walk_slots={WALK_SLOTS} "
+             f".param vote_read={(source_edge_s(FIRST_WINDOW_EDGE) + VOTE_DELAY_S) * 1e9:.3f}n "
              f"window={LOCKED_WINDOW} ref_period={1e9 / REF_HZ:g}n",
              f".param step_edge={STEP_EDGE} step={STEP_PS:g}p",
              f".param loop_stop={stop * 1e9:.3f}n", bias_point(corner), *probe_lines(corner)]
@@ -429,23 +429,24 @@ def window_votes(votes, window):
 
 def brackets(votes_low, votes_high):
     """True when the windows of two neighbouring codes lie either side of the detector's balance:
-    one window's votes take both signs, or the lower code's votes are early and the higher's late."""
+    the lower code's last vote is early and the higher code's late. A code step leaves the reload
+    error settling over a few cycles, so the last vote of a window is its settled one."""
     votes_low, votes_high = np.asarray(votes_low), np.asarray(votes_high)
     if votes_low.size == 0 or votes_high.size == 0:
         raise measure.MeasureError("a window without votes can't bracket the balance")
-    mixed = np.unique(votes_low).size > 1 or np.unique(votes_high).size > 1
-    return bool(mixed or (votes_low.sum() > 0 > votes_high.sum()))
+    return bool(votes_low[-1] > 0 > votes_high[-1])
 
 
 def locked_figures(wave, vdd, step_s, probed=False):
     """Figures of the run started in lock: the edge count and votes of every cycle, the two windows
     on the codes that bracket the detector's balance (error, spur, the eight ring periods), and
-    from the second window the power, the select window and the errors after the step. The spur is
-    the worse window's. With probed, the power of each block too."""
+    from the last window (b) the power, the select window and the errors after the step. The
+    spur is the worse window's. With probed, the power of each block too."""
     time = wave["time"]
     half = vdd / 2
     period = 1 / TARGET_HZ
-    ref_edges, _, step_index = edges_after_release(wave, vdd, step_s, 2 * LOCKED_WINDOW + 2 + WALK_SLOTS,
+    found, sides = {}, {}
+    ref_edges, _, step_index = edges_after_release(wave, vdd, step_s, STEP_EDGE - FORCE_EDGES,
                                                    LOCKED_STEP_CYCLES, LOCKED_WINDOW)
     if time[-1] < ref_edges[-1] + VOTE_READ_S:
         raise BenchError("the run stops before the last votes can be read")
@@ -459,24 +460,28 @@ def locked_figures(wave, vdd, step_s, probed=False):
              for name in ("early", "miss", "passed")}
     output = measure.crossings(time, wave["v(ckoutp)"], half, "rise")
 
-    # window b holds the code up to the step, window a the other code of the bracket
-    windows = {"b": slice(step_index - LOCKED_WINDOW, step_index)}
-    windows["a"] = slice(windows["b"].start - 1 - LOCKED_WINDOW, windows["b"].start - 1)
-    found, sides = {}, {}
+    # the third window ends at the step; it holds the second one's code when that closed the
+    # bracket with the first, or the next code
+    ends = [step_index - index * (LOCKED_WINDOW + 1) for index in reversed(range(WINDOWS))]
+    steps = [slice(end - LOCKED_WINDOW, end) for end in ends]
+    held = [fine_code_at(wave, [ref_edges[max(window.start - 1, 0)], ref_edges[window.stop - 1]], vdd)
+            for window in steps]
+    for index, codes in enumerate(held):
+        if codes[0] != codes[1]:
+            raise BenchError(f"the fine code moved inside window {index + 1} ({codes[0]} to {codes[1]})")
+    for index, window in enumerate(steps):
+        found[f"early_votes_{index + 1}"] = int(np.sum(window_votes(votes, window) > 0))
+    windows = {"a": steps[0] if held[1][0] == held[2][0] else steps[1], "b": steps[2]}
     sign_ok = True
     for name in ("a", "b"):
         window = windows[name]
-        # the code holds from the cycle of its change to the window's end
-        codes = fine_code_at(wave, [ref_edges[window.start - 1], ref_edges[window.stop - 1]], vdd)
-        if codes[0] != codes[1]:
-            raise BenchError(f"the fine code moved inside window {name} ({codes[0]} to {codes[1]})")
+        codes = held[steps.index(window)]
         window_errors = errors[window] * 1e12
         decided = slice(window.start - 1, window.stop - 1)
         sign_ok = sign_ok and not votes["miss"][decided].any() and not votes["passed"][decided].any()
         start, stop = ref_edges[window.start], ref_edges[window.stop]
         sides[name] = (codes[0], window_votes(votes, window))
         found[f"fine_{name}"] = codes[0]
-        found[f"early_votes_{name}"] = int(np.sum(sides[name][1] > 0))
         found[f"reload_error_{name}_ps"] = float(np.mean(window_errors))
         found[f"spur_{name}_dbc"] = measure.spur_dbc(output[(output >= start) & (output < stop)], RATIO)
         # a cycle closed by the moved REF edge has that move in its last period

@@ -200,30 +200,34 @@ def test_standin_file_is_cut_to_the_named_blocks():
         loop_bench.standin_text(["nokit_block"])
 
 
-def synthetic_locked(error_a, error_b=None, code_a=45, code_b=46, step_s=20e-12, early_wrong=False,
-                     drop_sel=None, vdd=0.7, swing_a_s=0.0):
+def synthetic_locked(errors=(-1e-12, 1e-12, 1e-12), codes=(45, 46, 46), step_s=20e-12, early_wrong=False,
+                     drop_sel=None, vdd=0.7, swing_s=0.0):
     """Waveforms of a run started in lock: FORCE released at 1 ns, REF edges every 2.5 ns from
     1.5 ns (edge 0 the launch), the ring relaunched by each REF edge. Its eighth edge lands
-    error_a after REF up to cycle 9 and error_b from cycle 10 on, and the fine lines hold code_a
-    from 0.3 ns after REF edge 5 and code_b from 0.3 ns after REF edge 9. REF edge 14 moves late by step_s, and
-    EARLY follows the error's sign (or the wrong one). SEL runs from 40 ps before to 90 ps after
-    each eighth edge. With swing_a_s, the ring periods swing by that much
-    about their mean up to cycle 10, the first four of a cycle long and the last four short; period 1 of the
-    measure is the second of these, since the ring's edge at the reload comes before REF."""
-    error_b = error_a if error_b is None else error_b
+    errors[0] after REF up to edge 6, errors[1] up to edge 10 and errors[2] after, and the fine
+    lines hold codes[0], then codes[1] from 0.3 ns after edge 5 and codes[2] from 0.3 ns after
+    edge 9. REF edge 14 moves late by step_s, and EARLY follows the error's sign (or the wrong
+    one). SEL runs from 40 ps before to 90 ps after each eighth edge. With swing_s, the ring
+    periods up to edge 6 swing by that much about their mean, the first four of a cycle long and
+    the last four short; period 1 of the measure is the second of these, since the ring's edge at
+    the reload comes before REF."""
     step_cycle = loop_bench.STEP_EDGE - 1
     ref_period, ring_period = 2.5e-9, 2.5e-9 / 8
     time = np.arange(0, 1.5e-9 + (step_cycle + 3) * ref_period, 1e-12)
     first_ref = 1.5e-9
+
+    def by_edge(edge, values):
+        return np.where(edge < 7, values[0], np.where(edge < 11, values[1], values[2]))
+
     # cycle boundaries at a peak of the ring's sine, so a phase jump there adds no crossing
     cycle = np.floor((time - first_ref + ref_period / 2 - ring_period / 4) / ref_period)
     moved = np.where(cycle >= step_cycle, step_s, 0.0)
     launched = np.where(cycle > step_cycle, step_s, 0.0)
-    error = np.where(cycle < 10, error_a, error_b)
+    error = by_edge(cycle, errors)
     since_ref = time - first_ref - error - launched
-    # a pattern of +swing over the first four ring periods after the reload and -swing over the last four
+    # +swing over the first four ring periods after the reload and -swing over the last four
     position = np.mod(since_ref, ref_period) / ring_period
-    wobble = np.where(since_ref < 11 * ref_period, swing_a_s, 0.0) * np.minimum(position, 8 - position)
+    wobble = np.where(since_ref < 7 * ref_period, swing_s, 0.0) * np.minimum(position, 8 - position)
     ring_phase = since_ref - wobble
     eighth = first_ref + cycle * ref_period + error + launched
     sel = vdd * np.clip(np.minimum((time - eighth + 40e-12) / 10e-12, (eighth + 90e-12 - time) / 10e-12) + 0.5, 0, 1)
@@ -231,11 +235,11 @@ def synthetic_locked(error_a, error_b=None, code_a=45, code_b=46, step_s=20e-12,
         sel[cycle == drop_sel] = 0.0
     ref_time = time - first_ref - moved
     decision = np.floor((time - first_ref) / ref_period)
-    error_at = np.where(decision < 10, error_a, error_b)
+    error_at = by_edge(decision, errors)
     error_at = np.where(decision == step_cycle, error_at - step_s, error_at)
     early = (error_at < 0) != early_wrong
-    code = np.where(time < first_ref + 5 * ref_period + 0.3e-9, 44, np.where(time < first_ref + 9 * ref_period + 0.3e-9,
-                                                                     code_a, code_b))
+    code = np.where(time < first_ref + 5 * ref_period + 0.3e-9, codes[0],
+                    np.where(time < first_ref + 9 * ref_period + 0.3e-9, codes[1], codes[2]))
     wave = {
         "time": time,
         "refd": np.sin(2 * np.pi * ref_time / ref_period),
@@ -264,17 +268,16 @@ BLOCK_CURRENTS = {"bias": 0.1e-3, "ref_buffer": 0.2e-3, "ring": 1.5e-3, "div8": 
 LOCKED_STEP_S = 1.5e-9 + (loop_bench.STEP_EDGE - 1) * 2.5e-9 - 0.1e-9
 
 
-def test_the_run_holds_the_walk_the_windows_and_the_step_in_order():
-    assert loop_bench.WALK_FIRST == 3 and loop_bench.STEP_EDGE == 15
-    assert loop_bench.LOCKED_WINDOW % 2 == 1
+def test_the_run_holds_three_windows_and_the_step_in_order():
+    assert loop_bench.FIRST_WINDOW_EDGE == 4 and loop_bench.STEP_EDGE == 15
 
 
 def test_locked_figures_of_a_known_run():
-    found, record = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12), 0.7, LOCKED_STEP_S, probed=True)
+    found, record = loop_bench.locked_figures(synthetic_locked(), 0.7, LOCKED_STEP_S, probed=True)
     assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["step_vote_early"] == 1
     assert found["bracket_ok"] == 1
-    assert (found["fine_first"], found["fine_a"], found["fine_b"], found["fine_held"]) == (44, 45, 46, 46)
-    assert found["early_votes_a"] == 3 and found["early_votes_b"] == 0
+    assert (found["fine_first"], found["fine_a"], found["fine_b"], found["fine_held"]) == (45, 45, 46, 46)
+    assert (found["early_votes_1"], found["early_votes_2"], found["early_votes_3"]) == (3, 0, 0)
     assert found["reload_error_a_ps"] == pytest.approx(-1.0, abs=0.05)
     assert found["reload_error_b_ps"] == pytest.approx(1.0, abs=0.05)
     assert found["reload_error_ps"] == pytest.approx(1.0, abs=0.05)
@@ -291,23 +294,40 @@ def test_locked_figures_of_a_known_run():
     assert list(record["fb_count"]) == [8] * (record["ref_edge_s"].size - 1)
 
 
+def test_the_third_window_steps_on_when_the_second_agrees_with_the_first():
+    found, _ = loop_bench.locked_figures(synthetic_locked((-3e-12, -1e-12, 1e-12), (45, 46, 47)), 0.7, LOCKED_STEP_S)
+    assert found["bracket_ok"] == 1 and (found["fine_a"], found["fine_b"]) == (46, 47)
+    assert found["reload_error_a_ps"] == pytest.approx(-1.0, abs=0.05)
+    found, _ = loop_bench.locked_figures(synthetic_locked((1e-12, -1e-12, -1e-12), (46, 45, 45)), 0.7, LOCKED_STEP_S)
+    assert found["bracket_ok"] == 1 and (found["fine_a"], found["fine_b"]) == (46, 45)
+
+
+def test_a_window_is_judged_by_its_last_vote():
+    # the error still settling after the step to 46 reads late at the first two votes of window 2
+    wave = synthetic_locked((-3e-12, -1e-12, 1e-12), (45, 46, 47))
+    start, stop = 1.5e-9 + 7 * 2.5e-9, 1.5e-9 + 8.5 * 2.5e-9
+    wave["v(early)"][(wave["time"] > start) & (wave["time"] < stop)] = 0.0
+    found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+    assert found["early_votes_2"] == 1
+    assert found["bracket_ok"] == 1 and (found["fine_a"], found["fine_b"]) == (46, 47)
+
+
 def test_the_spur_is_the_worse_windows_and_the_periods_show_its_pattern():
     for swing in (0.5e-12, 2e-12):
-        found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, swing_a_s=swing), 0.7, LOCKED_STEP_S)
+        found, _ = loop_bench.locked_figures(synthetic_locked(swing_s=swing), 0.7, LOCKED_STEP_S)
         assert found["spur_a_dbc"] > found["spur_b_dbc"] + 10
         assert found["spur_dbc"] == found["spur_a_dbc"]
         assert found["ring_period_a1_ps"] == pytest.approx(312.5 + swing * 1e12, abs=0.05)
         assert found["ring_period_a5_ps"] == pytest.approx(312.5 - swing * 1e12, abs=0.05)
+        assert sum(found[f"ring_period_a{slot}_ps"] for slot in range(1, 9)) == pytest.approx(2500.0, abs=0.1)
         assert sum(found[f"ring_period_b{slot}_ps"] for slot in range(1, 9)) == pytest.approx(2500.0, abs=0.1)
-        steady, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, swing_a_s=swing), 0.7, LOCKED_STEP_S)
-        assert sum(steady[f"ring_period_a{slot}_ps"] for slot in range(1, 9)) == pytest.approx(2500.0, abs=0.1)
-    swapped, _ = loop_bench.locked_figures(synthetic_locked(1e-12, -1e-12, 46, 45, swing_a_s=0.5e-12), 0.7,
-                                           LOCKED_STEP_S)
+    swapped, _ = loop_bench.locked_figures(synthetic_locked((1e-12, -1e-12, -1e-12), (46, 45, 45), swing_s=0.5e-12),
+                                           0.7, LOCKED_STEP_S)
     assert swapped["bracket_ok"] == 1 and swapped["spur_dbc"] == swapped["spur_a_dbc"]
 
 
 def test_block_power_keeps_each_probe_apart_and_needs_every_one():
-    wave = synthetic_locked(-1e-12)
+    wave = synthetic_locked()
     wave["p_out_buffer"], wave["p_bbpd"] = wave["p_bbpd"], wave["p_out_buffer"]
     found = loop_bench.block_power_mw(wave, 0.7, 2e-9, 20e-9)
     assert found["power_out_buffer_mw"] == pytest.approx(0.14, rel=1e-3)
@@ -369,32 +389,28 @@ def test_only_the_probed_corners_get_the_probed_core():
 
 
 def test_votes_of_the_wrong_sign_fail_the_step_and_the_bracket():
-    for first, second in ((-3e-12, 3e-12), (3e-12, -3e-12)):
-        wave = synthetic_locked(first, second, *((45, 46) if first < 0 else (46, 45)))
-        found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+    for errors, codes in (((-3e-12, 3e-12, 3e-12), (45, 46, 46)), ((3e-12, -3e-12, -3e-12), (46, 45, 45))):
+        found, _ = loop_bench.locked_figures(synthetic_locked(errors, codes), 0.7, LOCKED_STEP_S)
         assert found["sign_ok"] == 1 and found["bracket_ok"] == 1
-        wave = synthetic_locked(first, second, *((45, 46) if first < 0 else (46, 45)), early_wrong=True)
-        found, _ = loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+        found, _ = loop_bench.locked_figures(synthetic_locked(errors, codes, early_wrong=True), 0.7, LOCKED_STEP_S)
         assert found["sign_ok"] == 0 and found["bracket_ok"] == 0
-    wave = synthetic_locked(-1e-12, 1e-12)
+    wave = synthetic_locked()
     wave["v(miss)"][(wave["time"] > 1.5e-9 + 12 * 2.5e-9) & (wave["time"] < 1.5e-9 + 12.5 * 2.5e-9)] = 0.7
     assert loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)[0]["sign_ok"] == 0
 
 
 def test_the_bracket_needs_neighbouring_codes_on_either_side_of_the_balance():
-    lower_late, _ = loop_bench.locked_figures(synthetic_locked(1e-12, -1e-12), 0.7, LOCKED_STEP_S)
-    assert lower_late["bracket_ok"] == 0
-    same_side, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, -3e-12), 0.7, LOCKED_STEP_S)
-    assert same_side["bracket_ok"] == 0
-    apart, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, 45, 47), 0.7, LOCKED_STEP_S)
+    all_early, _ = loop_bench.locked_figures(synthetic_locked((-3e-12, -2e-12, -1e-12), (45, 46, 47)), 0.7,
+                                             LOCKED_STEP_S)
+    assert all_early["bracket_ok"] == 0
+    apart, _ = loop_bench.locked_figures(synthetic_locked(codes=(45, 47, 47)), 0.7, LOCKED_STEP_S)
     assert apart["bracket_ok"] == 0
 
 
-def test_brackets_reads_both_orders_and_mixed_windows():
-    assert loop_bench.brackets([1, 1, 1], [-1, -1, -1])
+def test_brackets_reads_the_last_votes_in_both_orders():
+    assert loop_bench.brackets([-1, -1, 1], [1, 1, -1])
     assert not loop_bench.brackets([-1, -1, -1], [1, 1, 1])
-    assert not loop_bench.brackets([1, 1, 1], [1, 1, 1])
-    assert loop_bench.brackets([1, -1, 1], [1, 1, 1]) and loop_bench.brackets([-1, -1, -1], [-1, 1, -1])
+    assert not loop_bench.brackets([1, 1, 1], [1, 1, 1]) and not loop_bench.brackets([1, 1, -1], [-1, -1, -1])
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.brackets([], [-1])
 
@@ -406,10 +422,10 @@ def test_window_votes_count_miss_as_late_and_passed_as_early():
 
 
 def test_locked_figures_catch_a_missing_select_pulse_and_a_moving_code():
-    found, _ = loop_bench.locked_figures(synthetic_locked(-1e-12, 1e-12, drop_sel=3), 0.7, LOCKED_STEP_S)
+    found, _ = loop_bench.locked_figures(synthetic_locked(drop_sel=3), 0.7, LOCKED_STEP_S)
     assert found["count_ok"] == 0
-    wave = synthetic_locked(-1e-12, 1e-12)
-    late = wave["time"] > 1.5e-9 + 8 * 2.5e-9
+    wave = synthetic_locked()
+    late = wave["time"] > 1.5e-9 + 12 * 2.5e-9
     for bit in range(loop_bench.FINE_BITS):
         wave[f"v(f{bit})"][late] = 0.7 * (1 - (47 >> bit & 1))
     with pytest.raises(loop_bench.BenchError):
@@ -417,7 +433,7 @@ def test_locked_figures_catch_a_missing_select_pulse_and_a_moving_code():
 
 
 def test_locked_figures_refuse_a_short_or_never_released_run():
-    wave = synthetic_locked(-1e-12, 1e-12)
+    wave = synthetic_locked()
     with pytest.raises(loop_bench.BenchError):
         loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S + 2 * 2.5e-9)
     wave["v(force)"] = np.full(wave["time"].size, 0.7)
@@ -425,11 +441,10 @@ def test_locked_figures_refuse_a_short_or_never_released_run():
         loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
 
 
-def test_the_walk_starts_from_the_free_running_code_by_corner():
+def test_the_first_window_starts_from_the_free_running_code_by_corner():
     assert loop_bench.locked_code(47.94, "tt") == 48
-    assert loop_bench.locked_code(47.94, "ss") == 46
+    assert loop_bench.locked_code(47.94, "ss") == 47
     assert loop_bench.locked_code(47.94, "ff") == 47
-    assert loop_bench.locked_code(0.6, "ss") == 0
     assert loop_bench.locked_code(126.9, "tt") == 127
 
 
