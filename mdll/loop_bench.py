@@ -76,11 +76,13 @@ DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS regist
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 # Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
 # bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. A stall
-# is a Newton iterate that runs away at a detector decision, and a shorter step usually passes
-# it. At ff trap stalls at 2 ps at the first decisions, and 1.5 ps ran through every ff deck
-# tried (doc/notes/ff-step.md, doc/notes/loop-trap.md).
+# is a Newton iterate that runs away at a detector decision, and another step usually passes it:
+# at tt the run stalled at 2 ps on the decisions after the step to the second window's code,
+# crawled for over 30 CPU minutes at 1.5 ps, and ran through at 1.8 ps in 307 CPU s. At ff trap
+# stalls at 2 ps at the first decisions, and 1.5 ps ran through every ff deck tried
+# (doc/notes/ff-step.md, doc/notes/loop-detector-balance.md).
 LOCKED_RUNS = {"ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
-LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("trap", 1.5e-12), ("gear maxord=1", 1e-12))
+LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("trap", 1.8e-12), ("gear maxord=1", 1e-12))
 
 # Settling run on the model with the logic
 SETTLE_START = 4            # preset codes slow of the balance

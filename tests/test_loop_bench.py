@@ -495,7 +495,7 @@ def test_a_stalled_locked_run_runs_again_at_shorter_steps(monkeypatch):
     assert written == [[".param locked_step=2p", ".option method=trap"]] and fallback == 0
     assert step_s == pytest.approx(loop_bench.source_edge_s(loop_bench.STEP_EDGE))
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1)
-    assert written[-1] == [".param locked_step=1.5p", ".option method=trap"] and fallback == 1
+    assert written[-1] == [".param locked_step=1.8p", ".option method=trap"] and fallback == 1
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 2)
     assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 2
     with pytest.raises(loop_bench.BenchError):
