@@ -206,7 +206,7 @@ The landed design was read again, with runs its own benches did not make: the mo
      - The loop bench's transistor run held its fine code where an ideal measurement of the mux crossings put the error at zero, so every spur figure was that of a perfect detector. At ss with seed 23 the mismatched detector balanced between +7.05 and +8.52 ps, not at 1.17 ps.
      - blocks the spur row's meaning
      - The held codes are the transistor detector's balance: the two codes that bracket it are run, and the spur row takes the worse.
-     - Loop bench: three windows of three REF cycles each hold fine codes one step apart, each chosen from the previous window's majority of the detector's own votes, and the two windows on neighbouring codes with opposite majorities bracket the balance (``loop.bracket_ok``, part of the ``lock`` row). The spur rows take the worse of the two (``doc/notes/loop-detector-balance.md``). Mismatch in the loop deck comes with the calibration.
+     - Loop bench: three windows of three REF cycles each hold fine codes one step apart, each chosen from the last of the detector's own votes in the window before, and the two windows on neighbouring codes whose last votes differ bracket the balance (``loop.bracket_ok``, part of the ``lock`` row). The spur rows take the worse of the two (``doc/notes/loop-detector-balance.md``). Mismatch in the loop deck comes with the calibration.
    * - R30
      - At zero static error the locked runs read -42.8 dBc at ss and -45.8 at ff, far above what the error alone gives, so a reference-rate pattern in the ring periods sets a floor.
      - blocks the calibrated spur row at ss

@@ -86,15 +86,15 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml --release` of commit 1d8152e on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. The spec group passed 44 of 44 items in 1294 s of wall time. The faults passed 3 of 4 in 843 s: the layout fault was caught (setup slack -1.395 ns at the slow corner), and the logic fault passed_read_late was not, so the run ended in SIGNOFF FAIL (see What is not met). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), and the model, loop and dcc benches also with every wire load doubled (w2). Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. In that run the loop bench's locked run at tt with nominal wires stalled with trap at 2 ps, then crawled with trap at 1.5 ps for over 30 CPU minutes and was stopped by hand, so its five tt rows had no value and the spec group ended in ERROR with 43 of 48 items passed. The retry step is now 1.8 ps (commit 45b0c12), and the loop figures at tt with nominal wires come from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of that commit, whose other decks are the same. The faults passed 3 of 4 items: band_bit1_as_bit2 and reload_com_cap were caught, and passed_read_late was not (see What is not met). The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The flow and logic figures below are the same in both runs. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
 A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU minutes a corner (`make loop-whole`, `doc/notes/loop-cpu.md`), so the loop bench runs the specification's two-run fallback at every corner. Each of its figures names its run.
 
-- The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved to the balance code that the transistor run's locked window shows. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss, and with backward Euler at 1 ps at ff, where every longer step stalled in one run or another (`doc/notes/loop-trap.md`, `doc/notes/ff-step.md`). A run that stalls is run once more with backward Euler at 1 ps (locked_fallback, 0 in every run here). The ring runs that set its codes use the same integration, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge, the fine code is moved once to the code that nulls the error read at the second decision, then come four locked cycles, a 20 ps REF step and three cycles after it. The run must show eight ring edges and one SEL pulse in every cycle, EARLY for the moved edge and votes that agree with the error's sign in the window, and a held code within one code of its balance.
-- locked is 1 when both hold. The spur, the power and the select window come from the locked window, and model_agreement compares the model at the held codes with the transistors after the step.
+- The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved so that the transistor run's third window shows the same error at its code. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss and at 1.5 ps at ff, where 2 ps stalls on a runaway Newton iterate at the detector's samplers (`doc/notes/ff-step.md`). A run that stalls is run again with trap at 1.5 ps, then with backward Euler at 1 ps (locked_fallback counts the reruns). The ring runs that set its codes use trap too, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge. The fine code then follows the transistor detector's own votes, never a measurement of the mux crossings: three windows of three REF cycles hold codes one step apart, each chosen from the last vote of the window before, and the two neighbouring codes whose last votes differ bracket the detector's balance (bracket_ok, `doc/notes/loop-detector-balance.md`). A 20 ps REF step and three cycles follow the third window. The run must show eight ring edges and one SEL pulse in every cycle, no MISS or PASSED in the two windows, EARLY for the moved edge, and the bracket.
+- locked is 1 when both hold. The spur is the worse of the two bracketing windows. The power and the select window come from the third window, and model_agreement compares the model at its code with the transistors after the step.
 
 ### Rows of the specification
 
@@ -109,12 +109,12 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.17 ps | | 1.18 ps at ss | model | estimate from transistor ISF and .noise |
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.22 to 50.69% | 49.70 to 50.65% | 49.50–50.64 / 49.12–50.63 / 49.66–50.65% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
-| Settling run: LOCK cycle after reset, held 16 cycles | | 43 | 43 | 43 | 43 / 42 / 42 | loop | model with the logic |
-| Transistor run: band, held fine code, distance from its balance | within 1 code | 7, 64, +0.02 | 0, 82, +0.56 | 21, 22, +0.51 | 7, 40, +0.46 / 0, 36, -0.17 / 20, 38, -0.03 | loop | transistors |
-| Reference spur in the locked window (spur) | at most -35 dBc | -55.6 dBc | -46.8 dBc | -54.2 dBc | -48.1 / -44.4 / -56.4 dBc | loop | transistors |
-| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.03 mW | 4.25 mW | 2.95 / 2.03 / 4.26 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 9.8% | 14.1% | 9.0% | 11.2 / 14.9 / 9.1% | loop | model against transistors |
-| Reload error in the locked window, ring edge minus REF edge | | +0.04 ps | +0.97 ps | +0.96 ps | +0.82 / -0.28 / -0.06 ps | loop | transistors |
+| Settling run: LOCK cycle after reset, held 16 cycles | | 43 | 43 | 43 | 44 / 45 / 43 | loop | model with the logic |
+| Transistor run: band and the two fine codes that bracket the detector's balance (bracket_ok) | lower code early, higher late | 7, 64 and 65 | 0, 82 and 83 | 20, 51 and 52 | 7, 40 and 41 / 0, 38 and 39 / 20, 30 and 31 | loop | transistors |
+| Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -46.9 dBc | -42.3 dBc | -48.7 dBc | -41.0 / -35.4 / -46.3 dBc | loop | transistors |
+| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.02 mW | 4.24 mW | 2.95 / 2.03 / 4.26 mW | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 10.2% | 15.6% | 8.5% | 11.6 / 18.4 / 8.4% | loop | model against transistors |
+| Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.30 and +1.59 ps | +0.52 and +2.42 ps | -0.17 and +1.52 ps | +0.88 and +2.45 / +2.38 and +3.63 / -1.47 and +0.23 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -125,13 +125,25 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 
 Every row is met with the wires as estimated and with the wires doubled. With the old band bank, cold lock with doubled wires at ss hung at REF 338.4 MHz, where band 3's balance sat at the fine code's rail. The band bank was made binary at its carries, which brought the worst carry at ss from 145 to 106 fine codes, and the model with the logic now locks at every REF that puts a band's balance between fine codes 118 and 127 (`doc/notes/band_bank-carry.md`). The plan's landing rule (search code plus worst carry at most 123) still misses at ss, at 126 with nominal and 127 with doubled wires, which leaves no room for the move of a later reload trim. The range ends are now closer to their limits, 2.4% at ss with doubled wires (3.276 GHz against 3.2) and 2.5% at ff (2.341 GHz against 2.4).
 
+### Spur at the detector's balance
+
+Until commit a3d63f5 the locked run held the code where an ideal measurement of the mux crossings put FB minus REF at zero, so its spur was that of a perfect detector. It now holds the two codes that bracket the transistor detector's own balance, and the spur row takes the worse (`doc/notes/loop-detector-balance.md`). Both columns are transistor figures of the loop bench, without mismatch.
+
+| Spur (dBc) | tt | ss | ff | tt w2 | ss w2 | ff w2 |
+|---|---|---|---|---|---|---|
+| Before, ideal-crossing code (release run of 1d8152e) | -55.56 | -46.84 | -54.23 | -48.15 | -44.37 | -56.37 |
+| After, worse of the two bracketing codes | -46.92 | -42.27 | -48.70 | -40.97 | -35.44 | -46.34 |
+| The other bracketing code | -55.32 | -47.48 | -57.30 | -46.64 | -37.47 | -61.63 |
+
+At ss the detector balances with FB 0.5 to 3.6 ps after REF at the mux, up to about two fine codes from the ideal-crossing code, and with doubled wires at ss the worse code leaves 0.44 dB to the limit. The eight ring periods of each window are printed by the bench. In every window periods 1 and 4 after the REF crossing are the short ones, by about 1.5 and 0.6 ps at ss (for example 311.41, 312.90, 312.93, 312.28, 313.00, 312.93, 312.93 and 311.58 ps at ss at fine code 83), and the reload period 8 takes up the error. REF falls about four ring periods after it rises, but whether its falling edge shortens period 4 was not checked. Finding the cause of this pattern (R30) is not done yet.
+
 The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
 
 The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.16 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
 The model meets the step response within 14.9% at every corner and wire scale. The transistors keep a memory of the early edge across the reload that the model's reload does not have, so most of what is left sits in the cycle after the step (`doc/notes/loop-model-agreement.md`). Backward Euler had added to it by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
-The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the run's per-cycle records.
+The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the per-cycle records of the runs named at the top of this section.
 
 The logic through the stock flow has 2036 cells, 207 of them flip-flops, and 230.8 µm² of cells in a 597 µm² core (`doc/notes/flow-closing.md`). Its routed layout is drawn in `doc/plots/mdll_ctrl_layout.png` by `make flow-layout`.
 
@@ -142,7 +154,7 @@ The flow bench also runs the logic bench's reset testbench on the flow's synthes
 Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
 
 <!-- margins: begin -->
-Generated by `python3 -m mdll.margins` from the `signoff run signoff/mdll.toml --release` of commit 1d8152e on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+Generated by `python3 -m mdll.margins` from the values of the `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone (8 cores), with the loop rows at tt and nominal wires (spur, power, model_agreement, lock, lock_typical) added from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of commit 45b0c12. Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
 
 | Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|---|---|
@@ -153,11 +165,11 @@ Generated by `python3 -m mdll.margins` from the `signoff run signoff/mdll.toml -
 | relock | at most 50 cycles | model | 40 (+10) | 41 (+9) | 40 (+10) | 40 (+10) | 41 (+9) | 40 (+10) |
 | jitter | at most 5 ps | model |  | 1.167 (+3.83) |  |  | 1.176 (+3.82) |  |
 | loop_bandwidth | at most 40 MHz | model | 21.51 (+18.5) | 21.03 (+19) | 21.66 (+18.3) | 21.35 (+18.6) | 21.58 (+18.4) | 21.44 (+18.6) |
-| spur | at most -35 dBc | loop | -55.56 (+20.6) | -46.84 (+11.8) | -54.23 (+19.2) | -48.15 (+13.1) | -44.37 (+9.37) | -56.37 (+21.4) |
+| spur | at most -35 dBc | loop | -46.92 (+11.9) | -42.27 (+7.27) | -48.7 (+13.7) | -40.97 (+5.97) | -35.44 (+0.44) | -46.34 (+11.3) |
 | duty_low | at least 48 % | dcc | 49.55 (+1.55) | 49.22 (+1.22) | 49.7 (+1.7) | 49.49 (+1.49) | 49.12 (+1.12) | 49.66 (+1.66) |
 | duty_high | at most 52 % | dcc | 50.65 (+1.35) | 50.69 (+1.31) | 50.65 (+1.35) | 50.64 (+1.36) | 50.63 (+1.37) | 50.65 (+1.35) |
-| power | at most 15 mW | loop | 2.943 (+12.1) |  |  | 2.953 (+12) |  |  |
-| model_agreement | at most 20 % | loop | 9.8 (+10.2) | 14.09 (+5.91) | 9.03 (+11) | 11.23 (+8.77) | 14.89 (+5.11) | 9.09 (+10.9) |
+| power | at most 15 mW | loop | 2.941 (+12.1) |  |  | 2.95 (+12) |  |  |
+| model_agreement | at most 20 % | loop | 10.19 (+9.81) | 15.62 (+4.38) | 8.54 (+11.5) | 11.57 (+8.43) | 18.37 (+1.63) | 8.35 (+11.7) |
 | lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
 | logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
@@ -171,12 +183,12 @@ Generated by `python3 -m mdll.margins` from the `signoff run signoff/mdll.toml -
 | flow_period | at most 2.5 ns | flow | 2.5 (+0) |  |  |  |  |  |
 | flow_derate | at least 5 % | flow | 5 (+0) |  |  |  |  |  |
 | reload_static (stretch) | at most 5 ps | reload | 5.371 (-0.371) | 7.904 (-2.9) | 6.294 (-1.29) |  |  |  |
-| reload_select_margin | at least 100 % | reload | 171.3 (+71.3) | 135.9 (+35.9) | 173.8 (+73.8) |  |  |  |
-| reload_com | at most 30 mV | reload | 16.3 (+13.7) | 13.5 (+16.5) | 20.9 (+9.1) |  |  |  |
+| reload_select_margin | at least 100 % | reload | 171.3 (+71.3) | 135.9 (+35.9) | 173.7 (+73.7) |  | 107.4 (+7.4) | 177.6 (+77.6) |
+| reload_com | at most 30 mV | reload | 16.3 (+13.7) | 13.52 (+16.5) | 21.09 (+8.91) |  | 15.74 (+14.3) | 25.24 (+4.76) |
 | reload_toggle | at most 0.5 ps | reload | 0.1942 (+0.306) | 0.2445 (+0.256) | 0.2194 (+0.281) |  |  |  |
-| reload_swing | -5 to 5 % | reload | 2.26 (+2.74) | 4.706 (+0.294) | 4.309 (+0.691) |  |  |  |
-| reload_slope | -10 to 10 % | reload | -6.39 (+3.61) | -8.113 (+1.89) | -3.997 (+6) |  |  |  |
-| reload_static_nominal | at most 3 ps | reload | 0.875 (+2.12) | 1.015 (+1.99) | 1.134 (+1.87) |  |  |  |
+| reload_swing | -5 to 5 % | reload | 2.26 (+2.74) | 4.706 (+0.294) | 4.309 (+0.691) |  | 4.787 (+0.213) | 3.826 (+1.17) |
+| reload_slope | -10 to 10 % | reload | -6.458 (+3.54) | -8.321 (+1.68) | -4.043 (+5.96) |  | -8.366 (+1.63) | -3.532 (+6.47) |
+| reload_static_nominal | at most 3 ps | reload | 0.875 (+2.12) | 1.015 (+1.99) | 1.06 (+1.94) |  |  |  |
 | rtl_testbenches | at most 0 | rtl | 0 (+0) |  |  |  |  |  |
 | relock_held_code_slow | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | relock_held_code_fast | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
@@ -195,24 +207,22 @@ Generated by `python3 -m mdll.margins` from the `signoff run signoff/mdll.toml -
 
 ### Reload at the stage-1 mux
 
-The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE released and reads the first reload after the launch, at the codes it fits for 2.4 and 3.2 GHz and checks on the ring to within one fine code. Its rows are the project's own and hold the review findings R10 to R12. The switch nets of the off band bits start where FORCE leaves them, about half the pair's swing from 0 V, because under FORCE the ring keeps following REF (`doc/notes/reload-first-cycle.md`).
+The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE released, at the codes it fits for 2.4 and 3.2 GHz and checks on the ring to within one fine code, for five REF cycles in one transient a frequency. It reads the first reload after the launch, moves the fine code after the third reload to the one where FB minus REF at the mux comes to the detector's balance (the sampler's skew plus the REF path less the FB path), and reads the fifth reload at that code (`doc/notes/reload-locked.md`). Every reload row takes the worse of the two reloads at both frequencies. The rows are the project's own and hold the review findings R10 to R12 and R22, at ss and ff also with every wire load doubled. The switch nets of the off band bits start where FORCE leaves them, about half the pair's swing from 0 V, because under FORCE the ring keeps following REF (`doc/notes/reload-first-cycle.md`). The figures are from the sign-off run named at the top of this section.
 
-| Figure | Limit | tt 3.2 / 2.4 GHz | ss 3.2 / 2.4 GHz | ff 3.2 / 2.4 GHz |
-|---|---|---|---|---|
-| SEL rise after FB's previous crossing | at least T/8 | 84.3 / 100.4 ps | 97.2 / 113.7 ps | 77.5 / 93.6 ps |
-| SEL rise before the eighth-edge crossing | at least T/8 | 66.9 / 101.6 ps | 53.1 / 84.2 ps | 74.5 / 111.6 ps |
-| SEL fall after the eighth-edge crossing | at least T/8 | 79.0 / 94.2 ps | 89.8 / 102.6 ps | 73.3 / 90.6 ps |
-| SEL fall before FB's next crossing | at least T/8 | 72.5 / 108.7 ps | 60.8 / 96.2 ps | 79.0 / 115.1 ps |
-| Smallest margin, share of T/8 (reload_select_margin) | at least 100% | 171% | 136% | 174% |
-| FB after REF at the first reload | | 4.7 / 6.2 ps | 5.6 / 10.6 ps | 4.0 / 2.8 ps |
-| COM excursion (reload_com) | under 30 mV | 16.2 / 16.3 mV | 13.4 / 13.5 mV | 20.3 / 20.9 mV |
-| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.24 ps | 0.22 ps |
-| REF against FB swing (reload_swing) | within 5% | +1.0 / +2.3% | +1.2 / +4.7% | +4.3 / +3.9% |
-| REF against FB slope (reload_slope) | within 10% | -6.4 / -5.4% | -8.1 / -6.7% | -4.0 / -2.3% |
-| Static reload error without mismatch (reload_static_nominal) | within 3 ps | 0.25 / 0.88 ps | 1.02 / 0.37 ps | 1.01 / 1.13 ps |
-| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.37 ps | 7.90 ps | 6.29 ps |
+| Figure | Limit | tt | ss | ff | ss w2 | ff w2 |
+|---|---|---|---|---|---|---|
+| Smallest select margin, share of T/8, first reload, 3.2 / 2.4 GHz | at least 100% | 171 / 181% | 136 / 162% | 188 / 174% | 107 / 142% | 178 / 184% |
+| Smallest select margin, locked reload, 3.2 / 2.4 GHz | at least 100% | 183 / 192% | 150 / 180% | 198 / 180% | 123 / 158% | 188 / 189% |
+| FB after REF at the first reload, 3.2 / 2.4 GHz | | 4.7 / 6.2 ps | 5.6 / 10.6 ps | 4.0 / 2.9 ps | 6.7 / 10.0 ps | 4.0 / 2.3 ps |
+| FB after REF at the locked reload, 3.2 / 2.4 GHz | | 0.08 / 0.39 ps | 0.49 / 1.32 ps | -0.29 / -0.26 ps | 0.69 / 1.72 ps | 0.17 / -0.82 ps |
+| COM excursion, worst of both reloads (reload_com) | under 30 mV | 16.3 mV | 13.5 mV | 21.1 mV | 15.7 mV | 25.2 mV |
+| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.19 ps | 0.24 ps | 0.22 ps | 0.32 ps | 0.18 ps |
+| REF against FB swing, first / locked reload, worse frequency (reload_swing) | within 5% | +2.3 / +1.6% | +4.7 / +2.8% | +4.3 / +3.7% | +4.8 / +3.0% | +3.8 / +3.6% |
+| REF against FB slope, first / locked reload, worse frequency (reload_slope) | within 10% | -6.4 / -6.5% | -8.1 / -8.3% | -4.0 / -4.0% | -8.2 / -8.4% | -3.5 / -3.5% |
+| Static reload error without mismatch, first / locked reload (reload_static_nominal is the first) | within 3 ps | 0.88 / 0.62 ps | 1.02 / 1.67 ps | 1.06 / 0.34 ps | 1.82 / 2.38 ps | 0.28 / 0.45 ps |
+| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.37 ps | 7.90 ps | 6.29 ps | not run | not run |
 
-At ff trap stalls at the detector's first decision with a 2 ps step, so the core runs take 1 ps and the ring runs that give figures 1.5 ps there (`doc/notes/reload-timestep.md`), and a run that stalls is run once more at two thirds of its step. The window is now gated straight from the ring tap: a latch passes the terminal count while CKT is low, and SEL is the latch output and CKT, so both edges of SEL follow the tap through one gate (`doc/notes/sel_gen-window.md`). CKT to SEL's rise now takes 16.2 ps at tt against 29.2 ps through the two flip-flop stages before (divider bench, outside CI), and the select row, missed at ss before (65%), is met at every corner. With doubled wires, in runs of the same tree outside CI (`signoff sim signoff/mdll.toml reload --corner ss --at wscale=2.0`, and at ff), the select margin is 107% at ss and 178% at ff, the swing error +4.8% and +3.8%, COM 15.7 and 25.1 mV, and every other reload row is met too, while the worst seed's static error reaches 9.77 and 5.02 ps. The first reload after FORCE is still late by the ring's first period from rest (5 to 11 ps at ss), because every stage starts from its settled swing, which is why the swing row at ss and 2.4 GHz keeps only 0.3% of margin. The stretch row reload_static misses at every corner, at seed 41 at tt (5.37 ps), seed 23 at ss (7.90 ps) and seed 97 at ff (6.29 ps). The seeds draw their offsets in netlist order, so a changed netlist gives every seed other offsets.
+The tightest side of the window is SEL's rise before the earlier of the REF and eighth-edge crossings at ss with doubled wires and 3.2 GHz: 42.0 ps at the first reload and 48.1 ps at the locked one, against T/8 of 39 ps. The first reload is late by the ring's first period from the state FORCE leaves, 4.3 to 9.1 ps longer than a first period after a reload, because every stage starts from its settled swing. This comes once per FORCE release and is no fault of the reload path. At the locked reload FB lies within 1.7 ps of REF and the swing matches to within 3.7%. At ff trap stalls at the detector's decisions with a 2 ps step, so the core runs and the ring runs that give figures take 1.5 ps there (`doc/notes/ff-step.md`), and a run that stalls is run once more at two thirds of its step, as the 3.2 GHz core run and the toggled ring run were at ff with nominal wires in this run. With doubled wires the bench leaves out the eight seeds, since no doubled-wire row reads them. The stretch row reload_static misses at every corner, at seed 41 at tt (5.37 ps), seed 23 at ss (7.90 ps) and seed 97 at ff (6.29 ps). The seeds draw their offsets in netlist order, so a changed netlist gives every seed other offsets.
 
 ### Crossings
 
@@ -243,19 +253,19 @@ The misses have one cause. bias_dac's current does not follow its resistor as in
 
 ### Power by block
 
-Power of each block at tt in the transistor run's locked window at 3.2 GHz, with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
+Power of each block at tt in the transistor run's third window at 3.2 GHz (fine code 65, `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of 45b0c12), with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
 
 | Block | Power (mW) | Share of the core |
 |---|---|---|
-| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.388 | 81.1% |
-| out_buffer | 0.435 | 14.8% |
+| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.387 | 81.2% |
+| out_buffer | 0.433 | 14.7% |
 | bias_dac | 0.083 | 2.8% |
 | ref_buffer | 0.022 | 0.8% |
 | div8 | 0.0065 | 0.2% |
-| bbpd | 0.0061 | 0.2% |
+| bbpd | 0.0062 | 0.2% |
 | sel_gen | 0.0025 | 0.1% |
 | duty_det | 0.0004 | 0.0% |
-| core | 2.943 | 100% |
+| core | 2.941 | 100% |
 
 The logic draws 0.392 mW at the slow corner and 0.585 mW at the fast corner by OpenSTA's report_power of the routed logic at 400 MHz with its default, vectorless activity (flow bench). This is an estimate, and the flow has no typical library, so no logic figure is given at tt.
 
@@ -273,22 +283,21 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
 | The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
 | The logic fault passed_read_late | Not caught. The model now stalls a fast ring on REF as the transistors do, so no case of the logic bench raises PASSED, and a vote that ignores PASSED changes no case (`doc/notes/fault-passed-read-late.md`). The fault stays in, and miss_no_relaunch is the logic fault that is caught. |
+| ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss. A stall there is a runaway Newton iterate at a StrongARM sampler decision, not the tied drain and source devices. Of three recorded attempts on bbpd, the one that let every ff deck run at 2 ps (1 fF on the sampler drains, Ndd2 at 18 fins) moved the detector offset at ss to -1.035 ps against its ±1 ps row, so bbpd is unchanged (`doc/notes/ff-step.md`). |
 | Long vote sequences against the model | `make votes-long` ran at ss. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the release run, with eight benches at once on eight cores.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the sign-off run of a3d63f5, with eight benches at once on eight cores, and the loop bench at tt with nominal wires from its own run of 45b0c12, made while the faults of that sign-off run ran. A budget line is the simulated time of a bench's decks times their measured CPU rate.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 374 s | 361 s | 666 s | 317 s | 292 s | 638 s | 600 s |
-| model | 270 s | 336 s | 435 s | 264 s | 300 s | 365 s | 300 s |
-| dcc | 140 s | 136 s | 162 s | 119 s | 120 s | 159 s | 240 s |
-| reload | 174 s | 177 s | 211 s | | | | 180 s |
-| flow, logic, rtl | 629 s, 2.5 s and 1.0 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 966 s | 290 s | 413 s | 281 s | 277 s | 380 s | 450 s (43.6 ns at about 7 to 9 CPU s per ns, ring runs 20 to 45 s) |
+| model | 164 s | 199 s | 203 s | 160 s | 190 s | 192 s | 300 s |
+| dcc | 93 s | 94 s | 92 s | 80 s | 84 s | 88 s | 240 s |
+| reload | 189 s | 189 s | 338 s | | 170 s | 215 s | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
+| flow, logic, rtl | 393 s, 1.8 s and 0.6 s, once | | | | | | 480 s for the flow |
 
-The spec group sums to 6648 CPU s (110.8 minutes). The faults add 1811 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 372 s, reload_com_cap the reload bench at three in 548 s, the layout fault period_in_ns the flow in 889 s, and passed_read_late the logic bench in 1.4 s. That makes 8459 CPU s, 141.0 minutes, against the 180 CPU minutes of the plan. A `.ci/run` leaves out the layout fault and adds miss_no_relaunch (about 2 s), so its sum from the same benches would be about 7570 CPU s (126 minutes). The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes. The release run took 35.6 minutes of wall time on eight cores.
+The spec group sums to 5741 CPU s (95.7 minutes) with the loop at tt taken from its own run. The faults add 1195 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 221 s, reload_com_cap the reload bench at three in 971 s, and the two logic faults take 2.2 s. That makes 6936 CPU s, 115.6 minutes, against the 180 CPU minutes of the plan. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e), about 131 minutes in all. The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes.
 
-The same decks have spread by 20 to 35% in CPU between sign-off runs on this machine: a `.ci/run` of commit 26fa61d took 10291 CPU s (171.5 minutes), with the loop bench at ff 919 s and the flow 718 s, for the same circuits, so the budget holds by less than this run suggests. The last run pinned to two cores, of commit d87002a, took 94.8 minutes of wall time for 176.8 CPU minutes.
-
-The largest items are the runs at ff, where every run on the whole core takes 1 ps, because longer steps stall with trap and with backward Euler alike. The tied drain and source devices are not the cause (`doc/notes/ff-step.md`). In the run of d87002a the flow's detailed router took about 10 of its 15.6 minutes.
+The loop at tt in the sign-off run itself took 1991 CPU s, most of it in a locked run at trap 1.5 ps that crawled and was stopped by hand; the retry is now at 1.8 ps, and the 966 s above include the run at 2 ps up to its stall at 18.16 ns. The locked run is now 43.6 ns long, half as long again as before, because of the windows at the detector's balance, and the reload bench's core runs five REF cycles a frequency (30.2 ns against 6.9 ns) for the locked reload and runs twice more with doubled wires. Against that, the ff decks now take trap at 1.5 ps instead of 1 ps. In hand runs of the same ff decks that costs about 0.7 of the 1 ps CPU (locked run 258 against 375 s, reload core 22.5 and 24.8 against 29.8 and 32.7 s, model core 92.2 against 121.5 s, `doc/notes/ff-step.md`). In this run the ff loop bench took 413 and 380 s and the ff model bench 203 and 192 s, against 666, 638, 435 and 365 s in the release run of 1d8152e, but the load on the machine differed between the runs, and the same decks have spread by 20 to 35% in CPU between sign-off runs here.

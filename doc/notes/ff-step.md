@@ -1,6 +1,6 @@
 # ff steps: a runaway Newton iterate at the detector's decisions
 
-At ff (ff models, 0.735 V, -20 °C) the core decks stall with trap at 2 ps, so the locked run, the reload bench's core runs and the model bench's core run take 1 ps there. The stalls start at the decisions of the detector's StrongARM samplers, whose input drains (EP and EN in the EARLY sampler, MP and MN in the MISS sampler) are the fastest nodes of the core at ff. Capacitance on those drains lets every ff deck run with trap at 2 ps, but it also moves the detector's offset by up to 0.8 ps and takes it out of its row at ss. So bbpd and the step tables are unchanged, and the ff runs keep 1 ps.
+At ff (ff models, 0.735 V, -20 °C) the core decks stall with trap at 2 ps, so the locked run, the reload bench's core runs and the model bench's core run take 1 ps there. The stalls start at the decisions of the detector's StrongARM samplers, whose input drains (EP and EN in the EARLY sampler, MP and MN in the MISS sampler) are the fastest nodes of the core at ff. Capacitance on those drains lets every ff deck run with trap at 2 ps, but it also moves the detector's offset by up to 0.8 ps and takes it out of its row at ss. So bbpd is unchanged. The ff core runs now take trap at 1.5 ps, with backward Euler at 1 ps as their fallback, in place of backward Euler at 1 ps (below).
 
 ## How a run stalls
 
@@ -78,7 +78,7 @@ The runs below were on the unchanged design, apart from the 2 ps column, which n
 | reload core, 2.4 GHz, 3.89 ns | 32.7 (bench) | 27.2 | 24.8 | stalled at 0.392 ns, 17.8 with fix 3 (bench) |
 | model core, 17 ns | 121.5, backward Euler (bench) | not run | 92.2 | stalled at 5.647 ns, 82.1 with fix 3 (bench) |
 
-On the unchanged design, trap at 1.5 ps ran through every ff deck we tried, at about three quarters of the CPU of 1 ps. An earlier bench run at 1.5 ps stalled at 13.1 ns (`loop-trap.md`), so a 1.5 ps step at ff still needs the benches' fallback to backward Euler at 1 ps. Fix 3 would have cut the ff runs of one sign-off by about 6 CPU minutes (loop 404 to 265 s and 429 to 247 s at the two wire loads, reload 117 to 109 s, model 236 to 190 s).
+On the unchanged design, trap at 1.5 ps ran through every ff deck we tried, at about three quarters of the CPU of 1 ps. An earlier bench run at 1.5 ps stalled at 13.1 ns (`loop-trap.md`), so a 1.5 ps step at ff still needs the benches' fallback to backward Euler at 1 ps. The loop bench's locked run, the model bench's core run and the reload bench's core and figure runs at ff now take trap at 1.5 ps with that fallback (`LOCKED_RUNS`, `CORE_RUNS`, `FIGURE_STEPS`). In the sign-off run of a3d63f5 the locked runs at both wire loads and the model bench's core runs went through at 1.5 ps, and so did the reload bench's runs with doubled wires. With nominal wires the reload bench's 3.2 GHz core run stalled at 1.5 ps after 74 CPU s and went through when run again at 1 ps (113 CPU s), and its toggled ring run did the same, as it did before. Fix 3 would have cut the ff runs of one sign-off by about 6 CPU minutes (loop 404 to 265 s and 429 to 247 s at the two wire loads, reload 117 to 109 s, model 236 to 190 s).
 
 ## What was not run
 
