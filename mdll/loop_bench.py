@@ -388,9 +388,11 @@ def run_locked(corner, band, fine):
         except BenchError as error:
             if index == len(attempts) - 1 or "Timestep too small" not in str(error):
                 raise
-            print(f"loop bench: the locked run stalled with {method} at {step * 1e12:g} ps, "
-                  f"once more with {attempts[index + 1][0]} at {attempts[index + 1][1] * 1e12:g} ps ({error})",
-                  file=sys.stderr)
+            # signoff takes any other printed line as a failed run, so the stall stays in its log
+            # and locked_fallback counts it
+            log = corner.folder / "loop_locked.log"
+            if log.exists():
+                log.replace(corner.folder / f"loop_locked_stalled{index + 1}.log")
     return read_locked(corner), source_edge_s(STEP_EDGE), index
 
 

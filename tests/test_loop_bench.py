@@ -490,6 +490,28 @@ def locked_attempts(monkeypatch, stalls, name="tt", message="Timestep too small"
     return written, found
 
 
+def test_a_stall_is_kept_in_its_log_and_not_printed(monkeypatch, tmp_path, capsys):
+    written = []
+    monkeypatch.setattr(loop_bench, "bias_point", lambda corner: ".ic v(xcore.tail)=0.5")
+    monkeypatch.setattr(loop_bench, "write_include", lambda corner, name, lines: written.append(lines[-2:]))
+    monkeypatch.setattr(loop_bench, "read_locked", lambda corner: "wave")
+
+    def ngspice(corner, deck, name):
+        (tmp_path / "loop_locked.log").write_text(f"run {len(written)}\n")
+        if len(written) == 1:
+            raise loop_bench.BenchError("ngspice failed in loop_locked (exit 1): ['Timestep too small']")
+        return "run_complete"
+
+    monkeypatch.setattr(loop_bench, "ngspice", ngspice)
+    corner = NamedCorner("tt")
+    corner.folder = tmp_path
+    assert loop_bench.run_locked(corner, 20, 34)[2] == 1
+    assert (tmp_path / "loop_locked_stalled1.log").read_text() == "run 1\n"
+    assert (tmp_path / "loop_locked.log").read_text() == "run 2\n"
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err == ""
+
+
 def test_a_stalled_locked_run_runs_again_at_shorter_steps(monkeypatch):
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0)
     assert written == [[".param locked_step=2p", ".option method=trap"]] and fallback == 0
