@@ -86,7 +86,7 @@ Addresses 0xB to 0xF are unused. A write to an unused address, to a register wit
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. In that run the loop bench's locked run at tt with nominal wires stalled with trap at 2 ps, then crawled with trap at 1.5 ps for over 30 CPU minutes and was stopped by hand, so its five tt rows had no value and the spec group ended in ERROR with 43 of 48 items passed. The retry step is now 1.8 ps (commit 45b0c12), and the loop figures at tt with nominal wires come from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of that commit, whose other decks are the same. The faults passed 3 of 4 items: band_bit1_as_bit2 and reload_com_cap were caught, and passed_read_late was not (see What is not met). The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The flow and logic figures below are the same in both runs. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from one `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. In that run the loop bench's locked run at tt with nominal wires stalled with trap at 2 ps, then crawled with trap at 1.5 ps for over 30 CPU minutes and was stopped by hand, so its five tt rows had no value and the spec group ended in ERROR with 43 of 48 items passed. The retry step is now 1.8 ps (commit 45b0c12), and the loop figures at tt with nominal wires come from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of that commit, whose other decks are the same. That bench printed its figures, but signoff left the rows unjudged, because the bench also printed a line about the stall at 2 ps, and signoff takes any other line as a failed run. The stall now stays in the run's log (commit d7eb209). The faults passed 3 of 4 items: band_bit1_as_bit2 and reload_com_cap were caught, and passed_read_late was not (see What is not met). The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The flow and logic figures below are the same in both runs. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 

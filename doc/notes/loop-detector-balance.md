@@ -40,4 +40,4 @@ The run is 43.6 ns long against 28.6 ns before, because three windows of three w
 
 ## Integration
 
-At tt the run stalls with trap at 2 ps on the detector's decisions after the step to the second window's code (18.16 ns, 0.16 ns after a REF source edge), the runaway Newton iterate of `ff-step.md`. Reading the votes 0.8 or 1.2 ns after the REF edge, so that the code moves later in the cycle, still stalled at 2 ps (at 15.66 and 20.66 ns). With trap at 1.5 ps the run crawled for over 30 CPU minutes in the sign-off run of a3d63f5 and was stopped by hand. With trap at 1.8 ps it ran through in 307 CPU s (hand runs of that run's deck, one ngspice each). A stalled run is therefore run again with trap at 1.8 ps, and only then with backward Euler at 1 ps, so a stall costs the time to the stall and not a whole backward-Euler run. At ff the run starts with trap at 1.5 ps. The other five configurations ran through at their first step.
+At tt the run stalls with trap at 2 ps on the detector's decisions after the step to the second window's code (18.16 ns, 0.16 ns after a REF source edge), the runaway Newton iterate of `ff-step.md`. Reading the votes 0.8 or 1.2 ns after the REF edge, so that the code moves later in the cycle, still stalled at 2 ps (at 15.66 and 20.66 ns). With trap at 1.5 ps the run crawled for over 30 CPU minutes in the sign-off run of a3d63f5 and was stopped by hand. With trap at 1.8 ps it ran through in 307 CPU s (hand runs of that run's deck, one ngspice each). A stalled run is therefore run again with trap at 1.8 ps, and only then with backward Euler at 1 ps, so a stall costs the time to the stall and not a whole backward-Euler run. The stalled run's log is kept as `loop_locked_stalled1.log` and locked_fallback counts the reruns. The bench once printed a notice of the stall as well, and signoff then took the whole run as failed (the `.ci/run` of 68b5b5a, spec ERROR with the five tt rows unjudged although the bench printed `locked = 1`). At ff the run starts with trap at 1.5 ps. The other five configurations ran through at their first step.
