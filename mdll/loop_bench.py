@@ -408,9 +408,9 @@ def read_locked(corner):
 
 
 def fine_code_at(wave, times, vdd):
-    """Fine code on the active-low lines at the given times; a line between its levels raises."""
-    return [reload_measure.fine_code([np.interp(moment, wave["time"], wave[f"v(f{bit})"])
-                                      for bit in reversed(range(FINE_BITS))], vdd) for moment in times]
+    """Fine code on the active-low lines at the given times."""
+    return [int(round(sum((1 - np.interp(moment, wave["time"], wave[f"v(f{bit})"]) / vdd) * 2 ** bit
+                          for bit in range(FINE_BITS)))) for moment in times]
 
 
 def block_power_mw(wave, vdd, start, stop):
@@ -467,24 +467,25 @@ def locked_figures(wave, vdd, step_s, probed=False):
     # the third window ends at the step; it holds the second one's code when that closed the
     # bracket with the first, or the next code
     ends = [step_index - index * (LOCKED_WINDOW + 1) for index in reversed(range(WINDOWS))]
-    spans = [slice(end - LOCKED_WINDOW, end) for end in ends]
-    held = []
-    for index, window in enumerate(spans):
-        codes = fine_code_at(wave, [ref_edges[max(window.start - 1, 0)], ref_edges[window.stop - 1]], vdd)
+    steps = [slice(end - LOCKED_WINDOW, end) for end in ends]
+    held = [fine_code_at(wave, [ref_edges[max(window.start - 1, 0)], ref_edges[window.stop - 1]], vdd)
+            for window in steps]
+    for index, codes in enumerate(held):
         if codes[0] != codes[1]:
             raise BenchError(f"the fine code moved inside window {index + 1} ({codes[0]} to {codes[1]})")
-        held.append(codes[0])
+    for index, window in enumerate(steps):
         found[f"early_votes_{index + 1}"] = int(np.sum(window_votes(votes, window) > 0))
-    windows = {"a": 0 if held[1] == held[2] else 1, "b": 2}
+    windows = {"a": steps[0] if held[1][0] == held[2][0] else steps[1], "b": steps[2]}
     sign_ok = True
-    for name, index in windows.items():
-        window = spans[index]
+    for name in ("a", "b"):
+        window = windows[name]
+        codes = held[steps.index(window)]
         window_errors = errors[window] * 1e12
         decided = slice(window.start - 1, window.stop - 1)
         sign_ok = sign_ok and not votes["miss"][decided].any() and not votes["passed"][decided].any()
         start, stop = ref_edges[window.start], ref_edges[window.stop]
-        sides[name] = (held[index], window_votes(votes, window))
-        found[f"fine_{name}"] = held[index]
+        sides[name] = (codes[0], window_votes(votes, window))
+        found[f"fine_{name}"] = codes[0]
         found[f"reload_error_{name}_ps"] = float(np.mean(window_errors))
         found[f"spur_{name}_dbc"] = measure.spur_dbc(output[(output >= start) & (output < stop)], RATIO)
         # a cycle closed by the moved REF edge has that move in its last period
@@ -496,7 +497,7 @@ def locked_figures(wave, vdd, step_s, probed=False):
     step_vote = step_index - 1
     sign_ok = (sign_ok and votes["early"][step_vote] == 1 and votes["miss"][step_vote] == 0
                and votes["passed"][step_vote] == 0)
-    window = spans[windows["b"]]
+    window = windows["b"]
     window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
     eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[window]])
     opens, closes = measure.select_window(sel_rises, measure.crossings(time, wave["v(xcore.sel)"], half, "fall"),

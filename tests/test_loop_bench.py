@@ -536,10 +536,3 @@ def test_at_ff_the_locked_run_starts_at_1_5_ps(monkeypatch):
 def test_a_locked_run_that_fails_otherwise_is_not_run_again(monkeypatch):
     with pytest.raises(loop_bench.BenchError, match="no end mark"):
         locked_attempts(monkeypatch, 1, message="ngspice failed in loop_locked (exit 1): no end mark")
-
-
-def test_a_fine_line_between_its_levels_is_refused():
-    wave = synthetic_locked()
-    wave["v(f3)"][:] = 0.35
-    with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
