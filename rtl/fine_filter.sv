@@ -4,6 +4,9 @@
 // tracking put the gain back to 1 LSB, and the fraction is cleared whenever the
 // gain goes back to 1 LSB, so a true overshoot never triggers the return.
 // A coarse vote (MISS or PASSED outside lock) moves the code by 4 LSB at once.
+// A load with fast set moves the code by 4 LSB a vote until the first reversal,
+// then by 1 LSB until the next, which shortens the walk after a rail hop whose
+// landing is a guess.
 
 `timescale 1ps / 1ps
 
@@ -12,6 +15,7 @@ module fine_filter (
     input  logic       rst_n,
     input  logic       load,
     input  logic [6:0] preset,
+    input  logic       fast,
     input  logic       counted,
     input  logic       vote_up,
     input  logic       coarse,
@@ -28,6 +32,7 @@ module fine_filter (
     logic       have_last;
     logic       last_up;
     logic [2:0] equal_run;
+    logic       coarse_walk;
 
     logic [8:0] step;
     logic [9:0] raised;
@@ -38,7 +43,7 @@ module fine_filter (
     logic       reversal;
     logic       give_up_tracking;
 
-    assign step     = tracking ? 9'd1 : 9'd4;
+    assign step     = tracking ? 9'd1 : coarse_walk ? 9'd16 : 9'd4;
     assign raised   = {1'b0, accumulator} + {1'b0, step};
     assign lowered  = {1'b0, accumulator} - {1'b0, step};
     assign stepped  = vote_up ? (raised[9] ? ACC_MAX : raised[8:0])
@@ -60,11 +65,13 @@ module fine_filter (
             last_up     <= 1'b0;
             tracking    <= 1'b0;
             equal_run   <= '0;
+            coarse_walk <= 1'b0;
         end else if (load) begin
             accumulator <= {preset, 2'b00};
             have_last   <= 1'b0;
             tracking    <= 1'b0;
             equal_run   <= '0;
+            coarse_walk <= fast;
         end else if (counted) begin
             have_last <= 1'b1;
             last_up   <= vote_up;
@@ -74,6 +81,11 @@ module fine_filter (
                 accumulator <= {far_code, 2'b00};
                 tracking    <= 1'b0;
                 equal_run   <= '0;
+                coarse_walk <= 1'b0;
+            end else if (coarse_walk) begin
+                accumulator <= stepped;
+                if (reversal)
+                    coarse_walk <= 1'b0;
             end else if (give_up_tracking) begin
                 accumulator <= {next_code, 2'b00};
                 tracking    <= 1'b0;

@@ -3,7 +3,9 @@
 // detector votes until the lock detector is satisfied, and finally runs the duty
 // loop before READY. A vote that comes with MISS or PASSED relaunches the ring
 // from REF. Self-refresh stops the ring and holds every code, and its exit (or a
-// reset with restore high) restarts the fine loop from the held codes.
+// reset with restore high) restarts the fine loop from the held codes. A fine
+// loop that reaches no LOCK within WATCHDOG REF cycles restarts band search, and
+// a second such expiry before any LOCK raises CAL_FAIL, so every sequence ends.
 
 `timescale 1ps / 1ps
 
@@ -40,12 +42,18 @@ module mdll_ctrl #(
     output logic       lol
 );
 
-    localparam logic [6:0] SEARCH_FINE  = 7'd21;
+    // The search code leaves 4 codes plus the reload trim's move of the lock
+    // point (7 codes) below the band's target, and the worst band carry (106
+    // codes at ss) puts the target at most 117 codes up.
+    localparam logic [6:0] SEARCH_FINE  = 7'd11;
     localparam logic [6:0] BAND_STEP    = 7'd85;
+    localparam logic [6:0] CARRY_MIN    = 7'd16;
+    localparam logic [6:0] CARRY_MAX    = 7'd126;
     localparam logic [4:0] FIRST_TRIAL  = 5'd16;
     localparam int         TRIAL_CYCLES = 16;
-    localparam int         RAIL_HOLD    = 8;
+    localparam int         RAIL_VOTES   = 4;
     localparam int         HOP_MASK     = 40;
+    localparam int         WATCHDOG     = 256;
 
     typedef enum logic [3:0] {
         START, SETTLE, LAUNCH, APPLY, SEARCH, TRACK, FAIL, SLEEP, OVERRIDE
@@ -76,7 +84,14 @@ module mdll_ctrl #(
     logic [4:0] trial_cycle;
     logic [4:0] early_count;
     logic [4:0] late_count;
-    logic [3:0] rail_count;
+    logic [7:0] rail_seen;
+    logic [6:0] carry;
+    logic       carry_known;
+    logic       carry_check;
+    logic       hop_was_up;
+    logic [8:0] watchdog_count;
+    logic       watchdog_expired;
+    logic       watchdog_fail;
     logic [5:0] mask_count;
     logic       lol_flag;
     logic       cal_fail_flag;
@@ -105,8 +120,12 @@ module mdll_ctrl #(
     logic [4:0] early_total;
     logic [4:0] late_total;
     logic [4:0] decided;
+    logic [3:0] rail_votes;
     logic       hop;
     logic       hop_up;
+    logic       filter_fast;
+    logic       watchdog_due;
+    logic [6:0] carry_found;
     logic       out_of_range;
     logic       filter_load;
     logic [6:0] filter_preset;
@@ -196,14 +215,28 @@ module mdll_ctrl #(
     assign settle_done = settle_count >= (short_settle ? settle_exit : settle_cold);
 
     // Rail hop
-    assign hop          = track_vote && rail && rail_count == 4'(RAIL_HOLD - 1);
+    // The rail counts when the code sat on it in at least half of the last 8
+    // decisions, this one included. A balance within a code of the rail dithers
+    // onto it and off again, so a rule of 8 in a row would never hop there, while
+    // every rail visit restarts the lock window (no LOCK, no hop, no flag).
+    assign rail_votes   = 4'(rail_seen[0]) + 4'(rail_seen[1]) + 4'(rail_seen[2]) + 4'(rail_seen[3]) +
+                          4'(rail_seen[4]) + 4'(rail_seen[5]) + 4'(rail_seen[6]) + 4'(rail);
+    assign hop          = track_vote && rail && rail_votes >= 4'(RAIL_VOTES);
     assign hop_up       = fine == 7'd127;
     assign out_of_range = hop_up ? band == 5'd31 : band == 5'd0;
+
+    // Carry measured after a hop: the code of the first vote reversal in the new
+    // band, counted from the rail the hop left
+    assign carry_found  = hop_was_up ? 7'd127 - fine : fine;
+
+    // Watchdog on the fine loop outside LOCK
+    assign watchdog_due = state == TRACK && !lock && watchdog_count == 9'(WATCHDOG - 1);
 
     // Fine code loads
     always_comb begin
         filter_load   = 1'b0;
         filter_preset = fine;
+        filter_fast   = 1'b0;
         case (state)
             START: begin
                 filter_load   = 1'b1;
@@ -218,8 +251,11 @@ module mdll_ctrl #(
                 filter_preset = after_apply == SEARCH ? SEARCH_FINE : fine;
             end
             TRACK: begin
+                // Until a hop has measured the carry, the landing is a guess, so the
+                // filter walks to the balance in coarse steps
                 filter_load   = hop && !out_of_range;
-                filter_preset = hop_up ? fine - BAND_STEP : fine + BAND_STEP;
+                filter_preset = hop_up ? fine - carry : fine + carry;
+                filter_fast   = !carry_known;
             end
             OVERRIDE: begin
                 filter_load   = 1'b1;
@@ -246,11 +282,18 @@ module mdll_ctrl #(
             trial_cycle   <= '0;
             early_count   <= '0;
             late_count    <= '0;
-            rail_count    <= '0;
+            rail_seen     <= '0;
             mask_count    <= '0;
             lol_flag      <= 1'b0;
             cal_fail_flag <= 1'b0;
             duty_trimmed  <= 1'b0;
+            carry         <= BAND_STEP;
+            carry_known   <= 1'b0;
+            carry_check   <= 1'b0;
+            hop_was_up    <= 1'b0;
+            watchdog_count   <= '0;
+            watchdog_expired <= 1'b0;
+            watchdog_fail    <= 1'b0;
         end else begin
             // Sticky flags
             if (lol_clear)
@@ -259,6 +302,26 @@ module mdll_ctrl #(
                 duty_trimmed <= 1'b0;
             else if (duty_done)
                 duty_trimmed <= 1'b1;
+
+            // Watchdog: REF cycles in the fine loop since it last started, held at
+            // zero in LOCK
+            if (state != TRACK || lock)
+                watchdog_count <= '0;
+            else
+                watchdog_count <= watchdog_count + 9'd1;
+            if (lock)
+                watchdog_expired <= 1'b0;
+
+            // Carry
+            if (state != TRACK) begin
+                carry_check <= 1'b0;
+            end else if (carry_check && tracking) begin
+                carry_check <= 1'b0;
+                if (carry_found >= CARRY_MIN && carry_found <= CARRY_MAX) begin
+                    carry       <= carry_found;
+                    carry_known <= 1'b1;
+                end
+            end
 
             if (sleep_request && state != START && state != SLEEP) begin
                 // Self-refresh entry
@@ -334,18 +397,28 @@ module mdll_ctrl #(
                             lol_flag     <= 1'b1;
                             duty_trimmed <= 1'b0;
                             restart_search();
-                        end else if (hop) begin
-                            rail_count <= '0;
-                            if (out_of_range) begin
-                                cal_fail_flag <= 1'b1;
-                                codes_valid   <= 1'b0;
-                                state         <= FAIL;
+                        end else if (watchdog_due) begin
+                            force_request <= 1'b0;
+                            if (watchdog_expired) begin
+                                watchdog_fail <= 1'b1;
+                                fail();
                             end else begin
-                                band       <= hop_up ? band + 5'd1 : band - 5'd1;
-                                mask_count <= 6'(HOP_MASK);
+                                watchdog_expired <= 1'b1;
+                                restart_search();
+                            end
+                        end else if (hop) begin
+                            rail_seen <= '0;
+                            if (out_of_range) begin
+                                watchdog_fail <= 1'b0;
+                                fail();
+                            end else begin
+                                band        <= hop_up ? band + 5'd1 : band - 5'd1;
+                                mask_count  <= 6'(HOP_MASK);
+                                hop_was_up  <= hop_up;
+                                carry_check <= 1'b1;
                             end
                         end else if (track_vote) begin
-                            rail_count <= rail ? rail_count + 4'd1 : 4'd0;
+                            rail_seen <= {rail_seen[6:0], rail};
                             if (mask_count != 0)
                                 mask_count <= mask_count - 6'd1;
                         end
@@ -392,7 +465,7 @@ module mdll_ctrl #(
     // Leave the settle phase under FORCE, either into the fine loop from the held
     // codes or into the first band trial
     task automatic start_search_or_track();
-        rail_count <= '0;
+        rail_seen  <= '0;
         mask_count <= '0;
         if (codes_valid) begin
             state <= TRACK;
@@ -415,10 +488,16 @@ module mdll_ctrl #(
         trial_cycle   <= '0;
         early_count   <= '0;
         late_count    <= '0;
-        rail_count    <= '0;
+        rail_seen     <= '0;
         mask_count    <= '0;
         after_apply   <= SEARCH;
         state         <= LAUNCH;
+    endtask
+
+    task automatic fail();
+        cal_fail_flag <= 1'b1;
+        codes_valid   <= 1'b0;
+        state         <= FAIL;
     endtask
 
     // Fine loop
@@ -427,6 +506,7 @@ module mdll_ctrl #(
         .rst_n    (reset_n),
         .load     (filter_load),
         .preset   (filter_preset),
+        .fast     (filter_fast),
         .counted  (track_vote),
         .vote_up  (vote_up),
         .coarse   (bad_phase && !lock),
@@ -501,6 +581,10 @@ module mdll_ctrl #(
         .band          (band),
         .fine          (fine),
         .dcc           (dcc),
+        .carry         (carry),
+        .carry_known   (carry_known),
+        .watchdog_expired (watchdog_expired),
+        .watchdog_fail (watchdog_fail),
         .lol_clear     (lol_clear),
         .override      (override),
         .duty_enable   (duty_enable),

@@ -24,6 +24,10 @@ module mdll_regs (
     input  logic [4:0] band,
     input  logic [6:0] fine,
     input  logic [4:0] dcc,
+    input  logic [6:0] carry,
+    input  logic       carry_known,
+    input  logic       watchdog_expired,
+    input  logic       watchdog_fail,
 
     output logic       lol_clear,
     output logic       override,
@@ -47,6 +51,8 @@ module mdll_regs (
     localparam logic [3:0] SETTLE_EXIT   = 4'h8;
     localparam logic [3:0] DCC           = 4'h9;
     localparam logic [3:0] DCC_MANUAL    = 4'hA;
+    localparam logic [3:0] SEQUENCE      = 4'hB;
+    localparam logic [3:0] CARRY         = 4'hC;
 
     logic       known;
     logic [7:0] writable;
@@ -69,6 +75,8 @@ module mdll_regs (
             SETTLE_EXIT:   writable = 8'hff;
             DCC:           writable = 8'h00;
             DCC_MANUAL:    writable = 8'h1f;
+            SEQUENCE:      writable = 8'h00;
+            CARRY:         writable = 8'h00;
             default:       known    = 1'b0;
         endcase
     end
@@ -86,6 +94,8 @@ module mdll_regs (
             SETTLE_EXIT:   read_value = settle_exit;
             DCC:           read_value = {3'b000, dcc};
             DCC_MANUAL:    read_value = {3'b000, dcc_manual};
+            SEQUENCE:      read_value = {5'b00000, carry_known, watchdog_fail, watchdog_expired};
+            CARRY:         read_value = {1'b0, carry};
             default:       read_value = 8'h00;
         endcase
     end

@@ -571,8 +571,9 @@ module mdll_ctrl_loop_tb;
             report("offset and fraction sweep", late_cases == 0, detail);
         end
 
-        // PASSED: a ring 15% fast at the start code reads early, climbs through
-        // the hops and locks three bands up
+        // PASSED: a ring 15% fast at the start code reads early and climbs
+        // through the hops. The climb outlasts the watchdog, whose band search
+        // then locks three bands up.
         begin
             string detail;
             int    lowest;
@@ -580,7 +581,7 @@ module mdll_ctrl_loop_tb;
             lowest = 127;
             repeat (800) begin
                 @(posedge ref_clk);
-                if (band == HOME_BAND && fine < lowest)
+                if (band == HOME_BAND && fine < lowest && dut.state == dut.TRACK)
                     lowest = fine;
             end
             #(REF_PERIOD / 2);
