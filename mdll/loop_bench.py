@@ -27,7 +27,7 @@ RATIO = 8
 TARGET_HZ = REF_HZ * RATIO
 BAND_BITS, FINE_BITS = 5, 7
 MIDDLE = 2 ** (FINE_BITS - 1)
-SEARCH_FINE = 21            # fine code held during band search
+SEARCH_FINE = model_runs.SEARCH_FINE
 
 RING_STOP_NS = 2.2
 # Maximum step of the ring runs. With trap a 5 ps step lengthens the period by 0.28 ps (about one

@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import math
 import pathlib
+import re
 import sys
 import tempfile
 
@@ -11,14 +13,36 @@ import numpy as np
 from mdll import model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SEARCH_FINE = 21
-LOCK_CODES = (21, 106)
+CONTROLLER = ROOT / "rtl" / "mdll_ctrl.sv"
 COLD_POINTS = 33
 COLD_LIMIT_US = 3.0
+REF_RANGE_MHZ = (300.0, 400.0)
 RELOCK_OFFSETS = (8, -8)
 FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 RELOCK_MHZ = 400.0
 RELOCK_LIMIT = 150
+# Balances near the rails for the dense cold-lock points, and the held codes near the rails that
+# relock from eight codes off
+RAIL_BALANCES = (0.5, 1.5, 125.5, 126.5)
+RAIL_HELD = tuple(range(0, 9)) + tuple(range(119, 128))
+RAIL_MHZ = 350.0
+# Landing rule: room to each rail and the largest move of the lock point by the reload trim
+LANDING_ROOM = 4
+TRIM_MOVE_CODES = 7
+
+
+def controller_constant(name, source=CONTROLLER):
+    """A localparam of the controller, read from its source so the model runs and the logic agree."""
+    found = re.findall(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;",
+                       pathlib.Path(source).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source}: expected one localparam {name}, found {len(found)}")
+    return int(found[0])
+
+
+SEARCH_FINE = controller_constant("SEARCH_FINE")
+BAND_STEP = controller_constant("BAND_STEP")
+LOCK_CODES = (SEARCH_FINE, model.FINE_MAX - SEARCH_FINE)
 MODULATION_LENGTH = 400
 MODULATION_BINS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 MODULATION_CODES = 2.0
@@ -94,6 +118,73 @@ def cold_sweep_mhz(params):
     return sorted(set(round(mhz, 4) for mhz in sweep + [300.0, 400.0]))
 
 
+def ref_mhz_at(params, band, code):
+    """REF frequency that puts a band's balance at a fine code, extended linearly past the rails."""
+    low = params["period0_ps"][band]
+    high = params["period127_ps"][band]
+    step = params["fine_step_ps"][band]
+    period = (low + (high - low) * code / model.FINE_MAX if step is None
+              else 0.5 * (low + high) + step * (code - model.FINE_MAX / 2))
+    return 1e6 / (model.RATIO * period)
+
+
+def carry_codes(params, band):
+    """Ring period step from a band to the next at the search code, in fine codes of the lower band."""
+    low, high = params["period0_ps"][band], params["period127_ps"][band]
+    lsb = (high - low) / model.FINE_MAX
+    return (model.ring_period_ps(params, band + 1, SEARCH_FINE)
+            - model.ring_period_ps(params, band, SEARCH_FINE)) / lsb
+
+
+def landing_bands(params, low=REF_RANGE_MHZ[0], high=REF_RANGE_MHZ[1]):
+    """Bands where band search can land for a REF inside the range: the REF band between the band's
+    search point and the next band's reaches into [low, high]."""
+    bands = []
+    for band in range(model.BANDS - 1):
+        fastest = model.ref_mhz_for_code(params, band, SEARCH_FINE)
+        slowest = model.ref_mhz_for_code(params, band + 1, SEARCH_FINE)
+        if slowest <= high and fastest >= low:
+            bands.append(band)
+    if not bands:
+        raise RunError(f"no band search lands between {low:g} and {high:g} MHz")
+    return bands
+
+
+def landing(params):
+    """Landing rule s >= 4 + m and s + c <= 123 - m, as the two margins in codes."""
+    worst = max(carry_codes(params, band) for band in landing_bands(params))
+    return {"landing_search_code": SEARCH_FINE, "landing_carry_codes": worst,
+            "landing_trim_codes": TRIM_MOVE_CODES,
+            "landing_low_margin": SEARCH_FINE - LANDING_ROOM - TRIM_MOVE_CODES,
+            "landing_high_margin": model.FINE_MAX - LANDING_ROOM - TRIM_MOVE_CODES - SEARCH_FINE - worst,
+            "hop_guess_error_codes": max(abs(carry_codes(params, band) - BAND_STEP)
+                                         for band in landing_bands(params))}
+
+
+def junction_mhz(params, low=REF_RANGE_MHZ[0], high=REF_RANGE_MHZ[1]):
+    """REF points of every band junction in the range: the chosen band's balance near each rail, and
+    the next band's search point half a code either side."""
+    points = set()
+    for band in landing_bands(params, low, high):
+        candidates = [ref_mhz_at(params, band, code) for code in RAIL_BALANCES]
+        candidates += [ref_mhz_at(params, band + 1, SEARCH_FINE + side) for side in (-0.5, 0.5)]
+        points.update(round(mhz, 4) for mhz in candidates if low <= mhz <= high)
+    return sorted(points)
+
+
+def rail_relock_points(params, ref_mhz=RAIL_MHZ):
+    """Held code, balance and REF for relocks from held codes near each rail, 8 codes off either way,
+    at the four fraction phases, in the band whose lock range holds ref_mhz."""
+    band, _ = target_band(params, ref_mhz)
+    points = []
+    for held in RAIL_HELD:
+        for offset in RELOCK_OFFSETS:
+            for fraction in FRACTIONS:
+                balance = held + offset + fraction
+                points.append((band, held, balance, ref_mhz_at(params, band, balance)))
+    return points
+
+
 def relock_points(params, ref_mhz=RELOCK_MHZ):
     """Band, retained code and REF frequency for each fraction phase of the target code."""
     band, code = target_band(params, ref_mhz)
@@ -104,14 +195,22 @@ def relock_points(params, ref_mhz=RELOCK_MHZ):
 
 # Figures
 def cold_jobs(params):
-    return [{"kind": "cold", "ref_mhz": mhz, "limit": int(COLD_LIMIT_US * mhz)}
-            for mhz in cold_sweep_mhz(params)]
+    points = sorted(set(cold_sweep_mhz(params)) | set(junction_mhz(params)))
+    return [{"kind": "cold", "ref_mhz": mhz, "limit": int(COLD_LIMIT_US * mhz)} for mhz in points]
 
 
 def relock_jobs(params):
+    """Relocks from held codes 8 steps off at the four fraction phases, each with and without a wrong
+    first vote."""
     return [{"kind": "relock", "ref_mhz": mhz, "band": band, "fine": base + offset,
-             "limit": RELOCK_LIMIT}
-            for band, base, mhz in relock_points(params) for offset in RELOCK_OFFSETS]
+             "limit": RELOCK_LIMIT, "flip": flip}
+            for band, base, mhz in relock_points(params) for offset in RELOCK_OFFSETS for flip in ([], [0])]
+
+
+def rail_relock_jobs(params):
+    return [{"kind": "relock", "ref_mhz": mhz, "band": band, "fine": held, "balance": balance,
+             "limit": RELOCK_LIMIT, "flip": flip}
+            for band, held, balance, mhz in rail_relock_points(params) for flip in ([], [0])]
 
 
 def modulation_job(params):
@@ -152,35 +251,53 @@ def bandwidth_mhz(gains, frequencies, reference):
     return float(frequencies[-1])
 
 
+def relock_figures(jobs, results):
+    """Cycles of each relock, the limit standing in for one that never locked, and the worst case."""
+    cycles = []
+    for job, result in zip(jobs, results):
+        count = result["cycles"]
+        if count is None:
+            print(f"model_runs: no relock at {job['ref_mhz']:.3f} MHz from band {job['band']} fine "
+                  f"{job['fine']} within {job['limit']} cycles", file=sys.stderr)
+            count = job["limit"]
+        cycles.append(count)
+    worst = max(range(len(cycles)), key=lambda index: cycles[index])
+    return cycles, dict(jobs[worst], cycles=cycles[worst])
+
+
 def figures(params_path, folder, rtl_dir=None):
     params = model.load_params(params_path)
     cold = cold_jobs(params)
     relock = relock_jobs(params)
+    rail = rail_relock_jobs(params)
     modulation = modulation_job(params)
-    jobs = cold + relock + [modulation]
+    jobs = cold + relock + rail + [modulation]
     results = simulate(params_path, folder, jobs, rtl_dir, name="figures")
+    cold_results = results[:len(cold)]
+    relock_results = results[len(cold):len(cold) + len(relock)]
+    rail_results = results[len(cold) + len(relock):-1]
 
-    figures = {}
-    cold_us = []
-    for job, result in zip(cold, results[:len(cold)]):
+    figures = dict(landing(params))
+    cold_us, hung = [], []
+    for job, result in zip(cold, cold_results):
         cycles = result["cycles"]
         if cycles is None:
-            print(f"model_runs: no lock at {job['ref_mhz']:.2f} MHz within {job['limit']} cycles",
+            print(f"model_runs: no lock at {job['ref_mhz']:.4f} MHz within {job['limit']} cycles"
+                  f" (band {result['band']}, fine {result['fine']}, cal_fail {result['cal_fail']})",
                   file=sys.stderr)
+            if not result["cal_fail"]:
+                hung.append(job["ref_mhz"])
             cycles = job["limit"]
         cold_us.append(cycles / job["ref_mhz"])
     figures["cold_lock_us"] = max(cold_us)
     figures["cold_lock_points"] = len(cold)
+    figures["hung_points"] = len(hung)
 
-    relock_cycles = []
-    for job, result in zip(relock, results[len(cold):len(cold) + len(relock)]):
-        cycles = result["cycles"]
-        if cycles is None:
-            print(f"model_runs: no relock from band {job['band']} fine {job['fine']} "
-                  f"within {job['limit']} cycles", file=sys.stderr)
-            cycles = job["limit"]
-        relock_cycles.append(cycles)
+    relock_cycles, worst = relock_figures(relock, relock_results)
     figures["relock_cycles"] = max(relock_cycles)
+    rail_cycles, rail_worst = relock_figures(rail, rail_results)
+    figures["relock_rail_cycles"] = max(rail_cycles)
+    figures["relock_rail_points"] = len(rail)
 
     outcome = results[-1]
     if outcome["lock_cycles"] is None:
@@ -193,8 +310,10 @@ def figures(params_path, folder, rtl_dir=None):
     if figures["loop_bandwidth_mhz"] >= frequencies[-1]:
         print(f"model_runs: no 3 dB point below {frequencies[-1]:.1f} MHz", file=sys.stderr)
     (pathlib.Path(folder) / "figures_detail.json").write_text(json.dumps(
-        {"cold_mhz": [job["ref_mhz"] for job in cold], "cold_us": cold_us,
+        {"cold_mhz": [job["ref_mhz"] for job in cold], "cold_us": cold_us, "hung_mhz": hung,
          "relock": [dict(job, cycles=c) for job, c in zip(relock, relock_cycles)],
+         "relock_worst": worst, "relock_rail_worst": rail_worst,
+         "relock_rail": [dict(job, cycles=c) for job, c in zip(rail, rail_cycles)],
          "bandwidth": {"mhz": frequencies, "gain": gains}}, indent=1))
     return figures
 

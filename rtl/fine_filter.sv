@@ -1,6 +1,8 @@
 // Fine loop filter: an integrator on the fine code with two fraction bits.
 // Every counted vote moves the code by 1 LSB in acquisition and by 1/4 LSB once
-// the votes first reverse, keeping the fraction. Eight equal votes in a row while
+// the votes first reverse, keeping the fraction. A reversal on the second vote
+// after a load does not count, because a wrong first vote (a start-up transient)
+// would otherwise cost the eight votes of the return below. Eight equal votes in a row while
 // tracking put the gain back to 1 LSB, and the fraction is cleared whenever the
 // gain goes back to 1 LSB, so a true overshoot never triggers the return.
 // A coarse vote (MISS or PASSED outside lock) moves the code by 4 LSB at once.
@@ -33,6 +35,7 @@ module fine_filter (
     logic       last_up;
     logic [2:0] equal_run;
     logic       coarse_walk;
+    logic       second_vote;
 
     logic [8:0] step;
     logic [9:0] raised;
@@ -48,7 +51,7 @@ module fine_filter (
     assign lowered  = {1'b0, accumulator} - {1'b0, step};
     assign stepped  = vote_up ? (raised[9] ? ACC_MAX : raised[8:0])
                               : (lowered[9] ? 9'd0 : lowered[8:0]);
-    assign reversal = have_last && last_up != vote_up;
+    assign reversal = have_last && !second_vote && last_up != vote_up;
     // The vote that ends tracking lands on the next whole code in its own direction
     assign next_code = (vote_up && stepped[1:0] != 2'b00 && stepped[8:2] != 7'd127) ?
                        stepped[8:2] + 7'd1 : stepped[8:2];
@@ -66,22 +69,24 @@ module fine_filter (
             tracking    <= 1'b0;
             equal_run   <= '0;
             coarse_walk <= 1'b0;
+            second_vote <= 1'b0;
         end else if (load) begin
             accumulator <= {preset, 2'b00};
             have_last   <= 1'b0;
             tracking    <= 1'b0;
             equal_run   <= '0;
             coarse_walk <= fast;
+            second_vote <= 1'b0;
         end else if (counted) begin
-            have_last <= 1'b1;
-            last_up   <= vote_up;
+            have_last   <= 1'b1;
+            last_up     <= vote_up;
+            second_vote <= !have_last;
 
             // Gain and fraction
             if (coarse) begin
                 accumulator <= {far_code, 2'b00};
                 tracking    <= 1'b0;
                 equal_run   <= '0;
-                coarse_walk <= 1'b0;
             end else if (coarse_walk) begin
                 accumulator <= stepped;
                 if (reversal)

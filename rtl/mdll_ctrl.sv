@@ -42,10 +42,11 @@ module mdll_ctrl #(
     output logic       lol
 );
 
-    // The search code leaves 4 codes plus the reload trim's move of the lock
-    // point (7 codes) below the band's target, and the worst band carry (106
-    // codes at ss) puts the target at most 117 codes up.
-    localparam logic [6:0] SEARCH_FINE  = 7'd11;
+    // The search code keeps the landing 4 codes plus the reload trim's move of
+    // the lock point (7 codes) off either rail: the worst carry between bands
+    // that hold 2.4 to 3.2 GHz is 96 codes at ss, so the target of the chosen
+    // band lies between codes 16 and 112.
+    localparam logic [6:0] SEARCH_FINE  = 7'd16;
     localparam logic [6:0] BAND_STEP    = 7'd85;
     localparam logic [6:0] CARRY_MIN    = 7'd16;
     localparam logic [6:0] CARRY_MAX    = 7'd126;
@@ -187,7 +188,7 @@ module mdll_ctrl #(
         end else begin
             force_last   <= force_ring;
             force_before <= force_last;
-            drop_next    <= relaunch;
+            drop_next    <= relaunch || hop;
         end
     end
 
@@ -203,7 +204,8 @@ module mdll_ctrl #(
     // The ring phase after a MISS or PASSED comes from the selector, or from the ring
     // itself, so the next decision follows a drifting phase and says nothing about
     // the ring's frequency. We pulse FORCE for one cycle so that REF launches the
-    // ring again, and drop the one vote that is still in flight.
+    // ring again, and drop the one vote that is still in flight. The vote in flight
+    // at a hop is dropped too, since it judges the band that was left.
     assign relaunch   = counted && bad_phase && (state == SEARCH || state == TRACK);
 
     // Band search bookkeeping

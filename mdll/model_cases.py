@@ -1,0 +1,98 @@
+"""Model parameter files of the logic bench, each with the hashes of the netlists it was fitted to."""
+
+import argparse
+import hashlib
+import json
+import pathlib
+import sys
+
+from mdll import model
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLISTS = ROOT / "analog"
+GENERATOR = ("make model-cases: signoff sim signoff/mdll.toml model --corner {corner} --at wscale={wscale:.1f}, "
+             "then python3 -m mdll.model_cases")
+
+
+def netlist_hashes(folder=NETLISTS):
+    """sha256 of every SPICE netlist in a folder, by file name."""
+    folder = pathlib.Path(folder)
+    paths = sorted(folder.glob("*.sp"))
+    if not paths:
+        raise model.ParameterError(f"{folder}: no netlists (*.sp) to hash")
+    return {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in paths}
+
+
+def make_case(params_path, target_path, folder=NETLISTS):
+    """Copy a model bench params.json to a case file, adding its generator and the netlist hashes."""
+    params = model.load_params(params_path)
+    record = json.loads(pathlib.Path(params_path).read_text())
+    record["generator"] = GENERATOR.format(corner=params["corner"], wscale=params["wscale"])
+    record["netlists"] = netlist_hashes(folder)
+
+    # Checked before writing, so a rejected record never replaces a good case file
+    text = json.dumps(record, indent=1) + "\n"
+    model.check_params(json.loads(text))
+    pathlib.Path(target_path).write_text(text)
+    return record
+
+
+def stale_netlists(case_path, folder=NETLISTS):
+    """Netlists whose hash differs from the one recorded in a case file, each with the way it differs."""
+    model.load_params(case_path)
+    recorded = json.loads(pathlib.Path(case_path).read_text()).get("netlists")
+    if not isinstance(recorded, dict) or not recorded:
+        raise model.ParameterError(f"{case_path}: no netlist hashes recorded")
+    current = netlist_hashes(folder)
+
+    found = []
+    for name in sorted(set(recorded) | set(current)):
+        if name not in current:
+            found.append((name, "recorded but no longer in the tree"))
+        elif name not in recorded:
+            found.append((name, "not recorded"))
+        elif recorded[name] != current[name]:
+            found.append((name, "changed since the fit"))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", nargs="?", help="params.json of a model bench run")
+    parser.add_argument("target", nargs="?", help="case file to write")
+    parser.add_argument("--check", metavar="FILE", nargs="+",
+                        help="exit 1 when a case file's netlist hashes differ from analog/*.sp")
+    arguments = parser.parse_args(argv)
+    if arguments.check and (arguments.params or arguments.target):
+        parser.error("--check takes case files alone")
+    if not arguments.check and not arguments.target:
+        parser.error("give a params.json and the case file to write, or --check FILE")
+
+    if not arguments.check:
+        try:
+            make_case(arguments.params, arguments.target)
+        except (OSError, model.ParameterError) as error:
+            print(f"model cases: {error}", file=sys.stderr)
+            return 1
+        print(f"{arguments.target}: written from {arguments.params}")
+        return 0
+
+    status = 0
+    for path in arguments.check:
+        try:
+            stale = stale_netlists(path)
+        except (OSError, model.ParameterError) as error:
+            print(f"model cases: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, how in stale:
+            print(f"{path}: analog/{name} {how}")
+        if stale:
+            status = 1
+        else:
+            print(f"{path}: netlists match")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+import pytest
+
+from mdll import model, model_runs
+
+
+def stepped_params(step_ps, carries_ps=None):
+    """Bands 10 ps apart at fine 0, each with a fine span of 127 * step_ps."""
+    carries_ps = carries_ps or [10.0] * 31
+    fine0 = [300.0]
+    for carry in carries_ps:
+        fine0.append(fine0[-1] + carry)
+    fine127 = [period + 127 * step_ps for period in fine0]
+    return model.check_params({
+        "corner": "tt", "wscale": 1.0, "vdd": 0.7,
+        "ring_ghz_fine0": [1000.0 / period for period in fine0],
+        "ring_ghz_fine127": [1000.0 / period for period in fine127],
+        "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.1,
+        "detector_offset_ps": 0.0, "reload_error_ps": 0.0,
+        "window_open_ps": 60.0, "window_close_ps": 90.0, "source": "test"})
+
+
+def test_controller_constants_come_from_the_logic():
+    assert model_runs.SEARCH_FINE == 16
+    assert model_runs.BAND_STEP == 85
+
+
+@pytest.mark.parametrize("text", ["", "localparam logic [6:0] SEARCH_FINE = 16;",
+                                  "localparam logic [6:0] SEARCH_FINE = 7'd16;\n"
+                                  "localparam logic [6:0] SEARCH_FINE = 7'd17;"])
+def test_missing_or_doubled_constant_fails(tmp_path, text):
+    source = tmp_path / "ctrl.sv"
+    source.write_text(text)
+    with pytest.raises(ValueError):
+        model_runs.controller_constant("SEARCH_FINE", source)
+
+
+def test_carry_in_fine_codes():
+    # 10 ps between bands over 0.125 ps a code is 80 codes, 0.25 ps a code is 40
+    assert model_runs.carry_codes(stepped_params(0.125), 5) == pytest.approx(80.0)
+    assert model_runs.carry_codes(stepped_params(0.25), 5) == pytest.approx(40.0)
+
+
+def test_ref_point_past_the_rail_extends_the_band():
+    params = stepped_params(0.25)
+    inside = model_runs.ref_mhz_at(params, 3, 100)
+    assert inside == pytest.approx(model.ref_mhz_for_code(params, 3, 100))
+    beyond = model_runs.ref_mhz_at(params, 3, 131)
+    assert beyond == pytest.approx(1e6 / (8 * (330.0 + 131 * 0.25)))
+    assert model_runs.ref_mhz_at(params, 3, -4) > model_runs.ref_mhz_at(params, 3, 0)
+
+
+@pytest.mark.parametrize("carries", [(10.0, 12.0), (12.0, 10.0)])
+def test_landing_takes_the_worst_carry_in_either_order(carries):
+    # two alternating carries; the larger one sets the high margin
+    params = stepped_params(0.125, list(carries) * 15 + [carries[0]])
+    found = model_runs.landing(params)
+    assert found["landing_carry_codes"] == pytest.approx(96.0)
+    assert found["landing_low_margin"] == 16 - 4 - 7
+    assert found["landing_high_margin"] == pytest.approx(127 - 4 - 7 - 16 - 96.0)
+    assert found["hop_guess_error_codes"] == pytest.approx(96.0 - 85)
+
+
+def test_landing_bands_lie_in_the_ref_range():
+    params = stepped_params(0.125)
+    bands = model_runs.landing_bands(params)
+    for band in bands:
+        assert model.ref_mhz_for_code(params, band + 1, 16) <= 400.0
+        assert model.ref_mhz_for_code(params, band, 16) >= 300.0
+    assert bands == sorted(bands) and len(bands) >= 3
+    with pytest.raises(model_runs.RunError):
+        model_runs.landing_bands(params, 100.0, 120.0)
+
+
+def test_junction_points_sit_on_the_rails_and_the_next_search_point():
+    params = stepped_params(0.125)
+    points = model_runs.junction_mhz(params)
+    band = model_runs.landing_bands(params)[2]
+    assert round(model_runs.ref_mhz_at(params, band, 126.5), 4) in points
+    assert round(model_runs.ref_mhz_at(params, band + 1, 16.5), 4) in points
+    assert all(300.0 <= mhz <= 400.0 for mhz in points)
+
+
+@pytest.mark.parametrize("order", [(30, 44), (44, 30)])
+def test_worst_relock_in_either_order(order):
+    jobs = [{"ref_mhz": 350.0, "band": 4, "fine": index, "limit": 150} for index in range(2)]
+    results = [{"cycles": cycles} for cycles in order]
+    cycles, worst = model_runs.relock_figures(jobs, results)
+    assert cycles == list(order)
+    assert worst["cycles"] == 44 and worst["fine"] == order.index(44)
+
+
+def test_relock_that_never_locks_counts_as_its_limit():
+    jobs = [{"ref_mhz": 350.0, "band": 4, "fine": 0, "limit": 150},
+            {"ref_mhz": 350.0, "band": 4, "fine": 1, "limit": 150}]
+    cycles, worst = model_runs.relock_figures(jobs, [{"cycles": 40}, {"cycles": None}])
+    assert cycles == [40, 150] and worst["fine"] == 1
+
+
+def test_rail_points_cover_both_rails_both_ways():
+    params = stepped_params(0.125)
+    points = model_runs.rail_relock_points(params)
+    held = {point[1] for point in points}
+    assert {0, 8, 119, 127} <= held
+    assert len(points) == len(model_runs.RAIL_HELD) * 2 * 4
+    balances = {round(point[2] - point[1], 2) for point in points}
+    assert balances == {offset + fraction for offset in (8, -8) for fraction in (0.0, 0.25, 0.5, 0.75)}

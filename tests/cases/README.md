@@ -4,11 +4,18 @@ Every file here is written by the project's own runs. Each entry names the comma
 
 | File | Contents | Made by |
 |---|---|---|
-| `model_tt.json` | model parameters at tt, wire scale 1, read by the logic bench | `signoff sim signoff/mdll.toml model --corner tt`, file `params.json` of its run at `tt` |
-| `model_tt_w2.json` | model parameters at tt with wire loads doubled | the same command, file `params.json` of its run at `tt_wscale_2.0` |
+| `model_tt.json` | model parameters at tt, wire scale 1, read by the logic bench | `make model-cases` |
+| `model_tt_w2.json` | model parameters at tt with wire loads doubled | `make model-cases` |
 | `flow/` | a router log and the two timing reports of one flow run, read by the flow bench's tests | `signoff sim signoff/mdll.toml flow`, see `flow/README.md` there |
 
-Both files come from one run of the model bench on the schematic netlists: the ring sweep over every band at fine 0 and 127, the fine step near mid code in the band that holds 3.2 GHz, the detector offset, and the select window and static reload error from the core at 3.2 GHz. The `source` field of each file repeats its command.
+Both model files come from runs of the model bench on the schematic netlists: the ring sweep over every band at fine 0 and 127, the fine step near mid code in the band that holds 3.2 GHz, the detector offset, and the select window and static reload error from the core at 3.2 GHz. `make model-cases` runs the bench at tt with wire scale 1.0 and 2.0 (`signoff sim signoff/mdll.toml model --corner tt --at wscale=1.0`, and the same with 2.0), and `python3 -m mdll.model_cases` copies the `params.json` of each run here. The copy keeps every field the bench wrote, `source` among them, and adds two:
+
+| Field | Contents |
+|---|---|
+| `generator` | the make target and the commands that made the file |
+| `netlists` | the sha256 of every `analog/*.sp` file at the time the file was written |
+
+The fit is only as current as the netlists it saw, so `python3 -m mdll.model_cases --check tests/cases/model_tt.json tests/cases/model_tt_w2.json` exits 1 and names every netlist that was changed, added or removed since, and pytest runs the same check. After any change to `analog/` the files must be made again with `make model-cases` (about seven CPU minutes).
 
 `python3 -m mdll.model` can also write a parameter file from a ring sweep, a detector run and a divider run, for a corner where the model bench does not run:
 
