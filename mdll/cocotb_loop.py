@@ -48,6 +48,7 @@ class Harness:
         self.trace = []
         self.inputs = {"sr_req": 0, "restore": 0, "restore_band": 0, "restore_fine": 0, **REG_IDLE}
         self.flip_decisions = set()
+        self.vote_pattern = None
         self.decisions = 0
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.trace_start = 0
@@ -105,6 +106,8 @@ class Harness:
         if edge.decided:
             if self.decisions in self.flip_decisions:
                 early = 1 - early
+            if self.vote_pattern:
+                early = self.vote_pattern[self.decisions % len(self.vote_pattern)]
             self.decisions += 1
         self.dut.early.value = early
         self.dut.miss.value = edge.miss

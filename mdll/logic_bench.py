@@ -27,9 +27,14 @@ DUTY_LIMIT = 600
 
 # Register map
 STATUS, BAND, FINE, CONTROL, BAND_OVERRIDE, FINE_OVERRIDE, BIAS, SETTLE_COLD, SETTLE_EXIT, DCC, \
-    DCC_MANUAL = range(11)
-UNKNOWN_ADDRESS = 0xC
+    DCC_MANUAL, SEQUENCE, CARRY = range(13)
+UNKNOWN_ADDRESS = 0xD
 LOL_CLEAR = 0x08
+WATCHDOG_EXPIRED, WATCHDOG_FAIL, CARRY_KNOWN = 0x01, 0x02, 0x04
+# REF cycles in the fine loop before the watchdog expires; CAL_FAIL comes after the settle and two band
+# searches (at most 120 cycles each), each followed by an expiry
+WATCHDOG = 256
+WATCHDOG_FAIL_LIMIT = 16 + 2 * (120 + WATCHDOG)
 
 
 class Checks:
@@ -228,6 +233,7 @@ async def case_registers(dut, params, job):
     # Refused writes
     band = bench.trace[-1]["band"]
     for name, address, value in (("unknown address", UNKNOWN_ADDRESS, 0x55),
+                                 ("read-only SEQUENCE", SEQUENCE, 0x01),
                                  ("read-only BAND", BAND, (band + 3) % 32),
                                  ("read-only FINE", FINE, 0),
                                  ("reserved CONTROL bit", CONTROL, 0x80)):
@@ -305,10 +311,51 @@ async def case_slow_ring(dut, params, job):
     return checks.result()
 
 
+async def case_rail_relock(dut, params, job):
+    """Relock from a held code whose balance has moved to within a code of a rail: one hop, LOCK, and the
+    carry measured by that hop read back from the CARRY register."""
+    checks = Checks()
+    outcome = await job_relock(dut, params, dict(job, limit=job["limit"]))
+    bench = Harness.latest
+    cycles = outcome["cycles"]
+    checks.add("relock", cycles is not None, f"{cycles} cycles, limit {job['limit']}")
+    checks.add("one hop", outcome["band"] == job["band"] + job["hop"], f"band {outcome['band']}")
+    checks.add("no cal_fail", all(r["cal_fail"] == 0 for r in bench.trace))
+    if cycles is None:
+        return checks.result(cycles=cycles)
+    await bench.run(24)
+    _, sequence = await bench.register(False, SEQUENCE)
+    _, carry = await bench.register(False, CARRY)
+    true_carry = job["carry"]
+    checks.add("carry measured", sequence is not None and sequence & CARRY_KNOWN and carry is not None
+               and abs(carry - true_carry) <= 4, f"SEQUENCE {sequence}, CARRY {carry}, band step {true_carry:.1f} codes")
+    return checks.result(cycles=cycles)
+
+
+async def case_watchdog(dut, params, job):
+    """Votes that never settle: the watchdog restarts band search, then raises CAL_FAIL, and LOCK never comes."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    bench.vote_pattern = job["pattern"]
+    await bench.start()
+    await bench.reset()
+    cycles = await bench.run_until(lambda record: record["cal_fail"] == 1, WATCHDOG_FAIL_LIMIT)
+    checks.add("cal_fail", cycles is not None, f"{cycles} cycles, limit {WATCHDOG_FAIL_LIMIT}")
+    checks.add("never lock", all(record["lock"] == 0 for record in bench.trace))
+    searches = sum(1 for before, after in zip(bench.trace, bench.trace[1:])
+                   if after["band"] == 16 and after["fine"] == model_runs.SEARCH_FINE
+                   and (before["band"], before["fine"]) != (16, model_runs.SEARCH_FINE))
+    checks.add("band search restarted", searches >= 2, f"{searches} band searches")
+    _, sequence = await bench.register(False, SEQUENCE)
+    checks.add("watchdog named", sequence is not None and sequence & WATCHDOG_FAIL, f"SEQUENCE {sequence}")
+    return checks.result(cycles=cycles)
+
+
 CASES = {"cold": case_cold, "duty": case_duty, "self_refresh": case_self_refresh, "relock_case": case_relock,
          "cal_fail": case_cal_fail, "sleep_in_search": case_sleep_in_search,
          "reset_in_lock": case_reset_in_lock, "registers": case_registers,
-         "loss_of_lock": case_loss_of_lock, "rail_hop": case_rail_hop, "slow_ring": case_slow_ring}
+         "loss_of_lock": case_loss_of_lock, "rail_hop": case_rail_hop, "slow_ring": case_slow_ring,
+         "rail_relock": case_rail_relock, "watchdog": case_watchdog}
 
 
 # Case list
@@ -363,6 +410,18 @@ def case_jobs(params):
                 wrong = ", false first vote" if flip else ""
                 jobs.append(named(f"relock {offset:+d} at fraction {fraction:.2f}{wrong}", "relock_case",
                                   band=band, fine=base + offset, ref_mhz=mhz, flip=flip, limit=RELOCK_LIMIT))
+
+    # Balance within a code of each rail after self-refresh: the rail counts on half of the last 8
+    # decisions, so the loop hops instead of dithering onto the rail for ever (review R21, R38)
+    band, _ = model_runs.target_band(params, 350.0)
+    for held, balance, hop in ((119, 126.5, 1), (8, 0.5, -1)):
+        carry = model_runs.carry_codes(params, band if hop > 0 else band - 1)
+        jobs.append(named(f"rail dither at balance {balance:g}, one hop", "rail_relock", band=band, fine=held,
+                          ref_mhz=model_runs.ref_mhz_at(params, band, balance), hop=hop, carry=carry,
+                          limit=3 * RELOCK_LIMIT))
+
+    # Votes in runs of twelve never lock
+    jobs.append(named("votes that never settle, watchdog", "watchdog", ref_mhz=350.0, pattern=[1] * 12 + [0] * 12))
 
     # Ring 70% slow
     band, code = model_runs.target_band(params, 350.0)

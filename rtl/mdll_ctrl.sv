@@ -527,6 +527,7 @@ module mdll_ctrl #(
         .counted   (track_vote),
         .vote_up   (vote_up),
         .miss_seen (valid && bad_phase),
+        .far       (bad_phase),
         .rail      (rail),
         .mask      (mask_count != 0),
         .fine      (fine),
