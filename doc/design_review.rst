@@ -166,7 +166,7 @@ The landed design was read again, with runs its own benches did not make: the mo
      - At ss with doubled wires, REF between 338.28 and 338.48 MHz leaves the fine code dithering at 126 and 127, the lock window restarts at every rail vote and the hop waits for 8 rail votes in a row, so nothing fires for 3 µs and beyond.
      - blocks cold lock (doubled wires)
      - Landing rule s + c ≤ 123 - m, a rail counted on half of the last 8 decisions, a watchdog that restarts band search and then raises CAL_FAIL, and a formal check that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends.
-     - Not built yet (pending ``sequence_watchdog``). ``make rail-check`` runs the model in fine REF steps around each band junction and found no hang at 185 to 444 points a corner and wire scale on the release run of 1d8152e.
+     - Built. A rail counts on half of the last 8 decisions, a watchdog of 256 REF cycles restarts band search and its second expiry raises CAL_FAIL, and band search runs at fine 16. The model bench prints the landing margins (rows ``landing_low``, ``landing_high``, ``landing_high_w2``) and runs cold lock at the rails and search points of every band junction in range (rows ``hung_points``, ``hung_points_w2``, ``cold_lock``, ``cold_lock_w2``). The formal check (row ``formal_liveness``) and the logic bench cases "rail dither" and "votes that never settle" cover the logic (``doc/notes/sequences-watchdog.md``).
    * - R22
      - The reload rows were met only at the first reload after FORCE and at nominal wires. At ss with doubled wires the select margin was 30.8% of T/8 and REF swung 9.5% above FB, and at the first reload FB came 17.7 ps late.
      - risks lock and spur at ss
@@ -176,7 +176,7 @@ The landed design was read again, with runs its own benches did not make: the mo
      - Relock keeps 3 to 4 cycles of margin at ss from codes 8 steps slow with a fraction of 0.5 and a wrong first vote (46 and 47 cycles against 50).
      - risks relock
      - Relock measured in the model with the wrong first vote and the four fraction phases at every corner, and a gain rule that loses fewer cycles to one false reversal.
-     - Partly. The Icarus and logic bench cases cover the four fraction phases with and without a false first vote against the committed typical-corner model (at most 47 cycles). The model cases at every corner are not built yet.
+     - Built. A reversal on the second vote after a load no longer starts tracking, and the model bench relocks at the four fraction phases with and without a wrong first vote at every corner and wire scale (row ``relock``, 42 to 43 cycles).
    * - R24
      - With SWAP high the sampler would be clocked by FB at all eight ring edges, so every swapped vote reads alike and the trim search runs to a rail.
      - blocks spur
@@ -196,7 +196,7 @@ The landed design was read again, with runs its own benches did not make: the mo
      - A fixed hop of 85 codes against carries of up to 108 codes lands 19 codes from the target, and relock then takes about 57 cycles.
      - risks relock
      - Carries within 85 ± 10 codes or a hop by the measured carry, and relock from lock points near each rail.
-     - Not built yet. The model bench prints the carries of every band junction at each corner and wire scale.
+     - Partly. Later hops move by the carry that the logic measured at the last hop (register CARRY), and the model bench relocks from held codes near each rail. A first hop still lands by 85 codes, up to 50 codes off at ff, and the rail relock takes up to 56 cycles at ss (pending ``relock_rail``, ``hop_landing``, ``doc/notes/relock-rail.md``).
    * - R28
      - The calibration runs as planned would take the CPU sum past 180 minutes.
      - risks CI
@@ -212,3 +212,8 @@ The landed design was read again, with runs its own benches did not make: the mo
      - blocks the calibrated spur row at ss
      - Find the pattern's cause from the eight periods of a locked REF cycle and remove it.
      - Partly. The loop bench prints the eight ring periods of each window at every corner (``ring_period_a1_ps`` to ``ring_period_b8_ps``). The cause is not found yet.
+   * - R38
+     - A relock whose balance lies within a code of a rail dithers onto it for ever (band 1 at fine 125.75, REF 354.80 MHz at ss with doubled wires), with no LOCK, hop or CAL_FAIL.
+     - blocks relock on some parts
+     - The rail rule and the watchdog of R21.
+     - Model bench relocks from held codes 0 to 8 and 119 to 127, 8 codes off either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases. Every relock ends in LOCK, at most 56 cycles at ss (pending ``relock_rail``).
