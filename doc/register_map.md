@@ -28,4 +28,4 @@ LOCK, CAL_FAIL and LOL are set on REF rising edges. The CAL_FAIL bound counts RE
 | CAL_FAIL | 16 + 2 × (120 + 256) = 768 REF cycles when the fine loop never locks | the watchdog's second expiry, 256 REF cycles in the fine loop without LOCK after a band search that its first expiry restarted |
 | LOL | 32 counted votes after REF moves out of the ring's reach in lock, at most 4 REF cycles each | 32 equal counted votes in a row, or 8 with MISS or PASSED, outside the 40 votes after a rail hop |
 
-The CAL_FAIL bound holds because band search takes at most 5 trials of 22 cycles, the fine code then crosses from 21 to a rail at about one code per REF cycle (a vote with MISS or PASSED moves it 4 codes in the 4 cycles of a relaunch), and the 8 votes at the rail take at most 32 cycles. That adds up to about 275 cycles. The logic bench (`python3 -m mdll.logic_bench`, the logic with the edge-time model at tt) measured 164 cycles with REF above range and 248 with REF below range.
+The CAL_FAIL bound holds because band search takes at most 5 trials of 22 cycles, the fine code then crosses from 16 to a rail at about one code per REF cycle (a vote with MISS or PASSED moves it 4 codes in the 4 cycles of a relaunch), and the 4 votes at the rail take at most 16 cycles. That adds up to about 260 cycles. The logic bench (`python3 -m mdll.logic_bench`, the logic with the edge-time model at tt) measured 164 cycles with REF above range and 248 with REF below range.
