@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
+.PHONY: all deps loop loop-whole flow flow-layout logic model-cases test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
 
 all: test
 
@@ -36,6 +36,17 @@ flow-layout:
 # Logic closed around the edge-time model (cocotb and Icarus)
 logic: deps
 	signoff sim signoff/mdll.toml logic
+
+# Model parameters of the logic bench from fresh model bench runs at tt, each with the hashes of the
+# netlists it was fitted to. signoff sim exits 1 at tt because the jitter row is measured at ss alone,
+# so a run counts when it wrote params.json. Each run empties the folder first, so the file is its own.
+MODEL_RUN = build/signoff/mdll.sim.model/spec/model
+model-cases: deps
+	signoff sim signoff/mdll.toml model --corner tt --at wscale=1.0 || test -f $(MODEL_RUN)/tt_wscale_1.0/params.json
+	$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/tt_wscale_1.0/params.json tests/cases/model_tt.json
+	signoff sim signoff/mdll.toml model --corner tt --at wscale=2.0 || test -f $(MODEL_RUN)/tt_wscale_2.0/params.json
+	$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/tt_wscale_2.0/params.json tests/cases/model_tt_w2.json
+	$(PYTHON) -m mdll.model_cases --check tests/cases/model_tt.json tests/cases/model_tt_w2.json
 
 test: deps pytest signoff
 

@@ -187,6 +187,40 @@ async def job_relock(dut, params, job):
     return {"cycles": cycles, "band": bench.trace[-1]["band"], "fine": bench.trace[-1]["fine"]}
 
 
+async def self_refresh_relock(bench, ref_mhz, flip, limit):
+    """Self-refresh entry, REF moved while the ring is off, then the exit: REF cycles from the exit to LOCK."""
+    bench.inputs["sr_req"] = 1
+    await bench.run(12)
+    bench.set_ref_mhz(ref_mhz)
+    await bench.run(8)
+    bench.inputs["sr_req"] = 0
+    if flip:
+        bench.flip_decisions = {bench.decisions}
+    return await bench.until(locked, limit)
+
+
+async def job_rail_relock(dut, params, job):
+    """Cold lock, a self-refresh whose exit moves the lock point near a rail, then the relock under test:
+    another self-refresh with REF moved by the job's offset. The logic keeps the carry it measured."""
+    bench = Harness(dut, params, job["cold_mhz"])
+    await bench.start()
+    await bench.reset()
+    if await bench.run_until(locked, job["cold_limit"]) is None:
+        return {"cycles": None, "stage": "cold lock", "hops": []}
+    await bench.run(8)
+    if await self_refresh_relock(bench, job["held_mhz"], False, job["cold_limit"]) is None:
+        return {"cycles": None, "stage": "move to the held code", "hops": []}
+    await bench.run(8)
+    held = bench.trace[-1]
+    start = len(bench.trace)
+    cycles = await self_refresh_relock(bench, job["ref_mhz"], job.get("flip"), job["limit"])
+    after = bench.trace[start:]
+    hops = [{"band": new["band"], "fine": new["fine"], "left_band": old["band"], "left_fine": old["fine"]}
+            for old, new in zip(after, after[1:]) if new["band"] != old["band"] and not new["force_edge"]]
+    return {"cycles": cycles, "held_band": held["band"], "held_fine": held["fine"], "hops": hops,
+            "band": bench.trace[-1]["band"], "fine": bench.trace[-1]["fine"]}
+
+
 async def job_settle(dut, params, job):
     """Restore from preset codes, move REF by phase_ps once the ring runs, then LOCK and hold."""
     bench = Harness(dut, params, job["ref_mhz"])
@@ -244,7 +278,7 @@ async def job_modulation(dut, params, job):
     return {"lock_cycles": cycles, "ref_mhz": ref_mhz, "runs": results}
 
 
-JOBS = {"cold": job_cold, "relock": job_relock, "settle": job_settle, "phase_step": job_phase_step,
+JOBS = {"cold": job_cold, "relock": job_relock, "rail_exit": job_rail_relock, "settle": job_settle, "phase_step": job_phase_step,
         "modulation": job_modulation}
 
 

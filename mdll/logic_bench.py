@@ -27,14 +27,16 @@ DUTY_LIMIT = 600
 
 # Register map
 STATUS, BAND, FINE, CONTROL, BAND_OVERRIDE, FINE_OVERRIDE, BIAS, SETTLE_COLD, SETTLE_EXIT, DCC, \
-    DCC_MANUAL, SEQUENCE, CARRY = range(13)
-UNKNOWN_ADDRESS = 0xD
+    DCC_MANUAL, SEQUENCE, CARRY_UP, CARRY_DOWN = range(14)
+UNKNOWN_ADDRESS = 0xE
 LOL_CLEAR = 0x08
-WATCHDOG_EXPIRED, WATCHDOG_FAIL, CARRY_KNOWN = 0x01, 0x02, 0x04
+WATCHDOG_EXPIRED, WATCHDOG_FAIL, KNOWN_UP, KNOWN_DOWN = 0x01, 0x02, 0x04, 0x08
 # REF cycles in the fine loop before the watchdog expires; CAL_FAIL comes after the settle and two band
-# searches (at most 120 cycles each), each followed by an expiry
+# searches (at most 120 cycles each), each followed by a carry measurement (at most 64 cycles and two
+# launches) and an expiry
 WATCHDOG = 256
-WATCHDOG_FAIL_LIMIT = 16 + 2 * (120 + WATCHDOG)
+MEASURE = 64 + 4
+WATCHDOG_FAIL_LIMIT = 16 + 2 * (120 + MEASURE + WATCHDOG)
 
 
 class Checks:
@@ -325,10 +327,11 @@ async def case_rail_relock(dut, params, job):
         return checks.result(cycles=cycles)
     await bench.run(24)
     _, sequence = await bench.register(False, SEQUENCE)
-    _, carry = await bench.register(False, CARRY)
+    known, address = (KNOWN_UP, CARRY_UP) if job["hop"] > 0 else (KNOWN_DOWN, CARRY_DOWN)
+    _, carry = await bench.register(False, address)
     true_carry = job["carry"]
-    checks.add("carry measured", sequence is not None and sequence & CARRY_KNOWN and carry is not None
-               and abs(carry - true_carry) <= 4, f"SEQUENCE {sequence}, CARRY {carry}, band step {true_carry:.1f} codes")
+    checks.add("carry measured", sequence is not None and sequence & known and carry is not None
+               and abs(carry - true_carry) <= 4, f"SEQUENCE {sequence}, carry {carry}, band step {true_carry:.1f} codes")
     return checks.result(cycles=cycles)
 
 

@@ -21,10 +21,10 @@ RELOCK_OFFSETS = (8, -8)
 FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 RELOCK_MHZ = 400.0
 RELOCK_LIMIT = 150
-# Balances near the rails for the dense cold-lock points, and the held codes near the rails that
-# relock from eight codes off
+# Balances near the rails for the dense cold-lock points, and the lock points near the rails that
+# relock from eight codes off. A balance within a code of a rail hops, so no part holds a lock there.
 RAIL_BALANCES = (0.5, 1.5, 125.5, 126.5)
-RAIL_HELD = tuple(range(0, 9)) + tuple(range(119, 128))
+RAIL_HELD = tuple(code + 0.5 for code in range(1, 9)) + tuple(code + 0.5 for code in range(118, 126))
 RAIL_MHZ = 350.0
 # Landing rule: room to each rail and the largest move of the lock point by the reload trim
 LANDING_ROOM = 4
@@ -156,9 +156,7 @@ def landing(params):
     return {"landing_search_code": SEARCH_FINE, "landing_carry_codes": worst,
             "landing_trim_codes": TRIM_MOVE_CODES,
             "landing_low_margin": SEARCH_FINE - LANDING_ROOM - TRIM_MOVE_CODES,
-            "landing_high_margin": model.FINE_MAX - LANDING_ROOM - TRIM_MOVE_CODES - SEARCH_FINE - worst,
-            "hop_guess_error_codes": max(abs(carry_codes(params, band) - BAND_STEP)
-                                         for band in landing_bands(params))}
+            "landing_high_margin": model.FINE_MAX - LANDING_ROOM - TRIM_MOVE_CODES - SEARCH_FINE - worst}
 
 
 def junction_mhz(params, low=REF_RANGE_MHZ[0], high=REF_RANGE_MHZ[1]):
@@ -173,14 +171,14 @@ def junction_mhz(params, low=REF_RANGE_MHZ[0], high=REF_RANGE_MHZ[1]):
 
 
 def rail_relock_points(params, ref_mhz=RAIL_MHZ):
-    """Held code, balance and REF for relocks from held codes near each rail, 8 codes off either way,
+    """Lock point, new balance and REF for relocks from lock points near each rail, 8 codes off either way
     at the four fraction phases, in the band whose lock range holds ref_mhz."""
     band, _ = target_band(params, ref_mhz)
     points = []
     for held in RAIL_HELD:
         for offset in RELOCK_OFFSETS:
             for fraction in FRACTIONS:
-                balance = held + offset + fraction
+                balance = math.floor(held) + offset + fraction
                 points.append((band, held, balance, ref_mhz_at(params, band, balance)))
     return points
 
@@ -208,9 +206,31 @@ def relock_jobs(params):
 
 
 def rail_relock_jobs(params):
-    return [{"kind": "relock", "ref_mhz": mhz, "band": band, "fine": held, "balance": balance,
-             "limit": RELOCK_LIMIT, "flip": flip}
-            for band, held, balance, mhz in rail_relock_points(params) for flip in ([], [0])]
+    """A cold lock in the band, a self-refresh that moves its lock point near a rail, and the relock under
+    test, with and without a wrong first vote. The cold lock sits near either end of the band's landing
+    range, so the carry that the logic measures after it belongs to the junction above or the one below."""
+    jobs = []
+    for band, held, balance, mhz in rail_relock_points(params):
+        for cold_code in (SEARCH_FINE + 2, SEARCH_FINE + carry_codes(params, band) - 2):
+            cold_mhz = ref_mhz_at(params, band, cold_code)
+            for flip in (False, True):
+                jobs.append({"kind": "rail_exit", "ref_mhz": mhz, "band": band, "held": held,
+                             "balance": balance, "cold_code": cold_code, "cold_mhz": cold_mhz,
+                             "cold_limit": int(COLD_LIMIT_US * cold_mhz), "held_mhz": ref_mhz_at(params, band, held),
+                             "limit": RELOCK_LIMIT, "flip": flip})
+    return jobs
+
+
+def hop_landings(params, results):
+    """Distance in codes from each hop's landing to its target, the code of the new band whose period
+    equals that of the code the hop left."""
+    found = []
+    for result in results:
+        for hop in result["hops"]:
+            left = model.ring_period_ps(params, hop["left_band"], hop["left_fine"])
+            target = model.ref_fine_code(params, hop["band"], 1e6 / (model.RATIO * left))
+            found.append(abs(hop["fine"] - target))
+    return found
 
 
 def modulation_job(params):
@@ -257,8 +277,10 @@ def relock_figures(jobs, results):
     for job, result in zip(jobs, results):
         count = result["cycles"]
         if count is None:
-            print(f"model_runs: no relock at {job['ref_mhz']:.3f} MHz from band {job['band']} fine "
-                  f"{job['fine']} within {job['limit']} cycles", file=sys.stderr)
+            start = f"fine {job['fine']}" if "fine" in job else f"a lock point at {job['held']}"
+            stage = f" ({result['stage']})" if result.get("stage") else ""
+            print(f"model_runs: no relock at {job['ref_mhz']:.3f} MHz from band {job['band']} {start} "
+                  f"within {job['limit']} cycles{stage}", file=sys.stderr)
             count = job["limit"]
         cycles.append(count)
     worst = max(range(len(cycles)), key=lambda index: cycles[index])
@@ -298,6 +320,11 @@ def figures(params_path, folder, rtl_dir=None):
     rail_cycles, rail_worst = relock_figures(rail, rail_results)
     figures["relock_rail_cycles"] = max(rail_cycles)
     figures["relock_rail_points"] = len(rail)
+    landings = hop_landings(params, rail_results)
+    if not landings:
+        raise RunError("no relock near a rail hopped, so no hop landing was measured")
+    figures["hop_landing_codes"] = max(landings)
+    figures["hop_count"] = len(landings)
 
     outcome = results[-1]
     if outcome["lock_cycles"] is None:
@@ -313,7 +340,8 @@ def figures(params_path, folder, rtl_dir=None):
         {"cold_mhz": [job["ref_mhz"] for job in cold], "cold_us": cold_us, "hung_mhz": hung,
          "relock": [dict(job, cycles=c) for job, c in zip(relock, relock_cycles)],
          "relock_worst": worst, "relock_rail_worst": rail_worst,
-         "relock_rail": [dict(job, cycles=c) for job, c in zip(rail, rail_cycles)],
+         "relock_rail": [dict(job, cycles=c, held_fine=result.get("held_fine"), hops=result["hops"])
+                         for job, c, result in zip(rail, rail_cycles, rail_results)],
          "bandwidth": {"mhz": frequencies, "gain": gains}}, indent=1))
     return figures
 

@@ -3,9 +3,11 @@
 // detector votes until the lock detector is satisfied, and finally runs the duty
 // loop before READY. A vote that comes with MISS or PASSED relaunches the ring
 // from REF. Self-refresh stops the ring and holds every code, and its exit (or a
-// reset with restore high) restarts the fine loop from the held codes. A fine
-// loop that reaches no LOCK within WATCHDOG REF cycles restarts band search, and
-// a second such expiry before any LOCK raises CAL_FAIL, so every sequence ends.
+// reset with restore high) restarts the fine loop from the held codes. After
+// band search, once the fine loop first reverses, the carry into a neighbouring
+// band is measured there and the loop returns, so that a rail hop lands on its
+// target. A fine loop that reaches no LOCK within WATCHDOG REF cycles restarts
+// band search, and a second such expiry before any LOCK raises CAL_FAIL.
 
 `timescale 1ps / 1ps
 
@@ -50,14 +52,20 @@ module mdll_ctrl #(
     localparam logic [6:0] BAND_STEP    = 7'd85;
     localparam logic [6:0] CARRY_MIN    = 7'd16;
     localparam logic [6:0] CARRY_MAX    = 7'd126;
+    // Carries of 75 codes or more come with the slow corner, where the carries
+    // into bit 0 and into bit 1 of the band code differ by up to 16 codes, so a
+    // direction not measured yet keeps BAND_STEP, which lies between them. Below
+    // that the two differ by at most 6 codes and the other direction's carry serves.
+    localparam logic [6:0] CARRY_SPLIT  = 7'd75;
     localparam logic [4:0] FIRST_TRIAL  = 5'd16;
     localparam int         TRIAL_CYCLES = 16;
     localparam int         RAIL_VOTES   = 4;
     localparam int         HOP_MASK     = 40;
     localparam int         WATCHDOG     = 256;
+    localparam int         MEASURE_MAX  = 64;
 
     typedef enum logic [3:0] {
-        START, SETTLE, LAUNCH, APPLY, SEARCH, TRACK, FAIL, SLEEP, OVERRIDE
+        START, SETTLE, LAUNCH, APPLY, SEARCH, TRACK, FAIL, SLEEP, OVERRIDE, MEASURE
     } state_t;
 
     state_t     state;
@@ -86,11 +94,21 @@ module mdll_ctrl #(
     logic [4:0] early_count;
     logic [4:0] late_count;
     logic [7:0] rail_seen;
-    logic [6:0] carry;
-    logic       carry_known;
+    logic [6:0] carry_up;
+    logic [6:0] carry_down;
+    logic       known_up;
+    logic       known_down;
     logic       carry_check;
     logic       hop_was_up;
     logic [8:0] watchdog_count;
+    logic       carry_pending;
+    logic       measure_up;
+    logic [4:0] home_band;
+    logic [6:0] home_fine;
+    logic [6:0] apply_fine;
+    logic       apply_preset;
+    logic       apply_guess;
+    logic [6:0] measure_count;
     logic       watchdog_expired;
     logic       watchdog_fail;
     logic [5:0] mask_count;
@@ -115,6 +133,12 @@ module mdll_ctrl #(
     logic       counted;
     logic       relaunch;
     logic       track_vote;
+    logic       filter_vote;
+    logic       measure_rail;
+    logic       measure_start;
+    logic       measure_above;
+    logic [6:0] measure_code;
+    logic [6:0] carry_span;
     logic       settle_done;
     logic       trial_done;
     logic [4:0] trial_bit;
@@ -127,6 +151,10 @@ module mdll_ctrl #(
     logic       filter_fast;
     logic       watchdog_due;
     logic [6:0] carry_found;
+    logic [6:0] hop_carry;
+    logic       hop_guess;
+    logic [6:0] measure_carry;
+    logic       measure_guess;
     logic       out_of_range;
     logic       filter_load;
     logic [6:0] filter_preset;
@@ -199,6 +227,7 @@ module mdll_ctrl #(
     assign vote_up    = passed || (early && !miss);
     assign counted    = valid && !drop_next;
     assign track_vote = counted && state == TRACK;
+    assign filter_vote = counted && (state == TRACK || state == MEASURE);
 
     // Relaunch after a missed reload
     // The ring phase after a MISS or PASSED comes from the selector, or from the ring
@@ -206,7 +235,7 @@ module mdll_ctrl #(
     // the ring's frequency. We pulse FORCE for one cycle so that REF launches the
     // ring again, and drop the one vote that is still in flight. The vote in flight
     // at a hop is dropped too, since it judges the band that was left.
-    assign relaunch   = counted && bad_phase && (state == SEARCH || state == TRACK);
+    assign relaunch   = counted && bad_phase && (state == SEARCH || state == TRACK || state == MEASURE);
 
     // Band search bookkeeping
     assign trial_bit   = 5'b00001 << search_bit;
@@ -231,6 +260,33 @@ module mdll_ctrl #(
     // band, counted from the rail the hop left
     assign carry_found  = hop_was_up ? 7'd127 - fine : fine;
 
+    // Carry a move takes: the one measured in its direction, or the other
+    // direction's below CARRY_SPLIT, or BAND_STEP
+    function automatic logic [7:0] carry_for(input logic [6:0] mine, input logic mine_known,
+                                             input logic [6:0] other, input logic other_known);
+        if (mine_known)
+            return {1'b0, mine};
+        else if (other_known && other < CARRY_SPLIT)
+            return {1'b0, other};
+        else
+            return {1'b1, BAND_STEP};
+    endfunction
+
+    assign {hop_guess, hop_carry} = hop_up ? carry_for(carry_up, known_up, carry_down, known_down)
+                                           : carry_for(carry_down, known_down, carry_up, known_up);
+    assign {measure_guess, measure_carry} = measure_above ? carry_for(carry_up, known_up, carry_down, known_down)
+                                                          : carry_for(carry_down, known_down, carry_up, known_up);
+
+    // Carry measurement
+    // The neighbour is the band that keeps the balance inside its range for the
+    // larger carries: above for a balance in the upper half, below otherwise.
+    assign measure_start = state == TRACK && carry_pending && tracking && !lost && !watchdog_due && !hop;
+    assign measure_above = fine >= 7'd64 ? band != 5'd31 : band == 5'd0;
+    assign measure_code  = measure_above ? (fine > measure_carry ? fine - measure_carry : 7'd0)
+                                         : (7'd127 - fine > measure_carry ? fine + measure_carry : 7'd127);
+    assign carry_span    = measure_up ? home_fine - fine : fine - home_fine;
+    assign measure_rail  = filter_vote && rail && rail_votes >= 4'(RAIL_VOTES);
+
     // Watchdog on the fine loop outside LOCK
     assign watchdog_due = state == TRACK && !lock && watchdog_count == 9'(WATCHDOG - 1);
 
@@ -250,14 +306,15 @@ module mdll_ctrl #(
             end
             APPLY: begin
                 filter_load   = 1'b1;
-                filter_preset = after_apply == SEARCH ? SEARCH_FINE : fine;
+                filter_preset = after_apply == SEARCH ? SEARCH_FINE : apply_preset ? apply_fine : fine;
+                filter_fast   = after_apply == MEASURE && apply_guess;
             end
             TRACK: begin
-                // Until a hop has measured the carry, the landing is a guess, so the
-                // filter walks to the balance in coarse steps
+                // With no carry measured the landing is a guess, so the filter walks
+                // to the balance in coarse steps
                 filter_load   = hop && !out_of_range;
-                filter_preset = hop_up ? fine - carry : fine + carry;
-                filter_fast   = !carry_known;
+                filter_preset = hop_up ? fine - hop_carry : fine + hop_carry;
+                filter_fast   = hop_guess;
             end
             OVERRIDE: begin
                 filter_load   = 1'b1;
@@ -289,13 +346,23 @@ module mdll_ctrl #(
             lol_flag      <= 1'b0;
             cal_fail_flag <= 1'b0;
             duty_trimmed  <= 1'b0;
-            carry         <= BAND_STEP;
-            carry_known   <= 1'b0;
+            carry_up      <= BAND_STEP;
+            carry_down    <= BAND_STEP;
+            known_up      <= 1'b0;
+            known_down    <= 1'b0;
+            apply_guess   <= 1'b0;
             carry_check   <= 1'b0;
             hop_was_up    <= 1'b0;
             watchdog_count   <= '0;
             watchdog_expired <= 1'b0;
             watchdog_fail    <= 1'b0;
+            carry_pending <= 1'b0;
+            measure_up    <= 1'b0;
+            home_band     <= '0;
+            home_fine     <= '0;
+            apply_fine    <= '0;
+            apply_preset  <= 1'b0;
+            measure_count <= '0;
         end else begin
             // Sticky flags
             if (lol_clear)
@@ -314,15 +381,13 @@ module mdll_ctrl #(
             if (lock)
                 watchdog_expired <= 1'b0;
 
-            // Carry
+            // Carry at a hop
             if (state != TRACK) begin
                 carry_check <= 1'b0;
             end else if (carry_check && tracking) begin
                 carry_check <= 1'b0;
-                if (carry_found >= CARRY_MIN && carry_found <= CARRY_MAX) begin
-                    carry       <= carry_found;
-                    carry_known <= 1'b1;
-                end
+                if (carry_found >= CARRY_MIN && carry_found <= CARRY_MAX)
+                    set_carry(hop_was_up, carry_found);
             end
 
             if (sleep_request && state != START && state != SLEEP) begin
@@ -383,8 +448,10 @@ module mdll_ctrl #(
                                     search_bit   <= search_bit - 3'd1;
                                     after_apply  <= SEARCH;
                                 end else begin
-                                    pending_band <= decided;
-                                    after_apply  <= TRACK;
+                                    pending_band  <= decided;
+                                    after_apply   <= TRACK;
+                                    apply_preset  <= 1'b0;
+                                    carry_pending <= 1'b1;
                                 end
                             end
                         end
@@ -408,6 +475,20 @@ module mdll_ctrl #(
                                 watchdog_expired <= 1'b1;
                                 restart_search();
                             end
+                        end else if (measure_start) begin
+                            // Into the neighbour band by the carry taken so far
+                            carry_pending <= 1'b0;
+                            measure_up    <= measure_above;
+                            home_band     <= band;
+                            home_fine     <= fine;
+                            pending_band  <= measure_above ? band + 5'd1 : band - 5'd1;
+                            apply_fine    <= measure_code;
+                            apply_guess   <= measure_guess;
+                            apply_preset  <= 1'b1;
+                            measure_count <= '0;
+                            rail_seen     <= '0;
+                            after_apply   <= MEASURE;
+                            state         <= LAUNCH;
                         end else if (hop) begin
                             rail_seen <= '0;
                             if (out_of_range) begin
@@ -441,12 +522,34 @@ module mdll_ctrl #(
                         end
                     end
 
+                    MEASURE: begin
+                        // The second reversal after the coarse walk sits within a code or
+                        // two of the balance. A rail or the count ends it with no carry.
+                        force_request <= relaunch;
+                        measure_count <= measure_count + 7'd1;
+                        if (override) begin
+                            state <= OVERRIDE;
+                        end else if (tracking || measure_rail || measure_count == 7'(MEASURE_MAX - 1)) begin
+                            if (tracking && carry_span >= CARRY_MIN && carry_span <= CARRY_MAX)
+                                set_carry(measure_up, carry_span);
+                            force_request <= 1'b0;
+                            pending_band  <= home_band;
+                            apply_fine    <= home_fine;
+                            apply_preset  <= 1'b1;
+                            after_apply   <= TRACK;
+                            state         <= LAUNCH;
+                        end else if (filter_vote) begin
+                            rail_seen <= {rail_seen[6:0], rail};
+                        end
+                    end
+
                     OVERRIDE: begin
                         band          <= band_override;
                         force_request <= 1'b0;
                         if (!override) begin
                             codes_valid  <= 1'b1;
                             pending_band <= band_override;
+                            apply_preset <= 1'b0;
                             after_apply  <= TRACK;
                             state        <= LAUNCH;
                         end
@@ -496,6 +599,16 @@ module mdll_ctrl #(
         state         <= LAUNCH;
     endtask
 
+    task automatic set_carry(input logic up, input logic [6:0] value);
+        if (up) begin
+            carry_up <= value;
+            known_up <= 1'b1;
+        end else begin
+            carry_down <= value;
+            known_down <= 1'b1;
+        end
+    endtask
+
     task automatic fail();
         cal_fail_flag <= 1'b1;
         codes_valid   <= 1'b0;
@@ -509,7 +622,7 @@ module mdll_ctrl #(
         .load     (filter_load),
         .preset   (filter_preset),
         .fast     (filter_fast),
-        .counted  (track_vote),
+        .counted  (filter_vote),
         .vote_up  (vote_up),
         .coarse   (bad_phase && !lock),
         .tracking (tracking),
@@ -559,7 +672,7 @@ module mdll_ctrl #(
             START, SETTLE:  phase = 3'd0;
             SEARCH:         phase = 3'd1;
             LAUNCH, APPLY:  phase = after_apply == SEARCH ? 3'd1 : 3'd2;
-            TRACK:          phase = 3'd2;
+            TRACK, MEASURE: phase = 3'd2;
             FAIL:           phase = 3'd3;
             SLEEP:          phase = 3'd4;
             default:        phase = 3'd5;
@@ -584,8 +697,10 @@ module mdll_ctrl #(
         .band          (band),
         .fine          (fine),
         .dcc           (dcc),
-        .carry         (carry),
-        .carry_known   (carry_known),
+        .carry_up      (carry_up),
+        .carry_down    (carry_down),
+        .known_up      (known_up),
+        .known_down    (known_down),
         .watchdog_expired (watchdog_expired),
         .watchdog_fail (watchdog_fail),
         .lol_clear     (lol_clear),

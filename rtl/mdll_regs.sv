@@ -24,8 +24,10 @@ module mdll_regs (
     input  logic [4:0] band,
     input  logic [6:0] fine,
     input  logic [4:0] dcc,
-    input  logic [6:0] carry,
-    input  logic       carry_known,
+    input  logic [6:0] carry_up,
+    input  logic [6:0] carry_down,
+    input  logic       known_up,
+    input  logic       known_down,
     input  logic       watchdog_expired,
     input  logic       watchdog_fail,
 
@@ -52,7 +54,8 @@ module mdll_regs (
     localparam logic [3:0] DCC           = 4'h9;
     localparam logic [3:0] DCC_MANUAL    = 4'hA;
     localparam logic [3:0] SEQUENCE      = 4'hB;
-    localparam logic [3:0] CARRY         = 4'hC;
+    localparam logic [3:0] CARRY_UP      = 4'hC;
+    localparam logic [3:0] CARRY_DOWN    = 4'hD;
 
     logic       known;
     logic [7:0] writable;
@@ -76,7 +79,8 @@ module mdll_regs (
             DCC:           writable = 8'h00;
             DCC_MANUAL:    writable = 8'h1f;
             SEQUENCE:      writable = 8'h00;
-            CARRY:         writable = 8'h00;
+            CARRY_UP:      writable = 8'h00;
+            CARRY_DOWN:    writable = 8'h00;
             default:       known    = 1'b0;
         endcase
     end
@@ -94,8 +98,9 @@ module mdll_regs (
             SETTLE_EXIT:   read_value = settle_exit;
             DCC:           read_value = {3'b000, dcc};
             DCC_MANUAL:    read_value = {3'b000, dcc_manual};
-            SEQUENCE:      read_value = {5'b00000, carry_known, watchdog_fail, watchdog_expired};
-            CARRY:         read_value = {1'b0, carry};
+            SEQUENCE:      read_value = {4'b0000, known_down, known_up, watchdog_fail, watchdog_expired};
+            CARRY_UP:      read_value = {1'b0, carry_up};
+            CARRY_DOWN:    read_value = {1'b0, carry_down};
             default:       read_value = 8'h00;
         endcase
     end

@@ -57,7 +57,6 @@ def test_landing_takes_the_worst_carry_in_either_order(carries):
     assert found["landing_carry_codes"] == pytest.approx(96.0)
     assert found["landing_low_margin"] == 16 - 4 - 7
     assert found["landing_high_margin"] == pytest.approx(127 - 4 - 7 - 16 - 96.0)
-    assert found["hop_guess_error_codes"] == pytest.approx(96.0 - 85)
 
 
 def test_landing_bands_lie_in_the_ref_range():
@@ -96,11 +95,27 @@ def test_relock_that_never_locks_counts_as_its_limit():
     assert cycles == [40, 150] and worst["fine"] == 1
 
 
+@pytest.mark.parametrize("landing, error", [(80, 0.0), (77, 3.0), (91, 11.0)])
+def test_hop_landing_against_the_period_it_left(landing, error):
+    # bands 10 ps apart at 0.125 ps a code: band 6 at code 0 has the period of band 5 at code 80
+    params = stepped_params(0.125)
+    results = [{"hops": [{"band": 6, "fine": landing - 80, "left_band": 5, "left_fine": 0}]}] if False else \
+              [{"hops": [{"band": 5, "fine": landing, "left_band": 6, "left_fine": 0}]}, {"hops": []}]
+    assert model_runs.hop_landings(params, results) == [pytest.approx(error)]
+
+
+def test_hop_landing_in_both_directions():
+    params = stepped_params(0.125)
+    results = [{"hops": [{"band": 6, "fine": 30, "left_band": 5, "left_fine": 127},
+                         {"band": 4, "fine": 83, "left_band": 5, "left_fine": 0}]}]
+    assert model_runs.hop_landings(params, results) == [pytest.approx(17.0), pytest.approx(3.0)]
+
+
 def test_rail_points_cover_both_rails_both_ways():
     params = stepped_params(0.125)
     points = model_runs.rail_relock_points(params)
     held = {point[1] for point in points}
-    assert {0, 8, 119, 127} <= held
+    assert {1.5, 8.5, 118.5, 125.5} <= held and all(1 <= code <= 126 for code in held)
     assert len(points) == len(model_runs.RAIL_HELD) * 2 * 4
     balances = {round(point[2] - point[1], 2) for point in points}
-    assert balances == {offset + fraction for offset in (8, -8) for fraction in (0.0, 0.25, 0.5, 0.75)}
+    assert balances == {offset + fraction - 0.5 for offset in (8, -8) for fraction in (0.0, 0.25, 0.5, 0.75)}

@@ -390,7 +390,8 @@ module mdll_ctrl_loop_tb;
         report(name, from_exit <= 50 && lock && !lol, detail);
     endtask
 
-    // Cold start through band search
+    // Cold start through band search. FORCE pulses at the five band trials and
+    // at the carry measurement's launch into the neighbour band and back.
     task automatic cold_case(input string name, input real ring_target, input int limit);
         string detail;
         int    expected_band;
@@ -402,12 +403,12 @@ module mdll_ctrl_loop_tb;
         long_relaunches = 0;
         repeat (limit + 100) @(posedge ref_clk);
         #(REF_PERIOD / 2);
-        expected_band = int'($floor((ring_target - 21.0) / 85.0));
+        expected_band = int'($floor((ring_target - 16.0) / 85.0));
         detail = $sformatf("lock at %0d (limit %0d) band %0d (expected %0d) fine %0d passed %0d cal_fail %0d, launches %0d, relaunches %0d, other FORCE pulses %0d, band changes without FORCE %0d",
                            lock_cycle, limit, band, expected_band, fine, pass_count, cal_fail, force_pulses,
                            relaunch_pulses, stray_pulses, band_changes_running);
         report(name, lock_cycle > 0 && lock_cycle <= limit && band == expected_band && !cal_fail &&
-                     unlock_after_lock == 0 && worst_error_locked <= 2.0 && !lol && force_pulses == 5 &&
+                     unlock_after_lock == 0 && worst_error_locked <= 2.0 && !lol && force_pulses == 7 &&
                      stray_pulses == 0 && long_relaunches == 0 && band_changes_running == 0, detail);
     endtask
 
@@ -788,7 +789,7 @@ module mdll_ctrl_loop_tb;
             // Refused writes
             for (int address = 0; address <= 10; address++)
                 reg_read(4'(address), old_values[address]);
-            reg_write(4'hc, 8'h5a);
+            reg_write(4'he, 8'h5a);
             value[0] = reg_err;
             reg_write(4'h1, 8'h03);
             value[1] = reg_err;
@@ -808,7 +809,7 @@ module mdll_ctrl_loop_tb;
                                value[0], value[1], value[2], value[3], value[4], same);
             report("reg_err on refused writes", value[4:0] == 5'b11111 && same && bias == 4'd8, detail);
 
-            reg_read(4'hd, value);
+            reg_read(4'he, value);
             detail = $sformatf("reg_err %0d data %02h", reg_err, value);
             report("reg_err on unknown read", reg_err && value == 8'h00, detail);
             reg_read(4'h1, value);
