@@ -4,11 +4,11 @@ The controller has a small register block on REF with one write port and one rea
 
 The fields, their access and reset values are listed in the register map of `doc/datasheet.md`.
 
-Addresses 0xD to 0xF are unused. A settle count of 0 behaves as 1.
+Addresses 0xE and 0xF are unused. A settle count of 0 behaves as 1.
 
 ## Refused accesses
 
-A write is refused whole, and `reg_err` is set, when its address is unused, when the register has no writable field (STATUS apart from lol, BAND, FINE, DCC, SEQUENCE, CARRY), or when it sets a bit outside the writable fields of its register. A read of an unused address returns 0 and also sets `reg_err`. Every other access clears `reg_err`, and the flag holds between accesses. For example, writing 0x82 to CONTROL is refused because bit 7 is reserved, and writing 0x01 to STATUS is refused because lock is read-only, while writing 0x08 to STATUS clears lol.
+A write is refused whole, and `reg_err` is set, when its address is unused, when the register has no writable field (STATUS apart from lol, BAND, FINE, DCC, SEQUENCE, CARRY_UP, CARRY_DOWN), or when it sets a bit outside the writable fields of its register. A read of an unused address returns 0 and also sets `reg_err`. Every other access clears `reg_err`, and the flag holds between accesses. For example, writing 0x82 to CONTROL is refused because bit 7 is reserved, and writing 0x01 to STATUS is refused because lock is read-only, while writing 0x08 to STATUS clears lol.
 
 ## Override
 
@@ -25,7 +25,7 @@ LOCK, CAL_FAIL and LOL are set on REF rising edges. The CAL_FAIL bound counts RE
 | Flag | Comes within | Set by |
 |---|---|---|
 | CAL_FAIL | 320 REF cycles (1.07 µs at 300 MHz) when REF is outside the range of every band, and LOCK never rises | a fine code on 127 in band 31, or on 0 in band 0, in half of the last 8 counted votes |
-| CAL_FAIL | 16 + 2 × (120 + 256) = 768 REF cycles when the fine loop never locks | the watchdog's second expiry, 256 REF cycles in the fine loop without LOCK after a band search that its first expiry restarted |
+| CAL_FAIL | 16 + 2 × (120 + 68 + 256) = 904 REF cycles when the fine loop never locks | the watchdog's second expiry, 256 REF cycles in the fine loop without LOCK after a band search and its carry measurement (at most 64 cycles and two launches) that its first expiry restarted |
 | LOL | 32 counted votes after REF moves out of the ring's reach in lock, at most 4 REF cycles each | 32 equal counted votes in a row, or 8 with MISS or PASSED, outside the 40 votes after a rail hop |
 
 The CAL_FAIL bound holds because band search takes at most 5 trials of 22 cycles, the fine code then crosses from 16 to a rail at about one code per REF cycle (a vote with MISS or PASSED moves it 4 codes in the 4 cycles of a relaunch), and the 4 votes at the rail take at most 16 cycles. That adds up to about 260 cycles. The logic bench (`python3 -m mdll.logic_bench`, the logic with the edge-time model at tt) measured 164 cycles with REF above range and 248 with REF below range.
