@@ -46,8 +46,8 @@ module mdll_ctrl #(
 
     // The search code keeps the landing 4 codes plus the reload trim's move of
     // the lock point (7 codes) off either rail: the worst carry between bands
-    // that hold 2.4 to 3.2 GHz is 96 codes at ss, so the target of the chosen
-    // band lies between codes 16 and 112.
+    // that hold 2.4 to 3.2 GHz is 95 codes at ss, so the target of the chosen
+    // band lies between codes 16 and 111.
     localparam logic [6:0] SEARCH_FINE  = 7'd16;
     localparam logic [6:0] BAND_STEP    = 7'd85;
     localparam logic [6:0] CARRY_MIN    = 7'd16;
