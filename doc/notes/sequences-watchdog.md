@@ -12,7 +12,7 @@ The rail was only counted when the code sat on it for 8 decisions in a row, and 
 
 - A rail now counts when the integer fine code sat on it in at least half of the last 8 counted decisions, this one included. A balance within about a code of a rail hops.
 - A watchdog counts REF cycles in the fine loop outside LOCK. After 256 it restarts band search, and a second expiry before any LOCK raises CAL_FAIL. The SEQUENCE register tells the two CAL_FAIL causes apart. The carry measurement after band search is bounded by its own count of 64 cycles.
-- Band search runs at fine 16. With the worst carry of the bands that hold 2.4 to 3.2 GHz (95.1 codes at ss, 91.1 with doubled wires), the target then lies between 16 and 112, which keeps 4 codes plus the trim's 7 from either rail. The model bench prints both margins as rows.
+- Band search runs at fine 16. With the worst carry of the bands that hold 2.4 to 3.2 GHz (95.1 codes at ss, 91.1 with doubled wires), the target then lies between 16 and 111, which keeps 4 codes plus the trim's 7 from either rail. The model bench prints both margins as rows.
 - Eight counted MISS or PASSED votes in a row now clear LOCK. With the faster hop, a 6% REF jump in lock hopped before 32 equal votes came, and LOCK stayed high with the ring 6% off for hundreds of cycles.
 
 The model bench now runs cold lock at every REF that puts a band's balance at fine 0.5, 1.5, 125.5 and 126.5, and at the next band's search point ± 0.5 code, for every junction inside 2.4 to 3.2 GHz. Every point locked within 0.73 µs at every corner and wire scale, and none hung (`python3 -m mdll.model_runs` on the parameter files of `signoff sim signoff/mdll.toml model` at each corner and wire scale, logic of this change). A SymbiYosys proof with the detector flags free shows that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends within its bound (`make formal`).
