@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic model-cases test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
+.PHONY: all deps loop loop-whole flow flow-layout logic formal model-cases test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
 
 all: test
 
@@ -36,6 +36,10 @@ flow-layout:
 # Logic closed around the edge-time model (cocotb and Icarus)
 logic: deps
 	signoff sim signoff/mdll.toml logic
+
+# Proof that every sequence of the logic ends (SymbiYosys)
+formal:
+	signoff sim signoff/mdll.toml formal
 
 # Model parameters of the logic bench from fresh model bench runs at tt, each with the hashes of the
 # netlists it was fitted to. signoff sim exits 1 at tt because the jitter row is measured at ss alone,

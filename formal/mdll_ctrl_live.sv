@@ -94,9 +94,10 @@ module mdll_ctrl_live (
     localparam int TRIAL          = TRIAL_CYCLES + FORCE_CYCLES;
     localparam int STEP           = TRIAL + LAUNCH_APPLY;
     localparam int MEASURE_DETOUR = LAUNCH_APPLY + MEASURE_MAX + LAUNCH_APPLY;
-    // A fine loop after band search may run WATCHDOG - 1 cycles before the carry
-    // measurement starts, and then a fresh watchdog run in the home band.
-    localparam int FINE_LOOP      = (WATCHDOG - 1) + MEASURE_DETOUR + WATCHDOG;
+    // The watchdog counts through the whole fine loop, the carry measurement
+    // included, and acts in TRACK. A measurement starts at a count of WATCHDOG - 2
+    // at most, so the loop ends by a count of WATCHDOG - 1 + MEASURE_DETOUR.
+    localparam int FINE_LOOP      = WATCHDOG + MEASURE_DETOUR;
     localparam int PASS           = SEARCH_BITS * STEP + FINE_LOOP;
 
     // Longest run outside LOCK, CAL_FAIL, SLEEP and OVERRIDE: reset release,
@@ -104,10 +105,10 @@ module mdll_ctrl_live (
     // watchdog expiry, LAUNCH and APPLY, and a second search and fine loop whose
     // expiry raises CAL_FAIL.
     //   PASS       = SEARCH_BITS * (TRIAL_CYCLES + 2 + LAUNCH_APPLY)
-    //              + (WATCHDOG - 1) + (2 * LAUNCH_APPLY + MEASURE_MAX) + WATCHDOG
-    //              = 5 * 20 + 255 + 68 + 256 = 679
+    //              + WATCHDOG + (2 * LAUNCH_APPLY + MEASURE_MAX)
+    //              = 5 * 20 + 256 + 68 = 424
     //   LIVE_BOUND = RESET_STAGES + 1 + (2^SETTLE_BITS - 1) + LAUNCH_APPLY + 2 * PASS
-    //              = 2 + 1 + 255 + 2 + 2 * 679 = 1618
+    //              = 2 + 1 + 255 + 2 + 2 * 424 = 1108
     localparam int LIVE_BOUND     = RESET_STAGES + 1 + SETTLE_MAX + PASS + LAUNCH_APPLY + PASS;
 
     // State codes in the order of state_t, checked by state_codes
@@ -187,7 +188,7 @@ module mdll_ctrl_live (
 
     always_comb begin
         again       = dut.watchdog_expired ? 12'd0 : 12'(LAUNCH_APPLY + PASS);
-        track_entry = dut.carry_pending ? 12'(FINE_LOOP) : 12'(WATCHDOG);
+        track_entry = 12'(FINE_LOOP) - 12'(dut.watchdog_count);
 
         // Invalid cycles ahead that trial_cycle has counted already. After a
         // relaunch comes one valid cycle with its vote dropped, then the two cycles
@@ -196,11 +197,7 @@ module mdll_ctrl_live (
         trial_left  = 12'(TRIAL_CYCLES) + pending > 12'(dut.trial_cycle) ?
                       12'(TRIAL_CYCLES) + pending - 12'(dut.trial_cycle) : 12'd1;
 
-        case (dut.after_apply)
-            SEARCH:  after_launch = 12'(TRIAL + LAUNCH_APPLY) + 12'(STEP) * 12'(dut.search_bit) + 12'(FINE_LOOP);
-            MEASURE: after_launch = 12'(MEASURE_MAX + LAUNCH_APPLY + WATCHDOG);
-            default: after_launch = track_entry;
-        endcase
+        after_launch = 12'(TRIAL + LAUNCH_APPLY) + 12'(STEP) * 12'(dut.search_bit) + 12'(FINE_LOOP);
 
         if (!counting)
             remaining = 12'd0;
@@ -210,22 +207,19 @@ module mdll_ctrl_live (
         else
             case (state)
                 START:
-                    remaining = 12'd1 + 12'(SETTLE_MAX) + (dut.restore_q ? track_entry : 12'(PASS)) + again;
+                    remaining = 12'd1 + 12'(SETTLE_MAX) + (dut.restore_q ? 12'(FINE_LOOP) : 12'(PASS)) + again;
                 SETTLE:
                     remaining = 12'(SETTLE_MAX + 1) - 12'(dut.settle_count) +
-                                (dut.codes_valid ? track_entry : 12'(PASS)) + again;
+                                (dut.codes_valid ? 12'(FINE_LOOP) : 12'(PASS)) + again;
                 LAUNCH:
-                    remaining = 12'd2 + after_launch + again;
+                    remaining = (dut.after_apply == SEARCH ? 12'd2 + after_launch : track_entry) + again;
                 APPLY:
-                    remaining = 12'd1 + after_launch + again;
+                    remaining = (dut.after_apply == SEARCH ? 12'd1 + after_launch : track_entry) + again;
                 SEARCH:
                     remaining = trial_left + 12'(LAUNCH_APPLY) + 12'(STEP) * 12'(dut.search_bit) +
                                 12'(FINE_LOOP) + again;
-                TRACK:
-                    remaining = 12'(WATCHDOG) - 12'(dut.watchdog_count) + again +
-                                (dut.carry_pending ? 12'(MEASURE_DETOUR + WATCHDOG - 1) : 12'd0);
-                MEASURE:
-                    remaining = 12'(MEASURE_MAX) - 12'(dut.measure_count) + 12'(LAUNCH_APPLY + WATCHDOG) + again;
+                TRACK, MEASURE:
+                    remaining = track_entry + again;
                 default:
                     remaining = 12'd0;
             endcase
@@ -314,7 +308,23 @@ module mdll_ctrl_live (
         sequence_fields: assert ((dut.after_apply == SEARCH || dut.after_apply == TRACK ||
                                   dut.after_apply == MEASURE) && dut.search_bit <= 3'd4);
         fail_flag: assert (state != FAIL || dut.cal_fail_flag);
-        watchdog_range: assert (state != TRACK || dut.watchdog_count < 9'(WATCHDOG));
+        // The count along the fine loop: below WATCHDOG - 1 when a measurement
+        // starts, two more at its LAUNCH and APPLY, three plus measure_count in
+        // MEASURE, and at most MEASURE_DETOUR - 1 past WATCHDOG back in TRACK.
+        watchdog_range: assert ((state == SEARCH || state == SETTLE || state == START ||
+                                 state == FAIL || state == SLEEP || state == OVERRIDE ||
+                                 ((state == LAUNCH || state == APPLY) && dut.after_apply == SEARCH)) ?
+                                dut.watchdog_count == 0 :
+                                (dut.watchdog_count <= 9'(WATCHDOG - 2 + MEASURE_DETOUR + 1) &&
+                                 (state != TRACK || !dut.carry_pending || dut.watchdog_count <= 9'(WATCHDOG - 1)) &&
+                                 (!(state == LAUNCH || state == APPLY) || !dut.carry_pending ||
+                                  dut.watchdog_count <= (state == APPLY ? 9'd2 : 9'd1)) &&
+                                 (!(state == LAUNCH || state == APPLY) || dut.after_apply != TRACK ||
+                                  dut.watchdog_count <= 9'(WATCHDOG + MEASURE_MAX) + (state == APPLY ? 9'd2 : 9'd1)) &&
+                                 (!(state == LAUNCH || state == APPLY) || dut.after_apply != MEASURE ||
+                                  dut.watchdog_count <= 9'(WATCHDOG - 2) + (state == APPLY ? 9'd2 : 9'd1)) &&
+                                 (state != MEASURE ||
+                                  dut.watchdog_count <= 9'(WATCHDOG + 1) + 9'(dut.measure_count))));
         measure_range: assert ((state != MEASURE ||
                                 (dut.measure_count < 7'(MEASURE_MAX) && dut.after_apply == MEASURE)) &&
                                (!(state == LAUNCH || state == APPLY) || dut.after_apply != MEASURE ||

@@ -150,6 +150,7 @@ module mdll_ctrl #(
     logic       hop_up;
     logic       filter_fast;
     logic       watchdog_due;
+    logic       fine_loop;
     logic [6:0] carry_found;
     logic [6:0] hop_carry;
     logic       hop_guess;
@@ -288,7 +289,11 @@ module mdll_ctrl #(
     assign measure_rail  = filter_vote && rail && rail_votes >= 4'(RAIL_VOTES);
 
     // Watchdog on the fine loop outside LOCK
-    assign watchdog_due = state == TRACK && !lock && watchdog_count == 9'(WATCHDOG - 1);
+    // It runs through the carry measurement too and acts once the loop is back in
+    // TRACK, so the count can pass WATCHDOG by at most the measurement's length.
+    assign fine_loop    = state == TRACK || state == MEASURE ||
+                          ((state == LAUNCH || state == APPLY) && after_apply != SEARCH);
+    assign watchdog_due = state == TRACK && !lock && watchdog_count >= 9'(WATCHDOG - 1);
 
     // Fine code loads
     always_comb begin
@@ -374,7 +379,7 @@ module mdll_ctrl #(
 
             // Watchdog: REF cycles in the fine loop since it last started, held at
             // zero in LOCK
-            if (state != TRACK || lock)
+            if (!fine_loop || lock)
                 watchdog_count <= '0;
             else
                 watchdog_count <= watchdog_count + 9'd1;
@@ -392,8 +397,9 @@ module mdll_ctrl #(
 
             if (sleep_request && state != START && state != SLEEP) begin
                 // Self-refresh entry
-                state         <= SLEEP;
-                force_request <= 1'b1;
+                state          <= SLEEP;
+                force_request  <= 1'b1;
+                watchdog_count <= '0;
             end else begin
                 case (state)
                     START: begin
@@ -431,7 +437,8 @@ module mdll_ctrl #(
                     SEARCH: begin
                         force_request <= relaunch;
                         if (override) begin
-                            state <= OVERRIDE;
+                            state          <= OVERRIDE;
+                            watchdog_count <= '0;
                         end else if (valid) begin
                             // A trial lasts 16 cycles from its first vote, relaunches included,
                             // so one far off decides on four votes instead of taking twice as long
@@ -460,7 +467,8 @@ module mdll_ctrl #(
                     TRACK: begin
                         force_request <= relaunch;
                         if (override) begin
-                            state <= OVERRIDE;
+                            state          <= OVERRIDE;
+                            watchdog_count <= '0;
                         end else if (lost) begin
                             // Loss of lock restarts band search
                             lol_flag     <= 1'b1;
@@ -528,7 +536,8 @@ module mdll_ctrl #(
                         force_request <= relaunch;
                         measure_count <= measure_count + 7'd1;
                         if (override) begin
-                            state <= OVERRIDE;
+                            state          <= OVERRIDE;
+                            watchdog_count <= '0;
                         end else if (tracking || measure_rail || measure_count == 7'(MEASURE_MAX - 1)) begin
                             if (tracking && carry_span >= CARRY_MIN && carry_span <= CARRY_MAX)
                                 set_carry(measure_up, carry_span);
@@ -597,6 +606,7 @@ module mdll_ctrl #(
         mask_count    <= '0;
         after_apply   <= SEARCH;
         state         <= LAUNCH;
+        watchdog_count <= '0;
     endtask
 
     task automatic set_carry(input logic up, input logic [6:0] value);
@@ -610,9 +620,10 @@ module mdll_ctrl #(
     endtask
 
     task automatic fail();
-        cal_fail_flag <= 1'b1;
-        codes_valid   <= 1'b0;
-        state         <= FAIL;
+        cal_fail_flag  <= 1'b1;
+        codes_valid    <= 1'b0;
+        state          <= FAIL;
+        watchdog_count <= '0;
     endtask
 
     // Fine loop

@@ -183,7 +183,7 @@ def test_run_folder_without_any_result_fails(tmp_path):
 
 
 # The watchdog never expires, so a fine loop that never locks runs for ever
-WATCHDOG_EXPIRY = "watchdog_count == 9'(WATCHDOG - 1)"
+WATCHDOG_EXPIRY = "watchdog_count >= 9'(WATCHDOG - 1)"
 
 
 def test_proof_fails_without_the_watchdog(tmp_path):
