@@ -48,6 +48,8 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make loop CORNER=tt` | the loop bench at one corner, with the doubled-wire run beside it: the model settling with the logic, and sixteen REF cycles on transistors started in lock at the detector's balance (five to ten CPU minutes a run) |
 | `make loop-whole CORNER=tt` | the whole closed loop on transistors with the logic in d_cosim (about an hour of CPU, outside CI) |
 | `make logic` | the logic closed around the edge-time model under cocotb and Icarus |
+| `make formal` | the SymbiYosys proof that every sequence of the logic ends within its bound and that LOCK rises only on a steady fine code, with the detector flags and the register port free |
+| `make model-cases` | the model parameter files of the logic bench (`tests/cases/model_tt.json`, `model_tt_w2.json`), fitted by the model bench at tt from the current netlists, whose hashes each file keeps |
 | `make flow` | the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 17 CPU minutes) |
 | `make flow-layout` | the picture of the routed logic from the last `make flow` |
 | `make plots CORNER=tt` | the lock transient from the last `make loop` (or `make loop-whole`), and the phase noise by source from the last model bench at ss |
@@ -56,7 +58,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make votes-compare VOTES=... VOTES_PARAMS=...` | those sequences against the edge-time model at the same codes, with the ss parameters of a model bench run |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
 | `make crossings JOBS=2` | each block's shortest bench and the reload bench at the four crossings of the specification's ranges, with the model and dcc benches standing in where signoff can't set a deck bench, judged into `doc/crossings.md` (outside CI, about an hour of CPU) |
-| `make rail-check` | cold lock with the logic at every REF that puts a band's balance between fine codes 118 and 127 in quarter codes, from the model bench folders of the last `signoff run` (or `RUN=FOLDER`), outside CI |
+| `make rail-check` | cold lock with the logic at every REF that puts a band's balance between fine codes 118 and 127 in quarter codes, from the model bench folders of the last `signoff run` (or `RUN=FOLDER`), outside CI (the model bench itself runs the rails and search points of every band junction) |
 | `make margins VALUES=... RUN_NAME=...` | the margin table of the datasheet from the `spec/values.csv` of a whole `signoff run` |
 
 Block benches are run one corner at a time while designing, for example `signoff sim signoff/mdll.toml ring --corner tt`.

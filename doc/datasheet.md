@@ -38,11 +38,11 @@ Inside the IP the controller drives BAND[4:0], FINE[6:0], DCC[4:0], CHOP, FORCE,
 
 After reset the controller holds FORCE, which keeps SEL high and presets div8 to its terminal count, so the ring waits on REF. It enables the bias and waits 16 REF cycles for the tails to settle. FORCE only ever changes while REF is low, so the first ring edge after every start is a REF edge, and the vote taken at that launch is discarded.
 
-Band search then runs a binary search over the 5 band bits with the fine code at 16, so the target of the chosen band lies between fine code 16 and 16 plus the carry into the next band. Among the bands that hold 2.4 to 3.2 GHz the worst carry is 62 fine codes at tt, 95 at ss and 38 at ff with nominal wires (64, 91 and 40 with doubled wires), so the target lies at most at code 111, which keeps 4 codes and the 7 codes that a reload trim may move the lock point from either rail (rows landing_low and landing_high). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. A reversal on the second vote after a load does not count, so a wrong first vote costs two cycles. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
+Band search then runs a binary search over the 5 band bits with the fine code at 16, so the target of the chosen band lies between fine code 16 and 16 plus the carry into the next band. Among the bands that hold 2.4 to 3.2 GHz the worst carry is 62 fine codes at tt, 95 at ss and 38 at ff with nominal wires (62, 91 and 40 with doubled wires), so the target lies at most at code 111, which keeps 4 codes and the 7 codes that a reload trim may move the lock point from either rail (rows landing_low and landing_high). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. A reversal on the second vote after a load does not count, so a wrong first vote costs two cycles. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
 
 MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. A fast ring opens its window while REF is still low. Stage 1 then follows REF, which holds the ring until REF rises, so the next REF edge reloads it and the detector votes early (`doc/notes/model-window-stall.md`). PASSED means that the window opened and closed while REF was low, which takes a window that opened while REF was still high, so a ring close to twice fast. It counts as early. After MISS or PASSED the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code that sat on a rail in at least half of the last 8 decisions hops one band and moves the fine code by one carry the other way, and the vote in flight at the hop is dropped. The logic measures the carries itself, because they range from 35 codes at ff to 95 at ss. After band search, at the fine loop's first counted reversal, it moves into the neighbouring band by the carry it has (the band above for a balance in the upper half, the one below otherwise), walks to the balance there and comes back, and keeps the distance as the carry of that direction (registers CARRY_UP and CARRY_DOWN). A balance that lies in one band only rails that walk, and no carry is kept. Every hop also measures the carry it crossed, from the code of the first vote reversal in the new band. A hop takes the carry of its own direction, or the other direction's if that one is below 75 codes, or else 85 codes, in which case it walks at 4 LSB a decision to its first reversal. At the slow corner the carries into bit 0 and into bit 1 of the band code differ by up to 16 codes, and 85 lies between them. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row, or 8 counted votes in a row with MISS or PASSED, outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
 
-Every sequence ends. A watchdog counts REF cycles in the fine loop outside LOCK, and after 256 it restarts band search. A second expiry before any LOCK raises CAL_FAIL, and the SEQUENCE register tells that cause from a railed band 0 or 31. A SymbiYosys proof of the logic, with EARLY, MISS, PASSED and HIGH free, shows that no state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE lasts longer than its bound and that LOCK never rises while the fine code moves more than 4 codes in 16 cycles (`make formal`, row formal_liveness). Cold lock was run in the model with the logic at every REF that puts a band's balance at fine 0.5, 1.5, 125.5 and 126.5 and at the next band's search point ± 0.5 code, for every band junction between 2.4 and 3.2 GHz, and at the 35 points of the earlier sweep (`doc/notes/sequences-watchdog.md`).
+Every sequence ends. A watchdog counts REF cycles in the fine loop outside LOCK, the carry measurement included, and once it has counted 256 it restarts band search at the next cycle in which the loop is back in its own band. A second expiry before any LOCK raises CAL_FAIL, and the SEQUENCE register tells that cause from a railed band 0 or 31. A SymbiYosys proof of the logic, with EARLY, MISS, PASSED and HIGH free, shows that no state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE lasts longer than its bound and that LOCK never rises while the fine code moves more than 4 codes in 16 cycles (`make formal`, row formal_liveness). Cold lock was run in the model with the logic at every REF that puts a band's balance at fine 0.5, 1.5, 125.5 and 126.5 and at the next band's search point ± 0.5 code, for every band junction between 2.4 and 3.2 GHz, and at the 35 points of the earlier sweep (`doc/notes/sequences-watchdog.md`).
 
 ## Relock after self-refresh
 
@@ -287,7 +287,7 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | Crossing slow_passives_low (ss, 105 °C, 0.665 V, R and C -20%) | The ring's stage gain falls to about 1.6 and it swings 69 mV against the REF replicas' 123 mV, so the reload rows miss and no CKOUT toggles in the dcc bench. Four attempts on the bias and the stage are recorded in `doc/notes/ring-passives-low.md`, and none was taken. |
 | reload_swing at the other crossings | -6.6% at slow_cold, +9.7% at fast_hot_low and +10.4% at fast_passives_high, against ±5%, with the same cause. |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, so the model and dcc benches stand in for them there. |
-| Watchdog and formal liveness check of the logic | Not built yet. At ss the band search code plus the worst band carry is 126 (127 with doubled wires) against the plan's 123, and `make rail-check` found no hang. |
+| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops, and it takes up to 59 cycles at ss with either wire load (55 at tt, 53 at ff). Relocks without a hop take at most 44 cycles. The exit, the walk, the rail votes, the hop and the lock window alone come close to 50, and four attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
 | The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
 | The logic fault passed_read_late | Not caught. The model now stalls a fast ring on REF as the transistors do, so no case of the logic bench raises PASSED, and a vote that ignores PASSED changes no case (`doc/notes/fault-passed-read-late.md`). The fault stays in, and miss_no_relaunch is the logic fault that is caught. |
