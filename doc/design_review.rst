@@ -196,7 +196,7 @@ The landed design was read again, with runs its own benches did not make: the mo
      - A fixed hop of 85 codes against carries of up to 108 codes lands 19 codes from the target, and relock then takes about 57 cycles.
      - risks relock
      - Carries within 85 ± 10 codes or a hop by the measured carry, and relock from lock points near each rail.
-     - Partly. Later hops move by the carry that the logic measured at the last hop (register CARRY), and the model bench relocks from held codes near each rail. A first hop still lands by 85 codes, up to 50 codes off at ff, and the rail relock takes up to 56 cycles at ss (pending ``relock_rail``, ``hop_landing``, ``doc/notes/relock-rail.md``).
+     - Partly. The logic measures the carry into a neighbouring band after band search and at every hop, one for hops up and one for hops down (registers CARRY_UP, CARRY_DOWN), and a direction with no measurement takes the other's below 75 codes or else 85. In the model bench's 512 relocks near the rails at each corner and wire scale every hop lands within 8.1 codes of its target (row ``hop_landing``), but the relock with a hop takes up to 59 cycles at ss (pending ``relock_rail``, ``doc/notes/relock-rail.md``).
    * - R28
      - The calibration runs as planned would take the CPU sum past 180 minutes.
      - risks CI
@@ -216,4 +216,4 @@ The landed design was read again, with runs its own benches did not make: the mo
      - A relock whose balance lies within a code of a rail dithers onto it for ever (band 1 at fine 125.75, REF 354.80 MHz at ss with doubled wires), with no LOCK, hop or CAL_FAIL.
      - blocks relock on some parts
      - The rail rule and the watchdog of R21.
-     - Model bench relocks from held codes 0 to 8 and 119 to 127, 8 codes off either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases. Every relock ends in LOCK, at most 56 cycles at ss (pending ``relock_rail``).
+     - Model bench relocks from held codes 0 to 8 and 119 to 127, 8 codes off either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases. Every relock ends in LOCK, at most 59 cycles at ss (pending ``relock_rail``).

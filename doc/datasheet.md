@@ -94,7 +94,7 @@ Addresses 0xE and 0xF are unused. A write to an unused address, to a register wi
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone on the 8-core machine, with eight benches at once, unless a row names another run. In that run the loop bench's locked run at tt with nominal wires stalled with trap at 2 ps, then crawled with trap at 1.5 ps for over 30 CPU minutes and was stopped by hand, so its five tt rows had no value and the spec group ended in ERROR with 43 of 48 items passed. The retry step is now 1.8 ps (commit 45b0c12), and the loop figures at tt with nominal wires come from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of that commit, whose other decks are the same. That bench printed its figures, but signoff left the rows unjudged, because the bench also printed a line about the stall at 2 ps, and signoff takes any other line as a failed run. The stall now stays in the run's log (commit d7eb209). The faults passed 3 of 4 items: band_bit1_as_bit2 and reload_com_cap were caught, and passed_read_late was not (see What is not met). The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The flow and logic figures below are the same in both runs. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 6c106a9 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, unless a row names another run. It ended in SIGNOFF OPEN: the spec group passed 55 of 57 items, and the two that failed, relock_rail and relock_rail_w2, are listed in `signoff/pending` (see What is not met). The faults passed 3 of 4 items: band_bit1_as_bit2, reload_com_cap and miss_no_relaunch were caught, and passed_read_late was not. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The netlists are those of commit a3d63f5, and every transistor figure of this run equals that run's. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
@@ -111,27 +111,32 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.497 | 1.003 | 2.341 | 1.489 / 0.997 / 2.324 | model | transistors |
 | Highest frequency of the bands (range_high) | at least 3.2 GHz | 4.806 | 3.404 | 7.181 | 4.637 / 3.276 / 6.900 | model | transistors |
 | Smallest band overlap (band_overlap) | at least 10% | 49.1% | 23.4% | 68.2% | 48.4 / 26.5 / 66.8% | model | transistors |
-| Cold lock, worst of 35 REF frequencies (cold_lock) | at most 2 µs | 0.58 µs | 0.69 µs | 0.67 µs | 0.63 / 0.67 / 0.63 µs | model | model with the logic, fitted to transistors |
-| Relock from held codes ±8 steps (relock) | at most 50 cycles | 40 | 41 | 40 | 40 / 41 / 40 | model | model with the logic |
+| Cold lock, worst of 79, 65 and 95 REF frequencies (77, 65 and 97 with doubled wires) at the band junctions and across two band steps (cold_lock) | at most 2 µs | 0.73 µs | 0.80 µs | 0.75 µs | 0.73 / 0.74 / 0.73 µs | model | model with the logic, fitted to transistors |
+| Junction points that end in neither LOCK nor CAL_FAIL within 3 µs (hung_points) | 0 | 0 | 0 | 0 | 0 / 0 / 0 | model | model with the logic |
+| Landing margins, s - 4 - m and 123 - m - s - c (landing_low, landing_high) | at least 0 codes | 5 and 37.7 | 5 and 4.9 | 5 and 61.6 | 38.0 / 8.9 / 60.1 (high) | model | transistor sweep |
+| Relock from held codes ±8 steps, four fraction phases, with and without a wrong first vote (relock) | at most 50 cycles | 42 | 43 | 42 | 42 / 43 / 42 | model | model with the logic |
+| Relock from lock points within 8 codes of a rail after a cold lock, 512 cases (relock_rail, held at ss) | at most 50 cycles | 55 | 59 | 53 | 52 / 59 / 55 | model | model with the logic |
+| Hop landing against its target in those relocks (hop_landing) | at most 10 codes | 3.9 | 8.1 | 1.8 | 0.9 / 6.1 / 5.4 | model | model with the logic |
 | Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.6 / 21.4 MHz | model | model with the logic |
 | Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.17 ps | | 1.18 ps at ss | model | estimate from transistor ISF and .noise |
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.22 to 50.69% | 49.70 to 50.65% | 49.50–50.64 / 49.12–50.63 / 49.66–50.65% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
-| Settling run: LOCK cycle after reset, held 16 cycles | | 43 | 43 | 43 | 44 / 45 / 43 | loop | model with the logic |
+| Settling run: LOCK cycle after reset, held 16 cycles | | 38 | 38 | 38 | 39 / 40 / 38 | loop | model with the logic |
 | Transistor run: band and the two fine codes that bracket the detector's balance (bracket_ok) | lower code early, higher late | 7, 64 and 65 | 0, 82 and 83 | 20, 51 and 52 | 7, 40 and 41 / 0, 38 and 39 / 20, 30 and 31 | loop | transistors |
 | Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -46.9 dBc | -42.3 dBc | -48.7 dBc | -41.0 / -35.4 / -46.3 dBc | loop | transistors |
 | Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.02 mW | 4.24 mW | 2.95 / 2.03 / 4.26 mW | loop | transistors |
 | Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 10.2% | 15.6% | 8.5% | 11.6 / 18.4 / 8.4% | loop | model against transistors |
 | Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.30 and +1.59 ps | +0.52 and +2.42 ps | -0.17 and +1.52 ps | +0.88 and +2.45 / +2.38 and +3.63 / -1.47 and +0.23 ps | loop | transistors |
-| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 35 | | | | logic | logic with the model |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 38 | | | | logic | logic with the model |
+| Formal proof of the logic, failed or undecided assertions (formal_liveness) | 0 | 0 of 16, 2 covers reached, k-induction depth 1 | | | | formal | logic (SymbiYosys) |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
-| Setup slack, slow and fast corner, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 | 0.117 ns and 0.184 ns | | | | flow | routed logic, OpenSTA |
-| Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.022 ns and 0.023 ns | | | | flow | routed logic, OpenSTA |
+| Setup slack, slow and fast corner, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 | 0.121 ns and 0.184 ns | | | | flow | routed logic, OpenSTA |
+| Hold slack, slow and fast corner, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 | 0.023 ns and 0.022 ns | | | | flow | routed logic, OpenSTA |
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
 | Reset testbench on the synthesised and the routed netlist, failed checks (flow_gate_reset, flow_routed_reset) | 0 | 0 of 7 and 0 of 7 | | | | flow | gate-level logic (Icarus, kit cell models, zero delay) |
 
-Every row is met with the wires as estimated and with the wires doubled. With the old band bank, cold lock with doubled wires at ss hung at REF 338.4 MHz, where band 3's balance sat at the fine code's rail. The band bank was made binary at its carries, which brought the worst carry at ss from 145 to 106 fine codes, and the model with the logic now locks at every REF that puts a band's balance between fine codes 118 and 127 (`doc/notes/band_bank-carry.md`). The plan's landing rule (search code plus worst carry at most 123) still misses at ss, at 126 with nominal and 127 with doubled wires, which leaves no room for the move of a later reload trim. The range ends are now closer to their limits, 2.4% at ss with doubled wires (3.276 GHz against 3.2) and 2.5% at ff (2.341 GHz against 2.4).
+Every row of the specification is met with the wires as estimated and with the wires doubled. With the band search at fine 16, the landing rule holds at every corner and wire scale, with 4.9 codes to spare at ss. The model with the logic locks at every REF point of the band junctions, and at every REF that puts a band's balance between fine codes 118 and 127 in quarter codes (`make rail-check` on the parameter files of the model bench at each corner and wire scale: 185 to 444 points a configuration, none hung, the worst lock at 0.76 µs). The range ends stay close to their limits, 2.4% at ss with doubled wires (3.276 GHz against 3.2) and 2.5% at ff (2.341 GHz against 2.4).
 
 ### Spur at the detector's balance
 
@@ -162,15 +167,15 @@ The flow bench also runs the logic bench's reset testbench on the flow's synthes
 Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
 
 <!-- margins: begin -->
-Generated by `python3 -m mdll.margins` from the values of the `signoff run signoff/mdll.toml` of commit a3d63f5 on a clean clone (8 cores), with the loop rows at tt and nominal wires (spur, power, model_agreement, lock, lock_typical) added from `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of commit 45b0c12. Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+Generated by `python3 -m mdll.margins` from the values of the `signoff run signoff/mdll.toml` in `.ci/run` of commit 6c106a9 on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
 
 | Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 2.4 GHz | model | 1.497 (+0.903) | 1.003 (+1.4) | 2.341 (+0.0591) | 1.488 (+0.911) | 0.9975 (+1.4) | 2.324 (+0.0756) |
 | range_high | at least 3.2 GHz | model | 4.806 (+1.61) | 3.404 (+0.204) | 7.181 (+3.98) | 4.637 (+1.44) | 3.276 (+0.0764) | 6.9 (+3.7) |
 | band_overlap | at least 10 % | model | 49.15 (+39.1) | 23.37 (+13.4) | 68.17 (+58.2) | 48.41 (+38.4) | 26.48 (+16.5) | 66.79 (+56.8) |
-| cold_lock | at most 2 us | model | 0.5818 (+1.42) | 0.69 (+1.31) | 0.67 (+1.33) | 0.6333 (+1.37) | 0.6666 (+1.33) | 0.6267 (+1.37) |
-| relock | at most 50 cycles | model | 40 (+10) | 41 (+9) | 40 (+10) | 40 (+10) | 41 (+9) | 40 (+10) |
+| cold_lock | at most 2 us | model | 0.7287 (+1.27) | 0.7979 (+1.2) | 0.7533 (+1.25) | 0.7267 (+1.27) | 0.7433 (+1.26) | 0.7267 (+1.27) |
+| relock | at most 50 cycles | model | 42 (+8) | 43 (+7) | 42 (+8) | 42 (+8) | 43 (+7) | 42 (+8) |
 | jitter | at most 5 ps | model |  | 1.167 (+3.83) |  |  | 1.176 (+3.82) |  |
 | loop_bandwidth | at most 40 MHz | model | 21.51 (+18.5) | 21.03 (+19) | 21.66 (+18.3) | 21.35 (+18.6) | 21.58 (+18.4) | 21.44 (+18.6) |
 | spur | at most -35 dBc | loop | -46.92 (+11.9) | -42.27 (+7.27) | -48.7 (+13.7) | -40.97 (+5.97) | -35.44 (+0.44) | -46.34 (+11.3) |
@@ -181,13 +186,13 @@ Generated by `python3 -m mdll.margins` from the values of the `signoff run signo
 | lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
 | logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
-| logic_cases | at least 6 | logic | 35 (+29) |  |  |  |  |  |
+| logic_cases | at least 6 | logic | 38 (+32) |  |  |  |  |  |
 | logic_reset | at most 0 | logic | 0 (+0) |  |  |  |  |  |
 | flow_violations | at most 0 | flow | 0 (+0) |  |  |  |  |  |
-| flow_setup_slow | at least 0 ns | flow | 0.1172 (+0.117) |  |  |  |  |  |
-| flow_hold_slow | at least 0 ns | flow | 0.02176 (+0.0218) |  |  |  |  |  |
-| flow_setup_fast | at least 0 ns | flow | 0.1836 (+0.184) |  |  |  |  |  |
-| flow_hold_fast | at least 0 ns | flow | 0.02263 (+0.0226) |  |  |  |  |  |
+| flow_setup_slow | at least 0 ns | flow | 0.1206 (+0.121) |  |  |  |  |  |
+| flow_hold_slow | at least 0 ns | flow | 0.02291 (+0.0229) |  |  |  |  |  |
+| flow_setup_fast | at least 0 ns | flow | 0.1839 (+0.184) |  |  |  |  |  |
+| flow_hold_fast | at least 0 ns | flow | 0.02238 (+0.0224) |  |  |  |  |  |
 | flow_period | at most 2.5 ns | flow | 2.5 (+0) |  |  |  |  |  |
 | flow_derate | at least 5 % | flow | 5 (+0) |  |  |  |  |  |
 | reload_static (stretch) | at most 5 ps | reload | 5.371 (-0.371) | 7.904 (-2.9) | 6.294 (-1.29) |  |  |  |
@@ -197,6 +202,11 @@ Generated by `python3 -m mdll.margins` from the values of the `signoff run signo
 | reload_swing | -5 to 5 % | reload | 2.26 (+2.74) | 4.706 (+0.294) | 4.309 (+0.691) |  | 4.787 (+0.213) | 3.826 (+1.17) |
 | reload_slope | -10 to 10 % | reload | -6.458 (+3.54) | -8.321 (+1.68) | -4.043 (+5.96) |  | -8.366 (+1.63) | -3.532 (+6.47) |
 | reload_static_nominal | at most 3 ps | reload | 0.875 (+2.12) | 1.015 (+1.99) | 1.06 (+1.94) |  |  |  |
+| hung_points | at most 0 | model | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| landing_low | at least 0 codes | model | 5 (+5) | 5 (+5) | 5 (+5) |  |  |  |
+| landing_high | at least 0 codes | model | 37.69 (+37.7) | 4.859 (+4.86) | 61.63 (+61.6) | 38.01 (+38) | 8.947 (+8.95) | 60.14 (+60.1) |
+| relock_rail | at most 50 cycles | model |  | 59 (-9) |  |  | 59 (-9) |  |
+| hop_landing | at most 10 codes | model | 3.889 (+6.11) | 8.064 (+1.94) | 1.777 (+8.22) |  |  |  |
 | rtl_testbenches | at most 0 | rtl | 0 (+0) |  |  |  |  |  |
 | relock_held_code_slow | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | relock_held_code_fast | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
@@ -204,6 +214,7 @@ Generated by `python3 -m mdll.margins` from the values of the `signoff run signo
 | no_lock_slow_ring | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | rail_hop_keeps_lock | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | band_search_relaunch | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
+| formal_liveness | at most 0 | formal | 0 (+0) |  |  |  |  |  |
 | flow_gate_reset | at most 0 | flow | 0 (+0) |  |  |  |  |  |
 | flow_routed_reset | at most 0 | flow | 0 (+0) |  |  |  |  |  |
 | detector_offset | -1 to 1 ps | detector | 0.09766 (+0.902) | -0.6445 (+0.355) | 0.5273 (+0.473) |  |  |  |
@@ -296,16 +307,16 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' user and system time). The figures are from the sign-off run of a3d63f5, with eight benches at once on eight cores, and the loop bench at tt with nominal wires from its own run of 45b0c12, made while the faults of that sign-off run ran. A budget line is the simulated time of a bench's decks times their measured CPU rate.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The figures are from the sign-off run in `.ci/run` of 6c106a9, with eight benches at once on eight cores. A budget line is the simulated time of a bench's decks times their measured CPU rate.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
 |---|---|---|---|---|---|---|---|
-| loop (two runs) | 966 s | 290 s | 413 s | 281 s | 277 s | 380 s | 450 s (43.6 ns at about 7 to 9 CPU s per ns, ring runs 20 to 45 s) |
-| model | 164 s | 199 s | 203 s | 160 s | 190 s | 192 s | 300 s |
-| dcc | 93 s | 94 s | 92 s | 80 s | 84 s | 88 s | 240 s |
-| reload | 189 s | 189 s | 338 s | | 170 s | 215 s | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
-| flow, logic, rtl | 393 s, 1.8 s and 0.6 s, once | | | | | | 480 s for the flow |
+| loop (two runs) | 1052 s | 331 s | 486 s | 369 s | 348 s | 506 s | 450 s (43.6 ns at about 7 to 9 CPU s per ns, ring runs 20 to 45 s) |
+| model | 211 s | 251 s | 252 s | 231 s | 271 s | 276 s | 300 s, of which the model runs with the logic take about 45 s |
+| dcc | 92 s | 92 s | 100 s | 99 s | 106 s | 113 s | 240 s |
+| reload | 227 s | 221 s | 415 s | | 212 s | 272 s | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
+| flow, logic, rtl, formal | 586 s, 2.4 s, 0.8 s and 29.5 s, once | | | | | | 480 s for the flow, 60 s for the proof |
 
-The spec group sums to 5741 CPU s (95.7 minutes) with the loop at tt taken from its own run. The faults add 1195 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 221 s, reload_com_cap the reload bench at three in 971 s, and the two logic faults take 2.2 s. That makes 6936 CPU s, 115.6 minutes, against the 180 CPU minutes of the plan. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e), about 131 minutes in all. The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes.
+The spec group sums to 7149 CPU s (119.2 minutes). The faults add 1248 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 240 s, reload_com_cap the reload bench at three in 1006 s, and the two logic faults take 2.2 s. That makes 8397 CPU s, 140.0 minutes, against the 180 CPU minutes of the plan, and the whole `.ci/run` took 35 minutes of wall time on eight cores. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e). The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes.
 
-The loop at tt in the sign-off run itself took 1991 CPU s, most of it in a locked run at trap 1.5 ps that crawled and was stopped by hand; the retry is now at 1.8 ps, and the 966 s above include the run at 2 ps up to its stall at 18.16 ns. The locked run is now 43.6 ns long, half as long again as before, because of the windows at the detector's balance, and the reload bench's core runs five REF cycles a frequency (30.2 ns against 6.9 ns) for the locked reload and runs twice more with doubled wires. Against that, the ff decks now take trap at 1.5 ps instead of 1 ps. In hand runs of the same ff decks that costs about 0.7 of the 1 ps CPU (locked run 258 against 375 s, reload core 22.5 and 24.8 against 29.8 and 32.7 s, model core 92.2 against 121.5 s, `doc/notes/ff-step.md`). In this run the ff loop bench took 413 and 380 s and the ff model bench 203 and 192 s, against 666, 638, 435 and 365 s in the release run of 1d8152e, but the load on the machine differed between the runs, and the same decks have spread by 20 to 35% in CPU between sign-off runs here.
+The loop bench at tt is over its budget line: its locked run stalled with trap at 2 ps and ran again at 1.8 ps (locked_fallback = 1, 1030 CPU s for the locked runs). The model runs with the logic grew from a few seconds to about 45 s a corner with the cold lock at every band junction and the 512 relocks near the rails.
