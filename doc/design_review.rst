@@ -216,4 +216,4 @@ The landed design was read again, with runs its own benches did not make: the mo
      - A relock whose balance lies within a code of a rail dithers onto it for ever (band 1 at fine 125.75, REF 354.80 MHz at ss with doubled wires), with no LOCK, hop or CAL_FAIL.
      - blocks relock on some parts
      - The rail rule and the watchdog of R21.
-     - Model bench relocks from held codes 0 to 8 and 119 to 127, 8 codes off either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases. Every relock ends in LOCK, at most 59 cycles at ss (pending ``relock_rail``).
+     - Model bench relocks after a cold lock from lock points 1.5 to 8.5 and 118.5 to 125.5, with the balance moved 8 codes either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases at balances 0.5 and 126.5. Every relock ends in LOCK, at most 59 cycles at ss (pending ``relock_rail``).
