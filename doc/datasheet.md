@@ -298,7 +298,7 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | Crossing slow_passives_low (ss, 105 °C, 0.665 V, R and C -20%) | The ring's stage gain falls to about 1.6 and it swings 69 mV against the REF replicas' 123 mV, so the reload rows miss and no CKOUT toggles in the dcc bench. Four attempts on the bias and the stage are recorded in `doc/notes/ring-passives-low.md`, and none was taken. |
 | reload_swing at the other crossings | -6.6% at slow_cold, +9.7% at fast_hot_low and +10.4% at fast_passives_high, against ±5%, with the same cause. |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, so the model and dcc benches stand in for them there. |
-| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops, and it takes up to 59 cycles at ss with either wire load (55 at tt, 53 at ff). Relocks without a hop take at most 44 cycles. The exit, the walk, the rail votes, the hop and the lock window alone come close to 50, and four attempts are recorded in `doc/notes/relock-rail.md`. |
+| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops, and it takes up to 59 cycles at ss with either wire load (55 at tt, 53 at ff). Relocks without a hop take at most 44 cycles. The exit, the walk, the rail votes, the hop and the lock window alone come close to 50, and six attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
 | The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
 | The logic fault passed_read_late | Not caught. The model now stalls a fast ring on REF as the transistors do, so no case of the logic bench raises PASSED, and a vote that ignores PASSED changes no case (`doc/notes/fault-passed-read-late.md`). The fault stays in, and miss_no_relaunch is the logic fault that is caught. |

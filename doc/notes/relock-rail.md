@@ -23,7 +23,9 @@ With these rules every hop of the 512 relocks lands within 3.9 codes of its targ
 | 2 | the vote in flight at a hop is dropped (it judges the band that was left), a first hop with no carry walks at 4 LSB until the first reversal and a MISS no longer ends that walk, a reversal on the second vote after a load does not start tracking | 61 / 56 / 70 |
 | 3 | as 2 with a walk at 2 LSB | 65 / 56 / 80 |
 | 4 | as 2 with the carries measured after band search and at every hop, one for each direction | 55 / 59 / 53 |
+| 5 | as 4, and the walk after a guessed landing steps back 8 codes at its first reversal instead of 4 | 56 / 64 / 53 |
+| 6 | as 4 with no coarse walk after a guessed landing, since a guess now remains only where the carries are large and the guess is within about 10 codes | 55 / 59 / 53 |
 
-Attempts 1 to 3 relocked from a reset with restore, where the logic has measured nothing. Attempt 4 is the design, and its figures come from the relock after a cold lock and two self-refreshes described above, which holds the carries that the part has measured. Attempt 2 also took the relock from mid-band codes with a wrong first vote from 47 to 48 cycles down to 42 to 43.
+Attempts 1 to 3 relocked from a reset with restore, where the logic has measured nothing. Attempt 4 is the design, and its figures come from the relock after a cold lock and two self-refreshes described above, which holds the carries that the part has measured (sign-off run in `.ci/run` of 6c106a9). Attempts 5 and 6 ran on the same parameter files with the logic changed in a copy, and neither helped at ss. In the worst case at ss (lock point 118.5 after a cold lock at code 18, balance moved to 126.0, wrong first vote) the exit takes 13 cycles, the wrong vote and the walk to the rail 10, the rail votes 7, and the hop lands 8.5 codes short, because the carry above is 94 codes while the one measured below was 79, so the direction above keeps 85. Twelve cycles pass from the hop to the first counted reversal and 16 more to LOCK. Attempt 2 also took the relock from mid-band codes with a wrong first vote from 47 to 48 cycles down to 42 to 43.
 
 Every figure is from the model with the logic (`python3 -m mdll.model_runs` on the parameter files that `signoff sim signoff/mdll.toml model --corner C --at wscale=W` wrote for the netlists of this change). The row relock_rail (held at ss, where the carries are largest) stays in `signoff/pending`. Meeting it needs a shorter path through the exit, for example a rail rule that hops on the first reversal at a rail when the walk arrived there at 1 LSB, which the plan does not have yet.
