@@ -34,8 +34,8 @@ WATCHDOG_EXPIRED, WATCHDOG_FAIL, KNOWN_UP, KNOWN_DOWN = 0x01, 0x02, 0x04, 0x08
 # REF cycles in the fine loop before the watchdog expires. CAL_FAIL comes after the settle and two band
 # searches (at most 120 cycles each), each followed by a fine loop that the watchdog ends, which may run
 # over by the carry measurement (at most 64 cycles and two launches each way).
-WATCHDOG = 256
-MEASURE = 64 + 4
+WATCHDOG = model_runs.controller_constant("WATCHDOG")
+MEASURE = model_runs.controller_constant("MEASURE_MAX") + 4
 WATCHDOG_FAIL_LIMIT = 16 + 2 * (120 + WATCHDOG + MEASURE)
 
 

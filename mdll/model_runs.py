@@ -33,8 +33,9 @@ TRIM_MOVE_CODES = 7
 
 def controller_constant(name, source=CONTROLLER):
     """A localparam of the controller, read from its source so the model runs and the logic agree."""
-    found = re.findall(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;",
-                       pathlib.Path(source).read_text())
+    text = pathlib.Path(source).read_text()
+    found = (re.findall(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+             + re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text))
     if len(found) != 1:
         raise ValueError(f"{source}: expected one localparam {name}, found {len(found)}")
     return int(found[0])

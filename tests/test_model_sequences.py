@@ -22,6 +22,15 @@ def stepped_params(step_ps, carries_ps=None):
 def test_controller_constants_come_from_the_logic():
     assert model_runs.SEARCH_FINE == 16
     assert model_runs.BAND_STEP == 85
+    assert model_runs.controller_constant("WATCHDOG") == 256
+    assert model_runs.controller_constant("MEASURE_MAX") == 64
+
+
+def test_int_and_sized_constants_both_read(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("localparam int         LIMIT = 40;\nlocalparam logic [6:0] CODE = 7'd9;\n")
+    assert model_runs.controller_constant("LIMIT", source) == 40
+    assert model_runs.controller_constant("CODE", source) == 9
 
 
 @pytest.mark.parametrize("text", ["", "localparam logic [6:0] SEARCH_FINE = 16;",
