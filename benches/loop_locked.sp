@@ -89,6 +89,7 @@ Xbchop 0 vdig lchop chop BUFx2_ASAP7_75t_L
 .csparam held={fine}
 .csparam vline={vdd}
 .csparam probes={probes}
+.csparam loop_stop={loop_stop}
 
 * core, outputs into 30 fF each
 Xcore ref force b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 dc4 dc3 dc2 dc1 dc0 en bc3 bc2 bc1 bc0 chop
@@ -126,6 +127,14 @@ while slot le last_slot
     run
   else
     resume
+  end
+
+  * A resume after an abort would start the transient again from zero, so a stall ends the deck
+  * and the bench goes on to its next integration setting.
+  let reached = time[length(time) - 1]
+  if reached lt at
+    echo "stall: the transient ended at $&reached s, before the window slot at $&at s"
+    quit
   end
   let n = length(v(early)) - 1
   let vote = 2 * (v(early)[n] gt vline / 2) - 1
@@ -189,6 +198,11 @@ while slot le last_slot
   let slot = slot + 1
 end
 resume
+let reached = time[length(time) - 1]
+if reached lt loop_stop
+  echo "stall: the transient ended at $&reached s, before its stop at $&loop_stop s"
+  quit
+end
 
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)

@@ -74,6 +74,7 @@ Cloadn ckoutn 0 30f
 .csparam target={target}
 .csparam code_step={code_step}
 .csparam vline={vdd}
+.csparam run_stop={stop}
 
 * The core costs 5 to 16 s of CPU per simulated ns at tt, with the load on the machine, so the
 * run holds five reloads: the first and the last are measured, and the code moves after the third.
@@ -100,6 +101,13 @@ save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4
 * within one time step and kick the ring through the fine caps, so the next reload is not measured.
 stop when time > $&adjust_at
 run
+
+* A resume after an abort would start the transient again from zero, so a stall ends the deck
+let reached = time[length(time) - 1]
+if reached lt adjust_at
+  echo "stall: the transient ended at $&reached s, before the code adjustment at $&adjust_at s"
+  quit
+end
 meas tran ref_cross when v(xcore.xring.refp)=v(xcore.xring.refn) rise=1 td=$&ref_td
 let fb_td = ref_cross - half_ring
 meas tran fb_cross when v(xcore.xring.o4n)=v(xcore.xring.o4p) rise=1 td=$&fb_td
@@ -143,6 +151,11 @@ echo adjusted_error_ps = $&error_ps
 echo adjusted_fine = $&chosen
 delete all
 resume
+let reached = time[length(time) - 1]
+if reached lt run_stop - 1e-12
+  echo "stall: the transient ended at $&reached s, before its stop at $&run_stop s"
+  quit
+end
 
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)

@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from mdll import bench, measure, model, model_bench, model_runs, reload_measure
+from mdll import bench, measure, model, model_runs, reload_measure, spice_solution
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
@@ -76,12 +76,14 @@ DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS regist
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 # Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
 # bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. A stall
-# is a Newton iterate that runs away at a detector decision, and another step usually passes it:
-# at tt the run stalled at 2 ps on the decisions after the step to the second window's code,
-# crawled for over 30 CPU minutes at 1.5 ps, and ran through at 1.8 ps in 307 CPU s. At ff trap
-# stalls at 2 ps at the first decisions, and 1.5 ps ran through every ff deck tried
-# (doc/notes/ff-step.md, doc/notes/loop-detector-balance.md).
-LOCKED_RUNS = {"ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
+# is a Newton iterate that runs away at a detector decision, and ends the deck at once. At tt
+# plain trap at 2 ps stalled at 18.16 ns on the decisions after the step to the second window's
+# code. With chgtol at 1e-16 C, below the charge of the samplers' drains, the step control sees
+# those nodes and shortens the step at each decision, and the same deck ran through at 2 ps in
+# about the CPU of the plain run. At ff that moved the stall from 35.9 ps to 8.1 ns only, so ff
+# keeps trap at 1.5 ps (doc/notes/ff-step.md, doc/notes/stall-restart.md).
+LOCKED_RUNS = {"tt": (("trap chgtol=1e-16", 2e-12), ("trap", 1.8e-12), ("gear maxord=1", 1e-12)),
+               "ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
 LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("trap", 1.8e-12), ("gear maxord=1", 1e-12))
 
 # Settling run on the model with the logic
@@ -173,8 +175,9 @@ def standin_text(names):
 
 def method_line(corner):
     """Integration of the ring runs and of the transistor run they set the codes for; the whole
-    loop deck (loop.sp) runs backward Euler at every corner."""
-    method = "gear maxord=1" if corner.whole else LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)[0][0]
+    loop deck (loop.sp) runs backward Euler at every corner. The ring runs leave out the locked run's
+    chgtol, which they do not need at their 5 ps step."""
+    method = "gear maxord=1" if corner.whole else LOCKED_RUNS.get(corner.name, LOCKED_RUNS_DEFAULT)[0][0].split()[0]
     return f".option method={method}"
 
 
@@ -195,7 +198,7 @@ def ring_hz(corner, band, fine):
     text = ngspice(corner, RING_DECK, f"ring_{band}_{fine}")
     if not corner.ring_nodeset:
         # the later runs start their operating point from this one's
-        corner.ring_nodeset = reload_measure.nodeset_lines(model_bench.initial_solution(text))
+        corner.ring_nodeset = reload_measure.nodeset_lines(spice_solution.initial_solution(text))
     wave = measure.read_wrdata(corner.folder / "ring.dat")
     edges = measure.crossings(wave["time"], wave["fb"], 0.0, "rise")
     edges = edges[edges > RING_SETTLE_NS * 1e-9]
@@ -362,7 +365,7 @@ def bias_point(corner):
     logs = sorted(corner.folder.glob("ring_*.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         raise BenchError("no ring run to take the bias operating point from")
-    nodes = model_bench.bias_start(logs[-1].read_text(errors="replace"))
+    nodes = spice_solution.bias_start(logs[-1].read_text(errors="replace"))
     return ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in sorted(nodes.items()))
 
 
@@ -408,9 +411,9 @@ def read_locked(corner):
 
 
 def fine_code_at(wave, times, vdd):
-    """Fine code on the active-low lines at the given times."""
-    return [int(round(sum((1 - np.interp(moment, wave["time"], wave[f"v(f{bit})"]) / vdd) * 2 ** bit
-                          for bit in range(FINE_BITS)))) for moment in times]
+    """Fine code on the active-low lines at the given times; a line between its levels raises."""
+    return [reload_measure.fine_code([np.interp(moment, wave["time"], wave[f"v(f{bit})"])
+                                      for bit in reversed(range(FINE_BITS))], vdd) for moment in times]
 
 
 def block_power_mw(wave, vdd, start, stop):
@@ -467,25 +470,24 @@ def locked_figures(wave, vdd, step_s, probed=False):
     # the third window ends at the step; it holds the second one's code when that closed the
     # bracket with the first, or the next code
     ends = [step_index - index * (LOCKED_WINDOW + 1) for index in reversed(range(WINDOWS))]
-    steps = [slice(end - LOCKED_WINDOW, end) for end in ends]
-    held = [fine_code_at(wave, [ref_edges[max(window.start - 1, 0)], ref_edges[window.stop - 1]], vdd)
-            for window in steps]
-    for index, codes in enumerate(held):
+    spans = [slice(end - LOCKED_WINDOW, end) for end in ends]
+    held = []
+    for index, window in enumerate(spans):
+        codes = fine_code_at(wave, [ref_edges[max(window.start - 1, 0)], ref_edges[window.stop - 1]], vdd)
         if codes[0] != codes[1]:
             raise BenchError(f"the fine code moved inside window {index + 1} ({codes[0]} to {codes[1]})")
-    for index, window in enumerate(steps):
+        held.append(codes[0])
         found[f"early_votes_{index + 1}"] = int(np.sum(window_votes(votes, window) > 0))
-    windows = {"a": steps[0] if held[1][0] == held[2][0] else steps[1], "b": steps[2]}
+    windows = {"a": 0 if held[1] == held[2] else 1, "b": 2}
     sign_ok = True
-    for name in ("a", "b"):
-        window = windows[name]
-        codes = held[steps.index(window)]
+    for name, index in windows.items():
+        window = spans[index]
         window_errors = errors[window] * 1e12
         decided = slice(window.start - 1, window.stop - 1)
         sign_ok = sign_ok and not votes["miss"][decided].any() and not votes["passed"][decided].any()
         start, stop = ref_edges[window.start], ref_edges[window.stop]
-        sides[name] = (codes[0], window_votes(votes, window))
-        found[f"fine_{name}"] = codes[0]
+        sides[name] = (held[index], window_votes(votes, window))
+        found[f"fine_{name}"] = held[index]
         found[f"reload_error_{name}_ps"] = float(np.mean(window_errors))
         found[f"spur_{name}_dbc"] = measure.spur_dbc(output[(output >= start) & (output < stop)], RATIO)
         # a cycle closed by the moved REF edge has that move in its last period
@@ -497,7 +499,7 @@ def locked_figures(wave, vdd, step_s, probed=False):
     step_vote = step_index - 1
     sign_ok = (sign_ok and votes["early"][step_vote] == 1 and votes["miss"][step_vote] == 0
                and votes["passed"][step_vote] == 0)
-    window = windows["b"]
+    window = spans[windows["b"]]
     window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
     eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[window]])
     opens, closes = measure.select_window(sel_rises, measure.crossings(time, wave["v(xcore.sel)"], half, "fall"),

@@ -186,7 +186,7 @@ def fine_code(levels, vdd):
     for level in levels:
         if not math.isfinite(level) or 0.25 * vdd < level < 0.75 * vdd:
             raise MeasureError(f"a fine line sits at {level:.3g} V, between the levels")
-        code = 2 * code + (level < vdd / 2)
+        code = 2 * code + int(level < vdd / 2)
     if not levels:
         raise MeasureError("no fine line to read")
     return code

@@ -1,5 +1,7 @@
+import json
 import pathlib
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -514,7 +516,7 @@ def test_a_stall_is_kept_in_its_log_and_not_printed(monkeypatch, tmp_path, capsy
 
 def test_a_stalled_locked_run_runs_again_at_shorter_steps(monkeypatch):
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0)
-    assert written == [[".param locked_step=2p", ".option method=trap"]] and fallback == 0
+    assert written == [[".param locked_step=2p", ".option method=trap chgtol=1e-16"]] and fallback == 0
     assert step_s == pytest.approx(loop_bench.source_edge_s(loop_bench.STEP_EDGE))
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1)
     assert written[-1] == [".param locked_step=1.8p", ".option method=trap"] and fallback == 1
@@ -522,6 +524,12 @@ def test_a_stalled_locked_run_runs_again_at_shorter_steps(monkeypatch):
     assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 2
     with pytest.raises(loop_bench.BenchError):
         locked_attempts(monkeypatch, 3)
+    written, _ = locked_attempts(monkeypatch, 0, name="ss")
+    assert written == [[".param locked_step=2p", ".option method=trap"]]
+
+
+def test_the_ring_runs_leave_out_the_locked_runs_chgtol():
+    assert loop_bench.method_line(NamedCorner("tt")) == ".option method=trap"
 
 
 def test_at_ff_the_locked_run_starts_at_1_5_ps(monkeypatch):
@@ -536,3 +544,40 @@ def test_at_ff_the_locked_run_starts_at_1_5_ps(monkeypatch):
 def test_a_locked_run_that_fails_otherwise_is_not_run_again(monkeypatch):
     with pytest.raises(loop_bench.BenchError, match="no end mark"):
         locked_attempts(monkeypatch, 1, message="ngspice failed in loop_locked (exit 1): no end mark")
+
+
+def test_a_stall_ends_the_locked_deck_after_one_transient(tmp_path):
+    # the real deck, with a stand-in core that stalls between the first and second window slots
+    (tmp_path / "loop_locked.inc").write_text((pathlib.Path(__file__).parent / "cases" / "stall_core.inc").read_text())
+    done = subprocess.run(["ngspice", "-b", str(loop_bench.LOCKED_DECK)], cwd=tmp_path, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert log.count("Timestep too small") == 1
+    assert log.count("now using transient initial conditions") == 1
+    assert "window_slot 0" in log and "window_slot 1" not in log
+    assert re.search(r"stall: the transient ended at 1\.15\d*E-08 s", log)
+    assert "run_complete" not in log
+
+
+def test_a_fine_line_between_its_levels_is_refused():
+    wave = synthetic_locked()
+    wave["v(f3)"][:] = 0.35
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+
+
+def test_the_decoded_held_code_goes_into_the_settling_job(monkeypatch, tmp_path):
+    found, _ = loop_bench.locked_figures(synthetic_locked(), 0.7, LOCKED_STEP_S)
+    assert type(found["fine_held"]) is int and found["fine_held"] == 46
+    jobs = []
+
+    def simulate(params_path, folder, job_list, name):
+        # the real run writes its jobs as JSON
+        jobs.append(json.loads(json.dumps(job_list)))
+        return [{"trace": [], "lock_cycles": None}]
+
+    monkeypatch.setattr(loop_bench.model_runs, "simulate", simulate)
+    corner = NamedCorner("tt")
+    corner.folder, corner.wscale = tmp_path, 1.0
+    params = loop_bench.settle_params(corner, 20, found["fine_held"], 2.1e-12 / 8, found)
+    loop_bench.settle_run(corner, params, 20, found["fine_held"] + loop_bench.SETTLE_START)
+    assert jobs[0][0]["fine"] == 46 + loop_bench.SETTLE_START

@@ -80,6 +80,10 @@ The runs below were on the unchanged design, apart from the 2 ps column, which n
 
 On the unchanged design, trap at 1.5 ps ran through every ff deck we tried, at about three quarters of the CPU of 1 ps. An earlier bench run at 1.5 ps stalled at 13.1 ns (`loop-trap.md`), so a 1.5 ps step at ff still needs the benches' fallback to backward Euler at 1 ps. The loop bench's locked run, the model bench's core run and the reload bench's core and figure runs at ff now take trap at 1.5 ps with that fallback (`LOCKED_RUNS`, `CORE_RUNS`, `FIGURE_STEPS`). In the sign-off run of a3d63f5 the locked runs at both wire loads and the model bench's core runs went through at 1.5 ps, and so did the reload bench's runs with doubled wires. With nominal wires the reload bench's 3.2 GHz core run stalled at 1.5 ps after 74 CPU s and went through when run again at 1 ps (113 CPU s), and its toggled ring run did the same, as it did before. Fix 3 would have cut the ff runs of one sign-off by about 6 CPU minutes (loop 404 to 265 s and 429 to 247 s at the two wire loads, reload 117 to 109 s, model 236 to 190 s).
 
+## Attempt 4: chgtol
+
+Hand runs at ff of the decks of the sign-off run of 192043d, trap at 2 ps, one ngspice each (transistor). With the default chgtol the locked deck stalled at 35.9 ps and the reload core at 2.4 GHz at 0.392 ns, as before. With `.option chgtol=1e-16` the locked deck stalled at 8.142 ns, the locked deck with doubled wires at 5.652 ns and the reload core at 6.978 ns. The smaller charge tolerance makes the step control follow the samplers' drains, which removed the tt stall (`stall-restart.md`), but at ff it only delays the runaway. The ff core decks keep trap at 1.5 ps.
+
 ## What was not run
 
 The model bench at ff with doubled wires, its ring sweep at 10 ps (its ring deck has no detector, and trap at 10 ps stalled there on a converter before), the noise budget's detector deck and the whole `signoff run` were not run. The reload bench's ring deck has no detector either. Its toggled run at ff stalled at 1.5 ps on the unchanged design and at 2 ps with fix 2, and ran through at 2 ps with fix 3, so its 1.5 ps at ff stays.
