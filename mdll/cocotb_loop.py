@@ -1,171 +1,13 @@
-"""The logic (mdll_ctrl) closed around the edge-time model under cocotb, one REF cycle at a time."""
+"""Jobs of the model runs and the cocotb test that runs a job file through the logic (mdll_ctrl)."""
 
 import json
 import math
 import os
 
 import cocotb
-from cocotb.triggers import Timer
 
 from mdll import model
-
-SETTLE_PS = 20
-REG_IDLE = {"reg_wr": 0, "reg_rd": 0, "reg_addr": 0, "reg_wdata": 0}
-OUTPUTS = ("band", "fine", "dcc", "chop", "force_ring", "ring_en", "bias_en", "bias",
-           "lock", "ready", "cal_fail", "lol", "reg_err", "reg_rdata")
-
-
-class DutyModel:
-    """Duty detector seen by the duty loop: output duty rises with the DCC code."""
-
-    def __init__(self, centre_code=13.4, pct_per_code=0.4, offset_pct=0.6):
-        self.centre_code = centre_code
-        self.pct_per_code = pct_per_code
-        self.offset_pct = offset_pct
-
-    def duty_pct(self, code):
-        return 50.0 + (code - self.centre_code) * self.pct_per_code
-
-    def high(self, code, chop):
-        above = self.duty_pct(code) - 50.0
-        return int((-above if chop else above) + self.offset_pct > 0)
-
-
-class Harness:
-    """Drives REF, the detector flags and HIGH, and keeps a per-cycle trace."""
-
-    latest = None
-
-    def __init__(self, dut, params, ref_mhz):
-        self.dut = dut
-        self.params = params
-        self.ref_period_ps = 1e6 / ref_mhz
-        self.ref_phase_ps = 0.0
-        self.ref_ps = 0.0
-        self.loop = model.EdgeLoop(params)
-        self.duty = DutyModel()
-        self.force = 1
-        self.trace = []
-        self.inputs = {"sr_req": 0, "restore": 0, "restore_band": 0, "restore_fine": 0, **REG_IDLE}
-        self.flip_decisions = set()
-        self.vote_pattern = None
-        self.decisions = 0
-        self.handles = {name: getattr(dut, name) for name in OUTPUTS}
-        self.trace_start = 0
-        Harness.latest = self
-
-    # Simulation helpers
-    def set_ref_mhz(self, ref_mhz):
-        self.ref_period_ps = 1e6 / ref_mhz
-
-    def read(self, name):
-        value = self.handles[name].value
-        if not value.is_resolvable:
-            return None
-        return int(value)
-
-    def apply_inputs(self):
-        for name, value in self.inputs.items():
-            getattr(self.dut, name).value = value
-
-    async def start(self):
-        self.dut.ref_clk.value = 0
-        self.dut.rst_n.value = 1
-        for name in ("early", "miss", "passed", "high"):
-            getattr(self.dut, name).value = 0
-        self.apply_inputs()
-        await Timer(10, unit="ns")
-
-    async def reset(self, cycles=4, restore=None):
-        """Hold rst_n low for some REF cycles and release it while REF is low."""
-        if restore is None:
-            self.inputs.update(restore=0)
-        else:
-            self.inputs.update(restore=1, restore_band=restore[0], restore_fine=restore[1])
-        self.apply_inputs()
-        self.dut.rst_n.value = 0
-        for _ in range(cycles):
-            await self.cycle(in_reset=True)
-        self.dut.rst_n.value = 1
-        self.trace_start = len(self.trace)
-
-    async def cycle(self, in_reset=False):
-        """One REF period: rising edge, the model's decision, falling edge."""
-        period = round(self.ref_period_ps)
-        half = period // 2
-
-        self.ref_ps += self.ref_period_ps
-        self.dut.ref_clk.value = 1
-        await Timer(SETTLE_PS, unit="ps")
-
-        state = {name: self.read(name) for name in OUTPUTS}
-        band = state["band"] if state["band"] is not None else 0
-        fine = state["fine"] if state["fine"] is not None else 0
-        edge = self.loop.edge(self.ref_ps + self.ref_phase_ps, self.force, band, fine)
-        early = edge.early
-        if edge.decided:
-            if self.decisions in self.flip_decisions:
-                early = 1 - early
-            if self.vote_pattern:
-                early = self.vote_pattern[self.decisions % len(self.vote_pattern)]
-            self.decisions += 1
-        self.dut.early.value = early
-        self.dut.miss.value = edge.miss
-        self.dut.passed.value = edge.passed
-        dcc = state["dcc"] if state["dcc"] is not None else 16
-        chop = state["chop"] if state["chop"] is not None else 0
-        self.dut.high.value = self.duty.high(dcc, chop)
-
-        record = dict(state, cycle=len(self.trace), force_edge=self.force, ref_ps=edge.ref_ps,
-                      error_ps=edge.error_ps, early=early, miss=edge.miss, passed=edge.passed,
-                      decided=edge.decided, reload=edge.reload, period_ps=edge.period_ps,
-                      in_reset=in_reset, sr_req=self.inputs["sr_req"])
-        self.trace.append(record)
-
-        await Timer(half - SETTLE_PS, unit="ps")
-        self.dut.ref_clk.value = 0
-        await Timer(SETTLE_PS, unit="ps")
-        force = self.read("force_ring")
-        self.force = 1 if force is None else force
-        self.apply_inputs()
-        await Timer(period - half - SETTLE_PS, unit="ps")
-        return record
-
-    async def run_until(self, test, limit):
-        """Cycles until test(record) holds, counted from the last reset, or None within limit cycles."""
-        for _ in range(limit):
-            record = await self.cycle()
-            if test(record):
-                return len(self.trace) - self.trace_start
-        return None
-
-    async def until(self, test, limit):
-        """Cycles from now until test(record) holds, or None within limit cycles."""
-        for count in range(1, limit + 1):
-            if test(await self.cycle()):
-                return count
-        return None
-
-    async def run(self, cycles):
-        return [await self.cycle() for _ in range(cycles)]
-
-    async def register(self, write, address, data=0):
-        """One register access, held for one REF cycle, and reg_err and data of the cycle after."""
-        self.inputs.update(reg_wr=int(write), reg_rd=int(not write), reg_addr=address, reg_wdata=data)
-        await self.cycle()
-        self.inputs.update(REG_IDLE)
-        record = await self.cycle()
-        return record["reg_err"], record["reg_rdata"]
-
-
-def lsb_error_ps(params, band, fine):
-    """Reload error moved by one fine code at these codes."""
-    return model.RATIO * abs(model.ring_period_ps(params, band, min(fine + 1, model.FINE_MAX))
-                             - model.ring_period_ps(params, band, min(fine, model.FINE_MAX - 1)))
-
-
-def locked(record):
-    return record["lock"] == 1
+from mdll.logic_cases import CASES, Harness, job_relock, locked
 
 
 # Jobs for the model figures
@@ -176,15 +18,6 @@ async def job_cold(dut, params, job):
     cycles = await bench.run_until(locked, job["limit"])
     last = bench.trace[-1]
     return {"cycles": cycles, "band": last["band"], "fine": last["fine"], "cal_fail": last["cal_fail"]}
-
-
-async def job_relock(dut, params, job):
-    bench = Harness(dut, params, job["ref_mhz"])
-    bench.flip_decisions = set(job.get("flip", []))
-    await bench.start()
-    await bench.reset(restore=(job["band"], job["fine"]))
-    cycles = await bench.run_until(locked, job["limit"])
-    return {"cycles": cycles, "band": bench.trace[-1]["band"], "fine": bench.trace[-1]["fine"]}
 
 
 async def self_refresh_relock(bench, ref_mhz, flip, limit):
@@ -285,11 +118,13 @@ JOBS = {"cold": job_cold, "relock": job_relock, "rail_exit": job_rail_relock, "s
 @cocotb.test()
 async def run_jobs(dut):
     """Run every job of the job file in turn, each from its own reset, and write their results."""
-    from mdll import logic_bench
-
+    # A logic case under a model job's kind would silently replace that job
+    shared = sorted(JOBS.keys() & CASES.keys())
+    if shared:
+        raise RuntimeError(f"kinds {shared} name both a model job and a logic case")
     jobs = json.loads(open(os.environ["MDLL_JOBS"]).read())
     params = model.load_params(jobs["params"])
-    handlers = dict(JOBS, **logic_bench.CASES)
+    handlers = dict(JOBS, **CASES)
     results = []
     for job in jobs["jobs"]:
         outcome = await handlers[job["kind"]](dut, params, job)
