@@ -6,7 +6,7 @@ import os
 
 import cocotb
 
-from mdll import model
+from mdll import model, model_runs
 from mdll.logic_cases import CASES, Harness, job_relock, locked
 
 
@@ -52,6 +52,20 @@ async def job_rail_relock(dut, params, job):
             for old, new in zip(after, after[1:]) if new["band"] != old["band"] and not new["force_edge"]]
     return {"cycles": cycles, "held_band": held["band"], "held_fine": held["fine"], "hops": hops,
             "band": bench.trace[-1]["band"], "fine": bench.trace[-1]["fine"]}
+
+
+async def job_rail_quarter(dut, params, job):
+    """Restore at a held code whose balance lies near a rail: REF cycles to LOCK, a hop or CAL_FAIL."""
+    bench = Harness(dut, params, job["ref_mhz"])
+    bench.flip_decisions = set(job["flip"])
+    await bench.start()
+    await bench.reset(restore=(job["band"], job["fine"]))
+    for count in range(1, job["limit"] + 1):
+        record = await bench.cycle()
+        end = model_runs.sequence_end(bench.trace[-2], record)
+        if end:
+            return {"cycles": count, "end": end, "band": record["band"], "fine": record["fine"]}
+    return {"cycles": None, "end": None, "band": record["band"], "fine": record["fine"]}
 
 
 async def job_settle(dut, params, job):
@@ -111,8 +125,8 @@ async def job_modulation(dut, params, job):
     return {"lock_cycles": cycles, "ref_mhz": ref_mhz, "runs": results}
 
 
-JOBS = {"cold": job_cold, "relock": job_relock, "rail_exit": job_rail_relock, "settle": job_settle, "phase_step": job_phase_step,
-        "modulation": job_modulation}
+JOBS = {"cold": job_cold, "relock": job_relock, "rail_exit": job_rail_relock, "rail_quarter": job_rail_quarter,
+        "settle": job_settle, "phase_step": job_phase_step, "modulation": job_modulation}
 
 
 @cocotb.test()

@@ -12,6 +12,7 @@ RELOCK_LIMIT = 50
 # Twenty codes from lock is twelve more than the relock cases, at one code a decision
 FALSE_REVERSAL_LIMIT = RELOCK_LIMIT + 12
 LOL_RUN = 32
+LOCK_SPAN = 4
 CAL_FAIL_CYCLES = 320
 DUTY_LIMIT = 600
 
@@ -512,11 +513,84 @@ async def case_watchdog(dut, params, job):
     return checks.result(cycles=cycles)
 
 
+async def case_rail_quarter(dut, params, job):
+    """Restore at a held code whose balance lies within a code of a rail: LOCK or a hop ends the dither
+    within the logic's bound, LOCK follows in the held band or the one hopped to, and band search never
+    restarts."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    bench.flip_decisions = set(job["flip"])
+    await bench.start()
+    await bench.reset(restore=(job["band"], job["fine"]))
+    end, cycles = None, 0
+    while end is None and cycles < job["limit"]:
+        record = await bench.cycle()
+        cycles += 1
+        end = model_runs.sequence_end(bench.trace[-2], record)
+    checks.add("dither ends", end in ("lock", "hop"), f"{end or 'nothing'} after {cycles} cycles, bound {job['limit']}")
+    if end == "hop":
+        checks.add("hop away from the rail", record["band"] == job["band"] + job["hop"], f"band {record['band']}")
+        more = await bench.until(locked, job["limit"] - cycles)
+        cycles = None if more is None else cycles + more
+    checks.add("lock", cycles is not None and bench.trace[-1]["lock"] == 1, f"{cycles} cycles")
+
+    # Bands from the first cycle in the restored band on
+    after = bench.trace[bench.trace_start:]
+    start = next((index for index, r in enumerate(after) if r["band"] == job["band"]), len(after))
+    bands = sorted({r["band"] for r in after[start:]})
+    checks.add("no band search", bands and all(abs(band - job["band"]) <= 1 for band in bands), f"bands {bands}")
+    checks.add("no cal_fail", all(r["cal_fail"] == 0 for r in after))
+    return checks.result(cycles=cycles)
+
+
+async def case_passed_fast(dut, params, job):
+    """Restore at codes that run the ring nearly twice fast, where the first decision after every launch
+    raises PASSED: the votes read early, so the fine code rises from the restored code, and the loop ends
+    in LOCK with no CAL_FAIL."""
+    checks = Checks()
+    bench = Harness(dut, params, job["ref_mhz"])
+    await bench.start()
+    await bench.reset(restore=(job["band"], job["fine"]))
+    cycles = await bench.run_until(lambda record: record["lock"] == 1 or record["cal_fail"] == 1, job["limit"])
+    after = bench.trace[bench.trace_start:]
+    passed = sum(r["passed"] for r in after if r["decided"])
+    checks.add("PASSED votes", passed > 0, f"{passed} decisions with PASSED")
+
+    # Fine codes in the restored band from the restore on
+    start = next((index for index, r in enumerate(after) if r["band"] == job["band"]), len(after))
+    codes = []
+    for r in after[start:]:
+        if r["band"] != job["band"]:
+            break
+        codes.append(r["fine"])
+    moves = [code for code in codes if code != job["fine"]]
+    checks.add("slowed on PASSED", moves and moves[0] > job["fine"] and min(codes) >= job["fine"],
+               f"restored at {job['fine']}, first move to {moves[0] if moves else None}, lowest {min(codes, default=None)}")
+    checks.add("lock", cycles is not None and after[-1]["lock"] == 1,
+               f"{cycles} cycles, limit {job['limit']}, band {after[-1]['band']}")
+
+    # A ring just under twice fast reads late with no flag, so a lock there is a lock at twice REF
+    last = after[-1]
+    balance = model.ref_fine_code(params, last["band"], job["ref_mhz"]) if last["band"] is not None else math.inf
+    checks.add("lock at REF", last["fine"] is not None and abs(balance - last["fine"]) <= LOCK_SPAN,
+               f"band {last['band']} fine {last['fine']}, balance at REF {balance:.1f}")
+    checks.add("no cal_fail", all(r["cal_fail"] == 0 for r in after))
+    return checks.result(cycles=cycles)
+
+
 CASES = {"cold_case": case_cold, "duty": case_duty, "self_refresh": case_self_refresh, "relock_case": case_relock,
          "cal_fail": case_cal_fail, "sleep_in_search": case_sleep_in_search,
          "reset_in_lock": case_reset_in_lock, "registers": case_registers,
          "loss_of_lock": case_loss_of_lock, "rail_hop": case_rail_hop, "slow_ring": case_slow_ring,
-         "rail_relock": case_rail_relock, "watchdog": case_watchdog}
+         "rail_relock": case_rail_relock, "watchdog": case_watchdog, "rail_quarter_case": case_rail_quarter,
+         "passed_fast": case_passed_fast}
+
+
+def passed_codes(params, band, ref_mhz):
+    """Fine codes of a band whose first decision after a launch raises PASSED at this REF."""
+    edges = model.ref_edges_ps(ref_mhz, 3)
+    return [fine for fine in range(model.FINE_MAX + 1)
+            if model.run_open(params, edges, band, fine)[2].passed]
 
 
 # Case list
@@ -580,6 +654,23 @@ def case_jobs(params):
         jobs.append(named(f"rail dither at balance {balance:g}, one hop", "rail_relock", band=band, fine=held,
                           ref_mhz=model_runs.ref_mhz_at(params, band, balance), hop=hop, carry=carry,
                           limit=3 * RELOCK_LIMIT))
+
+    # Balances in quarter codes within a code of each rail, from a held code 8 codes off or next to the
+    # rail, with a false first vote on every other pair
+    for (held_codes, balances), hop in zip(model_runs.QUARTER_RAILS, (1, -1)):
+        for index, balance in enumerate(balances):
+            held = held_codes[index % 2]
+            flip = [0] if index // 2 % 2 else []
+            wrong = ", false first vote" if flip else ""
+            jobs.append(named(f"rail quarter, balance {balance:g} from {held}{wrong}", "rail_quarter_case",
+                              band=band, fine=held, ref_mhz=model_runs.ref_mhz_at(params, band, balance),
+                              hop=hop, flip=flip, limit=model_runs.RESTORE_BOUND))
+
+    # Restore in band 0 at 300 MHz, nearly twice fast, at the middle code of those that raise PASSED. With
+    # none, the case runs at code 0 and fails on its PASSED check.
+    codes = passed_codes(params, 0, 300.0)
+    jobs.append(named("restore twice fast, PASSED reads early", "passed_fast", band=0,
+                      fine=codes[len(codes) // 2] if codes else 0, ref_mhz=300.0, limit=model_runs.RESTORE_BOUND))
 
     # Votes in runs of twelve never lock
     jobs.append(named("votes that never settle, watchdog", "watchdog", ref_mhz=350.0, pattern=[1] * 12 + [0] * 12))

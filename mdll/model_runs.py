@@ -14,6 +14,7 @@ from mdll import model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "mdll_ctrl.sv"
+REGISTERS = ROOT / "rtl" / "mdll_regs.sv"
 COLD_POINTS = 33
 COLD_LIMIT_US = 3.0
 REF_RANGE_MHZ = (300.0, 400.0)
@@ -29,6 +30,18 @@ RAIL_MHZ = 350.0
 # Landing rule: room to each rail and the largest move of the lock point by the reload trim
 LANDING_ROOM = 4
 TRIM_MOVE_CODES = 7
+# Balances within a code of each rail in quarter codes, each with a held code 8 codes off and one next
+# to the rail. A rail once needed 8 rail votes in a row, and a balance at 125.75 then dithered on 126 and
+# 127 with no LOCK, hop or CAL_FAIL (review R38).
+QUARTER_RAILS = (((119, 126), tuple(126 + quarter / 4 for quarter in range(5))),
+                 ((8, 1), tuple(quarter / 4 for quarter in range(5))))
+SEQUENCE_ENDS = ("lock", "hop", "cal_fail")
+# Phase lengths of the formal bound that are not constants of the controller: the reset synchroniser,
+# LAUNCH and APPLY, the two cycles in which FORCE holds a trial's votes invalid, and the 5 band bits
+RESET_STAGES = 2
+LAUNCH_APPLY = 2
+FORCE_CYCLES = 2
+SEARCH_BITS = 5
 
 
 def controller_constant(name, source=CONTROLLER):
@@ -41,9 +54,29 @@ def controller_constant(name, source=CONTROLLER):
     return int(found[0])
 
 
+def register_reset(field, source=REGISTERS):
+    """Reset value of a register field, read from the register block's source."""
+    text = pathlib.Path(source).read_text()
+    found = re.findall(rf"\b{field}\s*<=\s*\d+'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{source}: expected one reset value of {field}, found {len(found)}")
+    return int(found[0])
+
+
+def restore_bound(watchdog, measure_max, trial_cycles, settle_exit):
+    """REF cycles from reset release with restore to LOCK or CAL_FAIL at the latest, as the formal bound
+    counts them: the synchroniser, START and the exit settle, a fine loop up to the watchdog with the carry
+    measurement on top, LAUNCH and APPLY, then a band search and a second fine loop."""
+    fine_loop = watchdog + LAUNCH_APPLY + measure_max + LAUNCH_APPLY
+    search = SEARCH_BITS * (trial_cycles + FORCE_CYCLES + LAUNCH_APPLY)
+    return RESET_STAGES + 1 + settle_exit + fine_loop + LAUNCH_APPLY + search + fine_loop
+
+
 SEARCH_FINE = controller_constant("SEARCH_FINE")
 BAND_STEP = controller_constant("BAND_STEP")
 LOCK_CODES = (SEARCH_FINE, model.FINE_MAX - SEARCH_FINE)
+RESTORE_BOUND = restore_bound(controller_constant("WATCHDOG"), controller_constant("MEASURE_MAX"),
+                              controller_constant("TRIAL_CYCLES"), register_reset("settle_exit"))
 MODULATION_LENGTH = 400
 MODULATION_BINS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 MODULATION_CODES = 2.0
@@ -222,6 +255,51 @@ def rail_relock_jobs(params):
     return jobs
 
 
+def rail_quarter_jobs(params, ref_mhz=RAIL_MHZ):
+    """Relocks through restore from held codes whose balance lies within a code of a rail, in quarter
+    codes, in the band whose lock range holds ref_mhz, each with and without a wrong first vote."""
+    band, _ = target_band(params, ref_mhz)
+    return [{"kind": "rail_quarter", "band": band, "fine": held, "balance": balance,
+             "ref_mhz": ref_mhz_at(params, band, balance), "flip": flip, "limit": RESTORE_BOUND}
+            for held_codes, balances in QUARTER_RAILS for balance in balances for held in held_codes
+            for flip in ([], [0])]
+
+
+def sequence_end(previous, record):
+    """What ends a relock at this REF cycle: LOCK, CAL_FAIL, a hop (a band change without FORCE, which
+    every band search change has), or None."""
+    if record["lock"] == 1:
+        return "lock"
+    if record["cal_fail"] == 1:
+        return "cal_fail"
+    if previous is not None and record["band"] != previous["band"] and not record["force_edge"]:
+        return "hop"
+    return None
+
+
+def rail_quarter_figures(jobs, results):
+    """Relocks that reached no LOCK, hop or CAL_FAIL within their bound, and the worst cycles to the end,
+    a hung one counting as its bound. Returns the figures and the cycles of each job."""
+    if not jobs or len(jobs) != len(results):
+        raise RunError(f"{len(results)} results for {len(jobs)} rail quarter-code jobs")
+    hung, cycles = 0, []
+    for job, result in zip(jobs, results):
+        try:
+            count, end, limit = result["cycles"], result["end"], job["limit"]
+        except (KeyError, TypeError):
+            raise RunError(f"garbled rail quarter-code result {result!r}") from None
+        if count is None and end is None:
+            print(f"model_runs: no LOCK, hop or CAL_FAIL within {limit} cycles from band {job['band']} "
+                  f"fine {job['fine']} with the balance at {job['balance']:g}", file=sys.stderr)
+            hung += 1
+            count = limit
+        elif (isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= limit
+              or end not in SEQUENCE_ENDS):
+            raise RunError(f"garbled rail quarter-code result {result!r}")
+        cycles.append(count)
+    return {"rail_quarter_hung": hung, "rail_quarter_cycles": max(cycles)}, cycles
+
+
 def hop_landings(params, results):
     """Distance in codes from each hop's landing to its target, the code of the new band whose period
     equals that of the code the hop left."""
@@ -293,12 +371,14 @@ def figures(params_path, folder, rtl_dir=None):
     cold = cold_jobs(params)
     relock = relock_jobs(params)
     rail = rail_relock_jobs(params)
+    quarter = rail_quarter_jobs(params)
     modulation = modulation_job(params)
-    jobs = cold + relock + rail + [modulation]
+    jobs = cold + relock + rail + quarter + [modulation]
     results = simulate(params_path, folder, jobs, rtl_dir, name="figures")
     cold_results = results[:len(cold)]
     relock_results = results[len(cold):len(cold) + len(relock)]
-    rail_results = results[len(cold) + len(relock):-1]
+    rail_results = results[len(cold) + len(relock):len(cold) + len(relock) + len(rail)]
+    quarter_results = results[len(cold) + len(relock) + len(rail):-1]
 
     figures = dict(landing(params))
     cold_us, hung = [], []
@@ -326,6 +406,8 @@ def figures(params_path, folder, rtl_dir=None):
         raise RunError("no relock near a rail hopped, so no hop landing was measured")
     figures["hop_landing_codes"] = max(landings)
     figures["hop_count"] = len(landings)
+    quarter_figures, quarter_cycles = rail_quarter_figures(quarter, quarter_results)
+    figures.update(quarter_figures)
 
     outcome = results[-1]
     if outcome["lock_cycles"] is None:
@@ -343,6 +425,8 @@ def figures(params_path, folder, rtl_dir=None):
          "relock_worst": worst, "relock_rail_worst": rail_worst,
          "relock_rail": [dict(job, cycles=c, held_fine=result.get("held_fine"), hops=result["hops"])
                          for job, c, result in zip(rail, rail_cycles, rail_results)],
+         "rail_quarter": [dict(job, cycles=c, end=result["end"])
+                          for job, c, result in zip(quarter, quarter_cycles, quarter_results)],
          "bandwidth": {"mhz": frequencies, "gain": gains}}, indent=1))
     return figures
 

@@ -128,3 +128,96 @@ def test_rail_points_cover_both_rails_both_ways():
     assert len(points) == len(model_runs.RAIL_HELD) * 2 * 4
     balances = {round(point[2] - point[1], 2) for point in points}
     assert balances == {offset + fraction - 0.5 for offset in (8, -8) for fraction in (0.0, 0.25, 0.5, 0.75)}
+
+
+def test_restore_bound_from_the_logic():
+    # 2 + 1 + 8 + (256 + 2 + 64 + 2) + 2 + 5 * (16 + 2 + 2) + (256 + 2 + 64 + 2)
+    assert model_runs.restore_bound(256, 64, 16, 8) == 761
+    assert model_runs.restore_bound(100, 10, 8, 4) == 2 + 1 + 4 + 114 + 2 + 60 + 114
+    assert model_runs.register_reset("settle_exit") == 8
+    assert model_runs.RESTORE_BOUND == 761
+
+
+@pytest.mark.parametrize("text", ["", "settle_exit <= reg_wdata;",
+                                  "settle_exit <= 8'd8;\nsettle_exit <= 8'd9;"])
+def test_missing_or_doubled_register_reset_fails(tmp_path, text):
+    source = tmp_path / "regs.sv"
+    source.write_text(text)
+    with pytest.raises(ValueError):
+        model_runs.register_reset("settle_exit", source)
+
+
+def test_rail_quarter_jobs_cover_both_rails_in_quarter_codes():
+    params = stepped_params(0.125)
+    jobs = model_runs.rail_quarter_jobs(params)
+    assert len(jobs) == 40
+    band = model_runs.target_band(params, model_runs.RAIL_MHZ)[0]
+    assert {job["band"] for job in jobs} == {band}
+    top = [job for job in jobs if job["balance"] > 64]
+    bottom = [job for job in jobs if job["balance"] < 64]
+    assert sorted({job["balance"] for job in top}) == [126.0, 126.25, 126.5, 126.75, 127.0]
+    assert sorted({job["balance"] for job in bottom}) == [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert {job["fine"] for job in top} == {119, 126} and {job["fine"] for job in bottom} == {8, 1}
+    assert sum(job["flip"] == [0] for job in jobs) == 20 and sum(job["flip"] == [] for job in jobs) == 20
+    for job in jobs:
+        assert job["ref_mhz"] == pytest.approx(model_runs.ref_mhz_at(params, band, job["balance"]))
+        assert job["limit"] == model_runs.RESTORE_BOUND and job["kind"] == "rail_quarter"
+    # 127.0 sits a quarter code slower than 126.75, and a code holds 0.125 ps of the ring period
+    period = {job["balance"]: 1e6 / (8 * job["ref_mhz"]) for job in jobs}
+    assert period[127.0] - period[126.75] == pytest.approx(0.25 * 0.125)
+    assert period[0.25] - period[0.0] == pytest.approx(0.25 * 0.125)
+
+
+def record(band=5, lock=0, cal_fail=0, force_edge=0):
+    return {"band": band, "lock": lock, "cal_fail": cal_fail, "force_edge": force_edge}
+
+
+@pytest.mark.parametrize("previous, now, end", [
+    (record(), record(lock=1), "lock"),
+    (record(), record(cal_fail=1), "cal_fail"),
+    (record(band=5), record(band=6), "hop"),
+    (record(band=5), record(band=4), "hop"),
+    (record(band=5), record(band=16, force_edge=1), None),
+    (record(), record(), None),
+    (None, record(band=6), None)])
+def test_sequence_end(previous, now, end):
+    assert model_runs.sequence_end(previous, now) == end
+
+
+def quarter_jobs(count, limit=761):
+    return [{"band": 5, "fine": 119, "balance": 126.25, "limit": limit} for _ in range(count)]
+
+
+@pytest.mark.parametrize("order", [(21, 40), (40, 21)])
+def test_rail_quarter_worst_in_either_order(order):
+    results = [{"cycles": cycles, "end": end} for cycles, end in zip(order, ("hop", "lock"))]
+    figures, cycles = model_runs.rail_quarter_figures(quarter_jobs(2), results)
+    assert figures == {"rail_quarter_hung": 0, "rail_quarter_cycles": 40}
+    assert cycles == list(order)
+
+
+@pytest.mark.parametrize("order", [(None, 30), (30, None)])
+def test_hung_rail_quarter_counts_as_its_bound(order):
+    results = [{"cycles": cycles, "end": None if cycles is None else "cal_fail"} for cycles in order]
+    figures, _ = model_runs.rail_quarter_figures(quarter_jobs(2), results)
+    assert figures == {"rail_quarter_hung": 1, "rail_quarter_cycles": 761}
+
+
+@pytest.mark.parametrize("results", [
+    [], [{"cycles": 30, "end": "hop"}], [{"cycles": 30}, {"cycles": 30, "end": "hop"}],
+    [{"end": "hop"}, {"cycles": 30, "end": "hop"}], [None, {"cycles": 30, "end": "hop"}],
+    [{"cycles": 30, "end": "dither"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": 800, "end": "lock"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": 0, "end": "lock"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": True, "end": "lock"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": "30", "end": "lock"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": None, "end": "lock"}, {"cycles": 30, "end": "hop"}],
+    [{"cycles": 30, "end": None}, {"cycles": 30, "end": "hop"}]])
+def test_garbled_rail_quarter_results_fail(results):
+    with pytest.raises(model_runs.RunError):
+        model_runs.rail_quarter_figures(quarter_jobs(2), results)
+
+
+def test_no_rail_quarter_jobs_fail():
+    with pytest.raises(model_runs.RunError):
+        model_runs.rail_quarter_figures([], [])
