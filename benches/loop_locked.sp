@@ -199,7 +199,7 @@ while slot le last_slot
 end
 resume
 let reached = time[length(time) - 1]
-if reached lt loop_stop
+if reached lt loop_stop - 1e-12
   echo "stall: the transient ended at $&reached s, before its stop at $&loop_stop s"
   quit
 end
