@@ -41,16 +41,20 @@ logic: deps
 formal:
 	signoff sim signoff/mdll.toml formal
 
-# Model parameters of the logic bench from fresh model bench runs at tt, each with the hashes of the
-# netlists it was fitted to. signoff sim exits 1 at tt because the jitter row is measured at ss alone,
-# so a run counts when it wrote params.json. Each run empties the folder first, so the file is its own.
+# Model parameters of the logic bench (tt) and of the loop bench's reload carry (every corner) from
+# fresh model bench runs, each with the hashes of the netlists it was fitted to. signoff sim exits 1
+# at a corner where some row is judged at another one, so a run counts when it wrote params.json.
+# Each run empties the folder first, so the file is its own.
 MODEL_RUN = build/signoff/mdll.sim.model/spec/model
+MODEL_CASES = tt:1.0:model_tt tt:2.0:model_tt_w2 ss:1.0:model_ss ss:2.0:model_ss_w2 ff:1.0:model_ff ff:2.0:model_ff_w2
 model-cases: deps
-	signoff sim signoff/mdll.toml model --corner tt --at wscale=1.0 || test -f $(MODEL_RUN)/tt_wscale_1.0/params.json
-	$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/tt_wscale_1.0/params.json tests/cases/model_tt.json
-	signoff sim signoff/mdll.toml model --corner tt --at wscale=2.0 || test -f $(MODEL_RUN)/tt_wscale_2.0/params.json
-	$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/tt_wscale_2.0/params.json tests/cases/model_tt_w2.json
-	$(PYTHON) -m mdll.model_cases --check tests/cases/model_tt.json tests/cases/model_tt_w2.json
+	@set -e; for case in $(MODEL_CASES); do \
+		corner=$${case%%:*}; rest=$${case#*:}; wscale=$${rest%%:*}; name=$${rest#*:}; \
+		signoff sim signoff/mdll.toml model --corner $$corner --at wscale=$$wscale \
+			|| test -f $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json; \
+		$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json tests/cases/$$name.json; \
+	done
+	$(PYTHON) -m mdll.model_cases --check $(foreach case,$(MODEL_CASES),tests/cases/$(lastword $(subst :, ,$(case))).json)
 
 test: deps pytest signoff
 

@@ -1,6 +1,6 @@
 Model bench: reload, select window and votes of the core at three code pairs
 
-* codes, REF frequency, FORCE schedule, time step and the bias_dac's starting voltages,
+* codes, REF frequency and phase step, FORCE schedule, time step and the bias_dac's starting voltages,
 * with the corner's header and cells
 .include model_core.inc
 .include ring.inc
@@ -14,8 +14,11 @@ Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
 .ic v(vdd)={vdd} v(vdig)={vdd}
 
-* REF from kit inverters, rising at 0.5 ns and every period after
-Vrefsrc refsrc 0 PULSE(0 {vdd} 0.5n 20p 20p {0.5/ref_hz-20p} {1/ref_hz})
+* REF from kit inverters, rising at 0.5 ns and every period after. From ref_step_at on, which lies
+* in REF's low half, the edges come ref_step later.
+Vrefnow refnow 0 PULSE(0 {vdd} 0.5n 20p 20p {0.5/ref_hz-20p} {1/ref_hz})
+Vreflate reflate 0 PULSE(0 {vdd} {0.5n+ref_step} 20p 20p {0.5/ref_hz-20p} {1/ref_hz})
+Brefsrc refsrc 0 V = time < ref_step_at ? v(refnow) : v(reflate)
 Xrefa 0 vdig refsrc refb INVx2_ASAP7_75t_L
 Xrefb 0 vdig refb ref INVx4_ASAP7_75t_L
 

@@ -14,13 +14,14 @@ import sys
 
 import numpy as np
 
-from mdll import bench, measure, model, model_runs, reload_measure, spice_solution
+from mdll import bench, measure, model, model_cases, model_runs, reload_measure, spice_solution
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 LOCKED_DECK = ROOT / "benches" / "loop_locked.sp"
 STANDIN = ROOT / "benches" / "standin" / "standin.inc"
+CASES = ROOT / "tests" / "cases"
 
 REF_HZ = 400e6
 RATIO = 8
@@ -530,7 +531,35 @@ def locked_figures(wave, vdd, step_s, probed=False):
 
 # Settling run on the model
 
-def settle_params(corner, band, held, slope_s, found):
+def case_carry(corner, cases=None):
+    """reload_carry of the model bench's fit at this corner and wire scale, from its case file.
+
+    A missing or unreadable file, or one fitted to netlists that have changed since, raises.
+    """
+    suffixes = {1.0: "", 2.0: "_w2"}
+    if corner.wscale not in suffixes:
+        raise BenchError(f"no model case file is made at wire scale {corner.wscale:g}")
+    path = pathlib.Path(cases or CASES) / f"model_{corner.name}{suffixes[corner.wscale]}.json"
+    try:
+        stale = model_cases.stale_netlists(path)
+    except (OSError, model.ParameterError) as error:
+        raise BenchError(f"no reload carry for {corner.name} at wire scale {corner.wscale:g}: {error}") from None
+    if stale:
+        names = ", ".join(f"{name} ({how})" for name, how in stale)
+        raise BenchError(f"{path} is stale, make model-cases again: {names}")
+    return model.load_params(path)["reload_carry"]
+
+
+def balance_offset(reload_error_ps, slope_s, carry):
+    """Fine codes from the balance to a held code whose reloads settle on the given error.
+
+    Each reload carries the share carry of the error at the detector into the next cycle, so
+    the error settles on the ring's own error over 1 + carry.
+    """
+    return (1 + carry) * reload_error_ps / (RATIO * slope_s * 1e12)
+
+
+def settle_params(corner, band, held, slope_s, found, carry):
     """Model parameters from the ring runs and the locked window of the transistor run.
 
     The reloaded ring balances at a code other than the free-running one, because the reload
@@ -539,8 +568,8 @@ def settle_params(corner, band, held, slope_s, found):
     reload error in the ring's period, so the model settles where the transistors do and its
     error at the held code is the window's.
     """
-    balance = held - found["reload_error_ps"] / (RATIO * slope_s * 1e12)
-    params = model_params(corner, band, balance, slope_s, dict(found, reload_error_ps=0.0))
+    balance = held - balance_offset(found["reload_error_ps"], slope_s, carry)
+    params = model_params(corner, band, balance, slope_s, dict(found, reload_error_ps=0.0), carry)
     params["source"] = (f"python3 -m mdll.loop_bench at {corner.name}: ring runs of band {band} "
                         f"and the locked window of the transistor run at fine {held}")
     return params
@@ -575,7 +604,7 @@ def model_open_step(params, band, held, step_index_edge):
 
 # Model against transistors after the phase step (whole run)
 
-def model_params(corner, band, fine, slope_s, found):
+def model_params(corner, band, fine, slope_s, found, carry):
     """Parameters for the edge-time model from this bench's own runs.
 
     Only the band in use is measured. Its line (period against fine code, through the lock
@@ -595,6 +624,7 @@ def model_params(corner, band, fine, slope_s, found):
         "fine_dnl_lsb": 0.0,
         "detector_offset_ps": 0.0,
         "reload_error_ps": found["reload_error_ps"],
+        "reload_carry": carry,
         "window_open_ps": found["window_open_ps"],
         "window_close_ps": found["window_close_ps"],
         "source": f"python3 -m mdll.loop_bench at {corner.name}: ring runs of band {band} and the locked window",
@@ -649,6 +679,8 @@ def show(name, value):
 
 
 def two_runs(corner):
+    carry = case_carry(corner)
+    show("reload_carry", carry)
     phase = bench.children_cpu()
     band, fine, slope = find_codes(corner)
     show("cpu_ring_s", round(bench.children_cpu() - phase, 1))
@@ -668,10 +700,9 @@ def two_runs(corner):
     held = found["fine_held"]
     # Codes from the held code to the one where the window's mean error at the mux would vanish.
     # The detector balances elsewhere by its own offset, so this is printed and not judged.
-    offset = found["reload_error_ps"] / (RATIO * slope * 1e12)
-    show("held_code_offset", round(offset, 3))
+    show("held_code_offset", round(balance_offset(found["reload_error_ps"], slope, carry), 3))
 
-    params = settle_params(corner, band, held, slope, found)
+    params = settle_params(corner, band, held, slope, found, carry)
     result = settle_run(corner, params, band, held + SETTLE_START)
     write_settle_record(corner, result)
     settled = settle_figures(result)
@@ -703,7 +734,9 @@ def whole_loop(corner):
     model_errors = None
     step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
     try:
-        params = model_params(corner, band, found["fine_locked"], slope, found)
+        carry = case_carry(corner)
+        show("reload_carry", carry)
+        params = model_params(corner, band, found["fine_locked"], slope, found, carry)
         model_errors = model_step(corner, band, params, found["fine_locked"])
     except Exception as error:  # noqa: BLE001
         # The model row then has no figure and fails, while the transistor figures stand.

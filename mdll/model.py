@@ -15,8 +15,10 @@ BANDS = 32
 FINE_MAX = 127
 WINDOW_PERIOD_PS = 312.5
 KEYS = ("corner", "wscale", "vdd", "ring_ghz_fine0", "ring_ghz_fine127", "fine_ps_per_code",
-        "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "window_open_ps",
+        "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "reload_carry", "window_open_ps",
         "window_close_ps", "source")
+# A reload carries this share of the REF edge's error at the detector into the next cycle at most
+CARRY_LIMIT = 0.5
 
 
 class ParameterError(ValueError):
@@ -59,6 +61,9 @@ def check_params(params):
         params[key] = _number(params[key], key)
     if params["window_open_ps"] <= 0 or params["window_close_ps"] <= 0:
         raise ParameterError("the select window must open before and close after the eighth edge")
+    params["reload_carry"] = _number(params["reload_carry"], "reload_carry")
+    if abs(params["reload_carry"]) > CARRY_LIMIT:
+        raise ParameterError(f"reload_carry must lie within {CARRY_LIMIT} of zero, not {params['reload_carry']}")
 
     params["period0_ps"] = 1000.0 / fine0
     params["period127_ps"] = 1000.0 / fine127
@@ -189,6 +194,12 @@ class EdgeLoop:
                 error = self.error(eighth, ref_ps)
                 early = int(eighth - ref_ps < self.params["detector_offset_ps"])
                 launch = ref_ps
+
+                # A reload inside the window leaves a share of the ring's lead on REF in the next
+                # cycle, so an early eighth edge launches the next cycle late. A ring that stalled
+                # from an earlier window has come to rest and carries nothing.
+                if k <= stall:
+                    launch = ref_ps - self.params["reload_carry"] * (eighth - ref_ps)
             else:
                 # REF outside every window. PASSED is left only for a window that opened while
                 # REF was high and closed in its low half.
@@ -242,7 +253,7 @@ def logged_figure(path, name):
     return float(found[0])
 
 
-def params_from_runs(ring_folder, detector_log, divider_log, reload_error_ps, corner, source):
+def params_from_runs(ring_folder, detector_log, divider_log, reload_error_ps, reload_carry, corner, source):
     """Parameter set from a ring sweep (every band at fine 0 and 127), a detector run and a divider run."""
     ring_folder = pathlib.Path(ring_folder)
 
@@ -257,6 +268,7 @@ def params_from_runs(ring_folder, detector_log, divider_log, reload_error_ps, co
         "fine_dnl_lsb": 0.0,
         "detector_offset_ps": logged_figure(detector_log, "offset_ps"),
         "reload_error_ps": reload_error_ps,
+        "reload_carry": reload_carry,
         "window_open_ps": logged_figure(divider_log, "sel_lead_ps"),
         "window_close_ps": logged_figure(divider_log, "sel_lag_ps"),
         "source": source}
@@ -270,13 +282,14 @@ def main(argv=None):
     parser.add_argument("detector_log")
     parser.add_argument("divider_log")
     parser.add_argument("--reload-error-ps", type=float, required=True)
+    parser.add_argument("--reload-carry", type=float, required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--source", required=True)
     args = parser.parse_args(argv)
     try:
         params = params_from_runs(args.ring_folder, args.detector_log, args.divider_log,
-                                  args.reload_error_ps, args.corner, args.source)
+                                  args.reload_error_ps, args.reload_carry, args.corner, args.source)
     except (OSError, ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

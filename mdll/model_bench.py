@@ -45,6 +45,15 @@ OFFSET_BRACKETS = ((4.0, 6), (16.0, 8))   # span either side (ps) and bisection 
 DECISION_S = 150e-12             # EARLY read this long after the CK edge at the pin
 FIRST_LAUNCH_NS = 3.0             # the window and reload error stay within 0.05 ps of a 13 ns start
 REF_START_NS = 0.5
+# REF phase step at the lock code: REF edge 2 after the first launch comes REF_STEP_PS late. The
+# reload errors at edges 2 and 3 against those of a run without the step give the share of the step
+# that the ring carries over. We take them against the run without the step, and not against edge 1,
+# because the first cycle after FORCE ends about 3 ps late and the next ones drift, which at tt hid
+# most of the carry (0.016 against edge 1, 0.090 against the run without the step).
+REF_STEP_PS = 20.0
+STEP_EDGE = 2
+STEP_LANDING = 0.25               # share of the step by which the moved edge may miss it
+LOCK_CYCLES = 4                   # REF cycles of the first code pair, from its launch
 
 
 def run_deck(corner, deck, parameters, tag):
@@ -295,18 +304,21 @@ def detector_offset_ps(corner):
 # Core runs
 
 def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
-    """FORCE and code-change times: first launch once the core runs, one decision at each code pair.
+    """FORCE and code-change times: first launch once the core runs, three decisions at the first
+    code pair around the REF phase step and one at each of the others.
 
-    FORCE rises again once the decision has been read, half a REF cycle after it, and is released
-    while REF is low, so every launch is a REF edge.
+    FORCE rises again once the last decision of a pair has been read, half a REF cycle after it,
+    and is released while REF is low, so every launch is a REF edge. The step is placed in REF's
+    low half before its moved edge.
     """
     period = 1 / ref_hz
     first = REF_START_NS * 1e-9
     # rounded first, so a settle time on a REF edge is not pushed a cycle later
     launch = int(np.ceil(round((settle_ns * 1e-9 - first) / period, 6)))
-    edges = [first + (launch + 2 * step) * period for step in range(3)]
+    edges = [first + (launch + offset) * period for offset in (0, LOCK_CYCLES, LOCK_CYCLES + 2)]
     return {
         "launches": edges,
+        "ref_step_at": edges[0] + (STEP_EDGE - 0.25) * period,
         "release1": edges[0] - 0.2 * period,
         "hold2": edges[1] - 0.42 * period, "release2": edges[1] - 0.2 * period,
         "hold3": edges[2] - 0.42 * period, "release3": edges[2] - 0.2 * period,
@@ -354,6 +366,36 @@ def window_and_reload(wave, launch, ref_hz, half):
     }
 
 
+def mux_errors(wave, launch, ref_hz, count):
+    """Reload error at the mux (eighth FB crossing less REF crossing) at each of the first count REF
+    edges after a launch, in ps, as window_and_reload takes it at the first."""
+    references = measure.crossings(wave["time"], wave["refd"], 0.0, "rise")
+    references = references[references > launch + 0.5 / ref_hz][:count]
+    feedback = measure.crossings(wave["time"], wave["fbd"], 0.0, "rise")
+    if references.size < count or feedback.size == 0:
+        raise measure.MeasureError(f"{references.size} of {count} REF edges after the launch, "
+                                   f"{feedback.size} FB crossings")
+    return [(feedback[np.argmin(np.abs(feedback - reference))] - reference) * 1e12 for reference in references]
+
+
+def reload_carry(stepped, plain, step_ps=REF_STEP_PS, landing=STEP_LANDING):
+    """Share of a REF phase step that the ring carries into the cycle after the reload, from the
+    reload errors at the moved edge and one reload later, with the step and without it.
+
+    The step delays REF, so the moved edge's error falls by the step. One that fell by less than
+    three quarters or more than five quarters of it did not land, and raises.
+    """
+    errors = [float(error) for error in (*stepped, *plain)]
+    if len(errors) != 4 or not all(np.isfinite(errors)):
+        raise BenchError(f"the carry needs two finite reload errors of each run, not {stepped} and {plain}")
+    moved, after, moved_plain, after_plain = errors
+    landed = moved_plain - moved
+    if abs(landed - step_ps) > landing * abs(step_ps):
+        raise BenchError(f"the moved REF edge shifted the reload error by {-landed:.2f} ps for a "
+                         f"{step_ps:g} ps step")
+    return (after - after_plain) / landed
+
+
 def votes(wave, launch, ref_hz, half):
     """EARLY, MISS and PASSED as latched at the first REF edge after a launch, read half a cycle later."""
     time = wave["time"]
@@ -392,22 +434,25 @@ def bias_settled(wave, launch, limit=0.005):
     return abs(np.interp(launch, time, tail) - tail[-1]) < limit
 
 
-def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes"):
-    """The core at three code pairs in turn, or with cycles given, at the first pair for that many decisions.
+def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes", attempts=None):
+    """The core at three code pairs in turn, or with cycles given, at the first pair for that many
+    decisions and without the REF step.
 
     The bias_dac starts from its operating point (bias, from bias_operating_point) and the rest of the
-    core from zero.
+    core from zero. The integration that ran is kept in the schedule, for a run that must match it.
     """
     schedule = core_schedule(ref_hz)
+    step_ps = REF_STEP_PS
     if cycles is not None:
         stop = schedule["launches"][0] + (cycles + 0.6) / ref_hz
         schedule.update({name: stop + 1e-9 for name in ("hold2", "release2", "hold3", "release3")}, stop=stop)
-    names = ("release1", "hold2", "release2", "hold3", "release3", "stop")
-    parameters = (f".param ref_hz={ref_hz:.6g}\n"
+        step_ps = 0.0
+    names = ("release1", "hold2", "release2", "hold3", "release3", "ref_step_at", "stop")
+    parameters = (f".param ref_hz={ref_hz:.6g} ref_step={step_ps:g}p\n"
                   + "".join(f".param band{index}={band} fine{index}={fine}\n" for index, (band, fine) in enumerate(codes, 1))
                   + "".join(f".param {name}={schedule[name]:.6g}\n" for name in names)
                   + ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(bias.items())) + "\n")
-    attempts = CORE_RUNS.get(corner.name, CORE_RUNS_DEFAULT)
+    attempts = attempts or CORE_RUNS.get(corner.name, CORE_RUNS_DEFAULT)
     for index, (method, step) in enumerate(attempts):
         try:
             wave = run_deck(corner, "model_core", parameters + f".param step={step:.3g}\n.option method={method}\n", tag)
@@ -415,6 +460,7 @@ def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes"):
         except BenchError:
             if index == len(attempts) - 1:
                 raise
+    schedule["integration"] = (method, step)
     if not bias_settled(wave, schedule["launches"][0]):
         raise BenchError("the tail bias was still moving at the first launch")
     return wave, schedule
@@ -422,7 +468,7 @@ def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes"):
 
 # Parameter file
 
-def params_record(corner, sweep, fine_step, dnl, offset, reload_error, window, source):
+def params_record(corner, sweep, fine_step, dnl, offset, reload_error, carry, window, source):
     record = {
         "corner": corner.name, "wscale": corner.wscale, "vdd": corner.vdd,
         "ring_ghz_fine0": [round(value, 6) for value in sweep["fine0"]],
@@ -431,6 +477,7 @@ def params_record(corner, sweep, fine_step, dnl, offset, reload_error, window, s
         "fine_dnl_lsb": dnl,
         "detector_offset_ps": offset,
         "reload_error_ps": reload_error,
+        "reload_carry": carry,
         "window_open_ps": window["open_ps"],
         "window_close_ps": window["close_ps"],
         "source": source,
@@ -444,7 +491,8 @@ def check_record(record):
         if len(record[key]) != BANDS:
             raise BenchError(f"{key} holds {len(record[key])} values, not {BANDS}")
     numbers = record["ring_ghz_fine0"] + record["ring_ghz_fine127"] + [record[key] for key in (
-        "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "window_open_ps", "window_close_ps")]
+        "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "reload_carry", "window_open_ps",
+        "window_close_ps")]
     numbers += [step for step in record["fine_ps_per_code"] if step is not None]
     if not all(isinstance(value, float) and np.isfinite(value) for value in numbers):
         raise BenchError("the parameter record holds a value that is not a finite number")
@@ -606,13 +654,22 @@ def main(argv=None):
             for name, level in votes(wave, launch, REF_HZ, half).items():
                 show(f"{case}_{name}", level)
 
+        # reload carry, against the lock code's decisions once more without the step
+        stepped = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
+        wave, _ = run_core(corner, codes, bias_nodes(start), cycles=STEP_EDGE + 1, tag="plain",
+                           attempts=[schedule["integration"]])
+        plain = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
+        carry = reload_carry(stepped, plain)
+        show("reload_step_ps", stepped[0] - plain[0])
+        show("reload_carry", carry)
+
         show("cpu_core_s", round(children_cpu() - phase, 1))
 
         # parameter file and model
         source = f"signoff sim signoff/mdll.toml model --corner {corner.name}"
         if corner.wscale != 1:
             source += f" --at wscale={corner.wscale:g}"
-        record = params_record(corner, sweep, fine_step, dnl, offset, reload_error, window, source)
+        record = params_record(corner, sweep, fine_step, dnl, offset, reload_error, carry, window, source)
         params_path = corner.folder / "params.json"
         params_path.write_text(json.dumps(record, indent=1) + "\n")
         found = model_figures(params_path, corner.folder)

@@ -49,7 +49,7 @@ def linear_params(window_open_ps=62.5):
         "ring_ghz_fine0": [1000.0 / period for period in fine0],
         "ring_ghz_fine127": [1000.0 / (period + 127 * 0.25) for period in fine0],
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.0,
-        "detector_offset_ps": 0.0, "reload_error_ps": 0.0,
+        "detector_offset_ps": 0.0, "reload_error_ps": 0.0, "reload_carry": 0.0,
         "window_open_ps": window_open_ps, "window_close_ps": 80.0, "source": "test"})
 
 

@@ -66,8 +66,9 @@ class FakeCorner:
 
 def test_model_parameters_put_the_lock_code_on_the_target_period():
     found = {"reload_error_ps": -5.5, "window_open_ps": 40.0, "window_close_ps": 60.0}
-    params = loop_bench.model_params(FakeCorner(), 8, 90, 0.3e-12, found)
+    params = loop_bench.model_params(FakeCorner(), 8, 90, 0.3e-12, found, 0.15)
     checked = model.check_params(params)
+    assert checked["reload_carry"] == 0.15
     assert model.ring_period_ps(checked, 8, 90) == pytest.approx(TARGET_PERIOD * 1e12, abs=1e-6)
     assert model.ring_period_ps(checked, 8, 91) - model.ring_period_ps(checked, 8, 90) == pytest.approx(0.3, rel=1e-6)
     assert params["reload_error_ps"] == -5.5 and params["detector_offset_ps"] == 0.0
@@ -452,7 +453,7 @@ def test_the_first_window_starts_from_the_free_running_code_by_corner():
 
 def test_settle_parameters_put_the_balance_where_the_window_says():
     found = {"reload_error_ps": 1.0, "window_open_ps": 60.0, "window_close_ps": 100.0}
-    params = loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found)
+    params = loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found, 0.0)
     checked = model.check_params(dict(params))
     # 1 ps late at 2 ps a code: the balance is half a code fast of the held code
     assert model.ref_fine_code(checked, 8, 400.0) == pytest.approx(44.5, abs=1e-6)
@@ -460,13 +461,27 @@ def test_settle_parameters_put_the_balance_where_the_window_says():
     assert errors[0] == pytest.approx(1.0 - 20.0, abs=1e-6)
     assert errors[1:] == pytest.approx(1.0, abs=1e-6)
     found["reload_error_ps"] = -1.0
-    checked = model.check_params(loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found))
+    checked = model.check_params(loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found, 0.0))
     assert model.ref_fine_code(checked, 8, 400.0) == pytest.approx(45.5, abs=1e-6)
+
+
+def test_settle_parameters_carry_the_case_files_share_of_the_step():
+    # with a carry of 0.2 the window's 1 ps needs 1.2 ps of the ring's own error, 0.6 codes
+    found = {"reload_error_ps": 1.0, "window_open_ps": 60.0, "window_close_ps": 100.0}
+    checked = model.check_params(loop_bench.settle_params(FakeCorner(), 8, 45, 0.25e-12, found, 0.2))
+    assert checked["reload_carry"] == 0.2
+    assert model.ref_fine_code(checked, 8, 400.0) == pytest.approx(44.4, abs=1e-6)
+    cycles = 60
+    edges = model.ref_edges_ps(400.0, cycles, model.phase_step_ps(cycles, cycles - 3, 20.0))
+    errors = [edge.error_ps for edge in model.run_open(checked, edges, 8, 45)]
+    assert errors[-4] == pytest.approx(1.0, abs=1e-6)
+    assert errors[-3] == pytest.approx(1.0 - 20.0, abs=1e-6)
+    assert errors[-2] == pytest.approx(1.0 + 0.2 * 20.0, abs=1e-6)
 
 
 def test_model_open_step_follows_the_step_edge():
     found = {"reload_error_ps": 0.0, "window_open_ps": 60.0, "window_close_ps": 100.0}
-    params = model.check_params(loop_bench.model_params(FakeCorner(), 8, 60, 0.25e-12, found))
+    params = model.check_params(loop_bench.model_params(FakeCorner(), 8, 60, 0.25e-12, found, 0.0))
     errors = loop_bench.model_open_step(params, 8, 60, loop_bench.STEP_EDGE)
     assert errors.size == loop_bench.LOCKED_STEP_CYCLES
     assert errors[0] == pytest.approx(-20.0, abs=1e-6) and errors[2] == pytest.approx(0.0, abs=1e-6)
@@ -578,6 +593,58 @@ def test_the_decoded_held_code_goes_into_the_settling_job(monkeypatch, tmp_path)
     monkeypatch.setattr(loop_bench.model_runs, "simulate", simulate)
     corner = NamedCorner("tt")
     corner.folder, corner.wscale = tmp_path, 1.0
-    params = loop_bench.settle_params(corner, 20, found["fine_held"], 2.1e-12 / 8, found)
+    params = loop_bench.settle_params(corner, 20, found["fine_held"], 2.1e-12 / 8, found, 0.1)
     loop_bench.settle_run(corner, params, 20, found["fine_held"] + loop_bench.SETTLE_START)
     assert jobs[0][0]["fine"] == 46 + loop_bench.SETTLE_START
+
+
+def case_folder(tmp_path, carry=0.18, **changes):
+    """A case folder with model_ss.json fitted to the netlists as they are now."""
+    record = json.loads(pathlib.Path("tests/cases/model_tt.json").read_text())
+    record.update({"corner": "ss", "reload_carry": carry, "netlists": loop_bench.model_cases.netlist_hashes(),
+                   **changes})
+    (tmp_path / "model_ss.json").write_text(json.dumps(record))
+    return tmp_path
+
+
+class SlowCorner:
+    name, wscale, vdd = "ss", 1.0, 0.7
+
+
+def test_the_carry_comes_from_the_case_file_of_the_corner(tmp_path):
+    cases = case_folder(tmp_path)
+    assert loop_bench.case_carry(SlowCorner(), cases) == 0.18
+    (cases / "model_ss_w2.json").write_text((cases / "model_ss.json").read_text().replace('"reload_carry": 0.18',
+                                                                                         '"reload_carry": -0.05'))
+    doubled = SlowCorner()
+    doubled.wscale = 2.0
+    assert loop_bench.case_carry(doubled, cases) == -0.05
+
+
+def test_a_stale_missing_or_garbled_case_file_fails(tmp_path):
+    hashes = loop_bench.model_cases.netlist_hashes()
+    stale = dict(hashes, **{next(iter(hashes)): "0" * 64})
+    with pytest.raises(loop_bench.BenchError, match="stale"):
+        loop_bench.case_carry(SlowCorner(), case_folder(tmp_path, netlists=stale))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.case_carry(SlowCorner(), tmp_path / "nowhere")
+    (tmp_path / "model_ss.json").write_text('{"corner": "ss", "reload_carry": 0.1')
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.case_carry(SlowCorner(), tmp_path)
+    record = json.loads(pathlib.Path("tests/cases/model_tt.json").read_text())
+    record.pop("reload_carry", None)
+    record["netlists"] = hashes
+    (tmp_path / "model_ss.json").write_text(json.dumps(record))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.case_carry(SlowCorner(), tmp_path)
+    odd = SlowCorner()
+    odd.wscale = 1.5
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.case_carry(odd, case_folder(tmp_path))
+
+
+def test_the_two_run_bench_fails_on_a_missing_case_file_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_bench, "CASES", tmp_path)
+    monkeypatch.setattr(loop_bench, "find_codes", lambda corner: pytest.fail("a ring run started"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.two_runs(SlowCorner())

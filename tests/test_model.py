@@ -10,19 +10,19 @@ REF_MHZ = 400.0
 REF_PS = 1e6 / REF_MHZ
 
 
-def flat_params(ghz=3.2, step_ghz=0.05, offset=0.0, static=0.0):
+def flat_params(ghz=3.2, step_ghz=0.05, offset=0.0, static=0.0, carry=0.0):
     """Every band at the same frequency so a test can place the ring exactly."""
     return model.check_params({
         "corner": "tt", "wscale": 1.0, "vdd": 0.7,
         "ring_ghz_fine0": [ghz + step_ghz] * 32, "ring_ghz_fine127": [ghz - step_ghz] * 32,
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.2,
-        "detector_offset_ps": offset, "reload_error_ps": static,
+        "detector_offset_ps": offset, "reload_error_ps": static, "reload_carry": carry,
         "window_open_ps": 60.0, "window_close_ps": 90.0, "source": "test"})
 
 
-def ring_at(period_ps):
+def ring_at(period_ps, carry=0.0):
     """Parameters whose fine code 0 runs at exactly the given period."""
-    params = flat_params()
+    params = flat_params(carry=carry)
     params["period0_ps"] = np.full(32, period_ps)
     params["period127_ps"] = np.full(32, period_ps + 127 * 0.25)
     return params
@@ -183,6 +183,46 @@ def test_phase_step_moves_one_cycle_only():
     assert errors[6] == pytest.approx(0.0) and errors[7] == pytest.approx(0.0)
 
 
+def step_errors(carry, step_ps, period_ps=REF_PS / 8, offset=0.0, static=0.0):
+    params = ring_at(period_ps, carry)
+    params["detector_offset_ps"] = offset
+    params["reload_error_ps"] = static
+    return [edge.error_ps for edge in run(params, 10, model.phase_step_ps(10, 5, step_ps))]
+
+
+@pytest.mark.parametrize("carry", [0.17, -0.1, 0.4])
+def test_reload_carry_moves_the_next_error_by_its_share_of_the_step(carry):
+    # against the same ring without the step, which settles on 8 / (1 + carry) ps at the detector
+    step = 20.0
+    moved = np.array(step_errors(carry, step, REF_PS / 8 + 1.0, offset=2.0, static=-3.0))
+    steady = np.array(step_errors(carry, 0.0, REF_PS / 8 + 1.0, offset=2.0, static=-3.0))
+    assert steady[-1] == pytest.approx(8.0 / (1 + carry) - 2.0 - 3.0, abs=0.01)
+    assert np.array_equal(moved[2:5], steady[2:5])
+    assert moved[5] - steady[5] == pytest.approx(-step, abs=1e-9)
+    assert moved[6] - steady[6] == pytest.approx(carry * step, abs=1e-9)
+    # and the share of that share one reload later
+    assert moved[7] - steady[7] == pytest.approx(-carry ** 2 * step, abs=1e-9)
+
+
+def test_no_carry_gives_a_full_reset():
+    errors = step_errors(0.0, 20.0, REF_PS / 8 + 1.0)
+    assert errors[5] == pytest.approx(8.0 - 20.0, abs=1e-12)
+    assert errors[6:] == [pytest.approx(8.0, abs=1e-12)] * 4
+
+
+def test_a_late_ref_edge_makes_the_next_error_larger():
+    late, early = step_errors(0.2, 20.0), step_errors(0.2, -20.0)
+    assert late[6] > 0 > early[6]
+    assert late[6] == pytest.approx(4.0) and early[6] == pytest.approx(-4.0)
+
+
+def test_a_stalled_ring_carries_nothing():
+    plain = run(ring_at(REF_PS / 8 / 1.2))
+    carried = run(ring_at(REF_PS / 8 / 1.2, 0.3))
+    assert carried[2].reload and carried[2].early == 1
+    assert [edge.launch_ps for edge in carried] == [edge.launch_ps for edge in plain]
+
+
 def test_period_interpolates_and_uses_measured_step():
     params = flat_params(ghz=3.0, step_ghz=0.1)
     low, high = 1000 / 3.1, 1000 / 2.9
@@ -233,6 +273,11 @@ def test_good_file_loads(tmp_path):
 
 @pytest.mark.parametrize("damage", [
     lambda p: p.pop("reload_error_ps"),
+    lambda p: p.pop("reload_carry"),
+    lambda p: p.update(reload_carry=None),
+    lambda p: p.update(reload_carry="0.1"),
+    lambda p: p.update(reload_carry=0.6),
+    lambda p: p.update(reload_carry=-0.6),
     lambda p: p.update(ring_ghz_fine0=p["ring_ghz_fine0"][:31]),
     lambda p: p.update(ring_ghz_fine127=["3.1"] * 32),
     lambda p: p.update(window_open_ps=None),
@@ -263,7 +308,7 @@ def linear_params(path):
         "ring_ghz_fine0": [1000 / (base_ps + band * band_ps) for band in range(32)],
         "ring_ghz_fine127": [1000 / (base_ps + band * band_ps + 127 * fine_ps) for band in range(32)],
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.2, "detector_offset_ps": 1.0,
-        "reload_error_ps": -2.0, "window_open_ps": 61.0, "window_close_ps": 94.0, "source": "test"}
+        "reload_error_ps": -2.0, "reload_carry": 0.15, "window_open_ps": 61.0, "window_close_ps": 94.0, "source": "test"}
     path.write_text(json.dumps(params))
     return path
 

@@ -282,6 +282,58 @@ def test_votes_are_read_after_the_decision():
         bench.votes(core_wave(), 0.5e-9, 250e6, 0.35)
 
 
+def step_wave(errors_ps, period=2.5e-9, ring=312.5e-12):
+    """REF at the mux every period from 3.0 ns, the ring reloaded at each REF edge, its eighth edge
+    the given errors (ps) off the REF edges 1, 2 and 3 after a launch at 0.5 ns."""
+    references = 3.0e-9 + period * np.arange(3)
+    feedback = [edge for reference, error in zip(references, errors_ps)
+                for edge in reference + error * 1e-12 + ring * np.arange(-3, 1)]
+    wave = edge_wave([[(reference, reference + period / 2) for reference in np.append(0.5e-9, references)],
+                      [(edge, edge + ring / 2) for edge in feedback]], 9.0e-9, ["refd_level", "fbd_level"])
+    wave["refd"] = wave.pop("refd_level") - 0.35
+    wave["fbd"] = wave.pop("fbd_level") - 0.35
+    return wave
+
+
+def test_mux_errors_at_the_three_edges_in_order():
+    errors = bench.mux_errors(step_wave([1.5, -18.0, 4.5]), 0.5e-9, 400e6, 3)
+    assert errors == [pytest.approx(1.5, abs=0.05), pytest.approx(-18.0, abs=0.05), pytest.approx(4.5, abs=0.05)]
+    with pytest.raises(measure.MeasureError):
+        bench.mux_errors(step_wave([1.5, -18.0, 4.5]), 0.5e-9, 400e6, 4)
+
+
+def test_reload_carry_of_a_known_step():
+    # 20 ps step, 0.17 of it carried, on a ring whose errors drift by 1.5 ps a cycle
+    assert bench.reload_carry([-19.0, 4.9], [1.0, 1.5]) == pytest.approx(0.17, abs=1e-12)
+    assert bench.reload_carry([-19.0, 1.5], [1.0, 1.5]) == 0.0
+    assert bench.reload_carry([-16.0, -2.0], [0.0, 0.0], 20.0) == pytest.approx(-0.125)
+
+
+def test_swapped_errors_read_as_a_step_that_did_not_land():
+    # the moved edge and the one after swapped: the step reads 3.4 ps the wrong way, and the share
+    # would come out as 1 / 0.17
+    with pytest.raises(bench.BenchError):
+        bench.reload_carry([4.4, -19.0], [1.0, 1.0])
+    with pytest.raises(bench.BenchError):
+        bench.reload_carry([1.0, 1.0], [-19.0, 4.4])
+
+
+@pytest.mark.parametrize("stepped", [[-12.0, 2.0], [-27.0, 2.0], [21.0, 2.0], [1.0, 1.0], [float("nan"), 2.0],
+                                     [-19.0], [-19.0, 2.0, 3.0]])
+def test_a_step_that_did_not_land_fails(stepped):
+    with pytest.raises(bench.BenchError):
+        bench.reload_carry(stepped, [1.0, 1.0])
+
+
+def test_core_schedule_steps_ref_in_its_low_half_before_the_moved_edge():
+    schedule = bench.core_schedule(400e6)
+    period = 2.5e-9
+    moved = schedule["launches"][0] + bench.STEP_EDGE * period
+    assert moved - period / 2 < schedule["ref_step_at"] < moved - bench.REF_STEP_PS * 1e-12
+    # the three decisions of the lock code come before FORCE rises for the next code
+    assert schedule["hold2"] > schedule["launches"][0] + 3.5 * period
+
+
 def test_core_schedule_releases_force_while_ref_is_low():
     schedule = bench.core_schedule(400e6)
     period = 2.5e-9
@@ -355,12 +407,15 @@ def record_inputs():
 
 def test_params_record_is_complete_and_refuses_garbage():
     corner, sweep, window = record_inputs()
-    record = bench.params_record(corner, sweep, [None] * 32, 0.3, -0.5, 1.2, window, "command")
+    record = bench.params_record(corner, sweep, [None] * 32, 0.3, -0.5, 1.2, 0.16, window, "command")
     assert len(record["ring_ghz_fine0"]) == 32 and record["detector_offset_ps"] == -0.5
+    assert record["reload_carry"] == 0.16
     with pytest.raises(bench.BenchError):
-        bench.params_record(corner, sweep, [None] * 31, 0.3, -0.5, 1.2, window, "command")
+        bench.params_record(corner, sweep, [None] * 31, 0.3, -0.5, 1.2, 0.16, window, "command")
     with pytest.raises(bench.BenchError):
-        bench.params_record(corner, sweep, [None] * 32, float("nan"), -0.5, 1.2, window, "command")
+        bench.params_record(corner, sweep, [None] * 32, float("nan"), -0.5, 1.2, 0.16, window, "command")
+    with pytest.raises(bench.BenchError):
+        bench.params_record(corner, sweep, [None] * 32, 0.3, -0.5, 1.2, float("inf"), window, "command")
 
 
 def test_the_bench_refuses_to_run_outside_signoff():

@@ -7,7 +7,7 @@ import pytest
 from mdll import model, model_cases
 
 CASES = pathlib.Path(__file__).parent / "cases"
-COMMITTED = [CASES / "model_tt.json", CASES / "model_tt_w2.json"]
+COMMITTED = [CASES / f"model_{corner}{suffix}.json" for corner in ("tt", "ss", "ff") for suffix in ("", "_w2")]
 
 
 def bench_params(tmp_path, wscale=2.0):
@@ -17,7 +17,7 @@ def bench_params(tmp_path, wscale=2.0):
         "ring_ghz_fine0": [5.0 - 0.1 * band for band in range(32)],
         "ring_ghz_fine127": [4.8 - 0.1 * band for band in range(32)],
         "fine_ps_per_code": [None] * 7 + [0.22] + [None] * 24, "fine_dnl_lsb": 0.1,
-        "detector_offset_ps": -0.08, "reload_error_ps": 0.07, "window_open_ps": 71.0,
+        "detector_offset_ps": -0.08, "reload_error_ps": 0.07, "reload_carry": 0.09, "window_open_ps": 71.0,
         "window_close_ps": 83.0, "source": "signoff sim signoff/mdll.toml model --corner tt --at wscale=2"}))
     return path
 

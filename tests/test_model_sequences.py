@@ -15,7 +15,7 @@ def stepped_params(step_ps, carries_ps=None):
         "ring_ghz_fine0": [1000.0 / period for period in fine0],
         "ring_ghz_fine127": [1000.0 / period for period in fine127],
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.1,
-        "detector_offset_ps": 0.0, "reload_error_ps": 0.0,
+        "detector_offset_ps": 0.0, "reload_error_ps": 0.0, "reload_carry": 0.0,
         "window_open_ps": 60.0, "window_close_ps": 90.0, "source": "test"})
 
 

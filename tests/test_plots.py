@@ -12,7 +12,8 @@ def record(tmp_path, corner, wscale):
         "ring_ghz_fine0": [5.0 - 0.1 * band for band in range(32)],
         "ring_ghz_fine127": [4.8 - 0.1 * band for band in range(32)],
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.1, "detector_offset_ps": 0.0,
-        "reload_error_ps": 0.0, "window_open_ps": 60.0, "window_close_ps": 90.0, "source": "test"}))
+        "reload_error_ps": 0.0, "reload_carry": 0.0, "window_open_ps": 60.0, "window_close_ps": 90.0,
+        "source": "test"}))
     return path
 
 

@@ -12,7 +12,7 @@ def ring_at(period_ps):
         "corner": "ss", "wscale": 1.0, "vdd": 0.665,
         "ring_ghz_fine0": [3.3] * 32, "ring_ghz_fine127": [3.1] * 32,
         "fine_ps_per_code": [None] * 32, "fine_dnl_lsb": 0.2,
-        "detector_offset_ps": 0.0, "reload_error_ps": 0.0,
+        "detector_offset_ps": 0.0, "reload_error_ps": 0.0, "reload_carry": 0.0,
         "window_open_ps": 60.0, "window_close_ps": 90.0, "source": "test"})
     params["period0_ps"] = np.full(32, period_ps - 64 * 0.25)
     params["period127_ps"] = np.full(32, period_ps + 63 * 0.25)
