@@ -154,7 +154,7 @@ The tuning curves of every band at the three corners, with the wires as estimate
 
 The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.16 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
-The model meets the step response within 14.9% at every corner and wire scale. The transistors keep a memory of the early edge across the reload that the model's reload does not have, so most of what is left sits in the cycle after the step (`doc/notes/loop-model-agreement.md`). Backward Euler had added to it by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
+The model meets the step response within 14.9% at every corner and wire scale in the run named above. The transistors keep a memory of the early edge across the reload, and the model's reload now carries the same share of it into the next cycle, fitted by the model bench at each corner. With it the row reads 1.48% at ss and 1.61% at ss with doubled wires, against 15.6% and 18.4% without it (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the per-cycle records of the runs named at the top of this section.
 

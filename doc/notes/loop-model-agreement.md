@@ -20,6 +20,17 @@ In the whole loop the logic also moved the fine code by one after the early vote
 
 Part of the memory was backward Euler's damping of the ring. With trap in the locked run and its ring runs at tt and ss, the model met the transistors within 16.8% at ss and 12.4% at ss with doubled wires, so the row is met. The reload memory that is left is still not in the model.
 
-## Fix not made
+## Reload carry
 
-A reload-memory term in the model (the launch delayed by a fraction of the eighth edge's lead on REF) would cover it, with a fraction of about 0.15 at tt and 0.2 at ss from the figures above. It must be fitted from a block run at the corner, not from the step that it is judged on, for example from a core run of the model bench with a ring a few codes fast, where every reload sees an early edge. That run is not built, so the row stays pending at ss.
+The model now has the reload memory. A reload inside the select window launches the next cycle late by a share of the eighth edge's lead on REF at the detector, `launch = ref - reload_carry * (eighth - ref)`, so a REF edge that comes S late raises the next cycle's error by reload_carry times S, and the one after by its square the other way. A ring that stalled on REF low from an earlier window has come to rest, so such a reload carries nothing.
+
+The share is fitted at each corner by the model bench, not from the loop bench's step that it is judged on. The bench's core run at the lock code (3.2 GHz, REF 400 MHz) runs three decisions, and REF edge 2 after the launch comes 20 ps late. The same code pair runs once more without the step, and the carry is the rise of the error one reload after the moved edge over the fall at the moved edge, both against the run without the step. Against the first decision of the same run instead, the fit read 0.016 at tt, because the first cycle after FORCE ends about 3 ps late (`reload-first-cycle.md`) and the cycles after it drift.
+
+| reload_carry (model bench) | tt | ss | ff |
+|---|---|---|---|
+| wire scale 1 | 0.090 | 0.159 | 0.060 |
+| wire scale 2 | 0.095 | 0.168 | 0.073 |
+
+The moved edge's error fell by 20.08 to 20.30 ps at every corner. The loop bench takes the share from the model case file of its corner (`tests/cases/model_ss.json` at ss) and fails when that file is missing or was fitted to other netlists. With it the row reads 1.48% at ss and 1.61% at ss with doubled wires, where the same transistor runs against the model without the carry give 15.62% and 18.37%. At ss the transistors read -19.77, 3.65 and -0.19 ps over the three cycles from the step, and the model -19.48, 3.70 and 0.02 ps.
+
+The carry also moves the relocks near a rail. At a balance half a code inside the low rail the error at fine 1 rings after each code step (1.49, 1.16, 1.21 and 1.20 ps at ss, band 2, against a vote threshold of 1.19 ps), so the second reload after the step votes early. The 0/1 dither then never gives the logic the rail votes that end it in a hop, and the model bench's relock_rail reads 150 cycles (no LOCK within the run) at ss and at ff with doubled wires, against 59 and 55 without the carry. The relock through restore from the same codes still ends, in LOCK after 468 cycles at ss.

@@ -17,7 +17,7 @@ The model files come from runs of the model bench on the schematic netlists: the
 | `generator` | the make target and the commands that made the file |
 | `netlists` | the sha256 of every `analog/*.sp` file at the time the file was written |
 
-The fit is only as current as the netlists it saw, so `python3 -m mdll.model_cases --check tests/cases/model_*.json` exits 1 and names every netlist that was changed, added or removed since, and pytest runs the same check. After any change to `analog/` the files must be made again with `make model-cases` (about 30 CPU minutes for the six runs).
+The fit is only as current as the netlists it saw, so `python3 -m mdll.model_cases --check tests/cases/model_*.json` exits 1 and names every netlist that was changed, added or removed since, and pytest runs the same check. After any change to `analog/` the files must be made again with `make model-cases` (about 40 CPU minutes for the six runs).
 
 `python3 -m mdll.model` can also write a parameter file from a ring sweep, a detector run and a divider run, for a corner where the model bench does not run:
 
