@@ -198,8 +198,9 @@ while slot le last_slot
   let slot = slot + 1
 end
 resume
+* The last point lands within rounding of the stop, so a stall is one that ends a step short
 let reached = time[length(time) - 1]
-if reached lt loop_stop
+if reached lt loop_stop - 1e-12
   echo "stall: the transient ended at $&reached s, before its stop at $&loop_stop s"
   quit
 end

@@ -558,6 +558,19 @@ def test_a_stall_ends_the_locked_deck_after_one_transient(tmp_path):
     assert "run_complete" not in log
 
 
+def test_the_locked_deck_runs_to_its_end_without_a_stall(tmp_path):
+    # the same stand-in core with its stall moved past the stop: every window slot runs and the
+    # end check does not take the last point, within rounding of the stop, for a stall
+    text = (pathlib.Path(__file__).parent / "cases" / "stall_core.inc").read_text()
+    assert text.count("time > 11.5n") == 1
+    (tmp_path / "loop_locked.inc").write_text(text.replace("time > 11.5n", "time > 1"))
+    done = subprocess.run(["ngspice", "-b", str(loop_bench.LOCKED_DECK)], cwd=tmp_path, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert "Timestep too small" not in log and "stall:" not in log
+    assert "window_slot 6" in log
+    assert "run_complete" in log
+
+
 def test_a_fine_line_between_its_levels_is_refused():
     wave = synthetic_locked()
     wave["v(f3)"][:] = 0.35
