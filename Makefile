@@ -41,16 +41,17 @@ logic: deps
 formal:
 	signoff sim signoff/mdll.toml formal
 
-# Model parameters of the logic bench (tt) and of the loop bench's reload carry (every corner) from
-# fresh model bench runs, each with the hashes of the netlists it was fitted to. signoff sim exits 1
-# at a corner where some row is judged at another one, so a run counts when it wrote params.json.
-# Each run empties the folder first, so the file is its own.
+# Model parameters of the logic bench (tt) and the reload carry of the model and loop benches (every
+# corner) from fresh model bench runs that fit the carry (MODEL_CARRY=fit), each with the hashes of
+# the netlists it was fitted to. signoff sim exits 1 at a corner where some row is judged at another
+# one, so a run counts when it wrote params.json. Each run empties the folder first, so the file is
+# its own.
 MODEL_RUN = build/signoff/mdll.sim.model/spec/model
 MODEL_CASES = tt:1.0:model_tt tt:2.0:model_tt_w2 ss:1.0:model_ss ss:2.0:model_ss_w2 ff:1.0:model_ff ff:2.0:model_ff_w2
 model-cases: deps
 	@set -e; for case in $(MODEL_CASES); do \
 		corner=$${case%%:*}; rest=$${case#*:}; wscale=$${rest%%:*}; name=$${rest#*:}; \
-		signoff sim signoff/mdll.toml model --corner $$corner --at wscale=$$wscale \
+		MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner $$corner --at wscale=$$wscale \
 			|| test -f $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json; \
 		$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json tests/cases/$$name.json; \
 	done

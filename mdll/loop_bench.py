@@ -532,22 +532,11 @@ def locked_figures(wave, vdd, step_s, probed=False):
 # Settling run on the model
 
 def case_carry(corner, cases=None):
-    """reload_carry of the model bench's fit at this corner and wire scale, from its case file.
-
-    A missing or unreadable file, or one fitted to netlists that have changed since, raises.
-    """
-    suffixes = {1.0: "", 2.0: "_w2"}
-    if corner.wscale not in suffixes:
-        raise BenchError(f"no model case file is made at wire scale {corner.wscale:g}")
-    path = pathlib.Path(cases or CASES) / f"model_{corner.name}{suffixes[corner.wscale]}.json"
+    """reload_carry of the model bench's fit at this corner and wire scale, from its case file."""
     try:
-        stale = model_cases.stale_netlists(path)
-    except (OSError, model.ParameterError) as error:
-        raise BenchError(f"no reload carry for {corner.name} at wire scale {corner.wscale:g}: {error}") from None
-    if stale:
-        names = ", ".join(f"{name} ({how})" for name, how in stale)
-        raise BenchError(f"{path} is stale, make model-cases again: {names}")
-    return model.load_params(path)["reload_carry"]
+        return model_cases.recorded_carry(corner.name, corner.wscale, cases or CASES)
+    except model.ParameterError as error:
+        raise BenchError(str(error)) from None
 
 
 def balance_offset(reload_error_ps, slope_s, carry):

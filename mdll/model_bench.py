@@ -5,12 +5,13 @@ Run it through signoff, which sets the corner:
 """
 
 import json
+import os
 import pathlib
 import sys
 
 import numpy as np
 
-from mdll import measure, model_runs, noise_budget, reload_measure
+from mdll import measure, model, model_cases, model_runs, noise_budget, reload_measure
 from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
 from mdll.spice_solution import bias_nodes, bias_start, initial_solution
 
@@ -53,7 +54,12 @@ REF_START_NS = 0.5
 REF_STEP_PS = 20.0
 STEP_EDGE = 2
 STEP_LANDING = 0.25               # share of the step by which the moved edge may miss it
-LOCK_CYCLES = 4                   # REF cycles of the first code pair, from its launch
+LOCK_CYCLES = 4                   # REF cycles of the first code pair, from its launch, with the step
+PLAIN_LOCK_CYCLES = 2             # and without it
+# The step and the run without it add about 17 ns of core a corner, so the carry is fitted by
+# make model-cases (MODEL_CARRY=fit) and recorded in the model case files, which the sign-off
+# run reads (doc/notes/loop-model-agreement.md).
+FIT_CARRY = "MODEL_CARRY"
 
 
 def run_deck(corner, deck, parameters, tag):
@@ -303,9 +309,10 @@ def detector_offset_ps(corner):
 
 # Core runs
 
-def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
-    """FORCE and code-change times: first launch once the core runs, three decisions at the first
-    code pair around the REF phase step and one at each of the others.
+def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS, lock_cycles=PLAIN_LOCK_CYCLES):
+    """FORCE and code-change times: first launch once the core runs, lock_cycles - 1 decisions at
+    the first code pair (three around the REF phase step when fitting the carry) and one at each
+    of the others.
 
     FORCE rises again once the last decision of a pair has been read, half a REF cycle after it,
     and is released while REF is low, so every launch is a REF edge. The step is placed in REF's
@@ -315,7 +322,7 @@ def core_schedule(ref_hz, settle_ns=FIRST_LAUNCH_NS):
     first = REF_START_NS * 1e-9
     # rounded first, so a settle time on a REF edge is not pushed a cycle later
     launch = int(np.ceil(round((settle_ns * 1e-9 - first) / period, 6)))
-    edges = [first + (launch + offset) * period for offset in (0, LOCK_CYCLES, LOCK_CYCLES + 2)]
+    edges = [first + (launch + offset) * period for offset in (0, lock_cycles, lock_cycles + 2)]
     return {
         "launches": edges,
         "ref_step_at": edges[0] + (STEP_EDGE - 0.25) * period,
@@ -434,15 +441,15 @@ def bias_settled(wave, launch, limit=0.005):
     return abs(np.interp(launch, time, tail) - tail[-1]) < limit
 
 
-def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes", attempts=None):
+def run_core(corner, codes, bias, ref_hz=REF_HZ, cycles=None, tag="votes", attempts=None, step_ps=0.0):
     """The core at three code pairs in turn, or with cycles given, at the first pair for that many
-    decisions and without the REF step.
+    decisions and without the REF step. With step_ps, the first pair runs LOCK_CYCLES and its REF
+    edge STEP_EDGE comes that much late.
 
     The bias_dac starts from its operating point (bias, from bias_operating_point) and the rest of the
     core from zero. The integration that ran is kept in the schedule, for a run that must match it.
     """
-    schedule = core_schedule(ref_hz)
-    step_ps = REF_STEP_PS
+    schedule = core_schedule(ref_hz, lock_cycles=LOCK_CYCLES if step_ps else PLAIN_LOCK_CYCLES)
     if cycles is not None:
         stop = schedule["launches"][0] + (cycles + 0.6) / ref_hz
         schedule.update({name: stop + 1e-9 for name in ("hold2", "release2", "hold3", "release3")}, stop=stop)
@@ -643,7 +650,8 @@ def main(argv=None):
         # core: 3.2 GHz, then far fast, then far slow
         codes = [(lock_band, lock_fine), code_for(FAST * HIGH_HZ / 1e9, fine0, fine127),
                  code_for(SLOW * HIGH_HZ / 1e9, fine0, fine127)]
-        wave, schedule = run_core(corner, codes, bias_nodes(start))
+        fit = os.environ.get(FIT_CARRY) == "fit"
+        wave, schedule = run_core(corner, codes, bias_nodes(start), step_ps=REF_STEP_PS if fit else 0.0)
         half = corner.vdd / 2
         window = window_and_reload(wave, schedule["launches"][0], REF_HZ, half)
         reload_error = offset - (window["pin_skew_ps"] - window["mux_error_ps"])
@@ -654,13 +662,19 @@ def main(argv=None):
             for name, level in votes(wave, launch, REF_HZ, half).items():
                 show(f"{case}_{name}", level)
 
-        # reload carry, against the lock code's decisions once more without the step
-        stepped = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
-        wave, _ = run_core(corner, codes, bias_nodes(start), cycles=STEP_EDGE + 1, tag="plain",
-                           attempts=[schedule["integration"]])
-        plain = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
-        carry = reload_carry(stepped, plain)
-        show("reload_step_ps", stepped[0] - plain[0])
+        # reload carry, against the lock code's decisions once more without the step, or as fitted
+        if fit:
+            stepped = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
+            wave, _ = run_core(corner, codes, bias_nodes(start), cycles=STEP_EDGE + 1, tag="plain",
+                               attempts=[schedule["integration"]])
+            plain = mux_errors(wave, schedule["launches"][0], REF_HZ, STEP_EDGE + 1)[STEP_EDGE - 1:]
+            carry = reload_carry(stepped, plain)
+            show("reload_step_ps", stepped[0] - plain[0])
+        else:
+            try:
+                carry = model_cases.recorded_carry(corner.name, corner.wscale)
+            except (OSError, model.ParameterError) as error:
+                raise BenchError(str(error)) from None
         show("reload_carry", carry)
 
         show("cpu_core_s", round(children_cpu() - phase, 1))

@@ -10,6 +10,8 @@ from mdll import model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "analog"
+CASES = ROOT / "tests" / "cases"
+WIRE_SUFFIXES = {1.0: "", 2.0: "_w2"}
 GENERATOR = ("make model-cases: signoff sim signoff/mdll.toml model --corner {corner} --at wscale={wscale:.1f}, "
              "then python3 -m mdll.model_cases")
 
@@ -54,6 +56,28 @@ def stale_netlists(case_path, folder=NETLISTS):
         elif recorded[name] != current[name]:
             found.append((name, "changed since the fit"))
     return found
+
+
+def case_path(corner, wscale, folder=CASES):
+    if wscale not in WIRE_SUFFIXES:
+        raise model.ParameterError(f"no model case file is made at wire scale {wscale:g}")
+    return pathlib.Path(folder) / f"model_{corner}{WIRE_SUFFIXES[wscale]}.json"
+
+
+def recorded_carry(corner, wscale, folder=CASES, netlists=NETLISTS):
+    """reload_carry of the model bench's fit at a corner and wire scale, from its case file.
+
+    A missing or unreadable file, or one fitted to netlists that have changed since, raises.
+    """
+    path = case_path(corner, wscale, folder)
+    try:
+        stale = stale_netlists(path, netlists)
+    except (OSError, model.ParameterError) as error:
+        raise model.ParameterError(f"no reload carry for {corner} at wire scale {wscale:g}: {error}") from None
+    if stale:
+        names = ", ".join(f"{name} ({how})" for name, how in stale)
+        raise model.ParameterError(f"{path} is stale, make model-cases again: {names}")
+    return model.load_params(path)["reload_carry"]
 
 
 def main(argv=None):

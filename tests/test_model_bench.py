@@ -326,7 +326,7 @@ def test_a_step_that_did_not_land_fails(stepped):
 
 
 def test_core_schedule_steps_ref_in_its_low_half_before_the_moved_edge():
-    schedule = bench.core_schedule(400e6)
+    schedule = bench.core_schedule(400e6, lock_cycles=bench.LOCK_CYCLES)
     period = 2.5e-9
     moved = schedule["launches"][0] + bench.STEP_EDGE * period
     assert moved - period / 2 < schedule["ref_step_at"] < moved - bench.REF_STEP_PS * 1e-12
@@ -348,6 +348,14 @@ def test_core_schedule_releases_force_while_ref_is_low():
     assert schedule["hold2"] > launches[0] + 1.5 * period
     assert schedule["hold3"] > launches[1] + 1.5 * period
     assert schedule["stop"] > launches[2] + 1.5 * period
+
+
+def test_without_the_step_the_code_pairs_launch_two_cycles_apart():
+    plain = bench.core_schedule(400e6)["launches"]
+    stepped = bench.core_schedule(400e6, lock_cycles=bench.LOCK_CYCLES)["launches"]
+    assert np.diff(plain) == pytest.approx([5e-9, 5e-9])
+    assert np.diff(stepped) == pytest.approx([10e-9, 5e-9])
+    assert plain[0] == stepped[0]
 
 
 def test_a_settle_time_on_a_ref_edge_launches_at_that_edge():
@@ -559,6 +567,23 @@ def test_the_core_run_tries_trap_then_backward_euler(tmp_path, monkeypatch):
     assert core_attempts(tmp_path, monkeypatch, "ff", 1) == [("trap", "1.5e-12"), ("gear maxord=1", "1e-12")]
     with pytest.raises(bench.BenchError):
         core_attempts(tmp_path, monkeypatch, "ff", 2)
+
+
+def test_the_ref_step_reaches_the_deck_only_when_asked(tmp_path, monkeypatch):
+    corner = bench.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_WSCALE": "1.0"})
+    written = []
+
+    def fake_run(corner, deck, parameters, tag):
+        written.append(parameters)
+        time = np.linspace(0, 30e-9, 101)
+        return {"time": time, "v(tail)": np.full_like(time, 0.5)}
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    _, plain = bench.run_core(corner, [(8, 40)] * 3, {"tail": 0.5})
+    _, stepped = bench.run_core(corner, [(8, 40)] * 3, {"tail": 0.5}, step_ps=20.0)
+    assert "ref_step=0p" in written[0] and "ref_step=20p" in written[1]
+    assert stepped["hold2"] - plain["hold2"] == pytest.approx(5e-9)
 
 
 def test_fine_for_follows_the_bit_weights():
