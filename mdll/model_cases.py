@@ -12,8 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "analog"
 CASES = ROOT / "tests" / "cases"
 WIRE_SUFFIXES = {1.0: "", 2.0: "_w2"}
-GENERATOR = ("make model-cases: signoff sim signoff/mdll.toml model --corner {corner} --at wscale={wscale:.1f}, "
-             "then python3 -m mdll.model_cases")
+GENERATOR = ("make model-cases: MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner {corner} "
+             "--at wscale={wscale:.1f}, then python3 -m mdll.model_cases")
 
 
 def netlist_hashes(folder=NETLISTS):

@@ -38,7 +38,7 @@ def test_a_case_reads_back_with_its_generator_and_hashes(tmp_path):
 
     params = model.load_params(target)
     assert params["source"] == "signoff sim signoff/mdll.toml model --corner tt --at wscale=2"
-    assert params["generator"].startswith("make model-cases: signoff sim signoff/mdll.toml model --corner tt "
+    assert params["generator"].startswith("make model-cases: MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner tt "
                                           "--at wscale=2.0, then python3 -m mdll.model_cases")
     expected = hashlib.sha256((folder / "div8.sp").read_bytes()).hexdigest()
     assert sorted(params["netlists"]) == ["div8.sp", "ring_stage.sp"]

@@ -29,3 +29,9 @@ With these rules every hop of the 512 relocks lands within 3.9 codes of its targ
 Attempts 1 to 3 relocked from a reset with restore, where the logic has measured nothing. Attempt 4 is the design, and its figures come from the relock after a cold lock and two self-refreshes described above, which holds the carries that the part has measured (sign-off run in `.ci/run` of 6c106a9). Attempts 5 and 6 ran on the same parameter files with the logic changed in a copy, and neither helped at ss. In the worst case at ss (lock point 118.5 after a cold lock at code 18, balance moved to 126.0, wrong first vote) the exit takes 13 cycles, the wrong vote and the walk to the rail 10, the rail votes 7, and the hop lands 8.5 codes short, because the carry above is 94 codes while the one measured below was 79, so the direction above keeps 85. Twelve cycles pass from the hop to the first counted reversal and 16 more to LOCK. Attempt 2 also took the relock from mid-band codes with a wrong first vote from 47 to 48 cycles down to 42 to 43.
 
 Every figure is from the model with the logic (`python3 -m mdll.model_runs` on the parameter files that `signoff sim signoff/mdll.toml model --corner C --at wscale=W` wrote for the netlists of this change). The row relock_rail (held at ss, where the carries are largest) stays in `signoff/pending`. Meeting it needs a shorter path through the exit, for example a rail rule that hops on the first reversal at a rail when the walk arrived there at 1 LSB, which the plan does not have yet.
+
+## With the reload carry
+
+The model gained the reload carry (`loop-model-agreement.md`), and with it the relock near the low rail can stall. At ss, band 2, with the balance half a code inside the rail, the error at fine 1 rings after each code step (1.49, 1.16, 1.21 and 1.20 ps against a vote threshold of 1.19 ps), so the second reload after a step votes early. The walk then dithers between fine 0 and 1, the rail counts on too few of the last 8 decisions, and no hop comes. In the model bench's relocks after a cold lock this reads 150 cycles, the length of the run, with no LOCK, at ss with nominal wires and at ff with doubled wires (58 at ss with doubled wires, 54 at tt, 60 at tt with doubled wires). The relock through restore from held codes near the rail still ends within 468 cycles at ss, inside the 761 that the watchdog allows (row rail_quarter_hung), because the watchdog starts band search again. Figures are from `signoff sim signoff/mdll.toml model --corner ss --at wscale=1.0` with the carry read from `tests/cases/model_ss.json`, and from `python3 -m mdll.model_runs` on the six case files.
+
+So relock_rail now misses by more than before. The best figure, 59 cycles at ss, is that of the model without the carry, and the model with the carry is the closer one to the transistors. The fix belongs to the rail rule: a dither between the rail code and the one next to it has to count as a rail, or the ringing vote has to be ignored for a cycle after a code step. Neither has been tried yet.
