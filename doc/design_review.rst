@@ -216,4 +216,14 @@ The landed design was read again, with runs its own benches did not make: the mo
      - A relock whose balance lies within a code of a rail dithers onto it for ever (band 1 at fine 125.75, REF 354.80 MHz at ss with doubled wires), with no LOCK, hop or CAL_FAIL.
      - blocks relock on some parts
      - The rail rule and the watchdog of R21.
-     - Model bench relocks after a cold lock from lock points 1.5 to 8.5 and 118.5 to 125.5, with the balance moved 8 codes either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases at balances 0.5 and 126.5. Every relock ends in LOCK, at most 59 cycles at ss (pending ``relock_rail``).
+     - Model bench relocks after a cold lock from lock points 1.5 to 8.5 and 118.5 to 125.5, with the balance moved 8 codes either way in quarter codes, at every corner and wire scale (``model.relock_rail_cycles``), and the logic bench's rail dither cases at balances 0.5 and 126.5. Relocks through restore from held codes 119, 126, 8 and 1 whose balance lies within a code of the rail, in quarter codes, with and without a wrong first vote, all end in LOCK, a hop or CAL_FAIL within the watchdog's bound at every corner and wire scale (rows ``rail_quarter_hung`` and ``rail_quarter_hung_w2``). With the reload carry of R40 in the model a relock after a cold lock whose balance lies half a code inside the low rail dithers between fine 0 and 1 and reads 150 cycles, the length of the run, at ss (59 without the carry), so relock_rail stays in ``signoff/pending`` (``doc/notes/relock-rail.md``).
+   * - R39
+     - The sign-off run did not finish within its own time limits on a loaded machine. The locked deck stalled at 2 ps at tt, and each ``resume`` after the abort started the transient again from zero, so one stalled attempt ran several times. The fault reload_com_cap reran the reload bench at three corners one after another.
+     - blocks CI on a loaded or slower machine
+     - A stall ends the locked and reload decks at once and the bench goes to its next integration. The tt locked run starts with trap at 2 ps and chgtol=1e-16, which ran through. reload_com_cap is judged by one reload run at tt. Every time limit is at least three times the bench's wall time with eight benches at once.
+     - ``test_a_stall_ends_the_locked_deck_after_one_transient`` and ``test_the_locked_deck_runs_to_its_end_without_a_stall``, and the two runs of ``.ci/run`` in the datasheet's CPU section (machine otherwise idle, and beside two whole-loop runs at ss). The ff core decks still run trap at 1.5 ps (pending ``ff_step``, ``doc/notes/ff-step.md``).
+   * - R40
+     - After the 20 ps REF step the transistors carry a share of the reload error into the next cycle (+3.65 ps at ss against the model's +0.52), which the edge-time model lacked. model_agreement read 15.6% at ss and 18.4% with doubled wires, and the whole loop at ss 30%.
+     - costs the model row's margin
+     - A reload inside the window launches the next cycle late by ``reload_carry`` times the eighth edge's lead on REF. The model bench fits it at each corner and wire scale from a 20 ps REF step at the lock code against a run without it (``make model-cases``), and the model and loop benches read it from the model case files.
+     - model_agreement at every corner and wire scale in the sign-off run, and ``make loop-whole`` at ss (``doc/notes/loop-model-agreement.md``). With the carry the two-run bench reads 1.48% at ss and 1.61% with doubled wires.
