@@ -221,9 +221,9 @@ The landed design was read again, with runs its own benches did not make: the mo
      - The sign-off run did not finish within its own time limits on a loaded machine. The locked deck stalled at 2 ps at tt, and each ``resume`` after the abort started the transient again from zero, so one stalled attempt ran several times. The fault reload_com_cap reran the reload bench at three corners one after another.
      - blocks CI on a loaded or slower machine
      - A stall ends the locked and reload decks at once and the bench goes to its next integration. The tt locked run starts with trap at 2 ps and chgtol=1e-16, which ran through. reload_com_cap is judged by one reload run at tt. Every time limit is at least three times the bench's wall time with eight benches at once.
-     - ``test_a_stall_ends_the_locked_deck_after_one_transient`` and ``test_the_locked_deck_runs_to_its_end_without_a_stall``, and the two runs of ``.ci/run`` in the datasheet's CPU section (machine otherwise idle, and beside two whole-loop runs at ss). The ff core decks still run trap at 1.5 ps (pending ``ff_step``, ``doc/notes/ff-step.md``).
+     - ``test_a_stall_ends_the_locked_deck_after_one_transient`` and ``test_the_locked_deck_runs_to_its_end_without_a_stall``, and the two runs of ``.ci/run`` in the datasheet's CPU section (319a81b with the machine otherwise idle, 24.1 minutes and 119.9 CPU minutes, and e7450b3 beside two whole-loop runs at ss, 27.9 minutes and 128.3 CPU minutes), both SIGNOFF OPEN with no locked run stalled. The ff core decks still run trap at 1.5 ps (pending ``ff_step``, ``doc/notes/ff-step.md``).
    * - R40
      - After the 20 ps REF step the transistors carry a share of the reload error into the next cycle (+3.65 ps at ss against the model's +0.52), which the edge-time model lacked. model_agreement read 15.6% at ss and 18.4% with doubled wires, and the whole loop at ss 30%.
      - costs the model row's margin
      - A reload inside the window launches the next cycle late by ``reload_carry`` times the eighth edge's lead on REF. The model bench fits it at each corner and wire scale from a 20 ps REF step at the lock code against a run without it (``make model-cases``), and the model and loop benches read it from the model case files.
-     - model_agreement at every corner and wire scale in the sign-off run, and ``make loop-whole`` at ss (``doc/notes/loop-model-agreement.md``). With the carry the two-run bench reads 1.48% at ss and 1.61% with doubled wires.
+     - model_agreement at every corner and wire scale in the sign-off run in ``.ci/run`` of 319a81b: 1.0% at tt, 1.5% at ss and 2.5% at ff, 2.1, 1.6 and 1.1% with doubled wires. ``make loop-whole`` at ss of e7450b3 reads 8.78%, and 4.17% with doubled wires (``doc/notes/loop-model-agreement.md``).

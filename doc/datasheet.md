@@ -58,7 +58,7 @@ In self-refresh the controller raises FORCE, then turns off the ring and its tai
 | from 12 | fine loop at 1 LSB a decision from the held code, 1/4 LSB after the first reversal |
 | about 40 | LOCK, after 16 tracking decisions |
 
-From codes 8 fine steps off, over the four fraction phases with and without a wrong first vote, relock takes at most 42 REF cycles at tt and ff and 43 at ss in the model with the logic (row relock, limit 50). From held codes within 8 of a rail the new balance can lie at or past the rail, so the relock includes a hop. The model bench runs that case after a cold lock and two self-refreshes, so the carries that the part measured are held: every hop lands within 3.9 codes of its target at tt, 8.1 at ss and 5.4 at ff (row hop_landing, limit 10), but the relock with a hop takes up to 55 cycles at tt, 59 at ss and 53 at ff, because the exit, the walk to the rail, the rail votes and the lock window alone come close to 50. This row (relock_rail, held at ss where the carries are largest) is not met (`doc/notes/relock-rail.md`).
+From codes 8 fine steps off, over the four fraction phases with and without a wrong first vote, relock takes at most 42 REF cycles at tt and ff and 43 at ss in the model with the logic (row relock, limit 50). From held codes within 8 of a rail the new balance can lie at or past the rail, so the relock includes a hop. The model bench runs that case after a cold lock and two self-refreshes, so the carries that the part measured are held: every hop lands within 2.9 codes of its target at tt, 8.1 at ss and 5.4 at ff (row hop_landing, limit 10), but the relock with a hop takes up to 54 cycles at tt and 53 at ff, because the exit, the walk to the rail, the rail votes and the lock window alone come close to 50. At ss the model's reload carry makes the error ring after a code step half a code inside the low rail, the walk dithers between fine 0 and 1, and the relock reads 150 cycles, the length of the run, with no LOCK (59 cycles without the carry). This row (relock_rail, held at ss where the carries are largest) is not met (`doc/notes/relock-rail.md`).
 
 ## Register map
 
@@ -94,14 +94,14 @@ Addresses 0xE and 0xF are unused. A write to an unused address, to a register wi
 
 ## Results
 
-All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 6c106a9 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, unless a row names another run. It ended in SIGNOFF OPEN: the spec group passed 55 of 57 items, and the two that failed, relock_rail and relock_rail_w2, are listed in `signoff/pending` (see What is not met). The faults passed 3 of 4 items: band_bit1_as_bit2, reload_com_cap and miss_no_relaunch were caught, and passed_read_late was not. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The netlists are those of commit a3d63f5, and every transistor figure of this run equals that run's. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 319a81b on a clean clone with an empty HOME, on the 8-core machine with eight benches at once and nothing else running, unless a row names another run. It ended in SIGNOFF OPEN: the spec group passed 57 of 59 items, and the two that failed, relock_rail and relock_rail_w2, are listed in `signoff/pending` (see What is not met). The faults passed 4 of 4 items: band_bit1_as_bit2, reload_com_cap, passed_read_late and miss_no_relaunch were caught. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The netlists are those of commit a3d63f5, and every transistor figure of this run equals that run's, except at the tt loop bench, whose locked run now integrates with trap at 2 ps and chgtol=1e-16 where the run of 6c106a9 fell back to 1.8 ps. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
-A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU minutes a corner (`make loop-whole`, `doc/notes/loop-cpu.md`), so the loop bench runs the specification's two-run fallback at every corner. Each of its figures names its run.
+A whole closed loop on transistors with the logic in d_cosim took 49 to 90 CPU minutes a corner in earlier runs and 21 at ss in the run of e7450b3 (`make loop-whole`, `doc/notes/loop-cpu.md`), which is more than the CPU budget leaves for six corners and wire scales, so the loop bench runs the specification's two-run fallback at every corner. The whole loop at ss with the reload carry in the model reads 8.78% on model_agreement, and 4.17% with doubled wires (`doc/notes/loop-model-agreement.md`). Each of its figures names its run.
 
 - The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved so that the transistor run's third window shows the same error at its code. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt and ss and at 1.5 ps at ff, where 2 ps stalls on a runaway Newton iterate at the detector's samplers (`doc/notes/ff-step.md`). A run that stalls is run again with trap at 1.5 ps, then with backward Euler at 1 ps (locked_fallback counts the reruns). The ring runs that set its codes use trap too, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge. The fine code then follows the transistor detector's own votes, never a measurement of the mux crossings: three windows of three REF cycles hold codes one step apart, each chosen from the last vote of the window before, and the two neighbouring codes whose last votes differ bracket the detector's balance (bracket_ok, `doc/notes/loop-detector-balance.md`). A 20 ps REF step and three cycles follow the third window. The run must show eight ring edges and one SEL pulse in every cycle, no MISS or PASSED in the two windows, EARLY for the moved edge, and the bracket.
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt (with chgtol=1e-16) and ss, and at 1.5 ps at ff, where 2 ps stalls on a runaway Newton iterate at the detector's samplers (`doc/notes/ff-step.md`). A stall ends the deck at once, and the run is made again with the next integration, trap at a shorter step, then backward Euler at 1 ps (locked_fallback counts the reruns, 0 at every corner in the run named above, `doc/notes/stall-restart.md`). The ring runs that set its codes use trap too, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge. The fine code then follows the transistor detector's own votes, never a measurement of the mux crossings: three windows of three REF cycles hold codes one step apart, each chosen from the last vote of the window before, and the two neighbouring codes whose last votes differ bracket the detector's balance (bracket_ok, `doc/notes/loop-detector-balance.md`). A 20 ps REF step and three cycles follow the third window. The run must show eight ring edges and one SEL pulse in every cycle, no MISS or PASSED in the two windows, EARLY for the moved edge, and the bracket.
 - locked is 1 when both hold. The spur is the worse of the two bracketing windows. The power and the select window come from the third window, and model_agreement compares the model at its code with the transistors after the step.
 
 ### Rows of the specification
@@ -115,19 +115,19 @@ A whole closed loop on transistors with the logic in d_cosim takes 49 to 90 CPU 
 | Junction points that end in neither LOCK nor CAL_FAIL within 3 µs (hung_points) | 0 | 0 | 0 | 0 | 0 / 0 / 0 | model | model with the logic |
 | Landing margins, s - 4 - m and 123 - m - s - c (landing_low, landing_high) | at least 0 codes | 5 and 37.7 | 5 and 4.9 | 5 and 61.6 | 38.0 / 8.9 / 60.1 (high) | model | transistor sweep |
 | Relock from held codes ±8 steps, four fraction phases, with and without a wrong first vote (relock) | at most 50 cycles | 42 | 43 | 42 | 42 / 43 / 42 | model | model with the logic |
-| Relock from lock points within 8 codes of a rail after a cold lock, 512 cases (relock_rail, held at ss) | at most 50 cycles | 55 | 59 | 53 | 52 / 59 / 55 | model | model with the logic |
-| Hop landing against its target in those relocks (hop_landing) | at most 10 codes | 3.9 | 8.1 | 1.8 | 0.9 / 6.1 / 5.4 | model | model with the logic |
-| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.5 MHz | 21.0 MHz | 21.7 MHz | 21.4 / 21.6 / 21.4 MHz | model | model with the logic |
+| Relock from lock points within 8 codes of a rail after a cold lock, 512 cases (relock_rail, held at ss) | at most 50 cycles | 54 | 150 (no LOCK) | 53 | 60 / 58 / 150 (no LOCK) | model | model with the logic |
+| Hop landing against its target in those relocks (hop_landing) | at most 10 codes | 2.9 | 8.1 | 1.8 | 1.9 / 6.1 / 5.4 | model | model with the logic |
+| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.4 MHz | 21.9 MHz | 20.8 MHz | 21.4 / 20.7 / 21.3 MHz | model | model with the logic |
 | Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.17 ps | | 1.18 ps at ss | model | estimate from transistor ISF and .noise |
 | Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.65% | 49.22 to 50.69% | 49.70 to 50.65% | 49.50–50.64 / 49.12–50.63 / 49.66–50.65% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
 | Settling run: LOCK cycle after reset, held 16 cycles | | 38 | 38 | 38 | 39 / 40 / 38 | loop | model with the logic |
 | Transistor run: band and the two fine codes that bracket the detector's balance (bracket_ok) | lower code early, higher late | 7, 64 and 65 | 0, 82 and 83 | 20, 51 and 52 | 7, 40 and 41 / 0, 38 and 39 / 20, 30 and 31 | loop | transistors |
-| Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -46.9 dBc | -42.3 dBc | -48.7 dBc | -41.0 / -35.4 / -46.3 dBc | loop | transistors |
+| Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -46.5 dBc | -42.3 dBc | -48.7 dBc | -41.0 / -35.4 / -46.3 dBc | loop | transistors |
 | Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 2.94 mW | 2.02 mW | 4.24 mW | 2.95 / 2.03 / 4.26 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 10.2% | 15.6% | 8.5% | 11.6 / 18.4 / 8.4% | loop | model against transistors |
-| Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.30 and +1.59 ps | +0.52 and +2.42 ps | -0.17 and +1.52 ps | +0.88 and +2.45 / +2.38 and +3.63 / -1.47 and +0.23 ps | loop | transistors |
-| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 38 | | | | logic | logic with the model |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 1.0% | 1.5% | 2.5% | 2.1 / 1.6 / 1.1% | loop | model against transistors |
+| Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.24 and +1.65 ps | +0.52 and +2.42 ps | -0.17 and +1.52 ps | +0.88 and +2.44 / +2.38 and +3.63 / -1.47 and +0.23 ps | loop | transistors |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 49 | | | | logic | logic with the model |
 | Formal proof of the logic, failed or undecided assertions (formal_liveness) | 0 | 0 of 16, 2 covers reached, k-induction depth 1 | | | | formal | logic (SymbiYosys) |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
 | Router violations (flow_violations) | 0 | 0 | | | | flow | routed logic |
@@ -145,8 +145,8 @@ Until commit a3d63f5 the locked run held the code where an ideal measurement of 
 | Spur (dBc) | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|
 | Before, ideal-crossing code (release run of 1d8152e) | -55.56 | -46.84 | -54.23 | -48.15 | -44.37 | -56.37 |
-| After, worse of the two bracketing codes | -46.92 | -42.27 | -48.70 | -40.97 | -35.44 | -46.34 |
-| The other bracketing code | -55.32 | -47.48 | -57.30 | -46.64 | -37.47 | -61.63 |
+| After, worse of the two bracketing codes | -46.50 | -42.27 | -48.70 | -40.97 | -35.44 | -46.34 |
+| The other bracketing code | -55.63 | -47.48 | -57.30 | -46.64 | -37.47 | -61.63 |
 
 At ss the detector balances with FB 0.5 to 3.6 ps after REF at the mux, up to about two fine codes from the ideal-crossing code, and with doubled wires at ss the worse code leaves 0.44 dB to the limit. The eight ring periods of each window are printed by the bench. In every window periods 1 and 4 after the REF crossing are the short ones, by about 1.5 and 0.6 ps at ss (for example 311.41, 312.90, 312.93, 312.28, 313.00, 312.93, 312.93 and 311.58 ps at ss at fine code 83), and the reload period 8 takes up the error. REF falls about four ring periods after it rises, but whether its falling edge shortens period 4 was not checked. Finding the cause of this pattern (R30) is not done yet.
 
@@ -154,7 +154,7 @@ The tuning curves of every band at the three corners, with the wires as estimate
 
 The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.16 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
-The model meets the step response within 14.9% at every corner and wire scale in the run named above. The transistors keep a memory of the early edge across the reload, and the model's reload now carries the same share of it into the next cycle, fitted by the model bench at each corner. With it the row reads 1.48% at ss and 1.61% at ss with doubled wires, against 15.6% and 18.4% without it (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
+The model meets the step response within 2.53% at every corner and wire scale. The transistors keep a memory of the early edge across the reload, and the model's reload carries the same share of it into the next cycle (reload_carry 0.090 at tt, 0.159 at ss and 0.060 at ff, 0.095, 0.168 and 0.073 with doubled wires), fitted by the model bench from a 20 ps REF step (`make model-cases`) and read from the model case files. Without it the same transistor runs read 15.6% at ss and 18.4% at ss with doubled wires (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the per-cycle records of the runs named at the top of this section.
 
@@ -167,7 +167,7 @@ The flow bench also runs the logic bench's reset testbench on the flow's synthes
 Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
 
 <!-- margins: begin -->
-Generated by `python3 -m mdll.margins` from the values of the `signoff run signoff/mdll.toml` in `.ci/run` of commit 6c106a9 on a clean clone (8 cores). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+Generated by `python3 -m mdll.margins` from the signoff run in .ci/run of commit 319a81b on a clean clone (8 cores, machine otherwise idle). Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
 
 | Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|---|---|
@@ -177,16 +177,16 @@ Generated by `python3 -m mdll.margins` from the values of the `signoff run signo
 | cold_lock | at most 2 us | model | 0.7287 (+1.27) | 0.7979 (+1.2) | 0.7533 (+1.25) | 0.7267 (+1.27) | 0.7433 (+1.26) | 0.7267 (+1.27) |
 | relock | at most 50 cycles | model | 42 (+8) | 43 (+7) | 42 (+8) | 42 (+8) | 43 (+7) | 42 (+8) |
 | jitter | at most 5 ps | model |  | 1.167 (+3.83) |  |  | 1.176 (+3.82) |  |
-| loop_bandwidth | at most 40 MHz | model | 21.51 (+18.5) | 21.03 (+19) | 21.66 (+18.3) | 21.35 (+18.6) | 21.58 (+18.4) | 21.44 (+18.6) |
-| spur | at most -35 dBc | loop | -46.92 (+11.9) | -42.27 (+7.27) | -48.7 (+13.7) | -40.97 (+5.97) | -35.44 (+0.44) | -46.34 (+11.3) |
+| loop_bandwidth | at most 40 MHz | model | 21.41 (+18.6) | 21.86 (+18.1) | 20.82 (+19.2) | 21.37 (+18.6) | 20.68 (+19.3) | 21.28 (+18.7) |
+| spur | at most -35 dBc | loop | -46.5 (+11.5) | -42.27 (+7.27) | -48.7 (+13.7) | -40.97 (+5.97) | -35.44 (+0.44) | -46.34 (+11.3) |
 | duty_low | at least 48 % | dcc | 49.55 (+1.55) | 49.22 (+1.22) | 49.7 (+1.7) | 49.49 (+1.49) | 49.12 (+1.12) | 49.66 (+1.66) |
 | duty_high | at most 52 % | dcc | 50.65 (+1.35) | 50.69 (+1.31) | 50.65 (+1.35) | 50.64 (+1.36) | 50.63 (+1.37) | 50.65 (+1.35) |
 | power | at most 15 mW | loop | 2.941 (+12.1) |  |  | 2.95 (+12) |  |  |
-| model_agreement | at most 20 % | loop | 10.19 (+9.81) | 15.62 (+4.38) | 8.54 (+11.5) | 11.57 (+8.43) | 18.37 (+1.63) | 8.35 (+11.7) |
+| model_agreement | at most 20 % | loop | 1 (+19) | 1.48 (+18.5) | 2.53 (+17.5) | 2.06 (+17.9) | 1.61 (+18.4) | 1.1 (+18.9) |
 | lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
 | logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
-| logic_cases | at least 6 | logic | 38 (+32) |  |  |  |  |  |
+| logic_cases | at least 6 | logic | 49 (+43) |  |  |  |  |  |
 | logic_reset | at most 0 | logic | 0 (+0) |  |  |  |  |  |
 | flow_violations | at most 0 | flow | 0 (+0) |  |  |  |  |  |
 | flow_setup_slow | at least 0 ns | flow | 0.1206 (+0.121) |  |  |  |  |  |
@@ -203,10 +203,11 @@ Generated by `python3 -m mdll.margins` from the values of the `signoff run signo
 | reload_slope | -10 to 10 % | reload | -6.458 (+3.54) | -8.321 (+1.68) | -4.043 (+5.96) |  | -8.366 (+1.63) | -3.532 (+6.47) |
 | reload_static_nominal | at most 3 ps | reload | 0.875 (+2.12) | 1.015 (+1.99) | 1.06 (+1.94) |  |  |  |
 | hung_points | at most 0 | model | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| rail_quarter_hung | at most 0 | model | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | landing_low | at least 0 codes | model | 5 (+5) | 5 (+5) | 5 (+5) |  |  |  |
 | landing_high | at least 0 codes | model | 37.69 (+37.7) | 4.859 (+4.86) | 61.63 (+61.6) | 38.01 (+38) | 8.947 (+8.95) | 60.14 (+60.1) |
-| relock_rail | at most 50 cycles | model |  | 59 (-9) |  |  | 59 (-9) |  |
-| hop_landing | at most 10 codes | model | 3.889 (+6.11) | 8.064 (+1.94) | 1.777 (+8.22) |  |  |  |
+| relock_rail | at most 50 cycles | model |  | 150 (-100) |  |  | 58 (-8) |  |
+| hop_landing | at most 10 codes | model | 2.889 (+7.11) | 8.064 (+1.94) | 1.777 (+8.22) |  |  |  |
 | rtl_testbenches | at most 0 | rtl | 0 (+0) |  |  |  |  |  |
 | relock_held_code_slow | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
 | relock_held_code_fast | at least 1 | rtl | 1 (+0) |  |  |  |  |  |
@@ -298,25 +299,29 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | Crossing slow_passives_low (ss, 105 °C, 0.665 V, R and C -20%) | The ring's stage gain falls to about 1.6 and it swings 69 mV against the REF replicas' 123 mV, so the reload rows miss and no CKOUT toggles in the dcc bench. Four attempts on the bias and the stage are recorded in `doc/notes/ring-passives-low.md`, and none was taken. |
 | reload_swing at the other crossings | -6.6% at slow_cold, +9.7% at fast_hot_low and +10.4% at fast_passives_high, against ±5%, with the same cause. |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, so the model and dcc benches stand in for them there. |
-| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops, and it takes up to 59 cycles at ss with either wire load (55 at tt, 53 at ff). Relocks without a hop take at most 44 cycles. The exit, the walk, the rail votes, the hop and the lock window alone come close to 50, and six attempts are recorded in `doc/notes/relock-rail.md`. |
+| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops. With the model's reload carry, a balance half a code inside the low rail leaves the walk dithering between fine 0 and 1 with no hop, and the relock reads 150 cycles, the length of the run, at ss (58 with doubled wires, 54 at tt, 53 at ff). Without the carry it took up to 59 cycles at ss, where the exit, the walk, the rail votes, the hop and the lock window alone come close to 50. Six attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
 | The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
-| The logic fault passed_read_late | Not caught. The model now stalls a fast ring on REF as the transistors do, so no case of the logic bench raises PASSED, and a vote that ignores PASSED changes no case (`doc/notes/fault-passed-read-late.md`). The fault stays in, and miss_no_relaunch is the logic fault that is caught. |
 | ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss. A stall there is a runaway Newton iterate at a StrongARM sampler decision, not the tied drain and source devices. Of three recorded attempts on bbpd, the one that let every ff deck run at 2 ps (1 fF on the sampler drains, Ndd2 at 18 fins) moved the detector offset at ss to -1.035 ps against its ±1 ps row, so bbpd is unchanged (`doc/notes/ff-step.md`). |
 | Long vote sequences against the model | `make votes-long` ran at ss. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The figures are from the sign-off run in `.ci/run` of 6c106a9, with eight benches at once on eight cores. A budget line is the simulated time of a bench's decks times their measured CPU rate.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The table gives two runs of `.ci/run` on clean clones with an empty HOME, on the 8-core machine, each with eight benches at once. Run A is that of 319a81b, with nothing else running. Run B is that of e7450b3 (the same benches and netlists, with one more page of the design review), started beside two whole-loop runs at ss (`make loop-whole CORNER=ss`, and the same with doubled wires), so ten single-threaded simulations shared the eight cores. A budget line is the simulated time of a bench's decks times their measured CPU rate, and each time limit is at least three times the longest wall time of its bench in run B.
 
-| Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Budget a corner |
-|---|---|---|---|---|---|---|---|
-| loop (two runs) | 1052 s | 331 s | 486 s | 369 s | 348 s | 506 s | 450 s (43.6 ns at about 7 to 9 CPU s per ns, ring runs 20 to 45 s) |
-| model | 211 s | 251 s | 252 s | 231 s | 271 s | 276 s | 300 s, of which the model runs with the logic take about 45 s |
-| dcc | 92 s | 92 s | 100 s | 99 s | 106 s | 113 s | 240 s |
-| reload | 227 s | 221 s | 415 s | | 212 s | 272 s | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
-| flow, logic, rtl, formal | 586 s, 2.4 s, 0.8 s and 29.5 s, once | | | | | | 480 s for the flow, 60 s for the proof |
+| Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Longest wall time, A / B | Time limit | Budget a corner |
+|---|---|---|---|---|---|---|---|---|---|
+| loop (two runs), A | 367 s | 349 s | 473 s | 335 s | 324 s | 461 s | 500 s | 45 min | 400 s, 480 s at ff (43.6 ns at 7 to 8 CPU s per ns, 10 at ff with trap at 1.5 ps, ring runs 20 to 50 s) |
+| loop (two runs), B | 391 s | 364 s | 523 s | 381 s | 361 s | 476 s | 664 s | | |
+| model, A | 239 s | 288 s | 290 s | 213 s | 265 s | 280 s | 297 s | 30 min | 300 s, of which the model runs with the logic take about 45 to 70 s |
+| model, B | 240 s | 299 s | 290 s | 240 s | 278 s | 289 s | 389 s | | |
+| dcc, A | 113 s | 106 s | 120 s | 116 s | 109 s | 99 s | 122 s | 20 min | 240 s |
+| dcc, B | 103 s | 102 s | 112 s | 112 s | 110 s | 109 s | 145 s | | |
+| reload, A | 206 s | 206 s | 342 s | | 177 s | 235 s | 361 s | 30 min | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
+| reload, B | 240 s | 250 s | 391 s | | 209 s | 260 s | 493 s | | |
+| flow, logic, rtl, formal, A | 586 s, 2.5 s, 0.8 s and 30.0 s, once | | | | | | 413 s for the flow | 40, 10, 30 and 5 min | 480 s for the flow, 60 s for the proof |
+| flow, logic, rtl, formal, B | 631 s, 2.5 s, 0.7 s and 27.8 s, once | | | | | | 570 s for the flow | | |
 
-The spec group sums to 7149 CPU s (119.2 minutes). The faults add 1248 CPU s: band_bit1_as_bit2 reruns the model bench's sweep at three corners in 240 s, reload_com_cap the reload bench at three in 1006 s, and the two logic faults take 2.2 s. That makes 8397 CPU s, 140.0 minutes, against the 180 CPU minutes of the plan, and the whole `.ci/run` took 35 minutes of wall time on eight cores. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e). The detector bench is a plain deck and prints no cpu_s, because ngspice reports no CPU time across the `reset` runs of its searches. A hand run of its deck at tt took 94 CPU s by `time`, so its three corners add about 5 minutes.
+In run A the spec group's benches print 6333 CPU s, band_bit1_as_bit2 reruns the model bench's sweep at three corners in 211 s, and the logic faults with their clean runs take 4.7 s: 6548 CPU s, 109.1 minutes. Two parts print no cpu_s, and their wall times stand in for them, since each runs one ngspice at a time: the detector bench, a plain deck whose `reset` runs ngspice does not time, took 186 s over its three corners, and the fault reload_com_cap, whose reload run at tt under `signoff sim` is timed by the bench inside a copy that signoff removes, took 458 s for its clean and planted runs. That makes 7193 s, 119.9 CPU minutes, against the 120 that the plan allows so that a machine three times slower still finishes well within CI's two hours on 8 cores. The margin is small: the same benches on the same machine moved by up to 10% between runs (the model bench's core run at tt took 70 CPU s in a `.ci/run` of 9b4a4d5 and 87 s in run A, on the same deck). The whole `.ci/run` took 24.1 minutes of wall time. In run B the same parts sum to 6998 CPU s printed and 7698 s with the two estimates (128.3 minutes), and `.ci/run` took 27.9 minutes. Both ended in SIGNOFF OPEN with the same 57 of 59 rows met and every fault caught. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e).
 
-The loop bench at tt is over its budget line: its locked run stalled with trap at 2 ps and ran again at 1.8 ps (locked_fallback = 1, 1030 CPU s for the locked runs). The model runs with the logic grew from a few seconds to about 45 s a corner with the cold lock at every band junction and the 512 relocks near the rails.
+Against the run of 6c106a9 (140.0 CPU minutes), the tt loop bench fell from 1052 to 367 s, because its locked run no longer stalls (trap at 2 ps with chgtol=1e-16) and a stall would now end the deck at once (`doc/notes/stall-restart.md`), and reload_com_cap fell from 1006 s to about 460 s, because one reload run at tt judges it where its check reran the reload bench at three corners one after another. The model runs with the logic grew with the 512 relocks near the rails and the relocks through restore near each rail, and with the reload carry some of those relocks now run to the end of their run.

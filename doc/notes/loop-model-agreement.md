@@ -34,3 +34,8 @@ The share is fitted at each corner by the model bench, not from the loop bench's
 The moved edge's error fell by 20.08 to 20.30 ps at every corner. The step and the run without it add about 17 ns of core a corner (the model bench's core CPU rose from 65 to 155 s at tt and to 387 s at ff, where the stepped run fell back to backward Euler at 1 ps), which the sign-off run's CPU budget can't spare. So `make model-cases` fits the carry (`MODEL_CARRY=fit`) and records it in the six model case files, and in the sign-off run the model bench keeps its core run of before and reads the carry from them, as the loop bench does. The loop bench takes the share from the model case file of its corner (`tests/cases/model_ss.json` at ss) and fails when that file is missing or was fitted to other netlists. With it the row reads 1.48% at ss and 1.61% at ss with doubled wires, where the same transistor runs against the model without the carry give 15.62% and 18.37%. At ss the transistors read -19.77, 3.65 and -0.19 ps over the three cycles from the step, and the model -19.48, 3.70 and 0.02 ps.
 
 The carry also moves the relocks near a rail. At a balance half a code inside the low rail the error at fine 1 rings after each code step (1.49, 1.16, 1.21 and 1.20 ps at ss, band 2, against a vote threshold of 1.19 ps), so the second reload after the step votes early. The 0/1 dither then never gives the logic the rail votes that end it in a hop, and the model bench's relock_rail reads 150 cycles (no LOCK within the run) at ss and at ff with doubled wires, against 59 and 55 without the carry. The relock through restore from the same codes still ends, in LOCK after 468 cycles at ss.
+
+## Whole loop with the carry
+
+`make loop-whole CORNER=ss` of e7450b3 (backward Euler, as that bench runs, band 0, started at fine 97) locked at cycle 21 with a spur of -46.9 dBc, and after the 20 ps step read -20.18, +4.22, +1.37, +0.30 and +2.14 ps against the model's -19.61, +3.52, +1.53, +0.16 and +0.38 ps, with the carry of `tests/cases/model_ss.json`: 8.78%, where the same bench gave 30% without the carry. With doubled wires (`signoff sim signoff/mdll.toml loop_whole --corner ss --at wscale=2.0`) it locked at cycle 23 and read 4.17%. The largest difference is in the fourth cycle after the step (2.14 against 0.38 ps). Each run took about 1270 CPU s beside a `.ci/run`.
+
