@@ -5,6 +5,8 @@ import pathlib
 import resource
 import subprocess
 
+from mdll import model, model_cases
+
 
 class BenchError(Exception):
     pass
@@ -24,6 +26,14 @@ class Corner:
             self.wscale = float(environ["SIGNOFF_WSCALE"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def case_carry(corner, cases=None):
+    """reload_carry of the model bench's fit at a corner and wire scale, from its model case file."""
+    try:
+        return model_cases.recorded_carry(corner.name, corner.wscale, cases or model_cases.CASES)
+    except model.ParameterError as error:
+        raise BenchError(str(error)) from None
 
 
 def children_cpu():

@@ -14,14 +14,13 @@ import sys
 
 import numpy as np
 
-from mdll import bench, measure, model, model_cases, model_runs, reload_measure, spice_solution
+from mdll import bench, measure, model, model_runs, reload_measure, spice_solution
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 LOCKED_DECK = ROOT / "benches" / "loop_locked.sp"
 STANDIN = ROOT / "benches" / "standin" / "standin.inc"
-CASES = ROOT / "tests" / "cases"
 
 REF_HZ = 400e6
 RATIO = 8
@@ -531,14 +530,6 @@ def locked_figures(wave, vdd, step_s, probed=False):
 
 # Settling run on the model
 
-def case_carry(corner, cases=None):
-    """reload_carry of the model bench's fit at this corner and wire scale, from its case file."""
-    try:
-        return model_cases.recorded_carry(corner.name, corner.wscale, cases or CASES)
-    except model.ParameterError as error:
-        raise BenchError(str(error)) from None
-
-
 def balance_offset(reload_error_ps, slope_s, carry):
     """Fine codes from the balance to a held code whose reloads settle on the given error.
 
@@ -668,7 +659,7 @@ def show(name, value):
 
 
 def two_runs(corner):
-    carry = case_carry(corner)
+    carry = bench.case_carry(corner)
     show("reload_carry", carry)
     phase = bench.children_cpu()
     band, fine, slope = find_codes(corner)
@@ -723,7 +714,7 @@ def whole_loop(corner):
     model_errors = None
     step_errors = record["reload_error_s"][record["step_index"]:] * 1e12
     try:
-        carry = case_carry(corner)
+        carry = bench.case_carry(corner)
         show("reload_carry", carry)
         params = model_params(corner, band, found["fine_locked"], slope, found, carry)
         model_errors = model_step(corner, band, params, found["fine_locked"])

@@ -11,8 +11,8 @@ import sys
 
 import numpy as np
 
-from mdll import measure, model, model_cases, model_runs, noise_budget, reload_measure
-from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
+from mdll import measure, model_runs, noise_budget, reload_measure
+from mdll.bench import BenchError, Corner, case_carry, children_cpu, run_ngspice
 from mdll.spice_solution import bias_nodes, bias_start, initial_solution
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -671,10 +671,7 @@ def main(argv=None):
             carry = reload_carry(stepped, plain)
             show("reload_step_ps", stepped[0] - plain[0])
         else:
-            try:
-                carry = model_cases.recorded_carry(corner.name, corner.wscale)
-            except (OSError, model.ParameterError) as error:
-                raise BenchError(str(error)) from None
+            carry = case_carry(corner)
         show("reload_carry", carry)
 
         show("cpu_core_s", round(children_cpu() - phase, 1))

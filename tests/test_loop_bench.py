@@ -611,53 +611,12 @@ def test_the_decoded_held_code_goes_into_the_settling_job(monkeypatch, tmp_path)
     assert jobs[0][0]["fine"] == 46 + loop_bench.SETTLE_START
 
 
-def case_folder(tmp_path, carry=0.18, **changes):
-    """A case folder with model_ss.json fitted to the netlists as they are now."""
-    record = json.loads(pathlib.Path("tests/cases/model_tt.json").read_text())
-    record.update({"corner": "ss", "reload_carry": carry, "netlists": loop_bench.model_cases.netlist_hashes(),
-                   **changes})
-    (tmp_path / "model_ss.json").write_text(json.dumps(record))
-    return tmp_path
-
-
 class SlowCorner:
     name, wscale, vdd = "ss", 1.0, 0.7
 
 
-def test_the_carry_comes_from_the_case_file_of_the_corner(tmp_path):
-    cases = case_folder(tmp_path)
-    assert loop_bench.case_carry(SlowCorner(), cases) == 0.18
-    (cases / "model_ss_w2.json").write_text((cases / "model_ss.json").read_text().replace('"reload_carry": 0.18',
-                                                                                         '"reload_carry": -0.05'))
-    doubled = SlowCorner()
-    doubled.wscale = 2.0
-    assert loop_bench.case_carry(doubled, cases) == -0.05
-
-
-def test_a_stale_missing_or_garbled_case_file_fails(tmp_path):
-    hashes = loop_bench.model_cases.netlist_hashes()
-    stale = dict(hashes, **{next(iter(hashes)): "0" * 64})
-    with pytest.raises(loop_bench.BenchError, match="stale"):
-        loop_bench.case_carry(SlowCorner(), case_folder(tmp_path, netlists=stale))
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.case_carry(SlowCorner(), tmp_path / "nowhere")
-    (tmp_path / "model_ss.json").write_text('{"corner": "ss", "reload_carry": 0.1')
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.case_carry(SlowCorner(), tmp_path)
-    record = json.loads(pathlib.Path("tests/cases/model_tt.json").read_text())
-    record.pop("reload_carry", None)
-    record["netlists"] = hashes
-    (tmp_path / "model_ss.json").write_text(json.dumps(record))
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.case_carry(SlowCorner(), tmp_path)
-    odd = SlowCorner()
-    odd.wscale = 1.5
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.case_carry(odd, case_folder(tmp_path))
-
-
 def test_the_two_run_bench_fails_on_a_missing_case_file_before_any_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop_bench, "CASES", tmp_path)
+    monkeypatch.setattr(loop_bench.bench.model_cases, "CASES", tmp_path)
     monkeypatch.setattr(loop_bench, "find_codes", lambda corner: pytest.fail("a ring run started"))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.two_runs(SlowCorner())

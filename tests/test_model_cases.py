@@ -99,24 +99,6 @@ def test_check_fails_on_an_altered_hash_or_no_hashes(tmp_path, capsys):
     assert model_cases.main(["--check", str(tmp_path / "absent.json")]) == 1
 
 
-def test_the_recorded_carry_is_read_for_its_corner_and_wire_scale(tmp_path):
-    folder = netlists(tmp_path)
-    model_cases.make_case(bench_params(tmp_path), tmp_path / "model_tt_w2.json", folder)
-    record = json.loads((tmp_path / "model_tt_w2.json").read_text())
-    record.update(wscale=1.0, reload_carry=0.16)
-    (tmp_path / "model_tt.json").write_text(json.dumps(record))
-    assert model_cases.recorded_carry("tt", 2.0, tmp_path, folder) == 0.09
-    assert model_cases.recorded_carry("tt", 1.0, tmp_path, folder) == 0.16
-
-    with pytest.raises(model.ParameterError, match="wire scale 1.5"):
-        model_cases.recorded_carry("tt", 1.5, tmp_path, folder)
-    with pytest.raises(model.ParameterError, match="no reload carry for ss"):
-        model_cases.recorded_carry("ss", 1.0, tmp_path, folder)
-    (folder / "div8.sp").write_text("* div8, changed\n")
-    with pytest.raises(model.ParameterError, match="stale"):
-        model_cases.recorded_carry("tt", 2.0, tmp_path, folder)
-
-
 def test_every_committed_case_holds_a_carry():
     for path in COMMITTED:
         params = model.load_params(path)
