@@ -4,7 +4,7 @@
 * input pair and tail
 N1 OUTN INP COM VSS nmos_lvt l=20n nfin=16 $ low Vgs keeps the tail out of deep triode
 N2 OUTP INN COM VSS nmos_lvt l=20n nfin=16 $ matches N1
-N3 COM TAIL VSS VSS nmos_lvt l=20n nfin=12 $ about 200 uA at the default TAIL, 0.21 V across it
+N3 COM TAIL VSS VSS nmos_lvt l=20n nfin=24 $ in proportion to the ring tail, about 200 uA at tt
 
 * fixed loads
 R1 VDD OUTP {1.27k*rscale}

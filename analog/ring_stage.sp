@@ -18,21 +18,21 @@ N5 SREF SEL COM VSS nmos_lvt l=20n nfin=48 $ small drop, keeps COM up for the ta
 N6 SFB SELB COM VSS nmos_lvt l=20n nfin=48
 
 * tail
-N7 COM TAIL VSS VSS nmos_lvt l=20n nfin=16 $ about 19 uA per fin at tt, near saturation at COM
+N7 COM TAIL VSS VSS nmos_lvt l=20n nfin=32 $ about 360 uA with TAIL below 0.48 V at slow corners and low R
 
 * COM charge reservoir
 * SEL and SELB both sit below COM plus a threshold for some picoseconds at every
 * switchover, and the parked source node of the pair coming on dumps its charge
 * into COM. This capacitor holds COM through both, where a bleed current on the
 * off pair would make that pair conduct.
-CCOM COM VSS {100f*cscale}
+CCOM COM VSS {150f*cscale} $ COM dip under 30 mV at 360 uA and C -20%
 
 * cross-coupled pair
 * Regeneration makes every stage switch hard, so the ring settles close to the
 * full swing within its half period, as the replica stages driven by REF do.
 N8 OUTN OUTP XCOM VSS nmos_lvt l=20n nfin=20
 N9 OUTP OUTN XCOM VSS nmos_lvt l=20n nfin=20
-N10 XCOM TAIL VSS VSS nmos_lvt l=20n nfin=6 $ a stronger latch stalls the operating point
+N10 XCOM TAIL VSS VSS nmos_lvt l=20n nfin=12 $ in proportion to N7; a stronger latch stalls the operating point
 
 * wire loads
 Cw1 INP VSS {0.15f*wscale}

@@ -19,21 +19,21 @@ Xdac0 en lo lo lo lo tail0 vdd 0 bias_dac
 Xdac15 en hi hi hi hi tail15 vdd 0 bias_dac
 
 * Tail loads, as the six CML stages and dcc_trim hang on TAIL
-* Each stage has a 16-fin main tail and a 6-fin latch tail. The measured main
+* Each stage has a 32-fin main tail and a 12-fin latch tail. The measured main
 * tail has its drain at 0.22 V, where COM sits in the ring at tt, one more is held
 * at 0.35 V in saturation, and the other tails sit at 0.2 V.
 Vdlow dlow 0 0.22
 Vdsat dsat 0 0.35
 Vdmid dmid 0 0.2
 .subckt tailload TAIL DLOW DSAT DMID VSS
-Nmeas DLOW TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nsat DSAT TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nl1 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nl2 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nl3 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nl4 DMID TAIL VSS VSS nmos_lvt l=20n nfin=16
-Nx DMID TAIL VSS VSS nmos_lvt l=20n nfin=36
-Ndcc DMID TAIL VSS VSS nmos_lvt l=20n nfin=12
+Nmeas DLOW TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nsat DSAT TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nl1 DMID TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nl2 DMID TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nl3 DMID TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nl4 DMID TAIL VSS VSS nmos_lvt l=20n nfin=32
+Nx DMID TAIL VSS VSS nmos_lvt l=20n nfin=72
+Ndcc DMID TAIL VSS VSS nmos_lvt l=20n nfin=24
 Cwire TAIL VSS {2f*wscale}
 .ends
 Vm8 dlow m8 0

@@ -13,7 +13,7 @@ Each leaf block is one hand-written SPICE subcircuit in its own file, named afte
 | Ports | as in the table below, buses MSB first (`B4 B3 B2 B1 B0`), VDD and VSS last |
 | Comments | the reason for each size, short, beside the device |
 
-There are no sources, switches, controlled sources or behavioural elements inside a block. The parameters `vdd`, `rscale`, `cscale` and `wscale` come from the corner (`signoff help spec`), and a bench that is run by hand sets them in `benches/corner_tt.inc`.
+There are no switches, controlled sources or behavioural elements inside a block, and one source only: a 0 V source in bias_dac between TAIL and its replica's tail gate, which carries the loop's DC path and lets a bench open the bias loop for a loop-gain run. The parameters `vdd`, `rscale`, `cscale` and `wscale` come from the corner (`signoff help spec`), and a bench that is run by hand sets them in `benches/corner_tt.inc`.
 
 ## Signals between blocks
 
@@ -29,6 +29,6 @@ There are no sources, switches, controlled sources or behavioural elements insid
 | EARLY, MISS, PASSED, HIGH | CMOS, held for a REF cycle | bbpd, duty_det | logic, through adc_bridge |
 | CKOUT_P/N | CMOS into 30 fF each | out_buffer | the PHY, duty_det |
 
-The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage, whose 4-fin diode in bias_dac carries about 22 µA per fin at the default code (8) and tt. A ring_stage has a 16-fin main tail, which carries about 300 µA at tt with COM near 0.22 V, and a 6-fin tail under its cross-coupled pair.
+The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage. bias_dac sets TAIL so that a half-stage replica of ring_stage (load, input device, select switch, main and latch tails, each at half size) holds its low level at VDD times 0.453 at the default code (8), which is the static swing of a stage steered to one side. The swing therefore follows VDD and a resistor ratio, and not R, the transistors or the temperature. A ring_stage has a 32-fin main tail, which carries about 310 µA at tt with TAIL near 0.4 V, and a 12-fin tail under its cross-coupled pair. dcc_trim has a 24-fin tail.
 
 REFP/N comes from two replica ring_stages in series, each with its own band_bank and fine_bank on the ring's codes and a 3.3 kΩ shunt from VDD on each node. The replicas then give the REF pair of stage 1 the swing and slope of FB, which the matched converters of the detector need (`doc/notes/ring-reload-waveform.md`).
