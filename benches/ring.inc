@@ -22,12 +22,12 @@ XFRN REFN F6 F5 F4 F3 F2 F1 F0 VDD VSS fine_bank
 
 * REF swing trim
 * The ring reverses before its nodes settle, while the replicas settle fully
-* between REF edges and would swing some 8% more than FB. A shunt on each replica
+* between REF edges and would swing some 20% more than FB. A shunt on each replica
 * node brings their swing down to the ring's.
-RSAP VDD REFAP {3.3k*rscale}
-RSAN VDD REFAN {3.3k*rscale}
-RSRP VDD REFP {3.3k*rscale}
-RSRN VDD REFN {3.3k*rscale}
+RSAP VDD REFAP {2.7k*rscale}
+RSAN VDD REFAN {2.7k*rscale}
+RSRP VDD REFP {2.7k*rscale}
+RSRN VDD REFN {2.7k*rscale}
 
 * stage 1, ring crossed at its FB pair
 XS1 REFP REFN O4N O4P SEL SELB O1P O1N TAIL VDD VSS ring_stage
