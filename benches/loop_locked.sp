@@ -103,8 +103,9 @@ Cloadn ckoutn 0 30f
 
 .control
 save v(xcore.xring.refp) v(xcore.xring.refn) v(xcore.xring.o4p) v(xcore.xring.o4n)
-+ v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.sel) v(ckoutp) v(force) v(early) v(miss)
-+ v(passed) i(vdd) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
++ v(xcore.xring.o1p) v(xcore.xring.o1n) v(xcore.xring.o2p) v(xcore.xring.o2n) v(xcore.tail)
++ v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) i(vdd)
++ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 
 * Windows on the detector's votes
 * The first window holds the starting code over the third to fifth reloads (the first
@@ -208,11 +209,12 @@ end
 let refd = v(xcore.xring.refp)-v(xcore.xring.refn)
 let fbd = v(xcore.xring.o4n)-v(xcore.xring.o4p)
 let first = v(xcore.xring.o1p)-v(xcore.xring.o1n)
+let tap = v(xcore.xring.o2p)-v(xcore.xring.o2n)
 let supply = i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_locked.dat refd fbd first v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
-+ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+wrdata loop_locked.dat refd fbd first tap v(xcore.sel) v(ckoutp) v(force) v(early) v(miss) v(passed) supply
++ v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xcore.tail)
 
 * At tt the include defines mdll_core with a supply probe on each block (see the loop bench)
 if probes gt 0

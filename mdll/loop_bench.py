@@ -74,6 +74,13 @@ PROBED_CORNERS = ("tt",)
 START_OFFSETS = {"tt": 1, "ss": 0, "ff": 0}
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
+# Places of window b's period rows along the path from the ring to the pin: the run's vector, its
+# crossing level as a share of VDD, and the longest lag of its edge after the place before it (the
+# REF crossing for stage 1) as a share of the ring period. A ring stage takes about an eighth of
+# the period, dcc_trim and out_buffer about 0.42 at ss. A pair read the wrong way round adds half
+# a period, which each limit catches.
+PERIOD_PLACES = {"stage1": ("first", 0.0, 0.5), "tap": ("tap", 0.0, 0.5), "out": ("v(ckoutp)", 0.5, 0.65)}
+TAIL_VECTOR = "v(xcore.tail)"
 # Integration and maximum step of the locked run, tried in turn when a run stalls, as the model
 # bench's CORE_RUNS; the ring runs that set its codes take the first one's integration. A stall
 # is a Newton iterate that runs away at a detector decision, and ends the deck at once. At tt
@@ -426,6 +433,33 @@ def block_power_mw(wave, vdd, start, stop):
     return found
 
 
+def period_rows(wave, vdd, bounds):
+    """The eight periods of a REF cycle at each place of PERIOD_PLACES, as deviations from their
+    mean in s, averaged over the cycles between successive bounds (REF edges at the mux).
+
+    Every place must hold eight rising edges a cycle, and its first edge after each REF edge must
+    follow that of the place before it within the place's limit, so that period 1 starts at the
+    reload everywhere. A pair read the wrong way round fails there rather than giving a row that
+    starts half a period late.
+    """
+    missing = [vector for vector, _, _ in PERIOD_PLACES.values() if vector not in wave]
+    if missing:
+        raise BenchError(f"the run saved no {', '.join(missing)} for the period rows")
+    bounds = np.asarray(bounds, float)
+    ring_period = np.min(np.diff(bounds)) / RATIO
+    rows, before = {}, bounds[:-1]
+    for place, (vector, level, limit) in PERIOD_PLACES.items():
+        edges = measure.cycle_edges(measure.crossings(wave["time"], wave[vector], level * vdd, "rise"), bounds, RATIO)
+        lags = edges[:, 0] - before
+        if not np.all((lags > 0) & (lags < limit * ring_period)):
+            raise BenchError(f"the {place} edges follow the edges before them by {np.round(lags * 1e12, 1).tolist()} "
+                             f"ps, outside 0 to {limit:g} of a ring period")
+        periods = np.mean(np.diff(edges, axis=1), axis=0)
+        rows[place] = periods - np.mean(periods)
+        before = edges[:, 0]
+    return rows
+
+
 def window_votes(votes, window):
     """+1 for each early vote of a window's decisions and -1 for each late one, as the logic counts
     them (a MISS is late, a PASSED early); decision k (from 0) is read at REF edge k + 1."""
@@ -447,8 +481,9 @@ def brackets(votes_low, votes_high):
 def locked_figures(wave, vdd, step_s, probed=False):
     """Figures of the run started in lock: the edge count and votes of every cycle, the two windows
     on the codes that bracket the detector's balance (error, spur, the eight ring periods), and
-    from the last window (b) the power, the select window and the errors after the step. The
-    spur is the worse window's. With probed, the power of each block too."""
+    from the last window (b) the power, the select window, the period rows at stage 1, the output
+    tap and the pin, TAIL's ripple and the errors after the step. The spur is the worse window's.
+    With probed, the power of each block too."""
     time = wave["time"]
     half = vdd / 2
     period = 1 / TARGET_HZ
@@ -502,6 +537,15 @@ def locked_figures(wave, vdd, step_s, probed=False):
     window = spans[windows["b"]]
     window_start, window_stop = ref_edges[window.start], ref_edges[window.stop]
     eighth = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in ref_edges[window]])
+
+    # window b without its last cycle, which the moved REF edge closes
+    bounds = ref_edges[window.start:min(window.stop, step_index - 1) + 1]
+    for place, deviations in period_rows(wave, vdd, bounds).items():
+        found.update({f"period_{place}_{slot + 1}_ps": value * 1e12 for slot, value in enumerate(deviations)})
+    if TAIL_VECTOR not in wave:
+        raise BenchError(f"the run saved no {TAIL_VECTOR} for the TAIL ripple")
+    found["tail_ripple_mv"] = measure.cycle_ripple(time, wave[TAIL_VECTOR], bounds) * 1e3
+
     opens, closes = measure.select_window(sel_rises, measure.crossings(time, wave["v(xcore.sel)"], half, "fall"),
                                           eighth)
     codes = fine_code_at(wave, [ref_edges[0], ref_edges[-1]], vdd)

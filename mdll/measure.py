@@ -138,6 +138,40 @@ def cycle_periods(edges, ref_edges, ratio):
     return np.mean(rows, axis=0)
 
 
+def cycle_edges(edges, bounds, ratio):
+    """The ratio + 1 clock edges of each REF cycle, one row a cycle, in s.
+
+    A cycle runs from the first clock edge after its REF edge to the first one after the next,
+    so bounds holds the REF edge that closes the last cycle too. A cycle that holds other than
+    ratio clock periods raises, as a lost or doubled edge would shift every later period.
+    """
+    edges, bounds = np.asarray(edges, float), np.asarray(bounds, float)
+    if ratio < 2 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("the edges of a REF cycle need a ratio of 2 or more and two or more rising REF edges")
+    firsts = np.searchsorted(edges, bounds, side="right")
+    if firsts[-1] >= edges.size:
+        raise MeasureError(f"no clock edge follows the REF edge at {bounds[-1]:g} s")
+    counts = np.diff(firsts)
+    if np.any(counts != ratio):
+        raise MeasureError(f"the REF cycles hold {counts.tolist()} clock periods, not {ratio} each")
+    return np.array([edges[first:first + ratio + 1] for first in firsts[:-1]])
+
+
+def cycle_ripple(time, value, bounds):
+    """Mean over the cycles between successive bounds of the peak-to-peak of value in each."""
+    time, value, bounds = np.asarray(time, float), np.asarray(value, float), np.asarray(bounds, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a ripple needs a time and a value column of equal length")
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError("a ripple needs two or more rising REF edges inside the run")
+    spans = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = value[(time > start) & (time < stop)]
+        ends = np.interp([start, stop], time, value)
+        spans.append(np.ptp(np.concatenate((ends, inside))))
+    return float(np.mean(spans))
+
+
 def power_mw(time, current, volts, start, stop):
     """Average power drawn from a supply source over [start, stop], in mW.
 

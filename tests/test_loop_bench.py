@@ -203,17 +203,22 @@ def test_standin_file_is_cut_to_the_named_blocks():
         loop_bench.standin_text(["nokit_block"])
 
 
+# Delays of the synthetic run's places after the ring's eighth edge
+PLACE_DELAYS = {"first": 40e-12, "tap": 80e-12, "v(ckoutp)": 210e-12}
+
+
 def synthetic_locked(errors=(-1e-12, 1e-12, 1e-12), codes=(45, 46, 46), step_s=20e-12, early_wrong=False,
-                     drop_sel=None, vdd=0.7, swing_s=0.0):
+                     drop_sel=None, vdd=0.7, swing_s=0.0, patterns=None):
     """Waveforms of a run started in lock: FORCE released at 1 ns, REF edges every 2.5 ns from
     1.5 ns (edge 0 the launch), the ring relaunched by each REF edge. Its eighth edge lands
     errors[0] after REF up to edge 6, errors[1] up to edge 10 and errors[2] after, and the fine
     lines hold codes[0], then codes[1] from 0.3 ns after edge 5 and codes[2] from 0.3 ns after
     edge 9. REF edge 14 moves late by step_s, and EARLY follows the error's sign (or the wrong
-    one). SEL runs from 40 ps before to 90 ps after each eighth edge. With swing_s, the ring
-    periods up to edge 6 swing by that much about their mean, the first four of a cycle long and
-    the last four short; period 1 of the measure is the second of these, since the ring's edge at
-    the reload comes before REF."""
+    one). SEL runs from 40 ps before to 90 ps after each eighth edge. Stage 1, the tap and CKOUTP
+    follow the ring by PLACE_DELAYS, so period 1 of each row starts at the reload. With swing_s,
+    the ring periods up to edge 6 swing by that much about their mean, the first four of a cycle
+    long and the last four short. patterns maps a vector to the eight period deviations it takes
+    from edge 7 on. TAIL ripples by 2 mV peak to peak in cycle 11 and 4 mV in cycle 12."""
     step_cycle = loop_bench.STEP_EDGE - 1
     ref_period, ring_period = 2.5e-9, 2.5e-9 / 8
     time = np.arange(0, 1.5e-9 + (step_cycle + 3) * ref_period, 1e-12)
@@ -232,11 +237,25 @@ def synthetic_locked(errors=(-1e-12, 1e-12, 1e-12), codes=(45, 46, 46), step_s=2
     position = np.mod(since_ref, ref_period) / ring_period
     wobble = np.where(since_ref < 7 * ref_period, swing_s, 0.0) * np.minimum(position, 8 - position)
     ring_phase = since_ref - wobble
+
+    def ring(vector):
+        if vector not in (patterns or {}):
+            return np.sin(2 * np.pi * ring_phase / ring_period)
+        marks = np.arange(9) * ring_period
+        edges = marks + np.concatenate(([0.0], np.cumsum(patterns[vector])))
+        into = np.mod(since_ref, ref_period)
+        patterned = since_ref - into + np.interp(into, edges, marks)
+        return np.sin(2 * np.pi * np.where(since_ref < 7 * ref_period, ring_phase, patterned) / ring_period)
+
+    def delayed(vector):
+        return np.interp(time - PLACE_DELAYS[vector], time, ring(vector))
+
     eighth = first_ref + cycle * ref_period + error + launched
     sel = vdd * np.clip(np.minimum((time - eighth + 40e-12) / 10e-12, (eighth + 90e-12 - time) / 10e-12) + 0.5, 0, 1)
     if drop_sel is not None:
         sel[cycle == drop_sel] = 0.0
     ref_time = time - first_ref - moved
+    cycle_of_ref = np.floor((time - first_ref) / ref_period)
     decision = np.floor((time - first_ref) / ref_period)
     error_at = by_edge(decision, errors)
     error_at = np.where(decision == step_cycle, error_at - step_s, error_at)
@@ -246,9 +265,12 @@ def synthetic_locked(errors=(-1e-12, 1e-12, 1e-12), codes=(45, 46, 46), step_s=2
     wave = {
         "time": time,
         "refd": np.sin(2 * np.pi * ref_time / ref_period),
-        "fbd": np.sin(2 * np.pi * ring_phase / ring_period),
-        "first": np.sin(2 * np.pi * ring_phase / ring_period),
-        "v(ckoutp)": vdd / 2 * (1 + np.sin(2 * np.pi * ring_phase / ring_period)),
+        "fbd": ring("fbd"),
+        "first": delayed("first"),
+        "tap": delayed("tap"),
+        "v(ckoutp)": vdd / 2 * (1 + delayed("v(ckoutp)")),
+        "v(xcore.tail)": 0.3 + np.select([cycle_of_ref == 11, cycle_of_ref == 12], [1e-3, 2e-3])
+        * np.sin(2 * np.pi * (time - first_ref) / ring_period),
         "v(force)": np.where(time < 1e-9, vdd, 0.0),
         "v(xcore.sel)": sel,
         "v(early)": np.where(early, vdd, 0.0),
@@ -327,6 +349,58 @@ def test_the_spur_is_the_worse_windows_and_the_periods_show_its_pattern():
     swapped, _ = loop_bench.locked_figures(synthetic_locked((1e-12, -1e-12, -1e-12), (46, 45, 45), swing_s=0.5e-12),
                                            0.7, LOCKED_STEP_S)
     assert swapped["bracket_ok"] == 1 and swapped["spur_dbc"] == swapped["spur_a_dbc"]
+
+
+# Period deviations of window b at stage 1, the tap and CKOUTP, each its own
+PLACE_PATTERNS_S = {"first": np.array([-0.7, 0.2, 0.2, -0.2, 0.1, 0.2, 0.2, 0.0]) * 1e-12,
+                    "tap": np.array([-1.0, 0.3, 0.2, -0.3, 0.2, 0.2, 0.2, 0.2]) * 1e-12,
+                    "v(ckoutp)": np.array([-1.5, 0.2, 0.2, -0.4, 0.3, 0.2, 0.2, 0.8]) * 1e-12}
+
+
+def test_period_rows_of_a_known_pattern_at_each_place():
+    found, _ = loop_bench.locked_figures(synthetic_locked(patterns=PLACE_PATTERNS_S), 0.7, LOCKED_STEP_S)
+    for place, vector in (("stage1", "first"), ("tap", "tap"), ("out", "v(ckoutp)")):
+        row = [found[f"period_{place}_{slot}_ps"] for slot in range(1, 9)]
+        assert row == pytest.approx(PLACE_PATTERNS_S[vector] * 1e12, abs=0.01)
+    ring = np.array([found[f"ring_period_b{slot}_ps"] for slot in range(1, 9)])
+    out = [found[f"period_out_{slot}_ps"] for slot in range(1, 9)]
+    assert out == pytest.approx(ring - ring.mean(), abs=1e-6)
+    assert found["tail_ripple_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("place, vector, top", [("stage1", "first", 0.0), ("tap", "tap", 0.0),
+                                                 ("out", "v(ckoutp)", 0.7)])
+def test_a_place_read_the_wrong_way_round_is_refused(place, vector, top):
+    wave = synthetic_locked()
+    wave[vector] = top - wave[vector]
+    with pytest.raises(loop_bench.BenchError, match=f"the {place} edges"):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+
+
+def test_places_out_of_order_are_refused():
+    wave = synthetic_locked()
+    wave["first"], wave["tap"] = wave["tap"], wave["first"]
+    with pytest.raises(loop_bench.BenchError, match="the tap edges"):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+
+
+def test_a_doubled_edge_in_window_b_is_refused():
+    # a dip to -1 at a peak of the tap in cycle 12 adds a rising edge there
+    wave = synthetic_locked()
+    time = wave["time"]
+    rises = loop_bench.measure.crossings(time, wave["tap"], 0.0, "rise")
+    peak = rises[rises > 1.5e-9 + 12 * 2.5e-9][2] + 2.5e-9 / 32
+    wave["tap"][np.abs(time - peak) < 3e-12] = -1.0
+    with pytest.raises(loop_bench.measure.MeasureError, match=r"\[8, 9\]"):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
+
+
+@pytest.mark.parametrize("vector", ["first", "tap", "v(xcore.tail)"])
+def test_a_vector_missing_for_the_period_rows_fails(vector):
+    wave = synthetic_locked()
+    del wave[vector]
+    with pytest.raises(loop_bench.BenchError, match=re.escape(vector)):
+        loop_bench.locked_figures(wave, 0.7, LOCKED_STEP_S)
 
 
 def test_block_power_keeps_each_probe_apart_and_needs_every_one():

@@ -214,3 +214,49 @@ def test_cycle_periods_refuse_a_short_run_and_a_missing_reference():
         measure.cycle_periods(edges, [1e-9 + 2.5e-9], 8)
     with pytest.raises(measure.MeasureError):
         measure.cycle_periods(edges, [], 8)
+
+
+def test_cycle_edges_of_a_known_pattern():
+    pattern = np.full(8, 312.5e-12)
+    pattern[0] -= 1.5e-12
+    pattern[7] += 1.5e-12
+    edges = np.concatenate(([0.0], np.cumsum(np.tile(pattern, 4)))) + 1e-9 + 40e-12
+    bounds = 1e-9 + np.arange(4) * 2.5e-9
+    rows = measure.cycle_edges(edges, bounds, 8)
+    assert rows.shape == (3, 9)
+    assert rows[:, 0] - bounds[:-1] == pytest.approx(np.full(3, 40e-12), abs=1e-15)
+    assert np.diff(rows, axis=1) == pytest.approx(np.tile(pattern, (3, 1)), abs=1e-15)
+
+
+def test_cycle_edges_refuse_a_doubled_or_lost_edge_and_a_short_run():
+    edges = 1e-9 + 40e-12 + np.arange(33) * 312.5e-12
+    bounds = 1e-9 + np.arange(4) * 2.5e-9
+    with pytest.raises(measure.MeasureError, match=r"\[8, 9, 8\]"):
+        measure.cycle_edges(np.sort(np.append(edges, 1e-9 + 2.5e-9 + 500e-12)), bounds, 8)
+    with pytest.raises(measure.MeasureError, match=r"\[8, 8, 7\]"):
+        measure.cycle_edges(np.delete(edges, 20), bounds, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(edges[:24], bounds, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(edges, bounds[::-1], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(edges, bounds[:1], 8)
+
+
+def test_cycle_ripple_is_the_mean_of_each_cycles_peak_to_peak():
+    time = np.arange(0, 5e-9, 1e-12)
+    ring = np.sin(2 * np.pi * time / 312.5e-12)
+    for first, second in ((1e-3, 2e-3), (2e-3, 1e-3)):
+        value = 0.3 + np.where(time < 2.5e-9, first, second) * ring
+        assert measure.cycle_ripple(time, value, [0.0, 2.5e-9, 5e-9 - 1e-12]) == pytest.approx(3e-3, rel=1e-4)
+
+
+def test_cycle_ripple_refuses_cycles_outside_the_run_and_garbled_columns():
+    time = np.arange(0, 5e-9, 1e-12)
+    value = np.full(time.size, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_ripple(time, value, [1e-9, 6e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_ripple(time, value[:-1], [1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_ripple(time, value, [2e-9, 1e-9])
