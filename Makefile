@@ -112,8 +112,8 @@ dcc-sweep: deps
 dcc-r2: deps
 	DCC_CASE=r2 signoff sim signoff/mdll.toml dcc --corner $(CORNER) --at wscale=1.0
 
-# Block benches at the four crossings of the specification's ranges, judged into doc/crossings.md
-# (outside CI, about an hour of CPU). JOBS runs go at once, each with one ngspice.
+# Block benches at the four crossings of the specification's ranges and at both wire scales, judged
+# into doc/crossings.md (outside CI, about two hours of CPU). JOBS runs go at once, each with one ngspice.
 JOBS ?= 2
 crossings: deps
 	$(PYTHON) -m mdll.crossings --jobs $(JOBS)

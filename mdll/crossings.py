@@ -1,9 +1,9 @@
 """Block benches at the crossings of the specification's ranges, run outside CI.
 
-Each leaf block's shortest bench runs once at each crossing through 'signoff sim', with one
-output folder a run under build/crossings. The figures are read from the run logs, judged against
-the specification's rows where a row covers them and against the block's own functional checks
-elsewhere, and written to doc/crossings.md.
+Each leaf block's shortest bench runs once at each crossing and wire scale through 'signoff sim',
+with one output folder a run under build/crossings. The figures are read from the run logs,
+judged against the specification's rows where a row covers them and against the block's own
+functional checks elsewhere, and written to doc/crossings.md.
 """
 
 import argparse
@@ -40,7 +40,15 @@ class Crossing:
     rscale: float
     cscale: float
     about: str
+    wscale: float = 1.0
 
+    @property
+    def label(self):
+        return f"{self.name} at wscale {self.wscale:g}"
+
+
+# The estimate and the doubled wire loads of the specification's rows
+WIRE_SCALES = (1.0, 2.0)
 
 CROSSINGS = (
     Crossing("slow_cold", "ss", -20, 0.665, 1.2, 1.2, "slow transistors, cold, low supply, passives high"),
@@ -48,6 +56,14 @@ CROSSINGS = (
     Crossing("slow_passives_low", "ss", 105, 0.665, 0.8, 0.8, "slow transistors against low passives"),
     Crossing("fast_passives_high", "ff", -20, 0.735, 1.2, 1.2, "fast transistors against high passives"),
 )
+
+
+def at_scales(crossings=CROSSINGS, scales=WIRE_SCALES):
+    return tuple(dataclasses.replace(one, wscale=scale) for scale in scales for one in crossings)
+
+
+def crossing_folder(crossing):
+    return OUT / f"wscale_{crossing.wscale:g}" / crossing.name
 
 
 class CrossingError(Exception):
@@ -122,12 +138,15 @@ def rows():
 @dataclasses.dataclass
 class Check:
     """A criterion on printed figures. With row set it is that row of the specification or the
-    project, and otherwise one of the block's own functional checks, given by rule."""
+    project, and otherwise one of the block's own functional checks, given by rule. An optional
+    check is left out while the table holds no such row."""
     figures: tuple
     text: str = ""
     row: str = ""
     rule: object = None
     blocks: tuple = ()
+    scales: tuple = WIRE_SCALES
+    optional: bool = False
 
     def judge(self, figures, crossing, known_rows):
         values = [figure(figures, name) for name in self.figures]
@@ -152,6 +171,24 @@ class Check:
         return f"row {self.row}: {self.figures[0]} {' and '.join(bounds)}{unit}"
 
 
+def scaled_row(name, wscale, known_rows):
+    """The row that holds at the wire scale: its twin that sets this wscale where the table has
+    one (range_low_w2 for range_low), and the row itself elsewhere."""
+    if name not in known_rows or math.isclose(wscale, 1.0):
+        return name
+    figure = known_rows[name].get("figure")
+    twins = [other for other, row in known_rows.items()
+             if row.get("figure") == figure and wscale in scales_of(row.get("at", {}).get("wscale"))]
+    twins.sort(key=lambda other: (other != f"{name}_w{wscale:g}", not other.startswith(name), other))
+    return twins[0] if twins else name
+
+
+def scales_of(value):
+    if value is None:
+        return ()
+    return tuple(float(one) for one in (value if isinstance(value, list) else [value]))
+
+
 def smallest(*values):
     return min(values)
 
@@ -173,6 +210,13 @@ def high_agrees(high, high_before, avg_diff_mv):
 SETTLE_NS = 20.0
 # The trim moves the duty by about 5% either way at ff, its smallest range.
 MID_CODE_DUTY = (45.0, 55.0)
+
+# Replica bias, printed by the model and dcc benches
+TAIL_BIAS = tuple(Check((name,), row=row, blocks=blocks, optional=True) for row, name, blocks in (
+    ("ring_swing", "ring_swing_pct", ("bias_dac", "ring_stage")),
+    ("stage_gain", "stage_gain", ("bias_dac", "ring_stage")),
+    ("amp_margin", "amp_margin_mv", ("bias_dac",)),
+    ("bias_phase_margin", "bias_phase_margin_deg", ("bias_dac",))))
 
 CHECKS = {
     "ring_band0": (Check(("freq_ghz",), row="range_high"),),
@@ -216,12 +260,15 @@ CHECKS = {
         ("reload_toggle", "toggle_shift_ps", ("ring_stage",)),
         ("reload_swing", "swing_error_pct", ("ref_buffer", "ring_stage")),
         ("reload_slope", "slope_error_pct", ("ref_buffer", "ring_stage")),
-        ("reload_static_nominal", "static_nominal_ps", ("ref_buffer", "ring_stage", "cml2cmos", "bbpd")),
-        ("reload_static", "static_error_ps", ("ref_buffer", "ring_stage", "cml2cmos", "bbpd")))),
+        ("reload_static_nominal", "static_nominal_ps", ("ref_buffer", "ring_stage", "cml2cmos", "bbpd")))) + (
+        # The bench leaves its mismatch seeds out with doubled wires, so static_error_ps is
+        # printed at the estimate only.
+        Check(("static_error_ps",), row="reload_static", blocks=("ref_buffer", "ring_stage", "cml2cmos", "bbpd"),
+              scales=(1.0,)),),
     "model": tuple(Check((name,), row=row) for row, name in (
         ("range_low", "ring_fmin_ghz"), ("range_high", "ring_fmax_ghz"), ("band_overlap", "band_overlap_pct"),
-        ("cold_lock", "cold_lock_us"), ("relock", "relock_cycles"))),
-    "dcc": (Check(("duty_min_pct",), row="duty_low"), Check(("duty_max_pct",), row="duty_high")),
+        ("cold_lock", "cold_lock_us"), ("relock", "relock_cycles"))) + TAIL_BIAS,
+    "dcc": (Check(("duty_min_pct",), row="duty_low"), Check(("duty_max_pct",), row="duty_high")) + TAIL_BIAS,
 }
 
 
@@ -251,12 +298,11 @@ RUNS = (
     Run("detector", "detector", ("bbpd",), ("tdecide_ps", "ibbpd_ua")),
     Run("duty", "duty", ("dcc_trim", "out_buffer", "duty_det")),
     Run("reload", "reload", ("ref_buffer", "sel_gen", "ring_stage", "cml2cmos", "bbpd"), ("ring_free_ghz_3g2", "ring_fit_ghz_2g4", "band_3g2", "band_2g4")),
-    # Stand-ins for the deck runs that signoff can't set where the passives move. wscale is held at 1
-    # because the stretch rows with doubled wire loads would otherwise add a second run of each.
-    Run("model", "model", ("ring_stage", "band_bank", "fine_bank", "bias_dac"), ("band_carry_max_lsb",), (("wscale", 1),),
-        ("ring_band0", "ring_band31", "bias"), PASSIVE_CROSSINGS),
-    Run("dcc", "dcc", ("dcc_trim", "out_buffer", "duty_det", "bias_dac"), ("band", "ring_ghz", "common_error_max_pct"),
-        (("wscale", 1),), ("duty",), PASSIVE_CROSSINGS),
+    # Stand-ins for the deck runs that signoff can't set where the passives move
+    Run("model", "model", ("ring_stage", "band_bank", "fine_bank", "bias_dac"), ("band_carry_max_lsb", "ring_swing_mv", "tail_mv"),
+        (), ("ring_band0", "ring_band31", "bias"), PASSIVE_CROSSINGS),
+    Run("dcc", "dcc", ("dcc_trim", "out_buffer", "duty_det", "bias_dac"),
+        ("band", "ring_ghz", "common_error_max_pct", "ring_swing_mv", "tail_mv"), (), ("duty",), PASSIVE_CROSSINGS),
 )
 
 
@@ -272,40 +318,69 @@ def changes(crossing):
     """The conditions in which the crossing differs from its sign-off corner."""
     corner = corner_of(crossing.corner)
     own = {"temp": corner["temp"], "vdd": corner["vdd"]} | corner.get("params", {})
-    wanted = {"temp": crossing.temp, "vdd": crossing.vdd, "rscale": crossing.rscale, "cscale": crossing.cscale}
+    wanted = {"temp": crossing.temp, "vdd": crossing.vdd, "rscale": crossing.rscale, "cscale": crossing.cscale,
+              "wscale": crossing.wscale}
     return tuple((name, value) for name, value in wanted.items() if not math.isclose(own[name], value))
 
 
 def command(run, crossing, dropped=()):
+    conditions = dict(changes(crossing))
+    # Name the wire scale even at the corner's own, because signoff sim otherwise adds a run at
+    # every wscale that a row of the bench sets. A deck that never writes it keeps the corner's.
+    if "wscale" not in conditions and writes(run.bench, "wscale"):
+        conditions["wscale"] = crossing.wscale
     words = ["signoff", "sim", CONFIG, run.bench, "--corner", crossing.corner]
-    for name, value in (*changes(crossing), *run.at):
+    for name, value in (*conditions.items(), *run.at):
         if name not in dropped:
             words += ["--at", f"{name}={value:g}"]
-    return words + ["--out", str(OUT / crossing.name / run.name)]
+    return words + ["--out", str(crossing_folder(crossing) / run.name)]
 
 
-def deck_cells(bench):
-    """Leaf blocks that a deck bench instantiates, through its project includes, or None for a
-    command bench."""
+def deck_lines(bench):
+    """Lines of a deck bench and of its project includes, continuations joined and the control
+    block left out, or None for a command bench."""
     with open(ROOT / CONFIG, "rb") as stream:
         entry = next(one for one in tomllib.load(stream)["bench"] if one["name"] == bench)
     if "deck" not in entry:
         return None
-    blocks = {path.stem.lower() for path in (ROOT / "analog").glob("*.sp")}
-    found, todo, seen = set(), [ROOT / entry["deck"]], set()
+    lines, todo, seen = [], [ROOT / entry["deck"]], set()
     while todo:
         path = todo.pop()
         if path in seen or not path.exists():
             continue
         seen.add(path)
         text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
+        text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
         for line in text.splitlines():
             words = [word for word in line.split() if "=" not in word]
             if words and words[0].lower() in (".include", ".inc"):
                 todo.append(path.parent / words[1].strip("'\""))
-            elif words and words[0][0] in "xX" and words[-1].lower() in blocks:
-                found.add(words[-1].lower())
+            lines.append(line)
+    return lines
+
+
+def deck_cells(bench):
+    """Leaf blocks that a deck bench instantiates, or None for a command bench."""
+    lines = deck_lines(bench)
+    if lines is None:
+        return None
+    blocks = {path.stem.lower() for path in (ROOT / "analog").glob("*.sp")}
+    found = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1].lower() in blocks:
+            found.add(words[-1].lower())
     return found
+
+
+def writes(bench, parameter):
+    """Whether a bench can take the parameter. A command bench reads it from its environment,
+    and a deck must write it outside its comments."""
+    lines = deck_lines(bench)
+    if lines is None:
+        return True
+    body = " ".join(re.split(r"\s[$;]", line)[0] for line in lines if not line.lstrip().startswith("*"))
+    return bool(re.search(rf"(?i)\b{parameter}\b", body))
 
 
 def cells_using(blocks, parameter):
@@ -319,7 +394,7 @@ def cells_using(blocks, parameter):
     return using
 
 
-UNUSED = re.compile(r"never uses \{(rscale|cscale)\}")
+UNUSED = re.compile(r"never uses \{(rscale|cscale|wscale)\}")
 
 
 class ToolLimit(Exception):
@@ -345,7 +420,7 @@ def refused(run, output, words):
 
 def saved_run(run, crossing):
     """Command, note and signoff output of the last run, as simulate saved them."""
-    text = (ROOT / OUT / crossing.name / f"{run.name}.txt").read_text(errors="replace")
+    text = (ROOT / crossing_folder(crossing) / f"{run.name}.txt").read_text(errors="replace")
     first, note, output = (text.split("\n", 2) + ["", ""])[:3]
     return shlex.split(first), note.removeprefix("note:").strip(), output
 
@@ -367,8 +442,8 @@ def spent(output):
 
 
 def simulate(run, crossing):
-    """Run one bench at one crossing. Returns (command words, note, signoff output)."""
-    folder = ROOT / OUT / crossing.name
+    """Run one bench at one crossing and wire scale. Returns (command words, note, signoff output)."""
+    folder = ROOT / crossing_folder(crossing)
     folder.mkdir(parents=True, exist_ok=True)
     dropped, note = [], ""
     while True:
@@ -397,26 +472,44 @@ class Result:
 
     def block_status(self, block):
         """The block's status in this run: the run's own where it faulted or could not be set,
-        else the worst gating check that judges the block, or None where no check does."""
+        else the worst check that judges the block, with a stretch row counted as passed, or None
+        where no check does."""
         if self.status == TOOL or self.faulted:
             return self.status
-        verdicts = [PASS if verdict == PASS else MISS for check, verdict, stretch in self.judged
-                    if not stretch and block in (check.blocks or self.run.blocks)]
+        verdicts = [PASS if stretch or verdict == PASS else MISS for check, verdict, stretch in self.judged
+                    if block in (check.blocks or self.run.blocks)]
         return worst(verdicts) if verdicts else None
 
 
+def resolve(check, wscale, known_rows):
+    """The check as judged at a wire scale, on the row that holds there, or None where it is not
+    judged at that scale."""
+    if not any(math.isclose(wscale, scale) for scale in check.scales):
+        return None
+    if not check.row:
+        return check
+    check = dataclasses.replace(check, row=scaled_row(check.row, wscale, known_rows))
+    return None if check.optional and check.row not in known_rows else check
+
+
+def checks_at(run, wscale, known_rows):
+    return [one for one in (resolve(check, wscale, known_rows) for check in CHECKS[run.name]) if one]
+
+
 def judge(run, crossing, figures, known_rows):
-    """Judge the figures of one run; any check that can't be judged is a miss."""
+    """Judge the figures of one run; any check that can't be judged is a miss, and a run with
+    no check is one too."""
     judged = []
-    for check in CHECKS[run.name]:
+    for check in checks_at(run, crossing.wscale, known_rows):
+        stretch = known_rows.get(check.row, {}).get("stretch", False)
         try:
             verdict = PASS if check.judge(figures, crossing, known_rows) else MISS
         except CrossingError as error:
-            verdict = f"{MISS} ({error})"
-        stretch = known_rows.get(check.row, {}).get("stretch", False)
+            # A stretch row relaxes its limit, not the need for its figure.
+            verdict, stretch = f"{MISS} ({error})", False
         judged.append((check, verdict, stretch))
     gating = [verdict for _, verdict, stretch in judged if not stretch]
-    return (PASS if gating and all(verdict == PASS for verdict in gating) else MISS), judged
+    return (PASS if judged and all(verdict == PASS for verdict in gating) else MISS), judged
 
 
 def outcome(run, crossing, output, known_rows, words, note=""):
@@ -425,7 +518,7 @@ def outcome(run, crossing, output, known_rows, words, note=""):
     troubles = [note, signoff_fault(output, run.bench)]
     figures = {}
     try:
-        for log in run_logs(ROOT / OUT / crossing.name / run.name, run.bench):
+        for log in run_logs(ROOT / crossing_folder(crossing) / run.name, run.bench):
             text = log.read_text(errors="replace")
             figures |= read_figures(text)
             check_log(text)
@@ -500,7 +593,7 @@ INTRODUCTION = """\
 
 This page is generated by `{command}` (`python3 -m mdll.crossings`) from the runs it leaves in `build/crossings`. Edit the script, not the page.
 
-The sign-off corners pair slow transistors with a hot chip and high passives, and fast transistors with a cold chip and low passives. The specification's ranges allow the other pairings as well, so before the corners count as closed we run each block's shortest bench once at the four crossings below. These runs are outside CI and the crossings are not sign-off corners. Wire loads stay at their estimate (wscale 1).
+The sign-off corners pair slow transistors with a hot chip and high passives, and fast transistors with a cold chip and low passives. The specification's ranges allow the other pairings as well, so before the corners count as closed we run each block's shortest bench once at the four crossings below. Every crossing is run with the wire loads at their estimate (wscale 1) and again with them doubled (wscale 2), the two wire scales of the specification's rows. These runs are outside CI and the crossings are not sign-off corners.
 
 | Crossing | Process | Temperature (°C) | VDD (V) | rscale | cscale | What it pairs |
 |---|---|---|---|---|---|---|
@@ -508,23 +601,33 @@ The sign-off corners pair slow transistors with a hot chip and high passives, an
 
 Each run is one `signoff sim` of a bench at the sign-off corner of the same process, with `--at` for every condition in which the crossing differs from that corner. The ss corner already sets rscale and cscale to 1.2 and the ff corner to 0.8, so at slow_cold and fast_hot_low only the temperature and supply move, and at the other two only rscale and cscale move. The ring bench runs twice, at band 0 with fine 0 and at band 31 with fine 127, since `--at band=... --at fine=...` is written after the deck's own `.param band=16 fine=64` and therefore overrides it.
 
+Every run also names its wire scale with `--at wscale=...`, even at the corner's own value of 1. Without it `signoff sim` adds a run at each wire scale that a row of the bench sets (the reload rows at ss and ff, for example), and the figures of both runs would be read from one folder. The ring deck never writes `{{wscale}}`, so at wscale 1 it is left at the corner's value.
+
 ## How a run is judged
 
-A run passes when signoff printed its figures, no log shows an abort, every judged figure is a finite number and every check holds. Anything else is a miss, so a bench that crashes, stops early or prints nothing never passes. A check marked as a row takes the limits of that row from the project's configuration or the locked specification when the script runs. The range rows are stated on the model bench's band sweep, and here they are judged on the ring bench at the two ends of the code range. The other checks are the blocks' own functional checks and hold no limit of the specification.
+A run passes when signoff printed its figures, no log shows an abort, every judged figure is a finite number and every check holds. Anything else is a miss, so a bench that crashes, stops early or prints nothing never passes. A stretch row gates nothing, but a figure that it needs and that is missing or not a number is a miss all the same. A check marked as a row takes the limits of that row from the project's configuration or the locked specification when the script runs. The range rows are stated on the model bench's band sweep, and here they are judged on the ring bench at the two ends of the code range. The other checks are the blocks' own functional checks and hold no limit of the specification.
 
-| Bench run | Blocks | Check | Kind |
-|---|---|---|---|
+With doubled wires a row check takes the row's twin at wscale 2 where the specification has one (range_low_w2 for range_low, which is a stretch row), and the row itself where it has none. The last column of the table below names the check at wscale 2.
+
+| Bench run | Blocks | Check | Kind | {scale_names} |
+|---|---|---|---|{scale_rules}
 {criteria}
 
-The reload bench also holds the ring with its banks, the converters and the detector around the stage-1 mux. Its fit of the 3.2 and 2.4 GHz codes fails when the ring can't reach them, so it covers the range at every crossing as well.
+The reload bench also holds the ring with its banks, the converters and the detector around the stage-1 mux. Its fit of the 3.2 and 2.4 GHz codes fails when the ring can't reach them, so it covers the range at every crossing as well. With doubled wires it leaves its mismatch seeds out, so reload_static is judged at wscale 1 only.
 
-The model and dcc benches run only at slow_passives_low and fast_passives_high, where they stand in for the ring, bias and duty runs that signoff can't set (see the last section). They are command benches and get rscale and cscale through their environment. The model bench's ring sweep covers ring_stage, band_bank, fine_bank and bias_dac at every band, and the dcc bench covers dcc_trim, out_buffer, duty_det and bias_dac behind the ring. Both run with `--at wscale=1`, because the stretch rows with doubled wire loads would otherwise add a second run of each.
+The model and dcc benches run only at slow_passives_low and fast_passives_high, where they stand in for the ring, bias and duty runs that signoff can't set (see the last section). They are command benches and get rscale, cscale and wscale through their environment. The model bench's ring sweep covers ring_stage, band_bank, fine_bank and bias_dac at every band, and the dcc bench covers dcc_trim, out_buffer, duty_det and bias_dac behind the ring. Both also print the figures of the replica bias (ring_swing_pct, stage_gain, amp_margin_mv and bias_phase_margin_deg), which are judged on the rows ring_swing, stage_gain, amp_margin and bias_phase_margin wherever the configuration holds those rows.
 
 Note that the ring deck reads its frequency between 1.5 and 3 ns and needs two rising crossings there. A ring slower than about 1.3 GHz (a period over 0.75 ns) can therefore give no frequency, and that run is then a miss like any other run without its figure.
 
 ## Results
 
-A block's entry is the worst of the gating checks that judge it at that crossing. Where a stand-in ran and holds the block, the tool entries of that block are dropped. A reload row counts against the blocks it measures (the select margin against sel_gen and cml2cmos, the swing and slope against ref_buffer and ring_stage), and a run that faulted counts against every block it holds. The causes of the misses found so far are discussed in the design notes on the ring's swing with low passives and on the REF swing at the crossings.
+A block's entry is the worst of the checks that judge it at that crossing, with a stretch row counted as passed. Where a stand-in ran and holds the block, the tool entries of that block are dropped. A reload row counts against the blocks it measures (the select margin against sel_gen and cml2cmos, the swing and slope against ref_buffer and ring_stage), and a run that faulted counts against every block it holds. The causes of the misses found so far are discussed in the design notes on the ring's swing with low passives and on the REF swing at the crossings.
+{sections}
+{cpu} {tree}
+{tool}"""
+
+SECTION = """
+### {title}
 
 | Block | {crossing_names} |
 |---|{crossing_rules}
@@ -533,56 +636,88 @@ A block's entry is the worst of the gating checks that judge it at that crossing
 | Bench run | Crossing | Blocks | Figures | Result | CPU (s) | Command |
 |---|---|---|---|---|---|---|
 {results}
+"""
 
-{cpu} {tree}
-{tool}"""
+SCALE_TITLES = {1.0: "Wire loads at their estimate (wscale 1)", 2.0: "Wire loads doubled (wscale 2)"}
 
 TOOL_TEXT = """
 ## Runs that signoff can't set
 
-`signoff sim` checks that a deck uses every parameter set with `--at`, but it looks only at the deck's own text and its includes, not at the blocks that the deck instantiates. Where a bench's blocks scale their resistors or capacitors while the deck itself never writes `{rscale}` or `{cscale}`, signoff refuses the crossing's value, and the run is listed as tool above with the blocks concerned. Writing an unused parameter into a deck only to pass the check would hide the problem, so those runs are not made. The reload bench is a command bench and runs at every crossing with both parameters set, and the model and dcc benches stand in for the refused runs at the two crossings that move the passives.
+`signoff sim` checks that a deck uses every parameter set with `--at`, but it looks only at the deck's own text and its includes, not at the blocks that the deck instantiates. Where a bench's blocks scale their resistors, capacitors or wire loads while the deck itself never writes `{rscale}`, `{cscale}` or `{wscale}`, signoff refuses the crossing's value, and the run is listed as tool above with the blocks concerned. Writing an unused parameter into a deck only to pass the check would hide the problem, so those runs are not made. The reload bench is a command bench and runs at every crossing with every parameter set, and the model and dcc benches stand in for the refused runs at the two crossings that move the passives.
+
+The ring deck never writes `{wscale}`, so with doubled wires both ring runs are tool at every crossing. At slow_cold and fast_hot_low no stand-in runs, and the ring's blocks keep that entry there.
 
 Where no block of a bench scales anything by the refused parameter (the divider and the detector), the crossing's value can't change the circuit. The run is then made without it, and its result says so.
 """
 
 
+def kind_of(check, known_rows):
+    if not check.row:
+        return "functional"
+    kind = "row of the specification" if check.row in LOCKED_ROWS else "row of the project"
+    return kind + " (stretch, not gating)" * bool(known_rows.get(check.row, {}).get("stretch"))
+
+
+def at_other_scale(check, estimate, known_rows):
+    if check is None:
+        return "not judged"
+    if estimate is not None and check.row == estimate.row:
+        return "as at wscale 1"
+    return f"row {check.row}, {kind_of(check, known_rows)}"
+
+
 def criteria_rows(known_rows):
     lines = []
+    others = WIRE_SCALES[1:]
     for run in RUNS:
         for check in CHECKS[run.name]:
-            kind = "row of the specification" if check.row and check.row in LOCKED_ROWS else "row of the project" if check.row else "functional"
-            if check.row and known_rows.get(check.row, {}).get("stretch"):
-                kind += " (stretch, not gating)"
-            lines.append(f"| {run.name} | {', '.join(run.blocks)} | {check.describe(known_rows)} | {kind} |")
+            estimate = resolve(check, WIRE_SCALES[0], known_rows)
+            scaled = [resolve(check, scale, known_rows) for scale in others]
+            shown = estimate or next((one for one in scaled if one), None)
+            if shown is None:
+                continue
+            columns = " | ".join(at_other_scale(one, estimate, known_rows) for one in scaled)
+            lines.append(f"| {run.name} | {', '.join(run.blocks)} | {shown.describe(known_rows)} | "
+                         f"{kind_of(shown, known_rows)} | {columns} |")
     return "\n".join(lines)
 
 
 LOCKED_ROWS = {row["name"] for row in margins.rows_of((LIMITS,))}
 
 
+def result_line(result, known_rows):
+    stand_in = f"stand-in for {', '.join(result.run.stands_in)}" if result.run.stands_in else ""
+    detail = "; ".join(part for part in (stand_in, result.reason, checks_cell(result, known_rows)) if part)
+    verdict = result.status + (f", {detail}" if detail else "")
+    return (f"| {result.run.name} | {result.crossing.name} | {', '.join(result.run.blocks)} | {figures_cell(result)} | "
+            f"{verdict.replace('|', '/')} | {number(result.cpu) if math.isfinite(result.cpu) else ''} | `{result.command}` |")
+
+
+def scale_section(results, known_rows, wscale):
+    here = [result for result in results if math.isclose(result.crossing.wscale, wscale)]
+    crossings = at_scales(CROSSINGS, (wscale,))
+    blocks = [f"| {block} | " + " | ".join(block_cell(here, block, crossing) for crossing in crossings) + " |"
+              for block in sorted({block for run in RUNS for block in run.blocks})]
+    return SECTION.format(
+        title=SCALE_TITLES.get(wscale, f"Wire scale {wscale:g}"),
+        crossing_names=" | ".join(one.name for one in crossings), crossing_rules="---|" * len(crossings),
+        blocks="\n".join(blocks), results="\n".join(result_line(result, known_rows) for result in here))
+
+
 def write_doc(results, known_rows, path=DOC):
     crossings = "\n".join(f"| {one.name} | {one.corner} | {one.temp:g} | {one.vdd:g} | {one.rscale:g} | {one.cscale:g} | {one.about} |"
                           for one in CROSSINGS)
-    blocks = []
-    for block in sorted({block for run in RUNS for block in run.blocks}):
-        blocks.append(f"| {block} | " + " | ".join(block_cell(results, block, crossing) for crossing in CROSSINGS) + " |")
-    lines = []
-    for result in results:
-        stand_in = f"stand-in for {', '.join(result.run.stands_in)}" if result.run.stands_in else ""
-        detail = "; ".join(part for part in (stand_in, result.reason, checks_cell(result, known_rows)) if part)
-        verdict = result.status + (f", {detail}" if detail else "")
-        lines.append(f"| {result.run.name} | {result.crossing.name} | {', '.join(result.run.blocks)} | {figures_cell(result)} | "
-                     f"{verdict.replace('|', '/')} | {number(result.cpu) if math.isfinite(result.cpu) else ''} | `{result.command}` |")
+    scales = sorted({result.crossing.wscale for result in results})
     total = sum(result.cpu for result in results if math.isfinite(result.cpu))
     unknown = sum(not math.isfinite(result.cpu) for result in results if result.status != TOOL)
     try:
         tree = (ROOT / OUT / "tree.txt").read_text().strip()
     except OSError:
         tree = "The commit that the runs started from was not recorded."
-    text = INTRODUCTION.format(tree=tree, 
-        command=COMMAND, crossings=crossings, criteria=criteria_rows(known_rows),
-        crossing_names=" | ".join(one.name for one in CROSSINGS), crossing_rules="---|" * len(CROSSINGS),
-        blocks="\n".join(blocks), results="\n".join(lines),
+    text = INTRODUCTION.format(
+        tree=tree, command=COMMAND, crossings=crossings, criteria=criteria_rows(known_rows),
+        scale_names=" | ".join(f"At wscale {scale:g}" for scale in WIRE_SCALES[1:]), scale_rules="---|" * len(WIRE_SCALES[1:]),
+        sections="".join(scale_section(results, known_rows, scale) for scale in scales),
         cpu=f"The runs took {total:.0f} CPU seconds in all." if not unknown else
             f"The runs that recorded their CPU took {total:.0f} seconds in all, and {unknown} recorded none.",
         tool=TOOL_TEXT if any(result.status == TOOL for result in results) else "")
@@ -605,13 +740,22 @@ LONGEST = ("model", "reload", "dcc")
 
 
 def main(argv=None):
+    global OUT
     parser = argparse.ArgumentParser(description="block benches at the crossings of the specification's ranges")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once (each runs one ngspice at a time)")
     parser.add_argument("--crossings", default=",".join(one.name for one in CROSSINGS))
+    parser.add_argument("--scales", default=",".join(f"{scale:g}" for scale in WIRE_SCALES), help="wire scales (wscale)")
     parser.add_argument("--runs", default=",".join(run.name for run in RUNS))
-    parser.add_argument("--judge-only", action="store_true", help="judge the runs already in build/crossings")
+    parser.add_argument("--judge-only", action="store_true", help="judge the runs already in the run folder")
+    parser.add_argument("--out", type=pathlib.Path, default=OUT, help="run folder")
+    parser.add_argument("--doc", type=pathlib.Path, default=DOC, help="page to write")
     args = parser.parse_args(argv)
-    chosen = [one for one in CROSSINGS if one.name in args.crossings.split(",")]
+    OUT = args.out
+    try:
+        scales = [float(word) for word in args.scales.split(",")]
+    except ValueError:
+        parser.error(f"--scales takes numbers: {args.scales}")
+    chosen = [one for one in at_scales(CROSSINGS, scales) if one.name in args.crossings.split(",")]
     runs = [run for run in RUNS if run.name in args.runs.split(",")]
     known_rows = rows()
     if not args.judge_only:
@@ -625,14 +769,14 @@ def main(argv=None):
         futures = {pool.submit(attempt, run, crossing, known_rows, args.judge_only): (run, crossing) for run, crossing in work}
         for future in concurrent.futures.as_completed(futures):
             result = future.result()
-            print(f"{result.crossing.name} {result.run.name}: {result.status} {result.reason}".rstrip(), flush=True)
-    order = {(run.name, crossing.name): index for index, (crossing, run) in
-             enumerate((crossing, run) for crossing in CROSSINGS for run in RUNS)}
-    results = sorted((future.result() for future in futures), key=lambda result: order[(result.run.name, result.crossing.name)])
-    write_doc(results, known_rows)
-    print(f"wrote {DOC}")
+            print(f"{result.crossing.label} {result.run.name}: {result.status} {result.reason}".rstrip(), flush=True)
+    places = [one.name for one in CROSSINGS]
+    names = [run.name for run in RUNS]
+    results = sorted((future.result() for future in futures), key=lambda result: (
+        result.crossing.wscale, places.index(result.crossing.name), names.index(result.run.name)))
+    write_doc(results, known_rows, args.doc)
+    print(f"wrote {args.doc}")
     return 0 if all(result.status == PASS for result in results) else 1
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,7 +6,14 @@ from mdll import crossings as cx
 
 SLOW_COLD = cx.CROSSINGS[0]
 RUNS = {run.name: run for run in cx.RUNS}
-ROWS = cx.rows()
+BIAS_ROWS = {
+    "ring_swing": {"name": "ring_swing", "figure": "model.ring_swing_pct", "min": -15, "max": 15, "unit": "%"},
+    "stage_gain": {"name": "stage_gain", "figure": "model.stage_gain", "min": 2},
+    "amp_margin": {"name": "amp_margin", "figure": "model.amp_margin_mv", "min": 50, "unit": "mV"},
+    "bias_phase_margin": {"name": "bias_phase_margin", "figure": "model.bias_phase_margin_deg", "min": 45, "unit": "deg"},
+}
+# The tail bias rows are judged only where the table holds them, so they are added by hand below.
+ROWS = {name: row for name, row in cx.rows().items() if name not in BIAS_ROWS}
 
 RING_LOG = """\
 No. of Data Rows : 1508
@@ -21,7 +28,7 @@ DETECTOR_FIGURES = {"offset_ps": 0.1, "passed_when_fast": 1, "passed_at_lock": 0
 
 
 def run_folder(tmp_path, crossing, run, log_name, log_text, output):
-    folder = cx.OUT / crossing.name
+    folder = cx.crossing_folder(crossing)
     point = folder / run.name / "spec" / run.bench / "point"
     point.mkdir(parents=True)
     if log_text is not None:
@@ -150,13 +157,13 @@ def test_a_missing_log_or_a_faulted_run_is_a_miss(tmp_path, monkeypatch):
     assert result.figures["freq_ghz"] == pytest.approx(3.6766)
 
     aborted = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n" + RING_LOG
-    log = next((cx.OUT / SLOW_COLD.name / run.name / "spec" / run.bench).glob("*/run.log"))
+    log = next((cx.crossing_folder(SLOW_COLD) / run.name / "spec" / run.bench).glob("*/run.log"))
     log.write_text(aborted)
     assert cx.attempt(run, SLOW_COLD, ROWS, judge_only=True).status == cx.MISS
     log.write_text(RING_LOG)
 
     faulted = "ring ss temp=-20.0 band=0.0 fine=0.0: ngspice: Timestep too small; see run.log\nexit 1\n"
-    (tmp_path / "build" / "crossings" / SLOW_COLD.name / f"{run.name}.txt").write_text(
+    (cx.crossing_folder(SLOW_COLD) / f"{run.name}.txt").write_text(
         " ".join(cx.command(run, SLOW_COLD)) + "\nnote: \n" + faulted)
     assert cx.attempt(run, SLOW_COLD, ROWS, judge_only=True).status == cx.MISS
 
@@ -279,5 +286,168 @@ def test_a_saved_stand_in_run_is_judged_from_its_command_log(tmp_path, monkeypat
     assert "pass, stand-in for ring_band0, ring_band31, bias" in text
 
     failed = "model ss cscale=0.8 rscale=0.8 wscale=1.0: command failed (exit 1); see command.log\nexit 1\n"
-    (cx.OUT / PASSIVES_LOW.name / f"{run.name}.txt").write_text(" ".join(cx.command(run, PASSIVES_LOW)) + "\nnote: \n" + failed)
+    (cx.crossing_folder(PASSIVES_LOW) / f"{run.name}.txt").write_text(" ".join(cx.command(run, PASSIVES_LOW)) + "\nnote: \n" + failed)
     assert cx.attempt(run, PASSIVES_LOW, ROWS, judge_only=True).status == cx.MISS
+
+
+DOUBLED = cx.at_scales(scales=(2.0,))
+SLOW_COLD_W2, PASSIVES_LOW_W2 = DOUBLED[0], DOUBLED[2]
+BIASED_ROWS = ROWS | BIAS_ROWS
+BIAS_FIGURES = {"ring_swing_mv": 262.0, "ring_swing_pct": 4.1, "stage_gain": 2.6, "tail_mv": 118.0,
+                "amp_margin_mv": 71.0, "bias_phase_margin_deg": 58.0}
+DCC_FIGURES = {"duty_min_pct": 49.1, "duty_max_pct": 50.8}
+
+
+def test_every_crossing_runs_at_both_wire_scales():
+    assert [(one.name, one.wscale) for one in cx.at_scales()] == (
+        [(one.name, 1.0) for one in cx.CROSSINGS] + [(one.name, 2.0) for one in cx.CROSSINGS])
+    assert dict(cx.changes(SLOW_COLD_W2)) == {"temp": -20, "wscale": 2.0}
+    assert cx.crossing_folder(SLOW_COLD) != cx.crossing_folder(SLOW_COLD_W2)
+
+
+def test_each_run_names_its_wire_scale_where_the_bench_takes_it():
+    assert not cx.writes("ring", "wscale")
+    assert all(cx.writes(bench, "wscale") for bench in ("bias", "cml", "divider", "detector", "duty"))
+    assert cx.writes("model", "wscale") and cx.writes("reload", "wscale")
+
+    def scale_words(name, crossing):
+        words = cx.command(RUNS[name], crossing)
+        return [words[index + 1] for index, word in enumerate(words) if word == "--at" and words[index + 1].startswith("wscale=")]
+
+    assert scale_words("ring_band0", SLOW_COLD) == []
+    assert scale_words("ring_band0", SLOW_COLD_W2) == ["wscale=2"]
+    for name in ("cml", "reload"):
+        assert scale_words(name, SLOW_COLD) == ["wscale=1"]
+        assert scale_words(name, SLOW_COLD_W2) == ["wscale=2"]
+    for name in ("model", "dcc"):
+        assert scale_words(name, PASSIVES_LOW) == ["wscale=1"]
+        assert scale_words(name, PASSIVES_LOW_W2) == ["wscale=2"]
+    assert "build/crossings/wscale_2/slow_cold/cml" in cx.command(RUNS["cml"], SLOW_COLD_W2)
+
+
+def test_a_deck_without_wscale_is_a_tool_limit_with_doubled_wires(tmp_path, monkeypatch):
+    monkeypatch.setattr(cx, "OUT", tmp_path / "build" / "crossings")
+    run = RUNS["ring_band31"]
+    refusal = "SIGNOFF ERROR: the deck of bench ring never uses {wscale}, which this row or its corners set\nexit 2\n"
+    with pytest.raises(cx.ToolLimit, match="wscale"):
+        cx.refused(run, refusal, cx.command(run, SLOW_COLD_W2))
+    run_folder(tmp_path, SLOW_COLD_W2, run, "run.log", None, refusal)
+    result = cx.attempt(run, SLOW_COLD_W2, ROWS, judge_only=True)
+    assert result.status == cx.TOOL
+    assert "ring_stage" in result.reason
+    assert cx.block_cell([result], "band_bank", SLOW_COLD_W2) == cx.TOOL
+    assert cx.block_cell([result], "band_bank", SLOW_COLD) == "not run"
+
+
+def test_doubled_wires_take_the_twin_row_where_there_is_one():
+    assert cx.scaled_row("range_high", 1.0, ROWS) == "range_high"
+    assert cx.scaled_row("range_high", 2.0, ROWS) == "range_high_w2"
+    assert cx.scaled_row("reload_select_margin", 2.0, ROWS) == "reload_select_margin_w2"
+    assert cx.scaled_row("reload_toggle", 2.0, ROWS) == "reload_toggle"
+    assert cx.scaled_row("stage_gain", 2.0, ROWS) == "stage_gain"
+    other = {"range_high_other": ROWS["range_high_w2"] | {"name": "range_high_other", "at": {"wscale": [1.0, 2.0]}}}
+    assert cx.scaled_row("range_high", 2.0, ROWS | other) == "range_high_w2"
+    assert cx.scaled_row("range_high", 2.0, other | ROWS) == "range_high_w2"
+
+
+def test_a_stretch_twin_is_shown_but_its_missing_figure_still_fails():
+    run = RUNS["model"]
+    status, judged = cx.judge(run, PASSIVES_LOW_W2, MODEL_FIGURES | {"ring_fmax_ghz": 3.1}, ROWS)
+    assert status == cx.PASS
+    assert [(check.row, verdict) for check, verdict, stretch in judged if stretch and verdict != cx.PASS] == [("range_high_w2", cx.MISS)]
+    assert cx.judge(run, PASSIVES_LOW, MODEL_FIGURES | {"ring_fmax_ghz": 3.1}, ROWS)[0] == cx.MISS
+    for broken in ({"ring_fmax_ghz": math.nan}, {}):
+        figures = {name: value for name, value in MODEL_FIGURES.items() if name != "ring_fmax_ghz"} | broken
+        assert cx.judge(run, PASSIVES_LOW_W2, figures, ROWS)[0] == cx.MISS
+    result = cx.Result(run, PASSIVES_LOW_W2, cx.PASS, MODEL_FIGURES, judged, "")
+    assert result.block_status("band_bank") == cx.PASS
+
+
+def test_reload_with_doubled_wires_gates_on_its_twins_and_skips_the_seeds():
+    run = RUNS["reload"]
+    figures = {"select_margin_pct": 112, "com_mv": 14, "toggle_shift_ps": 0.3, "swing_error_pct": 3,
+               "slope_error_pct": -4, "static_nominal_ps": 1.4}
+    status, judged = cx.judge(run, SLOW_COLD_W2, figures, ROWS)
+    assert status == cx.PASS
+    assert "reload_static" not in {check.row for check, _, _ in judged}
+    assert {"reload_select_margin_w2", "reload_toggle"} <= {check.row for check, _, _ in judged}
+    assert cx.judge(run, SLOW_COLD_W2, figures | {"select_margin_pct": 95}, ROWS)[0] == cx.MISS
+    assert cx.judge(run, SLOW_COLD, figures, ROWS)[0] == cx.MISS
+
+
+def test_tail_bias_rows_are_judged_only_where_the_table_holds_them():
+    for name, figures in (("model", MODEL_FIGURES), ("dcc", DCC_FIGURES)):
+        run = RUNS[name]
+        assert cx.judge(run, PASSIVES_LOW, figures, ROWS)[0] == cx.PASS
+        status, judged = cx.judge(run, PASSIVES_LOW, figures, BIASED_ROWS)
+        assert status == cx.MISS
+        assert {check.row for check, verdict, _ in judged if "not printed" in verdict} == set(BIAS_ROWS)
+        assert cx.judge(run, PASSIVES_LOW, figures | BIAS_FIGURES, BIASED_ROWS)[0] == cx.PASS
+        assert cx.judge(run, PASSIVES_LOW_W2, figures | BIAS_FIGURES, BIASED_ROWS)[0] == cx.PASS
+
+
+@pytest.mark.parametrize("name, value", [
+    ("ring_swing_pct", 16.0), ("ring_swing_pct", -16.0), ("stage_gain", 1.9), ("amp_margin_mv", 48.0),
+    ("bias_phase_margin_deg", 41.0), ("stage_gain", math.nan), ("amp_margin_mv", None)])
+def test_tail_bias_limits_and_broken_figures(name, value):
+    figures = MODEL_FIGURES | BIAS_FIGURES | {name: value}
+    if value is None:
+        del figures[name]
+    for crossing in (PASSIVES_LOW, PASSIVES_LOW_W2):
+        assert cx.judge(RUNS["model"], crossing, figures, BIASED_ROWS)[0] == cx.MISS
+
+
+def test_tail_bias_figures_from_a_known_log():
+    log = "".join(f"{name} = {value}\n" for name, value in (MODEL_FIGURES | BIAS_FIGURES).items())
+    figures = cx.read_figures(log + "bias_phase_margin_deg = failed\n")
+    assert figures["stage_gain"] == pytest.approx(2.6)
+    assert figures["ring_swing_pct"] == pytest.approx(4.1)
+    status, judged = cx.judge(RUNS["model"], PASSIVES_LOW, figures, BIASED_ROWS)
+    assert status == cx.MISS
+    assert "not a finite number" in dict((check.row, verdict) for check, verdict, _ in judged)["bias_phase_margin"]
+
+
+def test_tail_bias_limits_come_from_the_configuration(tmp_path, monkeypatch):
+    table = tmp_path / "mdll.toml"
+    table.write_text("".join(
+        f'[[spec]]\nname = "{row["name"]}"\nfigure = "{row["figure"]}"\nmin = {row["min"] + (0.5 if row["name"] == "stage_gain" else 0)}\n'
+        + (f'max = {row["max"]}\n' if "max" in row else "") for row in BIAS_ROWS.values()))
+    monkeypatch.setattr(cx, "CONFIG", str(table))
+    known = cx.rows()
+    assert known["stage_gain"]["min"] == 2.5
+    assert "range_low" in known
+    figures = DCC_FIGURES | BIAS_FIGURES | {"stage_gain": 2.2}
+    assert cx.judge(RUNS["dcc"], PASSIVES_LOW, figures, BIASED_ROWS)[0] == cx.PASS
+    assert cx.judge(RUNS["dcc"], PASSIVES_LOW, figures, known)[0] == cx.MISS
+
+
+def test_a_tail_bias_miss_falls_on_the_bias_and_not_on_the_duty_blocks():
+    run = RUNS["dcc"]
+    figures = DCC_FIGURES | BIAS_FIGURES | {"amp_margin_mv": 30.0}
+    status, judged = cx.judge(run, PASSIVES_LOW, figures, BIASED_ROWS)
+    result = cx.Result(run, PASSIVES_LOW, status, figures, judged, "")
+    assert status == cx.MISS
+    assert result.block_status("bias_dac") == cx.MISS
+    assert result.block_status("dcc_trim") == result.block_status("duty_det") == cx.PASS
+
+
+def test_the_page_has_a_section_for_each_wire_scale(tmp_path, monkeypatch):
+    monkeypatch.setattr(cx, "OUT", tmp_path / "build" / "crossings")
+    estimate = result("model", PASSIVES_LOW, cx.PASS, MODEL_FIGURES)
+    doubled = cx.Result(RUNS["model"], PASSIVES_LOW_W2, cx.PASS, MODEL_FIGURES | {"ring_fmax_ghz": 3.1},
+                        cx.judge(RUNS["model"], PASSIVES_LOW_W2, MODEL_FIGURES | {"ring_fmax_ghz": 3.1}, ROWS)[1], "")
+    ring = cx.Result(RUNS["ring_band0"], SLOW_COLD_W2, cx.TOOL, {}, [], "", "refused")
+    doc = tmp_path / "crossings.md"
+    cx.write_doc([estimate, doubled, ring], ROWS, path=doc)
+    text = doc.read_text()
+    first = text.index("### Wire loads at their estimate (wscale 1)")
+    second = text.index("### Wire loads doubled (wscale 2)")
+    assert first < second
+    assert "| band_bank | not run | not run | pass | not run |" in text[first:second]
+    assert "| band_bank | tool | not run | pass | not run |" in text[second:]
+    assert "row range_high_w2: ring_fmax_ghz at least 3.2 GHz (stretch, not gating)" in text[second:]
+    assert "| row range_high_w2, row of the specification (stretch, not gating) |" in text
+    assert "| not judged |" in text
+    assert "row stage_gain" not in text
+    cx.write_doc([estimate], BIASED_ROWS, path=doc)
+    assert "row stage_gain: stage_gain at least 2" in doc.read_text()
