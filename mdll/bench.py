@@ -36,6 +36,14 @@ def case_carry(corner, cases=None):
         raise BenchError(str(error)) from None
 
 
+def case_ring_swing(cases=None):
+    """Ring swing (mV) at tt with the estimated wires, from the model case file."""
+    try:
+        return model_cases.recorded_ring_swing(cases or model_cases.CASES)
+    except model.ParameterError as error:
+        raise BenchError(str(error)) from None
+
+
 def children_cpu():
     """CPU seconds used so far by the simulators this process started."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

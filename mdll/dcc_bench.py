@@ -10,7 +10,7 @@ import zlib
 
 import numpy as np
 
-from mdll import measure
+from mdll import bias_figures, measure
 from mdll.bench import BenchError, Corner, children_cpu, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -602,6 +602,12 @@ def main():
         low, high = worst(duties)
         print(f"duty_min_pct = {low:.3f}")
         print(f"duty_max_pct = {high:.3f}")
+
+        # tail bias, judged at ss with R and C at -20%
+        bias = bias_figures.measure_bias(corner)
+        bias.update(bias_figures.against_tt(corner, bias))
+        for name, value in bias.items():
+            print(f"{name} = {value:.6g}")
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"dcc bench: {error}", file=sys.stderr)
         status = 1

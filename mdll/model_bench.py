@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from mdll import measure, model_runs, noise_budget, reload_measure
+from mdll import bias_figures, measure, model_runs, noise_budget, reload_measure
 from mdll.bench import BenchError, Corner, case_carry, children_cpu, run_ngspice
 from mdll.spice_solution import bias_nodes, bias_start, initial_solution
 
@@ -501,6 +501,7 @@ def check_record(record):
         "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "reload_carry", "window_open_ps",
         "window_close_ps")]
     numbers += [step for step in record["fine_ps_per_code"] if step is not None]
+    numbers += [record["ring_swing_mv"]] if "ring_swing_mv" in record else []
     if not all(isinstance(value, float) and np.isfinite(value) for value in numbers):
         raise BenchError("the parameter record holds a value that is not a finite number")
 
@@ -691,6 +692,16 @@ def main(argv=None):
         for name, value in found.items():
             if isinstance(value, (int, float)):
                 show(name, value)
+
+        # tail bias, whose ring swing the case files keep
+        bias = bias_figures.measure_bias(corner)
+        record["ring_swing_mv"] = bias["ring_swing_mv"]
+        check_record(record)
+        params_path.write_text(json.dumps(record, indent=1) + "\n")
+        for name, value in bias.items():
+            show(name, value)
+        for name, value in bias_figures.against_tt(corner, bias).items():
+            show(name, value)
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         status = 1

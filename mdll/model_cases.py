@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import json
+import math
 import pathlib
 import sys
 
@@ -64,20 +65,34 @@ def case_path(corner, wscale, folder=CASES):
     return pathlib.Path(folder) / f"model_{corner}{WIRE_SUFFIXES[wscale]}.json"
 
 
-def recorded_carry(corner, wscale, folder=CASES, netlists=NETLISTS):
-    """reload_carry of the model bench's fit at a corner and wire scale, from its case file.
-
-    A missing or unreadable file, or one fitted to netlists that have changed since, raises.
-    """
+def fresh_case(corner, wscale, what, folder=CASES, netlists=NETLISTS):
+    """Path of the case file at a corner and wire scale. A missing or unreadable file, or one fitted
+    to netlists that have changed since, raises, naming what was to be read from it."""
     path = case_path(corner, wscale, folder)
     try:
         stale = stale_netlists(path, netlists)
     except (OSError, model.ParameterError) as error:
-        raise model.ParameterError(f"no reload carry for {corner} at wire scale {wscale:g}: {error}") from None
+        raise model.ParameterError(f"no {what} for {corner} at wire scale {wscale:g}: {error}") from None
     if stale:
         names = ", ".join(f"{name} ({how})" for name, how in stale)
         raise model.ParameterError(f"{path} is stale, make model-cases again: {names}")
+    return path
+
+
+def recorded_carry(corner, wscale, folder=CASES, netlists=NETLISTS):
+    """reload_carry of the model bench's fit at a corner and wire scale, from its case file."""
+    path = fresh_case(corner, wscale, "reload carry", folder, netlists)
     return model.load_params(path)["reload_carry"]
+
+
+def recorded_ring_swing(folder=CASES, netlists=NETLISTS):
+    """ring_swing_mv that the model bench measured at tt with the estimated wires, from its case file."""
+    path = fresh_case("tt", 1.0, "ring swing", folder, netlists)
+    model.load_params(path)
+    value = json.loads(path.read_text()).get("ring_swing_mv")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise model.ParameterError(f"{path} records no ring swing (ring_swing_mv is {value!r}), make model-cases again")
+    return float(value)
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ Every file here is written by the project's own runs. Each entry names the comma
 | `model_ss_w2.json`, `model_ff_w2.json` | the same with wire loads doubled | `make model-cases` |
 | `flow/` | a router log and the two timing reports of one flow run, read by the flow bench's tests | `signoff sim signoff/mdll.toml flow`, see `flow/README.md` there |
 
-The model files come from runs of the model bench on the schematic netlists: the ring sweep over every band at fine 0 and 127, the fine step near mid code in the band that holds 3.2 GHz, the detector offset, and the select window, static reload error and reload carry from the core at 3.2 GHz. `make model-cases` runs the bench at tt, ss and ff, each with wire scale 1.0 and 2.0 and with the carry fit turned on (`MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner ss --at wscale=2.0`, for example), and `python3 -m mdll.model_cases` copies the `params.json` of each run here. The fit adds a REF phase step and a core run without it, about 17 ns of core a corner, so the sign-off run does not fit the carry. Its model bench and its loop bench take `reload_carry` from the file of their own corner and wire scale, and fail when that file is missing or stale. The copy keeps every field the bench wrote, `source` among them, and adds two:
+The model files come from runs of the model bench on the schematic netlists: the ring sweep over every band at fine 0 and 127, the fine step near mid code in the band that holds 3.2 GHz, the detector offset, and the select window, static reload error and reload carry from the core at 3.2 GHz. `make model-cases` runs the bench at tt, ss and ff, each with wire scale 1.0 and 2.0 and with the carry fit turned on (`MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner ss --at wscale=2.0`, for example), and `python3 -m mdll.model_cases` copies the `params.json` of each run here. The fit adds a REF phase step and a core run without it, about 17 ns of core a corner, so the sign-off run does not fit the carry. Its model bench and its loop bench take `reload_carry` from the file of their own corner and wire scale, and fail when that file is missing or stale. The bench also records `ring_swing_mv`, the swing of a free ring node in `benches/model_bias.sp`, and the model and dcc benches state the ring swing and the replica swing over mismatch seeds against the value in `model_tt.json`, so they too fail while that file is stale. The copy keeps every field the bench wrote, `source` among them, and adds two:
 
 | Field | Contents |
 |---|---|
