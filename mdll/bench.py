@@ -36,10 +36,10 @@ def case_carry(corner, cases=None):
         raise BenchError(str(error)) from None
 
 
-def case_ring_swing(cases=None):
-    """Ring swing (mV) at tt with the estimated wires, from the model case file."""
+def case_swing(key, cases=None):
+    """A swing (mV, ring_swing_mv or replica_swing_mv) at tt with the estimated wires, from the model case file."""
     try:
-        return model_cases.recorded_ring_swing(cases or model_cases.CASES)
+        return model_cases.recorded_swing(key, cases or model_cases.CASES)
     except model.ParameterError as error:
         raise BenchError(str(error)) from None
 

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 
 from mdll import measure
-from mdll.bench import BenchError, case_ring_swing, run_ngspice
+from mdll.bench import BenchError, case_swing, run_ngspice
 from mdll.reload_bench import SEEDS, mismatch_netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -157,12 +157,12 @@ def seed_replica_swings(corner):
     return swings
 
 
-def against_tt(corner, found):
-    """The ring swing against the tt ring swing of the model case file, and at ss with the estimated
-    wires the lowest and highest replica swing of the seeds against it, in %."""
-    reference = case_ring_swing()
-    shares = {"ring_swing_pct": swing_pct(found["ring_swing_mv"], reference)}
-    if (corner.name, corner.wscale) == SEED_CORNER:
+def against_tt(corner, found, seeds=False):
+    """The ring swing against the tt ring swing of the model case file, and with seeds, at ss with the
+    estimated wires, the lowest and highest replica swing of the seeds against the tt replica swing, in %."""
+    shares = {"ring_swing_pct": swing_pct(found["ring_swing_mv"], case_swing("ring_swing_mv"))}
+    if seeds and (corner.name, corner.wscale) == SEED_CORNER:
+        reference = case_swing("replica_swing_mv")
         seeded = [swing_pct(swing, reference) for swing in seed_replica_swings(corner)]
         shares.update(replica_swing_seed_min_pct=min(seeded), replica_swing_seed_max_pct=max(seeded))
     return shares

@@ -501,7 +501,7 @@ def check_record(record):
         "fine_dnl_lsb", "detector_offset_ps", "reload_error_ps", "reload_carry", "window_open_ps",
         "window_close_ps")]
     numbers += [step for step in record["fine_ps_per_code"] if step is not None]
-    numbers += [record["ring_swing_mv"]] if "ring_swing_mv" in record else []
+    numbers += [record[key] for key in ("ring_swing_mv", "replica_swing_mv") if key in record]
     if not all(isinstance(value, float) and np.isfinite(value) for value in numbers):
         raise BenchError("the parameter record holds a value that is not a finite number")
 
@@ -696,11 +696,12 @@ def main(argv=None):
         # tail bias, whose ring swing the case files keep
         bias = bias_figures.measure_bias(corner)
         record["ring_swing_mv"] = bias["ring_swing_mv"]
+        record["replica_swing_mv"] = bias["replica_swing_mv"]
         check_record(record)
         params_path.write_text(json.dumps(record, indent=1) + "\n")
         for name, value in bias.items():
             show(name, value)
-        for name, value in bias_figures.against_tt(corner, bias).items():
+        for name, value in bias_figures.against_tt(corner, bias, seeds=True).items():
             show(name, value)
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -85,13 +85,14 @@ def recorded_carry(corner, wscale, folder=CASES, netlists=NETLISTS):
     return model.load_params(path)["reload_carry"]
 
 
-def recorded_ring_swing(folder=CASES, netlists=NETLISTS):
-    """ring_swing_mv that the model bench measured at tt with the estimated wires, from its case file."""
-    path = fresh_case("tt", 1.0, "ring swing", folder, netlists)
+def recorded_swing(key, folder=CASES, netlists=NETLISTS):
+    """A swing (ring_swing_mv or replica_swing_mv) that the model bench measured at tt with the estimated
+    wires, from its case file."""
+    path = fresh_case("tt", 1.0, key, folder, netlists)
     model.load_params(path)
-    value = json.loads(path.read_text()).get("ring_swing_mv")
+    value = json.loads(path.read_text()).get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise model.ParameterError(f"{path} records no ring swing (ring_swing_mv is {value!r}), make model-cases again")
+        raise model.ParameterError(f"{path} records no {key} ({value!r}), make model-cases again")
     return float(value)
 
 

@@ -175,24 +175,28 @@ def tt_case(tmp_path, **changes):
     return tmp_path
 
 
-def test_the_tt_swing_comes_from_the_case_file(tmp_path):
-    assert model_cases.recorded_ring_swing(tt_case(tmp_path, ring_swing_mv=227.5)) == 227.5
+def test_the_tt_swings_come_from_the_case_file(tmp_path):
+    folder = tt_case(tmp_path, ring_swing_mv=227.5, replica_swing_mv=314.0)
+    assert model_cases.recorded_swing("ring_swing_mv", folder) == 227.5
+    assert model_cases.recorded_swing("replica_swing_mv", folder) == 314.0
 
 
 def test_a_case_file_without_a_swing_or_a_stale_one_fails(tmp_path):
-    with pytest.raises(model_cases.model.ParameterError, match="no ring swing"):
-        model_cases.recorded_ring_swing(tt_case(tmp_path))
+    with pytest.raises(model_cases.model.ParameterError, match="no ring_swing_mv"):
+        model_cases.recorded_swing("ring_swing_mv", tt_case(tmp_path))
+    with pytest.raises(model_cases.model.ParameterError, match="no replica_swing_mv"):
+        model_cases.recorded_swing("replica_swing_mv", tt_case(tmp_path, ring_swing_mv=227.5))
     for value in ("227", -1.0, None, True):
-        with pytest.raises(model_cases.model.ParameterError, match="no ring swing"):
-            model_cases.recorded_ring_swing(tt_case(tmp_path, ring_swing_mv=value))
+        with pytest.raises(model_cases.model.ParameterError, match="no ring_swing_mv"):
+            model_cases.recorded_swing("ring_swing_mv", tt_case(tmp_path, ring_swing_mv=value))
     hashes = model_cases.netlist_hashes()
     stale = dict(hashes, **{next(iter(hashes)): "0" * 64})
     with pytest.raises(model_cases.model.ParameterError, match="stale"):
-        model_cases.recorded_ring_swing(tt_case(tmp_path, ring_swing_mv=227.5, netlists=stale))
+        model_cases.recorded_swing("ring_swing_mv", tt_case(tmp_path, ring_swing_mv=227.5, netlists=stale))
     with pytest.raises(BenchError, match="stale"):
-        bench.case_ring_swing(tmp_path)
-    with pytest.raises(BenchError, match="no ring swing"):
-        bench.case_ring_swing(tmp_path / "nowhere")
+        bench.case_swing("ring_swing_mv", tmp_path)
+    with pytest.raises(BenchError, match="no ring_swing_mv"):
+        bench.case_swing("ring_swing_mv", tmp_path / "nowhere")
 
 
 class FakeCorner:
@@ -201,10 +205,11 @@ class FakeCorner:
 
 
 def test_seeds_run_at_ss_with_the_estimated_wires_alone(monkeypatch):
-    monkeypatch.setattr(bias, "case_ring_swing", lambda: 200.0)
+    monkeypatch.setattr(bias, "case_swing", lambda key: {"ring_swing_mv": 200.0, "replica_swing_mv": 300.0}[key])
     monkeypatch.setattr(bias, "seed_replica_swings", lambda corner: [190.0, 230.0, 180.0, 210.0])
-    assert bias.against_tt(FakeCorner("ss", 2.0), {"ring_swing_mv": 210.0}) == {"ring_swing_pct": pytest.approx(5.0)}
-    assert list(bias.against_tt(FakeCorner("tt", 1.0), {"ring_swing_mv": 210.0})) == ["ring_swing_pct"]
-    found = bias.against_tt(FakeCorner("ss", 1.0), {"ring_swing_mv": 190.0})
-    assert found == {"ring_swing_pct": pytest.approx(-5.0), "replica_swing_seed_min_pct": pytest.approx(-10.0),
-                     "replica_swing_seed_max_pct": pytest.approx(15.0)}
+    assert bias.against_tt(FakeCorner("ss", 2.0), {"ring_swing_mv": 210.0}, seeds=True) == {"ring_swing_pct": pytest.approx(5.0)}
+    assert list(bias.against_tt(FakeCorner("tt", 1.0), {"ring_swing_mv": 210.0}, seeds=True)) == ["ring_swing_pct"]
+    assert list(bias.against_tt(FakeCorner("ss", 1.0), {"ring_swing_mv": 210.0})) == ["ring_swing_pct"]
+    found = bias.against_tt(FakeCorner("ss", 1.0), {"ring_swing_mv": 190.0}, seeds=True)
+    assert found == {"ring_swing_pct": pytest.approx(-5.0), "replica_swing_seed_min_pct": pytest.approx(-40.0),
+                     "replica_swing_seed_max_pct": pytest.approx(100 * (230 / 300 - 1))}
