@@ -49,13 +49,14 @@ module mdll_ctrl #(
     // that hold 2.4 to 3.2 GHz is 95 codes at ss, so the target of the chosen
     // band lies between codes 16 and 111.
     localparam logic [6:0] SEARCH_FINE  = 7'd16;
-    localparam logic [6:0] BAND_STEP    = 7'd85;
+    localparam logic [6:0] BAND_STEP    = 7'd89;
     localparam logic [6:0] CARRY_MIN    = 7'd16;
     localparam logic [6:0] CARRY_MAX    = 7'd126;
     // Carries of 75 codes or more come with the slow corner, where the carries
-    // into bit 0 and into bit 1 of the band code differ by up to 16 codes, so a
-    // direction not measured yet keeps BAND_STEP, which lies between them. Below
-    // that the two differ by at most 6 codes and the other direction's carry serves.
+    // into bit 0 and into bit 1 of the band code differ by up to 14 codes (83 and
+    // 97 at ss), so a direction not measured yet keeps BAND_STEP, which lies
+    // between them. Below that the two differ by at most 6 codes and the other
+    // direction's carry serves.
     localparam logic [6:0] CARRY_SPLIT  = 7'd75;
     localparam logic [4:0] FIRST_TRIAL  = 5'd16;
     localparam int         TRIAL_CYCLES = 16;

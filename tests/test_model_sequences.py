@@ -21,7 +21,7 @@ def stepped_params(step_ps, carries_ps=None):
 
 def test_controller_constants_come_from_the_logic():
     assert model_runs.SEARCH_FINE == 16
-    assert model_runs.BAND_STEP == 85
+    assert model_runs.BAND_STEP == 89
     assert model_runs.controller_constant("WATCHDOG") == 256
     assert model_runs.controller_constant("MEASURE_MAX") == 64
 

@@ -40,7 +40,7 @@ After reset the controller holds FORCE, which keeps SEL high and presets div8 to
 
 Band search then runs a binary search over the 5 band bits with the fine code at 16, so the target of the chosen band lies between fine code 16 and 16 plus the carry into the next band. Among the bands that hold 2.4 to 3.2 GHz the worst carry is 62 fine codes at tt, 95 at ss and 38 at ff with nominal wires (62, 91 and 40 with doubled wires), so the target lies at most at code 111, which keeps 4 codes and the 7 codes that a reload trim may move the lock point from either rail (rows landing_low and landing_high). Every band change pulses FORCE so that REF relaunches the ring. A trial lasts 16 REF cycles from its first vote. The fine loop follows at 1 LSB a decision, drops to 1/4 LSB at the first reversal of the votes (keeping the fraction), and returns to 1 LSB after 8 equal votes in a row, clearing the fraction. A reversal on the second vote after a load does not count, so a wrong first vote costs two cycles. LOCK needs the filter in tracking and 16 decisions with the integer fine code inside a span of 4, early and late votes balanced within 6, no MISS and no rail. After LOCK the duty loop finds the DCC trip code with CHOP low and with CHOP high, waiting 40 REF cycles after every change for duty_det's RC averages, and sets DCC to their mean, which cancels the comparator's offset. READY follows.
 
-MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. A fast ring opens its window while REF is still low. Stage 1 then follows REF, which holds the ring until REF rises, so the next REF edge reloads it and the detector votes early (`doc/notes/model-window-stall.md`). PASSED means that the window opened and closed while REF was low, which takes a window that opened while REF was still high, so a ring close to twice fast. It counts as early. After MISS or PASSED the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code that sat on a rail in at least half of the last 8 decisions hops one band and moves the fine code by one carry the other way, and the vote in flight at the hop is dropped. The logic measures the carries itself, because they range from 35 codes at ff to 95 at ss. After band search, at the fine loop's first counted reversal, it moves into the neighbouring band by the carry it has (the band above for a balance in the upper half, the one below otherwise), walks to the balance there and comes back, and keeps the distance as the carry of that direction (registers CARRY_UP and CARRY_DOWN). A balance that lies in one band only rails that walk, and no carry is kept. Every hop also measures the carry it crossed, from the code of the first vote reversal in the new band. A hop takes the carry of its own direction, or the other direction's if that one is below 75 codes, or else 85 codes, in which case it walks at 4 LSB a decision to its first reversal. At the slow corner the carries into bit 0 and into bit 1 of the band code differ by up to 16 codes, and 85 lies between them. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row, or 8 counted votes in a row with MISS or PASSED, outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
+MISS means that REF came before the select window opened (a ring more than about 3% slow) and counts as a late vote. A fast ring opens its window while REF is still low. Stage 1 then follows REF, which holds the ring until REF rises, so the next REF edge reloads it and the detector votes early (`doc/notes/model-window-stall.md`). PASSED means that the window opened and closed while REF was low, which takes a window that opened while REF was still high, so a ring close to twice fast. It counts as early. After MISS or PASSED the ring was not reloaded, so the controller pulses FORCE for one REF cycle and REF relaunches it. Outside lock such a vote moves the fine code by 4 codes. A fine code that sat on a rail in at least half of the last 8 decisions hops one band and moves the fine code by one carry the other way, and the vote in flight at the hop is dropped. The logic measures the carries itself, because they range from 35 codes at ff to 95 at ss. After band search, at the fine loop's first counted reversal, it moves into the neighbouring band by the carry it has (the band above for a balance in the upper half, the one below otherwise), walks to the balance there and comes back, and keeps the distance as the carry of that direction (registers CARRY_UP and CARRY_DOWN). A balance that lies in one band only rails that walk, and no carry is kept. Every hop also measures the carry it crossed, from the code of the first vote reversal in the new band. A hop takes the carry of its own direction, or the other direction's if that one is below 75 codes, or else 89 codes, in which case it walks at 4 LSB a decision to its first reversal. At the slow corner the carries into bit 0 and into bit 1 of the band code differ by up to 14 codes (83 and 97), and 89 lies between them. Band search ending at band 0 or 31 with the fine code railed raises CAL_FAIL, and LOCK never comes. Loss of lock (32 equal votes in a row, or 8 counted votes in a row with MISS or PASSED, outside the 40 votes after a hop) clears LOCK, sets the sticky LOL bit and restarts band search.
 
 Every sequence ends. A watchdog counts REF cycles in the fine loop outside LOCK, the carry measurement included, and once it has counted 256 it restarts band search at the next cycle in which the loop is back in its own band. A second expiry before any LOCK raises CAL_FAIL, and the SEQUENCE register tells that cause from a railed band 0 or 31. A SymbiYosys proof of the logic, with EARLY, MISS, PASSED and HIGH free, shows that no state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE lasts longer than its bound and that LOCK never rises while the fine code moves more than 4 codes in 16 cycles (`make formal`, row formal_liveness). Cold lock was run in the model with the logic at every REF that puts a band's balance at fine 0.5, 1.5, 125.5 and 126.5 and at the next band's search point ± 0.5 code, for every band junction between 2.4 and 3.2 GHz, and at the 35 points of the earlier sweep (`doc/notes/sequences-watchdog.md`).
 
@@ -87,8 +87,8 @@ The register block is on REF, with one write and one read port, each 8 bits wide
 | 0xB | SEQUENCE | 1 | watchdog_fail | RO | 0 | CAL_FAIL came from the watchdog |
 | 0xB | SEQUENCE | 2 | known_up | RO | 0 | CARRY_UP has been measured |
 | 0xB | SEQUENCE | 3 | known_down | RO | 0 | CARRY_DOWN has been measured |
-| 0xC | CARRY_UP | 6:0 | carry_up | RO | 85 | fine codes of the carry into the band above, measured after band search or at the last hop up |
-| 0xD | CARRY_DOWN | 6:0 | carry_down | RO | 85 | fine codes of the carry into the band below, measured after band search or at the last hop down |
+| 0xC | CARRY_UP | 6:0 | carry_up | RO | 89 | fine codes of the carry into the band above, measured after band search or at the last hop up |
+| 0xD | CARRY_DOWN | 6:0 | carry_down | RO | 89 | fine codes of the carry into the band below, measured after band search or at the last hop down |
 
 Addresses 0xE and 0xF are unused. A write to an unused address, to a register with no writable field, or setting a bit outside the writable fields is refused whole and sets `reg_err`, and so does a read of an unused address. For example, writing 0x01 to STATUS is refused, while writing 0x08 to STATUS clears lol. The restore inputs are sampled on every REF rising edge up to the second one after `rst_n` rises, so they must be stable until then. CAL_FAIL comes within 320 REF cycles of `rst_n` rising when REF is outside every band (1.07 µs at 300 MHz), and LOL within 32 counted votes of REF moving out of reach, at most 4 REF cycles each. `doc/register_map.md` gives the reasoning behind these bounds.
 
