@@ -68,10 +68,12 @@ PROBED_BLOCKS = {"bias_dac": "bias", "ref_buffer": "ref_buffer", "mdll_ring": "r
 POWER_BLOCKS = tuple(PROBED_BLOCKS.values())
 # The probes' branch currents slowed the locked run at ff about twofold, so only tt has them.
 PROBED_CORNERS = ("tt",)
-# First held fine code from the free-running one, by corner. The first run of the windows put
-# the detector's balance 1 to 2 codes slow of the free-running code at tt, within a code of it
-# at ss and ff, and a code slow at ss with doubled wires, so the three windows reach it.
-START_OFFSETS = {"tt": 1, "ss": 0, "ff": 0}
+# First held fine code from the free-running one, by corner and wire scale. The windows step a
+# code at a time, so the first one must lie within two codes fast of the detector's balance. With
+# the replica bias the balance lies 1 to 2 codes slow of the free-running code at tt, within a code
+# of it at ss and ff, and 2 to 4 codes slow with doubled wires at tt and ss, where the detector
+# wants FB 1.5 to 3 ps after REF.
+START_OFFSETS = {("tt", 1.0): 1, ("tt", 2.0): 2, ("ss", 2.0): 2}
 DCC_HELD, BIAS_HELD = 16, 8  # reset values of the duty loop and the BIAS register
 VOTE_READ_S = 0.3e-9        # flags read this long after the REF crossing at the mux
 # Places of window b's period rows along the path from the ring to the pin: the run's vector, its
@@ -362,9 +364,10 @@ def figures(wave, vdd, step_s):
 
 # Transistor run started in lock
 
-def locked_code(fine_found, corner_name):
+def locked_code(fine_found, corner_name, wscale=1.0):
     """Fine code of the first window."""
-    return int(np.clip(math.floor(fine_found) + START_OFFSETS.get(corner_name, 0), 0, 2 ** FINE_BITS - 1))
+    offset = START_OFFSETS.get((corner_name, float(wscale)), 0)
+    return int(np.clip(math.floor(fine_found) + offset, 0, 2 ** FINE_BITS - 1))
 
 
 def bias_point(corner):
@@ -708,7 +711,7 @@ def two_runs(corner):
     phase = bench.children_cpu()
     band, fine, slope = find_codes(corner)
     show("cpu_ring_s", round(bench.children_cpu() - phase, 1))
-    held = locked_code(fine, corner.name)
+    held = locked_code(fine, corner.name, corner.wscale)
     show("band", band)
     show("fine_found", round(fine, 2))
     show("ring_ps_per_code", round(slope * 1e12, 4))

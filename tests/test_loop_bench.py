@@ -523,6 +523,9 @@ def test_the_first_window_starts_from_the_free_running_code_by_corner():
     assert loop_bench.locked_code(47.94, "ss") == 47
     assert loop_bench.locked_code(47.94, "ff") == 47
     assert loop_bench.locked_code(126.9, "tt") == 127
+    assert loop_bench.locked_code(47.94, "tt", 2.0) == 49
+    assert loop_bench.locked_code(47.94, "ss", 2.0) == 49
+    assert loop_bench.locked_code(47.94, "ff", 2.0) == 47
 
 
 def test_settle_parameters_put_the_balance_where_the_window_says():
