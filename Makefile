@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop loop-whole flow flow-layout logic formal model-cases test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings clean
+.PHONY: all deps loop loop-whole flow flow-layout logic formal model-cases test pytest rtl-test signoff plots tuning margins rail-check votes-long votes-compare dcc-sweep dcc-r2 crossings bias-start clean
 
 all: test
 
@@ -117,6 +117,15 @@ dcc-r2: deps
 JOBS ?= 2
 crossings: deps
 	$(PYTHON) -m mdll.crossings --jobs $(JOBS)
+
+# Tail bias from EN low through SETTLE_CYCLES REF cycles of FORCE to the third reload, on transistors
+# at one corner (outside CI, three CPU minutes at tt and ss, nine at ff). The band and fine code come
+# from the model case file, from short ring runs while that file is stale, or from BAND and FINE.
+BIAS_START_DIR ?= build/bias_start/$(CORNER)
+SETTLE_CYCLES ?= 8
+bias-start: deps
+	$(PYTHON) -m mdll.bias_start --corner $(CORNER) --folder $(BIAS_START_DIR) --cycles $(SETTLE_CYCLES) \
+		$(if $(BAND),--band $(BAND) --fine $(FINE))
 
 clean:
 	rm -rf build
