@@ -182,11 +182,12 @@ def run_start(corner, band, fine, times, ref_hz=REF_HZ):
 
 # Measurements
 
-def rise_time(time, value, level):
-    """First rising crossing of a level."""
+def rise_time(time, value, level, after=0.0):
+    """First rising crossing of a level after a time."""
     found = measure.crossings(time, value, level, "rise")
+    found = found[found > after]
     if found.size == 0:
-        raise measure.MeasureError(f"the signal never rises through {level:g}")
+        raise measure.MeasureError(f"the signal does not rise through {level:g} after {after * 1e9:.4g} ns")
     return float(found[0])
 
 
@@ -227,9 +228,13 @@ def level_at(time, value, moment):
 
 def tail_figures(wave, times, vdd, period):
     """TAIL's settling from EN at the bias_dac pin, its overshoot, and its distance at the FORCE
-    release, each against its average over the last REF cycle; the stage current likewise."""
+    release, each against its average over the last REF cycle; the stage current likewise.
+
+    EN is taken at its first rise after its source's edge. The kit buffer starts from zero nodes
+    and its output can pass VDD/2 for a few ps at the start of the run.
+    """
     time, tail, current = wave["time"], wave["v(tail)"], wave["isense"]
-    enabled = rise_time(time, wave["v(en)"], vdd / 2)
+    enabled = rise_time(time, wave["v(en)"], vdd / 2, times["enable"])
     final = final_level(time, tail, period)
     if final <= 0:
         raise measure.MeasureError("TAIL does not rise from 0")

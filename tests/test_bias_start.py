@@ -34,7 +34,9 @@ def start_wave(errors_ps=(2.0, 2.0, 2.0), ring_ps=312.5, bumps=(), cycles=start.
     tail = np.where(time > enable, FINAL * (1 - np.exp(-(time - enable) / TAU)), 0.0)
     for moment, height in bumps:
         tail = tail + height * np.clip(1 - np.abs(time - moment) / 0.1e-9, 0, None)
-    wave = {"time": time, "refd": refd, "fbd": fbd, "v(en)": np.where(time > enable, 0.7, 0.0),
+    # EN passes VDD/2 for a few ps at the start, as the kit buffer does from zero nodes
+    en = np.where((time > enable) | ((time > 2e-12) & (time < 5e-12)), 0.7, 0.0)
+    wave = {"time": time, "refd": refd, "fbd": fbd, "v(en)": en,
             "v(tail)": tail, "isense": 1e-3 * tail ** 2}
     return wave, times
 
@@ -71,6 +73,8 @@ def test_rise_time_and_a_signal_that_never_rises():
     assert start.rise_time(time, np.where(time > 1e-9, 0.7, 0.0), 0.35) == pytest.approx(1e-9, abs=STEP)
     with pytest.raises(measure.MeasureError):
         start.rise_time(time, np.zeros_like(time), 0.35)
+    with pytest.raises(measure.MeasureError):
+        start.rise_time(time, np.where(time > 1e-9, 0.7, 0.0), 0.35, after=1.5e-9)
 
 
 # whole run
