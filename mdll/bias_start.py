@@ -32,6 +32,10 @@ ENABLE_EDGE = 1                   # REF edge ahead of which EN rises
 AHEAD = 0.2                       # EN and the release come this share of a period before a REF edge
 RELOADS = 3
 SETTLE_SHARE = 0.01
+# Integration and maximum step, tried in turn. At ff, trap at 1.5 ps stalled at the detector's
+# decision after the third reload in two runs of three, and backward Euler at 1 ps runs the ring
+# 0.6% fast there, which moves every reload error by about 15 ps. Trap at 1 ps ran through.
+RUNS = {"ff": (("trap", 1e-12), ("gear maxord=1", 1e-12))}
 
 
 # Corner files
@@ -161,11 +165,11 @@ def schedule(ref_hz=REF_HZ, settle_cycles=SETTLE_CYCLES, enable_edge=ENABLE_EDGE
 
 
 def run_start(corner, band, fine, times, ref_hz=REF_HZ):
-    """The deck at the model bench's integration ladder for the corner. Returns the waveforms and
-    the integration that ran."""
+    """The deck at each integration of the corner's ladder until one runs through. Returns the
+    waveforms and the integration that ran."""
     parameters = (f".param ref_hz={ref_hz:.6g} band={band} fine={fine}\n"
                   + "".join(f".param {name}={value:.6g}\n" for name, value in times.items()))
-    attempts = model_bench.CORE_RUNS.get(corner.name, model_bench.CORE_RUNS_DEFAULT)
+    attempts = RUNS.get(corner.name, model_bench.CORE_RUNS_DEFAULT)
     for index, (method, step) in enumerate(attempts):
         try:
             wave = model_bench.run_deck(corner, "bias_start", parameters + f".param step={step:.3g}\n"

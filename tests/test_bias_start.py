@@ -236,3 +236,26 @@ def test_a_stale_case_file_hands_the_code_to_the_ring_runs(tmp_path, monkeypatch
     (netlists / "block.sp").write_text("* block, changed\n")
     assert start.pick_code(corner, said.append, tmp_path, netlists) == (3, 40, "ring runs")
     assert "block.sp" in said[-1]
+
+
+# runs
+
+def test_the_run_falls_back_along_the_ladder_and_must_reach_its_stop(tmp_path, monkeypatch):
+    corner = bench.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_CORNER": "ff", "SIGNOFF_VDD": "0.735", "SIGNOFF_WSCALE": "1.0"})
+    times = start.schedule()
+    tried = []
+
+    def run_deck(corner, deck, parameters, tag, stop=times["stop"]):
+        tried.append(tag)
+        if tag.startswith("trap"):
+            raise bench.BenchError("Timestep too small")
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(start.model_bench, "run_deck", run_deck)
+    _, integration = start.run_start(corner, 20, 46, times)
+    assert tried == ["trap_1ps", "gear_1ps"] and integration == ("gear maxord=1", 1e-12)
+
+    monkeypatch.setattr(start.model_bench, "run_deck", lambda *arguments: {"time": np.array([0.0, times["stop"] / 2])})
+    with pytest.raises(bench.BenchError, match="ended"):
+        start.run_start(corner, 20, 46, times)
