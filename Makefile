@@ -119,7 +119,7 @@ crossings: deps
 	$(PYTHON) -m mdll.crossings --jobs $(JOBS)
 
 # Tail bias from EN low through SETTLE_CYCLES REF cycles of FORCE to the third reload, on transistors
-# at one corner (outside CI, three CPU minutes at tt and ss, nine at ff). The band and fine code come
+# at one corner (outside CI, three CPU minutes at tt and ss and five at ff). The band and fine code come
 # from the model case file, from short ring runs while that file is stale, or from BAND and FINE.
 BIAS_START_DIR ?= build/bias_start/$(CORNER)
 SETTLE_CYCLES ?= 8
