@@ -212,6 +212,41 @@ The landed design was read again, with runs its own benches did not make: the mo
      - blocks the calibrated spur row at ss
      - Find the pattern's cause from the eight periods of a locked REF cycle and remove it.
      - Partly. The loop bench prints the eight ring periods of each window at every corner (``ring_period_a1_ps`` to ``ring_period_b8_ps``). The cause is not found yet.
+   * - R31
+     - The tail bias did not regulate. Its error amplifier sat at its output floor at every corner, so the tail current was set by the transistors and barely followed R. At ss, 105 °C, 0.665 V with R and C at -20% the stage gain fell to 1.59, the ring swung 44 mV at band 16, fine 64, and no CKOUT toggled.
+     - blocks the product at a legal crossing
+     - Replica bias in bias_dac: a half-stage replica whose low level an amplifier holds at VDD times 0.453, driving TAIL (``doc/notes/bias-replica.md``).
+     - Model bench at every corner and wire scale and dcc bench at ss with R and C at -20% (rows ``ring_swing``, ``stage_gain``, ``amp_margin``, ``bias_phase_margin``, their ``_w2`` and ``_passives_low`` rows, and ``duty_low_passives_low``, ``duty_high_passives_low``). At the crossing the stage gain is now 2.27, the ring swings 186 mV and the duty after trim is 49.0 to 50.3%. The ring's swing there is 20.6% below its tt value against the ±15% row, listed in ``signoff/pending``.
+   * - R32
+     - The regulated current did not fit the 16-fin tails: 300 to 360 µA at slow transistors with low R needed TAIL within 65 mV of VDD.
+     - blocks the design
+     - Main tails of 32 fins and latch tails of 12, dcc_trim's of 24, and an nMOS-pair amplifier with a common-source output stage, compensated by TAIL's 400 fF.
+     - TAIL reads 405, 407 and 406 mV at tt, ss and ff and 486 mV at the crossing, where the amplifier's output pMOS keeps 77 mV above saturation (``amp_margin``, at least 50 mV). The loop's phase margin is 76.6 to 92.9 degrees (``bias_phase_margin``).
+   * - R33
+     - The swing followed the amplifier's offset, about 18 to 26 mV sigma with 1 and 2-fin devices, and low DAC codes dropped the stage gain below 2 at ss.
+     - loses range over mismatch
+     - Amplifier pair and mirror of 40 fins, replica main tail of 16 fins. The 4-bit code trims the reference swing by 1% a step (-8 to +7% around code 8) through a pMOS tap selector on a resistor string.
+     - Replica swing over eight mismatch seeds at ss against its tt value (rows ``replica_swing_seeds_low`` and ``replica_swing_seeds_high``, ±15%). The ss top band reads 3.59 GHz and 3.47 GHz with doubled wires (``range_high``).
+   * - R34
+     - The calibration can't remove an offset born of a REF waveform unlike FB's.
+     - costs the calibrated spur
+     - reload_swing met by design at the corners, with the REF replicas' shunts set again to 2.7 kΩ, and listed with its figures at the crossings.
+     - Reload bench at every corner and both wire scales: reload_swing -1.4, +3.9 and +1.1% at tt, ss and ff. The crossings are in ``doc/crossings.md`` and ``signoff/pending`` (``crossing_reload_swing``).
+   * - R35
+     - The COM dip grows with the tail current, so the current that low R needs would take reload_com past 30 mV.
+     - loses reload_com at a crossing
+     - CCOM grown from 100 to 150 fF.
+     - Reload bench: reload_com 13.6, 10.5 and 23.4 mV at tt, ss and ff, at most 20.2 mV with doubled wires, and the crossings in ``doc/crossings.md``.
+   * - R36
+     - The swing, gain and bias figures could not run where they matter, because signoff refuses ``--at cscale`` for the ring and bias decks.
+     - loses rows
+     - The figures come from a plain deck (``benches/model_bias.sp``) that the model bench runs at every corner and wire scale and the dcc bench runs at the crossing, both command benches.
+     - The rows of R31, in CI.
+   * - R37
+     - TAIL's ripple and duty_det's REF clock do not set the reference-rate pattern of R30.
+     - narrows R30
+     - The search starts at the ring's waveform after a reload and at the output path's conversion of swing and slope into delay.
+     - Loop bench: the eight periods of a locked REF cycle at stage 1, at the output tap and at CKOUTP, and TAIL's ripple. At ss with the replica bias period 1 reads -0.60, -0.82 and -0.44 ps at the three places (before: -0.73 at stage 1 and -1.48 at CKOUTP), and TAIL ripples 0.035 mV (before: 0.59 mV).
    * - R38
      - A relock whose balance lies within a code of a rail dithers onto it for ever (band 1 at fine 125.75, REF 354.80 MHz at ss with doubled wires), with no LOCK, hop or CAL_FAIL.
      - blocks relock on some parts
