@@ -19,7 +19,7 @@ There are no switches, controlled sources or behavioural elements inside a block
 
 | Signal | Level | Source | Loads |
 |---|---|---|---|
-| ring nodes, REFP/N | CML, high at VDD, about 225 mV single-ended swing at tt (175 to 190 at ss, 250 at ff) | ring_stage | next ring_stage, cml2cmos, dcc_trim |
+| ring nodes, REFP/N | CML, high at VDD, about 234 mV single-ended swing at tt (203 at ss, 248 at ff) in a free ring at band 16, fine 64 | ring_stage | next ring_stage, cml2cmos, dcc_trim |
 | REFIP/N | CML, high at VDD, about 250 mV swing | ref_buffer | first REF replica stage |
 | TAIL | gate voltage of the CML tail devices | bias_dac | ring_stage (6), dcc_trim |
 | CK, D, CKT, div8 CK | CMOS, full swing | cml2cmos | bbpd, div8, sel_gen |
@@ -31,4 +31,4 @@ There are no switches, controlled sources or behavioural elements inside a block
 
 The CML tail devices are all `nmos_lvt l=20n` on the TAIL gate voltage. bias_dac sets TAIL so that a half-stage replica of ring_stage (load, input device, select switch, main and latch tails, each at half size) holds its low level at VDD times 0.453 at the default code (8), which is the static swing of a stage steered to one side. The swing therefore follows VDD and a resistor ratio, and not R, the transistors or the temperature. A ring_stage has a 32-fin main tail, which carries about 310 µA at tt with TAIL near 0.4 V, and a 12-fin tail under its cross-coupled pair. dcc_trim has a 24-fin tail.
 
-REFP/N comes from two replica ring_stages in series, each with its own band_bank and fine_bank on the ring's codes and a 3.3 kΩ shunt from VDD on each node. The replicas then give the REF pair of stage 1 the swing and slope of FB, which the matched converters of the detector need (`doc/notes/ring-reload-waveform.md`).
+REFP/N comes from two replica ring_stages in series, each with its own band_bank and fine_bank on the ring's codes and a 2.7 kΩ shunt from VDD on each node. The replicas then give the REF pair of stage 1 the swing and slope of FB, which the matched converters of the detector need (`doc/notes/ring-reload-waveform.md`).

@@ -42,3 +42,5 @@ Before we settled on this stage, scratch runs with a 24-fin latch on an 8-fin ta
 | tt, band 8 fine 64 | 241.9 / 237.8 mV | 5.92 / 6.18 mV/ps | 20.2 / 19.9 ps |
 | ss, band 2 fine 86 | 200.4 / 197.5 mV | 4.43 / 4.75 mV/ps | 26.1 / 25.5 ps |
 | ff, band 19 fine 91 | 262.8 / 254.5 mV | 6.81 / 6.77 mV/ps | 16.8 / 16.9 ps |
+
+With the replica bias the ring settles to a smaller share of the static swing (about 0.74 at tt and 0.67 at ss), so the shunts were set again to 2.7 kΩ. The reload bench then reads the REF swing -1.4, +3.9 and +1.1% against FB and the slope -9.2, -9.4 and -7.4% at tt, ss and ff (`signoff sim signoff/mdll.toml reload --corner C` of afb1939). With 3.3 kΩ the swing read +6.4% at ss (`bias-replica.md`).
