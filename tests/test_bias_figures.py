@@ -170,6 +170,8 @@ def test_a_missing_or_garbled_deck_line_fails_the_bench(tmp_path, monkeypatch, c
 
 def tt_case(tmp_path, **changes):
     record = json.loads(pathlib.Path("tests/cases/model_tt.json").read_text())
+    for key in ("ring_swing_mv", "replica_swing_mv"):
+        record.pop(key, None)
     record.update({"netlists": model_cases.netlist_hashes(), **changes})
     (tmp_path / "model_tt.json").write_text(json.dumps(record))
     return tmp_path
