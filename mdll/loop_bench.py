@@ -89,10 +89,12 @@ TAIL_VECTOR = "v(xcore.tail)"
 # plain trap at 2 ps stalled at 18.16 ns on the decisions after the step to the second window's
 # code. With chgtol at 1e-16 C, below the charge of the samplers' drains, the step control sees
 # those nodes and shortens the step at each decision, and the same deck ran through at 2 ps in
-# about the CPU of the plain run. At ff that moved the stall from 35.9 ps to 8.1 ns only, so ff
-# keeps trap at 1.5 ps (doc/notes/ff-step.md, doc/notes/stall-restart.md).
+# about the CPU of the plain run. At ff with the replica bias plain trap at 1.5 ps stalled at
+# 3.14 ns in the REF driver (xrefa.n_m0_d), and backward Euler, which runs the ring about 0.5%
+# fast, held codes 7 codes off the balance, so ff takes chgtol=1e-16 at 1.5 ps, which ran
+# through, and trap at 1 ps before backward Euler (doc/notes/ff-step.md, doc/notes/stall-restart.md).
 LOCKED_RUNS = {"tt": (("trap chgtol=1e-16", 2e-12), ("trap", 1.8e-12), ("gear maxord=1", 1e-12)),
-               "ff": (("trap", 1.5e-12), ("gear maxord=1", 1e-12))}
+               "ff": (("trap chgtol=1e-16", 1.5e-12), ("trap", 1e-12), ("gear maxord=1", 1e-12))}
 LOCKED_RUNS_DEFAULT = (("trap", 2e-12), ("trap", 1.8e-12), ("gear maxord=1", 1e-12))
 
 # Settling run on the model with the logic
