@@ -626,11 +626,13 @@ def test_the_ring_runs_leave_out_the_locked_runs_chgtol():
 
 def test_at_ff_the_locked_run_starts_at_1_5_ps(monkeypatch):
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 0, "ff")
-    assert written == [[".param locked_step=1.5p", ".option method=trap"]] and fallback == 0
+    assert written == [[".param locked_step=1.5p", ".option method=trap chgtol=1e-16"]] and fallback == 0
     written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 1, "ff")
-    assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 1
+    assert written[-1] == [".param locked_step=1p", ".option method=trap"] and fallback == 1
+    written, (wave, step_s, fallback) = locked_attempts(monkeypatch, 2, "ff")
+    assert written[-1] == [".param locked_step=1p", ".option method=gear maxord=1"] and fallback == 2
     with pytest.raises(loop_bench.BenchError):
-        locked_attempts(monkeypatch, 2, "ff")
+        locked_attempts(monkeypatch, 3, "ff")
 
 
 def test_a_locked_run_that_fails_otherwise_is_not_run_again(monkeypatch):
