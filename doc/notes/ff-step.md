@@ -87,3 +87,7 @@ Hand runs at ff of the decks of the sign-off run of 192043d, trap at 2 ps, one n
 ## What was not run
 
 The model bench at ff with doubled wires, its ring sweep at 10 ps (its ring deck has no detector, and trap at 10 ps stalled there on a converter before), the noise budget's detector deck and the whole `signoff run` were not run. The reload bench's ring deck has no detector either. Its toggled run at ff stalled at 1.5 ps on the unchanged design and at 2 ps with fix 2, and ran through at 2 ps with fix 3, so its 1.5 ps at ff stays.
+
+## With the replica bias
+
+The loop bench's locked deck at ff, trap at 1.5 ps, stalled at 3.14 ns in the REF driver's kit inverter (xrefa.n_m0_d), the node of the old tt stall, and its backward-Euler fallback at 1 ps ran the ring 0.5% fast: the held codes 46 and 47 read -12.6 and -10.9 ps of reload error, every vote was early and the windows found no bracket (`signoff sim signoff/mdll.toml loop --corner ff --at wscale=1.0` of 838ad08). The same deck with chgtol=1e-16 at 1.5 ps ran to its end, and so did trap at 1.2 ps as far as it was run (26 ns). The locked run at ff now tries chgtol=1e-16 at 1.5 ps, then trap at 1 ps, and backward Euler last. A run of the bias start deck at ff stalled at 1.5 ps after the third reload in two of three runs, and that deck runs trap at 1 ps there.
