@@ -15,3 +15,7 @@ The two swings follow different things. The replica stages are driven with a ful
 At the three sign-off corners the row is met (+2.3% at tt, +4.7% at ss and +4.3% at ff, worst of 2.4 and 3.2 GHz, reload bench of the same tree).
 
 The runs are from `make crossings` on the tree of the band bank and select window changes.
+
+## With the replica bias
+
+`make crossings` at both wire scales on the replica bias, with the REF replicas' shunts at 2.7 kΩ, reads reload_swing -8.2, +8.5, +11.2 and +3.2% at slow_cold, fast_hot_low, slow_passives_low and fast_passives_high (-8.4, +7.5, +10.7 and +3.0% with doubled wires), and reload_slope -12.4% at slow_cold. The replica bias holds the static swing of the ring and the replicas alike, but the ring settles to a share of it that still moves with its gain and speed (62 to 74% over the corners and crossings), while the replicas settle fully, so a fixed shunt leaves the spread. A REF path whose last stage settles like a ring stage is the fix the plan names, and it is not built.

@@ -30,3 +30,7 @@ Each attempt was a hand run on scratch copies of the blocks, with the REF path d
 | that, with the DAC doubled, tails of 24 and 9 fins, a 6-fin diode and RREF 23.3k | +20% | tt within 1.2%, ff within 1.1%, ss 3.1 to 3.3% faster with 6.7 to 6.9% more swing | fails at ss |
 
 A bias that lets the current follow 1/R at this crossing also lifts the ss current by 9 to 11%, because ss and this crossing differ only in R and C, and the ss swing that the reload rows were set on exists only because the bias stops following R. Raising the gain through the latch slows the ring by 6 to 8%, which the range rows can't spare. None of these was taken into the design, and the crossing stays listed in `signoff/pending`. The fix needs the bias reference and the REF replicas' shunts set again together, with every bench rerun.
+
+## Fix
+
+The tail bias was replaced by a replica bias that holds the swing (`bias-replica.md`). At this crossing the stage gain is now 2.27, TAIL sits at 0.486 V, the ring swings 185.6 mV at band 16, fine 64 and the duty after trim is 49.0 to 50.3% (dcc bench, `make crossings` on the replica bias). The ring's swing is still 20.6% below its tt value, against the ±15% row, and the REF swing against FB reads +11.2% there.
