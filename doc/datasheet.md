@@ -264,16 +264,16 @@ The tightest side of the window is SEL's rise before the earlier of the REF and 
 
 ### Crossings
 
-The sign-off corners pair slow transistors with a hot chip and high passives, and fast ones with a cold chip and low passives. `make crossings` runs each block's shortest bench once, outside CI, at the four other pairings that the specification's ranges allow, and writes every figure with its run to `doc/crossings.md`.
+The sign-off corners pair slow transistors with a hot chip and high passives, and fast ones with a cold chip and low passives. `make crossings` runs each block's shortest bench once, outside CI, at the four other pairings that the specification's ranges allow, with the wire loads as estimated and doubled, and writes every figure with its run to `doc/crossings.md`. The table is from its run on the replica bias (commit 77ac2e6's netlists).
 
 | Crossing | Process, °C, V, R and C | Result |
 |---|---|---|
-| slow_cold | ss, -20, 0.665, +20% | every block works, reload_swing misses at -6.6% |
-| fast_hot_low | ff, 105, 0.665, -20% | every block works, reload_swing misses at +9.7% |
-| slow_passives_low | ss, 105, 0.665, -20% | the ring swings 69 mV against 123 mV of the REF replicas, the reload swing, slope and toggle rows miss and no CKOUT toggles in the dcc bench |
-| fast_passives_high | ff, -20, 0.735, +20% | every block works, reload_swing misses at +10.4% |
+| slow_cold | ss, -20, 0.665, +20% | every block works, reload_swing misses at -8.2% and reload_slope at -12.4% |
+| fast_hot_low | ff, 105, 0.665, -20% | every block works, reload_swing misses at +8.5% |
+| slow_passives_low | ss, 105, 0.665, -20% | every block works: stage gain 2.27, duty after trim 49.0 to 50.3%. The ring swings 20.6% below its tt value (ring_swing, ±15%) and reload_swing misses at +11.2% |
+| fast_passives_high | ff, -20, 0.735, +20% | every block works and every row is met (reload_swing +3.2%) |
 
-The misses have one cause. bias_dac's current does not follow its resistor as intended, because its reference pMOS has too little drop and the error amplifier sits at its output floor, so the ring stage's gain moves with the transistors and the passives. At slow_passives_low the stage gain falls to about 1.6 and the ring runs as a near-linear oscillator (`doc/notes/ring-passives-low.md`). The replica stages are driven with a full swing and do not follow, so their swing parts from the ring's at the other crossings too (`doc/notes/reload-swing-crossings.md`). A bias that holds the stage gain was tried by hand and moved the ss corner by 3% in frequency and 7% in swing, so it was not taken. All three crossings stay listed in `signoff/pending`, as does a limit of the sign-off command: it refuses to set R and C for the ring, bias and duty decks, so at the two passive crossings the model and dcc benches stand in for them.
+Before the replica bias the ring at slow_passives_low swung 44 mV with a stage gain of 1.59, and no CKOUT toggled. The replica bias holds the static swing of the ring and the REF replicas alike, but the ring settles to a share of it that moves with its gain and speed (62 to 74% over the corners and crossings), while the replicas settle fully, so a fixed shunt leaves the REF swing 8 to 11% off at three crossings (`doc/notes/reload-swing-crossings.md`). These misses are listed in `signoff/pending`, as is a limit of the sign-off command: it refuses to set R and C for the ring, bias and duty decks, and the wire scale for the ring deck, so at the two passive crossings the model and dcc benches stand in for them.
 
 ### Blocks
 
