@@ -87,6 +87,15 @@ def cell(row, values):
     return f"{value:.4g} ({margin(row, value):+.3g})"
 
 
+def place(row):
+    """Where a row's figure stands besides its corner, as values.csv writes it: its own 'at'
+    settings in name order, the estimated wire load left out."""
+    settings = {name: float(value) for name, value in row.get("at", {}).items()}
+    if settings.get("wscale") == 1.0:
+        del settings["wscale"]
+    return " ".join(f"{name}={value!r}" for name, value in sorted(settings.items()))
+
+
 def table(rows, values):
     """Markdown table, a line for each row with its doubled-wire twin beside it."""
     by_name = {row["name"]: row for row in rows}
@@ -98,11 +107,12 @@ def table(rows, values):
             continue
         twin = by_name.get(row["name"] + "_w2")
         cells = []
-        for scale_row, scale in ((row, ""), (twin, "wscale=2.0")):
+        for scale_row in (row, twin):
             for corner in CORNERS:
                 if scale_row is None:
                     cells.append("")
                     continue
+                scale = place(scale_row)
                 found = values.get((scale_row["name"], corner, scale), [])
                 applies = corner in scale_row.get("corners", CORNERS)
                 if applies and not found:

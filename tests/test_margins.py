@@ -79,3 +79,19 @@ def test_estimated_wires_are_the_corner(tmp_path):
     values = margins.read_values(write(tmp_path, VALUES.replace("spur,tt,", "spur,tt wscale=1.0,")))
     assert values[("spur", "tt", "")] == [-54.4]
     assert values[("spur_w2", "tt", "wscale=2.0")] == [-46.4]
+
+
+def test_a_row_at_moved_passives_reads_its_own_place(tmp_path):
+    gain = {"name": "stage_gain_passives_low", "figure": "dcc.stage_gain", "min": 2, "corners": ["ss"],
+            "at": {"rscale": 0.8, "cscale": 0.8}}
+    text = VALUES + ("stage_gain_passives_low,ss cscale=0.8 rscale=0.8,2.267,,schematic\n"
+                     "stage_gain_passives_low,ss,3.19,,schematic\n")
+    values = margins.read_values(write(tmp_path, text))
+    assert margins.place(gain) == "cscale=0.8 rscale=0.8"
+    assert margins.place(SPUR_W2) == "wscale=2.0"
+    assert margins.place(dict(SPUR, at={"wscale": 1.0})) == ""
+    table, missing = margins.table([gain], values)
+    assert table.splitlines()[2].split(" | ")[4] == "2.267 (+0.267)"
+    assert missing == []
+    _, missing = margins.table([gain], margins.read_values(write(tmp_path, VALUES)))
+    assert missing == ["stage_gain_passives_low at ss cscale=0.8 rscale=0.8"]
