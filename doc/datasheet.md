@@ -309,31 +309,31 @@ Before the replica bias the ring at slow_passives_low swung 44 mV with a stage g
 |---|---|---|---|
 | Detector offset, CK after D where EARLY flips | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | detector bench, `signoff run` | transistors |
 | PASSED for a window that closed 100 ps before REF, and not in lock or for a slow ring | as required at tt, ss and ff | detector bench, `signoff run` | transistors |
-| Fine step and DNL at the 3.2 GHz band | 0.223 ps and 0.12 LSB (tt), 0.217 ps and 0.01 LSB (ss), 0.233 ps and 0.01 LSB (ff) | model bench, `signoff run` | transistors |
-| Worst band carry over the mean step of bit 0, nominal and doubled wires | 1.08 and 1.15 (tt), 1.04 and 1.17 (ss), 1.09 and 1.20 (ff) | model bench, `signoff run` | transistors |
-| Worst band carry in fine codes, nominal and doubled wires | 66 and 67 (tt), 105 and 106 (ss), 38 and 40 (ff) | model bench sweeps, `doc/notes/band_bank-carry.md` | transistors |
-| Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 83 ps (tt), 59 and 85 ps (ss), 79 and 87 ps (ff) | model bench, `signoff run` | transistors |
-| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.51% (tt), 0.61% (ss), 0.44% (ff) | dcc bench, `signoff run` | transistors |
+| Fine step at the 3.2 GHz code of the loop bench, and the fine DNL of the model bench | 0.218 ps and 0.14 LSB (tt), 0.204 ps and 0.02 LSB (ss), 0.227 ps and 0.06 LSB (ff) | loop and model benches, `signoff run` | transistors |
+| Worst band carry over the mean step of bit 0, nominal and doubled wires | 1.04 and 1.11 (tt), 1.04 and 1.11 (ss), 1.05 and 1.17 (ff) | model bench, `signoff run` | transistors |
+| Worst band carry in fine codes, nominal and doubled wires | 66 and 67 (tt), 104 and 105 (ss), 38 and 40 (ff) | model bench case files of `make model-cases` on these netlists | transistors |
+| Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 85 ps (tt), 59 and 89 ps (ss), 79 and 74 ps (ff) | model bench, `signoff run` | transistors |
+| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.46% (tt), 0.61% (ss), 0.43% (ff), 0.61% at ss with R and C -20% | dcc bench, `signoff run` | transistors |
 | Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
 | Logic testbenches | 89 cases, 0 failed | rtl bench, `signoff run` | logic |
 
 ### Power by block
 
-Power of each block at tt in the transistor run's third window at 3.2 GHz (fine code 65, `signoff sim signoff/mdll.toml loop --corner tt --at wscale=1.0` of 45b0c12), with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
+Power of each block at tt in the transistor run's third window at 3.2 GHz (fine code 29 of band 8, the sign-off run named at the top of this section), with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
 
-| Block | Power (mW) | Share of the core |
-|---|---|---|
-| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.387 | 81.2% |
-| out_buffer | 0.433 | 14.7% |
-| bias_dac | 0.083 | 2.8% |
-| ref_buffer | 0.022 | 0.8% |
-| div8 | 0.0065 | 0.2% |
-| bbpd | 0.0062 | 0.2% |
-| sel_gen | 0.0025 | 0.1% |
-| duty_det | 0.0004 | 0.0% |
-| core | 2.941 | 100% |
+| Block | Power (mW) | Share of the core | Bias of 7188d3a (mW) |
+|---|---|---|---|
+| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.473 | 79.1% | 2.387 |
+| out_buffer | 0.426 | 13.6% | 0.433 |
+| bias_dac, with its replica half-stage | 0.189 | 6.0% | 0.083 |
+| ref_buffer | 0.022 | 0.7% | 0.022 |
+| div8 | 0.0065 | 0.2% | 0.0065 |
+| bbpd | 0.0063 | 0.2% | 0.0062 |
+| sel_gen | 0.0025 | 0.1% | 0.0025 |
+| duty_det | 0.0004 | 0.0% | 0.0004 |
+| core | 3.126 | 100% | 2.941 |
 
-The logic draws 0.392 mW at the slow corner and 0.585 mW at the fast corner by OpenSTA's report_power of the routed logic at 400 MHz with its default, vectorless activity (flow bench). This is an estimate, and the flow has no typical library, so no logic figure is given at tt.
+The logic draws 0.392 mW at the slow corner and 0.585 mW at the fast corner by OpenSTA's report_power of the routed logic at 400 MHz with its default, vectorless activity (flow bench of 319a81b, whose logic differs from this one's only in the constant BAND_STEP). This is an estimate, and the flow has no typical library, so no logic figure is given at tt.
 
 ### What is not met
 
@@ -341,15 +341,15 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 
 | Item | State |
 |---|---|
-| reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 5.37 ps at tt, 7.90 ps at ss and 6.29 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
-| Crossing slow_passives_low (ss, 105 °C, 0.665 V, R and C -20%) | The ring's stage gain falls to about 1.6 and it swings 69 mV against the REF replicas' 123 mV, so the reload rows miss and no CKOUT toggles in the dcc bench. Four attempts on the bias and the stage are recorded in `doc/notes/ring-passives-low.md`, and none was taken. |
-| reload_swing at the other crossings | -6.6% at slow_cold, +9.7% at fast_hot_low and +10.4% at fast_passives_high, against ±5%, with the same cause. |
-| The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, so the model and dcc benches stand in for them there. |
-| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail hops. With the model's reload carry, a balance half a code inside the low rail leaves the walk dithering between fine 0 and 1 with no hop, and the relock reads 150 cycles, the length of the run, at ss (58 with doubled wires, 54 at tt, 53 at ff). Without the carry it took up to 59 cycles at ss, where the exit, the walk, the rail votes, the hop and the lock window alone come close to 50. Six attempts are recorded in `doc/notes/relock-rail.md`. |
+| ring_swing_passives_low (project row, ±15% of the tt swing at ss with R and C at -20%) | The ring at band 16, fine 64 swings 185.6 mV against 233.8 mV at tt (-20.6%), while the replica holds the static swing within 4 mV. The ring settles to 62% of its static swing there against 74% at tt. Five attempts are recorded in `doc/notes/bias-replica.md`. |
+| reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 5.04 ps at tt, 5.89 ps at ss and 6.04 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
+| reload_swing and reload_slope at the crossings | reload_swing -8.2% at slow_cold, +8.5% at fast_hot_low and +11.2% at slow_passives_low, and reload_slope -12.4% at slow_cold, against ±5% and ±10% (`doc/crossings.md`). |
+| The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, nor the wire scale for the ring deck, so the model and dcc benches stand in for them at the two passive crossings. |
+| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail takes 56 cycles at ss, 56 with doubled wires (54 at tt, 53 at ff). Before the replica bias it read 150 cycles at ss, a balance half a code inside the low rail leaving the walk dithering between fine 0 and 1. The worst case has not been traced again. Six attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
-| The layout fault period_in_ns | Caught in the release run (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow (889 CPU s there, up to 1700 s in earlier runs) would take one `.ci/run` close to the CPU budget. |
-| ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss. A stall there is a runaway Newton iterate at a StrongARM sampler decision, not the tied drain and source devices. Of three recorded attempts on bbpd, the one that let every ff deck run at 2 ps (1 fF on the sampler drains, Ndd2 at 18 fins) moved the detector offset at ss to -1.035 ps against its ±1 ps row, so bbpd is unchanged (`doc/notes/ff-step.md`). |
-| Long vote sequences against the model | `make votes-long` ran at ss. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
+| The layout fault period_in_ns | Caught in the release run of 1d8152e (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow would take one `.ci/run` close to the CPU budget. |
+| ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss, and the locked run there takes chgtol=1e-16, since plain trap at 1.5 ps stalled in the REF driver with the replica bias (`doc/notes/ff-step.md`). |
+| Long vote sequences against the model | `make votes-long` ran at ss before the replica bias. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
 
 ### CPU of each bench
 
