@@ -94,7 +94,7 @@ Addresses 0xE and 0xF are unused. A write to an unused address, to a register wi
 
 ## Results
 
-All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 319a81b on a clean clone with an empty HOME, on the 8-core machine with eight benches at once and nothing else running, unless a row names another run. It ended in SIGNOFF OPEN: the spec group passed 57 of 59 items, and the two that failed, relock_rail and relock_rail_w2, are listed in `signoff/pending` (see What is not met). The faults passed 4 of 4 items: band_bit1_as_bit2, reload_com_cap, passed_read_late and miss_no_relaunch were caught. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The netlists are those of commit a3d63f5, and every transistor figure of this run equals that run's, except at the tt loop bench, whose locked run now integrates with trap at 2 ps and chgtol=1e-16 where the run of 6c106a9 fell back to 1.8 ps. The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), and the reload bench with doubled wires at ss and ff. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 77ac2e6 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, beside `make crossings` with five runs at once, unless a row names another run. Its spec group ended OPEN, with 72 of 75 items passed: the three that failed, relock_rail, relock_rail_w2 and ring_swing_passives_low, are listed in `signoff/pending` (see What is not met). Its fault group failed, because the planted patch of reload_com_cap still named the 100 fF COM capacitor. The patch now names 150 fF, its planted run at tt reads reload_com 82.97 mV against 30 (`signoff sim signoff/mdll.toml reload --corner tt --at wscale=1.0` on a patched copy), and the other three faults were caught in that run. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), the reload bench with doubled wires at ss and ff, and the dcc bench also at ss with R and C at -20%. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
@@ -168,9 +168,9 @@ The before lines are the loop bench on the netlists of 7188d3a with these rows a
 
 The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
 
-The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.16 ps and the detector part 0.08 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
+The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.34 ps and the detector part 0.07 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
-The model meets the step response within 2.53% at every corner and wire scale. The transistors keep a memory of the early edge across the reload, and the model's reload carries the same share of it into the next cycle (reload_carry 0.090 at tt, 0.159 at ss and 0.060 at ff, 0.095, 0.168 and 0.073 with doubled wires), fitted by the model bench from a 20 ps REF step (`make model-cases`) and read from the model case files. Without it the same transistor runs read 15.6% at ss and 18.4% at ss with doubled wires (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
+The model meets the step response within 2.93% at every corner and wire scale. The transistors keep a memory of the early edge across the reload, and the model's reload carries the same share of it into the next cycle (reload_carry 0.095 at tt, 0.134 at ss and 0.081 at ff, 0.101, 0.139 and 0.080 with doubled wires), fitted by the model bench from a 20 ps REF step (`make model-cases`) and read from the model case files. Without it the same transistor runs read 15.6% at ss and 18.4% at ss with doubled wires (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the per-cycle records of the runs named at the top of this section.
 
@@ -353,21 +353,17 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The table gives two runs of `.ci/run` on clean clones with an empty HOME, on the 8-core machine, each with eight benches at once. Run A is that of 319a81b, with nothing else running. Run B is that of e7450b3 (the same benches and netlists, with one more page of the design review), started beside two whole-loop runs at ss (`make loop-whole CORNER=ss`, and the same with doubled wires), so ten single-threaded simulations shared the eight cores. A budget line is the simulated time of a bench's decks times their measured CPU rate, and each time limit is at least three times the longest wall time of its bench in run B.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The table gives the `.ci/run` of 77ac2e6 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, while `make crossings` ran five more simulations beside it for most of the run, so its CPU figures are high by the sharing of the cores. A budget line is the simulated time of a bench's decks times their measured CPU rate, and each time limit is at least three times the longest wall time of its bench.
 
-| Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Longest wall time, A / B | Time limit | Budget a corner |
-|---|---|---|---|---|---|---|---|---|---|
-| loop (two runs), A | 367 s | 349 s | 473 s | 335 s | 324 s | 461 s | 500 s | 45 min | 400 s, 480 s at ff (43.6 ns at 7 to 8 CPU s per ns, 10 at ff with trap at 1.5 ps, ring runs 20 to 50 s) |
-| loop (two runs), B | 391 s | 364 s | 523 s | 381 s | 361 s | 476 s | 664 s | | |
-| model, A | 239 s | 288 s | 290 s | 213 s | 265 s | 280 s | 297 s | 30 min | 300 s, of which the model runs with the logic take about 45 to 70 s |
-| model, B | 240 s | 299 s | 290 s | 240 s | 278 s | 289 s | 389 s | | |
-| dcc, A | 113 s | 106 s | 120 s | 116 s | 109 s | 99 s | 122 s | 20 min | 240 s |
-| dcc, B | 103 s | 102 s | 112 s | 112 s | 110 s | 109 s | 145 s | | |
-| reload, A | 206 s | 206 s | 342 s | | 177 s | 235 s | 361 s | 30 min | 240 s, 360 s at ff (30.2 ns of core at 4 to 9 CPU s per ns, ring runs and seeds about 90 s) |
-| reload, B | 240 s | 250 s | 391 s | | 209 s | 260 s | 493 s | | |
-| flow, logic, rtl, formal, A | 586 s, 2.5 s, 0.8 s and 30.0 s, once | | | | | | 413 s for the flow | 40, 10, 30 and 5 min | 480 s for the flow, 60 s for the proof |
-| flow, logic, rtl, formal, B | 631 s, 2.5 s, 0.7 s and 27.8 s, once | | | | | | 570 s for the flow | | |
+| Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Longest wall time | Time limit |
+|---|---|---|---|---|---|---|---|---|
+| loop (two runs) | 452 s | 436 s | 624 s | 484 s | 431 s | 625 s | 986 s | 50 min |
+| model | 307 s | 348 s | 356 s | 276 s | 349 s | 377 s | 646 s | 35 min |
+| dcc | 152 s | 146 s | 138 s | 162 s | 124 s | 144 s | 277 s | 20 min |
+| dcc at ss with R and C -20% | | 121 s | | | | | | |
+| reload | 252 s | 256 s | 586 s | | 240 s | 304 s | 689 s | 35 min |
+| flow, logic, rtl, formal | 889 s, 2.5 s, 0.7 s and 29.5 s, once | | | | | | 810 s for the flow | 45, 10, 30 and 5 min |
 
-In run A the spec group's benches print 6333 CPU s, band_bit1_as_bit2 reruns the model bench's sweep at three corners in 211 s, and the logic faults with their clean runs take 4.7 s: 6548 CPU s, 109.1 minutes. Two parts print no cpu_s, and their wall times stand in for them, since each runs one ngspice at a time: the detector bench, a plain deck whose `reset` runs ngspice does not time, took 186 s over its three corners, and the fault reload_com_cap, whose reload run at tt under `signoff sim` is timed by the bench inside a copy that signoff removes, took 458 s for its clean and planted runs. That makes 7193 s, 119.9 CPU minutes, against the 120 that the plan allows so that a machine three times slower still finishes well within CI's two hours on 8 cores. The margin is small: the same benches on the same machine moved by up to 10% between runs (the model bench's core run at tt took 70 CPU s in a `.ci/run` of 9b4a4d5 and 87 s in run A, on the same deck). The whole `.ci/run` took 24.1 minutes of wall time. In run B the same parts sum to 6998 CPU s printed and 7698 s with the two estimates (128.3 minutes), and `.ci/run` took 27.9 minutes. Both ended in SIGNOFF OPEN with the same 57 of 59 rows met and every fault caught. A release run adds the layout fault's rerun of the flow (889 CPU s in the release run of 1d8152e).
+The spec group's benches print 8615 CPU s, band_bit1_as_bit2 reruns the model bench's sweep at three corners in 307 s, and the logic faults take 3 s. Two parts print no cpu_s, and their wall times stand in for them, since each runs one ngspice at a time: the detector bench took 222 s over its three corners, and reload_com_cap, which failed to patch in this run, took 458 s for its clean and planted runs in the run of 319a81b. That makes about 9600 s, 160 CPU minutes, against the 180 allowed. The replica bias added the bias deck to the model and dcc benches (about 8 s a corner, and 10 s for the seeds at ss), the dcc run at the crossing (121 s), and CPU to the ff locked run, which now integrates with chgtol=1e-16 (624 s against 473 s in the run of 319a81b). The whole `.ci/run` took 32.7 minutes of wall time.
 
-Against the run of 6c106a9 (140.0 CPU minutes), the tt loop bench fell from 1052 to 367 s, because its locked run no longer stalls (trap at 2 ps with chgtol=1e-16) and a stall would now end the deck at once (`doc/notes/stall-restart.md`), and reload_com_cap fell from 1006 s to about 460 s, because one reload run at tt judges it where its check reran the reload bench at three corners one after another. The model runs with the logic grew with the 512 relocks near the rails and the relocks through restore near each rail, and with the reload carry some of those relocks now run to the end of their run.
+The earlier figures, 119.9 CPU minutes in the run of 319a81b with the machine otherwise idle and 128.3 beside two whole-loop runs, are those of the bias of 7188d3a.
