@@ -101,7 +101,7 @@ All figures in this section come from the `signoff run signoff/mdll.toml` that `
 A whole closed loop on transistors with the logic in d_cosim took 49 to 90 CPU minutes a corner in earlier runs and 21 at ss in the run of e7450b3 (`make loop-whole`, `doc/notes/loop-cpu.md`), which is more than the CPU budget leaves for six corners and wire scales, so the loop bench runs the specification's two-run fallback at every corner. The whole loop at ss with the reload carry in the model reads 8.78% on model_agreement, and 4.17% with doubled wires (`doc/notes/loop-model-agreement.md`). Each of its figures names its run.
 
 - The settling run is the edge-time model with the logic under cocotb. Its ring line comes from the bench's own ring runs at the corner (band search code, fine slope), moved so that the transistor run's third window shows the same error at its code. It starts from the held codes on the restore path, 4 fine codes slow, with REF moved 30 ps against the ring after the launch, and must reach LOCK and hold it for 16 cycles with the error settled (settle_locked).
-- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt (with chgtol=1e-16) and ss, and at 1.5 ps at ff, where 2 ps stalls on a runaway Newton iterate at the detector's samplers (`doc/notes/ff-step.md`). A stall ends the deck at once, and the run is made again with the next integration, trap at a shorter step, then backward Euler at 1 ps (locked_fallback counts the reruns, 0 at every corner in the run named above, `doc/notes/stall-restart.md`). The ring runs that set its codes use trap too, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge. The fine code then follows the transistor detector's own votes, never a measurement of the mux crossings: three windows of three REF cycles hold codes one step apart, each chosen from the last vote of the window before, and the two neighbouring codes whose last votes differ bracket the detector's balance (bracket_ok, `doc/notes/loop-detector-balance.md`). A 20 ps REF step and three cycles follow the third window. The run must show eight ring edges and one SEL pulse in every cycle, no MISS or PASSED in the two windows, EARLY for the moved edge, and the bracket.
+- The transistor run (`benches/loop_locked.sp`) holds every code, driven through kit cells as the logic drives it, and starts with bias_dac at its operating point. It integrates with trap at 2 ps at tt (with chgtol=1e-16) and ss, and at 1.5 ps with chgtol=1e-16 at ff, where 2 ps stalls on a runaway Newton iterate at the detector's samplers (`doc/notes/ff-step.md`). A stall ends the deck at once, and the run is made again with the next integration, trap at a shorter step, then backward Euler at 1 ps (locked_fallback counts the reruns, 0 at every corner in the run named above, `doc/notes/stall-restart.md`). The ring runs that set its codes use trap too, at 5 ps at tt and ss and 2 ps at ff. REF launches the ring at its second edge. The fine code then follows the transistor detector's own votes, never a measurement of the mux crossings: three windows of three REF cycles hold codes one step apart, each chosen from the last vote of the window before, and the two neighbouring codes whose last votes differ bracket the detector's balance (bracket_ok, `doc/notes/loop-detector-balance.md`). A 20 ps REF step and three cycles follow the third window. The run must show eight ring edges and one SEL pulse in every cycle, no MISS or PASSED in the two windows, EARLY for the moved edge, and the bracket.
 - locked is 1 when both hold. The spur is the worse of the two bracketing windows. The power and the select window come from the third window, and model_agreement compares the model at its code with the transistors after the step.
 
 ### Rows of the specification
