@@ -78,7 +78,7 @@ The register block is on REF, with one write and one read port, each 8 bits wide
 | 0x3 | CONTROL | 1 | duty_enable | RW | 1 | run the duty loop after LOCK, otherwise drive DCC_MANUAL |
 | 0x4 | BAND_OVERRIDE | 4:0 | band_override | RW | 16 | band code in override |
 | 0x5 | FINE_OVERRIDE | 6:0 | fine_override | RW | 64 | fine code in override |
-| 0x6 | BIAS | 3:0 | bias | RW | 8 | tail current code of bias_dac |
+| 0x6 | BIAS | 3:0 | bias | RW | 8 | swing trim of bias_dac, the static CML swing at VDD × (0.4168 + bias/221), 1% of the swing a code |
 | 0x7 | SETTLE_COLD | 7:0 | settle_cold | RW | 16 | REF cycles of bias settling under FORCE after reset |
 | 0x8 | SETTLE_EXIT | 7:0 | settle_exit | RW | 8 | REF cycles of bias settling on self-refresh exit or restore |
 | 0x9 | DCC | 4:0 | dcc | RO | 16 | duty code driven to dcc_trim |

@@ -16,7 +16,7 @@ With override set, the band and fine codes follow BAND_OVERRIDE and FINE_OVERRID
 
 ## Ports outside the register block
 
-`bias` drives bias_dac directly from the BIAS register. `sr_req` and `restore` are pins, not register fields. `restore`, `restore_band` and `restore_fine` are sampled on every REF rising edge while the controller is held in reset. The reset synchroniser holds it for two REF rising edges after `rst_n` rises, so the last sample is taken on the second REF rising edge after that, and the three inputs must be stable from `rst_n` rising until then. For example, a PHY that drops `restore` one REF cycle after releasing `rst_n` gets a cold band search, because the second sample reads 0.
+`bias` drives bias_dac directly from the BIAS register, whose code trims the swing that the replica bias holds by 1% a step (code 8 is the design value, and only code 8 was run on transistors). `sr_req` and `restore` are pins, not register fields. `restore`, `restore_band` and `restore_fine` are sampled on every REF rising edge while the controller is held in reset. The reset synchroniser holds it for two REF rising edges after `rst_n` rises, so the last sample is taken on the second REF rising edge after that, and the three inputs must be stable from `rst_n` rising until then. For example, a PHY that drops `restore` one REF cycle after releasing `rst_n` gets a cold band search, because the second sample reads 0.
 
 ## Flag timing
 
