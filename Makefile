@@ -120,12 +120,11 @@ crossings: deps
 
 # Tail bias from EN low through SETTLE_CYCLES REF cycles of FORCE to the third reload, on transistors
 # at one corner (outside CI, three CPU minutes at tt and ss and five at ff). The band and fine code come
-# from the model case file, from short ring runs while that file is stale, or from BAND and FINE.
-BIAS_START_DIR ?= build/bias_start/$(CORNER)
+# from the model case file, or from BAND and FINE.
 SETTLE_CYCLES ?= 8
 bias-start: deps
-	$(PYTHON) -m mdll.bias_start --corner $(CORNER) --folder $(BIAS_START_DIR) --cycles $(SETTLE_CYCLES) \
-		$(if $(BAND),--band $(BAND) --fine $(FINE))
+	BIAS_START_CYCLES=$(SETTLE_CYCLES) $(if $(BAND),BIAS_START_BAND=$(BAND) BIAS_START_FINE=$(FINE)) \
+		signoff sim signoff/mdll.toml bias_start --corner $(CORNER) --at wscale=1.0
 
 clean:
 	rm -rf build

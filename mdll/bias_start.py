@@ -1,28 +1,19 @@
 """Tail bias start on transistors: the core from EN through SETTLE_EXIT REF cycles of FORCE to the
-third reload (benches/bias_start.sp), run outside signoff at one corner:
-    python3 -m mdll.bias_start --corner ss
+third reload (benches/bias_start.sp), kept out of CI and run through signoff at one corner:
+    signoff sim signoff/mdll.toml bias_start --corner ss --at wscale=1.0
+BIAS_START_CYCLES sets the REF cycles from EN to the release, and BIAS_START_BAND with
+BIAS_START_FINE a code in place of the model case file's.
 """
 
-import argparse
 import json
 import os
-import pathlib
-import re
 import sys
-import tomllib
 
 import numpy as np
 
-from mdll import measure, model, model_bench, model_cases, reload_bench
+from mdll import measure, model, model_bench, model_cases
 from mdll.bench import BenchError, Corner, children_cpu
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "mdll.limits.toml"
-CONFIG = ROOT / "signoff" / "mdll.toml"
-KIT_CELLS = ("BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L")
-KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"
-MODELS = "asap7/models/ngspice/7nm_{process}.pm"
-OSDI = "asap7/models/osdi/bsimcmg.osdi"
 
 REF_HZ = 400e6
 RATIO = 8
@@ -38,79 +29,6 @@ SETTLE_SHARE = 0.01
 RUNS = {"ff": (("trap", 1e-12), ("gear maxord=1", 1e-12))}
 
 
-# Corner files
-
-def corner_rows(limits=LIMITS):
-    with open(limits, "rb") as stream:
-        return {row["name"]: row for row in tomllib.load(stream)["corner"]}
-
-
-def header_text(row, options, pdk_root):
-    models = pathlib.Path(pdk_root) / MODELS.format(process=row["process"].upper())
-    lines = [f"* {row['name']}", f".include {models}", f".option seed=1 {options}", f".temp {row['temp']:g}",
-             f".param vdd={row['vdd']:g}"]
-    lines += [f".param {name}={value:g}" for name, value in row["params"].items()]
-    return "\n".join(lines) + "\n"
-
-
-def subcircuits(text, wanted):
-    """The .subckt blocks of a netlist whose names pass wanted(name), in file order."""
-    found, block = [], None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] and fields[0].lower() == ".subckt" and len(fields) > 1 and wanted(fields[1]):
-            block = [line]
-        elif block is not None:
-            block.append(line)
-            if fields[:1] and fields[0].lower() == ".ends":
-                found.append("\n".join(block))
-                block = None
-    return found
-
-
-def kit_cells(text, cells=KIT_CELLS):
-    """The kit cells and the parasitic subcircuits of their extracted netlists (PM_<cell>%...).
-
-    The kit writes its transistors as M devices with a width, and ngspice takes the OSDI model
-    only on N devices, where the width is no parameter (the fins set it). Both are changed.
-    """
-    blocks = subcircuits(text, lambda name: name in cells or any(name.startswith(f"PM_{cell}%") for cell in cells))
-    for cell in cells:
-        if not any(block.split()[1] == cell for block in blocks):
-            raise BenchError(f"the kit netlist has no cell {cell}")
-    converted = []
-    for block in blocks:
-        lines = [re.sub(r"\s+w=\S+", "", "N" + line[1:], flags=re.IGNORECASE) if line[:1] in ("M", "m") and line[1:2].strip()
-                 else line for line in block.splitlines()]
-        converted.append("\n".join(lines))
-    return converted
-
-
-def write_corner(name, folder, pdk_root):
-    """Header, cells and ngspice start-up file of a corner in the run folder, as signoff writes them
-    for a command bench, and the Corner that the model bench's runners take."""
-    rows = corner_rows()
-    if name not in rows:
-        raise BenchError(f"no corner {name}: {', '.join(rows)}")
-    row = rows[name]
-    with open(CONFIG, "rb") as stream:
-        options = tomllib.load(stream)["spice"]["options"]
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(header_text(row, options, pdk_root))
-
-    leaves = [path.read_text() for path in sorted((ROOT / "analog").glob("*.sp"))]
-    kit = kit_cells((pathlib.Path(pdk_root) / KIT_NETLIST).read_text(errors="replace"))
-    netlist.write_text(f"* cells at {name}\n" + "\n".join(leaves + kit) + "\n")
-
-    # ngspice reads .spiceinit from the folder it starts in
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       f"osdi {pathlib.Path(pdk_root) / OSDI}\n")
-    return Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-                   "SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(row["vdd"]),
-                   "SIGNOFF_WSCALE": str(row["params"].get("wscale", 1.0))})
-
-
 # Codes
 
 def case_code(path, ref_hz=REF_HZ):
@@ -122,34 +40,13 @@ def case_code(path, ref_hz=REF_HZ):
     return band, fine
 
 
-def ring_code(corner, say, ref_hz=REF_HZ):
-    """Code for RATIO x REF from the reload bench's ring runs: three probes fit the period to the
-    codes, and up to three runs at the fitted code move it to within a fine code."""
-    decks = reload_bench.Decks(corner)
-    reload_bench.settle_band_nets(decks)
-    codes, per_fine, band_step = reload_bench.fit_codes(decks, say)
-    band, fine = codes["3g2"]
-    period = 1 / (RATIO * ref_hz)
-    stop = reload_bench.TOGGLE_AT + reload_bench.TOGGLE_WIDTH + 1.2 * period
-    for check in range(reload_bench.CODE_CHECKS):
-        quiet = reload_bench.ring_run(decks, band, fine, stop, tag=f"check{check}",
-                                      step=decks.figure_step("reload_ring"))
-        free = reload_bench.free_period(quiet, band, fine)
-        say(f"ring_check_b{band}_f{fine}_ghz = {1e-9 / free:.5g}")
-        step = int(round((period - free) / per_fine))
-        if abs(step) <= reload_bench.CODE_TOLERANCE or check + 1 == reload_bench.CODE_CHECKS:
-            return band, fine
-        band, fine = reload_bench.moved_code(band, fine + step, band_step)
-
-
-def pick_code(corner, say, cases=model_cases.CASES, netlists=model_cases.NETLISTS):
-    """The model case file's code while its netlists are current, and otherwise one found on the ring."""
+def pick_code(corner, cases=model_cases.CASES, netlists=model_cases.NETLISTS):
+    """The code of the corner's model case file, which must be current."""
     path = model_cases.case_path(corner.name, corner.wscale, cases)
     stale = model_cases.stale_netlists(path, netlists)
-    if not stale:
-        return (*case_code(path), path.name)
-    say(f"# {path.name} is stale ({', '.join(name for name, _ in stale)}), so the code comes from ring runs")
-    return (*ring_code(corner, say), "ring runs")
+    if stale:
+        raise BenchError(f"{path.name} is stale ({', '.join(name for name, _ in stale)}), make model-cases again")
+    return (*case_code(path), path.name)
 
 
 # Schedule and run
@@ -294,36 +191,39 @@ def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", type=pathlib.Path, help="run folder (build/bias_start/CORNER)")
-    parser.add_argument("--band", type=int, help="band code, with --fine, in place of the case file or ring runs")
-    parser.add_argument("--fine", type=int)
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="REF cycles from EN to the release")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or ROOT / "build" / "bias_start" / arguments.corner
+def settings(environ):
+    """REF cycles from EN to the release, and the band and fine code when both are given."""
+    try:
+        cycles = int(environ.get("BIAS_START_CYCLES", SETTLE_CYCLES))
+        band, fine = environ.get("BIAS_START_BAND"), environ.get("BIAS_START_FINE")
+        if (band is None) != (fine is None):
+            raise BenchError("BIAS_START_BAND and BIAS_START_FINE go together")
+        code = None if band is None else (int(band), int(fine))
+    except ValueError as error:
+        raise BenchError(f"unreadable bias start setting: {error}") from None
+    if cycles < 1:
+        raise BenchError(f"BIAS_START_CYCLES must be at least 1, not {cycles}")
+    return cycles, code
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
     started = children_cpu()
     status = 0
     try:
-        if (arguments.band is None) != (arguments.fine is None):
-            raise BenchError("--band and --fine go together")
-        corner = write_corner(arguments.corner, folder.resolve(), os.environ.get("PDK_ROOT", "/opt/pdk"))
+        corner = Corner(environ)
+        cycles, code = settings(environ)
 
         # code for 8 x REF
-        if arguments.band is None:
-            band, fine, source = pick_code(corner, lambda line: print(line, flush=True))
-        else:
-            band, fine, source = arguments.band, arguments.fine, "given"
-        show("settle_cycles", arguments.cycles)
+        band, fine, source = pick_code(corner) if code is None else (*code, "given")
+        show("settle_cycles", cycles)
         show("band", band)
         show("fine", fine)
         show("code_from", source)
-        show("cpu_code_s", round(children_cpu() - started, 1))
 
         # start from EN low
         phase = children_cpu()
-        times = schedule(settle_cycles=arguments.cycles)
+        times = schedule(settle_cycles=cycles)
         wave, (method, step) = run_start(corner, band, fine, times)
         show("integration", f"{method} {step * 1e12:g} ps")
         found = figures(wave, times, corner.vdd)
@@ -332,7 +232,7 @@ def main(argv=None):
         show("cpu_start_s", round(children_cpu() - phase, 1))
         record = {"corner": corner.name, "band": band, "fine": fine, "code_from": source, "times_s": times,
                   "integration": [method, step], **found}
-        (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
+        (corner.folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     except (BenchError, measure.MeasureError, model.ParameterError, OSError) as error:
         print(f"bias start: {error}", file=sys.stderr)
         status = 1

@@ -162,43 +162,20 @@ def test_en_and_the_release_come_while_ref_is_low_and_eight_cycles_apart():
     assert times["stop"] > times["launch"] + 3 * period
 
 
-# corner files and codes
+# codes
 
-def test_header_of_the_slow_corner():
-    row = start.corner_rows()["ss"]
-    text = start.header_text(row, "method=trap", "/kit")
-    assert ".include /kit/asap7/models/ngspice/7nm_SS.pm" in text
-    assert ".temp 105" in text and ".param vdd=0.665" in text and ".param rscale=1.2" in text
-    assert ".option seed=1 method=trap" in text
-
-
-KIT = """* kit
-.subckt PM_INVx2_ASAP7_75t_L%Y VSS Y
-R0 Y VSS 1
-.ends
-.subckt INVx2_ASAP7_75t_L VSS VDD A Y
-M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3 $X=0.071
-m1 Y A VDD VDD pmos_lvt L=2e-08 W=8.1e-08 nfin=3
-x_PM_INVx2_ASAP7_75t_L%Y VSS Y PM_INVx2_ASAP7_75t_L%Y
-.ends
-.subckt NAND2x1_ASAP7_75t_L VSS VDD A B Y
-M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3
-.ends
-"""
+def test_settings_from_the_environment():
+    assert start.settings({}) == (8, None)
+    assert start.settings({"BIAS_START_CYCLES": "16", "BIAS_START_BAND": "20", "BIAS_START_FINE": "46"}) == (16, (20, 46))
+    for bad in ({"BIAS_START_BAND": "20"}, {"BIAS_START_FINE": "46"}, {"BIAS_START_CYCLES": "eight"},
+                {"BIAS_START_CYCLES": "0"}, {"BIAS_START_BAND": "x", "BIAS_START_FINE": "1"}):
+        with pytest.raises(bench.BenchError):
+            start.settings(bad)
 
 
-def test_kit_cells_come_with_their_parasitics_as_n_devices():
-    blocks = start.kit_cells(KIT, ("INVx2_ASAP7_75t_L",))
-    assert [block.split()[1] for block in blocks] == ["PM_INVx2_ASAP7_75t_L%Y", "INVx2_ASAP7_75t_L"]
-    cell = blocks[1].splitlines()
-    assert cell[1] == "N0 Y A VSS VSS nmos_lvt L=2e-08 nfin=3 $X=0.071"
-    assert cell[2] == "N1 Y A VDD VDD pmos_lvt L=2e-08 nfin=3"
-    assert "NAND2" not in "".join(blocks)
-
-
-def test_a_cell_missing_from_the_kit_fails():
-    with pytest.raises(bench.BenchError, match="BUFx2"):
-        start.kit_cells(KIT, ("INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"))
+def test_the_bench_runs_only_under_signoff(capsys):
+    assert start.main({}) == 1
+    assert "run this bench through signoff" in capsys.readouterr().err
 
 
 def params_file(path, netlists):
@@ -222,20 +199,18 @@ def test_case_code_puts_eight_ring_periods_within_a_fine_step_of_ref(tmp_path):
     assert abs(model.ring_period_ps(params, band, fine) - 312.5) <= step / 2 + 1e-9
 
 
-def test_a_stale_case_file_hands_the_code_to_the_ring_runs(tmp_path, monkeypatch):
+def test_a_stale_case_file_fails(tmp_path):
     netlists = tmp_path / "analog"
     netlists.mkdir()
     (netlists / "block.sp").write_text("* block\n")
     params_file(tmp_path / "model_ss.json", netlists)
     corner = bench.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
                            "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_WSCALE": "1.0"})
-    monkeypatch.setattr(start, "ring_code", lambda corner, say: (3, 40))
-    said = []
-    assert start.pick_code(corner, said.append, tmp_path, netlists)[2] == "model_ss.json"
+    assert start.pick_code(corner, tmp_path, netlists)[2] == "model_ss.json"
 
     (netlists / "block.sp").write_text("* block, changed\n")
-    assert start.pick_code(corner, said.append, tmp_path, netlists) == (3, 40, "ring runs")
-    assert "block.sp" in said[-1]
+    with pytest.raises(bench.BenchError, match="block.sp"):
+        start.pick_code(corner, tmp_path, netlists)
 
 
 # runs
