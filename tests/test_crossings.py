@@ -174,6 +174,7 @@ def test_crossing_conditions_against_their_corners():
     assert named["fast_hot_low"] == {"temp": 105, "vdd": 0.665}
     assert named["slow_passives_low"] == {"rscale": 0.8, "cscale": 0.8}
     assert named["fast_passives_high"] == {"rscale": 1.2, "cscale": 1.2}
+    assert named["fast_hot_high"] == {"temp": 105}
     words = cx.command(RUNS["ring_band31"], cx.CROSSINGS[1])
     assert words[words.index("--at") + 1:][:3] == ["temp=105", "--at", "vdd=0.665"]
     assert "band=31" in words and "fine=127" in words
@@ -231,9 +232,13 @@ def test_dcc_stand_in_is_judged_on_the_duty_rows():
     assert cx.judge(run, PASSIVES_LOW, {"duty_max_pct": 50.8}, ROWS)[0] == cx.MISS
 
 
-def test_stand_ins_run_only_where_the_passives_move():
-    for name in ("model", "dcc"):
-        assert {one.name for one in cx.CROSSINGS if RUNS[name].made_at(one)} == {"slow_passives_low", "fast_passives_high"}
+def test_stand_ins_run_where_the_passives_move_and_the_model_where_the_range_ends():
+    passives = {"slow_passives_low", "fast_passives_high"}
+    assert {one.name for one in cx.CROSSINGS if RUNS["dcc"].made_at(one)} == passives
+    assert {one.name for one in cx.CROSSINGS if RUNS["model"].made_at(one)} == passives | {"fast_hot_high"}
+    words = cx.command(RUNS["model"], cx.CROSSINGS[4])
+    assert words[words.index("--corner") + 1] == "ff" and {"temp=105", "wscale=1"} <= set(words)
+    assert not {"vdd=0.735", "rscale=0.8", "cscale=0.8"} & set(words)
     assert all(RUNS["ring_band0"].made_at(one) for one in cx.CROSSINGS)
     words = cx.command(RUNS["dcc"], cx.CROSSINGS[3])
     assert {"rscale=1.2", "cscale=1.2", "wscale=1"} <= set(words)
