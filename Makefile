@@ -45,15 +45,19 @@ formal:
 # corner) from fresh model bench runs that fit the carry (MODEL_CARRY=fit), each with the hashes of
 # the netlists it was fitted to. signoff sim exits 1 at a corner where some row is judged at another
 # one, so a run counts when it wrote params.json. Each run empties the folder first, so the file is
-# its own.
+# its own. The corner's temperature is named because rows of the model bench set temp, and signoff
+# sim would otherwise add a run at theirs.
 MODEL_RUN = build/signoff/mdll.sim.model/spec/model
-MODEL_CASES = tt:1.0:model_tt tt:2.0:model_tt_w2 ss:1.0:model_ss ss:2.0:model_ss_w2 ff:1.0:model_ff ff:2.0:model_ff_w2
+MODEL_CASES = tt:25:1.0:model_tt tt:25:2.0:model_tt_w2 ss:105:1.0:model_ss ss:105:2.0:model_ss_w2 \
+	ff:-20:1.0:model_ff ff:-20:2.0:model_ff_w2
 model-cases: deps
 	@set -e; for case in $(MODEL_CASES); do \
-		corner=$${case%%:*}; rest=$${case#*:}; wscale=$${rest%%:*}; name=$${rest#*:}; \
-		MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner $$corner --at wscale=$$wscale \
-			|| test -f $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json; \
-		$(PYTHON) -m mdll.model_cases $(MODEL_RUN)/$${corner}_wscale_$$wscale/params.json tests/cases/$$name.json; \
+		corner=$${case%%:*}; rest=$${case#*:}; temp=$${rest%%:*}; rest=$${rest#*:}; \
+		wscale=$${rest%%:*}; name=$${rest#*:}; \
+		folder=$(MODEL_RUN)/$${corner}_temp_$${temp}.0_wscale_$$wscale; \
+		MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner $$corner --at temp=$$temp --at wscale=$$wscale \
+			|| test -f $$folder/params.json; \
+		$(PYTHON) -m mdll.model_cases $$folder/params.json tests/cases/$$name.json; \
 	done
 	$(PYTHON) -m mdll.model_cases --check $(foreach case,$(MODEL_CASES),tests/cases/$(lastword $(subst :, ,$(case))).json)
 
@@ -112,7 +116,7 @@ dcc-sweep: deps
 dcc-r2: deps
 	DCC_CASE=r2 signoff sim signoff/mdll.toml dcc --corner $(CORNER) --at wscale=1.0
 
-# Block benches at the four crossings of the specification's ranges and at both wire scales, judged
+# Block benches at the five crossings of the specification's ranges and at both wire scales, judged
 # into doc/crossings.md (outside CI, about two hours of CPU). JOBS runs go at once, each with one ngspice.
 JOBS ?= 2
 crossings: deps

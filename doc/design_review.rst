@@ -262,3 +262,8 @@ The landed design was read again, with runs its own benches did not make: the mo
      - costs the model row's margin
      - A reload inside the window launches the next cycle late by ``reload_carry`` times the eighth edge's lead on REF. The model bench fits it at each corner and wire scale from a 20 ps REF step at the lock code against a run without it (``make model-cases``), and the model and loop benches read it from the model case files.
      - model_agreement at every corner and wire scale in the sign-off run in ``.ci/run`` of 319a81b: 1.0% at tt, 1.5% at ss and 2.5% at ff, 2.1, 1.6 and 1.1% with doubled wires. ``make loop-whole`` at ss of e7450b3 reads 8.78%, and 4.17% with doubled wires (``doc/notes/loop-model-agreement.md``).
+   * - R41
+     - At ff, 105 °C and 0.735 V the slowest code ran 2.438 GHz, so REF from 300 to 304.8 MHz had no band.
+     - loses range at a crossing
+     - A MOS capacitor in each band bit (``doc/notes/band_bank-fast-hot.md``).
+     - ``range_low_fast_hot``, ``band_overlap_fast_hot``, ``cold_lock_fast_hot``.

@@ -327,12 +327,26 @@ def changes(crossing):
     return tuple((name, value) for name, value in wanted.items() if not math.isclose(own[name], value))
 
 
+def row_conditions(bench):
+    """Conditions that some row of the bench sets in its 'at' (temp for the model bench's rows at
+    ff and 105 °C, for example)."""
+    names = set()
+    for row in rows().values():
+        if row.get("figure", "").startswith(f"{bench}."):
+            names.update(row.get("at", {}))
+    return names
+
+
 def command(run, crossing, dropped=()):
     conditions = dict(changes(crossing))
-    # Name the wire scale even at the corner's own, because signoff sim otherwise adds a run at
-    # every wscale that a row of the bench sets. A deck that never writes it keeps the corner's.
+    # Name the wire scale, and every condition that a row of the bench sets, even at the corner's
+    # own value, because signoff sim otherwise adds a run at each value that such a row sets, and the
+    # figures of both runs would be read from one folder. A deck that never writes the wire scale
+    # keeps the corner's.
     if "wscale" not in conditions and writes(run.bench, "wscale"):
         conditions["wscale"] = crossing.wscale
+    for name in sorted(row_conditions(run.bench) & {"temp", "vdd", "rscale", "cscale"} - set(conditions)):
+        conditions[name] = getattr(crossing, name)
     words = ["signoff", "sim", CONFIG, run.bench, "--corner", crossing.corner]
     for name, value in (*conditions.items(), *run.at):
         if name not in dropped:
@@ -605,7 +619,7 @@ The sign-off corners pair slow transistors with a hot chip and high passives, an
 
 Each run is one `signoff sim` of a bench at the sign-off corner of the same process, with `--at` for every condition in which the crossing differs from that corner. The ss corner already sets rscale and cscale to 1.2 and the ff corner to 0.8, so at slow_cold, fast_hot_low and fast_hot_high only the temperature and supply move, and at the other two only rscale and cscale move. The ring bench runs twice, at band 0 with fine 0 and at band 31 with fine 127, since `--at band=... --at fine=...` is written after the deck's own `.param band=16 fine=64` and therefore overrides it.
 
-Every run also names its wire scale with `--at wscale=...`, even at the corner's own value of 1. Without it `signoff sim` adds a run at each wire scale that a row of the bench sets (the reload rows at ss and ff, for example), and the figures of both runs would be read from one folder. The ring deck never writes `{{wscale}}`, so at wscale 1 it is left at the corner's value.
+Every run also names its wire scale with `--at wscale=...`, even at the corner's own value of 1. Without it `signoff sim` adds a run at each wire scale that a row of the bench sets (the reload rows at ss and ff, for example), and the figures of both runs would be read from one folder. The ring deck never writes `{{wscale}}`, so at wscale 1 it is left at the corner's value. In the same way a run names every condition that a row of its bench sets, so the model bench, whose rows at ff and 105 °C set the temperature, always names its temperature.
 
 ## How a run is judged
 

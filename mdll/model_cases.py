@@ -6,6 +6,7 @@ import json
 import math
 import pathlib
 import sys
+import tomllib
 
 from mdll import model
 
@@ -13,8 +14,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "analog"
 CASES = ROOT / "tests" / "cases"
 WIRE_SUFFIXES = {1.0: "", 2.0: "_w2"}
+LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 GENERATOR = ("make model-cases: MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner {corner} "
-             "--at wscale={wscale:.1f}, then python3 -m mdll.model_cases")
+             "--at temp={temp:g} --at wscale={wscale:.1f}, then python3 -m mdll.model_cases")
+
+
+def corner_temp(corner, limits=LIMITS):
+    """Temperature of a sign-off corner, which make model-cases names in its run."""
+    corners = {one["name"]: one for one in tomllib.loads(pathlib.Path(limits).read_text()).get("corner", [])}
+    if corner not in corners or not isinstance(corners[corner].get("temp"), (int, float)):
+        raise model.ParameterError(f"{limits}: no temperature for corner {corner}")
+    return corners[corner]["temp"]
 
 
 def netlist_hashes(folder=NETLISTS):
@@ -30,7 +40,8 @@ def make_case(params_path, target_path, folder=NETLISTS):
     """Copy a model bench params.json to a case file, adding its generator and the netlist hashes."""
     params = model.load_params(params_path)
     record = json.loads(pathlib.Path(params_path).read_text())
-    record["generator"] = GENERATOR.format(corner=params["corner"], wscale=params["wscale"])
+    record["generator"] = GENERATOR.format(corner=params["corner"], temp=corner_temp(params["corner"]),
+                                           wscale=params["wscale"])
     record["netlists"] = netlist_hashes(folder)
 
     # Checked before writing, so a rejected record never replaces a good case file

@@ -239,6 +239,9 @@ def test_stand_ins_run_where_the_passives_move_and_the_model_where_the_range_end
     words = cx.command(RUNS["model"], cx.CROSSINGS[4])
     assert words[words.index("--corner") + 1] == "ff" and {"temp=105", "wscale=1"} <= set(words)
     assert not {"vdd=0.735", "rscale=0.8", "cscale=0.8"} & set(words)
+    # The rows at ff and 105 °C set temp, so the model run names the crossing's own temperature too.
+    assert "temp=-20" in cx.command(RUNS["model"], cx.CROSSINGS[3])
+    assert not any(word.startswith("temp=") for word in cx.command(RUNS["dcc"], cx.CROSSINGS[3]))
     assert all(RUNS["ring_band0"].made_at(one) for one in cx.CROSSINGS)
     words = cx.command(RUNS["dcc"], cx.CROSSINGS[3])
     assert {"rscale=1.2", "cscale=1.2", "wscale=1"} <= set(words)

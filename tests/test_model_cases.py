@@ -39,7 +39,7 @@ def test_a_case_reads_back_with_its_generator_and_hashes(tmp_path):
     params = model.load_params(target)
     assert params["source"] == "signoff sim signoff/mdll.toml model --corner tt --at wscale=2"
     assert params["generator"].startswith("make model-cases: MODEL_CARRY=fit signoff sim signoff/mdll.toml model --corner tt "
-                                          "--at wscale=2.0, then python3 -m mdll.model_cases")
+                                          "--at temp=25 --at wscale=2.0, then python3 -m mdll.model_cases")
     expected = hashlib.sha256((folder / "div8.sp").read_bytes()).hexdigest()
     assert sorted(params["netlists"]) == ["div8.sp", "ring_stage.sp"]
     assert params["netlists"]["div8.sp"] == expected
@@ -103,3 +103,12 @@ def test_every_committed_case_holds_a_carry():
     for path in COMMITTED:
         params = model.load_params(path)
         assert 0.0 < params["reload_carry"] < 0.3, path
+
+
+def test_the_generator_names_the_corner_temperature(tmp_path):
+    assert (model_cases.corner_temp("tt"), model_cases.corner_temp("ss"), model_cases.corner_temp("ff")) == (25, 105, -20)
+    with pytest.raises(model.ParameterError):
+        model_cases.corner_temp("sf")
+    (tmp_path / "limits.toml").write_text("[[corner]]\nname = \"tt\"\n")
+    with pytest.raises(model.ParameterError):
+        model_cases.corner_temp("tt", tmp_path / "limits.toml")

@@ -61,7 +61,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 | `make votes-long` | forty detector decisions at fixed codes, REF 300 and 400 MHz, bands 8, 16 and 20, at ss (outside CI) |
 | `make votes-compare VOTES=... VOTES_PARAMS=...` | those sequences against the edge-time model at the same codes, with the ss parameters of a model bench run |
 | `make dcc-sweep`, `make dcc-r2` | duty against every DCC code, and the duty loop with a 3-sigma comparator offset (outside CI) |
-| `make crossings JOBS=2` | each block's shortest bench and the reload bench at the four crossings of the specification's ranges, with the wire loads at their estimate and doubled, and the model and dcc benches standing in where signoff can't set a deck bench, judged into `doc/crossings.md` (outside CI, about two hours of CPU) |
+| `make crossings JOBS=2` | each block's shortest bench and the reload bench at the five crossings of the specification's ranges, with the wire loads at their estimate and doubled, the model and dcc benches standing in where signoff can't set a deck bench, and the model bench's band sweep and cold lock at ff, 105 °C and 0.735 V, judged into `doc/crossings.md` (outside CI, about two hours of CPU) |
 | `make bias-start CORNER=ss` | the core on transistors from the bias enable through 8 REF cycles of FORCE to the third reload: TAIL's settling, its level at the release and the first three reload errors (outside CI, `SETTLE_CYCLES`, `BAND` and `FINE` optional) |
 | `make rail-check` | cold lock with the logic at every REF that puts a band's balance between fine codes 118 and 127 in quarter codes, from the model bench folders of the last `signoff run` (or `RUN=FOLDER`), outside CI (the model bench itself runs the rails and search points of every band junction) |
 | `make margins VALUES=... RUN_NAME=...` | the margin table of the datasheet from the `spec/values.csv` of a whole `signoff run` |
