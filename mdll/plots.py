@@ -5,6 +5,7 @@ A folder with settle.csv beside cycles.csv holds the two runs (the model settlin
 and the transistor run started in lock); one without it holds a whole transistor run (make loop-whole)."""
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -13,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from mdll import model  # noqa: E402
+from mdll import model, model_cases  # noqa: E402
 
 COLUMNS = ("cycle", "reload_error_s", "lock_v", "fine_code", "ref_step_s", "model_error_s")
 LOCKED_COLUMNS = ("cycle", "reload_error_s", "ref_step_s", "model_error_s")
@@ -103,29 +104,39 @@ def two_runs(record, picture, corner=None):
     plt.close(figure)
 
 
+def run_temperature(record):
+    """Temperature that the run folder of a params.json names (ff_temp_105.0_wscale_1.0), or None."""
+    found = re.search(r"_temp_(-?\d+(?:\.\d*)?)", pathlib.Path(record).parent.name)
+    return float(found.group(1)) if found else None
+
+
 def tuning_curves(picture, records):
-    """Every band's span from fine 0 to fine 127, a panel for each corner, nominal and doubled wires side by side."""
+    """Every band's span from fine 0 to fine 127, a panel for each corner, nominal and doubled wires side by
+    side. A run at another temperature than its corner's, such as ff at 105 °C, gets a panel of its own."""
     runs = {}
     for record in records:
         try:
             params = model.load_params(record)
+            own = model_cases.corner_temp(params["corner"])
         except (OSError, model.ParameterError) as error:
             raise SystemExit(f"{record}: {error}") from None
-        runs[params["corner"], float(params["wscale"])] = params
-    corners = [corner for corner in ("tt", "ss", "ff") if any(key[0] == corner for key in runs)]
-    if not corners:
+        temp = run_temperature(record)
+        runs[params["corner"], None if temp is None or temp == own else temp, float(params["wscale"])] = params
+    panels = [(corner, temp) for corner in ("tt", "ss", "ff") for temp in
+              sorted({key[1] for key in runs if key[0] == corner}, key=lambda value: (value is not None, value or 0))]
+    if not panels:
         raise SystemExit("no model bench record of tt, ss or ff")
-    figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(3 * len(corners), 3.4), dpi=100, squeeze=False)
-    for axis, corner in zip(axes[0], corners):
+    figure, axes = plt.subplots(1, len(panels), sharey=True, figsize=(3 * len(panels), 3.4), dpi=100, squeeze=False)
+    for axis, (corner, temp) in zip(axes[0], panels):
         for offset, scale, colour in ((-0.18, 1.0, "C0"), (0.18, 2.0, "C1")):
-            params = runs.get((corner, scale))
+            params = runs.get((corner, temp, scale))
             if params is None:
                 continue
             bands = np.arange(len(params["ring_ghz_fine0"])) + offset
             axis.vlines(bands, params["ring_ghz_fine127"], params["ring_ghz_fine0"], colors=colour, linewidth=1.6,
                         label="wires as estimated" if scale == 1 else "wires doubled")
         axis.axhspan(2.4, 3.2, color="gray", alpha=0.15)
-        axis.set_title(corner, fontsize=9)
+        axis.set_title(corner if temp is None else f"{corner}, {temp:g} °C", fontsize=9)
         axis.set_xlabel("band (fine 0 to 127)")
     axes[0][0].set_ylabel("ring frequency (GHz)")
     axes[0][0].legend(loc="upper right", fontsize=7)
@@ -133,6 +144,7 @@ def tuning_curves(picture, records):
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
+    return panels
 
 
 if __name__ == "__main__":

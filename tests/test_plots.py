@@ -5,8 +5,9 @@ import pytest
 from mdll import plots
 
 
-def record(tmp_path, corner, wscale):
-    path = tmp_path / f"{corner}_{wscale}.json"
+def record(tmp_path, corner, wscale, folder=""):
+    path = tmp_path / (folder or f"{corner}_{wscale}") / "params.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({
         "corner": corner, "wscale": wscale, "vdd": 0.7,
         "ring_ghz_fine0": [5.0 - 0.1 * band for band in range(32)],
@@ -21,6 +22,15 @@ def test_tuning_curves_draw_each_corner(tmp_path):
     picture = tmp_path / "tuning.png"
     plots.tuning_curves(picture, [record(tmp_path, "tt", 1.0), record(tmp_path, "ss", 2.0)])
     assert picture.stat().st_size > 1000
+
+
+def test_a_run_at_another_temperature_gets_its_own_panel(tmp_path):
+    records = [record(tmp_path, "ff", 1.0, "ff"), record(tmp_path, "ff", 2.0, "ff_wscale_2.0"),
+               record(tmp_path, "ff", 1.0, "ff_temp_105.0"), record(tmp_path, "ss", 1.0, "ss_temp_105.0_wscale_1.0")]
+    assert plots.tuning_curves(tmp_path / "a.png", records) == [("ss", None), ("ff", None), ("ff", 105.0)]
+    assert plots.tuning_curves(tmp_path / "b.png", records[::-1]) == [("ss", None), ("ff", None), ("ff", 105.0)]
+    assert plots.run_temperature(tmp_path / "ff_temp_-20.0_wscale_1.0" / "params.json") == -20.0
+    assert plots.run_temperature(tmp_path / "ff_wscale_2.0" / "params.json") is None
 
 
 def test_tuning_curves_refuse_a_garbled_or_foreign_record(tmp_path):
