@@ -39,6 +39,16 @@ def margin(row, value):
     return min(sides)
 
 
+def setting(token):
+    """A place's setting as place() writes it, the value as a float: values.csv writes temp=105 and
+    wscale=2.0 as the configuration spells them."""
+    name, _, value = token.partition("=")
+    try:
+        return f"{name}={float(value)!r}"
+    except ValueError:
+        raise MarginError(f"unreadable setting {token!r}") from None
+
+
 def read_values(path):
     """(row, corner, scale) -> list of values. 'where' reads 'tt' or 'tt wscale=2.0'."""
     path = Path(path)
@@ -58,7 +68,7 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise MarginError(f"row {line['row']} at {line['where']} has no number: {line['value']!r}")
             # the estimated wire load is the corner's own, so wscale=1.0 is no other place
-            extra = [token for token in match.group(2).split() if token not in ("wscale=1.0", "wscale=1")]
+            extra = [token for token in map(setting, match.group(2).split()) if token != "wscale=1.0"]
             key = (line["row"], match.group(1), " ".join(extra))
             values.setdefault(key, []).append(value)
     if not values:

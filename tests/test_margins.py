@@ -95,3 +95,15 @@ def test_a_row_at_moved_passives_reads_its_own_place(tmp_path):
     assert missing == []
     _, missing = margins.table([gain], margins.read_values(write(tmp_path, VALUES)))
     assert missing == ["stage_gain_passives_low at ss cscale=0.8 rscale=0.8"]
+
+
+def test_a_row_at_another_temperature_reads_its_own_place(tmp_path):
+    low = {"name": "range_low_fast_hot", "figure": "model.ring_fmin_ghz", "max": 2.4, "corners": ["ff"],
+           "at": {"temp": 105}}
+    text = VALUES + "range_low_fast_hot,ff temp=105,2.366,GHz,schematic\nrange_low_fast_hot,ff,2.283,GHz,schematic\n"
+    assert margins.place(low) == "temp=105.0"
+    table, missing = margins.table([low], margins.read_values(write(tmp_path, text)))
+    assert table.splitlines()[2].split(" | ")[5] == "2.366 (+0.034)"
+    assert missing == []
+    with pytest.raises(margins.MarginError):
+        margins.read_values(write(tmp_path, VALUES + "range_low_fast_hot,ff temp=hot,2.366,GHz,schematic\n"))

@@ -15,32 +15,32 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 77ac2e6 (on a clean clone, eight benches at once on eight cores, beside `make crossings`), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Every row of the specification is met. The tail bias is a replica bias that holds the static swing of every CML stage at a resistor ratio of VDD, so the ring works at every corner and crossing of the specification's ranges (`doc/notes/bias-replica.md`). Two of the project's rows are not met: a relock from a lock point near a rail, where a hop is part of the relock, takes 56 cycles at ss against 50 (`doc/notes/relock-rail.md`), and at ss with R and C at -20% the ring swings 20.6% below its tt swing against ±15%. Both are listed in `signoff/pending` with the other open items, so a whole run ends in SIGNOFF OPEN. Every planted fault is caught, reload_com_cap by a run of its own after its patch was brought up to the 150 fF COM capacitor. The logic ends every sequence: a rail counts when the fine code sat on it in half of the last 8 decisions, a watchdog restarts band search and then raises CAL_FAIL, and a SymbiYosys proof shows that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends within its bound (`doc/notes/sequences-watchdog.md`). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and sixteen REF cycles on transistors, started in lock, hold the two fine codes that bracket the transistor detector's balance, found from its own votes, and show the count of ring edges, the spur (the worse of the two codes), the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the spur before and after the change to the detector's balance, the reload conditions, the crossings, the block figures and the CPU of each bench.
+The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 4fceb5f (on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Every row of the specification is met. The tail bias is a replica bias that holds the static swing of every CML stage at a resistor ratio of VDD, so the ring works at every corner and crossing of the specification's ranges (`doc/notes/bias-replica.md`). Two of the project's rows are not met: a relock from a lock point near a rail, where a hop is part of the relock, takes 55 cycles at ss against 50 (`doc/notes/relock-rail.md`), and at ss with R and C at -20% the ring swings 19.8% below its tt swing against ±15%. Both are listed in `signoff/pending` with the other open items, so a whole run ends in SIGNOFF OPEN. Every planted fault is caught. The logic ends every sequence: a rail counts when the fine code sat on it in half of the last 8 decisions, a watchdog restarts band search and then raises CAL_FAIL, and a SymbiYosys proof shows that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends within its bound (`doc/notes/sequences-watchdog.md`). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and sixteen REF cycles on transistors, started in lock, hold the two fine codes that bracket the transistor detector's balance, found from its own votes, and show the count of ring edges, the spur (the worse of the two codes), the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the spur before and after the change to the detector's balance, the reload conditions, the crossings, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop locked | yes (model LOCK at cycle 38, transistors bracket the detector's balance at band 8, fine 28 and 29) | yes (39, band 1, fine 72 and 73) | yes (38, band 20, fine 45 and 46) | lock at every corner | loop | model with the logic, and transistors |
-| Reference spur, worse of the two codes at the detector's balance | -46.2 dBc | -40.0 dBc | -47.4 dBc | at most -35 dBc | loop | transistors |
-| Power, locked at 3.2 GHz | 3.13 mW (ring 2.47, output buffer 0.43, bias 0.19) | | | at most 15 mW at tt | loop | transistors |
-| Ring swing at band 16, fine 64, stage gain, bias phase margin | 234 mV, 5.8, 83° | 203 mV (-13%), 3.2, 88° | 248 mV (+6%), 9.5, 77° | swing within ±15% of tt, gain at least 2, at least 45° | model | transistors |
-| Model against transistors, 20 ps REF step | 2.9% | 1.5% | 1.4% | at most 20% | loop | model against transistors |
-| Band range | 1.54 to 4.88 GHz | 1.07 to 3.59 GHz | 2.36 to 7.10 GHz | covers 2.4 to 3.2 GHz | model | transistors |
-| Smallest band overlap | 48.5% | 21.7% | 68.2% | at least 10% | model | transistors |
-| Cold lock, worst REF at the band junctions (65 to 97 points) | 0.72 µs | 0.85 µs | 0.78 µs | at most 2 µs | model | model |
+| Loop locked | yes (model LOCK at cycle 38, transistors bracket the detector's balance at band 7, fine 74 and 75) | yes (39, band 1, fine 67 and 68) | yes (38, band 19, fine 43 and 44) | lock at every corner | loop | model with the logic, and transistors |
+| Reference spur, worse of the two codes at the detector's balance | -44.9 dBc | -39.3 dBc | -49.1 dBc | at most -35 dBc | loop | transistors |
+| Power, locked at 3.2 GHz | 3.12 mW (ring 2.47, output buffer 0.43, bias 0.19) | | | at most 15 mW at tt | loop | transistors |
+| Ring swing at band 16, fine 64, stage gain, bias phase margin | 235 mV, 5.8, 83° | 204 mV (-13%), 3.2, 88° | 248 mV (+6%), 9.5, 77° | swing within ±15% of tt, gain at least 2, at least 45° | model | transistors |
+| Model against transistors, 20 ps REF step | 1.6% | 1.8% | 1.3% | at most 20% | loop | model against transistors |
+| Band range | 1.53 to 4.86 GHz | 1.07 to 3.58 GHz | 2.28 to 7.06 GHz (2.37 to 7.49 at 105 °C) | covers 2.4 to 3.2 GHz | model | transistors |
+| Smallest band overlap | 48.5% | 22.2% | 66.2% (63.8% at 105 °C) | at least 10% | model | transistors |
+| Cold lock, worst REF at the band junctions (65 to 99 points) | 0.73 µs | 0.81 µs | 0.68 µs (0.79 µs at 105 °C, 300 to 400 MHz) | at most 2 µs | model | model |
 | Junction REF points with no LOCK or CAL_FAIL in 3 µs | 0 | 0 | 0 | none | model | model |
 | Relock from held codes ±8 steps, with and without a wrong first vote | 42 cycles | 43 cycles | 42 cycles | at most 50 | model | model |
-| Relock from lock points within 8 codes of a rail (hop included) | 54 cycles | 56 cycles | 53 cycles | at most 50 at ss (not met) | model | model |
+| Relock from lock points within 8 codes of a rail (hop included) | 52 cycles | 55 cycles | 52 cycles | at most 50 at ss (not met) | model | model |
 | Fine-loop bandwidth | 21.4 MHz | 21.8 MHz | 20.8 MHz | at most 40 MHz | model | model |
-| Integrated jitter, 1 to 200 MHz | | 1.34 ps | | at most 5 ps at ss | model | estimate |
-| Duty after trim, eight seeds, each output | 49.55 to 50.66% | 49.01 to 50.78% | 49.71 to 50.69% | 48 to 52% | dcc | transistors and logic |
-| Static reload error, no mismatch | 0.55 ps | 1.19 ps | 1.48 ps | within 3 ps | reload | transistors |
-| Select window margin, share of T/8, worse of the first and a locked reload | 174% | 138% | 168% | at least 100% | reload | transistors |
+| Integrated jitter, 1 to 200 MHz | | 1.37 ps | | at most 5 ps at ss | model | estimate |
+| Duty after trim, eight seeds, each output | 49.56 to 50.65% | 49.02 to 50.78% | 49.71 to 50.69% | 48 to 52% | dcc | transistors and logic |
+| Static reload error, no mismatch | 0.78 ps | 1.16 ps | 1.40 ps | within 3 ps | reload | transistors |
+| Select window margin, share of T/8, worse of the first and a locked reload | 175% | 138% | 170% | at least 100% | reload | transistors |
 | Logic bench around the model | 49 cases, 0 failed, no unknown output after reset | | | no failure | logic | logic with the model |
 | Proof that every sequence ends and LOCK rises only on a steady code | 0 of 16 assertions failed or undecided, k-induction depth 1 | | | none | formal | logic (SymbiYosys) |
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 111 ps (slow) and 180 ps (fast), hold slack 31 and 18 ps, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 | Reset testbench on the synthesised and routed netlists | 0 of 7 checks failed on each | | | no failure | flow | gate-level logic, zero delay |
 
-Every row also holds with every wire load doubled, with 8.4% of margin left on the highest band frequency at ss (3.47 GHz) and 0.52 dB on the spur at ss (-35.5 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 113% of T/8). The static reload error over eight mismatch seeds reaches 5.04, 5.89 and 6.04 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, and at ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 8 to 11% at three crossings, and the ring's swing at that one crossing lies 20.6% below its tt value (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was about 160 CPU minutes against 180, with `make crossings` running beside it (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row also holds with every wire load doubled, with 8.1% of margin left on the highest band frequency at ss (3.46 GHz) and 0.15 dB on the spur at ss (-35.1 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 117% of T/8). The static reload error over eight mismatch seeds reaches 7.34, 9.65 and 6.57 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, and at ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 8 to 11% at three crossings, and the ring's swing at that one crossing lies 19.8% below its tt value (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was 298 CPU minutes against 180, on a machine that ran about twice as slow as in earlier runs (146.8 minutes in the run of 4586e59), so the budget is listed in `signoff/pending` (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

@@ -94,7 +94,7 @@ Addresses 0xE and 0xF are unused. A write to an unused address, to a register wi
 
 ## Results
 
-All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 77ac2e6 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, beside `make crossings` with five runs at once, unless a row names another run. Its spec group ended OPEN, with 72 of 75 items passed: the three that failed, relock_rail, relock_rail_w2 and ring_swing_passives_low, are listed in `signoff/pending` (see What is not met). Its fault group failed, because the planted patch of reload_com_cap still named the 100 fF COM capacitor. The patch now names 150 fF, its planted run at tt reads reload_com 82.97 mV against 30 (`signoff sim signoff/mdll.toml reload --corner tt --at wscale=1.0` on a patched copy), and the other three faults were caught in that run. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), the reload bench with doubled wires at ss and ff, and the dcc bench also at ss with R and C at -20%. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
+All figures in this section come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 4fceb5f on a clean clone with an empty HOME, on the 8-core machine with eight benches at once and nothing else running, unless a row names another run. Its spec group ended OPEN, with 75 of 78 items passed: the three that failed, relock_rail, relock_rail_w2 and ring_swing_passives_low, are listed in `signoff/pending` (see What is not met). Its fault group passed, with every planted fault caught. The layout fault period_in_ns runs only with `--release`, and the release run of commit 1d8152e caught it (setup slack -1.395 ns at the slow corner). The benches run at tt (0.7 V, 25 °C, R and C nominal), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, -20 °C, R and C -20%), the model, loop and dcc benches also with every wire load doubled (w2), the reload bench with doubled wires at ss and ff, the dcc bench also at ss with R and C at -20%, and the model bench also at ff at 105 °C. Jitter, phase noise and the logic's power are estimates. What is not met is listed in `signoff/pending` with its reason and summed up at the end of this section.
 
 ### Loop in two runs
 
@@ -108,25 +108,26 @@ A whole closed loop on transistors with the logic in d_cosim took 49 to 90 CPU m
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt / ss / ff) | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.542 | 1.069 | 2.357 | 1.533 / 1.063 / 2.341 | model | transistors |
-| Highest frequency of the bands (range_high) | at least 3.2 GHz | 4.880 | 3.587 | 7.099 | 4.707 / 3.470 / 6.821 | model | transistors |
-| Smallest band overlap (band_overlap) | at least 10% | 48.5% | 21.7% | 68.2% | 48.1 / 25.9 / 67.1% | model | transistors |
-| Cold lock, worst of 77, 65 and 97 REF frequencies (81, 65 and 97 with doubled wires) at the band junctions and across two band steps (cold_lock) | at most 2 µs | 0.72 µs | 0.85 µs | 0.78 µs | 0.72 / 0.74 / 0.75 µs | model | model with the logic, fitted to transistors |
+| Lowest frequency of the bands (range_low) | at most 2.4 GHz | 1.529 | 1.075 | 2.283 | 1.520 / 1.069 / 2.268 | model | transistors |
+| Highest frequency of the bands (range_high) | at least 3.2 GHz | 4.857 | 3.575 | 7.063 | 4.688 / 3.459 / 6.786 | model | transistors |
+| Smallest band overlap (band_overlap) | at least 10% | 48.5% | 22.2% | 66.2% | 46.5 / 25.8 / 65.3% | model | transistors |
+| Cold lock, worst of 79, 65 and 99 REF frequencies (81, 65 and 101 with doubled wires) at the band junctions and across two band steps (cold_lock) | at most 2 µs | 0.73 µs | 0.81 µs | 0.68 µs | 0.72 / 0.75 / 0.68 µs | model | model with the logic, fitted to transistors |
 | Junction points that end in neither LOCK nor CAL_FAIL within 3 µs (hung_points) | 0 | 0 | 0 | 0 | 0 / 0 / 0 | model | model with the logic |
-| Landing margins, s - 4 - m and 123 - m - s - c (landing_low, landing_high) | at least 0 codes | 5 and 36.9 | 5 and 2.7 | 5 and 61.6 | 36.0 / 8.3 / 60.3 (high) | model | transistor sweep |
+| Landing margins, s - 4 - m and 123 - m - s - c (landing_low, landing_high) | at least 0 codes | 5 and 36.8 | 5 and 3.5 | 5 and 59.0 | 34.3 / 8.5 / 57.9 (high) | model | transistor sweep |
 | Relock from held codes ±8 steps, four fraction phases, with and without a wrong first vote (relock) | at most 50 cycles | 42 | 43 | 42 | 42 / 43 / 42 | model | model with the logic |
-| Relock from lock points within 8 codes of a rail after a cold lock, 512 cases (relock_rail, held at ss) | at most 50 cycles | 54 | 56 | 53 | 60 / 56 / 55 | model | model with the logic |
-| Hop landing against its target in those relocks (hop_landing) | at most 10 codes | 3.2 | 7.1 | 1.9 | 1.1 / 3.1 / 5.3 | model | model with the logic |
-| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.4 MHz | 21.8 MHz | 20.8 MHz | 21.4 / 21.4 / 21.3 MHz | model | model with the logic |
-| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.34 ps | | 1.39 ps at ss | model | estimate from transistor ISF and .noise |
-| Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.55 to 50.66% | 49.01 to 50.78% | 49.71 to 50.69% | 49.49–50.60 / 48.91–50.77 / 49.67–50.69% | dcc | transistors and logic |
+| Relock from lock points within 8 codes of a rail after a cold lock, 512 cases (relock_rail, held at ss) | at most 50 cycles | 52 | 55 | 52 | 61 / 56 / 54 | model | model with the logic |
+| Hop landing against its target in those relocks (hop_landing) | at most 10 codes | 1.2 | 7.1 | 1.7 | 2.9 / 3.0 / 3.8 | model | model with the logic |
+| At ff, 105 °C and 0.735 V with R and C at -20%: lowest band frequency, band overlap and cold lock from 300 to 400 MHz (range_low_fast_hot, band_overlap_fast_hot, cold_lock_fast_hot) | at most 2.4 GHz, at least 10%, at most 2 µs | | | 2.366 GHz, 63.8%, 0.79 µs | | model | transistors, and model with the logic |
+| Fine-loop bandwidth (loop_bandwidth) | at most 40 MHz | 21.4 MHz | 21.8 MHz | 20.8 MHz | 21.4 / 20.7 / 21.3 MHz | model | model with the logic |
+| Integrated jitter, 1 to 200 MHz (jitter) | at most 5 ps at ss | | 1.37 ps | | 1.37 ps at ss | model | estimate from transistor ISF and .noise |
+| Duty after trim, both outputs, eight seeds (duty_low, duty_high) | 48 to 52% | 49.56 to 50.65% | 49.02 to 50.78% | 49.71 to 50.69% | 49.50–50.60 / 48.91–50.77 / 49.66–50.68% | dcc | transistors and logic |
 | Loop locked (lock, lock_typical) | 1 | 1 | 1 | 1 | 1 / 1 / 1 | loop | model with the logic, and transistors |
 | Settling run: LOCK cycle after reset, held 16 cycles | | 38 | 39 | 38 | 39 / 40 / 38 | loop | model with the logic |
-| Transistor run: band and the two fine codes that bracket the detector's balance (bracket_ok) | lower code early, higher late | 8, 28 and 29 | 1, 72 and 73 | 20, 45 and 46 | 7, 62 and 63 / 1, 31 and 32 / 20, 25 and 26 | loop | transistors |
-| Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -46.2 dBc | -40.0 dBc | -47.4 dBc | -39.2 / -35.5 / -50.4 dBc | loop | transistors |
-| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 3.13 mW | 2.31 mW | 4.36 mW | 3.13 / 2.32 / 4.37 mW | loop | transistors |
-| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 2.9% | 1.5% | 1.4% | 2.8 / 2.2 / 1.6% | loop | model against transistors |
-| Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.67 and +1.30 ps | +1.06 and +2.37 ps | -1.09 and +0.56 ps | +0.87 and +2.39 / +1.79 and +3.30 / -0.59 and +1.04 ps | loop | transistors |
+| Transistor run: band and the two fine codes that bracket the detector's balance (bracket_ok) | lower code early, higher late | 7, 74 and 75 | 1, 67 and 68 | 19, 43 and 44 | 7, 50 and 51 / 1, 26 and 27 / 19, 25 and 26 | loop | transistors |
+| Reference spur, worse of the two bracketing codes (spur) | at most -35 dBc | -44.9 dBc | -39.3 dBc | -49.1 dBc | -39.5 / -35.1 / -46.8 dBc | loop | transistors |
+| Power locked at 3.2 GHz, CKOUT into 30 fF each (power) | at most 15 mW | 3.12 mW | 2.31 mW | 4.36 mW | 3.13 / 2.32 / 4.37 mW | loop | transistors |
+| Model edge-time error after a 20 ps REF step, share of the step (model_agreement) | at most 20% | 1.6% | 1.8% | 1.3% | 2.7 / 2.0 / 1.0% | loop | model against transistors |
+| Reload error at the two bracketing codes, ring edge minus REF edge at the mux | | -0.69 and +1.33 ps | +1.33 and +2.65 ps | -0.28 and +1.36 ps | +0.31 and +2.29 / +2.21 and +3.54 / -0.14 and +1.49 ps | loop | transistors |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 49 | | | | logic | logic with the model |
 | Formal proof of the logic, failed or undecided assertions (formal_liveness) | 0 | 0 of 16, 2 covers reached, k-induction depth 1 | | | | formal | logic (SymbiYosys) |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | logic | logic (Icarus) |
@@ -136,7 +137,7 @@ A whole closed loop on transistors with the logic in d_cosim took 49 to 90 CPU m
 | Period and derate (flow_period, flow_derate) | 2.5 ns, at least 5% | 2.5 ns, 5% | | | | flow | flow script |
 | Reset testbench on the synthesised and the routed netlist, failed checks (flow_gate_reset, flow_routed_reset) | 0 | 0 of 7 and 0 of 7 | | | | flow | gate-level logic (Icarus, kit cell models, zero delay) |
 
-Every row of the specification is met with the wires as estimated and with the wires doubled. With the band search at fine 16, the landing rule holds at every corner and wire scale, with 2.7 codes to spare at ss. The model with the logic locks at every REF point of the band junctions. The range ends moved away from their limits with the replica bias: 12% at ss (3.587 GHz against 3.2), 8.4% at ss with doubled wires and 1.8% at ff (2.357 GHz against 2.4).
+With the band search at fine 16, the landing rule holds at every corner and wire scale, with 3.5 codes to spare at ss. The model with the logic locks at every REF point of the band junctions. The bands reach 2.4 GHz with 1.4% to spare at ff, 105 °C and 0.735 V (2.366 GHz), where the slowest code runs fastest, and 4.9% at the ff corner (2.283 GHz), and 3.2 GHz with 11.7% to spare at ss (3.575 GHz) and 8.1% with doubled wires. Each band bit holds a MOS capacitor beside its capacitor for that reach at ff (`doc/notes/band_bank-fast-hot.md`).
 
 ### Spur at the detector's balance
 
@@ -147,30 +148,30 @@ Until commit a3d63f5 the locked run held the code where an ideal measurement of 
 | Before, ideal-crossing code (release run of 1d8152e) | -55.56 | -46.84 | -54.23 | -48.15 | -44.37 | -56.37 |
 | After, worse of the two bracketing codes, bias of 7188d3a | -46.50 | -42.27 | -48.70 | -40.97 | -35.44 | -46.34 |
 | The other bracketing code, bias of 7188d3a | -55.63 | -47.48 | -57.30 | -46.64 | -37.47 | -61.63 |
-| Replica bias, worse of the two bracketing codes | -46.17 | -40.01 | -47.42 | -39.19 | -35.52 | -50.36 |
-| Replica bias, the other bracketing code | -53.58 | -43.83 | -57.93 | -43.39 | -37.41 | -52.75 |
+| Replica bias, worse of the two bracketing codes | -44.94 | -39.28 | -49.08 | -39.48 | -35.15 | -46.75 |
+| Replica bias, the other bracketing code | -54.60 | -42.79 | -55.21 | -45.04 | -36.95 | -56.91 |
 
-With the replica bias the detector balances with FB 1.1 to 2.4 ps after REF at the mux at ss and 1.8 to 3.3 ps with doubled wires, and the worse code leaves 0.52 dB to the limit there. The loop bench prints the eight periods of a locked REF cycle of the spur's window at stage 1, at the output tap (dcc_trim's input) and at CKOUTP, as deviations from their mean, and TAIL's ripple over the cycle. Period 8 holds the reload error, and periods 1 and 4 after the REF crossing are the short ones (R30):
+With the replica bias the detector balances with FB 1.3 to 2.6 ps after REF at the mux at ss and 2.2 to 3.5 ps with doubled wires, and the worse code leaves 0.15 dB to the limit there (0.52 dB before the MOS capacitors of the band bank, in the run of 77ac2e6). The loop bench prints the eight periods of a locked REF cycle of the spur's window at stage 1, at the output tap (dcc_trim's input) and at CKOUTP, as deviations from their mean, and TAIL's ripple over the cycle. Period 8 holds the reload error, and periods 1 and 4 after the REF crossing are the short ones (R30):
 
 | Period deviation (ps), window b | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | TAIL ripple |
 |---|---|---|---|---|---|---|---|---|---|
 | ss, stage 1, bias of 7188d3a (fine 82) | -0.73 | +0.19 | +0.23 | -0.18 | +0.09 | +0.22 | +0.22 | -0.04 | 0.589 mV |
 | ss, CKOUTP, bias of 7188d3a | -1.48 | +0.20 | +0.22 | -0.43 | +0.30 | +0.22 | +0.22 | +0.74 | |
-| ss, stage 1, replica bias (fine 73) | -0.60 | +0.55 | +0.60 | +0.15 | +0.46 | +0.61 | +0.61 | -2.37 | 0.035 mV |
-| ss, output tap, replica bias | -0.82 | +0.57 | +0.61 | +0.02 | +0.58 | +0.61 | +0.61 | -2.17 | |
-| ss, CKOUTP, replica bias | -0.44 | +0.56 | +0.61 | -0.07 | +0.68 | +0.60 | +0.62 | -2.56 | |
-| tt, stage 1, replica bias (fine 29) | -0.65 | +0.30 | +0.32 | +0.02 | +0.23 | +0.32 | +0.32 | -0.85 | 0.061 mV |
-| tt, CKOUTP, replica bias | -0.39 | +0.31 | +0.33 | -0.08 | +0.32 | +0.33 | +0.31 | -1.13 | |
-| ff, stage 1, replica bias (fine 46) | -0.53 | +0.10 | +0.11 | -0.13 | +0.07 | +0.10 | +0.11 | +0.17 | 0.110 mV |
-| ff, CKOUTP, replica bias | -0.41 | +0.11 | +0.11 | -0.19 | +0.12 | +0.11 | +0.10 | +0.05 | |
+| ss, stage 1, replica bias (fine 68) | -0.57 | +0.58 | +0.64 | +0.18 | +0.50 | +0.65 | +0.65 | -2.63 | 0.035 mV |
+| ss, output tap, replica bias | -0.79 | +0.60 | +0.64 | +0.06 | +0.62 | +0.64 | +0.65 | -2.43 | |
+| ss, CKOUTP, replica bias | -0.36 | +0.60 | +0.65 | -0.03 | +0.72 | +0.64 | +0.65 | -2.87 | |
+| tt, stage 1, replica bias (fine 75) | -0.60 | +0.33 | +0.35 | +0.04 | +0.26 | +0.35 | +0.35 | -1.09 | 0.061 mV |
+| tt, CKOUTP, replica bias | -0.29 | +0.35 | +0.34 | -0.05 | +0.38 | +0.35 | +0.36 | -1.44 | |
+| ff, stage 1, replica bias (fine 44) | -0.47 | +0.22 | +0.23 | -0.00 | +0.19 | +0.23 | +0.23 | -0.64 | 0.110 mV |
+| ff, CKOUTP, replica bias | -0.29 | +0.23 | +0.23 | -0.06 | +0.24 | +0.22 | +0.23 | -0.81 | |
 
-The before lines are the loop bench on the netlists of 7188d3a with these rows added. Measured from the mean of periods 2, 3, 6 and 7, period 1 at ss is short by 1.20 ps at stage 1 and 1.04 ps at CKOUTP with the replica bias, against 0.94 and 1.70 ps before, so the output path no longer adds to the stage-1 pattern. TAIL's ripple fell from 0.59 to 0.035 mV with its 400 fF, which R37 showed does not set the pattern. What changed the output path's share was not traced. The cause of the short first period is not found yet, and the reload offset calibration starts from these figures.
+The before lines are the loop bench on the netlists of 7188d3a with these rows added. Measured from the mean of periods 2, 3, 6 and 7, period 1 at ss is short by 1.20 ps at stage 1 and 0.99 ps at CKOUTP with the replica bias, against 0.94 and 1.70 ps before, so the output path no longer adds to the stage-1 pattern. TAIL's ripple fell from 0.59 to 0.035 mV with its 400 fF, which R37 showed does not set the pattern. What changed the output path's share was not traced. The cause of the short first period is not found yet, and the reload offset calibration starts from these figures.
 
-The tuning curves of every band at the three corners, with the wires as estimated and doubled, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
+The tuning curves of every band at the three corners, with the wires as estimated and doubled, and at ff at 105 °C, are in `doc/plots/tuning_curves.png`, drawn by `make tuning` from the model bench folders of the same run.
 
-The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.34 ps and the detector part 0.07 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
+The jitter figure is an estimate. The ring's phase noise comes from its impulse sensitivity function (charge kicks in one transient) and from .noise of a stage frozen at points of its cycle, the reload resets the accumulated phase every REF cycle, and the detector adds its kT/C noise through the converter slope (`mdll/noise_budget.py`, `doc/notes/noise-budget.md`). The ring part is 1.37 ps and the detector part 0.07 ps at ss. It leaves out the REF path, the supply and the converters beyond kT/C. The phase noise by source is plotted in `doc/plots/phase_noise.png`.
 
-The model meets the step response within 2.93% at every corner and wire scale. The transistors keep a memory of the early edge across the reload, and the model's reload carries the same share of it into the next cycle (reload_carry 0.095 at tt, 0.134 at ss and 0.081 at ff, 0.101, 0.139 and 0.080 with doubled wires), fitted by the model bench from a 20 ps REF step (`make model-cases`) and read from the model case files. Without it the same transistor runs read 15.6% at ss and 18.4% at ss with doubled wires (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
+The model meets the step response within 2.65% at every corner and wire scale. The transistors keep a memory of the early edge across the reload, and the model's reload carries the same share of it into the next cycle (reload_carry 0.091 at tt, 0.127 at ss and 0.075 at ff, 0.097, 0.137 and 0.080 with doubled wires), fitted by the model bench from a 20 ps REF step (`make model-cases`) and read from the model case files. Without it the same transistor runs read 15.6% at ss and 18.4% at ss with doubled wires (`doc/notes/loop-model-agreement.md`). Backward Euler had added to the difference by damping the ring, and the row was missed at ss (20.6%) until the locked run moved to trap (`doc/notes/loop-trap.md`).
 
 The lock transients at tt, ss and ff, with the settling run, the 20 ps REF step and the model's response to it, are in `doc/plots/lock_transient_tt.png`, `_ss.png` and `_ff.png`, made by `python3 -m mdll.plots CYCLES.csv OUT.png` (or `make plots RECORD=...`) from the per-cycle records of the runs named at the top of this section.
 
@@ -183,22 +184,22 @@ The flow bench also runs the logic bench's reset testbench on the flow's synthes
 Every row of the specification and of the project's configuration, with its worst figure and its margin to the limit at each corner, with the wires as estimated and doubled. A stretch row gates nothing, and a row with no doubled-wire twin has no doubled-wire figure.
 
 <!-- margins: begin -->
-Generated by `python3 -m mdll.margins` from the signoff run of 77ac2e6. Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
+Generated by `python3 -m mdll.margins` from the signoff run of 4fceb5f. Each cell is the worst figure and, in parentheses, its margin to the limit in the row's unit (negative where missed).
 
 | Row | Limit | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | model | 1.542 (+0.858) | 1.069 (+1.33) | 2.357 (+0.0431) | 1.533 (+0.867) | 1.063 (+1.34) | 2.341 (+0.0593) |
-| range_high | at least 3.2 GHz | model | 4.88 (+1.68) | 3.587 (+0.387) | 7.099 (+3.9) | 4.707 (+1.51) | 3.47 (+0.27) | 6.821 (+3.62) |
-| band_overlap | at least 10 % | model | 48.52 (+38.5) | 21.65 (+11.7) | 68.22 (+58.2) | 48.06 (+38.1) | 25.86 (+15.9) | 67.1 (+57.1) |
-| cold_lock | at most 2 us | model | 0.7195 (+1.28) | 0.8467 (+1.15) | 0.7815 (+1.22) | 0.7179 (+1.28) | 0.7369 (+1.26) | 0.75 (+1.25) |
+| range_low | at most 2.4 GHz | model | 1.529 (+0.871) | 1.075 (+1.33) | 2.283 (+0.117) | 1.52 (+0.88) | 1.069 (+1.33) | 2.268 (+0.132) |
+| range_high | at least 3.2 GHz | model | 4.857 (+1.66) | 3.575 (+0.375) | 7.063 (+3.86) | 4.688 (+1.49) | 3.459 (+0.259) | 6.786 (+3.59) |
+| band_overlap | at least 10 % | model | 48.5 (+38.5) | 22.19 (+12.2) | 66.18 (+56.2) | 46.49 (+36.5) | 25.81 (+15.8) | 65.26 (+55.3) |
+| cold_lock | at most 2 us | model | 0.7264 (+1.27) | 0.81 (+1.19) | 0.6786 (+1.32) | 0.7247 (+1.28) | 0.7493 (+1.25) | 0.675 (+1.32) |
 | relock | at most 50 cycles | model | 42 (+8) | 43 (+7) | 42 (+8) | 42 (+8) | 43 (+7) | 42 (+8) |
-| jitter | at most 5 ps | model |  | 1.343 (+3.66) |  |  | 1.393 (+3.61) |  |
-| loop_bandwidth | at most 40 MHz | model | 21.4 (+18.6) | 21.8 (+18.2) | 20.81 (+19.2) | 21.37 (+18.6) | 21.36 (+18.6) | 21.3 (+18.7) |
-| spur | at most -35 dBc | loop | -46.17 (+11.2) | -40.01 (+5.01) | -47.42 (+12.4) | -39.19 (+4.19) | -35.52 (+0.524) | -50.36 (+15.4) |
-| duty_low | at least 48 % | dcc | 49.55 (+1.55) | 49.01 (+1.01) | 49.71 (+1.71) | 49.49 (+1.49) | 48.91 (+0.909) | 49.67 (+1.67) |
-| duty_high | at most 52 % | dcc | 50.66 (+1.34) | 50.78 (+1.22) | 50.69 (+1.31) | 50.6 (+1.4) | 50.77 (+1.23) | 50.69 (+1.31) |
-| power | at most 15 mW | loop | 3.126 (+11.9) |  |  | 3.135 (+11.9) |  |  |
-| model_agreement | at most 20 % | loop | 2.93 (+17.1) | 1.47 (+18.5) | 1.39 (+18.6) | 2.84 (+17.2) | 2.17 (+17.8) | 1.56 (+18.4) |
+| jitter | at most 5 ps | model |  | 1.374 (+3.63) |  |  | 1.368 (+3.63) |  |
+| loop_bandwidth | at most 40 MHz | model | 21.4 (+18.6) | 21.8 (+18.2) | 20.8 (+19.2) | 21.37 (+18.6) | 20.65 (+19.3) | 21.31 (+18.7) |
+| spur | at most -35 dBc | loop | -44.94 (+9.94) | -39.28 (+4.28) | -49.08 (+14.1) | -39.48 (+4.48) | -35.15 (+0.15) | -46.75 (+11.8) |
+| duty_low | at least 48 % | dcc | 49.56 (+1.56) | 49.02 (+1.02) | 49.71 (+1.71) | 49.5 (+1.5) | 48.91 (+0.911) | 49.66 (+1.66) |
+| duty_high | at most 52 % | dcc | 50.65 (+1.35) | 50.78 (+1.22) | 50.69 (+1.31) | 50.6 (+1.4) | 50.77 (+1.23) | 50.67 (+1.33) |
+| power | at most 15 mW | loop | 3.125 (+11.9) |  |  | 3.134 (+11.9) |  |  |
+| model_agreement | at most 20 % | loop | 1.63 (+18.4) | 1.84 (+18.2) | 1.32 (+18.7) | 2.65 (+17.4) | 2 (+18) | 0.96 (+19) |
 | lock | at least 1 | loop | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_typical | at least 1 | loop | 1 (+0) |  |  |  |  |  |
 | logic_bench | at most 0 | logic | 0 (+0) |  |  |  |  |  |
@@ -211,26 +212,29 @@ Generated by `python3 -m mdll.margins` from the signoff run of 77ac2e6. Each cel
 | flow_hold_fast | at least 0 ns | flow | 0.01841 (+0.0184) |  |  |  |  |  |
 | flow_period | at most 2.5 ns | flow | 2.5 (+0) |  |  |  |  |  |
 | flow_derate | at least 5 % | flow | 5 (+0) |  |  |  |  |  |
-| reload_static (stretch) | at most 5 ps | reload | 5.039 (-0.039) | 5.892 (-0.892) | 6.041 (-1.04) |  |  |  |
-| ring_swing_passives_low | -15 to 15 % | dcc |  | -20.63 (-5.63) |  |  |  |  |
+| reload_static (stretch) | at most 5 ps | reload | 7.342 (-2.34) | 9.651 (-4.65) | 6.571 (-1.57) |  |  |  |
+| ring_swing_passives_low | -15 to 15 % | dcc |  | -19.83 (-4.83) |  |  |  |  |
 | stage_gain_passives_low | at least 2 | dcc |  | 2.267 (+0.267) |  |  |  |  |
 | amp_margin_passives_low | at least 50 mV | dcc |  | 76.86 (+26.9) |  |  |  |  |
 | bias_phase_margin_passives_low | at least 45 deg | dcc |  | 92.89 (+47.9) |  |  |  |  |
-| duty_low_passives_low | at least 48 % | dcc |  | 49.04 (+1.04) |  |  |  |  |
-| duty_high_passives_low | at most 52 % | dcc |  | 50.28 (+1.72) |  |  |  |  |
-| reload_select_margin | at least 100 % | reload | 173.5 (+73.5) | 137.8 (+37.8) | 168.5 (+68.5) |  | 112.8 (+12.8) | 176.8 (+76.8) |
-| reload_com | at most 30 mV | reload | 13.59 (+16.4) | 10.49 (+19.5) | 23.36 (+6.64) |  | 13.12 (+16.9) | 20.16 (+9.84) |
-| reload_toggle | at most 0.5 ps | reload | 0.2963 (+0.204) | 0.3727 (+0.127) | 0.2304 (+0.27) |  |  |  |
-| reload_swing | -5 to 5 % | reload | -1.441 (+3.56) | 3.922 (+1.08) | 1.147 (+3.85) |  | 3.799 (+1.2) | 1.122 (+3.88) |
-| reload_slope | -10 to 10 % | reload | -9.248 (+0.752) | -9.41 (+0.59) | -7.439 (+2.56) |  | -9.563 (+0.437) | -7.019 (+2.98) |
-| reload_static_nominal | at most 3 ps | reload | 0.5528 (+2.45) | 1.192 (+1.81) | 1.48 (+1.52) |  |  |  |
+| duty_low_passives_low | at least 48 % | dcc |  | 49.01 (+1.01) |  |  |  |  |
+| duty_high_passives_low | at most 52 % | dcc |  | 50.26 (+1.74) |  |  |  |  |
+| reload_select_margin | at least 100 % | reload | 174.6 (+74.6) | 137.7 (+37.7) | 170.3 (+70.3) |  | 116.7 (+16.7) | 176.8 (+76.8) |
+| reload_com | at most 30 mV | reload | 13.17 (+16.8) | 10.47 (+19.5) | 23.37 (+6.63) |  | 13.12 (+16.9) | 20.03 (+9.97) |
+| reload_toggle | at most 0.5 ps | reload | 0.2965 (+0.204) | 0.3714 (+0.129) | 0.2339 (+0.266) |  |  |  |
+| reload_swing | -5 to 5 % | reload | -1.696 (+3.3) | 2.888 (+2.11) | 0.9523 (+4.05) |  | 3.028 (+1.97) | 1.035 (+3.96) |
+| reload_slope | -10 to 10 % | reload | -9.154 (+0.846) | -9.407 (+0.593) | -7.363 (+2.64) |  | -9.507 (+0.493) | -7.298 (+2.7) |
+| reload_static_nominal | at most 3 ps | reload | 0.7793 (+2.22) | 1.157 (+1.84) | 1.395 (+1.6) |  |  |  |
 | hung_points | at most 0 | model | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | rail_quarter_hung | at most 0 | model | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | landing_low | at least 0 codes | model | 5 (+5) | 5 (+5) | 5 (+5) |  |  |  |
-| landing_high | at least 0 codes | model | 36.9 (+36.9) | 2.742 (+2.74) | 61.63 (+61.6) | 35.99 (+36) | 8.316 (+8.32) | 60.34 (+60.3) |
-| relock_rail | at most 50 cycles | model |  | 56 (-6) |  |  | 56 (-6) |  |
-| hop_landing | at most 10 codes | model | 3.215 (+6.78) | 7.112 (+2.89) | 1.89 (+8.11) |  |  |  |
-| ring_swing | -15 to 15 % | model | 0 (+15) | -13.38 (+1.62) | 5.931 (+9.07) | 0.1497 (+14.9) | -13.19 (+1.81) | 6.087 (+8.91) |
+| landing_high | at least 0 codes | model | 36.83 (+36.8) | 3.476 (+3.48) | 59.04 (+59) | 34.28 (+34.3) | 8.547 (+8.55) | 57.93 (+57.9) |
+| relock_rail | at most 50 cycles | model |  | 55 (-5) |  |  | 56 (-6) |  |
+| hop_landing | at most 10 codes | model | 1.241 (+8.76) | 7.108 (+2.89) | 1.728 (+8.27) |  |  |  |
+| range_low_fast_hot | at most 2.4 GHz | model |  |  | 2.366 (+0.0337) |  |  |  |
+| band_overlap_fast_hot | at least 10 % | model |  |  | 63.79 (+53.8) |  |  |  |
+| cold_lock_fast_hot | at most 2 us | model |  |  | 0.7933 (+1.21) |  |  |  |
+| ring_swing | -15 to 15 % | model | 0 (+15) | -13.05 (+1.95) | 5.734 (+9.27) | 0.1377 (+14.9) | -12.87 (+2.13) | 5.864 (+9.14) |
 | stage_gain | at least 2 | model | 5.828 (+3.83) | 3.194 (+1.19) | 9.451 (+7.45) | 5.828 (+3.83) | 3.194 (+1.19) | 9.451 (+7.45) |
 | amp_margin | at least 50 mV | model | 217.3 (+167) | 158.9 (+109) | 263.2 (+213) | 217.3 (+167) | 158.9 (+109) | 263.2 (+213) |
 | bias_phase_margin | at least 45 deg | model | 83.22 (+38.2) | 88.38 (+43.4) | 76.59 (+31.6) | 83.15 (+38.1) | 88.36 (+43.4) | 76.49 (+31.5) |
@@ -259,17 +263,17 @@ bias_dac holds the static swing of every CML stage at VDD × (0.4168 + code/221)
 
 | Figure | Row | tt | ss | ff | ss, R and C -20% | Before: tt / ss / ff / ss, R and C -20% |
 |---|---|---|---|---|---|---|
-| Ring swing (mV) | | 233.8 | 202.5 | 247.6 | 185.6 | 227.5 / 178.0 / 246.8 / 44.4 |
-| Ring swing against tt | ±15% | 0% | -13.4% | +5.9% | -20.6% (pending) | |
+| Ring swing (mV) | | 234.5 | 203.9 | 248.0 | 188.0 | 227.5 / 178.0 / 246.8 / 44.4 |
+| Ring swing against tt | ±15% | 0% | -13.0% | +5.7% | -19.8% (pending) | |
 | Stage DC gain | at least 2 | 5.83 | 3.19 | 9.45 | 2.27 | 5.50 / 2.78 / 9.71 / 1.59 |
 | TAIL (mV) | | 404.9 | 407.2 | 405.9 | 486.0 | 507.4 / 492.1 / 517.3 / 511.4 |
 | Replica static swing (mV) | | 314.4 | 298.9 | 330.7 | 290.7 | |
 | Amplifier margin, high / low (mV) | at least 50 | 217 / 310 | 159 / 297 | 263 / 318 | 77 / 367 | |
 | Loop gain, crossover, phase margin | at least 45 degrees | 36.3 dB, 181 MHz, 83.2° | 31.6 dB, 57.7 MHz, 88.4° | 38.4 dB, 457 MHz, 76.6° | 22.9 dB, 48.4 MHz, 92.9° | |
 | TAIL ripple in the free ring (mV) | | 0.024 | 0.016 | 0.037 | 0.020 | |
-| Free ring (GHz) | | 2.341 | 1.647 | 3.527 | 3.136 | 2.298 / 1.554 / 3.552 / 2.951 |
+| Free ring (GHz) | | 2.319 | 1.648 | 3.434 | 3.095 | 2.298 / 1.554 / 3.552 / 2.951 |
 
-With every wire load doubled the ring swings 234.1, 202.9 and 248.0 mV (+0.15, -13.2 and +6.1%), with the same gain and margins and phase margins of 83.1, 88.4 and 76.5 degrees. Over the eight mismatch seeds at ss the replica's static swing lies 7.5% below to 0.4% above its tt value (rows replica_swing_seeds_low and _high, ±15%), where the nominal part reads -4.9%, the 5% of the lower supply. The ring settles to a smaller share of its static swing where its gain is low (74% at tt, 67% at ss, 62% at ss with R and C at -20%), so at the two hot crossings with low passives the ring's swing lies about 20% below its tt value. That row is listed in `signoff/pending`. From EN with every node at zero, TAIL settles within 1% in 4.3 ns at tt, 12.1 ns at ss and 1.7 ns at ff, against the 20 ns of 8 REF cycles at 400 MHz, and at the FORCE release 8 REF cycles after EN the stage current is within 0.1% of its final value (`make bias-start CORNER=C BAND= FINE=` at tt 7/86, ss 1/71 and ff 20/46 on the netlists of f3aaa89, whose REF shunts were still 3.3 kΩ, transistors). The first reload after that release lands 7 to 10 ps late at every corner, and as late with 16 settle cycles, since it is the ring's first period from rest (`doc/notes/reload-first-cycle.md`).
+With every wire load doubled the ring swings 234.9, 204.3 and 248.3 mV (+0.14, -12.9 and +5.9%), with the same gain and margins and phase margins of 83.1, 88.4 and 76.5 degrees. Over the eight mismatch seeds at ss the replica's static swing lies 7.5% below to 0.4% above its tt value (rows replica_swing_seeds_low and _high, ±15%), where the nominal part reads -4.9%, the 5% of the lower supply. The ring settles to a smaller share of its static swing where its gain is low (74% at tt, 67% at ss, 62% at ss with R and C at -20%), so at the two hot crossings with low passives the ring's swing lies about 20% below its tt value, and at ff, 105 °C and 0.735 V 15.2% below it. That row is listed in `signoff/pending`. From EN with every node at zero, TAIL settles within 1% in 4.3 ns at tt, 12.1 ns at ss and 1.7 ns at ff, against the 20 ns of 8 REF cycles at 400 MHz, and at the FORCE release 8 REF cycles after EN the stage current is within 0.1% of its final value (`make bias-start CORNER=C BAND= FINE=` at tt 7/86, ss 1/71 and ff 20/46 on the netlists of f3aaa89, whose REF shunts were still 3.3 kΩ, transistors). The first reload after that release lands 7 to 10 ps late at every corner, and as late with 16 settle cycles, since it is the ring's first period from rest (`doc/notes/reload-first-cycle.md`).
 
 ### Reload at the stage-1 mux
 
@@ -277,18 +281,18 @@ The reload bench (`mdll/reload_bench.py`) runs the core open loop with FORCE rel
 
 | Figure | Limit | tt | ss | ff | ss w2 | ff w2 |
 |---|---|---|---|---|---|---|
-| Smallest select margin, share of T/8, first reload, 3.2 / 2.4 GHz | at least 100% | 174 / 184% | 138 / 163% | 188 / 168% | 113 / 145% | 177 / 178% |
-| Smallest select margin, locked reload, 3.2 / 2.4 GHz | at least 100% | 183 / 193% | 149 / 180% | 198 / 179% | 125 / 160% | 189 / 189% |
-| FB after REF at the first reload, 3.2 / 2.4 GHz | | 3.5 / 5.2 ps | 4.9 / 9.4 ps | 4.0 / 5.9 ps | 4.9 / 8.5 ps | 4.6 / 5.7 ps |
-| FB after REF at the locked reload, 3.2 / 2.4 GHz | | -0.05 / -0.36 ps | 0.96 / 0.26 ps | 0.44 / 0.16 ps | 0.50 / 0.59 ps | -0.28 / -0.06 ps |
-| COM excursion, worst of both reloads (reload_com) | under 30 mV | 13.6 mV | 10.5 mV | 23.4 mV | 13.1 mV | 20.2 mV |
-| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.30 ps | 0.37 ps | 0.23 ps | 0.27 ps | 0.22 ps |
-| REF against FB swing, first / locked reload, worse frequency (reload_swing) | within 5% | -1.0 / -1.4% | +3.9 / +2.4% | +1.1 / +0.7% | +3.8 / +2.5% | +1.1 / +0.7% |
-| REF against FB slope, first / locked reload, worse frequency (reload_slope) | within 10% | -9.2 / -9.2% | -9.4 / -9.4% | -7.4 / -7.4% | -9.5 / -9.6% | -7.0 / -7.0% |
-| Static reload error without mismatch, first / locked reload (reload_static_nominal is the first) | within 3 ps | -0.55 / +0.53 ps | +1.19 / +1.74 ps | -1.48 / -0.29 ps | +2.30 / +2.40 ps | -0.66 / +0.59 ps |
-| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 5.04 ps | 5.89 ps | 6.04 ps | not run | not run |
+| Smallest select margin, share of T/8, first reload, 3.2 / 2.4 GHz | at least 100% | 175 / 181% | 138 / 167% | 183 / 170% | 117 / 147% | 177 / 180% |
+| Smallest select margin, locked reload, 3.2 / 2.4 GHz | at least 100% | 183 / 192% | 151 / 180% | 197 / 179% | 124 / 161% | 189 / 189% |
+| FB after REF at the first reload, 3.2 / 2.4 GHz | | 3.1 / 6.2 ps | 5.0 / 7.3 ps | 5.7 / 4.9 ps | 3.3 / 7.5 ps | 4.7 / 4.6 ps |
+| FB after REF at the locked reload, 3.2 / 2.4 GHz | | -0.18 / 0.81 ps | -0.16 / 0.59 ps | 0.57 / -0.58 ps | 0.73 / 0.29 ps | -0.35 / 0.47 ps |
+| COM excursion, worst of both reloads (reload_com) | under 30 mV | 13.2 mV | 10.5 mV | 23.4 mV | 13.1 mV | 20.0 mV |
+| Stage-1 shift when the unselected REF toggles (reload_toggle) | under 0.5 ps | 0.30 ps | 0.37 ps | 0.23 ps | 0.27 ps | 0.21 ps |
+| REF against FB swing, first / locked reload, worse frequency (reload_swing) | within 5% | -1.3 / -1.7% | +2.9 / +1.9% | +1.0 / +0.5% | +3.0 / +1.9% | +1.0 / +0.7% |
+| REF against FB slope, first / locked reload, worse frequency (reload_slope) | within 10% | -9.1 / -9.2% | -9.3 / -9.4% | -7.3 / -7.4% | -9.5 / -9.5% | -7.2 / -7.3% |
+| Static reload error without mismatch, first / locked reload (reload_static_nominal is the first) | within 3 ps | -0.78 / +0.50 ps | +1.16 / +1.61 ps | -1.40 / -0.28 ps | +2.58 / +2.43 ps | -0.44 / +0.54 ps |
+| Static reload error, worst of eight seeds (reload_static, stretch) | within 5 ps | 7.34 ps | 9.65 ps | 6.57 ps | not run | not run |
 
-The tightest side of the window is SEL's rise before the earlier of the REF and eighth-edge crossings at ss with doubled wires and 3.2 GHz: 44.1 ps at the first reload and 48.8 ps at the locked one, against T/8 of 39 ps. At the first reload FB comes 3.5 to 9.4 ps after REF, because the ring's first period from the state FORCE leaves is long: every stage starts from its settled swing. This comes once per FORCE release and is no fault of the reload path. At the locked reload FB lies within 1 ps of REF and the swing matches to within 2.5%. At ff trap stalls at the detector's decisions with a 2 ps step, so the core runs and the ring runs that give figures take 1.5 ps there (`doc/notes/ff-step.md`), and a run that stalls is run once more at two thirds of its step. With doubled wires the bench leaves out the eight seeds, since no doubled-wire row reads them. The stretch row reload_static misses at every corner, by 0.04 ps at tt (5.04 ps), 5.89 ps at ss and 6.04 ps at ff. The seeds draw their offsets in netlist order, so a changed netlist gives every seed other offsets.
+The tightest side of the window is SEL's rise before the earlier of the REF and eighth-edge crossings at ss with doubled wires and 3.2 GHz: 45.6 ps at the first reload and 48.6 ps at the locked one, against T/8 of 39 ps. At the first reload FB comes 3.1 to 7.5 ps after REF, because the ring's first period from the state FORCE leaves is long: every stage starts from its settled swing. This comes once per FORCE release and is no fault of the reload path. At the locked reload FB lies within 1 ps of REF and the swing matches to within 2.5%. At ff trap stalls at the detector's decisions with a 2 ps step, so the core runs and the ring runs that give figures take 1.5 ps there (`doc/notes/ff-step.md`), and a run that stalls is run once more at two thirds of its step. With doubled wires the bench leaves out the eight seeds, since no doubled-wire row reads them. The stretch row reload_static misses at every corner: 7.34 ps at tt, 9.65 ps at ss and 6.57 ps at ff, where the band bank before its MOS capacitors read 5.04, 5.89 and 6.04 ps in the run of 77ac2e6. The seeds draw their offsets in netlist order, so the added devices give every seed other offsets. With the offsets of the band bank's MOS capacitors set to zero and every draw kept in its place, the ss seeds read the same (9.651 ps at seed 37), so the rise comes from the other devices' new offsets and not from the MOS capacitors.
 
 ### Crossings
 
@@ -309,21 +313,21 @@ Before the replica bias the ring at slow_passives_low swung 44 mV with a stage g
 |---|---|---|---|
 | Detector offset, CK after D where EARLY flips | +0.10 ps (tt), -0.64 ps (ss), +0.53 ps (ff) | detector bench, `signoff run` | transistors |
 | PASSED for a window that closed 100 ps before REF, and not in lock or for a slow ring | as required at tt, ss and ff | detector bench, `signoff run` | transistors |
-| Fine step at the 3.2 GHz code of the loop bench, and the fine DNL of the model bench | 0.218 ps and 0.14 LSB (tt), 0.204 ps and 0.02 LSB (ss), 0.227 ps and 0.06 LSB (ff) | loop and model benches, `signoff run` | transistors |
-| Worst band carry over the mean step of bit 0, nominal and doubled wires | 1.04 and 1.11 (tt), 1.04 and 1.11 (ss), 1.05 and 1.17 (ff) | model bench, `signoff run` | transistors |
-| Worst band carry in fine codes, nominal and doubled wires | 66 and 67 (tt), 104 and 105 (ss), 38 and 40 (ff) | model bench case files of `make model-cases` on these netlists | transistors |
-| Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 85 ps (tt), 59 and 89 ps (ss), 79 and 74 ps (ff) | model bench, `signoff run` | transistors |
-| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.46% (tt), 0.61% (ss), 0.43% (ff), 0.61% at ss with R and C -20% | dcc bench, `signoff run` | transistors |
+| Fine step at the 3.2 GHz code of the loop bench, and the fine DNL of the model bench | 0.216 ps and 0.12 LSB (tt), 0.203 ps and 0.08 LSB (ss), 0.226 ps and 0.05 LSB (ff) | loop and model benches, `signoff run` | transistors |
+| Worst band carry over the mean step of bit 0, nominal and doubled wires | 1.07 and 1.14 (tt), 1.07 and 1.14 (ss), 1.08 and 1.17 (ff) | model bench, `signoff run` | transistors |
+| Worst band carry in fine codes, nominal and doubled wires | 68 and 69 (tt), 105 and 106 (ss), 41 and 42 (ff) | model bench case files of `make model-cases` on these netlists | transistors |
+| Select window against the eighth edge at 3.2 GHz (open before, close after), in the model bench's core run | 71 and 85 ps (tt), 59 and 90 ps (ss), 79 and 75 ps (ff) | model bench, `signoff run` | transistors |
+| Common duty error of CKOUT_P and CKOUT_N after trim, worst seed | 0.46% (tt), 0.61% (ss), 0.43% (ff), 0.63% at ss with R and C -20% | dcc bench, `signoff run` | transistors |
 | Duty trim range and step | 41 to 57% at tt, 0.46 to 0.61% a code | `make dcc-sweep` at tt, run once outside CI on the ring before its last change (570 Ω loads) | transistors |
 | Logic testbenches | 89 cases, 0 failed | rtl bench, `signoff run` | logic |
 
 ### Power by block
 
-Power of each block at tt in the transistor run's third window at 3.2 GHz (fine code 29 of band 8, the sign-off run named at the top of this section), with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
+Power of each block at tt in the transistor run's third window at 3.2 GHz (fine code 75 of band 7, the sign-off run named at the top of this section), with CKOUT_P and CKOUT_N into 30 fF each. Each block has its own zero-volt supply probe in that run (`doc/notes/power-probes.md`), and duty_det's figure is the core's less the probes'. The kit cells that drive the codes are left out, as the logic drives them in the product.
 
 | Block | Power (mW) | Share of the core | Bias of 7188d3a (mW) |
 |---|---|---|---|
-| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.473 | 79.1% | 2.387 |
+| ring: four stages with the REF replicas, band and fine banks, four CML-to-CMOS converters and dcc_trim | 2.472 | 79.1% | 2.387 |
 | out_buffer | 0.426 | 13.6% | 0.433 |
 | bias_dac, with its replica half-stage | 0.189 | 6.0% | 0.083 |
 | ref_buffer | 0.022 | 0.7% | 0.022 |
@@ -331,7 +335,7 @@ Power of each block at tt in the transistor run's third window at 3.2 GHz (fine 
 | bbpd | 0.0063 | 0.2% | 0.0062 |
 | sel_gen | 0.0025 | 0.1% | 0.0025 |
 | duty_det | 0.0004 | 0.0% | 0.0004 |
-| core | 3.126 | 100% | 2.941 |
+| core | 3.125 | 100% | 2.941 |
 
 The logic draws 0.392 mW at the slow corner and 0.585 mW at the fast corner by OpenSTA's report_power of the routed logic at 400 MHz with its default, vectorless activity (flow bench of 319a81b, whose logic differs from this one's only in the constant BAND_STEP). This is an estimate, and the flow has no typical library, so no logic figure is given at tt.
 
@@ -341,8 +345,8 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 
 | Item | State |
 |---|---|
-| ring_swing_passives_low (project row, ±15% of the tt swing at ss with R and C at -20%) | The ring at band 16, fine 64 swings 185.6 mV against 233.8 mV at tt (-20.6%), while the replica holds the static swing within 4 mV. The ring settles to 62% of its static swing there against 74% at tt. Five attempts are recorded in `doc/notes/bias-replica.md`. |
-| reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 5.04 ps at tt, 5.89 ps at ss and 6.04 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
+| ring_swing_passives_low (project row, ±15% of the tt swing at ss with R and C at -20%) | The ring at band 16, fine 64 swings 188.0 mV against 234.5 mV at tt (-19.8%), while the replica holds the static swing within 4 mV. The ring settles to 62% of its static swing there against 74% at tt. Five attempts are recorded in `doc/notes/bias-replica.md`. |
+| reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 7.34 ps at tt, 9.65 ps at ss and 6.57 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
 | reload_swing and reload_slope at the crossings | reload_swing -8.2% at slow_cold, +8.5% at fast_hot_low and +11.2% at slow_passives_low, and reload_slope -12.4% at slow_cold, against ±5% and ±10% (`doc/crossings.md`). |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, nor the wire scale for the ring deck, so the model and dcc benches stand in for them at the two passive crossings. |
 | relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail takes 56 cycles at ss, 56 with doubled wires (54 at tt, 53 at ff). Before the replica bias it read 150 cycles at ss, a balance half a code inside the low rail leaving the walk dithering between fine 0 and 1. The worst case has not been traced again. Six attempts are recorded in `doc/notes/relock-rail.md`. |
@@ -350,20 +354,22 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | The layout fault period_in_ns | Caught in the release run of 1d8152e (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow would take one `.ci/run` close to the CPU budget. |
 | ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss, and the locked run there takes chgtol=1e-16, since plain trap at 1.5 ps stalled in the REF driver with the replica bias (`doc/notes/ff-step.md`). |
 | Long vote sequences against the model | `make votes-long` ran at ss before the replica bias. Every sequence starts with MISS and has a MISS at least every second decision in the transistors and in the model, but the model reproduces the whole 40-decision sequence in two of the six cases (`doc/notes/votes-long.md`). |
+| CPU budget (project's own, 180 CPU minutes a sign-off run) | The `.ci/run` of 4fceb5f summed 298 CPU minutes on a machine that ran about twice as slow as in earlier runs (see CPU of each bench). |
 
 ### CPU of each bench
 
-Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The table gives the `.ci/run` of 77ac2e6 on a clean clone with an empty HOME, on the 8-core machine with eight benches at once, while `make crossings` ran five more simulations beside it for most of the run, so its CPU figures are high by the sharing of the cores. A budget line is the simulated time of a bench's decks times their measured CPU rate, and each time limit is at least three times the longest wall time of its bench.
+Each command bench prints its CPU seconds (`cpu_s`, the simulators' and solvers' user and system time). The table gives the `.ci/run` of 4fceb5f on a clean clone with an empty HOME, on the 8-core machine with eight benches at once and nothing else running. A budget line is the simulated time of a bench's decks times their measured CPU rate, and each time limit is at least three times the longest wall time of its bench in this run.
 
 | Bench | tt | ss | ff | tt w2 | ss w2 | ff w2 | Longest wall time | Time limit |
 |---|---|---|---|---|---|---|---|---|
-| loop (two runs) | 452 s | 436 s | 624 s | 484 s | 431 s | 625 s | 986 s | 50 min |
-| model | 307 s | 348 s | 356 s | 276 s | 349 s | 377 s | 646 s | 35 min |
-| dcc | 152 s | 146 s | 138 s | 162 s | 124 s | 144 s | 277 s | 20 min |
-| dcc at ss with R and C -20% | | 121 s | | | | | | |
-| reload | 252 s | 256 s | 586 s | | 240 s | 304 s | 689 s | 35 min |
-| flow, logic, rtl, formal | 889 s, 2.5 s, 0.7 s and 29.5 s, once | | | | | | 810 s for the flow | 45, 10, 30 and 5 min |
+| loop (two runs) | 706 s | 662 s | 1019 s | 873 s | 810 s | 1089 s | 1116 s | 60 min |
+| model | 471 s | 567 s | 582 s | 554 s | 690 s | 724 s | 777 s | 40 min |
+| model at ff, 105 °C | | | 622 s | | | | 629 s | |
+| dcc | 219 s | 213 s | 204 s | 274 s | 239 s | 280 s | 281 s | 20 min |
+| dcc at ss with R and C -20% | | 245 s | | | | | | |
+| reload | 447 s | 494 s | 1280 s | | 484 s | 552 s | 1353 s | 70 min |
+| flow, logic, rtl, formal | 1703 s, 4.0 s, 1.5 s and 52.4 s, once | | | | | | 1119 s for the flow | 60, 10, 30 and 5 min |
 
-The spec group's benches print 8615 CPU s, band_bit1_as_bit2 reruns the model bench's sweep at three corners in 307 s, and the logic faults take 3 s. Two parts print no cpu_s, and their wall times stand in for them, since each runs one ngspice at a time: the detector bench took 222 s over its three corners, and reload_com_cap, which failed to patch in this run, took 458 s for its clean and planted runs in the run of 319a81b. That makes about 9600 s, 160 CPU minutes, against the 180 allowed. The replica bias added the bias deck to the model and dcc benches (about 8 s a corner, and 10 s for the seeds at ss), the dcc run at the crossing (121 s), and CPU to the ff locked run, which now integrates with chgtol=1e-16 (624 s against 473 s in the run of 319a81b). The whole `.ci/run` took 32.7 minutes of wall time.
+The spec group's benches print 16061 CPU s, band_bit1_as_bit2 reruns the model bench's sweep at three corners in 509 s, and the logic faults take 4 s. Two parts print no cpu_s, and their wall times stand in for them, since each runs one ngspice at a time: the detector bench took 341 s over its three corners, and reload_com_cap 937 s for its clean and planted runs. That makes about 17850 s, 298 CPU minutes, which is over the 180 allowed. The whole `.ci/run` took 56.0 minutes of wall time.
 
-The earlier figures, 119.9 CPU minutes in the run of 319a81b with the machine otherwise idle and 128.3 beside two whole-loop runs, are those of the bias of 7188d3a.
+The machine ran about twice as slow as in the sign-off run of 4586e59: the flow bench, whose logic and flow did not change, took 1703 CPU s against 856 s there, and the same ring deck on the earlier band bank took 15.3 s alone in the morning and 20 to 21 s when this run had ended. The run of 4586e59 came to 146.8 CPU minutes with 8808 s. The design added to that as well: the band bank's MOS capacitors add 16% to the instructions of a ring transient (callgrind of `benches/ring.sp` at ff, 105 °C and 0.735 V, 0.8 ns of transient against the band bank of a708213), and the model bench runs once more, at ff and 105 °C (about 360 CPU s at the earlier machine's speed). The budget is listed in `signoff/pending` until a run on an otherwise idle machine shows the sum under 180 minutes.

@@ -31,3 +31,7 @@ A larger fine bank would stretch the range as well, since its step is nearly the
 ## Fix
 
 Each band bit is now a capacitor and a MOS capacitor in parallel behind its switch, with the switches 1.2 times wider. The MOS capacitor (gate on the ring node, source and drain on the switch net, as in the fine bank) adds about 0.9 ps a band LSB at ff and 1.0 ps at ss, and the capacitors were cut to 0.937 of their value (C0 to 0.923), which takes as much off the ss step as the MOS capacitors and the wider switches add. An off switch leaves the MOS capacitor in series with its small net, so band 0 hardly moves. Bit 0 stays within 0.97 to 1.02 of half of bit 1 at tt, ss and ff with both wire loads (runs of bands 0, 1, 2 and 4 at fine 0).
+
+## Runs after the change
+
+The `.ci/run` of 4fceb5f met every row that was met before, and the new rows at ff and 105 °C read 2.366 GHz, 63.8% and 0.79 µs. The spur at ss with doubled wires moved from -35.52 to -35.15 dBc, still inside its -35 dBc limit. The stretch row reload_static moved from 5.89 to 9.65 ps at ss. A seed draws its offsets in netlist order, so the added devices give every seed other offsets, and a reload bench run at ss with the MOS capacitors' offsets set to zero and every draw kept in its place read the same 9.651 ps at seed 37 (a copy of `mdll/reload_bench.py` that multiplies their draws by zero, not kept). The MOS capacitors add 16% to the instructions of a ring transient (callgrind, 0.8 ns of `benches/ring.sp` at ff, 105 °C and 0.735 V).
