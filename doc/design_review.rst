@@ -267,3 +267,8 @@ The landed design was read again, with runs its own benches did not make: the mo
      - loses range at a crossing
      - A MOS capacitor in each band bit (``doc/notes/band_bank-fast-hot.md``).
      - ``range_low_fast_hot``, ``band_overlap_fast_hot``, ``cold_lock_fast_hot``.
+   * - R42
+     - The self-refresh exit table ran one REF edge early, FINE's reset read 16 against the filter's 21, and the relock row was called met near a rail.
+     - misleads the PHY team
+     - Datasheet and README corrected.
+     - ``rtl/mdll_ctrl.sv`` and ``rtl/fine_filter.sv``, read.

@@ -1,5 +1,5 @@
 // MDLL controller, clocked by REF. After reset it enables the bias under FORCE,
-// runs a binary band search at fine code 21, then trims the fine code from the
+// runs a binary band search at fine code 16, then trims the fine code from the
 // detector votes until the lock detector is satisfied, and finally runs the duty
 // loop before READY. A vote that comes with MISS or PASSED relaunches the ring
 // from REF. Self-refresh stops the ring and holds every code, and its exit (or a

@@ -15,7 +15,7 @@ mdll_ctrl (SystemVerilog, clocked by REF): sequencer, band search, fine filter, 
 
 ## Results
 
-The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 4fceb5f (on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Every row of the specification is met. The tail bias is a replica bias that holds the static swing of every CML stage at a resistor ratio of VDD, so the ring works at every corner and crossing of the specification's ranges (`doc/notes/bias-replica.md`). Two of the project's rows are not met: a relock from a lock point near a rail, where a hop is part of the relock, takes 55 cycles at ss against 50 (`doc/notes/relock-rail.md`), and at ss with R and C at -20% the ring swings 19.8% below its tt swing against ±15%. Both are listed in `signoff/pending` with the other open items, so a whole run ends in SIGNOFF OPEN. Every planted fault is caught. The logic ends every sequence: a rail counts when the fine code sat on it in half of the last 8 decisions, a watchdog restarts band search and then raises CAL_FAIL, and a SymbiYosys proof shows that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends within its bound (`doc/notes/sequences-watchdog.md`). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and sixteen REF cycles on transistors, started in lock, hold the two fine codes that bracket the transistor detector's balance, found from its own votes, and show the count of ring edges, the spur (the worse of the two codes), the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the spur before and after the change to the detector's balance, the reload conditions, the crossings, the block figures and the CPU of each bench.
+The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` made of commit 4fceb5f (on a clean clone, eight benches at once on eight cores), at tt, ss and ff, on the schematic netlists with the estimated wire loads (no layout exists on ASAP7). Every row of the specification is met but for one case of the relock row, described below. The tail bias is a replica bias that holds the static swing of every CML stage at a resistor ratio of VDD, so the ring works at every corner and crossing of the specification's ranges (`doc/notes/bias-replica.md`). The specification's relock row is not met from lock points within 8 codes of a rail, where a hop is part of the relock: it takes 55 cycles at ss against 50, and 56 with doubled wires (`doc/notes/relock-rail.md`). The project's row ring_swing_passives_low is not met either, since at ss with R and C at -20% the ring swings 19.8% below its tt swing against ±15%. Both are listed in `signoff/pending` with the other open items, so a whole run ends in SIGNOFF OPEN. Every planted fault is caught. The logic ends every sequence: a rail counts when the fine code sat on it in half of the last 8 decisions, a watchdog restarts band search and then raises CAL_FAIL, and a SymbiYosys proof shows that every state outside LOCK, CAL_FAIL, SLEEP and OVERRIDE ends within its bound (`doc/notes/sequences-watchdog.md`). The loop bench runs the specification's two-run fallback: the edge-time model with the logic settles from preset codes, fitted to the bench's own ring runs at the corner, and sixteen REF cycles on transistors, started in lock, hold the two fine codes that bracket the transistor detector's balance, found from its own votes, and show the count of ring edges, the spur (the worse of the two codes), the power and the response to a 20 ps REF step. Model figures are the edge-time model closed around the logic under cocotb, fitted at each corner to transistor runs. Jitter is an estimate. `doc/datasheet.md` has every row with the doubled wire loads and its margin, the spur before and after the change to the detector's balance, the reload conditions, the crossings, the block figures and the CPU of each bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` m
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 111 ps (slow) and 180 ps (fast), hold slack 31 and 18 ps, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 | Reset testbench on the synthesised and routed netlists | 0 of 7 checks failed on each | | | no failure | flow | gate-level logic, zero delay |
 
-Every row also holds with every wire load doubled, with 8.1% of margin left on the highest band frequency at ss (3.46 GHz) and 0.15 dB on the spur at ss (-35.1 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 117% of T/8). The static reload error over eight mismatch seeds reaches 7.34, 9.65 and 6.57 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, and at ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 8 to 11% at three crossings, and the ring's swing at that one crossing lies 19.8% below its tt value (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was 298 CPU minutes against 180, on a machine that ran about twice as slow as in earlier runs (146.8 minutes in the run of 4586e59), so the budget is listed in `signoff/pending` (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row met with the wires as estimated also holds with every wire load doubled, with 8.1% of margin left on the highest band frequency at ss (3.46 GHz) and 0.15 dB on the spur at ss (-35.1 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 117% of T/8). The static reload error over eight mismatch seeds reaches 7.34, 9.65 and 6.57 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, and at ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 8 to 11% at three crossings, and the ring's swing at that one crossing lies 19.8% below its tt value (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was 298 CPU minutes against 180, on a machine that ran about twice as slow as in earlier runs (146.8 minutes in the run of 4586e59), so the budget is listed in `signoff/pending` (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

@@ -52,13 +52,13 @@ In self-refresh the controller raises FORCE, then turns off the ring and its tai
 |---|---|
 | 1 and 2 | sr_req passes the two-flop synchroniser |
 | 3 | bias and ring enabled under FORCE, band and fine held |
-| 3 to 10 | bias settles for SETTLE_EXIT cycles (8 by default) |
-| between 10 and 11 | FORCE falls while REF is low |
-| 11 | REF launches the ring, and the vote at this launch is discarded |
-| from 12 | fine loop at 1 LSB a decision from the held code, 1/4 LSB after the first reversal |
+| 3 to 11 | bias settles for SETTLE_EXIT cycles (8 by default) |
+| between 11 and 12 | FORCE falls while REF is low |
+| 12 | REF launches the ring, and the vote at this launch is discarded |
+| from 13 | fine loop at 1 LSB a decision from the held code, 1/4 LSB after the first reversal |
 | about 40 | LOCK, after 16 tracking decisions |
 
-From codes 8 fine steps off, over the four fraction phases with and without a wrong first vote, relock takes at most 42 REF cycles at tt and ff and 43 at ss in the model with the logic (row relock, limit 50). From held codes within 8 of a rail the new balance can lie at or past the rail, so the relock includes a hop. The model bench runs that case after a cold lock and two self-refreshes, so the carries that the part measured are held: every hop lands within 2.9 codes of its target at tt, 8.1 at ss and 5.4 at ff (row hop_landing, limit 10), but the relock with a hop takes up to 54 cycles at tt and 53 at ff, because the exit, the walk to the rail, the rail votes and the lock window alone come close to 50. At ss the model's reload carry makes the error ring after a code step half a code inside the low rail, the walk dithers between fine 0 and 1, and the relock reads 150 cycles, the length of the run, with no LOCK (59 cycles without the carry). This row (relock_rail, held at ss where the carries are largest) is not met (`doc/notes/relock-rail.md`).
+From codes 8 fine steps off, over the four fraction phases with and without a wrong first vote, relock takes at most 42 REF cycles at tt and ff and 43 at ss in the model with the logic (row relock, limit 50). From held codes within 8 of a rail the new balance can lie at or past the rail, so the relock includes a hop. The model bench runs that case after a cold lock and two self-refreshes, so the carries that the part measured are held: every hop lands within 1.2 codes of its target at tt, 7.1 at ss and 1.7 at ff (row hop_landing, limit 10), but the relock with a hop takes up to 52 cycles at tt and ff and 55 at ss, because the exit, the walk to the rail, the rail votes and the lock window alone come close to 50. The specification's relock row is therefore not met from lock points within 8 codes of a rail: 55 cycles at ss against 50, and 56 with doubled wires (relock_rail, held at ss where the carries are largest, `doc/notes/relock-rail.md`).
 
 ## Register map
 
@@ -73,7 +73,7 @@ The register block is on REF, with one write and one read port, each 8 bits wide
 | 0x0 | STATUS | 4 | tracking | RO | 0 | the fine filter runs at 1/4 LSB a decision |
 | 0x0 | STATUS | 7:5 | phase | RO | 0 | 0 bias settle, 1 band search, 2 fine loop, 3 calibration failed, 4 self-refresh, 5 override |
 | 0x1 | BAND | 4:0 | band | RO | 16 | band code driven to the ring |
-| 0x2 | FINE | 6:0 | fine | RO | 16 | integer fine code driven to the ring |
+| 0x2 | FINE | 6:0 | fine | RO | 21 | integer fine code driven to the ring, 16 from the first REF cycle after reset |
 | 0x3 | CONTROL | 0 | override | RW | 0 | drive BAND_OVERRIDE and FINE_OVERRIDE and stop the loop (test) |
 | 0x3 | CONTROL | 1 | duty_enable | RW | 1 | run the duty loop after LOCK, otherwise drive DCC_MANUAL |
 | 0x4 | BAND_OVERRIDE | 4:0 | band_override | RW | 16 | band code in override |
@@ -349,7 +349,7 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 | reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 7.34 ps at tt, 9.65 ps at ss and 6.57 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
 | reload_swing and reload_slope at the crossings | reload_swing -8.2% at slow_cold, +8.5% at fast_hot_low and +11.2% at slow_passives_low, and reload_slope -12.4% at slow_cold, against ±5% and ±10% (`doc/crossings.md`). |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, nor the wire scale for the ring deck, so the model and dcc benches stand in for them at the two passive crossings. |
-| relock_rail (project row, 50 cycles at ss) | A relock from a lock point within 8 codes of a rail whose balance moved 8 codes towards the rail takes 56 cycles at ss, 56 with doubled wires (54 at tt, 53 at ff). Before the replica bias it read 150 cycles at ss, a balance half a code inside the low rail leaving the walk dithering between fine 0 and 1. The worst case has not been traced again. Six attempts are recorded in `doc/notes/relock-rail.md`. |
+| The specification's relock row from lock points within 8 codes of a rail (relock_rail, 50 cycles, held at ss) | The specification's relock row covers every self-refresh exit from retained codes 8 fine steps off, and it is not met from lock points within 8 codes of a rail. A relock from such a lock point whose balance moved 8 codes towards the rail takes 55 cycles at ss, 56 with doubled wires (52 at tt and ff). Before the replica bias it read 150 cycles at ss, a balance half a code inside the low rail leaving the walk dithering between fine 0 and 1. The worst case has not been traced again. Six attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |
 | The layout fault period_in_ns | Caught in the release run of 1d8152e (setup slack -1.395 ns at the slow corner), but it runs only with `--release`, because its rerun of the flow would take one `.ci/run` close to the CPU budget. |
 | ff step (project row ff_step) | The core decks at ff run trap at 1.5 ps, not at the 2 ps of tt and ss, and the locked run there takes chgtol=1e-16, since plain trap at 1.5 ps stalled in the REF driver with the replica bias (`doc/notes/ff-step.md`). |
