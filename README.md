@@ -40,7 +40,7 @@ The figures below come from the `signoff run signoff/mdll.toml` that `.ci/run` m
 | Logic through the stock OpenROAD flow on asap7 | no router violation, setup slack 111 ps (slow) and 180 ps (fast), hold slack 31 and 18 ps, 2.5 ns period, 5% derate | | | no violation, no negative slack | flow | routed logic |
 | Reset testbench on the synthesised and routed netlists | 0 of 7 checks failed on each | | | no failure | flow | gate-level logic, zero delay |
 
-Every row met with the wires as estimated also holds with every wire load doubled, with 8.1% of margin left on the highest band frequency at ss (3.46 GHz) and 0.15 dB on the spur at ss (-35.1 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 117% of T/8). The static reload error over eight mismatch seeds reaches 7.34, 9.65 and 6.57 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, and at ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 8 to 11% at three crossings, and the ring's swing at that one crossing lies 19.8% below its tt value (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was 298 CPU minutes against 180, on a machine that ran about twice as slow as in earlier runs (146.8 minutes in the run of 4586e59), so the budget is listed in `signoff/pending` (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
+Every row met with the wires as estimated also holds with every wire load doubled, with 8.1% of margin left on the highest band frequency at ss (3.46 GHz) and 0.15 dB on the spur at ss (-35.1 dBc at the worse bracketing code). The reload rows are met at the first reload after FORCE and at a locked reload, and at ss and ff also with doubled wires (select margin at least 117% of T/8). The static reload error over eight mismatch seeds reaches 7.34, 9.65 and 6.57 ps at tt, ss and ff, so the specification's 5 ps stretch row, which gates nothing, is still missed. At the crossings of the specification's ranges that the sign-off corners leave out every block works, with one exception: at ss, -20 °C and 0.665 V with the wires at their estimate the reload bench stops on a stall at a kit driver cell's mid node. At ff, 105 °C and 0.735 V, where the slowest code runs fastest, the bands reach 2.367 GHz and the model locks from 300 to 400 MHz, since each band bit holds a MOS capacitor beside its capacitor (`doc/notes/band_bank-fast-hot.md`). At ss with R and C at -20%, where the old bias let the ring's swing collapse, the stage gain is 2.27 and the duty after trim 49.0 to 50.3%. The REF swing parts from the ring's by 7 to 11% at four crossings, and the ring's swing lies 19.8% below its tt value at ss with R and C at -20% and 15.2% below it at ff, 105 °C and 0.735 V (`doc/crossings.md`). These are listed in `signoff/pending`. The sum of cpu_s over the sign-off run, with wall times standing in for the two parts that print none, was 298 CPU minutes against 180, on a machine that ran about twice as slow as in earlier runs (146.8 minutes in the run of 4586e59), so the budget is listed in `signoff/pending` (`doc/datasheet.md`). A release run adds about 15 minutes for the layout fault. The core decks at ff run at 1.5 ps, since 2 ps stalls there (`signoff/pending`, `doc/notes/ff-step.md`). The power of each block at tt is in `doc/datasheet.md`. The lock transients are in `doc/plots/lock_transient_tt.png` (and `_ss`, `_ff`), the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`, drawn from the run folders of that run, and the routed logic in `doc/plots/mdll_ctrl_layout.png`.
 
 ## Using it
 

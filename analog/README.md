@@ -19,7 +19,7 @@ There are no switches, controlled sources or behavioural elements inside a block
 
 | Signal | Level | Source | Loads |
 |---|---|---|---|
-| ring nodes, REFP/N | CML, high at VDD, about 234 mV single-ended swing at tt (203 at ss, 248 at ff) in a free ring at band 16, fine 64 | ring_stage | next ring_stage, cml2cmos, dcc_trim |
+| ring nodes, REFP/N | CML, high at VDD, about 235 mV single-ended swing at tt (204 at ss, 248 at ff) in a free ring at band 16, fine 64 | ring_stage | next ring_stage, cml2cmos, dcc_trim |
 | REFIP/N | CML, high at VDD, about 250 mV swing | ref_buffer | first REF replica stage |
 | TAIL | gate voltage of the CML tail devices | bias_dac | ring_stage (6), dcc_trim |
 | CK, D, CKT, div8 CK | CMOS, full swing | cml2cmos | bbpd, div8, sel_gen |

@@ -296,16 +296,17 @@ The tightest side of the window is SEL's rise before the earlier of the REF and 
 
 ### Crossings
 
-The sign-off corners pair slow transistors with a hot chip and high passives, and fast ones with a cold chip and low passives. `make crossings` runs each block's shortest bench once, outside CI, at the four other pairings that the specification's ranges allow, with the wire loads as estimated and doubled, and writes every figure with its run to `doc/crossings.md`. The table is from its run on the replica bias (commit 77ac2e6's netlists).
+The sign-off corners pair slow transistors with a hot chip and high passives, and fast ones with a cold chip and low passives. `make crossings` runs each block's shortest bench once, outside CI, at the five other pairings that the specification's ranges allow, with the wire loads as estimated and doubled, and writes every figure with its run to `doc/crossings.md`. The table is from its run on the netlists of 4fceb5f (commit 45293de, one run repeated from 06bf32d). Fast transistors, hot, at the high supply is where the slowest code runs fastest, so the model bench also runs there for its band sweep and its cold lock from 300 to 400 MHz.
 
 | Crossing | Process, °C, V, R and C | Result |
 |---|---|---|
-| slow_cold | ss, -20, 0.665, +20% | every block works, reload_swing misses at -8.2% and reload_slope at -12.4% |
-| fast_hot_low | ff, 105, 0.665, -20% | every block works, reload_swing misses at +8.5% |
-| slow_passives_low | ss, 105, 0.665, -20% | every block works: stage gain 2.27, duty after trim 49.0 to 50.3%. The ring swings 20.6% below its tt value (ring_swing, ±15%) and reload_swing misses at +11.2% |
+| slow_cold | ss, -20, 0.665, +20% | the reload bench stops with the wires at their estimate: its 3.2 GHz core run stalls at 1.5 ps in the SEL driver and its rerun fails its operating point. With doubled wires reload_swing misses at -8.4% and reload_slope at -12.7%. Every other block works |
+| fast_hot_low | ff, 105, 0.665, -20% | every block works, reload_swing misses at +8.0% (+7.4% with doubled wires) |
+| slow_passives_low | ss, 105, 0.665, -20% | every block works: stage gain 2.27, duty after trim 49.0 to 50.3%. The ring swings 19.8% below its tt value (ring_swing, ±15%) and reload_swing misses at +9.2% |
 | fast_passives_high | ff, -20, 0.735, +20% | every block works and every row is met (reload_swing +3.2%) |
+| fast_hot_high | ff, 105, 0.735, -20% | band 31 at fine 127 runs at 2.367 GHz, the bands overlap by 63.8% and the model locks from 300 to 400 MHz within 0.79 µs. The ring swings 15.2% below its tt value (14.99% with doubled wires) and reload_swing misses at +11.2% (+10.7%) |
 
-Before the replica bias the ring at slow_passives_low swung 44 mV with a stage gain of 1.59, and no CKOUT toggled. The replica bias holds the static swing of the ring and the REF replicas alike, but the ring settles to a share of it that moves with its gain and speed (62 to 74% over the corners and crossings), while the replicas settle fully, so a fixed shunt leaves the REF swing 8 to 11% off at three crossings (`doc/notes/reload-swing-crossings.md`). These misses are listed in `signoff/pending`, as is a limit of the sign-off command: it refuses to set R and C for the ring, bias and duty decks, and the wire scale for the ring deck, so at the two passive crossings the model and dcc benches stand in for them.
+Before the MOS capacitors in the band bank, band 31 at fine 127 ran at 2.438 GHz at fast_hot_high, so REF from 300 to 304.8 MHz had no band and cold lock ended in CAL_FAIL at 300 MHz (`doc/notes/band_bank-fast-hot.md`). Before the replica bias the ring at slow_passives_low swung 44 mV with a stage gain of 1.59, and no CKOUT toggled. The replica bias holds the static swing of the ring and the REF replicas alike, but the ring settles to a share of it that moves with its gain and speed, while the replicas settle fully, so a fixed shunt leaves the REF swing 7 to 11% off at four crossings (`doc/notes/reload-swing-crossings.md`). The stall at slow_cold is at the mid node of a kit driver cell, as at ff (`doc/notes/ff-step.md`), and the same run ended in 395 CPU s on the band bank before the MOS capacitors. These misses are listed in `signoff/pending`, as is a limit of the sign-off command: it refuses to set R and C for the ring, bias and duty decks, and the wire scale for the ring deck, so at the two passive crossings the model and dcc benches stand in for them.
 
 ### Blocks
 
@@ -347,7 +348,7 @@ Every item below is listed in `signoff/pending` with its reason, and the sign-of
 |---|---|
 | ring_swing_passives_low (project row, ±15% of the tt swing at ss with R and C at -20%) | The ring at band 16, fine 64 swings 188.0 mV against 234.5 mV at tt (-19.8%), while the replica holds the static swing within 4 mV. The ring settles to 62% of its static swing there against 74% at tt. Five attempts are recorded in `doc/notes/bias-replica.md`. |
 | reload_static (stretch row, 5 ps) | The static reload error of the worst of eight mismatch seeds is 7.34 ps at tt, 9.65 ps at ss and 6.57 ps at ff. The row gates nothing. Reload offset calibration is the planned fix. |
-| reload_swing and reload_slope at the crossings | reload_swing -8.2% at slow_cold, +8.5% at fast_hot_low and +11.2% at slow_passives_low, and reload_slope -12.4% at slow_cold, against ±5% and ±10% (`doc/crossings.md`). |
+| reload_swing and reload_slope at the crossings, the ring's swing at fast_hot_high, the reload bench at slow_cold | reload_swing -8.4% at slow_cold with doubled wires, +8.0% at fast_hot_low, +9.2% at slow_passives_low and +11.2% at fast_hot_high, and reload_slope -12.7% at slow_cold with doubled wires, against ±5% and ±10%. The ring swings 15.2% below its tt value at fast_hot_high against ±15%. At slow_cold with the wires at their estimate the reload bench stops on a stall in the SEL driver (`doc/crossings.md`). |
 | The passive crossings of the ring, bias and duty decks | The sign-off command does not set R and C for these decks, nor the wire scale for the ring deck, so the model and dcc benches stand in for them at the two passive crossings. |
 | The specification's relock row from lock points within 8 codes of a rail (relock_rail, 50 cycles, held at ss) | The specification's relock row covers every self-refresh exit from retained codes 8 fine steps off, and it is not met from lock points within 8 codes of a rail. A relock from such a lock point whose balance moved 8 codes towards the rail takes 55 cycles at ss, 56 with doubled wires (52 at tt and ff). Before the replica bias it read 150 cycles at ss, a balance half a code inside the low rail leaving the walk dithering between fine 0 and 1. The worst case has not been traced again. Six attempts are recorded in `doc/notes/relock-rail.md`. |
 | Mismatch seeds | A seed draws its offsets in netlist order, so the reload and dcc benches' seeds are different parts, and the loop bench runs without mismatch. |

@@ -35,3 +35,5 @@ Each band bit is now a capacitor and a MOS capacitor in parallel behind its swit
 ## Runs after the change
 
 The `.ci/run` of 4fceb5f met every row that was met before, and the new rows at ff and 105 °C read 2.366 GHz, 63.8% and 0.79 µs. The spur at ss with doubled wires moved from -35.52 to -35.15 dBc, still inside its -35 dBc limit. The stretch row reload_static moved from 5.89 to 9.65 ps at ss. A seed draws its offsets in netlist order, so the added devices give every seed other offsets, and a reload bench run at ss with the MOS capacitors' offsets set to zero and every draw kept in its place read the same 9.651 ps at seed 37 (a copy of `mdll/reload_bench.py` that multiplies their draws by zero, not kept). The MOS capacitors add 16% to the instructions of a ring transient (callgrind, 0.8 ns of `benches/ring.sp` at ff, 105 °C and 0.735 V).
+
+`make crossings` on these netlists covers 2.4 to 3.2 GHz at every crossing. At slow_cold with the wires at their estimate the reload bench now stops: its 3.2 GHz core run stalls at 1.5 ps at the mid node of the kit cell that drives SEL, and the rerun fails its operating point, where the band bank before the change ran through in 395 CPU s. The stall is not at a band bank node, and it is listed in `signoff/pending` with the ff stalls of the same kind.
